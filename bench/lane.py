@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lane.py : PRBS7 through the transistor lane, pads and channel
+# ---------------------------------------------------------------------------
+"""Command bench. Reads the corner from SIGNOFF_* (header, cell netlist, run
+folder), writes the lane deck, runs ngspice and prints the lane figures."""
+import json
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+
+import eye      # noqa: E402
+import prbs     # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Timing
+# ---------------------------------------------------------------------------
+UI          = 62.5e-12
+CLOCK4      = 4 * UI                 # 4 GHz phase period
+WORD2       = 8 * UI                 # 2 GHz cycle, one d8 word
+CLOCK_EDGE  = 15e-12                 # bench phase edges, 0 to 100 %
+CLOCK_START = 50e-12                 # first rising edge of ckin0
+RESET_CYCLES = 4                     # ph0 cycles with rstb low
+RTL_LAUNCH  = 150e-12                # ph0 edge to d8 change: divider, RTL tree and clock-to-q
+DATA_EDGE   = 20e-12                 # d8 edges, 0 to 100 %
+DATA_SOURCE = 500.0                  # ohm, RTL output driver
+TANK_TAU    = 2 * 0.3e-9 / 0.5       # envelope time constant of the supply tank, 2L/R
+FLIGHT      = 1.21e-9                # channel delay, pad to pad
+COMPARED    = 254
+WORDS       = 40                     # 320 bits: 39 settling, 254 compared, the rest margin
+TAIL        = 45 * UI                # past the last launch: the latency and 1.5 UI of eye
+STEP        = 1e-12
+
+# ---------------------------------------------------------------------------
+# First-cut codes, fixed until the model chooses them
+# ---------------------------------------------------------------------------
+CODES = {
+    "ffe_code":     4,               # thermometer, FFE legs 1..code on the post tap
+    "pcode":        64,              # PU trim
+    "ncode":        64,              # PD trim
+    "release_code": 0,               # group release step
+    "ibal_code":    0,               # per-pattern balancer current
+}
+
+
+def environment():
+    """The corner that signoff hands over; a missing key is an error."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: not run by signoff, {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def pwl(points):
+    return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+
+
+def stream_source(name, node, bits, launches, vdd):
+    """One d8 stream: a PWL source behind the RTL driver's resistance."""
+    points = [(0.0, bits[0] * vdd)]
+    for bit, before, launch in zip(bits[1:], bits[:-1], launches[1:]):
+        if bit != before:
+            points += [(launch, before * vdd), (launch + DATA_EDGE, bit * vdd)]
+    return (f"V{name} {node}_src 0 PWL({pwl(points)})\n"
+            f"R{name} {node}_src {node} {DATA_SOURCE}\n")
+
+
+def clock_sources(vdd):
+    lines = []
+    for phase in range(4):
+        delay = CLOCK_START + phase * UI
+        width = CLOCK4 / 2 - CLOCK_EDGE
+        lines.append(f"Vck{phase} ckraw{phase} 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.3e} "
+                     f"{CLOCK_EDGE:.3e} {width:.4e} {CLOCK4:.4e})")
+        lines.append(f"Rck{phase} ckraw{phase} ckin{phase} 100")
+    return "\n".join(lines) + "\n"
+
+
+def code_nets(codes):
+    """Tie-offs of gert_tx's static code ports, in port order."""
+    bits = []
+    ffe = codes["ffe_code"]
+    bits += ["vddd" if ffe >= k else "0" for k in range(1, 9)]
+    bits += ["0" if ffe >= k else "vddd" for k in range(1, 9)]
+    bits += ["vddd" if codes["pcode"] >> k & 1 else "0" for k in range(7)]
+    bits += ["vddd" if codes["ncode"] >> k & 1 else "0" for k in range(7)]
+    return " ".join(bits)
+
+
+def deck(env, sent, launches, t_stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    streams = prbs.split_streams(sent)
+    release = CLOCK_START + RESET_CYCLES * CLOCK4 + CLOCK4 / 2
+    text = [
+        "* GERT lane: PRBS7 through the transistor lane, pads and channel",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/spice/ser84.sp",
+        f".include {ROOT}/spice/mux41.sp",
+        f".include {ROOT}/spice/drv_side.sp",
+        f".include {ROOT}/spice/gert_tx.sp",
+        f".include {ROOT}/bench/channel.sp",
+        "",
+        "* supplies",
+        "Vvdd vdd 0 {vdd}",
+        "Vsup vsup 0 {vdd}",
+        "Lpkg vsup vpkg 0.3n",
+        "Rpkg vpkg vddd 0.5",
+        "",
+        "* four 4 GHz phases through 100 ohm",
+        clock_sources(vdd),
+        "* power-on reset of the dividers",
+        f"Vrst rst_src 0 PWL(0 0 {release:.4e} 0 {release + DATA_EDGE:.4e} {vdd})",
+        "Rrst rst_src rstb 1k",
+        "",
+        "* eight 2 Gb/s streams, LSB first",
+    ]
+    for index, stream in enumerate(streams):
+        text.append(stream_source(f"d{index}", f"d{index}", stream, launches, vdd))
+    text += [
+        "* transmitter",
+        "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 padp padn "
+        f"{code_nets(CODES)} vdd vddd 0 gert_tx",
+        "Cclk1 clk1 0 5f",
+        "",
+        "* channel and far end",
+        "Xchp padp farp channel",
+        "Xchn padn farn channel",
+        "Xfar farp farn farend",
+        "",
+        f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e}",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(text) + "\n", release
+
+
+def run_ngspice(folder):
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "lane.log").write_text(result.stdout)
+    for line in result.stdout.lower().splitlines():
+        if line.startswith("error") or "timestep too small" in line or "aborted" in line:
+            raise SystemExit(f"lane: ngspice reports '{line.strip()}', see {folder}/lane.log")
+    if result.returncode != 0:
+        raise SystemExit(f"lane: ngspice exited {result.returncode}, see {folder}/lane.log")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def energy(time, current, vdd, start, stop):
+    """Energy that an ideal supply delivers between two times, in joules."""
+    keep = (time >= start) & (time <= stop)
+    return -vdd * np.trapezoid(current[keep], time[keep])
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(env["SIGNOFF_VDD"])
+
+    sent = prbs.prbs7(8 * WORDS)
+    release = CLOCK_START + RESET_CYCLES * CLOCK4 + CLOCK4 / 2
+    first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
+    launches = first_ck2_rise + RTL_LAUNCH + np.arange(WORDS) * WORD2
+    t_start = launches[0]
+    t_stop = launches[-1] + WORD2 + TAIL
+
+    text, _ = deck(env, sent, launches, t_stop)
+    (folder / "lane.sp").write_text(text)
+    for name, value in CODES.items():
+        print(f"{name} = {value}")
+
+    cpu = run_ngspice(folder)
+
+    columns = np.loadtxt(folder / "far.txt")
+    if columns.ndim != 2 or columns.shape[1] != 5 or not np.isfinite(columns).all():
+        raise SystemExit("lane: far.txt is not five finite columns")
+    time = columns[:, 0]
+    far, supply_vdd, supply_vddd = columns[:, 1], columns[:, 2], columns[:, 3]
+
+    settle = 2 * TANK_TAU
+    latency = eye.latency(time, far, sent, UI, t_start)
+    result = eye.eye(time, far, sent, UI, t_start, latency, settle, COMPARED)
+    errors, bits = eye.compare(time, far, sent, UI, t_start, latency, result.phase_ui,
+                               settle, COMPARED)
+
+    # energy over the compared bits, timed at the transmitter's pads
+    first = math.ceil(settle / UI - 1e-9)
+    window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
+    window_stop = window_start + COMPARED * UI
+    joules = (energy(time, supply_vdd, vdd, window_start, window_stop)
+              + energy(time, supply_vddd, vdd, window_start, window_stop))
+
+    summary = {"corner": os.environ["SIGNOFF_CORNER"], "ui": UI, "t_start": t_start,
+               "latency_ui": latency, "phase_ui": result.phase_ui, "settle": settle,
+               "compared": COMPARED, "words": WORDS, "codes": CODES}
+    (folder / "lane.json").write_text(json.dumps(summary, indent=1))
+
+    print(f"errors = {errors}")
+    print(f"bits = {bits}")
+    print(f"latency_ui = {latency + result.phase_ui:.2f}")
+    print(f"eye_height_mv = {result.height_mv:.2f}")
+    print(f"eye_width_ui = {result.width_ui:.3f}")
+    print(f"pj_per_bit = {joules / COMPARED * 1e12:.4f}")
+    print(f"cpu_s_per_bit = {cpu / len(sent):.3f}")
+    print(f"simulated_bits = {len(sent)}")
+
+
+if __name__ == "__main__":
+    main()

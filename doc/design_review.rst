@@ -1,0 +1,185 @@
+==================================
+GERT Design Review of the Plan
+==================================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the
+plan. Each finding below is a failing case that they worked through by hand, the fix now in the
+plan, and the test or run that must show the fix. "Covered" names a test or run that exists and
+passes in this project today. "Pending" means the covering run is not built yet, and the item
+stands in signoff/pending.
+
+The following table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - serious
+     - A replica balanced at vdd/2 across the leg is stronger than a leg that drops vdd/4, so
+       ff_cold calibrates to 39 to 45 ohm. A PD step that shares the reference node never
+       balances and ends near 64 ohm.
+     - PU replica of eight legs over a 3x reference compared with 3 vdd/4. PD replica on a node
+       of its own. z_ohm taken large-signal at the DC output level.
+     - cal bench at every corner, 16 seeds; replica bench at vdd/4 and vdd/2 drops
+     - pending
+   * - DR2
+     - serious
+     - A 1 % step is a fraction of a fin, BSIM-CMG accepts fractional nfin silently, and
+       rounded segments make the code non-monotonic.
+     - Whole fins, trim units added in a fixed order, 7 bits a side, a deck check on nfin.
+     - nfin check in the unit tests; replica code sweep at every corner
+     - nfin check covered (tests/test_fins.py); code sweep pending
+   * - DR3
+     - serious
+     - One pre-driver a group cannot feed main and post data at once, so de-emphasis stays
+       at 0 dB.
+     - tapsel ahead of the pre-drivers; one pre-driver for the main legs and one for each FFE
+       leg, all under the group's release code.
+     - deemph bench codes 0 to 8; release bench on both taps
+     - pending
+   * - DR4
+     - serious
+     - Ideal graded capacitors carry cap_scale, so the release spread reaches 13.9 ps at ss.
+     - Graded loads of switched MOS gate capacitance.
+     - release bench at all five corners
+     - pending
+   * - DR5
+     - serious
+     - ser84 changes all four streams on one ck2 edge while mux41 retimed stream i on phase i,
+       so corner spread moves a capture edge out of the one free gap at ss.
+     - A common retiming rank on one 4 GHz phase mid-window, then the per-phase rank.
+     - ser84 and mux41 bench at all corners; lane at ss_hot and ss_cold
+     - built in mux41; lane at tt covered; slow-corner lanes pending
+   * - DR6
+     - serious
+     - A 300-bit run leaves fewer than 254 settled bits after latency, flight and supply
+       settling.
+     - 254 compared bits after the measured latency and two tank time constants.
+     - lane at tt printing bits and latency_ui
+     - covered (lane at tt)
+   * - DR7
+     - serious
+     - ibal sized from the DC current alone makes bounce 2.8 to 3 times worse, and keyed on the
+       transition alone still leaves about 38.6 mVpp at ff.
+     - ibal keyed on the transition now and one bit earlier, timed through its own tapsel and
+       pre-driver copies, with a table per FFE code from the model.
+     - bounce bench at ff_hot and ff_cold with the chosen code and with ibal off
+     - ibal built (first-cut code); bounce bench pending
+   * - DR8
+     - minor
+     - The eye budget at a 6 dB code leaves 6 to 42 mV at ss.
+     - Budget at code 8 with an edge of 15 ps or less at ss.
+     - model eye against code at ss; lane at ss
+     - pending
+   * - DR9
+     - minor
+     - At 55 ohm, 8 dB of return loss allows 328 fF, leaving 8 fF of margin.
+     - 60 fF of driver and wire capacitance at the pad.
+     - rl bench at ss_hot and ss_cold, also with wire_scale 2
+     - pending
+   * - DR10
+     - minor
+     - Quoted FFE weights did not follow the formula, and two FFE legs a group cannot give equal
+       groups.
+     - Weights 1.740 down to 0.777 units, main legs sized so every group totals 8 units.
+     - deemph steps at every code
+     - weights built in the driver; deemph bench pending
+   * - DR11
+     - serious
+     - A 5-bit search flagged good end codes and passed stuck comparators; the PD reached
+       55.7 ohm at ff_cold.
+     - 7-bit search with opposite ties, an end check, an eight-leg replica, offset under
+       1.0 mV sigma.
+     - logic-bench cases; cal bench at ff_cold, 16 seeds
+     - pending
+   * - DR12
+     - minor
+     - rstb on div2 stops clk1 during a sequencer reset and word halves can swap.
+     - rstb from power-on only, asynchronous RTL reset released two clk1 cycles after the
+       dividers run.
+     - Icarus reset test in both divider phases
+     - div2 built with power-on rstb; reset test pending
+   * - DR13
+     - minor
+     - Leaving idle steps vddd by 3.7 mA, about 45 mVpp of ringing at ff.
+     - Groups leave idle one at a time; the bounce window starts after the enable.
+     - bounce bench with the enable transient
+     - pending
+   * - DR14
+     - serious
+     - The model's eye and the lane's eye came from different bits, noise and routines, and the
+       FIR left out the pads.
+     - The model runs the lane's bits with noise and jitter off and the same eye routine; the
+       FIR is taken through the driver, both pads and the far-end load.
+     - eye routine test on known waveforms; model_error_pct at tt and ss
+     - eye routine covered (tests/test_eye.py); agreement pending
+
+2. Second Review
+================
+
+A second reading of the plan and the specification found the cases below, again by hand. Each
+is entered here with the outcome of this project's own check. None of the parts that these
+cases touch is complete yet, so each rule is written into the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 18 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR15
+     - serious
+     - The PD replica under three PU copies in series has no working bias. The lowest copy's
+       PMOS sees only vdd/2 of gate drive, so the node stays far from vdd/4 and the PD search
+       runs out of range.
+     - PU replica joined to the PD replica through an on-die 400 ohm resistor, its midpoint
+       compared with vdd/2. Comparator offset rebudgeted at vdd/800 per 1 %.
+     - replica bench at every corner (both sides balance inside the code range)
+     - pending (replica not built)
+   * - DR16
+     - serious
+     - With 0.2 mV rms of comparator noise, re-reading the final code and the next one fails to
+       flip on about one search in six, so cal_fail is raised on good parts.
+     - End check three codes below and three above the final code, clamped to 0 and 127.
+     - logic-bench case with a noisy comparator in comp_rn
+     - pending (zcal not built)
+   * - DR17
+     - serious
+     - An ibal table chosen per corner cannot be selected on a real part. An uncalibrated ibal
+       current rises about 30 % at ff while the calibrated driver's rises 5 %, so bounce reaches
+       about 45 mVpp with the typical table.
+     - ibal built from leg units trimmed by pcode and ncode, with one table at all corners in
+       the model and the bounce bench.
+     - bounce bench at ff with the typical table
+     - open (the first-cut ibal is untrimmed)
+   * - DR18
+     - serious
+     - No run checks the routed RTL's d8 timing into ser84. At the slow corner data can arrive
+       after ser84's setup time while the flow, with a usual output delay, reports positive
+       slack.
+     - An output constraint on d8 of 250 ps less ser84's setup from the clk2 port with the
+       propagated tree; the lane drives d8 at the flow's earliest and latest arrival.
+     - flow slack on d8; lane at both arrival times
+     - pending (flow not built)
+   * - DR19
+     - serious
+     - Return loss checked at FFE code 0 misses the de-emphasised state, in which the legs move
+       towards saturation and the driver reaches about 62 ohm at ss_cold.
+     - rl at FFE codes 0 and 8, on transition and steady levels of both polarities, worst
+       printed.
+     - rl bench at every corner
+     - pending (rl bench not built)

@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# setup.sh : install and check what the benches and tests use
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+# debian packages
+apt_packages="make git rsync patch"
+missing=""
+for package in $apt_packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing
+fi
+
+# python packages, pinned
+python3 -m pip install --quiet --disable-pip-version-check \
+    numpy==2.4.6 matplotlib==3.9.2
+
+# tools that come with the machine and cannot be installed here
+fail() { echo "setup: $*" >&2; exit 1; }
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+ngspice -v 2>&1 | grep -q "ngspice-45" || fail "ngspice 45 is needed (found: $(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9]*'))"
+[ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || fail "the ASAP7 BSIM-CMG model is missing under PDK_ROOT"
+command -v signoff >/dev/null || fail "signoff is not on PATH"
+echo "setup: ok"
