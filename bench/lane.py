@@ -29,26 +29,26 @@ CLOCK4      = 4 * UI                 # 4 GHz phase period
 WORD2       = 8 * UI                 # 2 GHz cycle, one d8 word
 CLOCK_EDGE  = 15e-12                 # bench phase edges, 0 to 100 %
 CLOCK_START = 50e-12                 # first rising edge of ckin0
-RESET_CYCLES = 4                     # ph0 cycles with rstb low
+RESET_CYCLES = 2                     # ph0 cycles with rstb low
 RTL_LAUNCH  = 150e-12                # ph0 edge to d8 change: divider, RTL tree and clock-to-q
 DATA_EDGE   = 20e-12                 # d8 edges, 0 to 100 %
 DATA_SOURCE = 500.0                  # ohm, RTL output driver
 TANK_TAU    = 2 * 0.3e-9 / 0.5       # envelope time constant of the supply tank, 2L/R
 FLIGHT      = 1.21e-9                # channel delay, pad to pad
 COMPARED    = 254
-WORDS       = 40                     # 320 bits: 39 settling, 254 compared, the rest margin
-TAIL        = 45 * UI                # past the last launch: the latency and 1.5 UI of eye
+WORDS       = 37                     # 296 bits: 39 settling, 254 compared, 3 spare
+LATENCY_MAX = 40                     # UI from launch to the far end that the run leaves room for
 STEP        = 1e-12
 
 # ---------------------------------------------------------------------------
 # First-cut codes, fixed until the model chooses them
 # ---------------------------------------------------------------------------
 CODES = {
-    "ffe_code":     4,               # thermometer, FFE legs 1..code on the post tap
-    "pcode":        64,              # PU trim
-    "ncode":        64,              # PD trim
-    "release_code": 0,               # group release step
-    "ibal_code":    0,               # per-pattern balancer current
+    "ffe_code":     8,               # thermometer, FFE legs 1..code on the post tap
+    "pcode":        37,              # PU trim, 50 ohm at tt
+    "ncode":        40,              # PD trim, 50 ohm at tt
+    "release_code": (0, 1, 2, 3),    # groups 0 to 3, in release order
+    "ibal_code":    (3, 0, 4, 1),    # patterns 00, 01, 10, 11 of (transition now, one before)
 }
 
 
@@ -88,13 +88,17 @@ def clock_sources(vdd):
 
 def code_nets(codes):
     """Tie-offs of gert_tx's static code ports, in port order."""
-    bits = []
+    high, low = "vddd", "0"
     ffe = codes["ffe_code"]
-    bits += ["vddd" if ffe >= k else "0" for k in range(1, 9)]
-    bits += ["0" if ffe >= k else "vddd" for k in range(1, 9)]
-    bits += ["vddd" if codes["pcode"] >> k & 1 else "0" for k in range(7)]
-    bits += ["vddd" if codes["ncode"] >> k & 1 else "0" for k in range(7)]
-    return " ".join(bits)
+    nets = [high if ffe >= k else low for k in range(1, 9)]
+    nets += [low if ffe >= k else high for k in range(1, 9)]
+    nets += [low if codes["pcode"] >> k & 1 else high for k in range(7)]
+    nets += [high if codes["ncode"] >> k & 1 else low for k in range(7)]
+    for group in codes["release_code"]:
+        nets += [high if group >> k & 1 else low for k in range(2)]
+    for pattern in codes["ibal_code"]:
+        nets += [high if pattern >> k & 1 else low for k in range(3)]
+    return " ".join(nets)
 
 
 def deck(env, sent, launches, t_stop):
@@ -138,7 +142,10 @@ def deck(env, sent, launches, t_stop):
         "Xchn padn farn channel",
         "Xfar farp farn farend",
         "",
+        "* the dynamic flops' held nodes need a leakage path for the operating point",
+        ".option rshunt=1e9 klu",
         f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e}",
+        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2)",
         ".control",
         "set wr_singlescale",
         "run",
@@ -160,7 +167,8 @@ def run_ngspice(folder):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / "lane.log").write_text(result.stdout)
     for line in result.stdout.lower().splitlines():
-        if line.startswith("error") or "timestep too small" in line or "aborted" in line:
+        if (line.startswith("error:") or line.startswith("error ") or "timestep too small" in line
+                or "aborted" in line):
             raise SystemExit(f"lane: ngspice reports '{line.strip()}', see {folder}/lane.log")
     if result.returncode != 0:
         raise SystemExit(f"lane: ngspice exited {result.returncode}, see {folder}/lane.log")
@@ -184,12 +192,18 @@ def main():
     first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
     launches = first_ck2_rise + RTL_LAUNCH + np.arange(WORDS) * WORD2
     t_start = launches[0]
-    t_stop = launches[-1] + WORD2 + TAIL
+    settle = 2 * TANK_TAU
+    first = math.ceil(settle / UI - 1e-9)
+    t_stop = t_start + (first + COMPARED + LATENCY_MAX + 2) * UI
 
     text, _ = deck(env, sent, launches, t_stop)
     (folder / "lane.sp").write_text(text)
     for name, value in CODES.items():
-        print(f"{name} = {value}")
+        if isinstance(value, tuple):
+            for index, part in enumerate(value):
+                print(f"{name}_{index} = {part}")
+        else:
+            print(f"{name} = {value}")
 
     cpu = run_ngspice(folder)
 
@@ -199,14 +213,12 @@ def main():
     time = columns[:, 0]
     far, supply_vdd, supply_vddd = columns[:, 1], columns[:, 2], columns[:, 3]
 
-    settle = 2 * TANK_TAU
     latency = eye.latency(time, far, sent, UI, t_start)
     result = eye.eye(time, far, sent, UI, t_start, latency, settle, COMPARED)
     errors, bits = eye.compare(time, far, sent, UI, t_start, latency, result.phase_ui,
                                settle, COMPARED)
 
     # energy over the compared bits, timed at the transmitter's pads
-    first = math.ceil(settle / UI - 1e-9)
     window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
     window_stop = window_start + COMPARED * UI
     joules = (energy(time, supply_vdd, vdd, window_start, window_stop)
@@ -223,8 +235,8 @@ def main():
     print(f"eye_height_mv = {result.height_mv:.2f}")
     print(f"eye_width_ui = {result.width_ui:.3f}")
     print(f"pj_per_bit = {joules / COMPARED * 1e12:.4f}")
-    print(f"cpu_s_per_bit = {cpu / len(sent):.3f}")
-    print(f"simulated_bits = {len(sent)}")
+    print(f"cpu_s_per_bit = {cpu / (t_stop / UI):.3f}")
+    print(f"simulated_ui = {t_stop / UI:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,425 @@
+driver_tb : both driver sides into 100 ohm, impedance, FFE and release
+* ---------------------------------------------------------------
+* driver_tb.sp : both driver sides into 100 ohm differential
+* ---------------------------------------------------------------
+.include header.spice
+.include spice/tapsel.sp
+.include spice/predrv.sp
+.include spice/sst_leg.sp
+.include spice/drv_side.sp
+.include spice/pad.sp
+.include spice/decap.sp
+
+* ---- source buffers -----------------------------------------------
+* Two inverters of about the qmux output strength give the data real
+* edges and a real source impedance.
+.subckt databuf a y vdd vss
+Nn1      m a vss vss  nmos_rvt l=21n nfin=2
+Np1      m a vdd vdd  pmos_rvt l=21n nfin=2
+Nn2      y m vss vss  nmos_rvt l=21n nfin=4
+Np2      y m vdd vdd  pmos_rvt l=21n nfin=4
+.ends databuf
+
+* ---- supplies -----------------------------------------------------
+Vdd      vdd  0 {vdd}
+Lpkg     vdd  vpk 0.3n
+Rpkg     vpk  vddd 0.5
+Xdecap   vddd 0 decap
+
+* ---- data ---------------------------------------------------------
+* Group g toggles alone at 0.3 + 0.6 g ns, then all groups step
+* together at 2.7 ns and 3.2 ns, then a 1010 pattern runs from 3.7 ns.
+* The dc values put side P high for the operating points.
+.param tr=10p ui=62.5p
+Vsp0     sp0 0 dc {vdd} pwl(0 0 300p 0 {300p+tr} {vdd} 600p {vdd} {600p+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
+Vsp1     sp1 0 dc {vdd} pwl(0 0 900p 0 {900p+tr} {vdd} 1.2n {vdd} {1.2n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
+Vsp2     sp2 0 dc {vdd} pwl(0 0 1.5n 0 {1.5n+tr} {vdd} 1.8n {vdd} {1.8n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
+Vsp3     sp3 0 dc {vdd} pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 2.4n {vdd} {2.4n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
+Vsn0     sn0 0 dc 0 pwl(0 {vdd} 300p {vdd} {300p+tr} 0 600p 0 {600p+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
+Vsn1     sn1 0 dc 0 pwl(0 {vdd} 900p {vdd} {900p+tr} 0 1.2n 0 {1.2n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
+Vsn2     sn2 0 dc 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tr} 0 1.8n 0 {1.8n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
+Vsn3     sn3 0 dc 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 2.4n 0 {2.4n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
+Vpostp   spp 0 dc {vdd}
+Vpostn   spn 0 dc 0
+
+* The buffers invert twice, so each input follows its source.
+Xbmp0    sp0 mainp0 vdd 0 databuf
+Xbmp1    sp1 mainp1 vdd 0 databuf
+Xbmp2    sp2 mainp2 vdd 0 databuf
+Xbmp3    sp3 mainp3 vdd 0 databuf
+Xbmn0    sn0 mainn0 vdd 0 databuf
+Xbmn1    sn1 mainn1 vdd 0 databuf
+Xbmn2    sn2 mainn2 vdd 0 databuf
+Xbmn3    sn3 mainn3 vdd 0 databuf
+Xbpp     spp postp  vdd 0 databuf
+Xbpn     spn postn  vdd 0 databuf
+
+* ---- static codes -------------------------------------------------
+Vsel1    sel1  0 dc 0
+Vsel2    sel2  0 dc 0
+Vsel3    sel3  0 dc 0
+Vsel4    sel4  0 dc 0
+Vsel5    sel5  0 dc 0
+Vsel6    sel6  0 dc 0
+Vsel7    sel7  0 dc 0
+Vsel8    sel8  0 dc 0
+Vselb1   selb1 0 dc {vdd}
+Vselb2   selb2 0 dc {vdd}
+Vselb3   selb3 0 dc {vdd}
+Vselb4   selb4 0 dc {vdd}
+Vselb5   selb5 0 dc {vdd}
+Vselb6   selb6 0 dc {vdd}
+Vselb7   selb7 0 dc {vdd}
+Vselb8   selb8 0 dc {vdd}
+Vpc0     pcb0  0 dc 0
+Vpc1     pcb1  0 dc 0
+Vpc2     pcb2  0 dc 0
+Vpc3     pcb3  0 dc 0
+Vpc4     pcb4  0 dc 0
+Vpc5     pcb5  0 dc 0
+Vpc6     pcb6  0 dc 0
+Vnc0     nc0   0 dc 0
+Vnc1     nc1   0 dc 0
+Vnc2     nc2   0 dc 0
+Vnc3     nc3   0 dc 0
+Vnc4     nc4   0 dc 0
+Vnc5     nc5   0 dc 0
+Vnc6     nc6   0 dc 0
+Vhigh    high  0 dc {vdd}
+
+* ---- driver, pads and load ----------------------------------------
+* Release codes 0 to 3 for groups 0 to 3.
+Xsidep   mainp0 mainp1 mainp2 mainp3 postp postp postp postp
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
++ pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
++ 0 0 high 0 0 high high high padp vddd 0 drv_side
+Xsiden   mainn0 mainn1 mainn2 mainn3 postn postn postn postn
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
++ pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
++ 0 0 high 0 0 high high high padn vddd 0 drv_side
+Xpadp    padp 0 pad
+Xpadn    padn 0 pad
+Rloadp   padp cm 50
+Rloadn   padn cm 50
+
+* A 1 Gohm shunt holds the floating switched-load and stack nodes. Gmin
+* stepping stays on, because source stepping alone failed on some codes
+* and FFE states.
+.option rshunt=1e9
+
+.control
+* ---- code sweep at the DC output level ----------------------------
+* Side P drives high and side N low, so P shows the pull-up and N the
+* pull-down. pcode and ncode step together from 0 to 127.
+op
+setplot const
+let vsup = op1.v(vdd)
+let zpu = vector(128)
+let zpd = vector(128)
+let code = 0
+while code < 128
+  let bit = floor(code/1) - 2*floor(code/2)
+  let level = vsup*(1 - bit)
+  alter vpc0 dc = $&level
+  let bit = floor(code/1) - 2*floor(code/2)
+  let level = vsup*bit
+  alter vnc0 dc = $&level
+  let bit = floor(code/2) - 2*floor(code/4)
+  let level = vsup*(1 - bit)
+  alter vpc1 dc = $&level
+  let bit = floor(code/2) - 2*floor(code/4)
+  let level = vsup*bit
+  alter vnc1 dc = $&level
+  let bit = floor(code/4) - 2*floor(code/8)
+  let level = vsup*(1 - bit)
+  alter vpc2 dc = $&level
+  let bit = floor(code/4) - 2*floor(code/8)
+  let level = vsup*bit
+  alter vnc2 dc = $&level
+  let bit = floor(code/8) - 2*floor(code/16)
+  let level = vsup*(1 - bit)
+  alter vpc3 dc = $&level
+  let bit = floor(code/8) - 2*floor(code/16)
+  let level = vsup*bit
+  alter vnc3 dc = $&level
+  let bit = floor(code/16) - 2*floor(code/32)
+  let level = vsup*(1 - bit)
+  alter vpc4 dc = $&level
+  let bit = floor(code/16) - 2*floor(code/32)
+  let level = vsup*bit
+  alter vnc4 dc = $&level
+  let bit = floor(code/32) - 2*floor(code/64)
+  let level = vsup*(1 - bit)
+  alter vpc5 dc = $&level
+  let bit = floor(code/32) - 2*floor(code/64)
+  let level = vsup*bit
+  alter vnc5 dc = $&level
+  let bit = floor(code/64) - 2*floor(code/128)
+  let level = vsup*(1 - bit)
+  alter vpc6 dc = $&level
+  let bit = floor(code/64) - 2*floor(code/128)
+  let level = vsup*bit
+  alter vnc6 dc = $&level
+  op
+  let iload = (v(padp) - v(padn))/100
+  let zpu[code] = (v(vddd) - v(padp))/iload
+  let zpd[code] = v(padn)/iload
+  destroy
+  let code = code + 1
+end
+
+* ---- codes nearest 50 ohm -----------------------------------------
+setplot const
+let errpu = abs(zpu - 50)
+let errpd = abs(zpd - 50)
+let code_pu_50 = 0
+let code_pd_50 = 0
+let code = 0
+while code < 128
+  if errpu[code] < errpu[code_pu_50]
+    let code_pu_50 = code
+  end
+  if errpd[code] < errpd[code_pd_50]
+    let code_pd_50 = code
+  end
+  let code = code + 1
+end
+let z_pu_ohm = zpu[code_pu_50]
+let z_pd_ohm = zpd[code_pd_50]
+let z_pu_code0_ohm = zpu[0]
+let z_pu_code127_ohm = zpu[127]
+let z_pd_code0_ohm = zpd[0]
+let z_pd_code127_ohm = zpd[127]
+
+* Impedance must fall at every code step.
+let steppu = zpu[0,126] - zpu[1,127]
+let steppd = zpd[0,126] - zpd[1,127]
+let min_step_pu_ohm = vecmin(steppu)
+let min_step_pd_ohm = vecmin(steppd)
+let max_step_pu_pct = 100*vecmax(steppu/zpu[1,127])
+let max_step_pd_pct = 100*vecmax(steppd/zpd[1,127])
+print code_pu_50 code_pd_50 z_pu_ohm z_pd_ohm
+print z_pu_code0_ohm z_pu_code127_ohm z_pd_code0_ohm z_pd_code127_ohm
+print min_step_pu_ohm min_step_pd_ohm max_step_pu_pct max_step_pd_pct
+
+* ---- de-emphasis from settled levels ------------------------------
+let settled = vector(6)
+let bit = floor(code_pu_50/1) - 2*floor(code_pu_50/2)
+let level = vsup*(1 - bit)
+alter vpc0 dc = $&level
+let bit = floor(code_pd_50/1) - 2*floor(code_pd_50/2)
+let level = vsup*bit
+alter vnc0 dc = $&level
+let bit = floor(code_pu_50/2) - 2*floor(code_pu_50/4)
+let level = vsup*(1 - bit)
+alter vpc1 dc = $&level
+let bit = floor(code_pd_50/2) - 2*floor(code_pd_50/4)
+let level = vsup*bit
+alter vnc1 dc = $&level
+let bit = floor(code_pu_50/4) - 2*floor(code_pu_50/8)
+let level = vsup*(1 - bit)
+alter vpc2 dc = $&level
+let bit = floor(code_pd_50/4) - 2*floor(code_pd_50/8)
+let level = vsup*bit
+alter vnc2 dc = $&level
+let bit = floor(code_pu_50/8) - 2*floor(code_pu_50/16)
+let level = vsup*(1 - bit)
+alter vpc3 dc = $&level
+let bit = floor(code_pd_50/8) - 2*floor(code_pd_50/16)
+let level = vsup*bit
+alter vnc3 dc = $&level
+let bit = floor(code_pu_50/16) - 2*floor(code_pu_50/32)
+let level = vsup*(1 - bit)
+alter vpc4 dc = $&level
+let bit = floor(code_pd_50/16) - 2*floor(code_pd_50/32)
+let level = vsup*bit
+alter vnc4 dc = $&level
+let bit = floor(code_pu_50/32) - 2*floor(code_pu_50/64)
+let level = vsup*(1 - bit)
+alter vpc5 dc = $&level
+let bit = floor(code_pd_50/32) - 2*floor(code_pd_50/64)
+let level = vsup*bit
+alter vnc5 dc = $&level
+let bit = floor(code_pu_50/64) - 2*floor(code_pu_50/128)
+let level = vsup*(1 - bit)
+alter vpc6 dc = $&level
+let bit = floor(code_pd_50/64) - 2*floor(code_pd_50/128)
+let level = vsup*bit
+alter vnc6 dc = $&level
+alter vsel1 dc = 0
+alter vselb1 dc = $&vsup
+alter vsel2 dc = 0
+alter vselb2 dc = $&vsup
+alter vsel3 dc = 0
+alter vselb3 dc = $&vsup
+alter vsel4 dc = 0
+alter vselb4 dc = $&vsup
+alter vsel5 dc = 0
+alter vselb5 dc = $&vsup
+alter vsel6 dc = 0
+alter vselb6 dc = $&vsup
+alter vsel7 dc = 0
+alter vselb7 dc = $&vsup
+alter vsel8 dc = 0
+alter vselb8 dc = $&vsup
+alter vpostp dc = $&vsup
+alter vpostn dc = 0
+op
+let settled[0] = v(padp) - v(padn)
+destroy
+alter vpostp dc = 0
+alter vpostn dc = $&vsup
+op
+let settled[1] = v(padp) - v(padn)
+destroy
+let deemph_code0_db = 20*log10(settled[0]/settled[1])
+let swing_code0_mvpp = 2000*settled[0]
+alter vsel1 dc = $&vsup
+alter vselb1 dc = 0
+alter vsel2 dc = $&vsup
+alter vselb2 dc = 0
+alter vsel3 dc = $&vsup
+alter vselb3 dc = 0
+alter vsel4 dc = $&vsup
+alter vselb4 dc = 0
+alter vsel5 dc = 0
+alter vselb5 dc = $&vsup
+alter vsel6 dc = 0
+alter vselb6 dc = $&vsup
+alter vsel7 dc = 0
+alter vselb7 dc = $&vsup
+alter vsel8 dc = 0
+alter vselb8 dc = $&vsup
+alter vpostp dc = $&vsup
+alter vpostn dc = 0
+op
+let settled[2] = v(padp) - v(padn)
+destroy
+alter vpostp dc = 0
+alter vpostn dc = $&vsup
+op
+let settled[3] = v(padp) - v(padn)
+destroy
+let deemph_code4_db = 20*log10(settled[2]/settled[3])
+let swing_code4_mvpp = 2000*settled[2]
+alter vsel1 dc = $&vsup
+alter vselb1 dc = 0
+alter vsel2 dc = $&vsup
+alter vselb2 dc = 0
+alter vsel3 dc = $&vsup
+alter vselb3 dc = 0
+alter vsel4 dc = $&vsup
+alter vselb4 dc = 0
+alter vsel5 dc = $&vsup
+alter vselb5 dc = 0
+alter vsel6 dc = $&vsup
+alter vselb6 dc = 0
+alter vsel7 dc = $&vsup
+alter vselb7 dc = 0
+alter vsel8 dc = $&vsup
+alter vselb8 dc = 0
+alter vpostp dc = $&vsup
+alter vpostn dc = 0
+op
+let settled[4] = v(padp) - v(padn)
+destroy
+alter vpostp dc = 0
+alter vpostn dc = $&vsup
+op
+let settled[5] = v(padp) - v(padn)
+destroy
+let deemph_code8_db = 20*log10(settled[4]/settled[5])
+let swing_code8_mvpp = 2000*settled[4]
+print deemph_code0_db deemph_code4_db deemph_code8_db swing_code0_mvpp
+
+* ---- transient at FFE code 0 ------------------------------------------
+alter vsel1 dc = 0
+alter vselb1 dc = $&vsup
+alter vsel2 dc = 0
+alter vselb2 dc = $&vsup
+alter vsel3 dc = 0
+alter vselb3 dc = $&vsup
+alter vsel4 dc = 0
+alter vselb4 dc = $&vsup
+alter vsel5 dc = 0
+alter vselb5 dc = $&vsup
+alter vsel6 dc = 0
+alter vselb6 dc = $&vsup
+alter vsel7 dc = 0
+alter vselb7 dc = $&vsup
+alter vsel8 dc = 0
+alter vselb8 dc = $&vsup
+alter vpostp dc = 0
+alter vpostn dc = $&vsup
+tran 1p 5n 0 1p
+let vdiff = v(padp) - v(padn)
+let half = vsup/2
+meas tran vbefore0 find vdiff at=0.290n
+meas tran vafter0 find vdiff at=0.580n
+let mid = (vbefore0 + vafter0)/2
+meas tran tin0 when v(mainp0)=$&half rise=1 from=0.250n
+meas tran tpad0 when vdiff=$&mid rise=1 from=0.250n
+meas tran tmain0 when v(xsidep.g0main_gate)=$&half fall=1 from=0.250n
+meas tran tffe0 when v(xsidep.g0ffe1_gate)=$&half fall=1 from=0.250n
+let delay_g0_ps = 1e12*(tpad0 - tin0)
+let ffe_skew_g0_ps = 1e12*(tffe0 - tmain0)
+meas tran vbefore1 find vdiff at=0.890n
+meas tran vafter1 find vdiff at=1.180n
+let mid = (vbefore1 + vafter1)/2
+meas tran tin1 when v(mainp1)=$&half rise=1 from=0.850n
+meas tran tpad1 when vdiff=$&mid rise=1 from=0.850n
+meas tran tmain1 when v(xsidep.g1main_gate)=$&half fall=1 from=0.850n
+meas tran tffe1 when v(xsidep.g1ffe2_gate)=$&half fall=1 from=0.850n
+let delay_g1_ps = 1e12*(tpad1 - tin1)
+let ffe_skew_g1_ps = 1e12*(tffe1 - tmain1)
+meas tran vbefore2 find vdiff at=1.490n
+meas tran vafter2 find vdiff at=1.780n
+let mid = (vbefore2 + vafter2)/2
+meas tran tin2 when v(mainp2)=$&half rise=1 from=1.450n
+meas tran tpad2 when vdiff=$&mid rise=1 from=1.450n
+meas tran tmain2 when v(xsidep.g2main_gate)=$&half fall=1 from=1.450n
+meas tran tffe2 when v(xsidep.g2ffe3_gate)=$&half fall=1 from=1.450n
+let delay_g2_ps = 1e12*(tpad2 - tin2)
+let ffe_skew_g2_ps = 1e12*(tffe2 - tmain2)
+meas tran vbefore3 find vdiff at=2.090n
+meas tran vafter3 find vdiff at=2.380n
+let mid = (vbefore3 + vafter3)/2
+meas tran tin3 when v(mainp3)=$&half rise=1 from=2.050n
+meas tran tpad3 when vdiff=$&mid rise=1 from=2.050n
+meas tran tmain3 when v(xsidep.g3main_gate)=$&half fall=1 from=2.050n
+meas tran tffe3 when v(xsidep.g3ffe4_gate)=$&half fall=1 from=2.050n
+let delay_g3_ps = 1e12*(tpad3 - tin3)
+let ffe_skew_g3_ps = 1e12*(tffe3 - tmain3)
+let gap_01_ps = delay_g1_ps - delay_g0_ps
+let gap_12_ps = delay_g2_ps - delay_g1_ps
+let gap_23_ps = delay_g3_ps - delay_g2_ps
+let spread_ps = delay_g3_ps - delay_g0_ps
+print delay_g0_ps delay_g1_ps delay_g2_ps delay_g3_ps
+print gap_01_ps gap_12_ps gap_23_ps spread_ps
+print ffe_skew_g0_ps ffe_skew_g1_ps ffe_skew_g2_ps ffe_skew_g3_ps
+
+* ---- edge at the pad ----------------------------------------------
+meas tran vlow find vdiff at=2.69n
+meas tran vhigh find vdiff at=3.19n
+let v20 = vlow + 0.2*(vhigh - vlow)
+let v80 = vlow + 0.8*(vhigh - vlow)
+meas tran t20r when vdiff=$&v20 rise=1 from=2.7n
+meas tran t80r when vdiff=$&v80 rise=1 from=2.7n
+meas tran t80f when vdiff=$&v80 fall=1 from=3.2n
+meas tran t20f when vdiff=$&v20 fall=1 from=3.2n
+let rise_20_80_ps = 1e12*(t80r - t20r)
+let fall_80_20_ps = 1e12*(t20f - t80f)
+let swing_tran_mvpp = 2000*(vhigh - vlow)/2
+print rise_20_80_ps fall_80_20_ps swing_tran_mvpp
+
+* ---- driver supply ------------------------------------------------
+meas tran idd_static find i(vdd) at=3.19n
+meas tran idd_1010 avg i(vdd) from=4n to=5n
+meas tran vddd_max max v(vddd) from=4n to=5n
+meas tran vddd_min min v(vddd) from=4n to=5n
+let idd_static_ma = -1000*idd_static
+let idd_1010_ma = -1000*idd_1010
+let vddd_pp_1010_mv = 1000*(vddd_max - vddd_min)
+print idd_static_ma idd_1010_ma vddd_pp_1010_mv
+.endc
+.end
