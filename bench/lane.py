@@ -38,7 +38,7 @@ FLIGHT      = 1.21e-9                # channel delay, pad to pad
 COMPARED    = 254
 WORDS       = 37                     # 296 bits: 39 settling, 254 compared, 3 spare
 LATENCY_MAX = 40                     # UI from launch to the far end that the run leaves room for
-STEP        = 1e-12
+STEP        = 2e-12                # largest step; the edges set smaller ones
 
 # ---------------------------------------------------------------------------
 # First-cut codes, fixed until the model chooses them
@@ -142,9 +142,12 @@ def deck(env, sent, launches, t_stop):
         "Xchn padn farn channel",
         "Xfar farp farn farend",
         "",
-        "* the dynamic flops' held nodes need a leakage path for the operating point",
+        "* The operating point of the dynamic flops fails under KLU, so the run starts",
+        "* from rest with the supply charged and the reset held, and settles in the",
+        "* reset cycles and the two tank time constants before any bit is compared.",
         ".option rshunt=1e9 klu",
-        f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e}",
+        ".ic v(vddd)={vdd} v(vpkg)={vdd}",
+        f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e} uic",
         ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2)",
         ".control",
         "set wr_singlescale",
@@ -177,8 +180,11 @@ def run_ngspice(folder):
 
 def energy(time, current, vdd, start, stop):
     """Energy that an ideal supply delivers between two times, in joules."""
-    keep = (time >= start) & (time <= stop)
-    return -vdd * np.trapezoid(current[keep], time[keep])
+    if not time[0] <= start < stop <= time[-1]:
+        raise SystemExit("lane: the energy window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return -vdd * np.trapezoid(np.interp(grid, time, current), grid)
 
 
 def main():
