@@ -5,7 +5,10 @@ CONFIG  := signoff/gert.toml
 PYTHON  := python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup lane test unit signoff plots clean
+CORNER  ?= tt
+BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
+
+.PHONY: setup lane test unit signoff plots blocks clean
 
 setup:
 	bash tools/setup.sh
@@ -26,6 +29,12 @@ signoff:
 plots: setup
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+
+# every block bench at one corner, each in its own run folder
+blocks: setup
+	for deck in $(BLOCKS); do \
+	    bench/run_deck.sh bench/$$deck.sp $(CORNER) build/run/$$deck/$(CORNER) || exit 1; \
+	done
 
 clean:
 	rm -rf build

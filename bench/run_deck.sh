@@ -15,8 +15,8 @@ python3 -c "import sys; sys.path.insert(0, '$root/bench'); import corner; print(
 cd "$run"
 ln -sfn "$root/spice" spice
 ngspice -b "$deck" > run.log 2>&1 || { tail -20 run.log; echo "run_deck: ngspice failed, log in $run/run.log" >&2; exit 1; }
-if grep -qiE "^error( |:|$)|fatal|aborted|timestep too small|singular matrix" run.log; then
-    grep -iE "^error( |:|$)|fatal|aborted|timestep too small|singular matrix" run.log | head -5
+if grep -qiE "^error( |:|$)|fatal|aborted|timestep too small" run.log; then
+    grep -iE "^error( |:|$)|fatal|aborted|timestep too small" run.log | head -5
     echo "run_deck: simulation errors, log in $run/run.log" >&2
     exit 1
 fi

@@ -128,8 +128,9 @@ The following table lists the findings of the first review.
 ================
 
 A second reading of the plan and the specification found the cases below, again by hand. Each
-is entered here with the outcome of this project's own check. None of the parts that these
-cases touch is complete yet, so each rule is written into the pending row of its part.
+was then checked here by the shortest run that could show it, where the blocks exist. None of the
+parts that these cases touch is complete yet, so each rule is also written into the pending row
+of its part.
 
 .. list-table::
    :header-rows: 1
@@ -148,14 +149,17 @@ cases touch is complete yet, so each rule is written into the pending row of its
        runs out of range.
      - PU replica joined to the PD replica through an on-die 400 ohm resistor, its midpoint
        compared with vdd/2. Comparator offset rebudgeted at vdd/800 per 1 %.
-     - replica bench at every corner (both sides balance inside the code range)
-     - pending (replica not built)
+     - bench/review_replica_bias.sp at tt and ss_hot: the stack reaches 147 mV against 175 mV at
+       tt and carries 0.55 mA of 0.875 mA; the 400 ohm split balances at ncode 24 (tt) and 88
+       (ss_hot). Replica bench at every corner to follow.
+     - held; pending (replica not built)
    * - DR16
      - serious
      - With 0.2 mV rms of comparator noise, re-reading the final code and the next one fails to
        flip on about one search in six, so cal_fail is raised on good parts.
      - End check three codes below and three above the final code, clamped to 0 and 127.
-     - logic-bench case with a noisy comparator in comp_rn
+     - logic-bench case with a noisy comparator in comp_rn (not run: zcal and the model are not
+       built)
      - pending (zcal not built)
    * - DR17
      - serious
@@ -164,8 +168,10 @@ cases touch is complete yet, so each rule is written into the pending row of its
        about 45 mVpp with the typical table.
      - ibal built from leg units trimmed by pcode and ncode, with one table at all corners in
        the model and the bounce bench.
-     - bounce bench at ff with the typical table
-     - open (the first-cut ibal is untrimmed)
+     - bench/ibal_tb.sp at tt, ss_hot and ff_cold: pattern 00 at code 4 draws 1.80, 1.33 and
+       2.41 mA, so the untrimmed sink moves by -26 % and +34 % over corners. Bounce bench at ff
+       with the typical table to follow.
+     - held; open (the first-cut ibal is untrimmed)
    * - DR18
      - serious
      - No run checks the routed RTL's d8 timing into ser84. At the slow corner data can arrive
@@ -173,7 +179,7 @@ cases touch is complete yet, so each rule is written into the pending row of its
        slack.
      - An output constraint on d8 of 250 ps less ser84's setup from the clk2 port with the
        propagated tree; the lane drives d8 at the flow's earliest and latest arrival.
-     - flow slack on d8; lane at both arrival times
+     - flow slack on d8; lane at both arrival times (not run: the flow is not built)
      - pending (flow not built)
    * - DR19
      - serious
@@ -181,5 +187,7 @@ cases touch is complete yet, so each rule is written into the pending row of its
        towards saturation and the driver reaches about 62 ohm at ss_cold.
      - rl at FFE codes 0 and 8, on transition and steady levels of both polarities, worst
        printed.
-     - rl bench at every corner
-     - pending (rl bench not built)
+     - bench/review_rl_state.sp at tt and ss_cold: on a steady bit at code 8 the single-ended
+       impedance at 10 MHz rises from 52.5 to 60.5 ohm (ss_cold), but the return loss implied at
+       8 GHz is still 9.0 dB because the pad dominates there. rl bench at codes 0 and 8 to follow.
+     - impedance rise held, row not broken; pending (rl bench not built)

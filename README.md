@@ -27,7 +27,31 @@ in signoff/pending.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the transistor lane (schematic, not extracted) at the typical corner
+(tt, 0.70 V, 25 C), run by `make lane`, which is `signoff sim signoff/gert.toml lane --corner tt`
+on bench/lane.py. The lane carries PRBS7 from the eight 2 Gb/s streams into ser84, through every
+block of the data path as transistors, both pads and both sides of the channel, into the far-end
+termination. Its first-cut codes are FFE code 8, pcode 37, ncode 40, release codes 0 to 3 for
+groups 0 to 3, and ibal codes 3, 0, 4 and 1 for the patterns 00, 01, 10 and 11.
+
+| Figure | Value | Source |
+|--------|-------|--------|
+| Bit errors | 0 of 254 compared bits | schematic, lane at tt |
+| Compared bits | 254, after the latency and two tank time constants (39 UI) | schematic, lane at tt |
+| Latency, RTL launch to far-end sampling point | 32.37 UI | schematic, lane at tt |
+| Far-end eye height | 87.35 mVppd | schematic, lane at tt |
+| Far-end eye width | 0.580 UI | schematic, lane at tt |
+| Energy, 8:4 stage to the pads, clocks included | 0.304 pJ/bit | schematic, lane at tt |
+| CPU time | 1.31 CPU s per simulated UI (350 UI, one ngspice thread) | the same run |
+| Eye with every wire load doubled | 57.67 mVppd, 0.480 UI, 0 errors | schematic, lane at tt, wire_scale 2 |
+
+The lane's largest time step is 2 ps. The same deck run at tt with a 1 ps step gave 88.34 mVppd,
+0.584 UI, a latency of 32.34 UI and no errors, so the step moves the eye by about 1 mV. The
+channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC in
+tests/test_channel.py); doc/img/channel_loss.png plots it and doc/img/eye_tt.png the eye above.
+
+Only the typical corner is closed. The lane also runs at the four extreme corners in
+`signoff run`, and those rows stay in signoff/pending with their figures.
 
 ## 3. Commands
 
@@ -40,6 +64,8 @@ Two commands do everything on a fresh machine of this kind, each installing what
 | `make test` | Runs the unit tests, then `signoff run signoff/gert.toml` |
 
 `make plots` redraws the PNGs in doc/img from the channel and the last typical-corner lane run.
+`make blocks CORNER=ss_hot` runs every block bench in bench/ at one corner, each in a run folder
+of its own under build/run/.
 
 ## 4. Sign-off
 
