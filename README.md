@@ -42,7 +42,7 @@ groups 0 to 3, and ibal codes 3, 0, 4 and 1 for the patterns 00, 01, 10 and 11.
 | Far-end eye height | 87.35 mVppd | schematic, lane at tt |
 | Far-end eye width | 0.580 UI | schematic, lane at tt |
 | Energy, 8:4 stage to the pads, clocks included | 0.304 pJ/bit | schematic, lane at tt |
-| CPU time | 1.31 CPU s per simulated UI (350 UI, one ngspice thread) | the same run |
+| CPU time | 1.31 CPU s per simulated UI (350 UI, one ngspice thread); 1.56 in `make test`, where seven lane runs share the machine | the same run; `signoff run` in CI |
 | Eye with every wire load doubled | 57.67 mVppd, 0.480 UI, 0 errors | schematic, lane at tt, wire_scale 2 |
 
 The lane's largest time step is 2 ps. The same deck run at tt with a 1 ps step gave 88.34 mVppd,
@@ -51,7 +51,9 @@ channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspic
 tests/test_channel.py); doc/img/channel_loss.png plots it and doc/img/eye_tt.png the eye above.
 
 Only the typical corner is closed. The lane also runs at the four extreme corners in
-`signoff run`, and those rows stay in signoff/pending with their figures.
+`signoff run` with the same codes: ss_cold, ff_hot and ff_cold compare 254 bits with no error
+(48.1, 112.2 and 125.3 mVppd), while ss_hot makes 2 errors with a closed eye. Those rows stay in
+signoff/pending with their figures.
 
 ## 3. Commands
 
