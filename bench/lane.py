@@ -157,7 +157,7 @@ def deck(env, sent, launches, t_stop):
         ".endc",
         ".end",
     ]
-    return "\n".join(text) + "\n", release
+    return "\n".join(text) + "\n"
 
 
 def run_ngspice(folder):
@@ -194,7 +194,6 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     sent = prbs.prbs7(8 * WORDS)
-    release = CLOCK_START + RESET_CYCLES * CLOCK4 + CLOCK4 / 2
     first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
     launches = first_ck2_rise + RTL_LAUNCH + np.arange(WORDS) * WORD2
     t_start = launches[0]
@@ -202,7 +201,7 @@ def main():
     first = math.ceil(settle / UI - 1e-9)
     t_stop = t_start + (first + COMPARED + LATENCY_MAX + 2) * UI
 
-    text, _ = deck(env, sent, launches, t_stop)
+    text = deck(env, sent, launches, t_stop)
     (folder / "lane.sp").write_text(text)
     for name, value in CODES.items():
         if isinstance(value, tuple):
