@@ -112,6 +112,7 @@ def deck(env, sent, launches, t_stop):
         f".include {ROOT}/spice/ser84.sp",
         f".include {ROOT}/spice/mux41.sp",
         f".include {ROOT}/spice/drv_side.sp",
+        f".include {ROOT}/spice/driver.sp",
         f".include {ROOT}/spice/gert_tx.sp",
         f".include {ROOT}/bench/channel.sp",
         "",

@@ -2,7 +2,7 @@
 * gert_tx.sp : transmitter slice, 8:4 stage to the pads
 * ---------------------------------------------------------------
 * Levels above the leaves only. Decks include the leaves, ser84.sp,
-* mux41.sp and drv_side.sp ahead of this file.
+* mux41.sp, drv_side.sp and driver.sp ahead of this file.
 
 .subckt gert_tx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1
 + padp padn
@@ -22,19 +22,13 @@ Xdiv2   ck2 ck2b rstb clk1 clk1b vdd vss div2
 Xser84  d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b q0 q1 q2 q3 vdd vss ser84
 Xmux41  q0 q1 q2 q3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 dm dmb dp dpb dn2 dn2b vdd vss mux41
 
-* ---- driver, pad p follows d[n] ---------------------------------
-XsideP  dm dm dm dm dpb dpb dpb dpb
+* ---- driver ----------------------------------------------------
+Xdrv    dm dmb dp dpb
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
 + pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
 + g0rel0 g0rel1 g1rel0 g1rel1 g2rel0 g2rel1 g3rel0 g3rel1
-+ padp vddd vss drv_side
-XsideN  dmb dmb dmb dmb dp dp dp dp
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
-+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
-+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
-+ g0rel0 g0rel1 g1rel0 g1rel1 g2rel0 g2rel1 g3rel0 g3rel1
-+ padn vddd vss drv_side
++ padp padn vddd vss driver
 
 * ---- current balancer, timed like a leg -------------------------
 * Copies of the tapsel and of a pre-driver at release code 1 line the
