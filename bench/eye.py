@@ -130,13 +130,22 @@ OVERLAP_MIN = 32        # bits
 FLAT_TOLERANCE = 1e-6   # V, equal openings or margins
 
 
-def latency(t, v, sent, ui, t_start, max_shift=64):
+class LatencyResult(NamedTuple):
+    shift_ui: int
+    agreement: float
+
+
+def best_latency(t, v, sent, ui, t_start, max_shift=64):
     """Whole UI from t_start to the best sampling point of bit 0.
 
     The waveform is sampled once a UI at 16 phases, and the signs are
     matched against the sent bits at every shift up to max_shift. Keep
     max_shift under the pattern period (127 for PRBS7) or a repeat of the
     pattern matches as well as the true shift.
+
+    A closed eye still returns its best shift with the share of bits that
+    agree there, so the caller can count the errors. Only a waveform that
+    is too short, or an open eye matched as well two UI away, raises.
     """
     t, v = np.asarray(t, float), np.asarray(v, float)
     sent = _bits(sent)
@@ -163,21 +172,27 @@ def latency(t, v, sent, ui, t_start, max_shift=64):
 
     # Ties in agreement go to the larger mean margin, which favours the eye
     # centre. A flat top still ties, so its middle decides the whole UI.
-    best_agreement = agreement.max()
+    best_agreement = float(agreement.max())
     margin = np.where(agreement == best_agreement, soft, -np.inf)
     tied = margin >= margin.max() - FLAT_TOLERANCE
     positions = np.add.outer((np.arange(COARSE_PHASES) + 0.5) / COARSE_PHASES, shifts)
     best = math.floor(positions[tied].mean())
-    if best_agreement < AGREE_MIN:
-        raise MeasurementError(f"no shift matches the sent bits: best {best_agreement:.3f} "
-                               f"at {best} UI, {AGREE_MIN} needed")
 
     # Neighbouring shifts can match too when the eye straddles the UI edge.
     rivals = [agreement[:, index].max() for index, shift in enumerate(shifts)
               if abs(shift - best) >= 2]
-    if rivals and max(rivals) > RIVAL_MAX:
+    if best_agreement >= AGREE_MIN and rivals and max(rivals) > RIVAL_MAX:
         raise MeasurementError(f"latency ambiguous: {best_agreement:.3f} at {best} UI "
                                f"against {max(rivals):.3f} elsewhere")
+    return LatencyResult(best, best_agreement)
+
+
+def latency(t, v, sent, ui, t_start, max_shift=64):
+    """best_latency's shift, which must match AGREE_MIN of the bits."""
+    best, agreement = best_latency(t, v, sent, ui, t_start, max_shift)
+    if agreement < AGREE_MIN:
+        raise MeasurementError(f"no shift matches the sent bits: best {agreement:.3f} "
+                               f"at {best} UI, {AGREE_MIN} needed")
     return best
 
 

@@ -195,6 +195,39 @@ class Latency(unittest.TestCase):
         self.assertEqual((errors, bits), (expected, COUNT))
         self.assertEqual(eye.eye(t, v, sent, UI, T_START, 23, SETTLE, COUNT).width_ui, 0)
 
+    def test_closed_eye_best_match(self):
+        # A second post-cursor larger than the margin closes the eye: every
+        # 0-0-1 and 1-1-0 bit lands on the wrong side, about a quarter of all.
+        sent = sent_bits()
+        signs = 2.0 * sent - 1.0
+        first, second = np.roll(signs, 1), np.roll(signs, 2)
+        first[0], second[:2] = -1.0, -1.0
+        levels = MAIN * signs + POST * first + 0.070 * second
+        t, v = waveform(levels, 23.0 - CENTRE_UI + 0.5)
+        with self.assertRaises(eye.MeasurementError):
+            eye.latency(t, v, sent, UI, T_START)
+        shift, agreement = eye.best_latency(t, v, sent, UI, T_START)
+        self.assertEqual(shift, 23)
+        self.assertLess(agreement, eye.AGREE_MIN)
+        self.assertGreater(agreement, 0.6)
+
+        window = sent[32:32 + COUNT]
+        before1, before2 = sent[31:31 + COUNT], sent[30:30 + COUNT]
+        expected = int(np.count_nonzero((before1 == before2) & (before1 != window)))
+        result = eye.eye(t, v, sent, UI, T_START, shift, SETTLE, COUNT)
+        errors, bits = eye.compare(t, v, sent, UI, T_START, shift, result.phase_ui,
+                                   SETTLE, COUNT)
+        self.assertEqual((errors, bits), (expected, COUNT))
+        self.assertGreater(errors, 40)
+        self.assertAlmostEqual(result.height_mv, 2e3 * (MAIN - POST - 0.070), delta=1.0)
+        self.assertEqual(result.width_ui, 0)
+
+    def test_closed_eye_garbled_still_fails(self):
+        sent = sent_bits()
+        t = np.linspace(0, 1e-9, 101)
+        with self.assertRaises(eye.MeasurementError):
+            eye.best_latency(t, np.zeros_like(t), sent, UI, T_START)
+
     def test_not_bits(self):
         t, v = waveform(levels_of(sent_bits()), 23.0)
         with self.assertRaises(eye.MeasurementError):
