@@ -5,7 +5,7 @@
 set -euo pipefail
 
 # debian packages
-apt_packages="make git rsync patch"
+apt_packages="make git rsync patch g++"
 missing=""
 for package in $apt_packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
@@ -25,4 +25,9 @@ command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 ngspice -v 2>&1 | grep -q "ngspice-45" || fail "ngspice 45 is needed (found: $(ngspice -v 2>&1 | grep -m1 -o 'ngspice-[0-9]*'))"
 [ -f "${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi" ] || fail "the ASAP7 BSIM-CMG model is missing under PDK_ROOT"
 command -v signoff >/dev/null || fail "signoff is not on PATH"
+command -v verilator >/dev/null || fail "verilator is not on PATH"
+verilator --version | grep -q "Verilator 5\." || fail "Verilator 5 is needed (found: $(verilator --version))"
+command -v iverilog >/dev/null && command -v vvp >/dev/null || fail "Icarus Verilog is not on PATH"
+command -v yosys >/dev/null || fail "yosys is not on PATH"
+yosys -p "help read_slang" >/dev/null 2>&1 || fail "yosys has no read_slang"
 echo "setup: ok"
