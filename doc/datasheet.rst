@@ -1,0 +1,312 @@
+==================================
+GERT Transmitter Slice Datasheet
+==================================
+
+GERT is a 16 Gb/s NRZ transmitter slice on ASAP7 at 0.7 V. It takes a 16-bit word at 1 GHz and
+drives a differential pad pair through a source-series-terminated driver of 32 legs a side, in
+four segment groups that are released a few picoseconds apart. The slice is calibrated against a
+1 % reference resistor through a replica and a StrongARM comparator.
+
+The logic block gert_logic runs on the 1 GHz word clock clk1, and its 16:8 serialiser runs on
+the 2 GHz clock clk2. It serialises the mission word or a PRBS7 or PRBS31 pattern onto eight
+2 Gb/s streams, calibrates the pull-up and pull-down impedance codes by binary search, holds the
+FFE, release and current-balance codes, and brings the driver up after reset. Calibration starts
+by itself once the reset is released.
+
+1. Pins
+=======
+
+The following table lists the pins of gert_logic. Every output leaves a flop except reg_rdata,
+which decodes reg_addr directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk1
+     - in
+     - 1
+     - 1 GHz word clock, divided from clk2
+   * - clk2
+     - in
+     - 1
+     - 2 GHz serialiser clock
+   * - por_n
+     - in
+     - 1
+     - Power-on reset, active low. It resets every flop at once and is released inside the
+       block two rising clk1 edges after it goes high.
+   * - reg_we
+     - in
+     - 1
+     - Register write strobe, taken on the rising edge of clk1
+   * - reg_addr
+     - in
+     - 5
+     - Register address
+   * - reg_wdata
+     - in
+     - 16
+     - Register write data
+   * - reg_rdata
+     - out
+     - 16
+     - Contents of the register at reg_addr. Unused bits and unmapped addresses read 0.
+   * - word
+     - in
+     - 16
+     - Mission data, taken on the rising edge of clk1. Bit 0 is sent first.
+   * - d8
+     - out
+     - 8
+     - Eight 2 Gb/s streams to ser84, launched on the rising edge of clk2. Stream j carries
+       bits j and j + 8 of each word, bit j in the first clk2 cycle of the word.
+   * - ffe_sel
+     - out
+     - 8
+     - FFE code as a thermometer, ffe_sel[k-1] high when the code is k or more
+   * - pcode
+     - out
+     - 7
+     - Pull-up trim code of the driver. Code 127 turns every trim unit on.
+   * - ncode
+     - out
+     - 7
+     - Pull-down trim code of the driver. Code 127 turns every trim unit on.
+   * - release_code
+     - out
+     - 8
+     - Release code, 2 bits a group, group 0 in [1:0]
+   * - ibal_code
+     - out
+     - 12
+     - Current-balance code, 3 bits for each pattern of (transition now, transition one bit
+       earlier). Patterns 00, 01, 10 and 11 sit in [2:0], [5:3], [8:6] and [11:9].
+   * - group_active
+     - out
+     - 4
+     - Group enables. A low bit holds its group idle with half of its legs up and half down.
+   * - cmp_clk
+     - out
+     - 1
+     - Comparator clock
+   * - rep_sel
+     - out
+     - 1
+     - Replica node at the comparator. Low selects the pull-up node against 3vdd/4 and high
+       selects the pull-down midpoint against vdd/2.
+   * - rep_pcode
+     - out
+     - 7
+     - Pull-up code of the replica and of its copy on the pull-down side
+   * - rep_ncode
+     - out
+     - 7
+     - Pull-down code of the replica
+   * - cmp_q, cmp_qb
+     - in
+     - 1 each
+     - Comparator SR latch outputs. cmp_q high means that the selected node is above its
+       reference. A decision is taken only while the two differ.
+   * - cal_done
+     - out
+     - 1
+     - High once a calibration has ended and its codes are loaded, whether it passed or failed
+   * - cal_fail
+     - out
+     - 1
+     - High when a calibration failed. It stays high until por_n is asserted, and while it is
+       high the driver takes the default codes unless the override is set.
+
+2. Register Map
+===============
+
+Registers are written on the rising edge of clk1 while reg_we is high and read back at once on
+reg_rdata. The driver takes the FFE, release, current-balance and impedance codes only while every
+group is idle, so a code written in mission is held in its register and reaches the driver the
+next time the groups are parked (mode idle or a calibration restart). The following table lists
+the registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 16 7 9 7 52
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x00
+     - CTRL
+     - [0]
+     - 0
+     - W
+     - Writing 1 restarts the calibration. The groups are parked one at a time first. Reads 0.
+   * -
+     -
+     - [1]
+     - 0
+     - RW
+     - Override. When set, the driver takes PCODE_OVERRIDE and NCODE_OVERRIDE instead of the
+       calibrated codes.
+   * - 0x01
+     - MODE
+     - [1:0]
+     - 0
+     - RW
+     - Data source: 0 mission word, 1 PRBS7, 2 PRBS31, 3 idle. Idle parks every group and sends
+       zeros. A PRBS starts from its all-ones seed each time it is selected.
+   * - 0x02
+     - FFE
+     - [3:0]
+     - 0
+     - RW
+     - FFE code, 0 to 8. A write above 8 is refused and leaves the code. An accepted write
+       loads IBAL from IBAL_TABLE at the new code.
+   * - 0x03
+     - RELEASE
+     - [7:0]
+     - 0xE4
+     - RW
+     - Release codes in the order of the release_code pin. The reset value gives groups 0 to 3
+       codes 0 to 3.
+   * - 0x04
+     - IBAL
+     - [11:0]
+     - 0x000
+     - RW
+     - Current-balance code in the order of the ibal_code pin
+   * - 0x05
+     - PCODE
+     - [6:0]
+     - 37
+     - R
+     - Pull-up code at the driver
+   * - 0x06
+     - NCODE
+     - [6:0]
+     - 40
+     - R
+     - Pull-down code at the driver
+   * - 0x07
+     - PCODE_OVERRIDE
+     - [6:0]
+     - 37
+     - RW
+     - Pull-up code used while the override is set
+   * - 0x08
+     - NCODE_OVERRIDE
+     - [6:0]
+     - 40
+     - RW
+     - Pull-down code used while the override is set
+   * - 0x09
+     - STATUS
+     - [0]
+     - 0
+     - R
+     - cal_done
+   * -
+     -
+     - [1]
+     - 0
+     - R
+     - cal_fail
+   * -
+     -
+     - [4:2]
+     - 0
+     - R
+     - Sequencer state
+   * -
+     -
+     - [7:5]
+     - 0
+     - R
+     - Sequencer state in which the first failure was seen
+   * -
+     -
+     - [10:8]
+     - 0
+     - R
+     - Cause of the first failure
+   * - 0x10 + k
+     - IBAL_TABLE[k]
+     - [11:0]
+     - 0x000
+     - RW
+     - Current-balance code for FFE code k, k = 0 to 8. Code 0 turns the balancer off.
+
+The default codes 37 and 40 give 50 ohm at the typical corner. They are loaded after a failed
+calibration and stay in use until reset.
+
+The sequencer states in STATUS are encoded as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - Value
+     - State
+     - Action
+   * - 0
+     - POWER_WAIT
+     - Waits 32 clk1 cycles after reset.
+   * - 1
+     - CAL_PU
+     - Pull-up search, with a time-out of 924 clk1 cycles
+   * - 2
+     - CAL_PD
+     - Pull-down search, with the same time-out
+   * - 3
+     - LOAD
+     - Loads the calibrated codes, or the default codes once a calibration has failed.
+   * - 4
+     - RELEASE
+     - Groups 0 to 3 leave idle one at a time, 4 clk1 cycles apart.
+   * - 5
+     - MISSION
+     - Every group drives.
+   * - 6
+     - PARK
+     - Groups 3 to 0 return to idle one at a time, 4 clk1 cycles apart.
+   * - 7
+     - IDLE
+     - Every group is idle.
+
+A comparator decision waits 8 clk1 cycles after each code change, then raises cmp_clk and takes
+cmp_q no earlier than 4 cycles later. After each 7-bit search the comparator is read twice three
+codes below the result and twice three codes above, clamped to 0 and 127. The failure causes are
+encoded as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Value
+     - Cause
+     - Condition
+   * - 0
+     - none
+     - No failure
+   * - 1
+     - decision time-out
+     - cmp_q equalled cmp_qb for 32 clk1 cycles after cmp_clk rose.
+   * - 2
+     - no flip
+     - The readings below and above the result agree. The comparator is stuck or the target
+       lies beyond the code range.
+   * - 3
+     - wrong flip
+     - The reading below the result is high and the one above is low.
+   * - 4
+     - unsteady
+     - The two readings at one end differ, as from an alternating comparator.
+   * - 5
+     - calibration time-out
+     - A search did not finish within its time-out.
