@@ -1,0 +1,218 @@
+// ---------------------------------------------------------------------------
+// model_tb.sv : FFE training, long PRBS31 run and lane waveform
+// ---------------------------------------------------------------------------
+module model_tb;
+  import rn_pkg::*;
+  import gert_pkg::*;
+
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam int POWER_UP_CYCLES = 4 * CAL_TIMEOUT_CYCLES + 1000;
+
+  // -------------------------------------------------------------------------
+  // Options
+  // -------------------------------------------------------------------------
+  string  mode_name     = "train";
+  real    noise_mv      = 1.0;      // far-end noise, rms
+  real    jitter_ps     = 1.0;      // sampling jitter, rms
+  real    cmp_offset_mv = 0.5;
+  real    cmp_noise_mv  = 0.2;
+  int     seed          = 1;
+  longint long_bits     = 1000000;
+
+  initial begin
+    void'($value$plusargs("mode=%s", mode_name));
+    void'($value$plusargs("noise_mv=%f", noise_mv));
+    void'($value$plusargs("jitter_ps=%f", jitter_ps));
+    void'($value$plusargs("cmp_offset_mv=%f", cmp_offset_mv));
+    void'($value$plusargs("cmp_noise_mv=%f", cmp_noise_mv));
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("long_bits=%d", long_bits));
+  end
+
+  // -------------------------------------------------------------------------
+  // Slice
+  // -------------------------------------------------------------------------
+  slice_rn u_slice (
+    .cmp_mode     (CMP_NORMAL),
+    .cmp_offset_v (cmp_offset_mv * 1.0e-3),
+    .cmp_noise_v  (cmp_noise_mv * 1.0e-3),
+    .cmp_seed     (seed),
+    .shift_pu_v   (0.0),
+    .shift_pd_v   (0.0),
+    .word         (16'h0000)
+  );
+
+  // -------------------------------------------------------------------------
+  // Lane chain
+  // -------------------------------------------------------------------------
+  logic       lane_clk   = 0;
+  logic       lane_data  = 0;
+  logic [7:0] lane_ffe   = '0;
+  logic [6:0] lane_pcode = '0;
+  logic [6:0] lane_ncode = '0;
+  real        lane_level [GROUPS];
+  real        lane_z_ohm;
+  real        lane_edge_s;
+  real        lane_delay_s [GROUPS];
+  int         lane_stable;
+  real        lane_far [PHASES];
+  real        lane_far_probe;
+  logic       lane_far_data;
+  int         lane_cursor;
+
+  drv_rn u_lane_drv (
+    .bit_clk      (lane_clk),
+    .data         (lane_data),
+    .ffe_sel      (lane_ffe),
+    .pcode        (lane_pcode),
+    .ncode        (lane_ncode),
+    .group_active (4'hf),
+    .level        (lane_level),
+    .z_ohm        (lane_z_ohm),
+    .edge_s       (lane_edge_s),
+    .delay_s      (lane_delay_s),
+    .stable_slots (lane_stable)
+  );
+
+  chan_rn u_lane_chan (
+    .bit_clk      (lane_clk),
+    .data         (lane_data),
+    .level        (lane_level),
+    .z_ohm        (lane_z_ohm),
+    .edge_s       (lane_edge_s),
+    .delay_s      (lane_delay_s),
+    .full         (1'b1),
+    .probe        (0.0),
+    .far          (lane_far),
+    .far_probe    (lane_far_probe),
+    .data_out     (lane_far_data),
+    .cursor       (lane_cursor)
+  );
+
+  // -------------------------------------------------------------------------
+  // Training and long run
+  // -------------------------------------------------------------------------
+  task automatic train();
+    bit     ok;
+    int     best;
+    real    height_v [FFE_CODES];
+    real    width_ui [FFE_CODES];
+    real    phase_ui [FFE_CODES];
+    longint bits;
+    longint errors;
+
+    u_slice.power_up(POWER_UP_CYCLES, ok);
+    if (!ok) $fatal(1, "model_tb: calibration did not end in %0d clk1 cycles", POWER_UP_CYCLES);
+
+    u_slice.sweep(best, height_v, width_ui, phase_ui, ok);
+    if (!ok) $fatal(1, "model_tb: the logic did not take an FFE code");
+
+    u_slice.drive_code(best, MODE_PRBS31, ok);
+    if (!ok) $fatal(1, "model_tb: the logic did not take FFE code %0d in PRBS31", best);
+    u_slice.long_run(long_bits, phase_ui[best], noise_mv * 1.0e-3, jitter_ps * 1.0e-12, seed,
+                     bits, errors);
+
+    $display("eye_height_mv = %.2f", height_v[best] * 1.0e3);
+    $display("eye_width_ui = %.3f", width_ui[best]);
+    $display("eye_phase_ui = %.3f", phase_ui[best]);
+    $display("cursor_ui = %0d", u_slice.cursor);
+    $display("bits = %0d", bits);
+    $display("errors = %0d", errors);
+    $display("ffe_code = %0d", best);
+    $display("pcode = %0d", u_slice.pcode);
+    $display("ncode = %0d", u_slice.ncode);
+    $display("cal_done = %0d", u_slice.cal_done);
+    $display("cal_fail = %0d", u_slice.cal_fail);
+    $display("noise_mv_rms = %.3f", noise_mv);
+    $display("jitter_ps_rms = %.3f", jitter_ps);
+    $display("cmp_offset_mv = %.3f", cmp_offset_mv);
+    $display("cmp_noise_mv_rms = %.3f", cmp_noise_mv);
+    $display("seed = %0d", seed);
+    for (int code = 0; code < FFE_CODES; code++)
+      $display("eye_code%0d_mv = %.2f", code, height_v[code] * 1.0e3);
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Lane waveform
+  // -------------------------------------------------------------------------
+  // The line holds the first bit before it and the last bit after it, so the
+  // waveform starts settled and runs a pulse length past the last bit.
+  task automatic lane();
+    string bits_path;
+    string wave_path;
+    int    ffe;
+    int    pcode;
+    int    ncode;
+    int    fd;
+    int    number = 0;
+    string line;
+    string fields[$];
+    logic  bits[$];
+    real   ui_s;
+    int    total;
+
+    if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "model_tb: lane mode needs +bits=FILE");
+    if (!$value$plusargs("wave=%s", wave_path)) $fatal(1, "model_tb: lane mode needs +wave=FILE");
+    if (!$value$plusargs("ffe=%d", ffe) || ffe < 0 || ffe >= FFE_CODES)
+      $fatal(1, "model_tb: lane mode needs +ffe=0..8");
+    if (!$value$plusargs("pcode=%d", pcode) || pcode < 0 || pcode >= CODES)
+      $fatal(1, "model_tb: lane mode needs +pcode=0..127");
+    if (!$value$plusargs("ncode=%d", ncode) || ncode < 0 || ncode >= CODES)
+      $fatal(1, "model_tb: lane mode needs +ncode=0..127");
+    lane_ffe   = 8'((9'd1 << ffe) - 9'd1);
+    lane_pcode = 7'(pcode);
+    lane_ncode = 7'(ncode);
+
+    fd = $fopen(bits_path, "r");
+    if (fd == 0) $fatal(1, "model_tb: cannot open %s", bits_path);
+    while ($fgets(line, fd) > 0) begin
+      number++;
+      split(line, fields);
+      if (fields.size() == 0) continue;
+      if (fields.size() != 1 || (fields[0] != "0" && fields[0] != "1"))
+        $fatal(1, "model_tb: %s:%0d is not a bit: %s", bits_path, number, line);
+      bits.push_back(fields[0] == "1");
+    end
+    $fclose(fd);
+    if (bits.size() < 2) $fatal(1, "model_tb: %s holds %0d bits", bits_path, bits.size());
+
+    fd = $fopen(wave_path, "w");
+    if (fd == 0) $fatal(1, "model_tb: cannot write %s", wave_path);
+    ui_s  = param("ui");
+    total = bits.size() + TAPS;
+    fork
+      forever #(ui_s * 1.0e12 / 2.0) lane_clk = ~lane_clk;
+    join_none
+
+    for (int slot = -TAPS; slot < total + 2; slot++) begin
+      @(posedge lane_clk);
+      if (slot >= 2)
+        for (int i = 0; i < PHASES; i++)
+          $fwrite(fd, "%.10e %.9e\n", ((slot - 2) * PHASES + i) * ui_s / PHASES, lane_far[i]);
+      @(negedge lane_clk);
+      lane_data = bits[(slot < 0) ? 0 : (slot >= bits.size()) ? bits.size() - 1 : slot];
+    end
+    $fclose(fd);
+
+    $display("lane_bits = %0d", bits.size());
+    $display("samples = %0d", total * PHASES);
+    $display("cursor_ui = %0d", lane_cursor);
+    $display("z_ohm = %.3f", lane_z_ohm);
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Run
+  // -------------------------------------------------------------------------
+  initial begin
+    #1;
+    case (mode_name)
+      "train": train();
+      "lane":  lane();
+      default: $fatal(1, "model_tb: unknown mode %s (train or lane)", mode_name);
+    endcase
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,135 @@
+// ---------------------------------------------------------------------------
+// rn_pkg.sv : parameter reader and shared types of the model
+// ---------------------------------------------------------------------------
+package rn_pkg;
+
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  // -------------------------------------------------------------------------
+  // Grid and sizes
+  // -------------------------------------------------------------------------
+  localparam int PHASES    = 32;     // far-end samples a UI
+  localparam int TAPS      = 66;     // pulse response length in UI
+  localparam int GROUPS    = 4;
+  localparam int CODES     = 128;
+  localparam int FFE_CODES = 9;
+
+  typedef enum logic [2:0] {
+    CMP_NORMAL,
+    CMP_STUCK0,
+    CMP_STUCK1,
+    CMP_ALTERNATE,
+    CMP_UNDECIDED
+  } cmp_mode_e;
+
+  // -------------------------------------------------------------------------
+  // Parameter file
+  // -------------------------------------------------------------------------
+  // Lines are "name index value" in SI units; '#' starts a comment line.
+  // Every fault in the file stops the run, so no figure is taken on a
+  // default or a zero.
+  string params_path;
+  bit    params_loaded;
+  real   params_value[string];
+
+  function automatic bit is_digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic bit is_space(byte c);
+    return c == " " || c == "\t" || c == "\n" || c == "\r";
+  endfunction
+
+  function automatic bit is_index(string text);
+    if (text.len() == 0 || text.len() > 6) return 0;
+    for (int i = 0; i < text.len(); i++)
+      if (!is_digit(text[i])) return 0;
+    return 1;
+  endfunction
+
+  // [+-] digits [. digits] [e [+-] digits], with a digit on one side of the point
+  function automatic bit is_real(string text);
+    int  i = 0;
+    int  digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      digits = 0;
+      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == text.len();
+  endfunction
+
+  function automatic void split(string line, ref string fields[$]);
+    int start = -1;
+    fields.delete();
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i == line.len() || is_space(line[i])) begin
+        if (start >= 0) fields.push_back(line.substr(start, i - 1));
+        start = -1;
+      end else if (start < 0) begin
+        start = i;
+      end
+    end
+  endfunction
+
+  function automatic void params_load();
+    int    fd;
+    int    number = 0;
+    string line;
+    string fields[$];
+    string key;
+    real   value;
+
+    if (params_loaded) return;
+    if (!$value$plusargs("params=%s", params_path))
+      $fatal(1, "params: no parameter file given (+params=FILE)");
+    fd = $fopen(params_path, "r");
+    if (fd == 0)
+      $fatal(1, "params: cannot open %s", params_path);
+
+    while ($fgets(line, fd) > 0) begin
+      number++;
+      split(line, fields);
+      if (fields.size() == 0 || fields[0][0] == "#") continue;
+      if (fields.size() != 3 || !is_index(fields[1]) || !is_real(fields[2]))
+        $fatal(1, "params %s:%0d: not 'name index value': %s", params_path, number, line);
+      key = $sformatf("%s %0d", fields[0], fields[1].atoi());
+      if (params_value.exists(key))
+        $fatal(1, "params %s:%0d: %s given twice", params_path, number, key);
+      void'($sscanf(fields[2], "%f", value));
+      params_value[key] = value;
+    end
+    $fclose(fd);
+
+    if (params_value.num() == 0)
+      $fatal(1, "params: %s holds no values", params_path);
+    params_loaded = 1;
+  endfunction
+
+  function automatic real param(string name, int index = 0);
+    string key;
+    params_load();
+    key = $sformatf("%s %0d", name, index);
+    if (!params_value.exists(key))
+      $fatal(1, "params: %s has no %s", params_path, key);
+    return params_value[key];
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Seeded Gaussian
+  // -------------------------------------------------------------------------
+  function automatic real gauss(inout int seed);
+    return real'($dist_normal(seed, 0, 1000000)) * 1.0e-6;
+  endfunction
+
+endpackage

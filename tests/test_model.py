@@ -1,0 +1,315 @@
+# ---------------------------------------------------------------------------
+# test_model.py : model blocks against hand-computed and eye.py answers
+# ---------------------------------------------------------------------------
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import eye        # noqa: E402
+import model_run  # noqa: E402
+import prbs       # noqa: E402
+
+UI = 62.5e-12
+PHASES = 32
+DT = UI / PHASES
+TAPS = 66
+
+# ---------------------------------------------------------------------------
+# Stand-in parameters
+# ---------------------------------------------------------------------------
+# The step tables are a pure step DELAY_UI after the source step, scaled to
+# the termination's share 100 / (2 Z + 100), so the far end shows the pad
+# levels themselves at the table's Z. The edge is 8 grid steps (edge_2080 =
+# 0.6 of it) and group g starts 2 g grid steps late.
+
+DELAY_UI = 10
+EDGE_POINTS = 8
+GROUP_POINTS = 2
+V_TRANS = 0.35
+STEADY = [0.35 - 0.025 * k for k in range(9)]
+STEP_Z = (40.0, 50.0, 60.0)
+
+
+def params_lines(z_pu=None, trans=V_TRANS, steady=STEADY):
+    z_pu = z_pu or [50.0] * 128
+    lines = ["# stand-in for the model tests", "vddd 0 0.7", f"ui 0 {UI!r}"]
+    lines += [f"z_pu {c} {z_pu[c]!r}" for c in range(128)]
+    lines += [f"z_pd {c} 50.0" for c in range(128)]
+    lines += ["meas_pcode 0 10", "meas_ncode 0 10"]
+    for k in range(9):
+        lines += [f"v_trans {k} {trans!r}", f"v_steady {k} {steady[k]!r}"]
+    lines.append(f"edge_2080 0 {0.6 * EDGE_POINTS * DT!r}")
+    lines += [f"group_delay {g} {g * GROUP_POINTS * DT!r}" for g in range(4)]
+    lines += ["rep_rref 0 600", "rep_rmid 0 400", "rep_pu_ref 0 0.525", "rep_pd_ref 0 0.35",
+              "rep_pd_pcode 0 64"]
+    lines += [f"rep_pu {c} {0.7 * 600 / (600 + 260 - c)!r}" for c in range(128)]
+    lines += [f"rep_pd {c} {0.7 * (336 - c + 200) / (196 + 400 + 336 - c)!r}" for c in range(128)]
+    lines += [f"step_z {i} {z}" for i, z in enumerate(STEP_Z)]
+    lines.append(f"step_dt 0 {DT!r}")
+    for i, z in enumerate(STEP_Z):
+        gain = 100 / (2 * z + 100)
+        lines += [f"step{i} {m} {gain if m >= DELAY_UI * PHASES else 0.0!r}" for m in range(2048)]
+    return lines
+
+
+def write_params(folder, name, lines):
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pad_levels(bits, code, trans=V_TRANS, steady=STEADY):
+    """v_pad[n] = a s[n] - c s[n-1], the line holding the first bit before it."""
+    main = (trans + steady[code]) / 2
+    post = (trans - steady[code]) / 2
+    signs = 2.0 * np.asarray(bits, float) - 1.0
+    before = np.concatenate([[signs[0]], signs[:-1]])
+    return main * signs - post * before
+
+
+def far_end(bits, code, trans=V_TRANS, steady=STEADY):
+    """Far-end samples by hand on the ui/32 grid, the pulse length past the last bit.
+
+    The driver keeps sending the last bit after the sequence. The table's
+    step rises over one grid step to DELAY_UI * 32, so a group's ramp has
+    reached (q - 2 g + 1/2) / 8 of its way q grid steps into its slot,
+    clamped to 0 and 1, and the groups count a quarter each.
+    """
+    held = pad_levels(list(bits) + [bits[-1]] * TAPS, code, trans, steady)
+    fraction = np.array([np.mean([min(max((q - GROUP_POINTS * g + 0.5) / EDGE_POINTS, 0), 1)
+                                  for g in range(4)]) for q in range(PHASES)])
+    samples = np.empty((len(held), PHASES))
+    for slot in range(len(held)):
+        n = slot - DELAY_UI
+        new = held[max(n, 0)]
+        old = held[max(n - 1, 0)]
+        samples[slot] = old + (new - old) * fraction
+    return samples.reshape(-1)
+
+
+# ---------------------------------------------------------------------------
+# Builds shared by the tests
+# ---------------------------------------------------------------------------
+
+FOLDER = None
+MODEL = None
+EYE = None
+
+
+def setUpModule():
+    global FOLDER, MODEL, EYE
+    FOLDER = Path(tempfile.mkdtemp(prefix="test_model_"))
+    MODEL = model_run.build(FOLDER / "model")
+    EYE = model_run.build(FOLDER / "eye", top="eye_rn_tb",
+                          files=[ROOT / "model" / "rn_pkg.sv", ROOT / "model" / "eye_rn.sv",
+                                 ROOT / "model" / "tb" / "eye_rn_tb.sv"])
+
+
+def tearDownModule():
+    if FOLDER is not None:
+        shutil.rmtree(FOLDER, ignore_errors=True)
+
+
+def run_lane(name, lines, bits, code=8, pcode=10, ncode=10):
+    folder = FOLDER / name
+    folder.mkdir(exist_ok=True)
+    params = write_params(folder, "params.txt", lines)
+    return model_run.lane(folder, params, bits, code, pcode, ncode, executable=MODEL)
+
+
+# ---------------------------------------------------------------------------
+# Driver and channel
+# ---------------------------------------------------------------------------
+
+class DriverChannel(unittest.TestCase):
+
+    bits = [0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 1, 0, 1, 0]
+
+    def test_hand_computed_far_end(self):
+        for code in (0, 5, 8):
+            with self.subTest(code=code):
+                t, v = run_lane(f"hand{code}", params_lines(), self.bits, code)
+                expected = far_end(self.bits, code)
+                self.assertEqual(len(v), len(expected))
+                np.testing.assert_allclose(t, np.arange(len(v)) * DT, rtol=1e-9, atol=1e-21)
+                np.testing.assert_allclose(v, expected, rtol=0, atol=1e-9)
+
+    def test_settled_levels_are_the_pad_levels(self):
+        t, v = run_lane("levels", params_lines(), self.bits, 8)
+        settled = v.reshape(-1, PHASES)[DELAY_UI:DELAY_UI + len(self.bits), PHASES - 1]
+        main, post = (V_TRANS + STEADY[8]) / 2, (V_TRANS - STEADY[8]) / 2
+        self.assertAlmostEqual(settled[2], main + post, delta=1e-9)      # 0 then 1
+        self.assertAlmostEqual(settled[3], main - post, delta=1e-9)      # 1 then 1
+        self.assertAlmostEqual(settled[5], -main - post, delta=1e-9)     # 1 then 0
+        self.assertAlmostEqual(settled[8], -main + post, delta=1e-9)     # 0 then 0
+
+    def test_cursors_twice_as_large(self):
+        doubled = params_lines(trans=2 * V_TRANS, steady=[2 * s for s in STEADY])
+        _, once = run_lane("once", params_lines(), self.bits, 6)
+        _, twice = run_lane("twice", doubled, self.bits, 6)
+        np.testing.assert_allclose(twice, 2 * once, rtol=0, atol=1e-9)
+        self.assertGreater(np.max(np.abs(twice - once)), 0.2)
+
+    def test_step_tables_blend_in_z(self):
+        # pcode 64 gives Z = (40 + 50) / 2, halfway between the first two
+        # tables, while the levels stay referred to 50 ohm at the meas codes.
+        z_pu = [50.0] * 64 + [40.0] * 64
+        _, v = run_lane("blend", params_lines(z_pu=z_pu), self.bits, 8, pcode=64)
+        gain = (100 / 180 + 100 / 200) / 2 * (2 * 50 + 100) / 100
+        np.testing.assert_allclose(v, gain * far_end(self.bits, 8), rtol=0, atol=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Eye routine
+# ---------------------------------------------------------------------------
+
+MAIN = 0.100
+POST = 0.040
+EDGE_UI = 0.8
+LATENCY = 23
+FIRST = 40
+COUNT = 254
+
+
+def eye_waveform(sent, pull_in=False):
+    """Linear edges of EDGE_UI between levels main s[n] + post s[n-1].
+
+    pull_in lowers one isolated one to 20 mV and raises one isolated zero
+    to -45 mV. Both sit between bits of the other sign, so the eye stays
+    flat where every bit is settled and opens 65 mV there.
+    """
+    signs = 2.0 * sent - 1.0
+    levels = MAIN * signs + POST * np.concatenate([[-1.0], signs[:-1]])
+    if pull_in:
+        compared = range(FIRST, FIRST + COUNT)
+        ones = [k for k in compared if sent[k] and not sent[k - 1] and not sent[k + 1]]
+        zeros = [k for k in compared if not sent[k] and sent[k - 1] and sent[k + 1]]
+        levels[ones[2]] = 0.020
+        levels[zeros[-3]] = -0.045
+    times, values = [0.0], [levels[0]]
+    for k in range(1, len(levels)):
+        start = (k + LATENCY) * UI
+        times += [start, start + EDGE_UI * UI]
+        values += [levels[k - 1], levels[k]]
+    grid = np.arange((len(sent) + TAPS) * PHASES) * DT
+    return grid, np.interp(grid, times, values)
+
+
+class EyeRoutine(unittest.TestCase):
+
+    def measure(self, name, pull_in):
+        sent = prbs.prbs7(FIRST + COUNT + LATENCY + 8)
+        t, v = eye_waveform(sent, pull_in)
+        reference = eye.eye(t, v, sent, UI, 0.0, LATENCY, FIRST * UI, COUNT)
+        folder = FOLDER / name
+        folder.mkdir(exist_ok=True)
+        (folder / "wave.txt").write_text("".join(f"{x:.9e}\n" for x in v))
+        (folder / "bits.txt").write_text("".join(f"{b}\n" for b in sent))
+        text = model_run.simulate(EYE, [f"+wave={folder / 'wave.txt'}",
+                                        f"+bits={folder / 'bits.txt'}", f"+first={FIRST}",
+                                        f"+cursor={LATENCY}"], folder, "eye.log")
+        return model_run.parse(text, ("height_mv", "width_ui", "phase_ui")), reference
+
+    def test_closed_form(self):
+        # height 2 (main - post); the 0-0-1 edge crosses last, at
+        # EDGE (1/2 + post / (2 main)), and the next edge's midpoint first
+        model, reference = self.measure("eye_closed", False)
+        width = 1 - EDGE_UI * POST / (2 * MAIN)
+        self.assertAlmostEqual(model["height_mv"], 2e3 * (MAIN - POST), delta=0.01)
+        self.assertAlmostEqual(reference.height_mv, 2e3 * (MAIN - POST), delta=0.01)
+        self.assertAlmostEqual(model["width_ui"], width, delta=1 / PHASES + 1e-9)
+        self.assertAlmostEqual(model["phase_ui"], (EDGE_UI + 1) / 2, delta=1 / PHASES + 1e-9)
+
+    def test_same_eye_as_eye_py(self):
+        model, reference = self.measure("eye_pulled", True)
+        self.assertAlmostEqual(reference.height_mv, 65.0, delta=0.01)
+        self.assertAlmostEqual(model["height_mv"], reference.height_mv, delta=0.01)
+        self.assertAlmostEqual(model["width_ui"], reference.width_ui, delta=1 / PHASES + 1e-9)
+        self.assertAlmostEqual(model["phase_ui"], reference.phase_ui, delta=1 / PHASES + 1e-9)
+        self.assertLess(model["width_ui"], 1 - EDGE_UI * POST / (2 * MAIN) - 0.05)
+
+
+# ---------------------------------------------------------------------------
+# Parameter reader
+# ---------------------------------------------------------------------------
+
+class ParamsReader(unittest.TestCase):
+
+    bits = [0, 1, 1, 0]
+
+    def fails(self, name, lines, message):
+        with self.assertRaises(model_run.ModelError) as caught:
+            run_lane(name, lines, self.bits)
+        self.assertIn(message, str(caught.exception))
+
+    def test_good_file_runs(self):
+        t, v = run_lane("good", params_lines(), self.bits)
+        self.assertEqual(len(v), (len(self.bits) + TAPS) * PHASES)
+
+    def test_missing_file(self):
+        folder = FOLDER / "nofile"
+        folder.mkdir(exist_ok=True)
+        with self.assertRaises(model_run.ModelError):
+            model_run.lane(folder, folder / "params.txt", self.bits, 8, 10, 10, executable=MODEL)
+        with self.assertRaises(model_run.ModelError) as caught:
+            model_run.simulate(MODEL, [f"+params={folder / 'params.txt'}", "+mode=lane"],
+                               folder, "run.log")
+        self.assertIn("cannot open", str(caught.exception))
+
+    def test_missing_name(self):
+        lines = [line for line in params_lines() if not line.startswith("edge_2080 ")]
+        self.fails("noname", lines, "no edge_2080 0")
+
+    def test_missing_index(self):
+        lines = [line for line in params_lines() if not line.startswith("z_pu 77 ")]
+        self.fails("noindex", lines, "no z_pu 77")
+
+    def test_garbled_lines(self):
+        for garbled in ("v_trans 3 0.35x", "v_trans 3", "v_trans 3.5 0.35",
+                        "v_trans 3 0.35 0.1", "v_trans three 0.35"):
+            with self.subTest(line=garbled):
+                lines = [garbled if line.startswith("v_trans 3 ") else line
+                         for line in params_lines()]
+                self.fails("garbled", lines, "not 'name index value'")
+
+
+# ---------------------------------------------------------------------------
+# Runner
+# ---------------------------------------------------------------------------
+
+class Runner(unittest.TestCase):
+
+    def test_parse_needs_every_figure_once(self):
+        text = "bits = 1000000\nerrors = 0\neye_height_mv = 87.35\n"
+        figures = model_run.parse(text, ("bits", "errors", "eye_height_mv"))
+        self.assertEqual(figures, {"bits": 1000000, "errors": 0, "eye_height_mv": 87.35})
+        with self.assertRaises(model_run.ModelError):
+            model_run.parse(text, ("bits", "eye_width_ui"))
+        with self.assertRaises(model_run.ModelError):
+            model_run.parse(text + "errors = 2\n", ("errors",))
+        with self.assertRaises(model_run.ModelError):
+            model_run.parse("errors = nan-ish\n", ("errors",))
+
+    def test_packages_first(self):
+        names = [path.name for path in model_run.sources()]
+        for package in ("gert_pkg.sv", "rn_pkg.sv"):
+            self.assertIn(package, names)
+            self.assertLess(names.index(package), names.index("gert_logic.sv"))
+            self.assertLess(names.index(package), names.index("model_tb.sv"))
+
+    def test_assertion_fails_the_run(self):
+        # Z of 25 ohm lies beyond the reach of the tables, which chan_rn asserts
+        z_pu = [50.0] * 64 + [0.1] * 64
+        with self.assertRaises(model_run.ModelError) as caught:
+            run_lane("beyond", params_lines(z_pu=z_pu), [0, 1], pcode=100)
+        self.assertIn("beyond the step tables", str(caught.exception))
+
+
+if __name__ == "__main__":
+    unittest.main()
