@@ -2,8 +2,10 @@
 # ---------------------------------------------------------------------------
 # lane.py : PRBS7 through the transistor lane, pads and channel
 # ---------------------------------------------------------------------------
-"""Command bench. Reads the corner from SIGNOFF_* (header, cell netlist, run
-folder), writes the lane deck, runs ngspice and prints the lane figures."""
+"""Command bench, run as two benches. Both measure the blocks at the corner,
+build the model around the logic and let the logic train on it. `model`
+then prints the model's figures; `lane` goes on to the transistor lane with
+the codes that the logic found, and runs the model on the lane's own bits."""
 import json
 import math
 import os
@@ -18,8 +20,10 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
 
-import eye      # noqa: E402
-import prbs     # noqa: E402
+import crossings   # noqa: E402
+import eye         # noqa: E402
+import model_run   # noqa: E402
+import prbs        # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Timing
@@ -41,12 +45,11 @@ LATENCY_MAX = 40                     # UI from launch to the far end that the ru
 STEP        = 2e-12                # largest step; the edges set smaller ones
 
 # ---------------------------------------------------------------------------
-# First-cut codes, fixed until the model chooses them
+# Codes that no bench chooses yet
 # ---------------------------------------------------------------------------
-CODES = {
-    "ffe_code":     8,               # thermometer, FFE legs 1..code on the post tap
-    "pcode":        37,              # PU trim, 50 ohm at tt
-    "ncode":        40,              # PD trim, 50 ohm at tt
+# The logic finds the FFE code, pcode and ncode on the model. Release and
+# ibal keep their first-cut codes until their benches exist.
+FIRST_CUT = {
     "release_code": (0, 1, 2, 3),    # groups 0 to 3, in release order
     "ibal_code":    (3, 0, 4, 1),    # patterns 00, 01, 10, 11 of (transition now, one before)
 }
@@ -101,7 +104,7 @@ def code_nets(codes):
     return " ".join(nets)
 
 
-def deck(env, sent, launches, t_stop):
+def deck(env, sent, launches, t_stop, codes):
     vdd = float(env["SIGNOFF_VDD"])
     streams = prbs.split_streams(sent)
     release = CLOCK_START + RESET_CYCLES * CLOCK4 + CLOCK4 / 2
@@ -135,7 +138,7 @@ def deck(env, sent, launches, t_stop):
     text += [
         "* transmitter",
         "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 padp padn "
-        f"{code_nets(CODES)} vdd vddd 0 gert_tx",
+        f"{code_nets(codes)} vdd vddd 0 gert_tx",
         "Cclk1 clk1 0 5f",
         "",
         "* channel and far end",
@@ -149,11 +152,11 @@ def deck(env, sent, launches, t_stop):
         ".option rshunt=1e9 klu",
         ".ic v(vddd)={vdd} v(vpkg)={vdd}",
         f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e} uic",
-        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2)",
+        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb)",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2)",
+        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb)",
         "quit",
         ".endc",
         ".end",
@@ -188,12 +191,29 @@ def energy(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(np.interp(grid, time, current), grid)
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(env["SIGNOFF_VDD"])
+def train(env, folder):
+    """Block measurements at the corner, then the logic on the model."""
+    measured = folder / "measure"
+    measured.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run([sys.executable, str(BENCH / "measure.py"), env["SIGNOFF_HEADER"],
+                             env["SIGNOFF_NETLIST"], str(measured)],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (measured / "measure.log").write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-5:])
+        raise SystemExit(f"lane: block measurements failed, see {measured}/measure.log\n{tail}")
+    params = measured / "params.txt"
+    try:
+        binary = model_run.build(folder / "model")
+        figures = model_run.train(folder / "model", params, executable=binary)
+    except model_run.ModelError as error:
+        raise SystemExit(f"lane: {error}") from None
+    return params, binary, figures
 
+
+def run_lane(env, folder, codes):
+    """The transistor lane with the given codes; its figures as a dict."""
+    vdd = float(env["SIGNOFF_VDD"])
     sent = prbs.prbs7(8 * WORDS)
     first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
     launches = first_ck2_rise + RTL_LAUNCH + np.arange(WORDS) * WORD2
@@ -202,27 +222,26 @@ def main():
     first = math.ceil(settle / UI - 1e-9)
     t_stop = t_start + (first + COMPARED + LATENCY_MAX + 2) * UI
 
-    text = deck(env, sent, launches, t_stop)
-    (folder / "lane.sp").write_text(text)
-    for name, value in CODES.items():
-        if isinstance(value, tuple):
-            for index, part in enumerate(value):
-                print(f"{name}_{index} = {part}")
-        else:
-            print(f"{name} = {value}")
-
+    (folder / "lane.sp").write_text(deck(env, sent, launches, t_stop, codes))
     cpu = run_ngspice(folder)
 
     columns = np.loadtxt(folder / "far.txt")
-    if columns.ndim != 2 or columns.shape[1] != 5 or not np.isfinite(columns).all():
-        raise SystemExit("lane: far.txt is not five finite columns")
+    if columns.ndim != 2 or columns.shape[1] != 7 or not np.isfinite(columns).all():
+        raise SystemExit("lane: far.txt is not seven finite columns")
     time = columns[:, 0]
     far, supply_vdd, supply_vddd = columns[:, 1], columns[:, 2], columns[:, 3]
+    dm, dmb = columns[:, 5], columns[:, 6]
 
-    latency = eye.latency(time, far, sent, UI, t_start)
+    # A closed eye still gets its best latency, so its errors are counted.
+    latency, agreement = eye.best_latency(time, far, sent, UI, t_start)
     result = eye.eye(time, far, sent, UI, t_start, latency, settle, COMPARED)
     errors, bits = eye.compare(time, far, sent, UI, t_start, latency, result.phase_ui,
                                settle, COMPARED)
+
+    # pattern jitter and skew of dm over every bit after settling
+    window = (t_start + settle, t_stop)
+    jitter = crossings.pattern_jitter_pp(time, dm, vdd / 2, UI, *window)
+    skew = crossings.skew(time, dm, dmb, vdd / 2, *window)
 
     # energy over the compared bits, timed at the transmitter's pads
     window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
@@ -230,20 +249,80 @@ def main():
     joules = (energy(time, supply_vdd, vdd, window_start, window_stop)
               + energy(time, supply_vddd, vdd, window_start, window_stop))
 
-    summary = {"corner": os.environ["SIGNOFF_CORNER"], "ui": UI, "t_start": t_start,
+    summary = {"corner": env["SIGNOFF_CORNER"], "ui": UI, "t_start": t_start,
                "latency_ui": latency, "phase_ui": result.phase_ui, "settle": settle,
-               "compared": COMPARED, "words": WORDS, "codes": CODES}
+               "compared": COMPARED, "words": WORDS, "codes": codes}
     (folder / "lane.json").write_text(json.dumps(summary, indent=1))
+    return sent, {
+        "errors": errors,
+        "bits": bits,
+        "latency_match": agreement,
+        "latency_ui": latency + result.phase_ui,
+        "eye_height_mv": result.height_mv,
+        "eye_width_ui": result.width_ui,
+        "dm_jitter_pp_ps": jitter * 1e12,
+        "dm_skew_ps": skew * 1e12,
+        "pj_per_bit": joules / COMPARED * 1e12,
+        "cpu_s_per_bit": cpu / (t_stop / UI),
+        "simulated_ui": t_stop / UI,
+    }
 
-    print(f"errors = {errors}")
-    print(f"bits = {bits}")
-    print(f"latency_ui = {latency + result.phase_ui:.2f}")
-    print(f"eye_height_mv = {result.height_mv:.2f}")
-    print(f"eye_width_ui = {result.width_ui:.3f}")
-    print(f"pj_per_bit = {joules / COMPARED * 1e12:.4f}")
-    print(f"cpu_s_per_bit = {cpu / (t_stop / UI):.3f}")
-    print(f"simulated_ui = {t_stop / UI:.0f}")
+
+def model_on_lane_bits(binary, params, sent, codes, folder):
+    """The model on the lane's own bits, noise and jitter off, measured by
+    the lane's eye routine over the same compared bits."""
+    try:
+        time, far = model_run.lane(folder, params, sent, codes["ffe_code"], codes["pcode"],
+                                   codes["ncode"], executable=binary)
+    except model_run.ModelError as error:
+        raise SystemExit(f"lane: {error}") from None
+    settle = 2 * TANK_TAU
+    latency, _ = eye.best_latency(time, far, sent, UI, 0.0)
+    return eye.eye(time, far, sent, UI, 0.0, latency, settle, COMPARED)
+
+
+FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
+           "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
+           "pj_per_bit": ".4f", "cpu_s_per_bit": ".3f", "simulated_ui": ".0f"}
+
+
+def show(name, value):
+    print(f"{name} = {value:{FORMATS.get(name, '')}}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "lane"):
+        raise SystemExit("usage: lane.py model|lane")
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+
+    params, binary, trained = train(env, folder)
+    if argv[1] == "model":
+        for name, value in trained.items():
+            show(name, value)
+        return
+
+    # the logic's codes on transistors
+    codes = {"ffe_code": int(trained["ffe_code"]), "pcode": int(trained["pcode"]),
+             "ncode": int(trained["ncode"]), **FIRST_CUT}
+    for name in ("ffe_code", "pcode", "ncode", "cal_done", "cal_fail"):
+        show(name, trained[name])
+    show("train_eye_height_mv", trained["eye_height_mv"])
+    for name, value in FIRST_CUT.items():
+        for index, part in enumerate(value):
+            print(f"{name}_{index} = {part}")
+
+    sent, figures = run_lane(env, folder, codes)
+    for name, value in figures.items():
+        show(name, value)
+
+    modelled = model_on_lane_bits(binary, params, sent, codes, folder / "model")
+    error = (modelled.height_mv - figures["eye_height_mv"]) / abs(figures["eye_height_mv"]) * 100
+    show("model_eye_height_mv", modelled.height_mv)
+    show("model_eye_width_ui", modelled.width_ui)
+    print(f"model_error_pct = {error:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
