@@ -1,0 +1,310 @@
+# ---------------------------------------------------------------------------
+# test_measure.py : parsers, picks and edges of bench/measure.py
+# ---------------------------------------------------------------------------
+import os
+import stat
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
+sys.path.insert(0, BENCH)
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Known inputs
+# ---------------------------------------------------------------------------
+
+SIGNOFF_HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1 reltol=1e-3
+.temp 105
+.param vdd=0.665
+.param res_scale=1.2
+.param cap_scale=1.2
+.param wire_scale=1.0
+.param rref_scale=1.01
+"""
+
+PACKED_HEADER = """* packed
+.PARAM vdd = 0.735 res_scale=0.8 rref_scale = {0.99}
+.temp 0
+"""
+
+WRDATA = """ 0.000000000e+00  4.500000000e-01  5.250000000e-01
+ 1.000000000e+00  4.600000000e-01  5.250000000e-01
+ 2.000000000e+00  4.700000000e-01  5.250000000e-01
+"""
+
+RISE_TIME = 10e-12          # linear, 0 to 100 %
+FALL_TIME = 20e-12
+
+
+def write(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def trapezoid(rise_start, fall_start, low=0.1, high=0.6, step=0.25e-12, stop=400e-12):
+    time = np.arange(0.0, stop, step)
+    rising = np.clip((time - rise_start) / RISE_TIME, 0.0, 1.0)
+    falling = np.clip((time - fall_start) / FALL_TIME, 0.0, 1.0)
+    return time, low + (high - low) * (rising - falling)
+
+
+# ---------------------------------------------------------------------------
+# Header and table parsers
+# ---------------------------------------------------------------------------
+
+class HeaderTest(unittest.TestCase):
+
+    def test_signoff_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = measure.read_header(write(folder, "h.spice", SIGNOFF_HEADER))
+        self.assertEqual(values["vdd"], 0.665)
+        self.assertEqual(values["res_scale"], 1.2)
+        self.assertEqual(values["rref_scale"], 1.01)
+        self.assertEqual(values["temp"], 105.0)
+
+    def test_packed_params_with_spaces_and_braces(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = measure.read_header(write(folder, "h.spice", PACKED_HEADER))
+        self.assertEqual(values["vdd"], 0.735)
+        self.assertEqual(values["res_scale"], 0.8)
+        self.assertEqual(values["rref_scale"], 0.99)
+
+    def test_corner_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = measure.read_header(write(folder, "h.spice", measure.corner.header("ss_hot")))
+        self.assertEqual(values["vdd"], 0.665)
+        self.assertEqual(values["rref_scale"], 1.01)
+
+    def test_missing_parameter_fails(self):
+        for name in measure.REQUIRED:
+            text = "\n".join(line for line in SIGNOFF_HEADER.splitlines()
+                             if not line.startswith(f".param {name}="))
+            with tempfile.TemporaryDirectory() as folder, self.subTest(name=name):
+                with self.assertRaisesRegex(MeasureError, name):
+                    measure.read_header(write(folder, "h.spice", text))
+
+    def test_non_numeric_parameter_fails(self):
+        text = SIGNOFF_HEADER.replace("vdd=0.665", "vdd=supply")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "vdd"):
+                measure.read_header(write(folder, "h.spice", text))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_header("/nonexistent/header.spice")
+
+
+class TableTest(unittest.TestCase):
+
+    def test_known_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = measure.read_table(write(folder, "t.txt", WRDATA), 3, 3)
+        np.testing.assert_array_equal(table[:, 1], [0.45, 0.46, 0.47])
+        np.testing.assert_array_equal(table[:, 2], [0.525] * 3)
+
+    def test_bad_tables_fail(self):
+        cases = {
+            "empty": "",
+            "text": WRDATA + "Error: vector v(cmp_in) not found\n",
+            "columns": WRDATA + " 3.0 0.48\n",
+            "nan": WRDATA.replace("4.700000000e-01", "nan"),
+        }
+        for name, text in cases.items():
+            with tempfile.TemporaryDirectory() as folder, self.subTest(case=name):
+                with self.assertRaises(MeasureError):
+                    measure.read_table(write(folder, "t.txt", text), 3)
+
+    def test_row_count_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "rows"):
+                measure.read_table(write(folder, "t.txt", WRDATA), 3, 128)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "no output"):
+                measure.read_table(Path(folder) / "absent.txt", 3)
+
+    def test_log_faults(self):
+        measure.check_log("Note: Starting dynamic gmin stepping\n"
+                          "Warning: Dynamic gmin stepping failed\n"
+                          "Note: Source stepping completed\n", "run")
+        for line in ("Error: no such vector v(padq)", "doAnalyses: TRAN:  Timestep too small",
+                     "Error: The operating point could not be simulated successfully.",
+                     "tran simulation(s) aborted",
+                     " Reference value :  5.50000e+00Error: no such vector v(vddd)"):
+            with self.subTest(line=line), self.assertRaises(MeasureError):
+                measure.check_log("Note: ok\n" + line + "\n", "run")
+
+    def test_rails(self):
+        measure.check_rails(np.array([0.0, 0.35, 0.7]), 0.0, 0.7, "run")
+        with self.assertRaisesRegex(MeasureError, "outside"):
+            measure.check_rails(np.array([0.35, -91.45]), 0.0, 0.7, "run")
+
+
+# ---------------------------------------------------------------------------
+# Picks, impedance and replica balance
+# ---------------------------------------------------------------------------
+
+class PickTest(unittest.TestCase):
+
+    def test_nearest_both_orders(self):
+        self.assertEqual(measure.nearest([60.0, 52.0, 49.0, 45.0], 50.0), 2)
+        self.assertEqual(measure.nearest([45.0, 49.0, 52.0, 60.0], 50.0), 1)
+        self.assertEqual(measure.nearest([51.5, 48.0], 50.0), 0)
+        self.assertEqual(measure.nearest([48.0, 51.5], 50.0), 1)
+
+    def test_nearest_rejects_nan(self):
+        with self.assertRaises(MeasureError):
+            measure.nearest([50.0, float("nan")], 50.0)
+
+    def test_impedances(self):
+        # 3 mA into 100 ohm: 0.25 V across the PU, 0.15 V across the PD
+        z_pu, z_pd = measure.impedances(np.array([0.7]), np.array([0.45]), np.array([0.15]))
+        self.assertAlmostEqual(z_pu[0], 250.0 / 3, places=9)
+        self.assertAlmostEqual(z_pd[0], 50.0, places=9)
+
+    def test_swapped_pads_fail(self):
+        with self.assertRaises(MeasureError):
+            measure.impedances(np.array([0.7]), np.array([0.15]), np.array([0.45]))
+
+    def test_pu_balance_is_last_code_below(self):
+        node = np.array([0.50, 0.51, 0.52, 0.53, 0.54])
+        self.assertEqual(measure.pu_balance(node, np.full(5, 0.525)), 2)
+        self.assertEqual(measure.pu_balance(node, np.full(5, 0.52)), 2)
+        with self.assertRaises(MeasureError):
+            measure.pu_balance(node, np.full(5, 0.49))
+        with self.assertRaises(MeasureError):
+            measure.pu_balance(node, np.full(5, 0.55))
+
+    def test_pd_balance_is_first_code_below(self):
+        node = np.array([0.38, 0.36, 0.34, 0.32, 0.30])
+        self.assertEqual(measure.pd_balance(node, np.full(5, 0.35)), 2)
+        self.assertEqual(measure.pd_balance(node, np.full(5, 0.34)), 2)
+        with self.assertRaises(MeasureError):
+            measure.pd_balance(node, np.full(5, 0.29))
+        with self.assertRaises(MeasureError):
+            measure.pd_balance(node, np.full(5, 0.39))
+
+
+# ---------------------------------------------------------------------------
+# Edges and the sample grid
+# ---------------------------------------------------------------------------
+
+class EdgeTest(unittest.TestCase):
+
+    def test_crossing(self):
+        time, wave = trapezoid(100e-12, 300e-12)
+        self.assertAlmostEqual(measure.crossing(time, wave, 0.35, True, 50e-12), 105e-12,
+                               delta=1e-15)
+        self.assertAlmostEqual(measure.crossing(time, wave, 0.35, False, 200e-12), 310e-12,
+                               delta=1e-15)
+        with self.assertRaises(MeasureError):
+            measure.crossing(time, wave, 0.35, True, 200e-12)
+
+    def test_edge_2080_separates_rise_and_fall(self):
+        time, wave = trapezoid(100e-12, 300e-12)
+        mean, rise, fall = measure.edge_2080(time, wave, 100e-12, 300e-12)
+        self.assertAlmostEqual(rise, 0.6 * RISE_TIME, delta=1e-15)
+        self.assertAlmostEqual(fall, 0.6 * FALL_TIME, delta=1e-15)
+        self.assertAlmostEqual(mean, 0.3 * (RISE_TIME + FALL_TIME), delta=1e-15)
+
+    def test_inverted_wave_fails(self):
+        time, wave = trapezoid(100e-12, 300e-12)
+        with self.assertRaises(MeasureError):
+            measure.edge_2080(time, -wave, 100e-12, 300e-12)
+
+    def test_grid_on_uneven_steps(self):
+        time = np.array([0.0, 0.3e-12, 1.0e-12, 2.5e-12, 6.0e-12, 10.0e-12])
+        wave = -0.2 + 4e10 * time
+        samples = measure.on_grid(time, wave, 0.5e-12, 1.953125e-12, 5)
+        grid = 0.5e-12 + 1.953125e-12 * np.arange(5)
+        np.testing.assert_allclose(samples, -0.2 + 4e10 * grid, rtol=0, atol=1e-12)
+        self.assertLess(samples[0], 0.0)
+        self.assertAlmostEqual(samples[4] - samples[0], 4e10 * 4 * 1.953125e-12, places=12)
+
+    def test_grid_outside_run_fails(self):
+        time = np.linspace(0.0, 1e-9, 101)
+        with self.assertRaises(MeasureError):
+            measure.on_grid(time, time, 0.5e-12, measure.STEP_DT, measure.STEP_SAMPLES)
+
+    def test_grid_needs_increasing_time(self):
+        with self.assertRaises(MeasureError):
+            measure.on_grid(np.array([0.0, 2e-12, 1e-12]), np.zeros(3), 0.0, 1e-12, 2)
+
+
+# ---------------------------------------------------------------------------
+# Parameter file and ngspice runs
+# ---------------------------------------------------------------------------
+
+class OutputTest(unittest.TestCase):
+
+    def test_format(self):
+        text = measure.format_params(["made here"], [("vddd", 0.7), ("v_trans", [0.35, 0.34])])
+        self.assertEqual(text, "# made here\nvddd 0 0.7\nv_trans 0 0.35\nv_trans 1 0.34\n")
+
+    def test_nan_value_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.format_params([], [("z_pu", [50.0, float("nan")])])
+
+    def fake_ngspice(self, folder, script):
+        tools = Path(folder) / "tools"
+        tools.mkdir()
+        program = tools / "ngspice"
+        program.write_text("#!/bin/sh\n" + script)
+        program.chmod(program.stat().st_mode | stat.S_IEXEC)
+        return str(tools) + os.pathsep + os.environ.get("PATH", "")
+
+    def run_fake(self, script, step):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.fake_ngspice(folder, script)
+            saved = os.environ["PATH"]
+            os.environ["PATH"] = path
+            try:
+                runner = measure.Runner(Path(folder) / "run")
+                paths = {"header": Path(folder) / "h.spice", "netlist": Path(folder) / "n.spice"}
+                return step(runner, paths)
+            finally:
+                os.environ["PATH"] = saved
+
+    def test_error_in_log_fails(self):
+        with self.assertRaisesRegex(MeasureError, "ngspice reports"):
+            self.run_fake("echo 'Error: unknown subckt: replica'\nexit 0\n",
+                          lambda runner, paths: runner.run("deck", "* deck\n"))
+
+    def test_exit_status_fails(self):
+        with self.assertRaisesRegex(MeasureError, "exited 1"):
+            self.run_fake("exit 1\n", lambda runner, paths: runner.run("deck", "* deck\n"))
+
+    def test_missing_output_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no output"):
+            self.run_fake("exit 0\n",
+                          lambda runner, paths: measure.measure_replica(runner, paths, 0.7))
+
+    def test_garbled_output_fails(self):
+        script = "printf '0.5 0.46 0.525\\n1.5 0.47 ****\\n' > rep_pu.txt\n"
+        with self.assertRaisesRegex(MeasureError, "not numeric"):
+            self.run_fake(script, lambda runner, paths: measure.measure_replica(runner, paths, 0.7))
+
+    def test_short_output_fails(self):
+        script = "printf '0.5 0.46 0.525\\n1.5 0.47 0.525\\n' > rep_pu.txt\n"
+        with self.assertRaisesRegex(MeasureError, "rows"):
+            self.run_fake(script, lambda runner, paths: measure.measure_replica(runner, paths, 0.7))
+
+    def test_command_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = write(folder, "h.spice", SIGNOFF_HEADER.replace(".param rref_scale=1.01", ""))
+            with self.assertRaises(SystemExit) as caught:
+                measure.main([str(header), str(header), str(Path(folder) / "run")])
+        self.assertIn("rref_scale", str(caught.exception.code))
+
+
+if __name__ == "__main__":
+    unittest.main()
