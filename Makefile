@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
-.PHONY: setup lane test unit signoff plots blocks clean
+.PHONY: setup lane model logic test unit signoff plots blocks clean
 
 setup:
 	bash tools/setup.sh
@@ -16,6 +16,14 @@ setup:
 # lane at the typical corner
 lane: setup
 	signoff sim $(CONFIG) lane --corner tt
+
+# block measurements and the logic trained on the model, typical corner
+model: setup
+	signoff sim $(CONFIG) model --corner tt
+
+# self-checking logic bench and the Icarus reset test
+logic: setup
+	$(PYTHON) bench/logic.py
 
 # unit tests, then the sign-off run
 test: setup unit signoff

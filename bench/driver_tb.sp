@@ -102,10 +102,11 @@ Xpadn    padn 0 pad
 Rloadp   padp cm 50
 Rloadn   padn cm 50
 
-* A 1 Gohm shunt holds the floating switched-load and stack nodes. Gmin
-* stepping stays on, because source stepping alone failed on some codes
-* and FFE states.
-.option rshunt=1e9
+* A 100 Mohm shunt holds the floating switched-load and stack nodes.
+* Gmin stepping stays on, because source stepping alone failed on some
+* codes and FFE states. At 1 Gohm the FFE code 8 operating points failed
+* at tt after the earlier ones, and 100 Mohm moves the levels by 0.01 %.
+.option rshunt=1e8
 
 .control
 * ---- code sweep at the DC output level ----------------------------
@@ -397,6 +398,92 @@ let spread_ps = delay_g3_ps - delay_g0_ps
 print delay_g0_ps delay_g1_ps delay_g2_ps delay_g3_ps
 print gap_01_ps gap_12_ps gap_23_ps spread_ps
 print ffe_skew_g0_ps ffe_skew_g1_ps ffe_skew_g2_ps ffe_skew_g3_ps
+
+* ---- leg gate edges ----------------------------------------------
+* Side P toggles each group alone, so its gates fall after 0.3 + 0.6 g ns
+* and rise after 0.6 + 0.6 g ns. Every result starts at -1, because a
+* failed meas keeps its old value and would pass a stale edge on.
+let missing = 0
+let position = 0
+foreach gate g0main g0ffe1 g0ffe8 g1main g1ffe2 g1ffe7 g2main g2ffe3 g2ffe6 g3main g3ffe4 g3ffe5
+  let group = floor(position/3)
+  let tfall = 0.3e-9 + 0.6e-9*group
+  let trise = tfall + 0.3e-9
+  let tend = trise + 0.3e-9
+  let vtop = -1
+  let vbottom = -1
+  meas tran vtop find v(xsidep.{$gate}_gate) at=$&tfall
+  meas tran vbottom find v(xsidep.{$gate}_gate) at=$&trise
+  if vtop - vbottom < vsup/2
+    echo "error: leg gate $gate does not switch"
+    let missing = 1
+  end
+  let v20 = vbottom + 0.2*(vtop - vbottom)
+  let v50 = vbottom + 0.5*(vtop - vbottom)
+  let v80 = vbottom + 0.8*(vtop - vbottom)
+  let t80f = -1
+  let t50f = -1
+  let t20f = -1
+  let t20r = -1
+  let t50r = -1
+  let t80r = -1
+  meas tran t80f when v(xsidep.{$gate}_gate)=$&v80 fall=1 from=$&tfall to=$&trise
+  meas tran t50f when v(xsidep.{$gate}_gate)=$&v50 fall=1 from=$&tfall to=$&trise
+  meas tran t20f when v(xsidep.{$gate}_gate)=$&v20 fall=1 from=$&tfall to=$&trise
+  meas tran t20r when v(xsidep.{$gate}_gate)=$&v20 rise=1 from=$&trise to=$&tend
+  meas tran t50r when v(xsidep.{$gate}_gate)=$&v50 rise=1 from=$&trise to=$&tend
+  meas tran t80r when v(xsidep.{$gate}_gate)=$&v80 rise=1 from=$&trise to=$&tend
+  let first = min(min(t80f, t50f), min(t20f, t20r))
+  if min(first, min(t50r, t80r)) < 0
+    echo "error: leg gate $gate edge not found"
+    let missing = 1
+  end
+  let {$gate}_fall_ps = 1e12*(t20f - t80f)
+  let {$gate}_rise_ps = 1e12*(t80r - t20r)
+  let mismatch = abs(100*({$gate}_rise_ps - {$gate}_fall_ps)/{$gate}_fall_ps)
+
+  if position = 3*group
+    let tin_rise = -1
+    let tin_fall = -1
+    meas tran tin_rise when v(mainp$&group)=$&half rise=1 from=$&tfall to=$&trise
+    meas tran tin_fall when v(mainp$&group)=$&half fall=1 from=$&trise to=$&tend
+    if min(tin_rise, tin_fall) < 0
+      echo "error: input of group $&group not found"
+      let missing = 1
+    end
+    let g{$&group}main_delay_fall_ps = 1e12*(t50f - tin_rise)
+    let g{$&group}main_delay_rise_ps = 1e12*(t50r - tin_fall)
+    let tmain_fall = t50f
+    let tmain_rise = t50r
+    let skew_worst = 0
+    let mismatch_worst = mismatch
+  else
+    let {$gate}_skew_fall_ps = 1e12*(t50f - tmain_fall)
+    let {$gate}_skew_rise_ps = 1e12*(t50r - tmain_rise)
+    let skew_worst = max(skew_worst, abs({$gate}_skew_fall_ps))
+    let skew_worst = max(skew_worst, abs({$gate}_skew_rise_ps))
+    let mismatch_worst = max(mismatch_worst, mismatch)
+  end
+  let g{$&group}_skew_ps = skew_worst
+  let g{$&group}_rise_fall_pct = mismatch_worst
+  let position = position + 1
+end
+
+if missing
+  echo "error: leg gate figures withheld"
+else
+  foreach g 0 1 2 3
+    print g{$g}main_delay_fall_ps g{$g}main_delay_rise_ps
+  end
+  foreach gate g0main g0ffe1 g0ffe8 g1main g1ffe2 g1ffe7 g2main g2ffe3 g2ffe6 g3main g3ffe4 g3ffe5
+    print {$gate}_rise_ps {$gate}_fall_ps
+  end
+  foreach gate g0ffe1 g0ffe8 g1ffe2 g1ffe7 g2ffe3 g2ffe6 g3ffe4 g3ffe5
+    print {$gate}_skew_fall_ps {$gate}_skew_rise_ps
+  end
+  print g0_skew_ps g1_skew_ps g2_skew_ps g3_skew_ps
+  print g0_rise_fall_pct g1_rise_fall_pct g2_rise_fall_pct g3_rise_fall_pct
+end
 
 * ---- edge at the pad ----------------------------------------------
 meas tran vlow find vdiff at=2.69n

@@ -1,11 +1,14 @@
 mux41_tb : mux41 with four 4 Gb/s streams and bench phases
 * ---------------------------------------------------------------
-* mux41_tb.sp : mux41 bench, bit order, margins and edges
+* mux41_tb.sp : mux41 bench, bit order, margins, edges and jitter
 * ---------------------------------------------------------------
 .include header.spice
 .include spice/dff_ret.sp
+.include spice/qwin.sp
 .include spice/qmux.sp
 .include spice/mux41.sp
+.include spice/tapsel.sp
+.include spice/predrv.sp
 
 * ===============================================================
 * settings
@@ -17,7 +20,6 @@ mux41_tb : mux41 with four 4 Gb/s streams and bench phases
 .param tedge    = 15p
 .param rclock   = 100
 .param rdata    = 1k
-.param cload    = 8f
 
 Vsup vdd 0 {vdd}
 
@@ -48,37 +50,42 @@ Rckb3 ckinb3 phb3 {rclock}
 * data streams through 1 kohm
 * ===============================================================
 * Three preamble words (0000, 1111, 0000) give known edges for the
-* margin measurements, followed by 96 bits of PRBS7 (seed all ones).
+* margin measurements, followed by 128 bits of PRBS7 (the seven ones of
+* the seed first).
 Vsrc0 src0 0 PWL(
-+     0 0       340p 0       360p {vdd}   590p {vdd}   610p 0       840p 0
-+  860p {vdd}  1340p {vdd}  1360p 0      2090p 0      2110p {vdd}  2340p {vdd}
-+ 2360p 0      2840p 0      2860p {vdd}  3090p {vdd}  3110p 0      3590p 0
-+ 3610p {vdd}  4090p {vdd}  4110p 0      4340p 0      4360p {vdd}  4840p {vdd}
-+ 4860p 0      5090p 0      5110p {vdd}  5340p {vdd}  5360p 0      5590p 0
-+ 5610p {vdd}  6090p {vdd}  6110p 0      6340p 0      6360p {vdd}
++      0 0        340p 0        360p {vdd}    590p {vdd}    610p 0        840p 0
++   860p {vdd}   1340p {vdd}   1360p 0       2090p 0       2110p {vdd}   2340p {vdd}
++  2360p 0       2840p 0       2860p {vdd}   3090p {vdd}   3110p 0       3590p 0
++  3610p {vdd}   4090p {vdd}   4110p 0       4340p 0       4360p {vdd}   4840p {vdd}
++  4860p 0       5090p 0       5110p {vdd}   5340p {vdd}   5360p 0       5590p 0
++  5610p {vdd}   6090p {vdd}   6110p 0       6340p 0       6360p {vdd}   7340p {vdd}
++  7360p 0       7590p 0       7610p {vdd}   8090p {vdd}   8110p 0
 + ) td={delta_ps*1p}
 Vsrc1 src1 0 PWL(
-+     0 0       340p 0       360p {vdd}   590p {vdd}   610p 0       840p 0
-+  860p {vdd}  1340p {vdd}  1360p 0      1590p 0      1610p {vdd}  1840p {vdd}
-+ 1860p 0      2340p 0      2360p {vdd}  2590p {vdd}  2610p 0      2840p 0
-+ 2860p {vdd}  3590p {vdd}  3610p 0      3840p 0      3860p {vdd}  4590p {vdd}
-+ 4610p 0      5090p 0      5110p {vdd}  5590p {vdd}  5610p 0      6090p 0
-+ 6110p {vdd}  6340p {vdd}  6360p 0      6590p 0      6610p {vdd}
++      0 0        340p 0        360p {vdd}    590p {vdd}    610p 0        840p 0
++   860p {vdd}   1340p {vdd}   1360p 0       1590p 0       1610p {vdd}   1840p {vdd}
++  1860p 0       2340p 0       2360p {vdd}   2590p {vdd}   2610p 0       2840p 0
++  2860p {vdd}   3590p {vdd}   3610p 0       3840p 0       3860p {vdd}   4590p {vdd}
++  4610p 0       5090p 0       5110p {vdd}   5590p {vdd}   5610p 0       6090p 0
++  6110p {vdd}   6340p {vdd}   6360p 0       6590p 0       6610p {vdd}   6840p {vdd}
++  6860p 0       7090p 0       7110p {vdd}   7340p {vdd}   7360p 0       7590p 0
++  7610p {vdd}
 + ) td={delta_ps*1p}
 Vsrc2 src2 0 PWL(
-+     0 0       340p 0       360p {vdd}   590p {vdd}   610p 0       840p 0
-+  860p {vdd}  1340p {vdd}  1360p 0      2840p 0      2860p {vdd}  3090p {vdd}
-+ 3110p 0      4340p 0      4360p {vdd}  4840p {vdd}  4860p 0      5840p 0
-+ 5860p {vdd}  6090p {vdd}  6110p 0      6340p 0      6360p {vdd}  6590p {vdd}
-+ 6610p 0
++      0 0        340p 0        360p {vdd}    590p {vdd}    610p 0        840p 0
++   860p {vdd}   1340p {vdd}   1360p 0       2840p 0       2860p {vdd}   3090p {vdd}
++  3110p 0       4340p 0       4360p {vdd}   4840p {vdd}   4860p 0       5840p 0
++  5860p {vdd}   6090p {vdd}   6110p 0       6340p 0       6360p {vdd}   6590p {vdd}
++  6610p 0       7340p 0       7360p {vdd}   8340p {vdd}   8360p 0
 + ) td={delta_ps*1p}
 Vsrc3 src3 0 PWL(
-+     0 0       340p 0       360p {vdd}   590p {vdd}   610p 0       840p 0
-+  860p {vdd}  1090p {vdd}  1110p 0      1840p 0      1860p {vdd}  2090p {vdd}
-+ 2110p 0      2340p 0      2360p {vdd}  2840p {vdd}  2860p 0      3340p 0
-+ 3360p {vdd}  4090p {vdd}  4110p 0      4340p 0      4360p {vdd}  4590p {vdd}
-+ 4610p 0      4840p 0      4860p {vdd}  5090p {vdd}  5110p 0      5590p 0
-+ 5610p {vdd}
++      0 0        340p 0        360p {vdd}    590p {vdd}    610p 0        840p 0
++   860p {vdd}   1090p {vdd}   1110p 0       1840p 0       1860p {vdd}   2090p {vdd}
++  2110p 0       2340p 0       2360p {vdd}   2840p {vdd}   2860p 0       3340p 0
++  3360p {vdd}   4090p {vdd}   4110p 0       4340p 0       4360p {vdd}   4590p {vdd}
++  4610p 0       4840p 0       4860p {vdd}   5090p {vdd}   5110p 0       5590p 0
++  5610p {vdd}   6840p {vdd}   6860p 0       7090p 0       7110p {vdd}   7340p {vdd}
++  7360p 0       8340p 0       8360p {vdd}
 + ) td={delta_ps*1p}
 Rd0 src0 d0 {rdata}
 Rd1 src1 d1 {rdata}
@@ -86,28 +93,75 @@ Rd2 src2 d2 {rdata}
 Rd3 src3 d3 {rdata}
 
 * ===============================================================
-* device under test, 8 fF of tapsel and pre-driver on each output
+* device under test
 * ===============================================================
 Xdut d0 d1 d2 d3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3
 + dm dmb dp dpb dn2 dn2b vdd 0 mux41
-Cdm   dm   0 {cload}
-Cdmb  dmb  0 {cload}
-Cdp   dp   0 {cload}
-Cdpb  dpb  0 {cload}
-Cdn2  dn2  0 {cload}
-Cdn2b dn2b 0 {cload}
+
+* ===============================================================
+* loads as in the lane
+* ===============================================================
+* One driver side: a main tapsel and two FFE tapsels in each of the four
+* groups, each into its pre-driver. FFE code 8 puts every FFE leg on the
+* post tap, so main reaches four pre-drivers and post eight, and each sees
+* the other tapsels' off pass gates.
+*
+* Every release switch is held on. With a switch off its load node floats,
+* and the operating point failed at ff_hot. The release load sits behind
+* the pre-driver's first stage, so dm and dp see the same input either way.
+.subckt side main post vdd vss
+Xm0 main post vss vdd m0 vdd vss tapsel
+Xa0 main post vdd vss a0 vdd vss tapsel
+Xb0 main post vdd vss b0 vdd vss tapsel
+Xm1 main post vss vdd m1 vdd vss tapsel
+Xa1 main post vdd vss a1 vdd vss tapsel
+Xb1 main post vdd vss b1 vdd vss tapsel
+Xm2 main post vss vdd m2 vdd vss tapsel
+Xa2 main post vdd vss a2 vdd vss tapsel
+Xb2 main post vdd vss b2 vdd vss tapsel
+Xm3 main post vss vdd m3 vdd vss tapsel
+Xa3 main post vdd vss a3 vdd vss tapsel
+Xb3 main post vdd vss b3 vdd vss tapsel
+Xpm0 m0 vdd vdd pm0 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa0 a0 vdd vdd pa0 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb0 b0 vdd vdd pb0 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm1 m1 vdd vdd pm1 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa1 a1 vdd vdd pa1 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb1 b1 vdd vdd pb1 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm2 m2 vdd vdd pm2 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa2 a2 vdd vdd pa2 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb2 b2 vdd vdd pb2 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm3 m3 vdd vdd pm3 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa3 a3 vdd vdd pa3 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb3 b3 vdd vdd pb3 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+.ends side
+
+* pad p takes dm and dpb, pad n dmb and dp
+XsideP dm  dpb vdd 0 side
+XsideN dmb dp  vdd 0 side
+
+* ibal's tapsel and pre-driver copies on dm, dp and dn2
+Xbsel0 dm  dm  0 vdd bm  vdd 0 tapsel
+Xbsel1 dp  dp  0 vdd bp  vdd 0 tapsel
+Xbsel2 dn2 dn2 0 vdd bn2 vdd 0 tapsel
+Xbdrv0 bm  vdd vdd gm  vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+Xbdrv1 bp  vdd vdd gp  vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+Xbdrv2 bn2 vdd vdd gn2 vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
 
 * The held nodes of the dynamic flops have no DC path. The operating point
 * needs a 1 Gohm shunt on every node (10 Gohm still fails at ss_hot).
 .option rshunt=1e9
 
-.tran 1p 7.5n 0 1p
+.tran 1p 9.5n 0 1p
 
 .control
+set wr_singlescale
+set wr_vecnames
 compose bits values
 + 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0
 + 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1
 + 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1
++ 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
 let nbits = length(bits)
 let ui    = 62.5p
 let t0    = 100p
@@ -116,7 +170,7 @@ let tstep = 1p
 foreach delta 40 20 70
   alterparam delta_ps = $delta
   reset
-  tran 1p 7.5n 0 1p
+  tran 1p 9.5n 0 1p
 
   * Every measured time is preset to -1 s before its meas. A failed meas
   * keeps that value, which marks the whole set of margins invalid.
@@ -129,9 +183,12 @@ foreach delta 40 20 70
   end
 
   * ===========================================================
-  * rank 1 on ph3
+  * capture margins
   * ===========================================================
-  * Word 1 (1111) rises and word 2 (0000) falls on every stream.
+  * Word 1 (1111) rises and word 2 (0000) falls on every stream. Streams 1
+  * to 3 are caught on ph3 by rank 1 and then on ph_i by rank 2, stream 0
+  * on ph0 by s0 alone. The first capture's margins print as r1, the
+  * rank 1 to rank 2 transfer as r2.
   let tph3a = -1
   let tph3b = -1
   let tfrom = t0 + 250p
@@ -149,44 +206,76 @@ foreach delta 40 20 70
   foreach i 0 1 2 3
     let tda   = -1
     let tdb   = -1
-    let tra   = -1
-    let trb   = -1
+    let tra   = 1
+    let trb   = 1
     let tck   = -1
     let tsa   = -1
+    let tdt   = -1
+    let tdc   = -1
     let topen = -1
+    let topnb = -1
+    let tshut = -1
+    let tshtb = -1
+    let tdn   = -1
     let tfrom = t0 + 250p
     meas tran tda when v(d$i)=$&half cross=1 from=$&tfrom > /dev/null
     let tfrom = t0 + 500p
     meas tran tdb when v(d$i)=$&half cross=1 from=$&tfrom > /dev/null
-    let r1setup = min(r1setup, tph3a - tda)
-    let r1hold  = min(r1hold,  tdb - tph3a)
 
-    * rank 2 on ph_i, s3 on the next ph3 edge
-    meas tran tra when v(xdut.r$i)=$&half cross=1 from=$&tph3a > /dev/null
-    meas tran trb when v(xdut.r$i)=$&half cross=1 from=$&tph3b > /dev/null
-    let tcq1 = max(tcq1, tra - tph3a)
-    if $i eq 3
-      let tck = tph3b
-    else
+    * first capture, then rank 2 on ph_i (s3 on the next ph3 edge)
+    if $i eq 0
       let tfrom = tph3a + 10p
-      meas tran tck when v(ph$i)=$&half rise=1 from=$&tfrom > /dev/null
+      meas tran tck when v(ph0)=$&half rise=1 from=$&tfrom > /dev/null
+      let r1setup = min(r1setup, tck - tda)
+      let r1hold  = min(r1hold,  tdb - tck)
+    else
+      let r1setup = min(r1setup, tph3a - tda)
+      let r1hold  = min(r1hold,  tdb - tph3a)
+      let tra = -1
+      let trb = -1
+      meas tran tra when v(xdut.r$i)=$&half cross=1 from=$&tph3a > /dev/null
+      meas tran trb when v(xdut.r$i)=$&half cross=1 from=$&tph3b > /dev/null
+      let tcq1 = max(tcq1, tra - tph3a)
+      if $i eq 3
+        let tck = tph3b
+      else
+        let tfrom = tph3a + 10p
+        meas tran tck when v(ph$i)=$&half rise=1 from=$&tfrom > /dev/null
+      end
+      let r2setup = min(r2setup, tck - tra)
+      let r2hold  = min(r2hold,  trb - tck)
     end
-    let r2setup = min(r2setup, tck - tra)
-    let r2hold  = min(r2hold,  trb - tck)
-
-    * stream against its windows, dn2 closes on ph_i and dm opens on ph_i+1
     meas tran tsa when v(xdut.s$i)=$&half cross=1 from=$&tck > /dev/null
-    let tcq2  = max(tcq2, tsa - tck)
-    let qhold = min(qhold, tsa - tck)
+    let tcq2 = max(tcq2, tsa - tck)
+
+    * Stream i sits on input i+1 of the dm mux, whose window i+1 opens on
+    * ph_i+1, and on input i-1 of the dn2 mux, whose window i-1 closes on
+    * ph_i. Setup runs from the later of its two driver nodes to the first
+    * window gate edge, hold from the last window gate edge to the first
+    * driver node change.
     let next  = ($i + 1) % 4
     let nxt   = $&next
-    meas tran topen when v(ph$&nxt)=$&half rise=1 from=$&tsa > /dev/null
-    let qsetup = min(qsetup, topen - tsa)
+    let prev  = ($i + 3) % 4
+    let prv   = $&prev
+    meas tran tdt   when v(xdut.xqm.nt$&nxt)=$&half cross=1 from=$&tck > /dev/null
+    meas tran tdc   when v(xdut.xqm.nc$&nxt)=$&half cross=1 from=$&tck > /dev/null
+    meas tran topen when v(xdut.w$&nxt)=$&half rise=1 from=$&tck > /dev/null
+    meas tran topnb when v(xdut.wb$&nxt)=$&half fall=1 from=$&tck > /dev/null
+    let qsetup = min(qsetup, min(topen, topnb) - max(tdt, tdc))
+    let tfrom = tck - 20p
+    meas tran tshut when v(xdut.w$&prv)=$&half fall=1 from=$&tfrom > /dev/null
+    meas tran tshtb when v(xdut.wb$&prv)=$&half rise=1 from=$&tfrom > /dev/null
+    meas tran tdn   when v(xdut.xqn.nt$&prv)=$&half cross=1 from=$&tck > /dev/null
+    let qhold = min(qhold, tdn - max(tshut, tshtb))
+
     let tmin = min(tph3a, tph3b)
     let tmin = min(tmin, min(tda, tdb))
     let tmin = min(tmin, min(tra, trb))
     let tmin = min(tmin, min(tck, tsa))
-    let tmin = min(tmin, topen)
+    let tmin = min(tmin, min(tdt, tdc))
+    let tmin = min(tmin, min(topen, topnb))
+    let tmin = min(tmin, min(tshut, tshtb))
+    let tmin = min(tmin, tdn)
     if tmin le 0
       let valid = 0
     end
@@ -219,37 +308,86 @@ foreach delta 40 20 70
   echo "tcq2_ps_d$delta = $&tcq2_ps"
 
   * ===========================================================
-  * dm edges
+  * dm to dmb, nearest crossings
   * ===========================================================
   * Each dmb crossing is paired with the dm crossing nearest to it, so a
   * runt on either output shows up as a large skew.
   let skew  = 0
-  let trise = 0
-  let tfall = 0
   let lo = 0.2*vsup
   let hi = 0.8*vsup
   let k = 1
   while k le 8
     let ta = -1
     let tb = 1
-    let tr = 1
-    let tf = 1
     meas tran ta when v(dm)=$&half cross=$&k from=2n > /dev/null
     let tfrom = ta - 30p
     meas tran tb when v(dmb)=$&half cross=1 from=$&tfrom > /dev/null
     let skew = max(skew, abs(ta - tb))
-    meas tran tr trig v(dm) val=$&lo rise=$&k td=2n targ v(dm) val=$&hi rise=$&k td=2n > /dev/null
-    meas tran tf trig v(dm) val=$&hi fall=$&k td=2n targ v(dm) val=$&lo fall=$&k td=2n > /dev/null
-    let trise = max(trise, tr)
-    let tfall = max(tfall, tf)
     let k = k + 1
   end
-  let skew_ps  = skew/1p
-  let trise_ps = trise/1p
-  let tfall_ps = tfall/1p
+  let skew_ps = skew/1p
   echo "skew_dm_ps_d$delta = $&skew_ps"
+
+  * ===========================================================
+  * 20-80 % edges of dm and of the dm mux's selection nodes
+  * ===========================================================
+  * Each edge runs from its own 20 % (80 %) crossing to the next 80 % (20 %)
+  * crossing, so an edge in flight at 2 ns cannot pair with the next one.
+  * A missing crossing or a runt gives 1 s.
+  let trise     = 1
+  let tfall     = 1
+  let selrise   = 0
+  let selfall   = 0
+  let nodeindex = 0
+  foreach node dm xdut.xqm.xt xdut.xqm.xc
+    let erise = 0
+    let efall = 0
+    let k = 1
+    while k le 8
+      let t1 = -1
+      let t2 = -1
+      let edge = 1
+      meas tran t1 when v($node)=$&lo rise=$&k from=2n > /dev/null
+      if t1 gt 0
+        meas tran t2 when v($node)=$&hi rise=1 from=$&t1 > /dev/null
+        if t2 gt t1
+          let edge = t2 - t1
+        end
+      end
+      let erise = max(erise, edge)
+      let t1 = -1
+      let t2 = -1
+      let edge = 1
+      meas tran t1 when v($node)=$&hi fall=$&k from=2n > /dev/null
+      if t1 gt 0
+        meas tran t2 when v($node)=$&lo fall=1 from=$&t1 > /dev/null
+        if t2 gt t1
+          let edge = t2 - t1
+        end
+      end
+      let efall = max(efall, edge)
+      let k = k + 1
+    end
+    if nodeindex eq 0
+      let trise = erise
+      let tfall = efall
+    else
+      let selrise = max(selrise, erise)
+      let selfall = max(selfall, efall)
+    end
+    let nodeindex = nodeindex + 1
+  end
+  let trise_ps   = trise/1p
+  let tfall_ps   = tfall/1p
+  let selrise_ps = selrise/1p
+  let selfall_ps = selfall/1p
   echo "rise_dm_ps_d$delta = $&trise_ps"
   echo "fall_dm_ps_d$delta = $&tfall_ps"
+  echo "rise_sel_ps_d$delta = $&selrise_ps"
+  echo "fall_sel_ps_d$delta = $&selfall_ps"
+
+  * dm and dmb for the post script
+  wrdata mux41_d{$delta}.txt v(dm) v(dmb) v(vdd)
 
   * ===========================================================
   * bit check
@@ -380,6 +518,12 @@ foreach delta 40 20 70
   echo "latency_ui_d$delta = $&lbest"
   echo "latency_ps_d$delta = $&latency_ps"
 end
+
+* ===============================================================
+* pattern jitter and skew over all three runs
+* ===============================================================
+* The run folder links spice/ to the tree, so spice/.. is its root.
+shell python3 spice/../bench/mux41_post.py mux41_d40.txt mux41_d20.txt mux41_d70.txt
 .endc
 
 .end

@@ -5,12 +5,14 @@
 * every pre-driver, so one code step gives the same delay on main and
 * FFE pre-drivers. Each load is a MOS gate whose channel is tied to vss
 * through a switch, so the step tracks the drive and ignores cap_scale.
+* The balance load tops x1 up to the main pre-driver's gate load, so the
+* small FFE chains see the same first-stage edge as the main chain.
 
-.subckt predrv in rel0 rel1 out vddd vss nmid=6 pmid=6 nout=20 pout=20
+.subckt predrv in rel0 rel1 out vddd vss nmid=6 pmid=6 nout=20 pout=20 nbalance=1 pbalance=1
 
 * ---- stage 1 ------------------------------------------------------
-Nn1      x1 in  vss  vss  nmos_rvt l=21n nfin=2       $ 2 fins: keeps the data input near 0.25 fF
-Np1      x1 in  vddd vddd pmos_rvt l=21n nfin=2       $ equal fins give a centred trip point
+Nn1      x1 in  vss  vss  nmos_rvt l=21n nfin=2       $ 2 fins: keeps the data input near 0.3 fF
+Np1      x1 in  vddd vddd pmos_rvt l=21n nfin=3       $ 3 fins: x1 rise takes the same release step as its fall
 
 * ---- release load -------------------------------------------------
 Nsw0     c0 rel0 vss vss  nmos_rvt l=21n nfin=6       $ 6 fins: switch well below the load impedance
@@ -18,18 +20,26 @@ Ncap0    c0 x1  c0  vss   nmos_rvt l=21n nfin=14      $ 14 fins: about 2.7 ps a 
 Nsw1     c1 rel1 vss vss  nmos_rvt l=21n nfin=12      $ 12 fins: twice the rel0 switch
 Ncap1    c1 x1  c1  vss   nmos_rvt l=21n nfin=28      $ 28 fins: twice the rel0 load
 
+* ---- balance load -------------------------------------------------
+* An inverter into its own node rather than a bare MOS gate, because
+* a gate with drain, source and body on one rail leaves the operating
+* point singular.
+Nbn      dummy x1 vss  vss  nmos_rvt l=21n nfin={nbalance}  $ x1 load up to the main chain's
+Nbp      dummy x1 vddd vddd pmos_rvt l=21n nfin={pbalance}  $ x1 load up to the main chain's
+
 * ---- stage 2 ------------------------------------------------------
-Nn2      x2 x1  vss  vss  nmos_rvt l=21n nfin={nmid}  $ fanout about 3 into stage 3
-Np2      x2 x1  vddd vddd pmos_rvt l=21n nfin={pmid}  $ fanout about 3 into stage 3
+Nn2      x2 x1  vss  vss  nmos_rvt l=21n nfin={nmid}  $ light: x1 falls slower than it rises
+Np2      x2 x1  vddd vddd pmos_rvt l=21n nfin={pmid}  $ heavy, so gate fall and rise delays match
 
 * ---- stage 3 ------------------------------------------------------
 Nn3      out x2 vss  vss  nmos_rvt l=21n nfin={nout}  $ sized to the leg gate load
-Np3      out x2 vddd vddd pmos_rvt l=21n nfin={pout}  $ sized to the leg gate load
+Np3      out x2 vddd vddd pmos_rvt l=21n nfin={pout}  $ about 1.5x nout for equal gate edges
 
 * ---- wire load ----------------------------------------------------
-Cw1      x1  vss {0.15f*wire_scale}
-Cw2      c0  vss {0.15f*wire_scale}
-Cw3      c1  vss {0.15f*wire_scale}
-Cw4      x2  vss {0.15f*wire_scale}
-Cw5      out vss {0.15f*wire_scale}
+Cw1      x1    vss {0.15f*wire_scale}
+Cw2      c0    vss {0.15f*wire_scale}
+Cw3      c1    vss {0.15f*wire_scale}
+Cw4      x2    vss {0.15f*wire_scale}
+Cw5      out   vss {0.15f*wire_scale}
+Cw6      dummy vss {0.15f*wire_scale}
 .ends predrv

@@ -1,90 +1,115 @@
 * ---------------------------------------------------------------
-* qmux.sp : quarter-rate 4:1 selector, true and complement out
+* qmux.sp : quarter-rate 4:1 selector, matched true and complement
 * ---------------------------------------------------------------
-.subckt qmux i0 i1 i2 i3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 y yb vdd vss
+.subckt qmux i0 i1 i2 i3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 y yb vdd vss
 
-* Input k drives x through a clocked inverter that is on only while ph_k and
-* phb_k+1 are both high. The four windows tile the 250 ps period, so x is
-* always driven and needs no keeper or precharge.
-
-* ===============================================================
-* clocked inverters onto x
-* ===============================================================
-
-* window 0 (ph0 and phb1)
-Np0d  p0a  i0   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: three muxes keep the flop output near 1 fF
-Np0c  p0b  phb0 p0a  vdd pmos_rvt l=21n nfin=6   $ 6 fins: at 3 fins x reached only 0.5 V in one UI at ss_hot
-Np0o  x    ph1  p0b  vdd pmos_rvt l=21n nfin=6   $ 6 fins: closing device next to x
-Nn0o  x    phb1 n0b  vss nmos_rvt l=21n nfin=4   $ 4 fins: closing device next to x
-Nn0c  n0b  ph0  n0a  vss nmos_rvt l=21n nfin=4   $ 4 fins: NMOS stack needs less than the PMOS
-Nn0d  n0a  i0   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: kept small for the flop load
-
-* window 1 (ph1 and phb2)
-Np1d  p1a  i1   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Np1c  p1b  phb1 p1a  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Np1o  x    ph2  p1b  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Nn1o  x    phb2 n1b  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn1c  n1b  ph1  n1a  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn1d  n1a  i1   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: as window 0
-
-* window 2 (ph2 and phb3)
-Np2d  p2a  i2   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Np2c  p2b  phb2 p2a  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Np2o  x    ph3  p2b  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Nn2o  x    phb3 n2b  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn2c  n2b  ph2  n2a  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn2d  n2a  i2   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: as window 0
-
-* window 3 (ph3 and phb0)
-Np3d  p3a  i3   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Np3c  p3b  phb3 p3a  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Np3o  x    ph0  p3b  vdd pmos_rvt l=21n nfin=6   $ 6 fins: as window 0
-Nn3o  x    phb0 n3b  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn3c  n3b  ph3  n3a  vss nmos_rvt l=21n nfin=4   $ 4 fins: as window 0
-Nn3d  n3a  i3   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: as window 0
+* Each input drives its selection node through a static inverter and a
+* transmission gate that is on for its window (w_k, wb_k from qwin). The
+* gate sees two devices in series, like a clocked inverter, but the node
+* between them is always driven. A clocked inverter's floating stack node
+* kept the level of the input's bit four UI earlier and moved the edge by
+* about 2 ps either way at ss_hot with wire loads doubled.
+*
+* y and yb each have their own selection node and buffer chain, identical
+* device for device, so they switch together.
 
 * ===============================================================
-* output pair
+* stream buffers
 * ===============================================================
-* Both outputs pass three stages after x. The pass gate on the complement
-* side stands in for the third inverter of the true side, so the edges of
-* y and yb line up without loading x.
-Nap   xa   x    vdd  vdd pmos_rvt l=21n nfin=5   $ 5 fins: drives the pass gate and inverter c
-Nan   xa   x    vss  vss nmos_rvt l=21n nfin=4   $ 4 fins: PMOS is about 1.3 times weaker
-Ntgn  xt   vdd  xa   vss nmos_rvt l=21n nfin=3   $ 3 fins: delay near one inverter stage
-Ntgp  xt   vss  xa   vdd pmos_rvt l=21n nfin=3   $ 3 fins: as the NMOS half
-Ncp   xc   xa   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: fanout 5 into the true output
-Ncn   xc   xa   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: as the PMOS
+* The true side's drivers take ib and the complement side's take ir, so
+* the flop output sees one small gate per mux.
+Nb0p  ib0  i0   vdd  vdd pmos_rvt l=21n nfin=2   $ 2 fins: light load on the flop output
+Nb0n  ib0  i0   vss  vss nmos_rvt l=21n nfin=2   $ 2 fins: as above
+Nr0p  ir0  ib0  vdd  vdd pmos_rvt l=21n nfin=2   $ 2 fins: drives one driver's gates
+Nr0n  ir0  ib0  vss  vss nmos_rvt l=21n nfin=2   $ 2 fins: as above
+Nb1p  ib1  i1   vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nb1n  ib1  i1   vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
+Nr1p  ir1  ib1  vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nr1n  ir1  ib1  vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
+Nb2p  ib2  i2   vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nb2n  ib2  i2   vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
+Nr2p  ir2  ib2  vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nr2n  ir2  ib2  vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
+Nb3p  ib3  i3   vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nb3n  ib3  i3   vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
+Nr3p  ir3  ib3  vdd  vdd pmos_rvt l=21n nfin=2   $ as stream 0
+Nr3n  ir3  ib3  vss  vss nmos_rvt l=21n nfin=2   $ as stream 0
 
-* output inverters
-Nyp   y    xc   vdd  vdd pmos_rvt l=21n nfin=12  $ 12 fins: 8 fF in 14 ps (20-80 %) at tt
-Nyn   y    xc   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: fall matched to the rise
-Nybp  yb   xt   vdd  vdd pmos_rvt l=21n nfin=12  $ 12 fins: as the true side
-Nybn  yb   xt   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: as the true side
+* ===============================================================
+* true selection node xt
+* ===============================================================
+Nt0dp nt0  ib0  vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: xt edge 11 ps (20-80 %) at ss_hot
+Nt0dn nt0  ib0  vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: falls with the PMOS rise
+Nt0gp xt   wb0  nt0  vdd pmos_rvt l=21n nfin=4   $ 4 fins: four gates' drains on xt set its edge
+Nt0gn xt   w0   nt0  vss nmos_rvt l=21n nfin=3   $ 3 fins: as the PMOS, to the driver's ratio
+Nt1dp nt1  ib1  vdd  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt1dn nt1  ib1  vss  vss nmos_rvt l=21n nfin=3   $ as window 0
+Nt1gp xt   wb1  nt1  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt1gn xt   w1   nt1  vss nmos_rvt l=21n nfin=3   $ as window 0
+Nt2dp nt2  ib2  vdd  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt2dn nt2  ib2  vss  vss nmos_rvt l=21n nfin=3   $ as window 0
+Nt2gp xt   wb2  nt2  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt2gn xt   w2   nt2  vss nmos_rvt l=21n nfin=3   $ as window 0
+Nt3dp nt3  ib3  vdd  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt3dn nt3  ib3  vss  vss nmos_rvt l=21n nfin=3   $ as window 0
+Nt3gp xt   wb3  nt3  vdd pmos_rvt l=21n nfin=4   $ as window 0
+Nt3gn xt   w3   nt3  vss nmos_rvt l=21n nfin=3   $ as window 0
+
+* ===============================================================
+* complement selection node xc
+* ===============================================================
+Nc0dp nc0  ir0  vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc0dn nc0  ir0  vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc0gp xc   wb0  nc0  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc0gn xc   w0   nc0  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc1dp nc1  ir1  vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc1dn nc1  ir1  vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc1gp xc   wb1  nc1  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc1gn xc   w1   nc1  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc2dp nc2  ir2  vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc2dn nc2  ir2  vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc2gp xc   wb2  nc2  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc2gn xc   w2   nc2  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc3dp nc3  ir3  vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc3dn nc3  ir3  vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Nc3gp xc   wb3  nc3  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nc3gn xc   w3   nc3  vss nmos_rvt l=21n nfin=3   $ matches the true side
+
+* ===============================================================
+* output buffers
+* ===============================================================
+Nta_p ta   xt   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: fanout 3 into the output stage
+Nta_n ta   xt   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: 4 moved y's rise 3 ps ahead of its fall
+Nty_p y    ta   vdd  vdd pmos_rvt l=21n nfin=13  $ 13 fins: rise within 0.4 ps of fall, ss_hot to ff_cold
+Nty_n y    ta   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: twelve tapsel inputs and ibal's copy
+Nca_p ca   xc   vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
+Nca_n ca   xc   vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
+Ncy_p yb   ca   vdd  vdd pmos_rvt l=21n nfin=13  $ matches the true side
+Ncy_n yb   ca   vss  vss nmos_rvt l=21n nfin=9   $ matches the true side
 
 * ===============================================================
 * wire load
 * ===============================================================
-Cw1  p0a vss {0.15f*wire_scale}
-Cw2  p0b vss {0.15f*wire_scale}
-Cw3  n0a vss {0.15f*wire_scale}
-Cw4  n0b vss {0.15f*wire_scale}
-Cw5  p1a vss {0.15f*wire_scale}
-Cw6  p1b vss {0.15f*wire_scale}
-Cw7  n1a vss {0.15f*wire_scale}
-Cw8  n1b vss {0.15f*wire_scale}
-Cw9  p2a vss {0.15f*wire_scale}
-Cw10 p2b vss {0.15f*wire_scale}
-Cw11 n2a vss {0.15f*wire_scale}
-Cw12 n2b vss {0.15f*wire_scale}
-Cw13 p3a vss {0.15f*wire_scale}
-Cw14 p3b vss {0.15f*wire_scale}
-Cw15 n3a vss {0.15f*wire_scale}
-Cw16 n3b vss {0.15f*wire_scale}
-Cw17 x   vss {0.15f*wire_scale}
-Cw18 xa  vss {0.15f*wire_scale}
-Cw19 xt  vss {0.15f*wire_scale}
-Cw20 xc  vss {0.15f*wire_scale}
+Cw1  ib0 vss {0.15f*wire_scale}
+Cw2  ib1 vss {0.15f*wire_scale}
+Cw3  ib2 vss {0.15f*wire_scale}
+Cw4  ib3 vss {0.15f*wire_scale}
+Cw5  ir0 vss {0.15f*wire_scale}
+Cw6  ir1 vss {0.15f*wire_scale}
+Cw7  ir2 vss {0.15f*wire_scale}
+Cw8  ir3 vss {0.15f*wire_scale}
+Cw9  nt0 vss {0.15f*wire_scale}
+Cw10 nt1 vss {0.15f*wire_scale}
+Cw11 nt2 vss {0.15f*wire_scale}
+Cw12 nt3 vss {0.15f*wire_scale}
+Cw13 nc0 vss {0.15f*wire_scale}
+Cw14 nc1 vss {0.15f*wire_scale}
+Cw15 nc2 vss {0.15f*wire_scale}
+Cw16 nc3 vss {0.15f*wire_scale}
+Cw17 xt  vss {0.15f*wire_scale}
+Cw18 xc  vss {0.15f*wire_scale}
+Cw19 ta  vss {0.15f*wire_scale}
+Cw20 ca  vss {0.15f*wire_scale}
 Cw21 y   vss {0.15f*wire_scale}
 Cw22 yb  vss {0.15f*wire_scale}
 
