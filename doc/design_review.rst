@@ -38,7 +38,9 @@ The following table lists the findings of the first review.
        rounded segments make the code non-monotonic.
      - Whole fins, trim units added in a fixed order, 7 bits a side, a deck check on nfin.
      - nfin check in the unit tests; replica code sweep at every corner
-     - nfin check covered (tests/test_fins.py); code sweep pending
+     - nfin check covered (tests/test_fins.py); replica code sweep run at all five corners
+       (bench/replica_tb.sp: monotonic, balance codes 6 to 107); driver code sweep in the cal
+       bench pending
    * - DR3
      - serious
      - One pre-driver a group cannot feed main and post data at once, so de-emphasis stays
@@ -59,7 +61,7 @@ The following table lists the findings of the first review.
        so corner spread moves a capture edge out of the one free gap at ss.
      - A common retiming rank on one 4 GHz phase mid-window, then the per-phase rank.
      - ser84 and mux41 bench at all corners; lane at ss_hot and ss_cold
-     - built in mux41; lane at tt covered; slow-corner lanes pending
+     - covered: lane error-free at ss_hot and ss_cold in CI
    * - DR6
      - serious
      - A 300-bit run leaves fewer than 254 settled bits after latency, flight and supply
@@ -80,7 +82,8 @@ The following table lists the findings of the first review.
      - The eye budget at a 6 dB code leaves 6 to 42 mV at ss.
      - Budget at code 8 with an edge of 15 ps or less at ss.
      - model eye against code at ss; lane at ss
-     - pending
+     - covered: the model bench prints the eye at every FFE code and picks code 8 at both ss
+       corners; the lane meets the eye rows there
    * - DR9
      - minor
      - At 55 ohm, 8 dB of return loss allows 328 fF, leaving 8 fF of margin.
@@ -101,14 +104,16 @@ The following table lists the findings of the first review.
      - 7-bit search with opposite ties, an end check, an eight-leg replica, offset under
        1.0 mV sigma.
      - logic-bench cases; cal bench at ff_cold, 16 seeds
-     - pending
+     - logic-bench cases covered (inside the last step, beyond the range, stuck, alternating,
+       undecided); cal bench pending
    * - DR12
      - minor
      - rstb on div2 stops clk1 during a sequencer reset and word halves can swap.
      - rstb from power-on only, asynchronous RTL reset released two clk1 cycles after the
        dividers run.
      - Icarus reset test in both divider phases
-     - div2 built with power-on rstb; reset test pending
+     - covered: Icarus reset test (bench/logic_reset.py, in the logic bench) in both divider
+       phases, no unknown output, word order right
    * - DR13
      - minor
      - Leaving idle steps vddd by 3.7 mA, about 45 mVpp of ringing at ff.
@@ -122,7 +127,8 @@ The following table lists the findings of the first review.
      - The model runs the lane's bits with noise and jitter off and the same eye routine; the
        FIR is taken through the driver, both pads and the far-end load.
      - eye routine test on known waveforms; model_error_pct at tt and ss
-     - eye routine covered (tests/test_eye.py); agreement pending
+     - covered: the lane runs the model on its own bits through bench/eye.py and prints
+       model_error_pct at every corner
 
 2. Second Review
 ================
@@ -152,7 +158,7 @@ of its part.
      - bench/review_replica_bias.sp at tt and ss_hot: the stack reaches 147 mV against 175 mV at
        tt and carries 0.55 mA of 0.875 mA; the 400 ohm split balances at ncode 24 (tt) and 88
        (ss_hot). Replica bench at every corner to follow.
-     - held; pending (replica not built)
+     - built (spice/replica.sp); replica balances at every corner; cal bench pending
    * - DR16
      - serious
      - With 0.2 mV rms of comparator noise, re-reading the final code and the next one fails to
@@ -160,7 +166,7 @@ of its part.
      - End check three codes below and three above the final code, clamped to 0 and 127.
      - logic-bench case with a noisy comparator in comp_rn (not run: zcal and the model are not
        built)
-     - pending (zcal not built)
+     - covered: logic-bench case with 0.2 mV rms of comparator noise over 16 seeds, no flag
    * - DR17
      - serious
      - An ibal table chosen per corner cannot be selected on a real part. An uncalibrated ibal
