@@ -61,7 +61,9 @@ The following table lists the findings of the first review.
        so corner spread moves a capture edge out of the one free gap at ss.
      - A common retiming rank on one 4 GHz phase mid-window, then the per-phase rank.
      - ser84 and mux41 bench at all corners; lane at ss_hot and ss_cold
-     - covered: lane error-free at ss_hot and ss_cold in CI
+     - lane at ss_hot and ss_cold in CI. Stream 0 now skips rank 1 and is taken on ph0
+       directly, because rank 1 to rank 2 on it left too little time at ss_hot with wire loads
+       doubled
    * - DR6
      - serious
      - A 300-bit run leaves fewer than 254 settled bits after latency, flight and supply
@@ -197,3 +199,61 @@ of its part.
        impedance at 10 MHz rises from 52.5 to 60.5 ohm (ss_cold), but the return loss implied at
        8 GHz is still 9.0 dB because the pad dominates there. rl bench at codes 0 and 8 to follow.
      - impedance rise held, row not broken; pending (rl bench not built)
+
+3. Review of the First Lane
+===========================
+
+The first lane was rerun at tt, ss_hot and ff_cold with the mux, driver and supply nets saved,
+and their crossings were taken against the UI grid over the compared bits. The clocks and the
+retiming flops were clean. The following table lists the faults found and where each stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR20
+     - serious
+     - qmux's node x, driven by 3-high clocked stacks, took 22 ps (tt) to 34 ps (ss_hot) to
+       swing and never settled inside a UI. Pattern jitter at dm was 13.6 ps pp at tt and
+       22.3 ps at ss_hot, the cause of the two errors at ss_hot.
+     - Window pulses decoded once (spice/qwin.sp) and shared by the three muxes; each input
+       reaches its selection node through an inverter and a transmission gate on its window.
+     - mux41_tb at every corner and at ss_hot with wire loads doubled (0.5 to 0.7 ps pp, from
+       6.9 to 44.8 ps with the old mux); lane prints dm_jitter_pp_ps at every corner
+     - covered where the lane meets the row (README, section 2)
+   * - DR21
+     - serious
+     - dm and dmb came from unlike paths and switched 3 ps apart at tt and 5 to 6 ps at ss_hot.
+     - Two selection nodes and buffer chains, identical device for device.
+     - mux41_tb (0.8 to 1.0 ps); lane prints dm_skew_ps at every corner
+     - covered in mux41_tb; in the lane see the README and signoff/pending
+   * - DR22
+     - serious
+     - At ss_hot the FFE leg gates landed up to 7.8 ps from the main gate and rose 30 to 32 %
+       slower than they fell; the pad edge was 17.4 ps.
+     - Balance load on the first-stage node of the small chains; more P than N fins in the
+       middle and last stages.
+     - driver_tb at tt, ss_hot and ss_cold: at most 1.1 ps (1.5 ps at ss_cold) within a group,
+       rise within 11 % of fall, pad edge 14.4 ps at ss_hot
+     - covered
+   * - DR23
+     - serious
+     - At ff_cold and FFE code 8 vddd moved 44.4 mVpp with the first-cut ibal, and 44.0 mVpp
+       with all groups released at once; the bounce is the tank driven by the pattern current.
+     - ibal carries the bounce row; the bounce bench prints it with ibal off and with all
+       groups released at once.
+     - bounce bench at ff_hot and ff_cold
+     - pending (bounce bench and ibal's rebuild not built)
+   * - DR24
+     - minor
+     - A closed eye stopped the lane's latency search, so no error count was printed.
+     - The lane takes the best-matching latency and prints errors, latency_match and the
+       negative eye; a garbled or missing waveform still fails.
+     - tests/test_eye.py closed-eye case (exact error count and negative height)
+     - covered

@@ -4,8 +4,8 @@
 .subckt qmux i0 i1 i2 i3 w0 w1 w2 w3 wb0 wb1 wb2 wb3 y yb vdd vss
 
 * Each input drives its selection node through a static inverter and a
-* transmission gate that is on for its window (w_k, wb_k from qwin). The
-* gate sees two devices in series, like a clocked inverter, but the node
+* transmission gate that is on for its window (w_k, wb_k from qwin). Each
+* edge passes two devices in series, as in a clocked inverter, but the node
 * between them is always driven. A clocked inverter's floating stack node
 * kept the level of the input's bit four UI earlier and moved the edge by
 * about 2 ps either way at ss_hot with wire loads doubled.
@@ -79,8 +79,8 @@ Nc3gn xc   w3   nc3  vss nmos_rvt l=21n nfin=3   $ matches the true side
 * output buffers
 * ===============================================================
 Nta_p ta   xt   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: fanout 3 into the output stage
-Nta_n ta   xt   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: 4 moved y's rise 3 ps ahead of its fall
-Nty_p y    ta   vdd  vdd pmos_rvt l=21n nfin=13  $ 13 fins: rise within 0.4 ps of fall, ss_hot to ff_cold
+Nta_n ta   xt   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: 4 put y's rise 2.5 ps ahead of its fall
+Nty_p y    ta   vdd  vdd pmos_rvt l=21n nfin=13  $ 13 fins: rise within 0.5 ps of fall at every corner
 Nty_n y    ta   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: twelve tapsel inputs and ibal's copy
 Nca_p ca   xc   vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
 Nca_n ca   xc   vss  vss nmos_rvt l=21n nfin=3   $ matches the true side

@@ -20,40 +20,60 @@ ASAP7 predictive BSIM-CMG models, simulated in ngspice.
 ```
 
 The blocks in spice/ are hand-written subcircuits, one a file. Leaves are clkrx, div2, dff_ret,
-mux2, qmux, tapsel, predrv, sst_leg, ibal, pad and decap. ser84, mux41, drv_side and the top
-gert_tx are built only of leaves. The channel and the far-end termination are the bench's, in
-bench/channel.sp. Items that are not built yet (replica, sa_comp, the RTL, the model) are listed
-in signoff/pending.
+mux2, qwin, qmux, tapsel, predrv, sst_leg, replica, ibal, pad and decap. ser84, mux41, drv_side,
+driver and the top gert_tx are built only of leaves. The channel and the far-end termination are
+the bench's, in bench/channel.sp.
+
+The logic is SystemVerilog in rtl/: the PRBS7 and PRBS31 generators, the 16:8 serialiser on
+clk2, the register block, the impedance search zcal and the bring-up sequencer seq, joined in
+gert_logic. doc/datasheet.rst lists its pins and registers. The real-number model in model/ is
+built around that logic in Verilator. It takes its parameters from block simulations at the same
+corner (bench/measure.py: driver impedance against code, the settled levels of every FFE code,
+edge and group delays, the replica's curves and the channel's step response through both pads).
+The logic calibrates on the model's replica and comparator, the testbench sweeps the FFE code
+through the registers and keeps the code with the largest eye, and the transistor lane then runs
+with the codes that the logic found.
 
 ## 2. Results
 
-The figures below come from the transistor lane (schematic, not extracted) at the typical corner
-(tt, 0.70 V, 25 C), run by `make lane`, which is `signoff sim signoff/gert.toml lane --corner tt`
-on bench/lane.py. The lane carries PRBS7 from the eight 2 Gb/s streams into ser84, through every
-block of the data path as transistors, both pads and both sides of the channel, into the far-end
-termination. Its first-cut codes are FFE code 8, pcode 37, ncode 40, release codes 0 to 3 for
-groups 0 to 3, and ibal codes 3, 0, 4 and 1 for the patterns 00, 01, 10 and 11.
+Every figure below comes from one run of `.ci/run` on a fresh clone (commit 6c39339), whose
+`signoff run signoff/gert.toml` ran each bench at every corner of the locked table. The lane is
+the transistor lane (schematic, not extracted): PRBS7 from the eight 2 Gb/s streams into ser84,
+through every block of the data path as transistors, both pads and both sides of the channel,
+into the far-end termination. It uses the FFE code, pcode and ncode that the logic found on the
+model at the same corner, and the first-cut release codes 0 to 3 and ibal codes 3, 0, 4 and 1.
+The model figures come from the model bench (Verilator, parameters measured on transistors at
+that corner). The following table gives the lane and model figures a corner.
 
-| Figure | Value | Source |
-|--------|-------|--------|
-| Bit errors | 0 of 254 compared bits | schematic, lane at tt |
-| Compared bits | 254, after the latency and two tank time constants (39 UI) | schematic, lane at tt |
-| Latency, RTL launch to far-end sampling point | 32.37 UI | schematic, lane at tt |
-| Far-end eye height | 87.35 mVppd | schematic, lane at tt |
-| Far-end eye width | 0.580 UI | schematic, lane at tt |
-| Energy, 8:4 stage to the pads, clocks included | 0.304 pJ/bit | schematic, lane at tt |
-| CPU time | 1.31 CPU s per simulated UI (350 UI, one ngspice thread); 1.56 in `make test`, where seven lane runs share the machine | the same run; `signoff run` in CI |
-| Eye with every wire load doubled | 57.67 mVppd, 0.480 UI, 0 errors | schematic, lane at tt, wire_scale 2 |
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|--------|----|--------|---------|--------|---------|--------|
+| Bit errors, of 254 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Far-end eye height (mVppd) | 115.42 | 108.50 | 110.54 | 120.46 | 110.53 | schematic, lane |
+| Far-end eye width (UI) | 0.780 | 0.768 | 0.772 | 0.780 | 0.784 | schematic, lane |
+| Latency, RTL launch to far-end sampling point (UI) | 32.13 | 32.56 | 32.43 | 31.95 | 31.86 | schematic, lane |
+| Pattern jitter at dm (ps pp) | 3.30 | 4.66 | 4.14 | 2.84 | 2.60 | schematic, lane |
+| dm to dmb skew (ps) | 1.66 | 2.31 | 2.17 | 1.27 | 1.24 | schematic, lane |
+| Energy, 8:4 stage to the pads (pJ/bit) | 0.312 | 0.277 | 0.271 | 0.368 | 0.358 | schematic, lane |
+| Codes found by the logic (FFE, pcode, ncode) | 8, 34, 39 | 8, 100, 108 | 8, 74, 85 | 8, 14, 16 | 8, 6, 7 | model, lane bench |
+| Model eye on the lane's own bits (mVppd) | 114.36 | 101.52 | 104.02 | 117.47 | 110.14 | model, lane bench |
+| Model against lane eye height (%) | -0.92 | -6.42 | -5.90 | -2.48 | -0.35 | model and schematic |
+| Model eye, PRBS7 at the chosen code (mVppd) | 114.38 | 101.53 | 104.02 | 117.49 | 110.15 | model, model bench |
+| Model eye at FFE code 0 (mVppd) | -8.87 | -19.62 | -15.21 | -4.94 | -2.90 | model, model bench |
+| PRBS31 model bits and errors | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | model, model bench |
 
-The lane's largest time step is 2 ps. The same deck run at tt with a 1 ps step gave 88.34 mVppd,
-0.584 UI, a latency of 32.34 UI and no errors, so the step moves the eye by about 1 mV. The
-channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC in
-tests/test_channel.py); doc/img/channel_loss.png plots it and doc/img/eye_tt.png the eye above.
+The long model run adds 1.0 mV rms of Gaussian noise at the far end and 1.0 ps rms of Gaussian
+jitter at the sampling phase, seeded, and the comparator model has a stated 0.5 mV offset and
+0.2 mV rms of noise. A run of 1e6 bits proves no low error rate. With every wire load doubled the
+lane stays error-free at ss_hot (104.94 mVppd, 0.780 UI) and ss_cold (110.95 mVppd, 0.776 UI),
+in the same run. The lane's largest time step is 2 ps. It cost 3.0 to 3.2 CPU s per simulated UI
+in that run, with seven lane runs and the model runs sharing the machine's eight cores (350 UI a
+run). The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
+in tests/test_channel.py); doc/img/channel_loss.png plots it. doc/img/eye_tt.png is the eye of
+the first lane and has not been redrawn for this one.
 
-Only the typical corner is closed. The lane also runs at the four extreme corners in
-`signoff run` with the same codes: ss_cold, ff_hot and ff_cold compare 254 bits with no error
-(48.1, 112.2 and 125.3 mVppd), while ss_hot makes 2 errors with a closed eye. Those rows stay in
-signoff/pending with their figures.
+The logic bench (no corner, typical model parameters) passes every case, raises cal_fail in the
+case that cannot calibrate, and the Icarus reset test finds no unknown output in either divider
+phase.
 
 ## 3. Commands
 
@@ -62,10 +82,11 @@ Two commands do everything on a fresh machine of this kind, each installing what
 
 | Command | What it does |
 |---------|--------------|
-| `make lane` | Runs the transistor lane at the typical corner and prints its figures |
+| `make lane` | Measures the blocks, trains the logic on the model and runs the transistor lane at the typical corner |
 | `make test` | Runs the unit tests, then `signoff run signoff/gert.toml` |
 
-`make plots` redraws the PNGs in doc/img from the channel and the last typical-corner lane run.
+`make model` runs the model bench at the typical corner and `make logic` the self-checking logic
+bench with the Icarus reset test. `make plots` redraws the PNGs in doc/img from the channel and the last typical-corner lane run.
 `make blocks CORNER=ss_hot` runs every block bench in bench/ at one corner, each in a run folder
 of its own under build/run/.
 

@@ -4,8 +4,8 @@ qmux drove its shared node x from four clocked inverters with 3-high stacks, eac
 62.5 ps window. x took 22 ps (20-80 %) to swing at tt and 34 ps at ss_hot, so it never settled
 inside a UI and each edge started from a level that depended on the bits before it. The pattern
 jitter at dm reached 13.6 ps pp at tt and 22.3 ps at ss_hot in the first lane, and it caused the
-two errors at ss_hot. bench/mux41_tb.sp on the old mux, rerun here with 127 PRBS7 bits, gave
-6.8 ps pp at tt, 15.9 ps at ss_hot and 44.6 ps at ss_hot with wire loads doubled.
+two errors at ss_hot. bench/mux41_tb.sp on the old mux, rerun here with 128 PRBS7 bits, gave
+6.9 ps pp at tt, 15.9 ps at ss_hot and 44.8 ps at ss_hot with wire loads doubled.
 
 The window pulses are now decoded once in a leaf of their own, spice/qwin.sp (wb_k a NAND2 of
 ph_k and phb_k+1, w_k a NOR2 of the complements, so both open on the same phase crossing), and
