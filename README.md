@@ -97,7 +97,16 @@ the repository. `signoff run signoff/gert.toml` runs every bench at every corner
 table and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything which failed stands in signoff/pending, which CI
 prints. The locked limits in signoff/gert.limits.toml are an unchanged copy and are never
-edited here.
+edited here. signoff/gert.toml adds the project's own rows for the mux (pattern jitter at dm of
+5 ps pp or less and dm to dmb skew of 1.5 ps or less at every corner), the model, lane and logic
+benches, and two planted faults (tests/faults/): a copy slip in zcal's end check, caught by the
+logic bench, and pad p's post legs fed dp instead of dpb, caught by the model's slow-corner eye.
+
+The `.ci/run` on commit 6c39339 took 32.0 minutes on the eight cores (173 CPU minutes), while
+other simulations of this work were still running on the machine. Its spec check took 1733 s and
+its fault check 108 s, and both faults were caught. It ended SIGNOFF FAIL, because dm_skew missed
+at tt, ss_hot and ss_cold and had no row in signoff/pending yet. That row has been added since,
+with its best figure and the attempts so far.
 
 ## 5. Open Items
 
