@@ -10,7 +10,7 @@
 * P-heavy stage 2, because x1 falls slower than it rises. An FFE chain
 * takes the nearest whole-fin stage 2 to that ratio and a stage 3 sized
 * for the x2 edge it gives. Its balance fins then set its x1 load, which
-* moves its gate about 0.5 ps a fin, to meet the main gate within 1.3 ps
+* moves its gate about 0.5 ps a fin, to meet the main gate within 1.1 ps
 * at tt and ss_hot. Fanout below is leg fins a stage-3 fin.
 
 .subckt drv_side main0 main1 main2 main3 post0 post1 post2 post3

@@ -13,3 +13,8 @@ the gates of a group, rise within 11 % of fall, and a 14.4 ps pad edge (14.0 ps 
 the figures are 0.8 ps, 8.6 % and 12.6 ps. The balance load is an inverter into its own node
 rather than a bare MOS gate, because a gate with drain, source and body on one rail left the
 operating point singular.
+
+The resized stages raise the pre-driver current: on the 1010 pattern in driver_tb, vddd ripple
+rose from 12.2 to 15.9 mVpp at tt and idd by about 0.47 mA. driver_tb's rshunt went from 1e9 to
+1e8, because with the new sizes the code-8 de-emphasis operating point failed at tt and the deck
+printed a stale figure; at 1e8 it converges at all five corners, ff_cold included.
