@@ -106,7 +106,9 @@ The `.ci/run` on commit 6c39339 took 32.0 minutes on the eight cores (173 CPU mi
 other simulations of this work were still running on the machine. Its spec check took 1733 s and
 its fault check 108 s, and both faults were caught. It ended SIGNOFF FAIL, because dm_skew missed
 at tt, ss_hot and ss_cold and had no row in signoff/pending yet. That row has been added since,
-with its best figure and the attempts so far.
+with its best figure and the attempts so far. A second `.ci/run` on a fresh clone of 99a6d13
+then ended CI_EXIT=0 and SIGNOFF OPEN in 24.6 minutes (spec check 1299 s, faults 101 s, both
+caught), with every failing row in signoff/pending.
 
 ## 5. Open Items
 
