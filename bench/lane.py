@@ -12,6 +12,7 @@ import os
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
 
+import corner      # noqa: E402
 import crossings   # noqa: E402
 import eye         # noqa: E402
 import model_run   # noqa: E402
@@ -62,6 +64,20 @@ def environment():
     if missing:
         raise SystemExit(f"lane: not run by signoff, {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
+
+
+def standalone(name, folder, overrides):
+    """Header and leaf netlist of one corner written into folder, in the form
+    that signoff hands over, for runs outside the sign-off."""
+    with open(ROOT / "signoff" / "gert.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(corner.header(name, overrides))
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name,
+            "SIGNOFF_VDD": str(corner.corner(name)["vdd"])}
 
 
 def pwl(points):
@@ -282,6 +298,7 @@ def model_on_lane_bits(binary, params, sent, codes, folder):
 
 
 FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
+           "model_eye_height_mv": ".2f", "model_eye_width_ui": ".3f",
            "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
            "pj_per_bit": ".4f", "cpu_s_per_bit": ".3f", "simulated_ui": ".0f"}
 
@@ -290,26 +307,56 @@ def show(name, value):
     print(f"{name} = {value:{FORMATS.get(name, '')}}")
 
 
+USAGE = """usage: lane.py model|lane
+       lane.py lane --corner CORNER FOLDER [--release A,B,C,D] [--wire-scale X]
+
+Under signoff the corner comes from its environment. The second form runs
+outside the sign-off, for the datasheet's runs: --release replaces the four
+release codes that the logic holds (all 0 releases every group at once)."""
+
+
+def options(argv):
+    if len(argv) == 2 and argv[1] in ("model", "lane"):
+        return argv[1], environment(), None
+    if len(argv) < 4 or argv[1] != "lane" or argv[2] != "--corner":
+        raise SystemExit(USAGE)
+    name, folder, rest = argv[3], Path(argv[4]).resolve() if len(argv) > 4 else None, argv[5:]
+    if folder is None or len(rest) % 2:
+        raise SystemExit(USAGE)
+    overrides, release = {}, None
+    for flag, value in zip(rest[0::2], rest[1::2]):
+        if flag == "--release":
+            release = tuple(int(part) for part in value.split(","))
+            if len(release) != 4 or not all(0 <= part <= 3 for part in release):
+                raise SystemExit(f"lane: --release needs four codes 0 to 3, not {value}")
+        elif flag == "--wire-scale":
+            overrides["wire_scale"] = float(value)
+        else:
+            raise SystemExit(USAGE)
+    return "lane", standalone(name, folder, overrides), release
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "lane"):
-        raise SystemExit("usage: lane.py model|lane")
-    env = environment()
+    mode, env, release = options(argv)
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
     params, binary, trained = train(env, folder)
-    if argv[1] == "model":
+    if mode == "model":
         for name, value in trained.items():
             show(name, value)
         return
 
     # the logic's codes on transistors
+    held = dict(FIRST_CUT)
+    if release is not None:
+        held["release_code"] = release
     codes = {"ffe_code": int(trained["ffe_code"]), "pcode": int(trained["pcode"]),
-             "ncode": int(trained["ncode"]), **FIRST_CUT}
+             "ncode": int(trained["ncode"]), **held}
     for name in ("ffe_code", "pcode", "ncode", "cal_done", "cal_fail"):
         show(name, trained[name])
     show("train_eye_height_mv", trained["eye_height_mv"])
-    for name, value in FIRST_CUT.items():
+    for name, value in held.items():
         for index, part in enumerate(value):
             print(f"{name}_{index} = {part}")
 

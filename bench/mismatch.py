@@ -7,7 +7,9 @@
 Writes a copy of NETLIST in which every FinFET instance carries
 delvtrand = agauss(0, AVT / sqrt(nfin), 1). ngspice draws one value for each
 expanded instance, so every copy of a subcircuit gets its own offsets. The
-draw repeats for a given `.option seed`, which the deck must set (seed_line)."""
+draw repeats for a given `.option seed`, which the deck must set (seed_line).
+ngspice keeps the first seed option that it reads, and signoff's corner header
+carries one of its own, so the seed line goes ahead of the header's include."""
 import re
 import sys
 from pathlib import Path
@@ -59,7 +61,8 @@ def apply(text, avt=AVT_FIN):
 
 
 def seed_line(seed):
-    """The option line that fixes the draw; seeds are whole and positive."""
+    """The option line that fixes the draw; seeds are whole and positive.
+    It must come before any other seed option in the deck."""
     if int(seed) != seed or seed < 1:
         raise MismatchError(f"seed {seed!r} is not a whole number of at least 1")
     return f".option seed={int(seed)}\n"

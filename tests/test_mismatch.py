@@ -27,15 +27,17 @@ R1    d vss 1k
 COPIES = 160
 
 
-def offsets(seed, cell_fins, size):
-    """delvtrand of every copy of one FinFET, read back from ngspice."""
+def offsets(seed, cell_fins, size, header_seed=False):
+    """delvtrand of every copy of one FinFET, read back from ngspice. With
+    header_seed the corner header carries a seed of its own, as signoff's does."""
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(corner.spiceinit())
         cell = (".subckt cell d g vss size=1\n"
                 f"Nn1 d g vss vss nmos_rvt l=21n nfin={cell_fins}\n"
                 ".ends cell\n")
-        lines = ["offsets", corner.header("tt"), mismatch.seed_line(seed),
+        header = corner.header("tt") + (".option seed=1\n" if header_seed else "")
+        lines = ["offsets", mismatch.seed_line(seed), header,
                  mismatch.apply(cell), "V1 d 0 0.35", "V2 g 0 0.35"]
         lines += [f"X{k} d g 0 cell size={size}" for k in range(COPIES)]
         lines += [".control", "op"]
@@ -98,6 +100,11 @@ class Draw(unittest.TestCase):
         np.testing.assert_array_equal(first, again)
         self.assertGreater(np.max(np.abs(first - other)), 1e-3)
         self.assertGreater(len(set(np.round(first, 9))), COPIES - 2)
+
+    def test_seed_line_wins_over_header_seed(self):
+        first = offsets(21, 4, 1, header_seed=True)
+        other = offsets(22, 4, 1, header_seed=True)
+        self.assertGreater(np.max(np.abs(first - other)), 1e-3)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# comp.py : StrongARM offset over mismatch seeds, decision time
+# ---------------------------------------------------------------------------
+"""usage: comp.py
+       comp.py --corner CORNER FOLDER
+
+Run by signoff, the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR. With --corner the script writes the header and sa_comp into
+FOLDER itself and then does the same.
+
+The offset has comp_rn's sense: q is high when inp - inn + offset > 0, so a
+positive offset is a comparator that reads high too early."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+
+import corner    # noqa: E402
+import measure   # noqa: E402
+import mismatch  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+SEEDS         = tuple(range(1, 33))
+MODES         = (("pu", 0.75), ("pd", 0.5))   # common mode as a fraction of vdd
+RESOLUTION    = 0.05e-3          # V, widest bracket accepted
+RANGE         = 6e-3             # V either side of the nominal trip point
+STEPS         = 8                # 12 mV / 2^8 = 0.047 mV
+WIDE_RANGE    = 50e-3            # V, rerun of a seed that left RANGE
+WIDE_STEPS    = 11               # 100 mV / 2^11 = 0.049 mV
+NOMINAL_STEPS = 12               # 12 mV / 2^12 = 0.003 mV
+
+SOURCE_NODE   = 1e3              # ohm, replica node and its transmission gate
+SOURCE_REF    = 5e3              # ohm before res_scale, ladder tap and gate
+CLOCK_SOURCE  = 100.0            # ohm
+CLOCK_EDGE    = 15e-12           # 0 to 100 %
+CLOCK_START   = 20e-12
+SEARCH_STOP   = 0.7e-9           # q and qb read here
+SEARCH_STEP   = 5e-12            # largest time step of a search decision
+TIMING_STOP   = 1.0e-9
+TIMING_STEP   = 1e-12
+OVERDRIVES    = (1e-3, 0.1e-3)   # V beyond the nominal trip point
+
+PREVIOUS      = (20e-3, -20e-3)  # V, input of the decision before the probe
+PREVIOUS_HIGH = 1e-9             # clock high for that decision
+SETTLE        = 8e-9             # zcal's SETTLE_CYCLES of clk1, probe change to clock rise
+HISTORY_RANGE = 1e-3             # V either side of the nominal trip point
+HISTORY_STEPS = 6                # 2 mV / 2^6 = 0.031 mV
+
+DECISION      = re.compile(r"^decision\s+(.*)$", re.MULTILINE)
+CELLS         = ("sa_comp",)
+
+
+# ---------------------------------------------------------------------------
+# Decisions and offsets
+# ---------------------------------------------------------------------------
+
+def parse_decisions(text, modes=len(MODES)):
+    """Decisions of each mode in a search log, as (v(inp) - v(inn), q, qb)."""
+    found = {mode: [] for mode in range(modes)}
+    for line in DECISION.findall(text):
+        fields = line.split()
+        if len(fields) != 4:
+            raise MeasureError(f"decision line with {len(fields)} fields: {line.strip()[:60]!r}")
+        try:
+            mode, diff, q, qb = int(fields[0]), float(fields[1]), float(fields[2]), float(fields[3])
+        except ValueError:
+            raise MeasureError(f"decision line not numeric: {line.strip()[:60]!r}") from None
+        if mode not in found:
+            raise MeasureError(f"decision for unknown mode {mode}")
+        if not np.isfinite([diff, q, qb]).all():
+            raise MeasureError(f"decision line not finite: {line.strip()[:60]!r}")
+        found[mode].append((diff, q, qb))
+    for mode, decisions in found.items():
+        if not decisions:
+            raise MeasureError(f"no decisions for mode {mode}")
+    return found
+
+
+def reads_high(q, qb, vdd):
+    """True for q high and qb low; an output pair that is not complementary fails."""
+    if q > 0.75 * vdd and qb < 0.25 * vdd:
+        return True
+    if q < 0.25 * vdd and qb > 0.75 * vdd:
+        return False
+    raise MeasureError(f"undecided output: q {q:.4g} V, qb {qb:.4g} V at vdd {vdd:g} V")
+
+
+def trip_point(decisions, vdd):
+    """Input difference at which q turns high, and the width of its bracket.
+
+    Every difference read high must lie above every one read low."""
+    high = [diff for diff, q, qb in decisions if reads_high(q, qb, vdd)]
+    low = [diff for diff, q, qb in decisions if not reads_high(q, qb, vdd)]
+    if not high:
+        raise MeasureError(f"q never high up to {max(low) * 1e3:.4g} mV")
+    if not low:
+        raise MeasureError(f"q never low down to {min(high) * 1e3:.4g} mV")
+    if max(low) >= min(high):
+        raise MeasureError(f"decisions not monotonic: low at {max(low) * 1e3:.4g} mV, "
+                           f"high at {min(high) * 1e3:.4g} mV")
+    return 0.5 * (max(low) + min(high)), min(high) - max(low)
+
+
+def offset_of(decisions, vdd, resolution=RESOLUTION):
+    """Offset in comp_rn's sense (minus the trip point) and the bracket width."""
+    trip, width = trip_point(decisions, vdd)
+    if width > resolution:
+        raise MeasureError(f"bracket {width * 1e3:.4g} mV is wider than "
+                           f"{resolution * 1e3:.4g} mV")
+    return -trip, width
+
+
+def statistics(offsets):
+    """Mean, sample sigma and worst magnitude of a set of offsets.
+
+    Equal offsets on every seed mean that the seeds did not reach the draw."""
+    values = np.asarray(offsets, dtype=float)
+    if values.size < 2 or not np.isfinite(values).all():
+        raise MeasureError("statistics: need two or more finite offsets")
+    if np.all(values == values[0]):
+        raise MeasureError(f"every seed gave the same offset, {values[0] * 1e3:.4g} mV")
+    return float(values.mean()), float(values.std(ddof=1)), float(np.abs(values).max())
+
+
+def pinned(decisions, vdd):
+    """A search whose decisions all went one way left its range."""
+    levels = {reads_high(q, qb, vdd) for _, q, qb in decisions}
+    return len(levels) < 2
+
+
+def decision_time(time, clock, out, vdd):
+    """Clock 50 % rise to the first 50 % rise of the output that changes."""
+    start = measure.crossing(time, clock, 0.5 * vdd, True, 0.0)
+    return measure.crossing(time, out, 0.5 * vdd, True, start) - start
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def clock_wave(stop, previous=False):
+    """One rising edge, or with previous an earlier decision and zcal's settle first."""
+    points = [(0, 0), (CLOCK_START, 0)]
+    if previous:
+        fall = CLOCK_START + PREVIOUS_HIGH
+        points += [(CLOCK_START + CLOCK_EDGE, "{vdd}"), (fall, "{vdd}"),
+                   (fall + CLOCK_EDGE, 0), (fall + SETTLE, 0)]
+    rise = points[-1][0]
+    return measure.pwl(points + [(rise + CLOCK_EDGE, "{vdd}"), (stop, "{vdd}")])
+
+
+def fixture(suffix, clock_stop, previous=None):
+    """Sources, source impedances and one comparator.
+
+    With previous, v(inp) - v(inn) starts that far above the probe and steps
+    back to it as the first decision's clock falls, as zcal changes the code."""
+    lines = [f"Vref{suffix}   ref{suffix}  0            0"]
+    if previous is None:
+        lines.append(f"Vdiff{suffix}  sig{suffix}  ref{suffix}  0")
+    else:
+        fall = CLOCK_START + PREVIOUS_HIGH
+        step = measure.pwl([(0, previous), (fall, previous), (fall + CLOCK_EDGE, 0)])
+        lines += [f"Vprev{suffix}  pre{suffix}  ref{suffix}  {step}",
+                  f"Vdiff{suffix}  sig{suffix}  pre{suffix}  0"]
+    clock = clock_wave(clock_stop, previous is not None)
+    return lines + [
+        f"Rnode{suffix}  sig{suffix}  inp{suffix}  {SOURCE_NODE:g}",
+        f"Rref{suffix}   ref{suffix}  inn{suffix}  {{{SOURCE_REF:g}*res_scale}}",
+        f"Vclk{suffix}   ck{suffix}   0            {clock}",
+        f"Rclk{suffix}   ck{suffix}   clk{suffix}  {CLOCK_SOURCE:g}",
+        f"Xcomp{suffix}  inp{suffix} inn{suffix} clk{suffix} q{suffix} qb{suffix} vdd 0 sa_comp"]
+
+
+def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=None):
+    """Bisection on v(inp) - v(inn) at each common mode, one decision a run.
+
+    Every run starts from the precharged operating point with q low, so no
+    earlier decision is carried in, unless previous asks for one."""
+    stop = SEARCH_STOP + (PREVIOUS_HIGH + SETTLE if previous is not None else 0.0)
+    lines = [f"comp search seed {seed or 0}"]
+    if seed is not None:
+        # ngspice keeps the first seed option, and signoff's header holds one
+        lines.append(mismatch.seed_line(seed).strip())
+    lines += [f".include {paths['header']}", f".include {netlist}", "",
+              "Vvdd     vdd     0  {vdd}"] + fixture("", stop, previous)
+    lines += [".ic v(q)=0 v(qb)={vdd}", "", ".control"]
+    for mode, ((_, fraction), centre) in enumerate(zip(MODES, centres)):
+        lines += [f"alter vref dc = {fraction * vdd:.9g}",
+                  f"set lo = {centre - span:.9g}",
+                  f"set hi = {centre + span:.9g}",
+                  f"repeat {steps}",
+                  "  let mid = ($lo + $hi)/2",
+                  "  alter vdiff dc = $&mid",
+                  f"  tran {SEARCH_STEP:g} {stop:g}",
+                  "  let last = length(v(q)) - 1",
+                  "  let qend = v(q)[last]",
+                  "  let qbend = v(qb)[last]",
+                  f"  echo decision {mode} $&mid $&qend $&qbend",
+                  "  if qend > qbend",
+                  '    set hi = "$&mid"',
+                  "  else",
+                  '    set lo = "$&mid"',
+                  "  end",
+                  "  destroy all",
+                  "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_timing(paths, vdd, fraction, trip, overdrive):
+    """q rising on one comparator and qb rising on a copy, overdrive either way."""
+    lines = ["comp decision time", f".include {paths['header']}",
+             f".include {paths['netlist']}", "", "Vvdd     vdd     0  {vdd}"]
+    lines += fixture("1", TIMING_STOP) + fixture("2", TIMING_STOP)
+    lines += [".ic v(q1)=0 v(qb1)={vdd} v(q2)={vdd} v(qb2)=0", "", ".control",
+              "set wr_singlescale",
+              f"alter vref1 dc = {fraction * vdd:.9g}",
+              f"alter vref2 dc = {fraction * vdd:.9g}",
+              f"alter vdiff1 dc = {trip + overdrive:.9g}",
+              f"alter vdiff2 dc = {trip - overdrive:.9g}",
+              f"tran {TIMING_STEP:g} {TIMING_STOP:g}",
+              "wrdata timing.txt v(clk1) v(q1) v(qb1) v(clk2) v(q2) v(qb2)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def search(runner, name, text, vdd):
+    place = runner.run(name, text)
+    return parse_decisions((place / f"{name}.log").read_text())
+
+
+def nominal_trips(runner, paths, vdd):
+    decisions = search(runner, "nominal",
+                       deck_search(paths, paths["netlist"], vdd, (0.0, 0.0), RANGE,
+                                   NOMINAL_STEPS), vdd)
+    if any(pinned(decisions[mode], vdd) for mode in decisions):
+        decisions = search(runner, "nominal_wide",
+                           deck_search(paths, paths["netlist"], vdd, (0.0, 0.0), WIDE_RANGE,
+                                       WIDE_STEPS), vdd)
+    return [-offset_of(decisions[mode], vdd)[0] for mode in range(len(MODES))]
+
+
+def seed_offsets(runner, paths, vdd, trips, seed):
+    decisions = search(runner, f"seed{seed:02d}",
+                       deck_search(paths, paths["mismatch"], vdd, trips, RANGE, STEPS, seed), vdd)
+    if any(pinned(decisions[mode], vdd) for mode in decisions):
+        decisions = search(runner, f"seed{seed:02d}_wide",
+                           deck_search(paths, paths["mismatch"], vdd, trips,
+                                       WIDE_RANGE, WIDE_STEPS, seed), vdd)
+    return [offset_of(decisions[mode], vdd) for mode in range(len(MODES))]
+
+
+def history_shifts(runner, paths, vdd, trips, previous):
+    """Trip points after a decision at trip + previous, less the nominal trips."""
+    name = f"history_{'high' if previous > 0 else 'low'}"
+    text = deck_search(paths, paths["netlist"], vdd, trips, HISTORY_RANGE, HISTORY_STEPS,
+                       previous=previous)
+    decisions = search(runner, name, text, vdd)
+    if any(pinned(decisions[mode], vdd) for mode in decisions):
+        text = deck_search(paths, paths["netlist"], vdd, trips, RANGE, STEPS,
+                           previous=previous)
+        decisions = search(runner, f"{name}_wide", text, vdd)
+    return [-offset_of(decisions[mode], vdd)[0] - trips[mode] for mode in range(len(MODES))]
+
+
+def timing(runner, paths, vdd, fraction, trip, overdrive, name):
+    place = runner.run(name, deck_timing(paths, vdd, fraction, trip, overdrive))
+    table = measure.read_table(place / "timing.txt", 7)
+    time = table[:, 0]
+    rise = decision_time(time, table[:, 1], table[:, 2], vdd)
+    fall = decision_time(time, table[:, 4], table[:, 6], vdd)
+    return max(rise, fall)
+
+
+def comp_params(header, netlist, folder, seeds=SEEDS):
+    """Offsets, their spread over the seeds and decision times at one corner.
+
+    offset_pu_v and offset_pd_v are the systematic offsets without mismatch at
+    3 vdd/4 and vdd/2 in comp_rn's sense, offset_sigma_v the larger sample
+    sigma over the seeds, decision_s and decision_small_s the slower of both
+    common modes and both directions at 1 mV and 0.1 mV of overdrive. history_v
+    is the largest move of the nominal trip point after a decision 20 mV to
+    either side and zcal's 8 ns settle."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = measure.read_header(header)["vdd"]
+    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(),
+             "mismatch": folder / "netlist_mismatch.spice"}
+    try:
+        paths["mismatch"].write_text(mismatch.apply(paths["netlist"].read_text()))
+    except OSError as error:
+        raise MeasureError(f"{netlist}: cannot read netlist ({error.strerror})") from None
+    except mismatch.MismatchError as error:
+        raise MeasureError(f"{netlist}: {error}") from None
+    runner = measure.Runner(folder)
+
+    trips = nominal_trips(runner, paths, vdd)
+    history = {previous: history_shifts(runner, paths, vdd, trips, previous)
+               for previous in PREVIOUS}
+    offsets = np.array([seed_offsets(runner, paths, vdd, trips, seed) for seed in seeds])
+    widths = offsets[:, :, 1]
+    offsets = offsets[:, :, 0]
+
+    result = {"seeds": len(seeds), "resolution_v": float(widths.max())}
+    for mode, (name, fraction) in enumerate(MODES):
+        mean, sigma, worst = statistics(offsets[:, mode])
+        result.update({f"offset_{name}_v": -trips[mode], f"offset_mean_{name}_v": mean,
+                       f"offset_sigma_{name}_v": sigma, f"offset_max_{name}_v": worst})
+        for overdrive, key in zip(OVERDRIVES, ("decision", "decision_small")):
+            seconds = timing(runner, paths, vdd, fraction, trips[mode], overdrive,
+                             f"timing_{name}_{overdrive * 1e6:.0f}uv")
+            result[f"{key}_{name}_s"] = seconds
+        result[f"history_{name}_v"] = max(abs(history[previous][mode]) for previous in PREVIOUS)
+    result["cpu_s"] = sum(runner.cpu.values())
+    return combine(result)
+
+
+def combine(result):
+    """The worse common mode of each figure: largest sigma, magnitude and time,
+    and the mean of larger magnitude with its sign."""
+    names = [name for name, _ in MODES]
+    worst = dict(result)
+    for key in ("offset_sigma_v", "offset_max_v", "decision_s", "decision_small_s", "history_v"):
+        stem, unit = key.rsplit("_", 1)
+        worst[key] = max(result[f"{stem}_{name}_{unit}"] for name in names)
+    worst["offset_mean_v"] = max((result[f"offset_mean_{name}_v"] for name in names), key=abs)
+    return worst
+
+
+def figures(result):
+    """Printed figures, offsets in mV and times in ps."""
+    out = {"offset_sigma_mv": result["offset_sigma_v"] * 1e3,
+           "offset_max_mv": result["offset_max_v"] * 1e3,
+           "offset_mean_mv": result["offset_mean_v"] * 1e3,
+           "seeds": result["seeds"],
+           "decision_ps": result["decision_s"] * 1e12,
+           "decision_small_ps": result["decision_small_s"] * 1e12,
+           "history_mv": result["history_v"] * 1e3}
+    for name, _ in MODES:
+        out[f"offset_nominal_{name}_mv"] = result[f"offset_{name}_v"] * 1e3
+        out[f"offset_mean_{name}_mv"] = result[f"offset_mean_{name}_v"] * 1e3
+        out[f"offset_sigma_{name}_mv"] = result[f"offset_sigma_{name}_v"] * 1e3
+        out[f"offset_max_{name}_mv"] = result[f"offset_max_{name}_v"] * 1e3
+        out[f"decision_{name}_ps"] = result[f"decision_{name}_s"] * 1e12
+        out[f"decision_small_{name}_ps"] = result[f"decision_small_{name}_s"] * 1e12
+        out[f"history_{name}_mv"] = result[f"history_{name}_v"] * 1e3
+    out["resolution_mv"] = result["resolution_v"] * 1e3
+    out["cpu_s"] = result["cpu_s"]
+    return out
+
+
+def prepare(name, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(corner.header(name))
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    return header, netlist
+
+
+def main(argv):
+    try:
+        if len(argv) == 3 and argv[0] == "--corner":
+            header, netlist = prepare(argv[1], argv[2])
+            result = comp_params(header, netlist, argv[2])
+        elif not argv:
+            names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise SystemExit(f"comp: not run by signoff, {', '.join(missing)} unset")
+            result = comp_params(*(os.environ[name] for name in names))
+        else:
+            raise SystemExit(__doc__)
+    except MeasureError as error:
+        raise SystemExit(f"comp: {error}")
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

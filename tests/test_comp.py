@@ -1,0 +1,255 @@
+# ---------------------------------------------------------------------------
+# test_comp.py : offset search, statistics and decision time of comp.py
+# ---------------------------------------------------------------------------
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
+sys.path.insert(0, BENCH)
+import comp     # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+VDD   = 0.7
+HIGH  = (0.7, 4e-9)
+LOW   = (1e-6, 0.699999)
+
+
+def bisection(trip, centre=0.0, span=6e-3, steps=8):
+    """Decisions of an ideal comparator whose q turns high above trip."""
+    lo, hi, found = centre - span, centre + span, []
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        high = mid > trip
+        found.append((mid,) + (HIGH if high else LOW))
+        lo, hi = (lo, mid) if high else (mid, hi)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Offsets
+# ---------------------------------------------------------------------------
+
+class Offsets(unittest.TestCase):
+
+    def test_known_trip(self):
+        offset, width = comp.offset_of(bisection(0.31e-3), VDD)
+        self.assertAlmostEqual(offset, -0.31e-3, delta=0.5 * width)
+        self.assertLessEqual(width, comp.RESOLUTION)
+
+    def test_sign_follows_the_trip(self):
+        above, _ = comp.offset_of(bisection(1.2e-3), VDD)
+        below, _ = comp.offset_of(bisection(-1.2e-3), VDD)
+        self.assertLess(above, -1.1e-3)
+        self.assertGreater(below, 1.1e-3)
+
+    def test_factor_two(self):
+        small, _ = comp.offset_of(bisection(0.8e-3), VDD)
+        large, _ = comp.offset_of(bisection(1.6e-3), VDD)
+        self.assertAlmostEqual(large / small, 2.0, delta=0.06)
+
+    def test_order_of_decisions_does_not_matter(self):
+        decisions = bisection(-2.3e-3)
+        self.assertEqual(comp.offset_of(decisions, VDD), comp.offset_of(decisions[::-1], VDD))
+
+    def test_coarse_search_fails(self):
+        with self.assertRaisesRegex(MeasureError, "wider"):
+            comp.offset_of(bisection(0.31e-3, steps=6), VDD)
+
+    def test_pinned_search_fails(self):
+        decisions = bisection(7e-3)
+        self.assertTrue(comp.pinned(decisions, VDD))
+        self.assertFalse(comp.pinned(bisection(0.1e-3), VDD))
+        with self.assertRaisesRegex(MeasureError, "never high"):
+            comp.offset_of(decisions, VDD)
+        with self.assertRaisesRegex(MeasureError, "never low"):
+            comp.offset_of(bisection(-7e-3), VDD)
+
+    def test_reversed_decisions_fail(self):
+        decisions = [(1e-3,) + LOW, (-1e-3,) + HIGH]
+        with self.assertRaisesRegex(MeasureError, "monotonic"):
+            comp.offset_of(decisions, VDD, resolution=1.0)
+
+    def test_undecided_output_fails(self):
+        decisions = bisection(0.2e-3)
+        decisions[3] = (decisions[3][0], 0.35, 0.35)
+        with self.assertRaisesRegex(MeasureError, "undecided"):
+            comp.offset_of(decisions, VDD)
+
+    def test_both_outputs_high_fail(self):
+        with self.assertRaisesRegex(MeasureError, "undecided"):
+            comp.reads_high(0.7, 0.7, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Search logs
+# ---------------------------------------------------------------------------
+
+class Logs(unittest.TestCase):
+
+    def test_case_log(self):
+        found = comp.parse_decisions((CASES / "comp_search.log").read_text())
+        self.assertEqual(sorted(found), [0, 1])
+        self.assertEqual(len(found[0]), 8)
+        pu, _ = comp.offset_of(found[0], VDD)
+        pd, _ = comp.offset_of(found[1], VDD)
+        self.assertAlmostEqual(pu, -0.31e-3, delta=0.025e-3)
+        self.assertAlmostEqual(pd, 0.52e-3, delta=0.025e-3)
+
+    def test_garbled_log_fails(self):
+        with self.assertRaisesRegex(MeasureError, "not numeric"):
+            comp.parse_decisions((CASES / "comp_garbled.log").read_text())
+
+    def test_missing_mode_fails(self):
+        text = (CASES / "comp_search.log").read_text()
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("decision 1"))
+        with self.assertRaisesRegex(MeasureError, "no decisions for mode 1"):
+            comp.parse_decisions(text)
+
+    def test_short_line_and_unknown_mode_fail(self):
+        with self.assertRaisesRegex(MeasureError, "fields"):
+            comp.parse_decisions("decision 0 0.001 0.7\n")
+        with self.assertRaisesRegex(MeasureError, "unknown mode"):
+            comp.parse_decisions("decision 2 0.001 0.7 0\n")
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            comp.parse_decisions("decision 0 nan 0.7 0\ndecision 1 0 0.7 0\n")
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(MeasureError):
+            comp.parse_decisions("")
+
+
+# ---------------------------------------------------------------------------
+# Statistics and worst cases
+# ---------------------------------------------------------------------------
+
+class Statistics(unittest.TestCase):
+
+    def test_known_set(self):
+        mean, sigma, worst = comp.statistics([1e-3, 2e-3, 3e-3, 4e-3])
+        self.assertAlmostEqual(mean, 2.5e-3)
+        self.assertAlmostEqual(sigma, 1.2909944e-3, places=9)
+        self.assertAlmostEqual(worst, 4e-3)
+
+    def test_sigma_scales(self):
+        values = np.random.default_rng(5).normal(0.0, 1e-3, 32)
+        _, one, _ = comp.statistics(values)
+        _, two, _ = comp.statistics(2 * values)
+        self.assertAlmostEqual(two / one, 2.0)
+
+    def test_worst_is_a_magnitude_in_both_orders(self):
+        self.assertAlmostEqual(comp.statistics([-5e-3, 1e-3])[2], 5e-3)
+        self.assertAlmostEqual(comp.statistics([1e-3, -5e-3])[2], 5e-3)
+
+    def test_equal_offsets_on_every_seed_fail(self):
+        with self.assertRaisesRegex(MeasureError, "same offset"):
+            comp.statistics([0.634e-3] * 32)
+
+    def test_too_few_or_bad_values_fail(self):
+        with self.assertRaises(MeasureError):
+            comp.statistics([1e-3])
+        with self.assertRaises(MeasureError):
+            comp.statistics([1e-3, float("nan")])
+
+    def test_combine_picks_the_worse_mode_in_both_orders(self):
+        def result(first, second):
+            out = {}
+            for name, value in zip(("pu", "pd"), (first, second)):
+                out.update({f"offset_sigma_{name}_v": value, f"offset_max_{name}_v": value,
+                            f"decision_{name}_s": value, f"decision_small_{name}_s": value,
+                            f"history_{name}_v": value, f"offset_mean_{name}_v": -value})
+            return out
+        for first, second in ((1.0, 3.0), (3.0, 1.0)):
+            worst = comp.combine(result(first, second))
+            for key in ("offset_sigma_v", "offset_max_v", "decision_s", "decision_small_s",
+                        "history_v"):
+                self.assertEqual(worst[key], 3.0)
+            self.assertEqual(worst["offset_mean_v"], -3.0)
+
+
+# ---------------------------------------------------------------------------
+# Decision time
+# ---------------------------------------------------------------------------
+
+class DecisionTime(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.arange(0, 1e-9, 1e-12)
+        self.clock = np.clip((self.time - 100e-12) / 20e-12, 0, 1) * VDD
+        self.q = np.clip((self.time - 220e-12) / 20e-12, 0, 1) * VDD
+
+    def test_known_delay(self):
+        self.assertAlmostEqual(comp.decision_time(self.time, self.clock, self.q, VDD), 120e-12,
+                               delta=0.01e-12)
+
+    def test_falling_output_fails(self):
+        with self.assertRaises(MeasureError):
+            comp.decision_time(self.time, self.clock, VDD - self.q, VDD)
+
+    def test_output_before_the_clock_is_not_taken(self):
+        early = np.clip((self.time - 50e-12) / 20e-12, 0, 1) * VDD
+        with self.assertRaises(MeasureError):
+            comp.decision_time(self.time, self.clock, early, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+class Decks(unittest.TestCase):
+
+    def test_seed_comes_before_the_header(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        lines = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8, 7).splitlines()
+        self.assertLess(lines.index(".option seed=7"), lines.index(".include header.spice"))
+
+    def test_previous_decision_and_settle(self):
+        def points(text):
+            numbers = text[text.index("(") + 1:text.index(")")].replace("{vdd}", str(VDD)).split()
+            return np.array(numbers, dtype=float).reshape(-1, 2)
+        clock = points(comp.clock_wave(10e-9, previous=True))
+        rises = [measure.crossing(clock[:, 0], clock[:, 1], VDD / 2, True, after)
+                 for after in (0.0, 1e-9)]
+        lines = comp.fixture("", 10e-9, previous=20e-3)
+        step = points(next(line for line in lines if line.startswith("Vprev")))
+        change = measure.crossing(step[:, 0], step[:, 1], 10e-3, False, 0.0)
+        self.assertAlmostEqual(rises[1] - change, comp.SETTLE, delta=1e-15)
+        self.assertAlmostEqual(step[0, 1], 20e-3)
+        self.assertAlmostEqual(step[-1, 1], 0.0)
+        self.assertLess(rises[0], change)
+
+    def test_nominal_deck_has_no_seed(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        self.assertNotIn("seed=", comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0),
+                                                    6e-3, 8))
+
+
+# ---------------------------------------------------------------------------
+# Transistors, short runs
+# ---------------------------------------------------------------------------
+
+class Polarity(unittest.TestCase):
+    """One decision each way on sa_comp at tt, without mismatch."""
+
+    def test_q_follows_inp(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = comp.prepare("tt", folder)
+            paths = {"header": header.resolve(), "netlist": netlist.resolve()}
+            runner = measure.Runner(folder)
+            for name, centre, expected in (("above", 1.5e-3, True), ("below", -1.5e-3, False)):
+                text = comp.deck_search(paths, paths["netlist"], VDD, (centre, centre), 0.5e-3, 1)
+                found = comp.search(runner, name, text, VDD)
+                for mode in found:
+                    diff, q, qb = found[mode][0]
+                    self.assertAlmostEqual(diff, centre)
+                    self.assertEqual(comp.reads_high(q, qb, VDD), expected)
+
+
+if __name__ == "__main__":
+    unittest.main()
