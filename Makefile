@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
-.PHONY: setup lane model logic test unit signoff plots blocks clean
+.PHONY: setup lane model logic test unit signoff plots blocks ibal_table clean
 
 setup:
 	bash tools/setup.sh
@@ -37,6 +37,10 @@ signoff:
 plots: setup
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+
+# one ibal table for all five corners, chosen on the model
+ibal_table: setup
+	$(PYTHON) tools/choose_ibal.py
 
 # every block bench at one corner, each in its own run folder
 blocks: setup

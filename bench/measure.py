@@ -35,6 +35,9 @@ FFE_CODES     = 9                    # 0 to 8
 GROUPS        = 4
 RREF          = 600.0                # ohm before rref_scale
 RMID          = 400.0                # ohm before res_scale
+PACKAGE_L     = 0.3e-9               # H, vddd package
+PACKAGE_R     = 0.5                  # ohm
+DECAP         = 10e-12               # F before cap_scale
 
 DATA_EDGE     = 15e-12               # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0                # ohm
@@ -58,10 +61,23 @@ STEP_EDGE     = 1e-12
 STEP_SWING    = 0.5                  # V on each side
 STEP_MAX      = 1e-12                # largest time step of the step runs
 
+SUPPLY_START  = 200e-12              # first bit of the supply-current runs
+SUPPLY_STEP   = 2e-12                # largest time step of those runs
+SUPPLY_SETTLE = 2                    # bits after each code change, not measured
+SUPPLY_LEAD   = UI / 2               # source edge to the start of its bit's window
+DE_BRUIJN     = (0, 0, 0, 1, 0, 1, 1, 1)   # every 3-bit history once, so every
+                                           # pattern once in each polarity
+PATTERNS      = ("00", "01", "10", "11")   # (transition now, transition one bit before)
+IBAL_CODES    = 8                    # 0 to 7
+SUPPLY_FFE    = (0, 2, 4, 6, 8)      # FFE codes of the driver supply run, the odd
+                                     # codes interpolated to save 50 s of CPU
+
 JOBS          = 2                    # ngspice runs at once
+COMP_SEEDS    = (1, 2)               # the fewest comp_params takes; the model
+                                     # keeps its stated random offset
 LEAVES        = ("clkrx", "div2", "dff_ret", "mux2", "qmux", "tapsel", "predrv",
-                 "sst_leg", "ibal", "pad", "decap", "replica")
-REQUIRED      = ("vdd", "res_scale", "rref_scale")
+                 "sst_leg", "ibal", "pad", "decap", "replica", "sa_comp")
+REQUIRED      = ("vdd", "res_scale", "cap_scale", "rref_scale")
 
 LOG_FAULTS    = ("timestep too small", "aborted", "fatal", "could not be simulated",
                  "no convergence", "simulation interrupted")
@@ -234,6 +250,94 @@ def on_grid(time, wave, start, step, count):
     return np.interp(grid, time, wave)
 
 
+def pattern_of(bits, n):
+    """Pattern index 2 tn + tp of bit n, tn its own transition, tp the one before."""
+    if n < 2 or n >= len(bits):
+        raise MeasureError(f"pattern: bit {n} has no two bits before it")
+    now = int(bits[n] != bits[n - 1])
+    before = int(bits[n - 1] != bits[n - 2])
+    return 2 * now + before
+
+
+def supply_bits(segments):
+    """Bits of a supply-current run and the (segment, bit) pairs it measures.
+
+    Each segment holds one code. Its first SUPPLY_SETTLE bits repeat the end
+    of the de Bruijn sequence, so the data stays steady across the change and
+    the measured bits see every 3-bit history once."""
+    lead = list(DE_BRUIJN[-SUPPLY_SETTLE:])
+    bits, measured = [], []
+    for segment in range(segments):
+        bits += lead
+        for bit in DE_BRUIJN:
+            measured.append((segment, len(bits)))
+            bits.append(bit)
+    return bits, measured
+
+
+def window(time, wave, start, width=UI, points=257):
+    """The wave on a uniform grid over [start, start + width] and that grid."""
+    if start < time[0] or start + width > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {start + width:.4g} s lies outside the run")
+    grid = np.linspace(start, start + width, points)
+    return grid, np.interp(grid, time, wave)
+
+
+def pattern_currents(time, current, bits, measured, first_window, segments):
+    """Supply current of each pattern in each segment of a run.
+
+    Returns the mean current over a bit, the edge charge (the bit's charge
+    above a steady bit after a steady bit, pattern 00) and the segment's edge
+    time (first moment of the transition bits' current above that level,
+    from the window start)."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if not np.isfinite(current).all():
+        raise MeasureError("supply: current holds nan or inf")
+    waves = [[[] for _ in PATTERNS] for _ in range(segments)]
+    for segment, n in measured:
+        grid, values = window(time, current, first_window + n * UI)
+        waves[segment][pattern_of(bits, n)].append(values)
+    for segment in range(segments):
+        for pattern, name in enumerate(PATTERNS):
+            if not waves[segment][pattern]:
+                raise MeasureError(f"supply: segment {segment} has no bit of pattern {name}")
+    offset = grid - grid[0]
+    mean = np.zeros((segments, len(PATTERNS)))
+    edge_at = np.zeros(segments)
+    for segment in range(segments):
+        shapes = [np.mean(waves[segment][pattern], axis=0) for pattern in range(len(PATTERNS))]
+        mean[segment] = [np.trapezoid(shape, offset) / UI for shape in shapes]
+        excess = np.abs(shapes[2] - mean[segment][0]) + np.abs(shapes[3] - mean[segment][0])
+        weight = np.trapezoid(excess, offset)
+        if not weight > 1e-6 * abs(mean[segment][0]) * UI:
+            raise MeasureError(f"supply: segment {segment} shows no edge current")
+        edge_at[segment] = np.trapezoid(excess * offset, offset) / weight
+    charge = (mean - mean[:, :1]) * UI
+    return mean, charge, edge_at
+
+
+def fill_codes(codes, values, count):
+    """Rows for codes 0 .. count - 1 from rows measured at codes, each missing
+    code from the quadratic through the three nearest measured codes."""
+    codes, values = list(codes), np.asarray(values, dtype=float)
+    if len(codes) != len(values) or len(codes) < 3 or sorted(set(codes)) != codes:
+        raise MeasureError(f"fill: need three or more rising codes with a row each, got {codes}")
+    if codes[0] != 0 or codes[-1] != count - 1:
+        raise MeasureError(f"fill: codes {codes} do not span 0 to {count - 1}")
+    rows = []
+    for code in range(count):
+        if code in codes:
+            rows.append(values[codes.index(code)])
+            continue
+        nearest_three = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
+        x = np.array([codes[i] for i in nearest_three], dtype=float)
+        y = values[nearest_three]
+        weights = [np.prod([(code - x[j]) / (x[i] - x[j]) for j in range(3) if j != i])
+                   for i in range(3)]
+        rows.append(sum(weight * row for weight, row in zip(weights, y)))
+    return np.array(rows)
+
+
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
@@ -318,6 +422,17 @@ def slot_shunts():
             for node, rail in slots:
                 lines.append(f"Rshunt_{side}_{leg}_{node} xdrv.{side}.{leg}.{node} {rail} 1e9")
     return lines
+
+
+DATABUF = ["* Two inverters of about the qmux output strength give the data real",
+           "* edges and a real source impedance.",
+           ".subckt databuf a y vdd vss",
+           "Nn1 m a vss vss nmos_rvt l=21n nfin=2",
+           "Np1 m a vdd vdd pmos_rvt l=21n nfin=2",
+           "Nn2 y m vss vss nmos_rvt l=21n nfin=4",
+           "Np2 y m vdd vdd pmos_rvt l=21n nfin=4",
+           ".ends databuf",
+           ""]
 
 
 FROM_REST = ("* The run starts from rest and settles before the first change, because\n"
@@ -435,15 +550,7 @@ def deck_transient(paths, pcode, ncode):
         return pwl([(0.0, low), (start, low), (start + DATA_EDGE, high),
                     (stop, high), (stop + DATA_EDGE, low)])
 
-    lines += ["* Two inverters of about the qmux output strength give the data real",
-              "* edges and a real source impedance.",
-              ".subckt databuf a y vdd vss",
-              "Nn1 m a vss vss nmos_rvt l=21n nfin=2",
-              "Np1 m a vdd vdd pmos_rvt l=21n nfin=2",
-              "Nn2 y m vss vss nmos_rvt l=21n nfin=4",
-              "Np2 y m vdd vdd pmos_rvt l=21n nfin=4",
-              ".ends databuf",
-              "",
+    lines += DATABUF + [
               "Vvddd vddd 0 {vdd}",
               f"Vsm srcm 0 {wave(up, down, True)}",
               f"Vsmb srcmb 0 {wave(up, down, False)}",
@@ -484,6 +591,167 @@ def deck_step(paths, impedance, vdd):
               ".control", "set wr_singlescale",
               f"tran {STEP_MAX:.1e} {stop:.4e} 0 {STEP_MAX:.1e}",
               "wrdata step.txt v(farp)-v(farn)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def release_reset(path=ROOT / "rtl" / "gert_pkg.sv"):
+    """Release codes of groups 0 to 3 from the logic's RELEASE_RESET."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    found = re.search(r"RELEASE_RESET\s*=\s*8'h([0-9a-fA-F]{2})\s*;", text)
+    if not found:
+        raise MeasureError(f"{path}: no RELEASE_RESET = 8'hXX")
+    value = int(found.group(1), 16)
+    return tuple(value >> (2 * group) & 3 for group in range(GROUPS))
+
+
+def cards(path):
+    """Element cards of a SPICE file, continuation lines joined, comments dropped."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == "+" and found:
+            found[-1] += words[1:]
+        else:
+            found.append(words)
+    return found
+
+
+def subckt_ports(path, name):
+    """Port names of a .subckt in a netlist, parameters left out."""
+    for words in cards(path):
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise MeasureError(f"{path}: no .subckt {name}")
+
+
+def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """The tapsel and pre-driver copies of gert_tx that feed ibal's data ports,
+    as written there, and an ibal instance on the netlist's own port list. Its
+    data ports take the nets of gert_tx's instance and every other port the
+    net of its own name. Copies that drive anything else (dummy loads) are
+    left out, so that none of their inputs floats."""
+    outputs = {"tapsel": subckt_ports(netlist, "tapsel").index("y"),
+               "predrv": subckt_ports(netlist, "predrv").index("out")}
+    inputs = {"tapsel": [index for index, port in enumerate(subckt_ports(netlist, "tapsel"))
+                         if port in ("main", "post")],
+              "predrv": [subckt_ports(netlist, "predrv").index("in")]}
+    copies, data = [], None
+    for words in cards(gert_tx):
+        model = [word for word in words if "=" not in word][-1].lower()
+        if not words[0].lower().startswith("x"):
+            continue
+        if model in outputs:
+            copies.append((model, words))
+        elif model == "ibal":
+            data = words[1:4]
+    if data is None:
+        raise MeasureError(f"{gert_tx}: no ibal instance found")
+
+    # walk back from ibal's data ports through the copies
+    wanted, kept = set(data), []
+    for _ in range(len(copies)):
+        for model, words in copies:
+            nets = words[1:]
+            if nets[outputs[model]] in wanted and words not in kept:
+                kept.append(words)
+                wanted.update(nets[index] for index in inputs[model])
+    ports = subckt_ports(netlist, "ibal")
+    if ports[:3] != ["dm", "dp", "dn2"]:
+        raise MeasureError(f"{netlist}: ibal's first ports are {ports[:3]}, not dm dp dn2")
+    lines = [" ".join(words) for _, words in copies if words in kept]
+    return lines + [" ".join(["Xibal"] + data + ports[3:] + ["ibal"])]
+
+
+def data_wave(bits, delay=0.0, invert=False):
+    """PWL of a bit stream from SUPPLY_START, one bit a UI, delay later."""
+    def level(bit):
+        return "{vdd}" if bool(bit) != invert else "0"
+    points = [(0.0, level(bits[0]))]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            start = SUPPLY_START + delay + n * UI
+            points += [(start, level(bits[n - 1])), (start + DATA_EDGE, level(bits[n]))]
+    return pwl(points)
+
+
+def segment_wave(count, high):
+    """PWL that holds high(segment) over each segment of a supply run."""
+    length = (SUPPLY_SETTLE + len(DE_BRUIJN)) * UI
+    points, previous = [(0.0, "{vdd}" if high(0) else "0")], high(0)
+    for segment in range(1, count):
+        if high(segment) != previous:
+            start = SUPPLY_START + segment * length + SUPPLY_LEAD
+            old, new = ("{vdd}", "0") if previous else ("0", "{vdd}")
+            points += [(start, old), (start + DATA_EDGE, new)]
+            previous = high(segment)
+    return pwl(points)
+
+
+def data_sources(streams, supply):
+    """Sources, 100 ohm and a data buffer for each (name, bits, delay, invert)."""
+    lines = []
+    for name, bits, delay, invert in streams:
+        lines += [f"Vs{name} src{name} 0 {data_wave(bits, delay, invert)}",
+                  f"Rs{name} src{name} in{name} {DATA_SOURCE:g}",
+                  f"Xb{name} in{name} {name} {supply} 0 databuf"]
+    return lines
+
+
+def supply_stop(segments):
+    return (SUPPLY_START + (segments * (SUPPLY_SETTLE + len(DE_BRUIJN)) + 1) * UI
+            + SUPPLY_LEAD + DATA_EDGE)
+
+
+def deck_supply_driver(paths, pcode, ncode, release):
+    """vddd current of the driver and its pre-drivers, the FFE codes of SUPPLY_FFE in turn."""
+    segments = len(SUPPLY_FFE)
+    bits, _ = supply_bits(segments)
+    lines = head("measure driver supply", paths, driver=True) + DATABUF
+    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}"]
+    lines += data_sources((("dm", bits, 0.0, False), ("dmb", bits, 0.0, True),
+                           ("dp", bits, UI, False), ("dpb", bits, UI, True)), "vbuf")
+    for k in range(1, 9):
+        on = segment_wave(segments, lambda segment: SUPPLY_FFE[segment] >= k)
+        off = segment_wave(segments, lambda segment: SUPPLY_FFE[segment] < k)
+        lines += [f"Vsel{k} sel{k} 0 {on}", f"Vselb{k} selb{k} 0 {off}"]
+    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
+    sel = " ".join([f"sel{k}" for k in range(1, 9)] + [f"selb{k}" for k in range(1, 9)])
+    lines += driver_instance(sel, release_nets(release))
+    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "Rload padp padn 100",
+              "* A 1 Gohm shunt holds the release-load nodes whose switches are off.",
+              ".option rshunt=1e9", FROM_REST,
+              ".control", "set wr_singlescale",
+              f"tran {SUPPLY_STEP:.1e} {supply_stop(segments):.4e} 0 {SUPPLY_STEP:.1e} uic",
+              "wrdata supply_driver.txt -i(vvddd)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_supply_ibal(paths, pcode, ncode, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """vddd current of ibal with gert_tx's tapsel and pre-driver copies, every
+    pattern at code 0 to 7 in turn."""
+    bits, _ = supply_bits(IBAL_CODES)
+    lines = head("measure ibal supply", paths) + DATABUF
+    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "Vvss vss 0 0"]
+    lines += data_sources((("dm", bits, 0.0, False), ("dp", bits, UI, False),
+                           ("dn2", bits, 2 * UI, False)), "vbuf")
+    for pattern in PATTERNS:
+        for bit in range(3):
+            wave = segment_wave(IBAL_CODES, lambda code: code >> bit & 1)
+            lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {wave}")
+    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
+    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx)
+    lines += ["* The sink nodes of idle patterns float on leakage.",
+              ".option rshunt=1e9", FROM_REST,
+              ".control", "set wr_singlescale",
+              f"tran {SUPPLY_STEP:.1e} {supply_stop(IBAL_CODES):.4e} 0 {SUPPLY_STEP:.1e} uic",
+              "wrdata supply_ibal.txt -i(vvddd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -599,6 +867,50 @@ def measure_step(runner, paths, vdd, index):
     return on_grid(table[:, 0], table[:, 1], start, STEP_DT, STEP_SAMPLES)
 
 
+def measure_supply(runner, name, deck, segments):
+    """Mean current and edge charge of every pattern in each segment of a run."""
+    place = runner.run(name, deck)
+    table = read_table(place / f"{name}.txt", 2)
+    bits, measured = supply_bits(segments)
+    mean, charge, edge_at = pattern_currents(table[:, 0], table[:, 1], bits, measured,
+                                             SUPPLY_START + DATA_EDGE / 2 + SUPPLY_LEAD,
+                                             segments)
+    if np.any(mean <= 0):
+        raise MeasureError(f"{name}: a pattern draws no current from vddd")
+    return mean, charge, edge_at
+
+
+def measure_supply_driver(runner, paths, pcode, ncode, release):
+    mean, charge, edge_at = measure_supply(runner, "supply_driver",
+                                           deck_supply_driver(paths, pcode, ncode, release),
+                                           len(SUPPLY_FFE))
+    return (fill_codes(SUPPLY_FFE, mean, FFE_CODES), fill_codes(SUPPLY_FFE, charge, FFE_CODES),
+            fill_codes(SUPPLY_FFE, edge_at, FFE_CODES))
+
+
+def measure_supply_ibal(runner, paths, pcode, ncode, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    return measure_supply(runner, "supply_ibal", deck_supply_ibal(paths, pcode, ncode, gert_tx),
+                          IBAL_CODES)
+
+
+def measure_comparator(header, netlist, folder):
+    """sa_comp's systematic offsets at both common modes and its decision time,
+    from bench/comp.py; None when the netlist holds no sa_comp."""
+    try:
+        subckt_ports(netlist, "sa_comp")
+    except MeasureError:
+        return None
+    # Imported here, because comp imports this module. Run as a script, this
+    # module is __main__ and comp holds a second copy with its own MeasureError.
+    import comp
+    try:
+        result = comp.comp_params(header, netlist, folder, seeds=COMP_SEEDS)
+    except comp.MeasureError as error:
+        raise MeasureError(f"comparator: {error}") from None
+    return {"offset_pu": result["offset_pu_v"], "offset_pd": result["offset_pd_v"],
+            "decision": result["decision_s"], "cpu": result["cpu_s"]}
+
+
 # ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
@@ -624,7 +936,7 @@ def measure(header, netlist, folder, corner_name=None):
         raise MeasureError(f"{netlist}: no such netlist")
     runner = Runner(folder)
 
-    with ThreadPoolExecutor(max_workers=2 + len(STEP_Z)) as pool:
+    with ThreadPoolExecutor(max_workers=4 + len(STEP_Z)) as pool:
         steps = [pool.submit(measure_step, runner, paths, vdd, i) for i in range(len(STEP_Z))]
         replica = measure_replica(runner, paths, vdd)
         balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
@@ -632,10 +944,15 @@ def measure(header, netlist, folder, corner_name=None):
         codes = (driver["meas_pcode"], driver["meas_ncode"])
         levels = pool.submit(measure_levels, runner, paths, vdd, *codes)
         transient = pool.submit(measure_transient, runner, paths, vdd, *codes)
+        supply = pool.submit(measure_supply_driver, runner, paths, *balance, release_reset())
+        balancer = pool.submit(measure_supply_ibal, runner, paths, *balance)
         levels, transient = levels.result(), transient.result()
+        supply, balancer = supply.result(), balancer.result()
         steps = [step.result() for step in steps]
 
-    cpu = sum(runner.cpu.values())
+    # comp_params runs its own decks, so it waits for the two slots to clear
+    comparator = measure_comparator(paths["header"], paths["netlist"], folder / "comparator")
+    cpu = sum(runner.cpu.values()) + (comparator["cpu"] if comparator else 0.0)
 
     name = corner_name or os.environ.get("SIGNOFF_CORNER") or f"the corner of {header}"
     place = os.path.relpath(folder, ROOT) if folder.is_relative_to(ROOT) else str(folder)
@@ -646,6 +963,11 @@ def measure(header, netlist, folder, corner_name=None):
                 f"rref_scale {params['rref_scale']:g}, temp {params.get('temp', float('nan')):g} C",
                 f"z_pu at ncode {balance[1]} and z_pd at pcode {balance[0]}, "
                 "the replica's balance codes",
+                f"supply currents at the balance codes, driver measured at FFE codes "
+                f"{', '.join(map(str, SUPPLY_FFE))} and the others interpolated",
+                "comparator offsets and decision time from bench/comp.py" if comparator else
+                "no sa_comp in the netlist: comparator offsets 0 and decision time 0, "
+                "not measured",
                 f"ngspice CPU {cpu:.1f} s"]
     entries = [("vddd", vdd), ("ui", UI),
                ("z_pu", driver["z_pu"]), ("z_pd", driver["z_pd"]),
@@ -658,6 +980,16 @@ def measure(header, netlist, folder, corner_name=None):
                ("rep_pd_pcode", replica["rep_pd_pcode"]),
                ("step_z", STEP_Z), ("step_dt", STEP_DT)]
     entries += [(f"step{i}", step) for i, step in enumerate(steps)]
+    entries += [("cmp_offset_pu", comparator["offset_pu"] if comparator else 0.0),
+                ("cmp_offset_pd", comparator["offset_pd"] if comparator else 0.0),
+                ("cmp_decision", comparator["decision"] if comparator else 0.0)]
+    entries += [("tank_l", PACKAGE_L), ("tank_r", PACKAGE_R),
+                ("tank_c", DECAP * params["cap_scale"])]
+    for prefix, (mean, charge, edge_at) in (("drv", supply), ("ibal", balancer)):
+        for index, pattern in enumerate(PATTERNS):
+            entries += [(f"{prefix}_i_{pattern}", mean[:, index]),
+                        (f"{prefix}_q_{pattern}", charge[:, index])]
+        entries.append((f"{prefix}_edge_at", edge_at))
     (folder / "params.txt").write_text(format_params(comments, entries))
 
     summary = {"rep_pcode": replica["rep_pd_pcode"], "rep_ncode": replica["rep_ncode"],
@@ -677,6 +1009,16 @@ def measure(header, netlist, folder, corner_name=None):
         summary[f"group_delay{g}_rise_ps"] = transient["group_delay_rise"][g] * 1e12
     for i, step in enumerate(steps):
         summary[f"step{i}_final_v"] = step[-1]
+    for index, pattern in enumerate(PATTERNS):
+        summary[f"drv_i_{pattern}_ffe0_ma"] = supply[0][0, index] * 1e3
+        summary[f"drv_i_{pattern}_ffe8_ma"] = supply[0][8, index] * 1e3
+        summary[f"ibal_i_{pattern}_code7_ma"] = balancer[0][7, index] * 1e3
+    summary["cmp_measured"] = int(comparator is not None)
+    if comparator:
+        summary["cmp_offset_pu_mv"] = comparator["offset_pu"] * 1e3
+        summary["cmp_offset_pd_mv"] = comparator["offset_pd"] * 1e3
+        summary["cmp_decision_ps"] = comparator["decision"] * 1e12
+        summary["cpu_comparator_s"] = comparator["cpu"]
     for run, seconds in runner.cpu.items():
         summary[f"cpu_{run}_s"] = seconds
     summary["cpu_s"] = cpu

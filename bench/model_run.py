@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
@@ -26,7 +28,11 @@ JOBS = 2
 TRAIN_FIGURES = ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "cursor_ui", "bits", "errors",
                  "ffe_code", "pcode", "ncode", "cal_done", "cal_fail", "noise_mv_rms",
                  "jitter_ps_rms", "cmp_offset_mv", "cmp_noise_mv_rms", "seed") + tuple(
-                     f"eye_code{code}_mv" for code in range(9))
+                     f"eye_code{code}_mv" for code in range(9)) + (
+                     "vdd_pp_mv", "vdd_pp_off_mv", "ibal_c00", "ibal_c01", "ibal_c10", "ibal_c11",
+                     "cmp_offset_pu_mv", "cmp_offset_pd_mv", "cmp_decision_ps")
+BOUNCE_FIGURES = ("runs", "bounce_bits", "settle_bits")
+IBAL_TABLE = MODEL / "ibal_table.txt"
 LANE_FIGURES = ("lane_bits", "samples", "cursor_ui", "z_ohm")
 
 # Lines that Verilator prints for a failed assertion, $error, $fatal or $stop.
@@ -125,12 +131,20 @@ def params_path(params):
 # Modes
 # ---------------------------------------------------------------------------
 
+def table_path(table):
+    path = Path(table).resolve()
+    if not path.is_file():
+        raise ModelError(f"ibal table {path} is missing")
+    return path
+
+
 def train(folder, params, noise_mv=None, jitter_ps=None, seed=None, long_bits=None,
-          executable=None):
-    """Calibration, FFE sweep and the PRBS31 run; returns the printed figures."""
+          executable=None, ibal_table=IBAL_TABLE):
+    """Calibration, FFE sweep, bounce and the PRBS31 run; returns the printed figures."""
     folder = Path(folder).resolve()
     executable = executable or build(folder)
-    arguments = [f"+params={params_path(params)}", "+mode=train"]
+    arguments = [f"+params={params_path(params)}", "+mode=train",
+                 f"+ibal_table={table_path(ibal_table)}"]
     for name, value in (("noise_mv", noise_mv), ("jitter_ps", jitter_ps), ("seed", seed),
                         ("long_bits", long_bits)):
         if value is not None:
@@ -161,6 +175,33 @@ def lane(folder, params, bits, ffe, pcode, ncode, executable=None):
     return t, v
 
 
+def bounce(folder, params, runs, executable=None, name="bounce"):
+    """vddd over the bounce window for each run (ffe, c00, c01, c10, c11);
+    returns the printed peak-to-peak values in mV and the waveforms in V."""
+    folder = Path(folder).resolve()
+    executable = executable or build(folder)
+    runs_path, wave_path = folder / f"{name}_runs.txt", folder / f"{name}_wave.txt"
+    runs_path.write_text("".join(" ".join(str(int(code)) for code in run) + "\n"
+                                 for run in runs))
+    wave_path.unlink(missing_ok=True)
+    text = simulate(executable, [f"+params={params_path(params)}", "+mode=bounce",
+                                 f"+runs={runs_path}", f"+wave={wave_path}"],
+                    folder, f"{name}.log")
+    figures = parse(text, BOUNCE_FIGURES)
+    found = re.findall(r"^run (\d+) vdd_pp_mv = (\S+)$", text, re.MULTILINE)
+    if figures["runs"] != len(runs) or [int(n) for n, _ in found] != list(range(len(runs))):
+        raise ModelError(f"the model ran {figures['runs']} of {len(runs)} bounce runs")
+    pp = np.array([float(value) for _, value in found])
+    try:
+        waves = np.loadtxt(wave_path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{wave_path}: {error}") from None
+    if waves.shape != (len(runs), figures["bounce_bits"] * 32) or not np.isfinite(waves).all():
+        raise ModelError(f"{wave_path} holds {waves.shape} values, expected "
+                         f"{len(runs)} runs of {figures['bounce_bits'] * 32}")
+    return pp, waves
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder")
@@ -169,10 +210,11 @@ def main(argv=None):
     parser.add_argument("--jitter-ps", type=float)
     parser.add_argument("--seed", type=int)
     parser.add_argument("--long-bits", type=int)
+    parser.add_argument("--ibal-table", default=str(IBAL_TABLE))
     args = parser.parse_args(argv)
     try:
         figures = train(args.folder, args.params, args.noise_mv, args.jitter_ps, args.seed,
-                        args.long_bits)
+                        args.long_bits, ibal_table=args.ibal_table)
     except ModelError as error:
         print(f"model_run: {error}", file=sys.stderr)
         return 1

@@ -76,15 +76,17 @@ module logic_tb;
     shift_pd_v   = 0.0;
   endfunction
 
-  // Fractional code at which the comparator, offset included, flips: the PU
+  // Fractional code at which the comparator, offsets included, flips: the PU
   // node rises with pcode and the PD midpoint falls with ncode. A crossing
   // outside the range returns -1 or 128.
   function automatic real pu_margin(int pcode);
-    return u_slice.u_rep.pu_node(pcode) + shift_pu_v + cmp_offset_v - u_slice.u_rep.pu_ref;
+    return u_slice.u_rep.pu_node(pcode) + shift_pu_v + cmp_offset_v
+         + u_slice.u_comp.offset_at(1'b0) - u_slice.u_rep.pu_ref;
   endfunction
 
   function automatic real pd_margin(int pcode, int ncode);
-    return u_slice.u_rep.pd_node(pcode, ncode) + shift_pd_v + cmp_offset_v - u_slice.u_rep.pd_ref;
+    return u_slice.u_rep.pd_node(pcode, ncode) + shift_pd_v + cmp_offset_v
+         + u_slice.u_comp.offset_at(1'b1) - u_slice.u_rep.pd_ref;
   endfunction
 
   function automatic real pu_crossing();

@@ -20,6 +20,7 @@ module model_tb;
   real    cmp_noise_mv  = 0.2;
   int     seed          = 1;
   longint long_bits     = 1000000;
+  string  ibal_path     = "";
 
   initial begin
     void'($value$plusargs("mode=%s", mode_name));
@@ -29,6 +30,7 @@ module model_tb;
     void'($value$plusargs("cmp_noise_mv=%f", cmp_noise_mv));
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("long_bits=%d", long_bits));
+    void'($value$plusargs("ibal_table=%s", ibal_path));
   end
 
   // -------------------------------------------------------------------------
@@ -92,6 +94,29 @@ module model_tb;
   );
 
   // -------------------------------------------------------------------------
+  // Bounce chain
+  // -------------------------------------------------------------------------
+  localparam int BOUNCE_BITS = 254;
+
+  logic        bounce_clk  = 0;
+  logic        bounce_data = 0;
+  logic [7:0]  bounce_ffe  = '0;
+  logic [11:0] bounce_ibal = '0;
+  logic        bounce_hold = 1;
+  real         bounce_vddd [PHASES];
+  real         bounce_load [PHASES];
+
+  tank_rn u_bounce_tank (
+    .bit_clk      (bounce_clk),
+    .data         (bounce_data),
+    .ffe_sel      (bounce_ffe),
+    .ibal_code    (bounce_ibal),
+    .hold         (bounce_hold),
+    .vddd         (bounce_vddd),
+    .i_load       (bounce_load)
+  );
+
+  // -------------------------------------------------------------------------
   // Training and long run
   // -------------------------------------------------------------------------
   task automatic train();
@@ -102,12 +127,29 @@ module model_tb;
     real    phase_ui [FFE_CODES];
     longint bits;
     longint errors;
+    logic [11:0] ibal_table [FFE_CODES];
+    logic [11:0] ibal_in_use;
+    real    vdd_pp_v;
+    real    vdd_pp_off_v;
+
+    if (ibal_path == "") $fatal(1, "model_tb: train mode needs +ibal_table=FILE");
+    ibal_table_load(ibal_path, ibal_table);
 
     u_slice.power_up(POWER_UP_CYCLES, ok);
     if (!ok) $fatal(1, "model_tb: calibration did not end in %0d clk1 cycles", POWER_UP_CYCLES);
+    u_slice.load_ibal_table(ibal_table);
 
     u_slice.sweep(best, height_v, width_ui, phase_ui, ok);
     if (!ok) $fatal(1, "model_tb: the logic did not take an FFE code");
+
+    u_slice.drive_code(best, MODE_PRBS7, ok);
+    if (!ok) $fatal(1, "model_tb: the logic did not take FFE code %0d for the bounce", best);
+    ibal_in_use = u_slice.ibal_code;
+    u_slice.measure_bounce(vdd_pp_v);
+    u_slice.drive_code(best, MODE_PRBS7, ok, 1);
+    if (!ok) $fatal(1, "model_tb: the logic did not turn ibal off");
+    if (u_slice.ibal_code != '0) $fatal(1, "model_tb: ibal stayed on at %h", u_slice.ibal_code);
+    u_slice.measure_bounce(vdd_pp_off_v);
 
     u_slice.drive_code(best, MODE_PRBS31, ok);
     if (!ok) $fatal(1, "model_tb: the logic did not take FFE code %0d in PRBS31", best);
@@ -129,9 +171,16 @@ module model_tb;
     $display("jitter_ps_rms = %.3f", jitter_ps);
     $display("cmp_offset_mv = %.3f", cmp_offset_mv);
     $display("cmp_noise_mv_rms = %.3f", cmp_noise_mv);
+    $display("cmp_offset_pu_mv = %.4f", u_slice.u_comp.offset_pu_v * 1.0e3);
+    $display("cmp_offset_pd_mv = %.4f", u_slice.u_comp.offset_pd_v * 1.0e3);
+    $display("cmp_decision_ps = %.1f", u_slice.u_comp.decision_ps);
     $display("seed = %0d", seed);
     for (int code = 0; code < FFE_CODES; code++)
       $display("eye_code%0d_mv = %.2f", code, height_v[code] * 1.0e3);
+    $display("vdd_pp_mv = %.2f", vdd_pp_v * 1.0e3);
+    $display("vdd_pp_off_mv = %.2f", vdd_pp_off_v * 1.0e3);
+    for (int pattern = 0; pattern < 4; pattern++)
+      $display("ibal_c%0d%0d = %0d", pattern / 2, pattern % 2, ibal_in_use[3 * pattern +: 3]);
   endtask
 
   // -------------------------------------------------------------------------
@@ -203,14 +252,90 @@ module model_tb;
   endtask
 
   // -------------------------------------------------------------------------
+  // Bounce runs
+  // -------------------------------------------------------------------------
+  // Each line of +runs=FILE is "ffe c00 c01 c10 c11". Every run holds the
+  // tank at rest for three steady bits, releases it into the same PRBS7 and
+  // writes vddd over BOUNCE_BITS bits after two envelope time constants, one
+  // line a run, so that runs superpose exactly.
+  task automatic bounce();
+    string runs_path;
+    string wave_path;
+    int    fd;
+    int    out;
+    int    number = 0;
+    int    run    = 0;
+    string line;
+    string fields[$];
+    real   ui_s;
+    int    settle;
+
+    if (!$value$plusargs("runs=%s", runs_path)) $fatal(1, "model_tb: bounce mode needs +runs=FILE");
+    if (!$value$plusargs("wave=%s", wave_path)) $fatal(1, "model_tb: bounce mode needs +wave=FILE");
+    ui_s   = param("ui");
+    settle = int'($ceil(2.0 * 2.0 * param("tank_l") / param("tank_r") / ui_s));
+    fd = $fopen(runs_path, "r");
+    if (fd == 0) $fatal(1, "model_tb: cannot open %s", runs_path);
+    out = $fopen(wave_path, "w");
+    if (out == 0) $fatal(1, "model_tb: cannot write %s", wave_path);
+    fork
+      forever #(ui_s * 1.0e12 / 2.0) bounce_clk = ~bounce_clk;
+    join_none
+
+    while ($fgets(line, fd) > 0) begin
+      logic [6:0] lfsr = 7'h7f;
+      real        lowest  =  1.0e30;
+      real        highest = -1.0e30;
+      number++;
+      split(line, fields);
+      if (fields.size() == 0 || fields[0][0] == "#") continue;
+      if (fields.size() != 5) $fatal(1, "model_tb: %s:%0d is not 'ffe c00 c01 c10 c11'",
+                                     runs_path, number);
+      for (int f = 0; f < 5; f++)
+        if (!is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
+          $fatal(1, "model_tb: %s:%0d: '%s' is out of range", runs_path, number, fields[f]);
+
+      @(negedge bounce_clk);
+      bounce_ffe  = 8'((9'd1 << fields[0].atoi()) - 9'd1);
+      for (int pattern = 0; pattern < 4; pattern++)
+        bounce_ibal[3 * pattern +: 3] = 3'(fields[pattern + 1].atoi());
+      bounce_hold = 1;
+      bounce_data = 1;
+      repeat (3) @(negedge bounce_clk);
+      bounce_hold = 0;
+      for (int n = 0; n <= settle + BOUNCE_BITS; n++) begin
+        if (n > settle) begin
+          for (int i = 0; i < PHASES; i++) begin
+            $fwrite(out, "%.9f ", bounce_vddd[i]);
+            if (bounce_vddd[i] < lowest) lowest = bounce_vddd[i];
+            if (bounce_vddd[i] > highest) highest = bounce_vddd[i];
+          end
+        end
+        lfsr = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+        bounce_data = lfsr[0];
+        @(negedge bounce_clk);
+      end
+      $fwrite(out, "\n");
+      $display("run %0d vdd_pp_mv = %.6f", run, (highest - lowest) * 1.0e3);
+      run++;
+    end
+    $fclose(fd);
+    $fclose(out);
+    $display("runs = %0d", run);
+    $display("bounce_bits = %0d", BOUNCE_BITS);
+    $display("settle_bits = %0d", settle);
+  endtask
+
+  // -------------------------------------------------------------------------
   // Run
   // -------------------------------------------------------------------------
   initial begin
     #1;
     case (mode_name)
-      "train": train();
-      "lane":  lane();
-      default: $fatal(1, "model_tb: unknown mode %s (train or lane)", mode_name);
+      "train":  train();
+      "lane":   lane();
+      "bounce": bounce();
+      default:  $fatal(1, "model_tb: unknown mode %s (train, lane or bounce)", mode_name);
     endcase
     $finish;
   end

@@ -126,6 +126,41 @@ package rn_pkg;
   endfunction
 
   // -------------------------------------------------------------------------
+  // ibal table
+  // -------------------------------------------------------------------------
+  // Lines "ffe c00 c01 c10 c11" after '#' comment lines, one for every FFE
+  // code. Codes pack as the ibal_code pin, pattern 00 in [2:0] to 11 in [11:9].
+  function automatic void ibal_table_load(string path, output logic [11:0] codes [FFE_CODES]);
+    int    fd;
+    int    number = 0;
+    string line;
+    string fields[$];
+    bit    seen [FFE_CODES];
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "ibal table: cannot open %s", path);
+    while ($fgets(line, fd) > 0) begin
+      int ffe;
+      number++;
+      split(line, fields);
+      if (fields.size() == 0 || fields[0][0] == "#") continue;
+      if (fields.size() != 5) $fatal(1, "ibal table %s:%0d: not 'ffe c00 c01 c10 c11': %s",
+                                     path, number, line);
+      for (int f = 0; f < 5; f++)
+        if (!is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
+          $fatal(1, "ibal table %s:%0d: '%s' is out of range", path, number, fields[f]);
+      ffe = fields[0].atoi();
+      if (seen[ffe]) $fatal(1, "ibal table %s:%0d: FFE code %0d given twice", path, number, ffe);
+      seen[ffe] = 1;
+      for (int pattern = 0; pattern < 4; pattern++)
+        codes[ffe][3 * pattern +: 3] = 3'(fields[pattern + 1].atoi());
+    end
+    $fclose(fd);
+    for (int ffe = 0; ffe < FFE_CODES; ffe++)
+      if (!seen[ffe]) $fatal(1, "ibal table %s: no line for FFE code %0d", path, ffe);
+  endfunction
+
+  // -------------------------------------------------------------------------
   // Seeded Gaussian
   // -------------------------------------------------------------------------
   function automatic real gauss(inout int seed);

@@ -118,6 +118,7 @@ module slice_rn
 
   comp_rn u_comp (
     .cmp_clk    (cmp_clk),
+    .rep_sel    (rep_sel),
     .v_node     (v_node),
     .v_ref      (v_ref),
     .offset_v   (cmp_offset_v),
@@ -185,6 +186,23 @@ module slice_rn
     .far_probe    (far_probe),
     .data_out     (far_data),
     .cursor       (cursor)
+  );
+
+  // -------------------------------------------------------------------------
+  // Driver supply
+  // -------------------------------------------------------------------------
+  logic tank_hold = 1;
+  real  vddd   [PHASES];
+  real  i_load [PHASES];
+
+  tank_rn u_tank (
+    .bit_clk      (bit_clk),
+    .data         (data),
+    .ffe_sel      (ffe_sel),
+    .ibal_code    (ibal_code),
+    .hold         (tank_hold),
+    .vddd         (vddd),
+    .i_load       (i_load)
   );
 
   eye_rn #(.COUNT(COUNT)) u_eye (
@@ -277,8 +295,10 @@ module slice_rn
   endtask
 
   // Parks the driver, loads the FFE code, runs it in mode and waits until the
-  // channel holds no bit of an earlier setting.
-  task automatic drive_code(input int code, input mode_t mode, output bit ok);
+  // channel holds no bit of an earlier setting. The FFE write loads ibal from
+  // the table, and ibal_off then turns it off.
+  task automatic drive_code(input int code, input mode_t mode, output bit ok,
+                            input bit ibal_off = 0);
     logic [15:0] status;
     ok = 0;
 
@@ -290,6 +310,7 @@ module slice_rn
     if (status_state(status) != SEQ_IDLE) return;
 
     write_register(ADDR_FFE, 16'(code));
+    if (ibal_off) write_register(ADDR_IBAL, 16'h0000);
     repeat (2) @(posedge clk1);
     if (ffe_sel != 8'((9'd1 << code) - 9'd1)) return;
 
@@ -315,6 +336,34 @@ module slice_rn
     height_v = eye_height_v;
     width_ui = eye_width_ui;
     phase_ui = eye_phase_ui;
+  endtask
+
+  task automatic load_ibal_table(input logic [11:0] table_codes [FFE_CODES]);
+    for (int code = 0; code < FFE_CODES; code++)
+      write_register(ADDR_IBAL_TABLE + 5'(code), 16'(table_codes[code]));
+  endtask
+
+  // Peak-to-peak vddd over COUNT bits, after two envelope time constants
+  // (2L/R each) of the tank from rest.
+  task automatic measure_bounce(output real pp_v);
+    real lowest  =  1.0e30;
+    real highest = -1.0e30;
+    int  settle  = int'($ceil(2.0 * 2.0 * param("tank_l") / param("tank_r") / param("ui")));
+
+    @(negedge bit_clk);
+    tank_hold = 0;
+    repeat (settle) @(negedge bit_clk);
+    repeat (COUNT) begin
+      @(negedge bit_clk);
+      for (int i = 0; i < PHASES; i++) begin
+        if (vddd[i] < lowest) lowest = vddd[i];
+        if (vddd[i] > highest) highest = vddd[i];
+      end
+      assert (stable_slots >= SETTLE_SLOTS)
+        else $error("slice_rn: the driver setting changed while the bounce was recorded");
+    end
+    tank_hold = 1;
+    pp_v = highest - lowest;
   endtask
 
   // FFE codes 0 to 8 in PRBS7; best is the code of the largest eye height.

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench")
+CASES = Path(BENCH).parent / "tests" / "cases"
 sys.path.insert(0, BENCH)
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -30,7 +31,7 @@ SIGNOFF_HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
 """
 
 PACKED_HEADER = """* packed
-.PARAM vdd = 0.735 res_scale=0.8 rref_scale = {0.99}
+.PARAM vdd = 0.735 res_scale=0.8 rref_scale = {0.99} cap_scale=0.8
 .temp 0
 """
 
@@ -241,6 +242,148 @@ class EdgeTest(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Supply current of each bit pattern
+# ---------------------------------------------------------------------------
+
+def pattern_current(bits, measured, levels, charges, at, step=0.125e-12):
+    """A current that holds levels[p] in every measured bit of pattern p,
+    with charges[p] above it in a triangle centred at `at` into the bit;
+    every other bit holds 1 mA. Windows start at 0."""
+    time = np.arange(0.0, (len(bits) + 1) * measure.UI, step)
+    current = np.full_like(time, 1e-3)
+    half = 8e-12
+    for _, n in measured:
+        pattern = measure.pattern_of(bits, n)
+        start = n * measure.UI
+        inside = (time >= start) & (time < start + measure.UI)
+        offset = time - start - at
+        triangle = np.clip(1 - np.abs(offset) / half, 0, None) / half
+        current[inside] = levels[pattern] + charges[pattern] * triangle[inside]
+    return time, current
+
+
+class SupplyTest(unittest.TestCase):
+
+    def test_pattern_of(self):
+        bits = [0, 0, 1, 1, 0, 1, 0, 0]
+        self.assertEqual([measure.pattern_of(bits, n) for n in range(2, 8)],
+                         [2, 1, 2, 3, 3, 1])
+        with self.assertRaises(MeasureError):
+            measure.pattern_of(bits, 1)
+
+    def test_every_pattern_twice_in_each_segment(self):
+        bits, measured = measure.supply_bits(3)
+        self.assertEqual(len(bits), 3 * (measure.SUPPLY_SETTLE + len(measure.DE_BRUIJN)))
+        for segment in range(3):
+            found = sorted((measure.pattern_of(bits, n), bits[n])
+                           for s, n in measured if s == segment)
+            self.assertEqual(found, [(p, b) for p in range(4) for b in (0, 1)])
+        # the data stays steady across every code change
+        length = measure.SUPPLY_SETTLE + len(measure.DE_BRUIJN)
+        for segment in range(1, 3):
+            start = segment * length
+            self.assertEqual(len(set(bits[start - 1:start + measure.SUPPLY_SETTLE])), 1)
+
+    def test_means_charges_and_edge_time(self):
+        bits, measured = measure.supply_bits(2)
+        levels = [5.0e-3, 4.0e-3, 6.0e-3, 5.5e-3]
+        extra = [0.0, 30e-15, 60e-15, 45e-15]
+        time, current = pattern_current(bits, measured, levels, extra, 25e-12)
+        mean, charge, at = measure.pattern_currents(time, current, bits, measured, 0.0, 2)
+        expected = [level + q / measure.UI for level, q in zip(levels, extra)]
+        np.testing.assert_allclose(mean, [expected] * 2, rtol=2e-3)
+        np.testing.assert_allclose(charge, [[(m - expected[0]) * measure.UI for m in expected]]
+                                   * 2, rtol=0, atol=0.5e-15)
+        self.assertLess(charge[0, 1], 0)
+        self.assertGreater(charge[0, 2], charge[0, 3])
+        # patterns 10 and 11 sit 1 mA and 0.5 mA above 00, and carry their
+        # triangles at 25 ps; the edge time weighs both by |i - i00|
+        level_part = (1.0e-3 + 0.5e-3) * measure.UI * measure.UI / 2
+        pulse_part = (60e-15 + 45e-15) * 25e-12
+        weight = (1.0e-3 + 0.5e-3) * measure.UI + 105e-15
+        np.testing.assert_allclose(at, (level_part + pulse_part) / weight, rtol=2e-3)
+
+    def test_missing_pattern_and_short_run_fail(self):
+        bits, measured = measure.supply_bits(1)
+        time, current = pattern_current(bits, measured, [1e-3] * 4, [0.0] * 4, 20e-12)
+        with self.assertRaisesRegex(MeasureError, "no bit of pattern"):
+            measure.pattern_currents(time, current, bits,
+                                     [(s, n) for s, n in measured
+                                      if measure.pattern_of(bits, n) != 3], 0.0, 1)
+        with self.assertRaisesRegex(MeasureError, "outside"):
+            measure.pattern_currents(time[: len(time) // 2], current[: len(time) // 2], bits,
+                                     measured, 0.0, 1)
+        with self.assertRaisesRegex(MeasureError, "no edge"):
+            measure.pattern_currents(time, current, bits, measured, 0.0, 1)
+
+    def test_fill_codes(self):
+        codes = measure.SUPPLY_FFE
+        quadratic = np.array([[1 + 0.3 * k - 0.02 * k * k, 5 - k] for k in codes])
+        filled = measure.fill_codes(codes, quadratic, 9)
+        k = np.arange(9)
+        np.testing.assert_allclose(filled[:, 0], 1 + 0.3 * k - 0.02 * k * k, rtol=1e-12)
+        np.testing.assert_allclose(filled[:, 1], 5 - k, rtol=1e-12)
+        for bad in ((0, 4, 8, 4), (2, 4, 8), (0, 8)):
+            with self.subTest(codes=bad), self.assertRaises(MeasureError):
+                measure.fill_codes(bad, np.zeros((len(bad), 2)), 9)
+
+    def test_release_reset(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for text, codes in (("8'hE4", (0, 1, 2, 3)), ("8'h1b", (3, 2, 1, 0)),
+                                ("8'h00", (0, 0, 0, 0))):
+                path = write(folder, "pkg.sv", f"localparam logic [7:0] RELEASE_RESET = {text};\n")
+                self.assertEqual(measure.release_reset(path), codes)
+            with self.assertRaises(MeasureError):
+                measure.release_reset(write(folder, "pkg.sv", "localparam int RELEASE = 3;\n"))
+        self.assertEqual(len(measure.release_reset()), 4)
+
+    def test_balancer_instances(self):
+        lines = measure.balancer_instances(CASES / "model_balancer_cells.sp",
+                                           CASES / "model_balancer_top.sp")
+        self.assertEqual(len(lines), 3)
+        self.assertFalse(any("bmb" in line for line in lines))
+        self.assertTrue(lines[0].startswith("Xbsel0 dm dm vss vddd bm"))
+        self.assertTrue(lines[1].endswith("predrv nmid=1 pmid=1 nout=1 pout=1"))
+        self.assertEqual(lines[2].split(), ["Xibal", "gm", "gp", "gn2"]
+                         + [f"c{p}_{b}" for p in ("00", "01", "10", "11") for b in range(3)]
+                         + ["pcodeb0", "ncode0", "vddd", "vss", "ibal"])
+        with tempfile.TemporaryDirectory() as folder:
+            top = write(folder, "top.sp", (CASES / "model_balancer_top.sp").read_text()
+                        .replace("vddd vss ibal", "vddd vss sink"))
+            with self.assertRaisesRegex(MeasureError, "no ibal instance"):
+                measure.balancer_instances(CASES / "model_balancer_cells.sp", top)
+            cells = write(folder, "cells.sp", (CASES / "model_balancer_cells.sp").read_text()
+                          .replace(".subckt ibal", ".subckt sink"))
+            with self.assertRaisesRegex(MeasureError, "no .subckt ibal"):
+                measure.balancer_instances(cells, CASES / "model_balancer_top.sp")
+
+    def test_data_wave(self):
+        wave = measure.data_wave([0, 1, 1, 0], delay=measure.UI)
+        points = wave[4:-1].split()
+        self.assertEqual(points[:2], ["0.0000e+00", "0"])
+        first = measure.SUPPLY_START + 2 * measure.UI
+        self.assertAlmostEqual(float(points[2]), first, delta=1e-16)
+        self.assertEqual(points[5], "{vdd}")
+        self.assertEqual(measure.data_wave([1, 1], invert=True), "PWL(0.0000e+00 0)")
+
+
+class ComparatorTest(unittest.TestCase):
+
+    def test_no_sa_comp_is_not_measured(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIsNone(measure.measure_comparator(
+                write(folder, "h.spice", SIGNOFF_HEADER), CASES / "model_balancer_cells.sp",
+                Path(folder) / "comparator"))
+
+    def test_sa_comp_ports_are_found(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = write(folder, "cells.sp", ".subckt sa_comp inp inn clk q qb vdd vss\n"
+                                              "R1 inp inn 1k\n.ends sa_comp\n")
+            self.assertEqual(measure.subckt_ports(cells, "sa_comp"),
+                             ["inp", "inn", "clk", "q", "qb", "vdd", "vss"])
+
+
+# ---------------------------------------------------------------------------
 # Parameter file and ngspice runs
 # ---------------------------------------------------------------------------
 
@@ -297,6 +440,15 @@ class OutputTest(unittest.TestCase):
         script = "printf '0.5 0.46 0.525\\n1.5 0.47 0.525\\n' > rep_pu.txt\n"
         with self.assertRaisesRegex(MeasureError, "rows"):
             self.run_fake(script, lambda runner, paths: measure.measure_replica(runner, paths, 0.7))
+
+    def test_garbled_supply_output_fails(self):
+        script = "printf '0.0 5e-3\\n1e-12 ****\\n' > supply_driver.txt\n"
+        with self.assertRaisesRegex(MeasureError, "not numeric"):
+            self.run_fake(script, lambda runner, paths: measure.measure_supply(
+                runner, "supply_driver", "* deck\n", 1))
+        with self.assertRaisesRegex(MeasureError, "no output"):
+            self.run_fake("exit 0\n", lambda runner, paths: measure.measure_supply(
+                runner, "supply_ibal", "* deck\n", 1))
 
     def test_command_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -11,9 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import eye        # noqa: E402
-import model_run  # noqa: E402
-import prbs       # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import choose_ibal  # noqa: E402
+import eye          # noqa: E402
+import model_run    # noqa: E402
+import prbs         # noqa: E402
 
 UI = 62.5e-12
 PHASES = 32
@@ -36,6 +38,30 @@ STEADY = [0.35 - 0.025 * k for k in range(9)]
 STEP_Z = (40.0, 50.0, 60.0)
 
 
+TANK_L = 0.3e-9
+TANK_R = 0.5
+TANK_C = 10e-12
+PATTERN_NAMES = ("00", "01", "10", "11")
+
+
+def tank_lines(drv_i=None, drv_q=None, drv_at=UI / 2, ibal_i=None, ibal_q=None,
+               ibal_at=UI / 2):
+    """Supply entries; drv_i[k][p] and ibal_i[c][p] in A, charges in C."""
+    drv_i = drv_i or [[5e-3] * 4 for _ in range(9)]
+    drv_q = drv_q or [[0.0] * 4 for _ in range(9)]
+    ibal_i = ibal_i or [[0.0] * 4 for _ in range(8)]
+    ibal_q = ibal_q or [[0.0] * 4 for _ in range(8)]
+    lines = [f"tank_l 0 {TANK_L!r}", f"tank_r 0 {TANK_R!r}", f"tank_c 0 {TANK_C!r}"]
+    for p, name in enumerate(PATTERN_NAMES):
+        lines += [f"drv_i_{name} {k} {drv_i[k][p]!r}" for k in range(9)]
+        lines += [f"drv_q_{name} {k} {drv_q[k][p]!r}" for k in range(9)]
+        lines += [f"ibal_i_{name} {c} {ibal_i[c][p]!r}" for c in range(8)]
+        lines += [f"ibal_q_{name} {c} {ibal_q[c][p]!r}" for c in range(8)]
+    lines += [f"drv_edge_at {k} {drv_at!r}" for k in range(9)]
+    lines += [f"ibal_edge_at {c} {ibal_at!r}" for c in range(8)]
+    return lines
+
+
 def params_lines(z_pu=None, trans=V_TRANS, steady=STEADY):
     z_pu = z_pu or [50.0] * 128
     lines = ["# stand-in for the model tests", "vddd 0 0.7", f"ui 0 {UI!r}"]
@@ -47,7 +73,8 @@ def params_lines(z_pu=None, trans=V_TRANS, steady=STEADY):
     lines.append(f"edge_2080 0 {0.6 * EDGE_POINTS * DT!r}")
     lines += [f"group_delay {g} {g * GROUP_POINTS * DT!r}" for g in range(4)]
     lines += ["rep_rref 0 600", "rep_rmid 0 400", "rep_pu_ref 0 0.525", "rep_pd_ref 0 0.35",
-              "rep_pd_pcode 0 64"]
+              "rep_pd_pcode 0 64", "cmp_offset_pu 0 0.1e-3", "cmp_offset_pd 0 -0.2e-3",
+              "cmp_decision 0 100e-12"]
     lines += [f"rep_pu {c} {0.7 * 600 / (600 + 260 - c)!r}" for c in range(128)]
     lines += [f"rep_pd {c} {0.7 * (336 - c + 200) / (196 + 400 + 336 - c)!r}" for c in range(128)]
     lines += [f"step_z {i} {z}" for i, z in enumerate(STEP_Z)]
@@ -55,7 +82,7 @@ def params_lines(z_pu=None, trans=V_TRANS, steady=STEADY):
     for i, z in enumerate(STEP_Z):
         gain = 100 / (2 * z + 100)
         lines += [f"step{i} {m} {gain if m >= DELAY_UI * PHASES else 0.0!r}" for m in range(2048)]
-    return lines
+    return lines + tank_lines()
 
 
 def write_params(folder, name, lines):
@@ -100,15 +127,19 @@ def far_end(bits, code, trans=V_TRANS, steady=STEADY):
 FOLDER = None
 MODEL = None
 EYE = None
+TANK = None
 
 
 def setUpModule():
-    global FOLDER, MODEL, EYE
+    global FOLDER, MODEL, EYE, TANK
     FOLDER = Path(tempfile.mkdtemp(prefix="test_model_"))
     MODEL = model_run.build(FOLDER / "model")
     EYE = model_run.build(FOLDER / "eye", top="eye_rn_tb",
                           files=[ROOT / "model" / "rn_pkg.sv", ROOT / "model" / "eye_rn.sv",
                                  ROOT / "model" / "tb" / "eye_rn_tb.sv"])
+    TANK = model_run.build(FOLDER / "tank", top="tank_rn_tb",
+                           files=[ROOT / "model" / "rn_pkg.sv", ROOT / "model" / "tank_rn.sv",
+                                  ROOT / "model" / "tb" / "tank_rn_tb.sv"])
 
 
 def tearDownModule():
@@ -277,6 +308,213 @@ class ParamsReader(unittest.TestCase):
                 lines = [garbled if line.startswith("v_trans 3 ") else line
                          for line in params_lines()]
                 self.fails("garbled", lines, "not 'name index value'")
+
+
+# ---------------------------------------------------------------------------
+# Supply tank
+# ---------------------------------------------------------------------------
+
+def tank_step(t, current, l=TANK_L, r=TANK_R, c=TANK_C):
+    """vddd drop after a load current step at t = 0, the tank at rest before:
+    I (R + e^-at (-R cos wt + (1/C - a R) / w sin wt))."""
+    alpha = r / (2 * l)
+    omega = np.sqrt(1 / (l * c) - alpha ** 2)
+    ring = np.exp(-alpha * t) * (-r * np.cos(omega * t)
+                                 + (1 / c - alpha * r) / omega * np.sin(omega * t))
+    return current * (r + ring)
+
+
+def run_tank(name, lines, rows):
+    """rows of (hold, data, ffe, c00, c01, c10, c11); returns vddd and i_load
+    as bits by 32 grid points."""
+    folder = FOLDER / name
+    folder.mkdir(exist_ok=True)
+    params = write_params(folder, "params.txt", lines)
+    (folder / "bits.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in rows))
+    text = model_run.simulate(TANK, [f"+params={params}", f"+bits={folder / 'bits.txt'}",
+                                     f"+wave={folder / 'wave.txt'}"], folder, "tank.log")
+    model_run.parse(text, ("bits",))
+    table = np.loadtxt(folder / "wave.txt", ndmin=2)
+    return table[:, :PHASES], table[:, PHASES:]
+
+
+class Tank(unittest.TestCase):
+
+    STEP = 1e-3          # A, from FFE code 0 to code 1
+    BITS = 80
+
+    def step_run(self, name):
+        drv_i = [[0.0] * 4] + [[self.STEP] * 4] + [[0.0] * 4] * 7
+        rows = [(1, 1, 0, 0, 0, 0, 0)] * 3 + [(0, 1, 0, 0, 0, 0, 0)]
+        rows += [(0, 1, 1, 0, 0, 0, 0)] * self.BITS
+        vddd, _ = run_tank(name, params_lines()[:-len(tank_lines())] + tank_lines(drv_i=drv_i),
+                           rows)
+        drop = 0.7 - vddd[4:].reshape(-1)
+        t = (np.arange(len(drop)) + 1) * DT
+        return t, drop
+
+    def test_step_against_closed_form(self):
+        t, drop = self.step_run("step")
+        scale = self.STEP * np.sqrt(TANK_L / TANK_C)
+        np.testing.assert_allclose(drop, tank_step(t, self.STEP), rtol=0, atol=0.003 * scale)
+        self.assertAlmostEqual(drop[-1], self.STEP * TANK_R, delta=0.05 * self.STEP * TANK_R)
+        for wrong in ({"l": 2 * TANK_L}, {"c": 2 * TANK_C}, {"r": 2 * TANK_R}):
+            with self.subTest(wrong=wrong):
+                error = np.abs(drop - tank_step(t, self.STEP, **wrong)).max()
+                self.assertGreater(error, 0.03 * scale)
+
+    def test_resonance_and_damping(self):
+        t, drop = self.step_run("ring")
+        ring = drop - self.STEP * TANK_R
+        rising = np.flatnonzero((ring[:-1] < 0) & (ring[1:] >= 0))
+        times = t[rising] - ring[rising] * DT / (ring[rising + 1] - ring[rising])
+        period = np.mean(np.diff(times))
+        alpha = TANK_R / (2 * TANK_L)
+        omega = np.sqrt(1 / (TANK_L * TANK_C) - alpha ** 2)
+        self.assertAlmostEqual(period, 2 * np.pi / omega, delta=0.005 * 2 * np.pi / omega)
+        peaks = [ring[a:b].max() for a, b in zip(rising[:-1], rising[1:])]
+        decay = np.log(peaks[0] / peaks[2]) / (2 * period)
+        self.assertAlmostEqual(decay, alpha, delta=0.03 * alpha)
+
+    def test_edge_charge_sits_at_the_edge_time(self):
+        # Pattern 10 carries 20 fC over the 00 current, centred 20 ps into
+        # the bit; the pulse is then 40 ps wide.
+        charge, at = 20e-15, 20e-12
+        drv_i = [[2e-3, 2e-3, 2e-3 + charge / UI, 2e-3]] * 9
+        drv_q = [[0.0, 0.0, charge, 0.0]] * 9
+        rows = [(1, 0, 0, 0, 0, 0, 0)] * 3 + [(0, 1, 0, 0, 0, 0, 0), (0, 1, 0, 0, 0, 0, 0)]
+        _, load = run_tank("edge", params_lines()[:-len(tank_lines())]
+                           + tank_lines(drv_i=drv_i, drv_q=drv_q, drv_at=at), rows)
+        pulse, steady = load[3] - 2e-3, load[4] - 2e-3
+        centre = (np.arange(PHASES) + 0.5) * DT
+        self.assertAlmostEqual(pulse.sum() * DT, charge, delta=1e-4 * charge)
+        self.assertAlmostEqual((pulse * centre).sum() / pulse.sum(), at, delta=0.05e-12)
+        self.assertAlmostEqual(pulse[:20].min(), charge / (2 * at), delta=1e-9)
+        self.assertLess(np.abs(pulse[21:]).max(), 1e-12)
+        self.assertLess(np.abs(steady).max(), 1e-12)
+
+    def test_ibal_code_of_the_bit_pattern(self):
+        # Only pattern 10 at code 5 draws, 1.5 mA; the table gives 10 code 5
+        # and 01 code 2, and the bits run 0 0 1 1 0.
+        ibal_i = [[0.0] * 4 for _ in range(8)]
+        ibal_i[5][2] = 1.5e-3
+        ibal_i[2][1] = 0.7e-3
+        lines = params_lines()[:-len(tank_lines())] + tank_lines(
+            drv_i=[[1e-3] * 4] * 9, ibal_i=ibal_i)
+        rows = [(1, 0, 0, 0, 2, 5, 0)] * 3 + [(0, bit, 0, 0, 2, 5, 0) for bit in (0, 1, 1, 0)]
+        _, load = run_tank("ibal", lines, rows)
+        means = load[3:].mean(axis=1)
+        np.testing.assert_allclose(means, [1e-3, 2.5e-3, 1.7e-3, 2.5e-3], rtol=0, atol=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# ibal table
+# ---------------------------------------------------------------------------
+
+TABLE = {ffe: (ffe % 8, 7 - ffe % 8, 3, 0) for ffe in range(9)}
+
+
+class IbalTable(unittest.TestCase):
+
+    def test_write_then_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "table.txt"
+            choose_ibal.write_table(path, TABLE, ["generated here", "second line"])
+            text = path.read_text()
+            self.assertTrue(text.startswith("# generated here\n# second line\n0 0 7 3 0\n"))
+            self.assertEqual(choose_ibal.read_table(path), TABLE)
+
+    def test_bad_files_fail(self):
+        good = "# made here\n" + "".join(f"{ffe} 1 2 3 4\n" for ffe in range(9))
+        cases = {
+            "short line": good.replace("4 1 2 3 4", "4 1 2 3"),
+            "code above 7": good.replace("4 1 2 3 4", "4 1 2 8 4"),
+            "ffe above 8": good + "9 1 1 1 1\n",
+            "negative": good.replace("4 1 2 3 4", "4 1 -2 3 4"),
+            "text": good.replace("4 1 2 3 4", "4 1 two 3 4"),
+            "twice": good + "3 1 1 1 1\n",
+            "missing code": good.replace("6 1 2 3 4\n", ""),
+            "empty": "",
+        }
+        for name, text in cases.items():
+            with tempfile.TemporaryDirectory() as folder, self.subTest(case=name):
+                path = Path(folder) / "table.txt"
+                path.write_text(text)
+                with self.assertRaises(choose_ibal.TableError):
+                    choose_ibal.read_table(path)
+        with self.assertRaises(choose_ibal.TableError):
+            choose_ibal.read_table("/nonexistent/ibal_table.txt")
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(choose_ibal.TableError):
+            choose_ibal.write_table(Path(folder) / "t.txt", {**TABLE, 4: (1, 2, 3, 9)}, [])
+
+    def test_model_refuses_bad_table(self):
+        folder = FOLDER / "bad_table"
+        folder.mkdir(exist_ok=True)
+        params = write_params(folder, "params.txt", params_lines())
+        for name, text in (("short", "0 1 2 3\n"), ("range", "0 1 2 3 9\n"),
+                           ("missing", "".join(f"{ffe} 1 1 1 1\n" for ffe in range(8)))):
+            with self.subTest(case=name):
+                table = folder / f"{name}.txt"
+                table.write_text(text)
+                with self.assertRaises(model_run.ModelError) as caught:
+                    model_run.train(folder, params, executable=MODEL, ibal_table=table)
+                self.assertIn("ibal table", str(caught.exception))
+        with self.assertRaises(model_run.ModelError):
+            model_run.train(folder, params, executable=MODEL, ibal_table=folder / "absent.txt")
+
+
+class IbalChoice(unittest.TestCase):
+
+    def test_worst_corner_decides_in_both_orders(self):
+        # candidate 0 is off. At corner a, 1 is best; at corner b, 2 is. The
+        # worst of both is 6 for candidate 1 and 5 for candidate 2.
+        pp = np.array([[10.0, 3.0, 5.0], [9.0, 6.0, 4.0]])
+        self.assertEqual(choose_ibal.choose(pp, pp[:, 0]), 2)
+        self.assertEqual(choose_ibal.choose(pp[::-1], pp[::-1, 0]), 2)
+        swapped = pp[:, [0, 2, 1]]
+        self.assertEqual(choose_ibal.choose(swapped, swapped[:, 0]), 1)
+
+    def test_never_worse_than_off(self):
+        # candidate 1 has the least worst case but is worse than off at
+        # corner b, so candidate 2 is taken; when all are worse, off stays.
+        pp = np.array([[20.0, 2.0, 12.0], [5.0, 6.0, 5.0]])
+        self.assertEqual(choose_ibal.choose(pp, pp[:, 0]), 2)
+        self.assertEqual(choose_ibal.choose(pp[::-1], pp[::-1, 0]), 2)
+        worse = np.array([[5.0, 6.0, 7.0], [4.0, 4.5, 9.0]])
+        self.assertEqual(choose_ibal.choose(worse, worse[:, 0]), 0)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(choose_ibal.TableError):
+            choose_ibal.choose(np.array([[1.0, np.nan]]), np.array([1.0]))
+        with self.assertRaises(choose_ibal.TableError):
+            choose_ibal.choose(np.array([1.0, 2.0]), np.array([1.0]))
+
+    def test_superposition_matches_every_candidate(self):
+        rng = np.random.default_rng(1)
+        base = rng.normal(size=40)
+        deltas = [[np.zeros(40)] + [rng.normal(size=40) for _ in range(7)] for _ in range(4)]
+        pp = choose_ibal.superposed_pp(base, deltas)
+        options = choose_ibal.candidates()
+        self.assertEqual(len(pp), len(options))
+        for index in (0, 1, 77, 1234, 4095):
+            wave = base + sum(deltas[p][c] for p, c in enumerate(options[index]))
+            self.assertAlmostEqual(pp[index], wave.max() - wave.min(), places=12)
+
+    def test_model_bounce_superposes(self):
+        folder = FOLDER / "superpose"
+        folder.mkdir(exist_ok=True)
+        drv_i = [[4e-3, 3e-3, 6e-3, 5e-3]] * 9
+        ibal_i = [[0.3e-3 * c, 0.25e-3 * c, 0.2e-3 * c, 0.1e-3 * c] for c in range(8)]
+        ibal_q = [[0.0, 2e-15 * c, -3e-15 * c, 1e-15 * c] for c in range(8)]
+        params = write_params(folder, "params.txt", params_lines()[:-len(tank_lines())]
+                              + tank_lines(drv_i=drv_i, ibal_i=ibal_i, ibal_q=ibal_q))
+        runs = [(8, 0, 0, 0, 0), (8, 3, 0, 0, 0), (8, 0, 5, 0, 0), (8, 0, 0, 7, 0),
+                (8, 0, 0, 0, 2), (8, 3, 5, 7, 2)]
+        pp, waves = model_run.bounce(folder, params, runs, executable=MODEL)
+        summed = waves[0] + sum(waves[k] - waves[0] for k in range(1, 5))
+        np.testing.assert_allclose(summed, waves[5], rtol=0, atol=1e-8)
+        self.assertAlmostEqual(pp[5], (waves[5].max() - waves[5].min()) * 1e3, places=4)
+        self.assertGreater(pp[0], 1.0)
 
 
 # ---------------------------------------------------------------------------
