@@ -8,6 +8,8 @@ ibal bench : pattern current and step timing on the vddd tank
 .param ui = 62.5p
 .param t0 = 100p
 .param k00 = 0 k01 = 0 k10 = 0 k11 = 0
+* replica balance codes at tt
+.param pcode = 35 ncode = 39
 .func bit(k, i) {floor(k/pow(2, i)) - 2*floor(k/pow(2, i+1))}
 .csparam vsup = {vdd}
 .csparam ui = {ui}
@@ -87,12 +89,30 @@ Ec11_0 c11_0 0 vddd 0 {bit(k11, 0)}
 Ec11_1 c11_1 0 vddd 0 {bit(k11, 1)}
 Ec11_2 c11_2 0 vddd 0 {bit(k11, 2)}
 
+* Calibration codes, pcodeb active low
+Epcodeb0 pcodeb0 0 vddd 0 {1 - bit(pcode, 0)}
+Epcodeb1 pcodeb1 0 vddd 0 {1 - bit(pcode, 1)}
+Epcodeb2 pcodeb2 0 vddd 0 {1 - bit(pcode, 2)}
+Epcodeb3 pcodeb3 0 vddd 0 {1 - bit(pcode, 3)}
+Epcodeb4 pcodeb4 0 vddd 0 {1 - bit(pcode, 4)}
+Epcodeb5 pcodeb5 0 vddd 0 {1 - bit(pcode, 5)}
+Epcodeb6 pcodeb6 0 vddd 0 {1 - bit(pcode, 6)}
+Encode0 ncode0 0 vddd 0 {bit(ncode, 0)}
+Encode1 ncode1 0 vddd 0 {bit(ncode, 1)}
+Encode2 ncode2 0 vddd 0 {bit(ncode, 2)}
+Encode3 ncode3 0 vddd 0 {bit(ncode, 3)}
+Encode4 ncode4 0 vddd 0 {bit(ncode, 4)}
+Encode5 ncode5 0 vddd 0 {bit(ncode, 5)}
+Encode6 ncode6 0 vddd 0 {bit(ncode, 6)}
+
 * ---------------------------------------------------------------
 * Block under test
 * ---------------------------------------------------------------
 Xibal dm dp dn2
 + c00_0 c00_1 c00_2 c01_0 c01_1 c01_2
 + c10_0 c10_1 c10_2 c11_0 c11_1 c11_2
++ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
++ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
 + vddd_ibal 0 ibal
 
 .control

@@ -9,6 +9,7 @@ the codes that the logic found, and runs the model on the lane's own bits."""
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -47,14 +48,23 @@ LATENCY_MAX = 40                     # UI from launch to the far end that the ru
 STEP        = 2e-12                # largest step; the edges set smaller ones
 
 # ---------------------------------------------------------------------------
-# Codes that no bench chooses yet
+# Codes
 # ---------------------------------------------------------------------------
-# The logic finds the FFE code, pcode and ncode on the model. Release and
-# ibal keep their first-cut codes until their benches exist.
-FIRST_CUT = {
-    "release_code": (0, 1, 2, 3),    # groups 0 to 3, in release order
-    "ibal_code":    (3, 0, 4, 1),    # patterns 00, 01, 10, 11 of (transition now, one before)
-}
+# The logic finds the FFE code, pcode and ncode on the model, and takes the
+# ibal code from the table that the model chose, at that FFE code. The
+# release codes are the register's reset value, which the release bench
+# settled.
+PATTERNS = ("00", "01", "10", "11")   # (transition now, one before)
+
+
+def release_reset():
+    """RELEASE_RESET of gert_pkg, two bits a group, group 0 lowest."""
+    text = (ROOT / "rtl" / "gert_pkg.sv").read_text()
+    match = re.search(r"RELEASE_RESET\s*=\s*8'h([0-9A-Fa-f]{2})\s*;", text)
+    if not match:
+        raise SystemExit("lane: no RELEASE_RESET in rtl/gert_pkg.sv")
+    value = int(match.group(1), 16)
+    return tuple(value >> (2 * group) & 3 for group in range(4))
 
 
 def environment():
@@ -348,9 +358,8 @@ def main(argv):
         return
 
     # the logic's codes on transistors
-    held = dict(FIRST_CUT)
-    if release is not None:
-        held["release_code"] = release
+    held = {"release_code": release if release is not None else release_reset(),
+            "ibal_code": tuple(int(trained[f"ibal_c{pattern}"]) for pattern in PATTERNS)}
     codes = {"ffe_code": int(trained["ffe_code"]), "pcode": int(trained["pcode"]),
              "ncode": int(trained["ncode"]), **held}
     for name in ("ffe_code", "pcode", "ncode", "cal_done", "cal_fail"):

@@ -1,175 +1,195 @@
 * ---------------------------------------------------------------
-* ibal.sp : coded vddd current sink keyed on bit pattern
+* ibal.sp : pattern-keyed vddd balance sink of trimmed leg units
 * ---------------------------------------------------------------
 
-* ---------------------------------------------------------------
-* Code ports
-* ---------------------------------------------------------------
-* Pattern (tn, tp) with tn = dm xor dp, tp = dp xor dn2.
-* Bit _0 is the LSB (one unit), _2 the MSB (four units).
-*
-*   port         pattern   meaning
-*   c00_0..2     00        steady now, steady before
-*   c01_0..2     01        steady now, transition before
-*   c10_0..2     10        transition now, steady before
-*   c11_0..2     11        transition now, transition before
-*
-* Codes are static and active high, tied to vddd or vss.
+.subckt ibal dm dp dn2 c00_0 c00_1 c00_2 c01_0 c01_1 c01_2 c10_0 c10_1 c10_2 c11_0 c11_1 c11_2
++ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode0 ncode1 ncode2 ncode3 ncode4
++ ncode5 ncode6 vddd vss
 
-.subckt ibal dm dp dn2
-+ c00_0 c00_1 c00_2 c01_0 c01_1 c01_2
-+ c10_0 c10_1 c10_2 c11_0 c11_1 c11_2
-+ vddd vss
+* Patterns (tn, tp) with tn = dm xor dp and tp = dp xor dn2. Code bit
+* _k of a pattern switches 2^k units. pcodeb0..2 and ncode0..2 are not
+* used: see the unit below.
 
-* ---------------------------------------------------------------
-* Input buffers
-* ---------------------------------------------------------------
-* The first inverter takes the whole 3 fF allowance and the second
-* restores the true sense, so the XNORs can be large.
-Nmbn  mb  dm  vss  vss  nmos_rvt l=21n nfin=20   $ 20 fins: 46 fins of gate, 2.6 fF at tt and 3 fF at ff
-Nmbp  mb  dm  vddd vddd pmos_rvt l=21n nfin=26   $ 26 fins: matches the 20-fin NMOS
-Npbn  pb  dp  vss  vss  nmos_rvt l=21n nfin=20   $ 20 fins: as Nmbn
-Npbp  pb  dp  vddd vddd pmos_rvt l=21n nfin=26   $ 26 fins: as Nmbp
-Nnbn  nb  dn2 vss  vss  nmos_rvt l=21n nfin=20   $ 20 fins: as Nmbn
-Nnbp  nb  dn2 vddd vddd pmos_rvt l=21n nfin=26   $ 26 fins: as Nmbp
-Nman  m   mb  vss  vss  nmos_rvt l=21n nfin=16   $ 16 fins: about FO1.5 into one XNOR
-Nmap  m   mb  vddd vddd pmos_rvt l=21n nfin=24   $ 24 fins: matches the 16-fin NMOS
-Npan  p   pb  vss  vss  nmos_rvt l=21n nfin=16   $ 16 fins: about FO3 into two XNORs
-Npap  p   pb  vddd vddd pmos_rvt l=21n nfin=24   $ 24 fins: matches the 16-fin NMOS
-Nnan  n   nb  vss  vss  nmos_rvt l=21n nfin=16   $ 16 fins: as Nman
-Nnap  n   nb  vddd vddd pmos_rvt l=21n nfin=24   $ 24 fins: as Nmap
+* ---- input complements --------------------------------------------
+Nmbn  mb  dm  vss  vss  nmos_rvt l=21n nfin=8    $ drives 2 XOR inputs at FO4
+Nmbp  mb  dm  vddd vddd pmos_rvt l=21n nfin=12
+Npbn  pb  dp  vss  vss  nmos_rvt l=21n nfin=16   $ drives 4 XOR inputs
+Npbp  pb  dp  vddd vddd pmos_rvt l=21n nfin=24
+Nnbn  nb  dn2 vss  vss  nmos_rvt l=21n nfin=8
+Nnbp  nb  dn2 vddd vddd pmos_rvt l=21n nfin=12
 
-* ---------------------------------------------------------------
-* Steady now, xn = dm xnor dp
-* ---------------------------------------------------------------
-* AOI22, xn = not(m.pb + mb.p)
-Nxn1  xn  m   an1  vss  nmos_rvt l=21n nfin=24   $ 24 fins: 2-stack at FO4 into tn2, e00 and e11
-Nxn2  an1 pb  vss  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxn3  xn  mb  an2  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxn4  an2 p   vss  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxn5  xn  m   aun  vddd pmos_rvt l=21n nfin=32   $ 32 fins: 2-stack as strong as the NMOS side
-Nxn6  xn  pb  aun  vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
-Nxn7  aun mb  vddd vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
-Nxn8  aun p   vddd vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
+* ---- transition now: tn = dm xor dp, xn = dm xnor dp ---------------
+* Each AOI22 pull-up follows its product terms, (a or b) in series with
+* (c or d). A pull-up of complementary pairs is always on.
+Ntn1  tn  dm  tna1 vss  nmos_rvt l=21n nfin=16   $ AOI22 into two NOR2 inputs
+Ntn2  tna1 dp vss  vss  nmos_rvt l=21n nfin=16
+Ntn3  tn  mb  tna2 vss  nmos_rvt l=21n nfin=16
+Ntn4  tna2 pb vss  vss  nmos_rvt l=21n nfin=16
+Ntn5  tn  dm  tnu  vddd pmos_rvt l=21n nfin=24
+Ntn6  tn  dp  tnu  vddd pmos_rvt l=21n nfin=24
+Ntn7  tnu mb  vddd vddd pmos_rvt l=21n nfin=24
+Ntn8  tnu pb  vddd vddd pmos_rvt l=21n nfin=24
 
-* ---------------------------------------------------------------
-* Steady before, xp = dp xnor dn2
-* ---------------------------------------------------------------
-Nxp1  xp  p   ap1  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxp2  ap1 nb  vss  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxp3  xp  pb  ap2  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxp4  ap2 n   vss  vss  nmos_rvt l=21n nfin=24   $ 24 fins: as Nxn1
-Nxp5  xp  p   apu  vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
-Nxp6  xp  nb  apu  vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
-Nxp7  apu pb  vddd vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
-Nxp8  apu n   vddd vddd pmos_rvt l=21n nfin=32   $ 32 fins: as Nxn5
+Nxn1  xn  dm  xna1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
+Nxn2  xna1 pb vss  vss  nmos_rvt l=21n nfin=16
+Nxn3  xn  mb  xna2 vss  nmos_rvt l=21n nfin=16
+Nxn4  xna2 dp vss  vss  nmos_rvt l=21n nfin=16
+Nxn5  xn  dm  xnu  vddd pmos_rvt l=21n nfin=24
+Nxn6  xn  pb  xnu  vddd pmos_rvt l=21n nfin=24
+Nxn7  xnu mb  vddd vddd pmos_rvt l=21n nfin=24
+Nxn8  xnu dp  vddd vddd pmos_rvt l=21n nfin=24
 
-* ---------------------------------------------------------------
-* Sink gate drivers
-* ---------------------------------------------------------------
-* Every gate of this rank takes xn and xp alone, so each sink gate
-* is the same four stages from the inputs.
-Nt2n  tn2 xn  vss  vss  nmos_rvt l=21n nfin=32   $ 32 fins: FO4 into two sink gates
-Nt2p  tn2 xn  vddd vddd pmos_rvt l=21n nfin=44   $ 44 fins: matches the 32-fin NMOS
-Np2n  tp2 xp  vss  vss  nmos_rvt l=21n nfin=32   $ 32 fins: as Nt2n
-Np2p  tp2 xp  vddd vddd pmos_rvt l=21n nfin=44   $ 44 fins: as Nt2p
+* ---- transition before: tp = dp xor dn2, xp = dp xnor dn2 ---------
+Ntp1  tp  dp  tpa1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
+Ntp2  tpa1 dn2 vss vss  nmos_rvt l=21n nfin=16
+Ntp3  tp  pb  tpa2 vss  nmos_rvt l=21n nfin=16
+Ntp4  tpa2 nb vss  vss  nmos_rvt l=21n nfin=16
+Ntp5  tp  dp  tpu  vddd pmos_rvt l=21n nfin=24
+Ntp6  tp  dn2 tpu  vddd pmos_rvt l=21n nfin=24
+Ntp7  tpu pb  vddd vddd pmos_rvt l=21n nfin=24
+Ntp8  tpu nb  vddd vddd pmos_rvt l=21n nfin=24
 
-* NAND2, e00 low on a steady bit after a steady bit
-Ne00a e00 xn  s00  vss  nmos_rvt l=21n nfin=32   $ 32 fins: 2-stack pulls the 160-fin gate down at FO4
-Ne00b s00 xp  vss  vss  nmos_rvt l=21n nfin=32   $ 32 fins: as Ne00a
-Ne00c e00 xn  vddd vddd pmos_rvt l=21n nfin=24   $ 24 fins: turn-off no slower than turn-on
-Ne00d e00 xp  vddd vddd pmos_rvt l=21n nfin=24   $ 24 fins: as Ne00c
+Nxp1  xp  dp  xpa1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
+Nxp2  xpa1 nb vss  vss  nmos_rvt l=21n nfin=16
+Nxp3  xp  pb  xpa2 vss  nmos_rvt l=21n nfin=16
+Nxp4  xpa2 dn2 vss vss  nmos_rvt l=21n nfin=16
+Nxp5  xp  dp  xpu  vddd pmos_rvt l=21n nfin=24
+Nxp6  xp  nb  xpu  vddd pmos_rvt l=21n nfin=24
+Nxp7  xpu pb  vddd vddd pmos_rvt l=21n nfin=24
+Nxp8  xpu dn2 vddd vddd pmos_rvt l=21n nfin=24
 
-* NOR2, e11 high on a transition after a transition
-Ne11a e11 xn  vss  vss  nmos_rvt l=21n nfin=12   $ 12 fins: turn-off no slower than turn-on
-Ne11b e11 xp  vss  vss  nmos_rvt l=21n nfin=12   $ 12 fins: as Ne11a
-Ne11c e11 xn  h11  vddd pmos_rvt l=21n nfin=40   $ 40 fins: 2-stack charges the 128-fin gate at FO4
-Ne11d h11 xp  vddd vddd pmos_rvt l=21n nfin=40   $ 40 fins: as Ne11c
+* ---- pattern enables, active high ---------------------------------
+* e00 = nor(tn, tp), e01 = nor(tn, xp), e10 = nor(xn, tp), e11 = nor(xn, xp)
+Ne00a e00 tn  vss  vss  nmos_rvt l=21n nfin=20   $ NOR2 into 210 unit gate fins
+Ne00b e00 tp  vss  vss  nmos_rvt l=21n nfin=20
+Ne00c e00 tn  h00  vddd pmos_rvt l=21n nfin=44   $ stacked pull-up turns the units on
+Ne00d h00 tp  vddd vddd pmos_rvt l=21n nfin=44
+Ne01a e01 tn  vss  vss  nmos_rvt l=21n nfin=20
+Ne01b e01 xp  vss  vss  nmos_rvt l=21n nfin=20
+Ne01c e01 tn  h01  vddd pmos_rvt l=21n nfin=44
+Ne01d h01 xp  vddd vddd pmos_rvt l=21n nfin=44
+Ne10a e10 xn  vss  vss  nmos_rvt l=21n nfin=20
+Ne10b e10 tp  vss  vss  nmos_rvt l=21n nfin=20
+Ne10c e10 xn  h10  vddd pmos_rvt l=21n nfin=44
+Ne10d h10 tp  vddd vddd pmos_rvt l=21n nfin=44
+Ne11a e11 xn  vss  vss  nmos_rvt l=21n nfin=20
+Ne11b e11 xp  vss  vss  nmos_rvt l=21n nfin=20
+Ne11c e11 xn  h11  vddd pmos_rvt l=21n nfin=44
+Ne11d h11 xp  vddd vddd pmos_rvt l=21n nfin=44
 
-* ---------------------------------------------------------------
-* Pattern sinks
-* ---------------------------------------------------------------
-* Each pattern has one switch path into three binary resistor
-* branches with a static code switch each.
+* ---- static code complements --------------------------------------
+Nk000n k00_0 c00_0 vss  vss  nmos_rvt l=21n nfin=1
+Nk000p k00_0 c00_0 vddd vddd pmos_rvt l=21n nfin=1
+Nk001n k00_1 c00_1 vss  vss  nmos_rvt l=21n nfin=1
+Nk001p k00_1 c00_1 vddd vddd pmos_rvt l=21n nfin=1
+Nk002n k00_2 c00_2 vss  vss  nmos_rvt l=21n nfin=1
+Nk002p k00_2 c00_2 vddd vddd pmos_rvt l=21n nfin=1
+Nk010n k01_0 c01_0 vss  vss  nmos_rvt l=21n nfin=1
+Nk010p k01_0 c01_0 vddd vddd pmos_rvt l=21n nfin=1
+Nk011n k01_1 c01_1 vss  vss  nmos_rvt l=21n nfin=1
+Nk011p k01_1 c01_1 vddd vddd pmos_rvt l=21n nfin=1
+Nk012n k01_2 c01_2 vss  vss  nmos_rvt l=21n nfin=1
+Nk012p k01_2 c01_2 vddd vddd pmos_rvt l=21n nfin=1
+Nk100n k10_0 c10_0 vss  vss  nmos_rvt l=21n nfin=1
+Nk100p k10_0 c10_0 vddd vddd pmos_rvt l=21n nfin=1
+Nk101n k10_1 c10_1 vss  vss  nmos_rvt l=21n nfin=1
+Nk101p k10_1 c10_1 vddd vddd pmos_rvt l=21n nfin=1
+Nk102n k10_2 c10_2 vss  vss  nmos_rvt l=21n nfin=1
+Nk102p k10_2 c10_2 vddd vddd pmos_rvt l=21n nfin=1
+Nk110n k11_0 c11_0 vss  vss  nmos_rvt l=21n nfin=1
+Nk110p k11_0 c11_0 vddd vddd pmos_rvt l=21n nfin=1
+Nk111n k11_1 c11_1 vss  vss  nmos_rvt l=21n nfin=1
+Nk111p k11_1 c11_1 vddd vddd pmos_rvt l=21n nfin=1
+Nk112n k11_2 c11_2 vss  vss  nmos_rvt l=21n nfin=1
+Nk112p k11_2 c11_2 vddd vddd pmos_rvt l=21n nfin=1
 
-* 00: PMOS switch, e00 low
-Ns00  t00 e00   vddd vddd pmos_rvt l=21n nfin=160  $ 160 fins: about 55 ohm, 0.15 V at 3 mA
-R00a  t00 m00a  {1200*res_scale}
-R00b  t00 m00b  {600*res_scale}
-R00c  t00 m00c  {300*res_scale}
-Nc00a m00a c00_0 vss vss nmos_rvt l=21n nfin=48   $ 48 fins: about 10 % of the unit branch
-Nc00b m00b c00_1 vss vss nmos_rvt l=21n nfin=96   $ 96 fins: twice the unit
-Nc00c m00c c00_2 vss vss nmos_rvt l=21n nfin=192  $ 192 fins: four times the unit
+* ---- leg units ----------------------------------------------------
+Xu00_0 e00 k00_0 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=1
+Xu00_1 e00 k00_1 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=2
+Xu00_2 e00 k00_2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=4
+Xu01_0 e01 k01_0 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=1
+Xu01_1 e01 k01_1 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=2
+Xu01_2 e01 k01_2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=4
+Xu10_0 e10 k10_0 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=1
+Xu10_1 e10 k10_1 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=2
+Xu10_2 e10 k10_2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=4
+Xu11_0 e11 k11_0 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=1
+Xu11_1 e11 k11_1 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=2
+Xu11_2 e11 k11_2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vddd vss ibal_unit scale=4
 
-* 01: tp2 high and tn2 low
-Ns01t t01 tn2   vddd vddd pmos_rvt l=21n nfin=160  $ 160 fins: as Ns00
-R01a  t01 m01a  {1200*res_scale}
-R01b  t01 m01b  {600*res_scale}
-R01c  t01 m01c  {300*res_scale}
-Nc01a m01a c01_0 b01 vss nmos_rvt l=21n nfin=48   $ 48 fins: as Nc00a
-Nc01b m01b c01_1 b01 vss nmos_rvt l=21n nfin=96   $ 96 fins: as Nc00b
-Nc01c m01c c01_2 b01 vss nmos_rvt l=21n nfin=192  $ 192 fins: as Nc00c
-Ns01b b01 tp2   vss  vss  nmos_rvt l=21n nfin=128  $ 128 fins: about 50 ohm, keeps the code switches driven
-
-* 10: tn2 high and tp2 low
-Ns10t t10 tp2   vddd vddd pmos_rvt l=21n nfin=160  $ 160 fins: as Ns00
-R10a  t10 m10a  {1200*res_scale}
-R10b  t10 m10b  {600*res_scale}
-R10c  t10 m10c  {300*res_scale}
-Nc10a m10a c10_0 b10 vss nmos_rvt l=21n nfin=48   $ 48 fins: as Nc00a
-Nc10b m10b c10_1 b10 vss nmos_rvt l=21n nfin=96   $ 96 fins: as Nc00b
-Nc10c m10c c10_2 b10 vss nmos_rvt l=21n nfin=192  $ 192 fins: as Nc00c
-Ns10b b10 tn2   vss  vss  nmos_rvt l=21n nfin=128  $ 128 fins: as Ns01b
-
-* 11: NMOS switch, e11 high
-R11a  vddd m11a {1200*res_scale}
-R11b  vddd m11b {600*res_scale}
-R11c  vddd m11c {300*res_scale}
-Nc11a m11a c11_0 b11 vss nmos_rvt l=21n nfin=48   $ 48 fins: as Nc00a
-Nc11b m11b c11_1 b11 vss nmos_rvt l=21n nfin=96   $ 96 fins: as Nc00b
-Nc11c m11c c11_2 b11 vss nmos_rvt l=21n nfin=192  $ 192 fins: as Nc00c
-Ns11  b11 e11   vss  vss  nmos_rvt l=21n nfin=128  $ 128 fins: as Ns01b
-
-* ---------------------------------------------------------------
-* Wire load
-* ---------------------------------------------------------------
-Cw1   mb    vss {0.15f*wire_scale}
-Cw2   pb    vss {0.15f*wire_scale}
-Cw3   nb    vss {0.15f*wire_scale}
-Cw4   m     vss {0.15f*wire_scale}
-Cw5   p     vss {0.15f*wire_scale}
-Cw6   n     vss {0.15f*wire_scale}
-Cw7   xn    vss {0.15f*wire_scale}
-Cw8   an1   vss {0.15f*wire_scale}
-Cw9   an2   vss {0.15f*wire_scale}
-Cw10  aun   vss {0.15f*wire_scale}
-Cw11  xp    vss {0.15f*wire_scale}
-Cw12  ap1   vss {0.15f*wire_scale}
-Cw13  ap2   vss {0.15f*wire_scale}
-Cw14  apu   vss {0.15f*wire_scale}
-Cw15  tn2   vss {0.15f*wire_scale}
-Cw16  tp2   vss {0.15f*wire_scale}
-Cw17  e00   vss {0.15f*wire_scale}
-Cw18  s00   vss {0.15f*wire_scale}
-Cw19  e11   vss {0.15f*wire_scale}
-Cw20  h11   vss {0.15f*wire_scale}
-Cw21  t00   vss {0.15f*wire_scale}
-Cw22  m00a  vss {0.15f*wire_scale}
-Cw23  m00b  vss {0.15f*wire_scale}
-Cw24  m00c  vss {0.15f*wire_scale}
-Cw25  t01   vss {0.15f*wire_scale}
-Cw26  m01a  vss {0.15f*wire_scale}
-Cw27  m01b  vss {0.15f*wire_scale}
-Cw28  m01c  vss {0.15f*wire_scale}
-Cw29  b01   vss {0.15f*wire_scale}
-Cw30  t10   vss {0.15f*wire_scale}
-Cw31  m10a  vss {0.15f*wire_scale}
-Cw32  m10b  vss {0.15f*wire_scale}
-Cw33  m10c  vss {0.15f*wire_scale}
-Cw34  b10   vss {0.15f*wire_scale}
-Cw35  m11a  vss {0.15f*wire_scale}
-Cw36  m11b  vss {0.15f*wire_scale}
-Cw37  m11c  vss {0.15f*wire_scale}
-Cw38  b11   vss {0.15f*wire_scale}
-
+* ---- wire load ----------------------------------------------------
+Cw1   mb   vss {0.15f*wire_scale}
+Cw2   pb   vss {0.15f*wire_scale}
+Cw3   nb   vss {0.15f*wire_scale}
+Cw4   tn   vss {0.15f*wire_scale}
+Cw5   xn   vss {0.15f*wire_scale}
+Cw6   tp   vss {0.15f*wire_scale}
+Cw7   xp   vss {0.15f*wire_scale}
+Cw8   tna1 vss {0.15f*wire_scale}
+Cw9   tna2 vss {0.15f*wire_scale}
+Cw10  tnu  vss {0.15f*wire_scale}
+Cw11  xna1 vss {0.15f*wire_scale}
+Cw12  xna2 vss {0.15f*wire_scale}
+Cw13  xnu  vss {0.15f*wire_scale}
+Cw14  tpa1 vss {0.15f*wire_scale}
+Cw15  tpa2 vss {0.15f*wire_scale}
+Cw16  tpu  vss {0.15f*wire_scale}
+Cw17  xpa1 vss {0.15f*wire_scale}
+Cw18  xpa2 vss {0.15f*wire_scale}
+Cw19  xpu  vss {0.15f*wire_scale}
+Cw20  e00  vss {0.15f*wire_scale}
+Cw21  e01  vss {0.15f*wire_scale}
+Cw22  e10  vss {0.15f*wire_scale}
+Cw23  e11  vss {0.15f*wire_scale}
+Cw24  h00  vss {0.15f*wire_scale}
+Cw25  h01  vss {0.15f*wire_scale}
+Cw26  h10  vss {0.15f*wire_scale}
+Cw27  h11  vss {0.15f*wire_scale}
 .ends ibal
+
+* ---------------------------------------------------------------
+* Balance unit: pull-up and pull-down halves of 1.5 driver legs in
+* series, trimmed by bits 6 to 3 as the driver's FFE legs are. Bits 2
+* to 0 cannot be split into whole fins at this size, so each base
+* carries their mean share. on_b is the static code bit (active low) on
+* the pull-up data gates, en the pattern enable on the pull-down ones.
+* ---------------------------------------------------------------
+.subckt ibal_unit en on_b pt3 pt4 pt5 pt6 nt3 nt4 nt5 nt6 vddd vss scale=1
+
+* ---- pull-up half -------------------------------------------------
+Npbase  pu  on_b vddd vddd pmos_rvt l=21n nfin=10 m={scale}  $ 187 x 3/64 = 8.8, plus bits 2..0
+Npen3   ps3 pt3  vddd vddd pmos_rvt l=21n nfin=4  m={scale}  $ 3 and 4 in series, 1.71 against 1.75
+Npdat3  pu  on_b ps3  vddd pmos_rvt l=21n nfin=3  m={scale}
+Npen4   ps4 pt4  vddd vddd pmos_rvt l=21n nfin=12 m={scale}  $ 5 and 12, 3.53 against 3.5
+Npdat4  pu  on_b ps4  vddd pmos_rvt l=21n nfin=5  m={scale}
+Npen5   ps5 pt5  vddd vddd pmos_rvt l=21n nfin=24 m={scale}  $ 10 and 24, 7.06 against 7
+Npdat5  pu  on_b ps5  vddd pmos_rvt l=21n nfin=10 m={scale}
+Npen6   ps6 pt6  vddd vddd pmos_rvt l=21n nfin=42 m={scale}
+Npdat6  pu  on_b ps6  vddd pmos_rvt l=21n nfin=21 m={scale}  $ 448 x 3/64
+
+* ---- leg resistors ------------------------------------------------
+Runit   pu  pd   {1066.7*res_scale/scale}                    $ two 800 ohm leg resistors over 1.5
+
+* ---- pull-down half -----------------------------------------------
+Nnbase  pd  en   vss  vss  nmos_rvt l=21n nfin=8  m={scale}  $ 151 x 3/64 = 7.1, plus bits 2..0
+Nnen3   ns3 nt3  vss  vss  nmos_rvt l=21n nfin=2  m={scale}  $ 2 and 2 in series, 1.0 as 1.5 x 2/3
+Nndat3  pd  en   ns3  vss  nmos_rvt l=21n nfin=2  m={scale}
+Nnen4   ns4 nt4  vss  vss  nmos_rvt l=21n nfin=6  m={scale}
+Nndat4  pd  en   ns4  vss  nmos_rvt l=21n nfin=3  m={scale}
+Nnen5   ns5 nt5  vss  vss  nmos_rvt l=21n nfin=12 m={scale}
+Nndat5  pd  en   ns5  vss  nmos_rvt l=21n nfin=6  m={scale}
+Nnen6   ns6 nt6  vss  vss  nmos_rvt l=21n nfin=24 m={scale}
+Nndat6  pd  en   ns6  vss  nmos_rvt l=21n nfin=12 m={scale}  $ 256 x 3/64
+
+* ---- wire load ----------------------------------------------------
+Cw1     pu  vss {0.15f*wire_scale}
+Cw2     pd  vss {0.15f*wire_scale}
+Cw3     ps3 vss {0.15f*wire_scale}
+Cw4     ps4 vss {0.15f*wire_scale}
+Cw5     ps5 vss {0.15f*wire_scale}
+Cw6     ps6 vss {0.15f*wire_scale}
+Cw7     ns3 vss {0.15f*wire_scale}
+Cw8     ns4 vss {0.15f*wire_scale}
+Cw9     ns5 vss {0.15f*wire_scale}
+Cw10    ns6 vss {0.15f*wire_scale}
+.ends ibal_unit

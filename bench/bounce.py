@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bounce.py : driver supply bounce over PRBS7 at FFE code 8
+# ---------------------------------------------------------------------------
+"""usage: bounce.py                      (run by signoff)
+       bounce.py --corner CORNER FOLDER [--table PATH] [--all]
+
+The second form writes the corner's header and leaf cells into FOLDER with
+bench/corner.py and spice/, then does what the signoff run does. --table
+reads the ibal table from PATH instead of model/ibal_table.txt, and --all
+runs every variant at any corner."""
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+
+import corner    # noqa: E402
+import measure   # noqa: E402
+import prbs      # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ---------------------------------------------------------------------------
+# Conditions
+# ---------------------------------------------------------------------------
+UI           = 62.5e-12
+FFE_CODE     = 8
+L_PACKAGE    = 0.3e-9
+R_PACKAGE    = 0.5
+TANK_TAU     = 2 * L_PACKAGE / R_PACKAGE      # 1.2 ns envelope time constant
+SETTLE       = 2 * TANK_TAU                   # window start after the data starts
+PERIOD_BITS  = 127                            # one PRBS7 period in the window
+DATA_START   = 0.2e-9                         # after the operating point
+DATA_EDGE    = 15e-12                         # source edges, 0 to 100 %
+DATA_SOURCE  = 100.0                          # ohm, ahead of the mux-like buffer
+LOAD         = 100.0                          # ohm, differential
+STEP         = 2e-12                          # largest time step
+FAST         = ("ff_hot", "ff_cold")
+CELLS        = ("replica", "tapsel", "predrv", "sst_leg", "ibal", "pad", "decap")
+TABLE        = ROOT / "model" / "ibal_table.txt"
+PACKAGE      = ROOT / "rtl" / "gert_pkg.sv"
+PATTERNS     = ("00", "01", "10", "11")
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def read_ibal_table(path):
+    """{ffe: (c00, c01, c10, c11)} from '#' comments and 'ffe c00 c01 c10 c11' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no ibal table")
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) != 5:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 5")
+        try:
+            ffe, *codes = (int(field) for field in fields)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not whole numbers: {text[:60]!r}") from None
+        if not 0 <= ffe <= FFE_CODE:
+            raise MeasureError(f"{path}:{number}: FFE code {ffe} outside 0 to {FFE_CODE}")
+        if any(not 0 <= code <= 7 for code in codes):
+            raise MeasureError(f"{path}:{number}: ibal code outside 0 to 7")
+        if ffe in table:
+            raise MeasureError(f"{path}:{number}: FFE code {ffe} given twice")
+        table[ffe] = tuple(codes)
+    missing = [code for code in range(FFE_CODE + 1) if code not in table]
+    if missing:
+        raise MeasureError(f"{path}: no line for FFE code {', '.join(map(str, missing))}")
+    return table
+
+
+def read_release(path=PACKAGE):
+    """Release codes of groups 0 to 3 from RELEASE_RESET, two bits a group."""
+    text = Path(path).read_text()
+    found = re.search(r"RELEASE_RESET\s*=\s*\d*'([hdb])([0-9a-fA-F_]+)", text)
+    if not found:
+        raise MeasureError(f"{path}: no RELEASE_RESET")
+    base = {"h": 16, "d": 10, "b": 2}[found.group(1)]
+    value = int(found.group(2).replace("_", ""), base)
+    return tuple(value >> (2 * group) & 3 for group in range(4))
+
+
+def balancer_lines(path=ROOT / "spice" / "gert_tx.sp"):
+    """gert_tx's ibal with its tapsel and pre-driver copies, at the top level."""
+    lines, keep = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            keep = words[0].lower().startswith(("xbsel", "xbdrv", "xibal"))
+        elif not line.startswith("+"):
+            keep = False
+        if keep:
+            lines.append(re.sub(r"\bvss\b", "0", line.split("$")[0].rstrip()))
+    if not any(line.lower().startswith("xibal") for line in lines):
+        raise MeasureError(f"{path}: no Xibal instance")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Measurement
+# ---------------------------------------------------------------------------
+
+def peak_to_peak(time, wave, start, stop):
+    """Peak to peak of a wave between two times, the ends interpolated."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or len(time) < 2:
+        raise MeasureError("peak to peak: time and wave differ in length or are empty")
+    if not np.isfinite(wave).all() or np.any(np.diff(time) < 0):
+        raise MeasureError("peak to peak: wave not finite or time not increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"peak to peak: window {start:.4g} to {stop:.4g} s lies outside "
+                           f"the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
+                             [np.interp(stop, time, wave)]))
+    return float(values.max() - values.min())
+
+
+def window():
+    start = DATA_START + SETTLE
+    return start, start + PERIOD_BITS * UI
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def source(name, node, levels, vdd, edge=DATA_EDGE, start=DATA_START):
+    """PWL of one level a UI from start, each change a ramp of `edge`."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = start + index * UI
+            points += [(at, levels[index - 1]), (at + edge, levels[index])]
+    text = " ".join(f"{t:.5e} {level * vdd:.4g}" for t, level in points)
+    return f"V{name} {node} 0 PWL({text})"
+
+
+MUX_BUFFER = """* Two inverters on vdd, the second as mux41's output stage, give the data
+* a real edge and source impedance.
+.subckt muxbuf a y vdd vss
+Nn1 m a vss vss nmos_rvt l=21n nfin=3
+Np1 m a vdd vdd pmos_rvt l=21n nfin=4
+Nn2 y m vss vss nmos_rvt l=21n nfin=9
+Np2 y m vdd vdd pmos_rvt l=21n nfin=13
+.ends muxbuf
+"""
+
+
+def deck(paths, vdd, codes, variant, stop):
+    """One bounce run: codes holds pcode, ncode, ibal and release."""
+    bits = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 3)
+    streams = {"dm": bits[2:], "dp": bits[1:-1], "dn2": bits[:-2]}
+    lines = [f"bounce {variant}",
+             f".include {paths['header']}", f".include {paths['netlist']}",
+             f".include {ROOT}/spice/drv_side.sp", f".include {ROOT}/spice/driver.sp", "",
+             "* supplies",
+             "Vvdd vdd 0 {vdd}",
+             "Vsup vsup 0 {vdd}",
+             f"Lpkg vsup vpkg {L_PACKAGE:g}",
+             f"Rpkg vpkg vddd {R_PACKAGE:g}",
+             "Xdecap vddd 0 decap", "",
+             MUX_BUFFER,
+             "* data, d[n], d[n-1] and d[n-2]"]
+    for name, stream in streams.items():
+        for polarity, levels in (("", stream), ("b", 1 - stream)):
+            if name == "dn2" and polarity:
+                continue
+            node = name + polarity
+            lines += [source(f"s{node}", f"s{node}", levels, vdd),
+                      f"Rs{node} s{node} i{node} {DATA_SOURCE:g}",
+                      f"Xb{node} i{node} {node} vdd 0 muxbuf"]
+    lines += ["", "* codes"]
+    lines += measure.fixed_code("pcodeb", codes["pcode"], True)
+    lines += measure.fixed_code("ncode", codes["ncode"], False)
+    for pattern, code in zip(PATTERNS, codes["ibal"]):
+        for bit in range(3):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {level}")
+    lines += ["", "* driver, pads and load"]
+    lines += measure.driver_instance(measure.ffe_nets(FFE_CODE),
+                                     measure.release_nets(codes["release"]))
+    # The channel is a 50 ohm ladder into 50 ohm a side with 1 ohm of DC loss, so
+    # a 100 ohm resistor draws the same pattern current without its 4000 elements.
+    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", f"Rload padp padn {LOAD:g}", "",
+              "* balancer as in gert_tx"]
+    lines += balancer_lines()
+    lines += ["",
+              "* A 1 Gohm shunt holds the nodes of switched-off release loads and",
+              "* balance units. The nodesets start the pre-drivers at their levels.",
+              ".option rshunt=1e9 klu"]
+    lines += measure.driver_nodesets()
+    lines += [".control", "set wr_singlescale",
+              f"tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}",
+              "wrdata bounce.txt v(vddd)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_variant(runner, paths, vdd, codes, variant):
+    stop = window()[1] + 20e-12
+    place = runner.run(variant, deck(paths, vdd, codes, variant, stop))
+    table = measure.read_table(place / "bounce.txt", 2)
+    measure.check_rails(table[:, 1], 0.5 * vdd, 1.5 * vdd, variant)
+    return peak_to_peak(table[:, 0], table[:, 1], *window()) * 1e3
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = measure.read_header(header)["vdd"]
+    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
+    if not paths["netlist"].is_file():
+        raise MeasureError(f"{netlist}: no such netlist")
+    ibal = read_ibal_table(table_path)[FFE_CODE]
+    release = read_release()
+    runner = measure.Runner(folder)
+
+    replica = measure.measure_replica(runner, paths, vdd)
+    row = {"pcode": replica["rep_pd_pcode"], "ncode": replica["rep_ncode"],
+           "ibal": ibal, "release": release}
+    variants = {"row": row}
+    if every or corner_name in FAST:
+        variants["off"] = dict(row, ibal=(0, 0, 0, 0))
+        variants["release0"] = dict(row, release=(0, 0, 0, 0))
+
+    with ThreadPoolExecutor(max_workers=measure.JOBS) as pool:
+        jobs = {name: pool.submit(run_variant, runner, paths, vdd, codes, name)
+                for name, codes in variants.items()}
+        figures = {name: job.result() for name, job in jobs.items()}
+
+    summary = {"vdd_pp_mv": figures["row"]}
+    if "off" in figures:
+        summary["vdd_pp_off_mv"] = figures["off"]
+        summary["vdd_pp_release0_mv"] = figures["release0"]
+    summary.update({"pcode": row["pcode"], "ncode": row["ncode"]})
+    summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, ibal)})
+    summary.update({f"release_code_{g}": code for g, code in enumerate(release)})
+    summary["cpu_s"] = sum(runner.cpu.values())
+    return summary
+
+
+def prepare(name, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(corner.header(name))
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+    return header, netlist
+
+
+def main(argv):
+    table, every = TABLE, False
+    if "--table" in argv:
+        at = argv.index("--table")
+        table = Path(argv[at + 1])
+        argv = argv[:at] + argv[at + 2:]
+    if "--all" in argv:
+        every = True
+        argv = [arg for arg in argv if arg != "--all"]
+    try:
+        if len(argv) == 3 and argv[0] == "--corner":
+            header, netlist = prepare(argv[1], argv[2])
+            summary = bounce(header, netlist, argv[2], argv[1], table, every)
+        elif not argv:
+            names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+            missing = [name for name in names if not os.environ.get(name)]
+            if missing:
+                raise SystemExit(f"bounce: not run by signoff, {', '.join(missing)} unset")
+            summary = bounce(*(os.environ[name] for name in names), table, every)
+        else:
+            raise SystemExit(__doc__)
+    except MeasureError as error:
+        raise SystemExit(f"bounce: {error}")
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

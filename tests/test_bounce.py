@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# test_bounce.py : window, table, release and output checks of the bounce bench
+# ---------------------------------------------------------------------------
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import bounce  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Peak to peak over a window
+# ---------------------------------------------------------------------------
+
+class PeakToPeak(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.linspace(0, 10e-9, 10001)
+
+    def test_sine_amplitude(self):
+        wave = 0.7 + 0.02 * np.sin(2 * np.pi * 3e9 * self.time)
+        self.assertAlmostEqual(bounce.peak_to_peak(self.time, wave, 2e-9, 8e-9), 0.040, places=4)
+
+    def test_factor_two_caught(self):
+        small = 0.7 + 0.01 * np.sin(2 * np.pi * 3e9 * self.time)
+        large = 0.7 + 0.02 * np.sin(2 * np.pi * 3e9 * self.time)
+        ratio = (bounce.peak_to_peak(self.time, large, 2e-9, 8e-9)
+                 / bounce.peak_to_peak(self.time, small, 2e-9, 8e-9))
+        self.assertAlmostEqual(ratio, 2.0, places=3)
+
+    def test_window_start_honoured(self):
+        # A 100 mV start-up step before 2.4 ns, 10 mVpp of ringing after it.
+        wave = 0.7 + 0.005 * np.sin(2 * np.pi * 3e9 * self.time)
+        wave[self.time < 2.4e-9] -= 0.1
+        self.assertAlmostEqual(bounce.peak_to_peak(self.time, wave, 2.4e-9, 10e-9), 0.010,
+                               places=4)
+        self.assertGreater(bounce.peak_to_peak(self.time, wave, 2.0e-9, 10e-9), 0.1)
+
+    def test_window_ends_interpolated(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        wave = np.array([0.0, 1.0, 0.0, 1.0])
+        self.assertAlmostEqual(bounce.peak_to_peak(time, wave, 1.25, 1.75), 0.5)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.peak_to_peak(self.time, self.time * 0, 5e-9, 12e-9)
+
+    def test_nan_fails(self):
+        wave = 0.7 + 0 * self.time
+        wave[500] = np.nan
+        with self.assertRaises(MeasureError):
+            bounce.peak_to_peak(self.time, wave, 0, 5e-9)
+
+    def test_bench_window(self):
+        start, stop = bounce.window()
+        self.assertAlmostEqual(start - bounce.DATA_START, 2.4e-9)
+        self.assertAlmostEqual((stop - start) / bounce.UI, 127)
+
+
+# ---------------------------------------------------------------------------
+# ibal table
+# ---------------------------------------------------------------------------
+
+GOOD_TABLE = """# FFE code, then ibal codes of patterns 00, 01, 10, 11
+0 0 0 0 0
+1 0 1 0 0
+2 1 0 2 0
+3 1 0 2 1
+4 2 0 3 1
+5 2 1 3 1
+6 3 0 4 1
+7 3 1 4 2
+8 5 0 6 2
+"""
+
+
+class IbalTable(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_good_table(self):
+        table = bounce.read_ibal_table(self.write(GOOD_TABLE))
+        self.assertEqual(table[8], (5, 0, 6, 2))
+        self.assertEqual(table[0], (0, 0, 0, 0))
+        self.assertEqual(len(table), 9)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.read_ibal_table(CASES / "no_such_table.txt")
+
+    def test_short_line_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.read_ibal_table(self.write(GOOD_TABLE.replace("8 5 0 6 2", "8 5 0 6")))
+
+    def test_code_above_seven_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.read_ibal_table(self.write(GOOD_TABLE.replace("8 5 0 6 2", "8 5 0 8 2")))
+
+    def test_missing_ffe_code_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.read_ibal_table(self.write(GOOD_TABLE.replace("8 5 0 6 2\n", "")))
+
+    def test_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.read_ibal_table(self.write(GOOD_TABLE.replace("8 5 0 6 2", "8 5 x 6 2")))
+
+
+# ---------------------------------------------------------------------------
+# Release codes and the balancer lines
+# ---------------------------------------------------------------------------
+
+class Release(unittest.TestCase):
+
+    def test_first_cut_order(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
+            handle.write("localparam logic [7:0] RELEASE_RESET = 8'hE4;  // groups 0 to 3\n")
+        self.addCleanup(os.unlink, handle.name)
+        self.assertEqual(bounce.read_release(handle.name), (0, 1, 2, 3))
+
+    def test_binary_reversed(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
+            handle.write("localparam logic [7:0] RELEASE_RESET = 8'b00_01_10_11;\n")
+        self.addCleanup(os.unlink, handle.name)
+        self.assertEqual(bounce.read_release(handle.name), (3, 2, 1, 0))
+
+    def test_missing_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
+            handle.write("localparam int GROUP_GAP_CYCLES = 4;\n")
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(MeasureError):
+            bounce.read_release(handle.name)
+
+    def test_balancer_from_top(self):
+        lines = bounce.balancer_lines()
+        self.assertTrue(any(line.lower().startswith("xibal") for line in lines))
+        self.assertFalse(any(" vss " in f" {line} " for line in lines))
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+class Output(unittest.TestCase):
+
+    def test_garbled_output_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.measure.read_table(CASES / "bounce_garbled.txt", 2)
+
+    def test_missing_output_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.measure.read_table(CASES / "bounce_missing.txt", 2)
+
+    def test_good_output_reads(self):
+        table = bounce.measure.read_table(CASES / "bounce_good.txt", 2)
+        self.assertAlmostEqual(bounce.peak_to_peak(table[:, 0], table[:, 1], 0, 3e-12) * 1e3,
+                               30.0, places=6)
+
+
+if __name__ == "__main__":
+    unittest.main()
