@@ -73,22 +73,27 @@ Npden6   pd_s6   ncode6  vss     vss  nmos_rvt l=21n  nfin=128  $ 2x data fins
 Npddat6  pd_leg  vdd     pd_s6   vss  nmos_rvt l=21n  nfin=64   $ side 256 / 4
 
 * ---- reference ladder ---------------------------------------------
-Rlad1    vdd     ref34   {5k*res_scale}                         $ 35 uA at 0.7 V, settles the taps in ns
-Rlad2    ref34   ref12   {5k*res_scale}                         $ same unit as Rlad1 for matching
-Rlad3    ref12   ref14   {5k*res_scale}                         $ same unit as Rlad1 for matching
-Rlad4    ref14   vss     {5k*res_scale}                         $ same unit as Rlad1 for matching
+* 5 kohm units left cmp_ref 21 mV from vdd/2 at the first PD decision
+* at ss_cold, 8 ns after the select change, against the comparator's
+* input capacitance, and 9 of 16 seeds failed there.
+Rlad1    vdd     ref34   {1k*res_scale}                         $ 175 uA at 0.7 V, ref12 at 1 kohm
+Rlad2    ref34   ref12   {1k*res_scale}                         $ same unit as Rlad1 for matching
+Rlad3    ref12   ref14   {1k*res_scale}                         $ same unit as Rlad1 for matching
+Rlad4    ref14   vss     {1k*res_scale}                         $ same unit as Rlad1 for matching
 
 * ---- node select --------------------------------------------------
 * sel low passes the PU node and 3 vdd/4, sel high the PD midpoint and
 * vdd/2. Gates of the comparator only, so no DC flows in the switches.
-Ntpun    rref    selb    cmp_in  vss  nmos_rvt l=21n  nfin=2    $ 2 fins: well under 1 kohm at mid rail
-Ntpup    rref    sel     cmp_in  vdd  pmos_rvt l=21n  nfin=2    $ matches the nmos half
-Ntprn    ref34   selb    cmp_ref vss  nmos_rvt l=21n  nfin=2    $ same switch as the input side
-Ntprp    ref34   sel     cmp_ref vdd  pmos_rvt l=21n  nfin=2    $ same switch as the input side
-Ntdn     mid     sel     cmp_in  vss  nmos_rvt l=21n  nfin=2    $ same switch as the PU path
-Ntdp     mid     selb    cmp_in  vdd  pmos_rvt l=21n  nfin=2    $ same switch as the PU path
-Ntrn     ref12   sel     cmp_ref vss  nmos_rvt l=21n  nfin=2    $ same switch as the input side
-Ntrp     ref12   selb    cmp_ref vdd  pmos_rvt l=21n  nfin=2    $ same switch as the input side
+* 2-fin gates were too slow at mid rail at ss_cold into the comparator's
+* input, and 16 fins left the comparator stuck low in one seed.
+Ntpun    rref    selb    cmp_in  vss  nmos_rvt l=21n  nfin=8    $ 8 fins: settles the PD midpoint in 8 ns at ss_cold
+Ntpup    rref    sel     cmp_in  vdd  pmos_rvt l=21n  nfin=8    $ matches the nmos half
+Ntprn    ref34   selb    cmp_ref vss  nmos_rvt l=21n  nfin=8    $ same switch as the input side
+Ntprp    ref34   sel     cmp_ref vdd  pmos_rvt l=21n  nfin=8    $ same switch as the input side
+Ntdn     mid     sel     cmp_in  vss  nmos_rvt l=21n  nfin=8    $ same switch as the PU path
+Ntdp     mid     selb    cmp_in  vdd  pmos_rvt l=21n  nfin=8    $ same switch as the PU path
+Ntrn     ref12   sel     cmp_ref vss  nmos_rvt l=21n  nfin=8    $ same switch as the input side
+Ntrp     ref12   selb    cmp_ref vdd  pmos_rvt l=21n  nfin=8    $ same switch as the input side
 
 * ---- wire load ----------------------------------------------------
 Cw1      pu_leg  vss     {0.15f*wire_scale}

@@ -1,0 +1,414 @@
+# ---------------------------------------------------------------------------
+# test_cal.py : impedance extraction and readers of bench/cal.py
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import cal  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+
+# ---------------------------------------------------------------------------
+# Known networks
+# ---------------------------------------------------------------------------
+# Each side is a Thevenin source. Its source voltage is off the rail, so the
+# large-signal impedance (from the rail) differs from the small-signal one.
+R_UP, V_UP     = 47.0, 0.68          # side driving high
+R_DOWN, V_DOWN = 53.0, 0.01          # side driving low
+PROBE          = 100e-6
+
+
+def solve(v_top, r_top, v_bottom, r_bottom, probe):
+    """Pad voltages with the probe current into the top pad, load between."""
+    conductance = np.array([[1 / r_top + 1 / cal.LOAD, -1 / cal.LOAD],
+                            [-1 / cal.LOAD, 1 / r_bottom + 1 / cal.LOAD]])
+    return np.linalg.solve(conductance, [v_top / r_top + probe, v_bottom / r_bottom])
+
+
+def sweep(pad_p_high):
+    """Three rows of current, vddd, pad p, pad n as the driver deck writes them."""
+    rows = []
+    for probe in (-PROBE, 0.0, PROBE):
+        if pad_p_high:
+            padp, padn = solve(V_UP, R_UP, V_DOWN, R_DOWN, probe)
+        else:
+            padp, padn = solve_low(probe)
+        rows.append([probe, VDD, padp, padn])
+    return np.array(rows)
+
+
+def solve_low(probe):
+    """Pad p pulled low by the down side, pad n high, probe into pad p."""
+    conductance = np.array([[1 / R_DOWN + 1 / cal.LOAD, -1 / cal.LOAD],
+                            [-1 / cal.LOAD, 1 / R_UP + 1 / cal.LOAD]])
+    return np.linalg.solve(conductance, [V_DOWN / R_DOWN + probe, V_UP / R_UP])
+
+
+def large_signal():
+    padp, padn = solve(V_UP, R_UP, V_DOWN, R_DOWN, 0.0)
+    current = (padp - padn) / cal.LOAD
+    return (VDD - padp) / current, padn / current
+
+
+def write(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Impedance extraction
+# ---------------------------------------------------------------------------
+
+class ImpedanceTest(unittest.TestCase):
+
+    def test_pad_p_high(self):
+        z = cal.driver_impedance(sweep(True))
+        z_pu, z_pd = large_signal()
+        self.assertEqual(set(z), {("p", "pu"), ("n", "pd")})
+        self.assertAlmostEqual(z["p", "pu"][0], z_pu, places=6)
+        self.assertAlmostEqual(z["n", "pd"][0], z_pd, places=6)
+        self.assertAlmostEqual(z["p", "pu"][1], R_UP, places=6)
+        self.assertAlmostEqual(z["n", "pd"][1], R_DOWN, places=6)
+
+    def test_large_and_small_signal_differ(self):
+        z = cal.driver_impedance(sweep(True))
+        # The up side's source sits 20 mV under the rail, so its large-signal
+        # impedance reads high by 20 mV over about 3.5 mA.
+        self.assertGreater(z["p", "pu"][0] - z["p", "pu"][1], 4.0)
+
+    def test_pad_p_low(self):
+        z = cal.driver_impedance(sweep(False))
+        self.assertEqual(set(z), {("p", "pd"), ("n", "pu")})
+        z_pu, z_pd = large_signal()
+        self.assertAlmostEqual(z["n", "pu"][0], z_pu, places=6)
+        self.assertAlmostEqual(z["p", "pd"][0], z_pd, places=6)
+        self.assertAlmostEqual(z["p", "pd"][1], R_DOWN, places=6)
+        self.assertAlmostEqual(z["n", "pu"][1], R_UP, places=6)
+
+    def test_network_in_ngspice(self):
+        deck = f"""cal resistor network
+Vvddd vddd 0 {VDD}
+Vup up 0 {V_UP}
+Vdown down 0 {V_DOWN}
+Rup up padp {R_UP}
+Rdown down padn {R_DOWN}
+Rload padp padn {cal.LOAD}
+Iprobe 0 padp 0
+.control
+set wr_singlescale
+dc iprobe {-PROBE} {PROBE} {PROBE}
+wrdata dc_high.txt v(vddd) v(padp) v(padn)
+.endc
+.end
+"""
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "network.sp", deck)
+            subprocess.run(["ngspice", "-b", "network.sp"], cwd=folder, capture_output=True,
+                           check=True, timeout=60)
+            table = cal.measure.read_table(Path(folder) / "dc_high.txt", 4, 3)
+        z = cal.driver_impedance(table)
+        self.assertAlmostEqual(z["p", "pu"][1], R_UP, places=3)
+        self.assertAlmostEqual(z["n", "pd"][1], R_DOWN, places=3)
+        self.assertAlmostEqual(z["p", "pu"][0], large_signal()[0], places=3)
+
+    def test_wrong_rows_fail(self):
+        with self.assertRaises(MeasureError):
+            cal.driver_impedance(sweep(True)[:2])
+        with self.assertRaises(MeasureError):
+            cal.driver_impedance(sweep(True)[::-1])
+
+    def test_pads_equal_fail(self):
+        table = sweep(True)
+        table[:, 3] = table[:, 2]
+        with self.assertRaises(MeasureError):
+            cal.driver_impedance(table)
+
+
+# ---------------------------------------------------------------------------
+# Search output
+# ---------------------------------------------------------------------------
+
+def search_table(pcode, ncode, done=True, fail=False, rows=4):
+    """Rows of time, done, fail, cmp_in, cmp_ref, cmp_clk, pcodeb0..6, ncode0..6, sel."""
+    table = []
+    for row in range(rows):
+        last = row == rows - 1
+        values = [row * 1e-9, VDD if done and last else 0.0, VDD if fail else 0.0,
+                  0.52, 0.525, 0.0]
+        values += [0.0 if pcode >> bit & 1 else VDD for bit in range(7)]
+        values += [VDD if ncode >> bit & 1 else 0.0 for bit in range(7)]
+        values.append(VDD)
+        table.append(values)
+    return "\n".join(" ".join(f"{value:.9e}" for value in values) for values in table) + "\n"
+
+
+class SearchTest(unittest.TestCase):
+
+    def test_codes_read(self):
+        result = cal.read_search(CASES / "cal_search_pass.txt", VDD)
+        self.assertEqual((result["cal_fail"], result["pcode"], result["ncode"]), (0, 34, 39))
+
+    def test_failed_search_read(self):
+        result = cal.read_search(CASES / "cal_search_fail.txt", VDD)
+        self.assertEqual((result["cal_fail"], result["pcode"], result["ncode"]), (1, 37, 40))
+
+    def test_bit_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = cal.read_search(write(folder, "s.txt", search_table(1, 64)), VDD)
+        self.assertEqual((result["pcode"], result["ncode"]), (1, 64))
+
+    def test_not_done_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                cal.read_search(write(folder, "s.txt", search_table(34, 39, done=False)), VDD)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.read_search(CASES / "cal_search_garbled.txt", VDD)
+
+    def test_missing_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.read_search(CASES / "no_such_search.txt", VDD)
+
+    def test_bit_at_mid_rail_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.bits_to_code([0.0, VDD / 2, 0, 0, 0, 0, 0], VDD, False)
+
+
+class LogTest(unittest.TestCase):
+
+    def check(self, text, cosim=True):
+        with tempfile.TemporaryDirectory() as folder:
+            if text is not None:
+                write(folder, "run.log", text)
+            cal.check_run(folder, "run", cosim)
+
+    def test_good_log(self):
+        self.check((CASES / "cal_search_good.log").read_text())
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(MeasureError):
+            self.check(None)
+
+    def test_load_failure_fails(self):
+        with self.assertRaises(MeasureError):
+            self.check((CASES / "cal_search_load.log").read_text())
+
+    def test_unfinished_log_fails(self):
+        with self.assertRaises(MeasureError):
+            self.check((CASES / "cal_search_good.log").read_text().splitlines()[0] + "\n")
+
+    def test_small_reversal_passes(self):
+        text = (CASES / "cal_search_good.log").read_text()
+        text = text.replace("Initial Transient Solution\n", "Initial Transient Solution\n"
+                            " Reference value :  2.8e-08Error: time reversal "
+                            "(3.7272e-08->3.726365e-08) in Icarus Shim VPI!\n")
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "run.log", text)
+            count, largest = cal.check_run(folder, "run", True)
+        self.assertEqual(count, 1)
+        self.assertAlmostEqual(largest, 8.35e-12, delta=1e-15)
+
+    def test_large_reversal_fails(self):
+        text = (CASES / "cal_search_good.log").read_text()
+        text += "Error: time reversal (3.7402e-08->3.726388819e-08) in Icarus Shim VPI!\n"
+        with self.assertRaises(MeasureError):
+            self.check(text)
+
+    def test_other_error_beside_reversal_fails(self):
+        text = (CASES / "cal_search_good.log").read_text()
+        text += ("Error: time reversal (3.7272e-08->3.726365e-08) in Icarus Shim VPI!\n"
+                 "Error: no such vector v(a_cal_done)\n")
+        with self.assertRaises(MeasureError):
+            self.check(text)
+
+    def test_stop_on_done_passes(self):
+        text = (CASES / "cal_search_good.log").read_text().replace(
+            "No. of Data Rows", "doAnalyses: Too many iterations without convergence\n\n"
+            "tran simulation interrupted\nNo. of Data Rows")
+        self.check(text)
+
+    def test_second_interruption_fails(self):
+        text = (CASES / "cal_search_good.log").read_text().replace(
+            "No. of Data Rows", "tran simulation interrupted\ntran simulation interrupted\n"
+            "No. of Data Rows")
+        with self.assertRaises(MeasureError):
+            self.check(text)
+
+    def test_iteration_message_alone_fails(self):
+        text = (CASES / "cal_search_good.log").read_text().replace(
+            "No. of Data Rows", "doAnalyses: Too many iterations without convergence\n"
+            "tran simulation aborted\nNo. of Data Rows")
+        with self.assertRaises(MeasureError):
+            self.check(text)
+
+    def test_timestep_fails(self):
+        with self.assertRaises(MeasureError):
+            self.check("doAnalyses: TRAN:  Timestep too small; time = 4.5e-08\n"
+                       "Note: Simulation executed from .control section\n")
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def result(seed, values, fail=0, pcode=34, ncode=39):
+    z = {side: (value, value + 2.0) for side, value in zip(cal.SIDES, values)}
+    return {"seed": seed, "cal_fail": fail, "pcode": pcode, "ncode": ncode, "z": z,
+            "settle": 1e-9, "drift": 1e-5, "reversals": (2, 5e-12), "gear": False}
+
+
+SWEEP = {"rep_pcode": 40, "rep_ncode": 45, "monotonic": 1, "step_ratio": 1.2, "step_local": 1.1}
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        name, _, rest = line.partition(" = ")
+        found.setdefault(name, []).append(float(rest.split()[0]))
+    return found
+
+
+class ReportTest(unittest.TestCase):
+
+    def test_every_seed_and_side_printed(self):
+        lines = cal.report([result(1, [49, 50, 51, 52]), result(2, [48, 50, 50, 53], fail=1)],
+                           (1, 2), SWEEP)
+        found = figures(lines)
+        self.assertEqual(len(found["z_ohm"]), 8)
+        self.assertEqual(len(found["z_small_ohm"]), 8)
+        self.assertEqual(found["samples"], [2.0])
+        self.assertEqual(found["z_min_ohm"], [48.0])
+        self.assertEqual(found["z_max_ohm"], [53.0])
+        self.assertEqual(found["cal_fail_count"], [1.0])
+
+    def test_worst_in_both_orders(self):
+        first = figures(cal.report([result(1, [44, 50, 50, 50]), result(2, [50, 50, 50, 56])],
+                                   (1, 2), SWEEP))
+        second = figures(cal.report([result(1, [50, 50, 50, 56]), result(2, [44, 50, 50, 50])],
+                                    (1, 2), SWEEP))
+        for found in (first, second):
+            self.assertEqual(found["z_min_ohm"], [44.0])
+            self.assertEqual(found["z_max_ohm"], [56.0])
+
+    def test_silent_seed_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.report([result(1, [49, 50, 51, 52])], (1, 2), SWEEP)
+
+    def test_missing_side_fails(self):
+        partial = result(1, [49, 50, 51, 52])
+        del partial["z"][("n", "pd")]
+        with self.assertRaises(MeasureError):
+            cal.report([partial], (1,), SWEEP)
+
+    def test_margin_from_failed_seed_left_out(self):
+        found = figures(cal.report([result(1, [50] * 4, pcode=120), result(2, [50] * 4, fail=1,
+                                                                             pcode=2)],
+                                   (1, 2), SWEEP))
+        self.assertEqual(found["rep_code_margin"], [7.0])
+
+    def test_code_margin_both_ends(self):
+        self.assertEqual(cal.code_margin([10, 120]), 7)
+        self.assertEqual(cal.code_margin([120, 10]), 7)
+        with self.assertRaises(MeasureError):
+            cal.code_margin([])
+
+
+class SweepTest(unittest.TestCase):
+
+    def sweeps(self):
+        code = np.arange(cal.CODES)
+        replica = {"rep_pu": 0.4 + 1e-3 * code, "rep_pd": 0.5 - 1e-3 * code}
+        driver = {"z_pu": 1 / (0.01 + 1e-4 * code), "z_pd": 1 / (0.012 + 1e-4 * code)}
+        return replica, driver
+
+    def test_linear_sweep(self):
+        monotonic, ratio, local = cal.sweep_figures(*self.sweeps())
+        self.assertEqual(monotonic, 1)
+        self.assertAlmostEqual(ratio, 1.0, places=6)
+        self.assertAlmostEqual(local, 1.0, places=6)
+
+    def test_compression_is_not_a_local_step(self):
+        replica, driver = self.sweeps()
+        code = np.arange(cal.CODES)
+        driver["z_pu"] = 200.0 + 1 / (0.01 + 1e-4 * code)
+        _, ratio, local = cal.sweep_figures(replica, driver)
+        self.assertGreater(ratio, 1.5)
+        self.assertLess(local, 1.1)
+
+    def test_double_step(self):
+        replica, driver = self.sweeps()
+        conductance = 1 / driver["z_pd"]
+        conductance[64:] += 1e-4
+        driver["z_pd"] = 1 / conductance
+        _, ratio, local = cal.sweep_figures(replica, driver)
+        self.assertAlmostEqual(ratio, 2 * 127 / 128, places=6)
+        self.assertGreater(local, 1.8)
+
+    def test_reversal_caught(self):
+        replica, driver = self.sweeps()
+        replica["rep_pd"][70] = replica["rep_pd"][68]
+        self.assertEqual(cal.sweep_figures(replica, driver)[0], 0)
+
+
+class SettleTest(unittest.TestCase):
+
+    def test_exponential(self):
+        time = np.arange(0, 20e-9, 10e-12)
+        tau, step = 0.5e-9, 5e-3
+        code_change, clock_rise = 2e-9, 10e-9
+        wave = np.zeros((len(time), cal.WAVE_COLUMNS))
+        wave[:, 0] = time
+        wave[:, 4] = 0.5
+        after = np.clip(time - code_change, 0, None)
+        wave[:, 3] = 0.5 + step * np.exp(-after / tau) * (time >= code_change)
+        wave[:, 5] = VDD * (time >= clock_rise)
+        wave[:, 6] = VDD * (time >= code_change)
+        expected = tau * np.log(step / cal.SETTLE_BAND)
+        self.assertAlmostEqual(cal.settle_time(wave, VDD), expected, delta=20e-12)
+
+    def test_drift_of_a_slow_node(self):
+        time = np.arange(0, 20e-9, 10e-12)
+        tau, step, clock_rise = 3e-9, 20e-3, 10e-9
+        wave = np.zeros((len(time), cal.WAVE_COLUMNS))
+        wave[:, 0] = time
+        wave[:, 3] = step * np.exp(-time / tau)
+        wave[:, 5] = VDD * (time >= clock_rise)
+        end = clock_rise - cal.SETTLE_GUARD
+        drift = step * (np.exp(-(end - cal.DRIFT_WINDOW) / tau) - np.exp(-end / tau))
+        self.assertAlmostEqual(cal.settle_drift(wave), drift, delta=0.01 * drift)
+        wave[:, 3] = -wave[:, 3]
+        self.assertAlmostEqual(cal.settle_drift(wave), drift, delta=0.01 * drift)
+
+    def test_no_clock_fails(self):
+        wave = np.zeros((10, cal.WAVE_COLUMNS))
+        wave[:, 0] = np.arange(10) * 1e-9
+        with self.assertRaises(MeasureError):
+            cal.settle_time(wave, VDD)
+
+
+class PackageTest(unittest.TestCase):
+
+    def test_constants(self):
+        text = "localparam int SETTLE_CYCLES           = 8;\n"
+        self.assertEqual(cal.package_constant("SETTLE_CYCLES", text), 8)
+        with self.assertRaises(MeasureError):
+            cal.package_constant("POWER_WAIT_CYCLES", text)
+
+    def test_stop_covers_both_sides(self):
+        self.assertGreater(cal.search_stop(), 2 * 11 * 40 * cal.CLOCK_PERIOD)
+
+
+if __name__ == "__main__":
+    unittest.main()
