@@ -16,9 +16,9 @@ Np1      x1 in  vddd vddd pmos_rvt l=21n nfin=3       $ 3 fins: x1 rise takes th
 
 * ---- release load -------------------------------------------------
 Nsw0     c0 rel0 vss vss  nmos_rvt l=21n nfin=6       $ 6 fins: switch well below the load impedance
-Ncap0    c0 x1  c0  vss   nmos_rvt l=21n nfin=14      $ 14 fins: about 2.7 ps a code step at tt
+Ncap0    c0 x1  c0  vss   nmos_rvt l=21n nfin=12      $ 12 fins: pad spread 7.0 ps at ff_cold, 10.4 at ss_hot
 Nsw1     c1 rel1 vss vss  nmos_rvt l=21n nfin=12      $ 12 fins: twice the rel0 switch
-Ncap1    c1 x1  c1  vss   nmos_rvt l=21n nfin=28      $ 28 fins: twice the rel0 load
+Ncap1    c1 x1  c1  vss   nmos_rvt l=21n nfin=23      $ 23 fins: at twice rel0, code 2 ran 5 to 10 % long
 
 * ---- balance load -------------------------------------------------
 * An inverter into its own node rather than a bare MOS gate, because
