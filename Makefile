@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
-.PHONY: setup lane model logic test unit signoff plots blocks ibal_table clean
+.PHONY: setup lane model logic test unit signoff plots blocks ibal_table crossed clean
 
 setup:
 	bash tools/setup.sh
@@ -41,6 +41,14 @@ plots: setup
 # one ibal table for all five corners, chosen on the model
 ibal_table: setup
 	$(PYTHON) tools/choose_ibal.py
+
+# crossed corners outside CI, one ngspice run at a time
+CROSSED_BENCHES ?= clocks_tb ser84_tb replica_tb ibal_tb measure rl release comp deemph
+
+crossed: setup
+	status=0; for crossing in $$($(PYTHON) bench/crossed.py --list); do \
+	    $(PYTHON) bench/crossed.py run $$crossing $(CROSSED_BENCHES) || status=1; \
+	done; exit $$status
 
 # every block bench at one corner, each in its own run folder
 blocks: setup

@@ -17,8 +17,9 @@ ibal bench : pattern current and step timing on the vddd tank
 
 * The sink nodes of idle patterns float on leakage, and the first
 * Newton step of an op then hits a singular matrix. The shunt and a
-* start from gmin stepping avoid it.
-.option rshunt=1e12 noopiter
+* start from gmin stepping avoid it. At 0 C the leakage is too small
+* for a 1 Tohm shunt, so it is 1 Gohm (0.14 uA in all).
+.option rshunt=1e9 noopiter
 
 * ---------------------------------------------------------------
 * Driver supply
