@@ -5,7 +5,34 @@ GERT Transmitter Slice Datasheet
 GERT is a 16 Gb/s NRZ transmitter slice on ASAP7 at 0.7 V. It takes a 16-bit word at 1 GHz and
 drives a differential pad pair through a source-series-terminated driver of 32 legs a side, in
 four segment groups that are released a few picoseconds apart. The slice is calibrated against a
-1 % reference resistor through a replica and a StrongARM comparator.
+1 % reference resistor through a replica and a StrongARM comparator. It is a pre-layout design
+on the ASAP7 predictive BSIM-CMG models, simulated in ngspice. Every figure below says whether it
+comes from the schematic (transistors) or from the real-number model, and names the run that
+made it.
+
+1. Description
+==============
+
+The word is serialised in three steps. The 16:8 step is RTL on the 2 GHz clock clk2, the 8:4
+step is a row of transistor retiming flops on the same clock, and the 4:1 step is a quarter-rate
+mux on four 4 GHz phases. The mux gives the main stream dm (bit n), the post stream dp
+(bit n-1) and the stream d2 (bit n-2) that keys the current balancer.
+
+.. code-block:: text
+
+    word[15:0]  1 GHz    8 x 2 Gb/s      4 x 4 Gb/s       16 Gb/s, dm and dp
+    --> [ser16to8 RTL] --> [ser84] ------> [mux41] --+-> [tapsel] -> [predrv, 3 a group] -> [sst_leg 2x32] -> pads
+           ^ clk2, clk1      ^ ck2            ^ ph0..3 |      ^ FFE code    ^ release code          ^ pcode, ncode
+           +------[div2 x2]--+-----[clkrx]<---+        +-> [tapsel, predrv copies] -> [ibal] on vddd
+                                     ^ four 4 GHz phases            [replica] + [sa_comp] -> zcal (RTL)
+
+Each side of the driver has four groups of eight legs. Two legs of every group can be switched
+to the post tap by the thermometer FFE code, so each code adds about 1 dB of de-emphasis. Each
+group's pre-drivers carry switched MOS gate loads under a 2-bit release code, which sets the
+order in which the groups switch. The driver and its pre-drivers draw from vddd, which reaches
+the die through 0.3 nH and 0.5 ohm onto 10 pF of decoupling. The current balancer ibal draws a
+coded current from vddd for each pattern of (transition now, transition one bit earlier), so that
+the pattern current seen by the package is flattened.
 
 The logic block gert_logic runs on the 1 GHz word clock clk1, and its 16:8 serialiser runs on
 the 2 GHz clock clk2. It serialises the mission word or a PRBS7 or PRBS31 pattern onto eight
@@ -13,7 +40,7 @@ the 2 GHz clock clk2. It serialises the mission word or a PRBS7 or PRBS31 patter
 FFE, release and current-balance codes, and brings the driver up after reset. Calibration starts
 by itself once the reset is released.
 
-1. Pins
+2. Pins
 =======
 
 The following table lists the pins of gert_logic. Every output leaves a flop except reg_rdata,
@@ -122,7 +149,7 @@ which decodes reg_addr directly.
      - High when a calibration failed. It stays high until por_n is asserted, and while it is
        high the driver takes the default codes unless the override is set.
 
-2. Register Map
+3. Register Map
 ===============
 
 Registers are written on the rising edge of clk1 while reg_we is high and read back at once on

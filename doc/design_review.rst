@@ -31,16 +31,19 @@ The following table lists the findings of the first review.
      - PU replica of eight legs over a 3x reference compared with 3 vdd/4. PD replica on a node
        of its own. z_ohm taken large-signal at the DC output level.
      - cal bench at every corner, 16 seeds; replica bench at vdd/4 and vdd/2 drops
-     - pending
+     - covered: the cal bench (bench/cal.py) calibrates with zcal in d_cosim against the
+       transistor replica and sa_comp, 16 seeds at every corner, and prints the large-signal
+       z_ohm of both sides, PU and PD, with z_small_ohm beside it (README, section 2)
    * - DR2
      - serious
      - A 1 % step is a fraction of a fin, BSIM-CMG accepts fractional nfin silently, and
        rounded segments make the code non-monotonic.
      - Whole fins, trim units added in a fixed order, 7 bits a side, a deck check on nfin.
      - nfin check in the unit tests; replica code sweep at every corner
-     - nfin check covered (tests/test_fins.py); replica code sweep run at all five corners
-       (bench/replica_tb.sp: monotonic, balance codes 6 to 107); driver code sweep in the cal
-       bench pending
+     - nfin check covered (tests/test_fins.py). The cal bench sweeps every code at every
+       corner: monotonic and inside the range (code_monotonic, code_margin), but the largest
+       step is 2.55 to 3.10 mean steps against 1.5 (code_step, in signoff/pending), at the
+       carry from code 15 to 16 where bits 3 to 0 sit on single legs
    * - DR3
      - serious
      - One pre-driver a group cannot feed main and post data at once, so de-emphasis stays
@@ -48,13 +51,16 @@ The following table lists the findings of the first review.
      - tapsel ahead of the pre-drivers; one pre-driver for the main legs and one for each FFE
        leg, all under the group's release code.
      - deemph bench codes 0 to 8; release bench on both taps
-     - pending
+     - covered: bench/deemph.py at every corner and bench/release.py on the main and the post
+       tap (README, section 2)
    * - DR4
      - serious
      - Ideal graded capacitors carry cap_scale, so the release spread reaches 13.9 ps at ss.
      - Graded loads of switched MOS gate capacitance.
      - release bench at all five corners
-     - pending
+     - covered: bench/release.py prints spread_ps and min_gap_ps at every corner. With the
+       first loads (14 and 28 fins) ss_hot spread 12.59 to 13.06 ps; the loads are now 12 and
+       23 fins
    * - DR5
      - serious
      - ser84 changes all four streams on one ck2 edge while mux41 retimed stream i on phase i,
@@ -78,7 +84,8 @@ The following table lists the findings of the first review.
      - ibal keyed on the transition now and one bit earlier, timed through its own tapsel and
        pre-driver copies, with a table per FFE code from the model.
      - bounce bench at ff_hot and ff_cold with the chosen code and with ibal off
-     - ibal built (first-cut code); bounce bench pending
+     - covered: bench/bounce.py at ff_hot and ff_cold prints the bounce with the model's
+       table, with ibal off and with all groups at once (README, section 2)
    * - DR8
      - minor
      - The eye budget at a 6 dB code leaves 6 to 42 mV at ss.
@@ -91,14 +98,16 @@ The following table lists the findings of the first review.
      - At 55 ohm, 8 dB of return loss allows 328 fF, leaving 8 fF of margin.
      - 60 fF of driver and wire capacitance at the pad.
      - rl bench at ss_hot and ss_cold, also with wire_scale 2
-     - pending
+     - covered: bench/rl.py at every corner, and with wire_scale 2 (README, section 2)
    * - DR10
      - minor
      - Quoted FFE weights did not follow the formula, and two FFE legs a group cannot give equal
        groups.
      - Weights 1.740 down to 0.777 units, main legs sized so every group totals 8 units.
      - deemph steps at every code
-     - weights built in the driver; deemph bench pending
+     - covered: bench/deemph.py prints every step at the corner's trim codes. The steps are
+       0.75 to 0.97 dB and code 8 reaches 6.2 to 7.6 dB, short of the plan's 1.0 dB and 8 dB,
+       because the post legs near saturation on a steady bit (doc/notes/deemph-post-weight.md)
    * - DR11
      - serious
      - A 5-bit search flagged good end codes and passed stuck comparators; the PD reached
@@ -107,7 +116,8 @@ The following table lists the findings of the first review.
        1.0 mV sigma.
      - logic-bench cases; cal bench at ff_cold, 16 seeds
      - logic-bench cases covered (inside the last step, beyond the range, stuck, alternating,
-       undecided); cal bench pending
+       undecided); cal bench at every corner, 16 seeds, no seed flagged. sa_comp's offset
+       sigma is 0.64 to 0.70 mV over 32 seeds (bench/comp.py)
    * - DR12
      - minor
      - rstb on div2 stops clk1 during a sequencer reset and word halves can swap.
@@ -121,7 +131,9 @@ The following table lists the findings of the first review.
      - Leaving idle steps vddd by 3.7 mA, about 45 mVpp of ringing at ff.
      - Groups leave idle one at a time; the bounce window starts after the enable.
      - bounce bench with the enable transient
-     - pending
+     - open: the driver has no idle state yet. A transmission-gate select per group slowed the
+       pad edge from 12.1 to 16.1 ps at tt (doc/notes/idle-select-delay.md); a restoring gate
+       is the next step (signoff/pending, idle_exit)
    * - DR14
      - serious
      - The model's eye and the lane's eye came from different bits, noise and routines, and the
@@ -159,8 +171,9 @@ of its part.
        compared with vdd/2. Comparator offset rebudgeted at vdd/800 per 1 %.
      - bench/review_replica_bias.sp at tt and ss_hot: the stack reaches 147 mV against 175 mV at
        tt and carries 0.55 mA of 0.875 mA; the 400 ohm split balances at ncode 24 (tt) and 88
-       (ss_hot). Replica bench at every corner to follow.
-     - built (spice/replica.sp); replica balances at every corner; cal bench pending
+       (ss_hot). Replica bench at every corner; cal bench at every corner.
+     - covered: spice/replica.sp balances at every corner, and the cal bench meets 45 to
+       55 ohm on every seed
    * - DR16
      - serious
      - With 0.2 mV rms of comparator noise, re-reading the final code and the next one fails to
@@ -179,7 +192,9 @@ of its part.
      - bench/ibal_tb.sp at tt, ss_hot and ff_cold: pattern 00 at code 4 draws 1.80, 1.33 and
        2.41 mA, so the untrimmed sink moves by -26 % and +34 % over corners. Bounce bench at ff
        with the typical table to follow.
-     - held; open (the first-cut ibal is untrimmed)
+     - covered: ibal is built from leg units trimmed by pcode and ncode, whose current moves
+       -5.5 % to +3.2 % over the corners (doc/notes/ibal-tracking.md), with one table at every
+       corner in the bounce bench
    * - DR18
      - serious
      - No run checks the routed RTL's d8 timing into ser84. At the slow corner data can arrive
@@ -197,8 +212,9 @@ of its part.
        printed.
      - bench/review_rl_state.sp at tt and ss_cold: on a steady bit at code 8 the single-ended
        impedance at 10 MHz rises from 52.5 to 60.5 ohm (ss_cold), but the return loss implied at
-       8 GHz is still 9.0 dB because the pad dominates there. rl bench at codes 0 and 8 to follow.
-     - impedance rise held, row not broken; pending (rl bench not built)
+       8 GHz is still 9.0 dB because the pad dominates there. rl bench at codes 0 and 8.
+     - covered: bench/rl.py at codes 0 and 8, transition and steady, both polarities; the
+       worst state is code 8 on a steady bit at 8 GHz at every corner
 
 3. Review of the First Lane
 ===========================
@@ -249,7 +265,10 @@ retiming flops were clean. The following table lists the faults found and where 
      - ibal carries the bounce row; the bounce bench prints it with ibal off and with all
        groups released at once.
      - bounce bench at ff_hot and ff_cold
-     - pending (bounce bench and ibal's rebuild not built)
+     - covered: the bounce bench gave 45.8 mVpp at ff_cold with the first-cut ibal and its
+       codes, close to the first lane's 44.4, and 20.7 with that ibal off, so the first-cut
+       balancer made most of the bounce. All groups at once move the bounce by under
+       1.5 mVpp (README, section 2)
    * - DR24
      - minor
      - A closed eye stopped the lane's latency search, so no error count was printed.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_eye.py : far-end eye of the last typical-corner lane run
+# plot_eye.py : far-end eye of a lane run at one corner
 # ---------------------------------------------------------------------------
 import json
 import sys
@@ -12,14 +12,21 @@ import matplotlib.pyplot as plt   # noqa: E402
 import numpy as np                # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = [ROOT / "build/signoff/gert.sim.lane/spec/lane/tt", ROOT / "build/signoff/gert/spec/lane/tt"]
-OUT = ROOT / "doc/img/eye_tt.png"
+USAGE = "usage: plot_eye.py [CORNER [RUN_FOLDER [RUN_NAME]]]"
 
 
-def main():
-    folder = next((run for run in RUNS if (run / "lane.json").exists()), None)
+def main(argv):
+    if len(argv) > 4:
+        sys.exit(USAGE)
+    corner = argv[1] if len(argv) > 1 else "tt"
+    runs = [Path(argv[2])] if len(argv) > 2 else [
+        ROOT / f"build/signoff/gert.sim.lane/spec/lane/{corner}",
+        ROOT / f"build/signoff/gert/spec/lane/{corner}"]
+    name = argv[3] if len(argv) > 3 else "bench/lane.py"
+    out = ROOT / f"doc/img/eye_{corner}.png"
+    folder = next((run for run in runs if (run / "lane.json").exists()), None)
     if folder is None:
-        sys.exit("plot_eye: no lane run at tt; run `make lane` first")
+        sys.exit(f"plot_eye: no lane run at {corner}; run `make lane` first")
     summary = json.loads((folder / "lane.json").read_text())
     data = np.loadtxt(folder / "far.txt")
     time, far = data[:, 0], data[:, 1]
@@ -36,13 +43,13 @@ def main():
     axes.set_xlabel("time from best sampling phase (UI)")
     axes.set_ylabel("far-end differential (mV)")
     axes.set_title(f"Far-end eye, {summary['compared']} bits at {summary['corner']}\n"
-                   "schematic, transistor lane (bench/lane.py)", fontsize=9)
+                   f"schematic, transistor lane ({name})", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(OUT)
-    print(f"plot_eye: wrote {OUT.relative_to(ROOT)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    print(f"plot_eye: wrote {out.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
