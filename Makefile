@@ -26,10 +26,12 @@ logic: setup
 	$(PYTHON) bench/logic.py
 
 # unit tests, then the sign-off run
-test: setup unit signoff
+test: setup
+	$(MAKE) -j2 unit signoff
 
+# unit test modules side by side; any failure fails the target
 unit:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	bash tools/run_tests.sh
 
 signoff:
 	signoff run $(CONFIG)

@@ -286,7 +286,7 @@ def timing(runner, paths, vdd, fraction, trip, overdrive, name):
     return max(rise, fall)
 
 
-def comp_params(header, netlist, folder, seeds=SEEDS):
+def comp_params(header, netlist, folder, seeds=SEEDS, nominal=False):
     """Offsets, their spread over the seeds and decision times at one corner.
 
     offset_pu_v and offset_pd_v are the systematic offsets without mismatch at
@@ -294,7 +294,10 @@ def comp_params(header, netlist, folder, seeds=SEEDS):
     sigma over the seeds, decision_s and decision_small_s the slower of both
     common modes and both directions at 1 mV and 0.1 mV of overdrive. history_v
     is the largest move of the nominal trip point after a decision 20 mV to
-    either side and zcal's 8 ns settle."""
+    either side and zcal's 8 ns settle.
+
+    With nominal set, only the systematic offsets and decision_s are found:
+    no mismatch seeds, no history and no small overdrive."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = measure.read_header(header)["vdd"]
@@ -309,6 +312,8 @@ def comp_params(header, netlist, folder, seeds=SEEDS):
     runner = measure.Runner(folder)
 
     trips = nominal_trips(runner, paths, vdd)
+    if nominal:
+        return nominal_params(runner, paths, vdd, trips)
     history = {previous: history_shifts(runner, paths, vdd, trips, previous)
                for previous in PREVIOUS}
     offsets = np.array([seed_offsets(runner, paths, vdd, trips, seed) for seed in seeds])
@@ -327,6 +332,19 @@ def comp_params(header, netlist, folder, seeds=SEEDS):
         result[f"history_{name}_v"] = max(abs(history[previous][mode]) for previous in PREVIOUS)
     result["cpu_s"] = sum(runner.cpu.values())
     return combine(result)
+
+
+def nominal_params(runner, paths, vdd, trips):
+    """Systematic offsets and the slower decision time at the larger overdrive."""
+    result = {"seeds": 0}
+    for mode, (name, fraction) in enumerate(MODES):
+        result[f"offset_{name}_v"] = -trips[mode]
+        result[f"decision_{name}_s"] = timing(runner, paths, vdd, fraction, trips[mode],
+                                              OVERDRIVES[0],
+                                              f"timing_{name}_{OVERDRIVES[0] * 1e6:.0f}uv")
+    result["decision_s"] = max(result[f"decision_{name}_s"] for name, _ in MODES)
+    result["cpu_s"] = sum(runner.cpu.values())
+    return result
 
 
 def combine(result):

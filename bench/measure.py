@@ -65,16 +65,18 @@ SUPPLY_START  = 200e-12              # first bit of the supply-current runs
 SUPPLY_STEP   = 2e-12                # largest time step of those runs
 SUPPLY_SETTLE = 2                    # bits after each code change, not measured
 SUPPLY_LEAD   = UI / 2               # source edge to the start of its bit's window
-DE_BRUIJN     = (0, 0, 0, 1, 0, 1, 1, 1)   # every 3-bit history once, so every
-                                           # pattern once in each polarity
+TRANSITIONS   = (0, 1, 0, 1, 1, 1, 0, 0)   # after two steady bits, every history
+                                           # of three transitions once
 PATTERNS      = ("00", "01", "10", "11")   # (transition now, transition one bit before)
-IBAL_CODES    = 8                    # 0 to 7
+HISTORIES     = ("000", "001", "010", "011", "100", "101", "110", "111")   # and two before
+UNIT_PAIRS    = ((0, 3), (1, 2))     # patterns on together in an ibal segment
+IBAL_UNIT     = 7                    # code of the patterns on in an ibal segment
+SHAPE         = 32                   # current samples a bit, the model's grid
 SUPPLY_FFE    = (0, 2, 4, 6, 8)      # FFE codes of the driver supply run, the odd
                                      # codes interpolated to save 50 s of CPU
+UNIT_FFE      = 8                    # FFE code of the segments with balance units on
 
 JOBS          = 2                    # ngspice runs at once
-COMP_SEEDS    = (1, 2)               # the fewest comp_params takes; the model
-                                     # keeps its stated random offset
 LEAVES        = ("clkrx", "div2", "dff_ret", "mux2", "qmux", "tapsel", "predrv",
                  "sst_leg", "ibal", "pad", "decap", "replica", "sa_comp")
 REQUIRED      = ("vdd", "res_scale", "cap_scale", "rref_scale")
@@ -252,27 +254,38 @@ def on_grid(time, wave, start, step, count):
 
 def pattern_of(bits, n):
     """Pattern index 2 tn + tp of bit n, tn its own transition, tp the one before."""
-    if n < 2 or n >= len(bits):
-        raise MeasureError(f"pattern: bit {n} has no two bits before it")
-    now = int(bits[n] != bits[n - 1])
-    before = int(bits[n - 1] != bits[n - 2])
-    return 2 * now + before
+    return history_of(bits, n, 2)
+
+
+def history_of(bits, n, depth=3):
+    """Index of the last depth transitions up to bit n, bit n's own the most significant."""
+    if n < depth or n >= len(bits):
+        raise MeasureError(f"history: bit {n} has no {depth} bits before it")
+    index = 0
+    for back in range(depth):
+        index = 2 * index + int(bits[n - back] != bits[n - back - 1])
+    return index
 
 
 def supply_bits(segments):
     """Bits of a supply-current run and the (segment, bit) pairs it measures.
 
-    Each segment holds one code. Its first SUPPLY_SETTLE bits repeat the end
-    of the de Bruijn sequence, so the data stays steady across the change and
-    the measured bits see every 3-bit history once."""
-    lead = list(DE_BRUIJN[-SUPPLY_SETTLE:])
-    bits, measured = [], []
+    Each segment holds one code. Its first SUPPLY_SETTLE bits hold the data
+    steady across the change, and the measured bits then make the
+    transitions of TRANSITIONS, so each sees its own history of three."""
+    level, bits, measured = 0, [], []
     for segment in range(segments):
-        bits += lead
-        for bit in DE_BRUIJN:
+        bits += [level] * SUPPLY_SETTLE
+        for change in TRANSITIONS:
+            level ^= change
             measured.append((segment, len(bits)))
-            bits.append(bit)
+            bits.append(level)
     return bits, measured
+
+
+def padded(bits):
+    """bits behind three copies of the first, as the sources hold it before the run."""
+    return [bits[0]] * 3 + list(bits)
 
 
 def window(time, wave, start, width=UI, points=257):
@@ -283,37 +296,68 @@ def window(time, wave, start, width=UI, points=257):
     return grid, np.interp(grid, time, wave)
 
 
-def pattern_currents(time, current, bits, measured, first_window, segments):
-    """Supply current of each pattern in each segment of a run.
-
-    Returns the mean current over a bit, the edge charge (the bit's charge
-    above a steady bit after a steady bit, pattern 00) and the segment's edge
-    time (first moment of the transition bits' current above that level,
-    from the window start)."""
+def history_shapes(time, current, bits, measured, first_window, segments):
+    """Mean current of each history of three transitions in each segment on
+    SHAPE equal parts of its bit window, (segments, HISTORIES, SHAPE) in A."""
     time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
     if not np.isfinite(current).all():
         raise MeasureError("supply: current holds nan or inf")
-    waves = [[[] for _ in PATTERNS] for _ in range(segments)]
+    waves = [[[] for _ in HISTORIES] for _ in range(segments)]
     for segment, n in measured:
-        grid, values = window(time, current, first_window + n * UI)
-        waves[segment][pattern_of(bits, n)].append(values)
+        _, values = window(time, current, first_window + n * UI, points=8 * SHAPE + 1)
+        waves[segment][history_of(padded(bits), n + 3)].append(part_means(values))
     for segment in range(segments):
-        for pattern, name in enumerate(PATTERNS):
-            if not waves[segment][pattern]:
-                raise MeasureError(f"supply: segment {segment} has no bit of pattern {name}")
-    offset = grid - grid[0]
-    mean = np.zeros((segments, len(PATTERNS)))
-    edge_at = np.zeros(segments)
-    for segment in range(segments):
-        shapes = [np.mean(waves[segment][pattern], axis=0) for pattern in range(len(PATTERNS))]
-        mean[segment] = [np.trapezoid(shape, offset) / UI for shape in shapes]
-        excess = np.abs(shapes[2] - mean[segment][0]) + np.abs(shapes[3] - mean[segment][0])
-        weight = np.trapezoid(excess, offset)
-        if not weight > 1e-6 * abs(mean[segment][0]) * UI:
-            raise MeasureError(f"supply: segment {segment} shows no edge current")
-        edge_at[segment] = np.trapezoid(excess * offset, offset) / weight
-    charge = (mean - mean[:, :1]) * UI
-    return mean, charge, edge_at
+        for history, name in enumerate(HISTORIES):
+            if not waves[segment][history]:
+                raise MeasureError(f"supply: segment {segment} has no bit of history {name}")
+    return np.array([[np.mean(waves[segment][history], axis=0)
+                      for history in range(len(HISTORIES))] for segment in range(segments)])
+
+
+def part_means(values):
+    """Trapezoid means of a window sampled at 8 SHAPE + 1 points over SHAPE parts."""
+    samples = np.asarray(values).reshape(-1)
+    trapezoids = (samples[:-1] + samples[1:]) / 2
+    return trapezoids.reshape(SHAPE, -1).mean(axis=1)
+
+
+def unit_shares(time, current, bits, measured, first_window, base, segments):
+    """Own-bit and next-bit current of each pattern's balance units at IBAL_UNIT.
+
+    segments maps a segment to the patterns on at IBAL_UNIT in it, and base
+    is the segment of the same bits with ibal off. A bit draws above the same
+    bit of base own_p when it is of pattern p and next_p when the bit before
+    it was, for every pattern p on, which least squares over the segment's
+    bits solves for. Returns own and next as (patterns, SHAPE) in A."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if not np.isfinite(current).all():
+        raise MeasureError("supply: current holds nan or inf")
+    rows = {}
+    for segment, n in measured:
+        _, values = window(time, current, first_window + n * UI, points=8 * SHAPE + 1)
+        rows.setdefault(segment, []).append((pattern_of(padded(bits), n + 3),
+                                             pattern_of(padded(bits), n + 2), part_means(values)))
+    missing = sorted(set([base, *segments]) - set(rows))
+    if missing:
+        raise MeasureError(f"supply: no measured bit in segment {', '.join(map(str, missing))}")
+    if sorted(p for patterns in segments.values() for p in patterns) != list(range(len(PATTERNS))):
+        raise MeasureError(f"supply: ibal segments {segments} do not hold every pattern once")
+    reference = np.array([values for _, _, values in rows[base]])
+    own, following = np.zeros((len(PATTERNS), SHAPE)), np.zeros((len(PATTERNS), SHAPE))
+    for segment, patterns in segments.items():
+        if len(rows[segment]) != len(reference):
+            raise MeasureError(f"supply: ibal segment {segment} has {len(rows[segment])} bits "
+                               f"against {len(reference)} with ibal off")
+        design = np.array([[now == p for p in patterns] + [before == p for p in patterns]
+                           for now, before, _ in rows[segment]], dtype=float)
+        if np.linalg.matrix_rank(design) < 2 * len(patterns):
+            raise MeasureError(f"supply: patterns {patterns} cannot be split into own and "
+                               "next bit")
+        extra = np.array([values for _, _, values in rows[segment]]) - reference
+        shares = np.linalg.lstsq(design, extra, rcond=None)[0]
+        for index, pattern in enumerate(patterns):
+            own[pattern], following[pattern] = shares[index], shares[len(patterns) + index]
+    return own, following
 
 
 def fill_codes(codes, values, count):
@@ -433,6 +477,18 @@ DATABUF = ["* Two inverters of about the qmux output strength give the data real
            "Np2 y m vdd vdd pmos_rvt l=21n nfin=4",
            ".ends databuf",
            ""]
+
+
+# The supply runs take their data from qmux's own output stage, because the
+# pre-driver charge and the balance units follow the data edge.
+MUXBUF = ["* Two inverters of qmux's output stage.",
+          ".subckt muxbuf a y vdd vss",
+          "Nn1 m a vss vss nmos_rvt l=21n nfin=3",
+          "Np1 m a vdd vdd pmos_rvt l=21n nfin=4",
+          "Nn2 y m vss vss nmos_rvt l=21n nfin=9",
+          "Np2 y m vdd vdd pmos_rvt l=21n nfin=13",
+          ".ends muxbuf",
+          ""]
 
 
 FROM_REST = ("* The run starts from rest and settles before the first change, because\n"
@@ -630,12 +686,12 @@ def subckt_ports(path, name):
     raise MeasureError(f"{path}: no .subckt {name}")
 
 
-def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp", every_copy=False):
     """The tapsel and pre-driver copies of gert_tx that feed ibal's data ports,
     as written there, and an ibal instance on the netlist's own port list. Its
     data ports take the nets of gert_tx's instance and every other port the
     net of its own name. Copies that drive anything else (dummy loads) are
-    left out, so that none of their inputs floats."""
+    left out, so that none of their inputs floats, unless every_copy is set."""
     outputs = {"tapsel": subckt_ports(netlist, "tapsel").index("y"),
                "predrv": subckt_ports(netlist, "predrv").index("out")}
     inputs = {"tapsel": [index for index, port in enumerate(subckt_ports(netlist, "tapsel"))
@@ -664,7 +720,7 @@ def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp"):
     ports = subckt_ports(netlist, "ibal")
     if ports[:3] != ["dm", "dp", "dn2"]:
         raise MeasureError(f"{netlist}: ibal's first ports are {ports[:3]}, not dm dp dn2")
-    lines = [" ".join(words) for _, words in copies if words in kept]
+    lines = [" ".join(words) for _, words in copies if every_copy or words in kept]
     return lines + [" ".join(["Xibal"] + data + ports[3:] + ["ibal"])]
 
 
@@ -682,7 +738,7 @@ def data_wave(bits, delay=0.0, invert=False):
 
 def segment_wave(count, high):
     """PWL that holds high(segment) over each segment of a supply run."""
-    length = (SUPPLY_SETTLE + len(DE_BRUIJN)) * UI
+    length = (SUPPLY_SETTLE + len(TRANSITIONS)) * UI
     points, previous = [(0.0, "{vdd}" if high(0) else "0")], high(0)
     for segment in range(1, count):
         if high(segment) != previous:
@@ -694,64 +750,60 @@ def segment_wave(count, high):
 
 
 def data_sources(streams, supply):
-    """Sources, 100 ohm and a data buffer for each (name, bits, delay, invert)."""
+    """Sources, 100 ohm and a mux output stage for each (name, bits, delay, invert)."""
     lines = []
     for name, bits, delay, invert in streams:
         lines += [f"Vs{name} src{name} 0 {data_wave(bits, delay, invert)}",
                   f"Rs{name} src{name} in{name} {DATA_SOURCE:g}",
-                  f"Xb{name} in{name} {name} {supply} 0 databuf"]
+                  f"Xb{name} in{name} {name} {supply} 0 muxbuf"]
     return lines
 
 
 def supply_stop(segments):
-    return (SUPPLY_START + (segments * (SUPPLY_SETTLE + len(DE_BRUIJN)) + 1) * UI
+    return (SUPPLY_START + (segments * (SUPPLY_SETTLE + len(TRANSITIONS)) + 1) * UI
             + SUPPLY_LEAD + DATA_EDGE)
 
 
-def deck_supply_driver(paths, pcode, ncode, release):
-    """vddd current of the driver and its pre-drivers, the FFE codes of SUPPLY_FFE in turn."""
-    segments = len(SUPPLY_FFE)
-    bits, _ = supply_bits(segments)
-    lines = head("measure driver supply", paths, driver=True) + DATABUF
-    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}"]
+def supply_segments():
+    """(FFE code, patterns whose balance units are on) a segment: the driver
+    at every code of SUPPLY_FFE with ibal off, then each pair of UNIT_PAIRS
+    at IBAL_UNIT and FFE code UNIT_FFE."""
+    return [(code, ()) for code in SUPPLY_FFE] + [(UNIT_FFE, pair) for pair in UNIT_PAIRS]
+
+
+def deck_supply(paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """vddd current of the driver, its pre-drivers and gert_tx's balancer, one
+    segment of supply_segments() after the other."""
+    segments = supply_segments()
+    bits, _ = supply_bits(len(segments))
+    lines = head("measure driver and ibal supply", paths, driver=True) + MUXBUF
+    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "Vvss vss 0 0"]
     lines += data_sources((("dm", bits, 0.0, False), ("dmb", bits, 0.0, True),
-                           ("dp", bits, UI, False), ("dpb", bits, UI, True)), "vbuf")
+                           ("dp", bits, UI, False), ("dpb", bits, UI, True),
+                           ("dn2", bits, 2 * UI, False)), "vbuf")
     for k in range(1, 9):
-        on = segment_wave(segments, lambda segment: SUPPLY_FFE[segment] >= k)
-        off = segment_wave(segments, lambda segment: SUPPLY_FFE[segment] < k)
+        on = segment_wave(len(segments), lambda segment: segments[segment][0] >= k)
+        off = segment_wave(len(segments), lambda segment: segments[segment][0] < k)
         lines += [f"Vsel{k} sel{k} 0 {on}", f"Vselb{k} selb{k} 0 {off}"]
+    for index, pattern in enumerate(PATTERNS):
+        for bit in range(3):
+            wave = segment_wave(len(segments), lambda segment: index in segments[segment][1]
+                                and IBAL_UNIT >> bit & 1)
+            lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {wave}")
     lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
     sel = " ".join([f"sel{k}" for k in range(1, 9)] + [f"selb{k}" for k in range(1, 9)])
     lines += driver_instance(sel, release_nets(release))
-    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "Rload padp padn 100",
-              "* A 1 Gohm shunt holds the release-load nodes whose switches are off.",
+    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "Rload padp padn 100"]
+    # The balancer shares the driver's data nets as in gert_tx. Run on its
+    # own, its copies saw a lighter dm and dp and switched the units early.
+    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx,
+                                                         every_copy=True)
+    lines += ["* A 1 Gohm shunt holds the release-load nodes whose switches are off",
+              "* and the sink nodes of idle patterns.",
               ".option rshunt=1e9", FROM_REST,
               ".control", "set wr_singlescale",
-              f"tran {SUPPLY_STEP:.1e} {supply_stop(segments):.4e} 0 {SUPPLY_STEP:.1e} uic",
-              "wrdata supply_driver.txt -i(vvddd)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def deck_supply_ibal(paths, pcode, ncode, gert_tx=ROOT / "spice" / "gert_tx.sp"):
-    """vddd current of ibal with gert_tx's tapsel and pre-driver copies, every
-    pattern at code 0 to 7 in turn."""
-    bits, _ = supply_bits(IBAL_CODES)
-    lines = head("measure ibal supply", paths) + DATABUF
-    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "Vvss vss 0 0"]
-    lines += data_sources((("dm", bits, 0.0, False), ("dp", bits, UI, False),
-                           ("dn2", bits, 2 * UI, False)), "vbuf")
-    for pattern in PATTERNS:
-        for bit in range(3):
-            wave = segment_wave(IBAL_CODES, lambda code: code >> bit & 1)
-            lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {wave}")
-    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
-    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx)
-    lines += ["* The sink nodes of idle patterns float on leakage.",
-              ".option rshunt=1e9", FROM_REST,
-              ".control", "set wr_singlescale",
-              f"tran {SUPPLY_STEP:.1e} {supply_stop(IBAL_CODES):.4e} 0 {SUPPLY_STEP:.1e} uic",
-              "wrdata supply_ibal.txt -i(vvddd)",
+              f"tran {SUPPLY_STEP:.1e} {supply_stop(len(segments)):.4e} 0 {SUPPLY_STEP:.1e} uic",
+              "wrdata supply.txt -i(vvddd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -867,30 +919,37 @@ def measure_step(runner, paths, vdd, index):
     return on_grid(table[:, 0], table[:, 1], start, STEP_DT, STEP_SAMPLES)
 
 
-def measure_supply(runner, name, deck, segments):
-    """Mean current and edge charge of every pattern in each segment of a run."""
+FIRST_WINDOW = SUPPLY_START + DATA_EDGE / 2 + SUPPLY_LEAD
+
+
+def supply_run(runner, name, deck):
+    """Time and vddd current of one supply run."""
     place = runner.run(name, deck)
     table = read_table(place / f"{name}.txt", 2)
-    bits, measured = supply_bits(segments)
-    mean, charge, edge_at = pattern_currents(table[:, 0], table[:, 1], bits, measured,
-                                             SUPPLY_START + DATA_EDGE / 2 + SUPPLY_LEAD,
-                                             segments)
-    if np.any(mean <= 0):
-        raise MeasureError(f"{name}: a pattern draws no current from vddd")
-    return mean, charge, edge_at
+    return table[:, 0], table[:, 1]
 
 
-def measure_supply_driver(runner, paths, pcode, ncode, release):
-    mean, charge, edge_at = measure_supply(runner, "supply_driver",
-                                           deck_supply_driver(paths, pcode, ncode, release),
-                                           len(SUPPLY_FFE))
-    return (fill_codes(SUPPLY_FFE, mean, FFE_CODES), fill_codes(SUPPLY_FFE, charge, FFE_CODES),
-            fill_codes(SUPPLY_FFE, edge_at, FFE_CODES))
-
-
-def measure_supply_ibal(runner, paths, pcode, ncode, gert_tx=ROOT / "spice" / "gert_tx.sp"):
-    return measure_supply(runner, "supply_ibal", deck_supply_ibal(paths, pcode, ncode, gert_tx),
-                          IBAL_CODES)
+def measure_supply(runner, paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """Current shape of every history at every FFE code with ibal off,
+    (codes, HISTORIES, SHAPE), and each pattern's own-bit and next-bit unit
+    current at IBAL_UNIT, (patterns, SHAPE) each."""
+    time, current = supply_run(runner, "supply", deck_supply(paths, pcode, ncode, release,
+                                                             gert_tx))
+    segments = supply_segments()
+    bits, measured = supply_bits(len(segments))
+    driver = len(SUPPLY_FFE)
+    shapes = history_shapes(time, current, bits, [(s, n) for s, n in measured if s < driver],
+                            FIRST_WINDOW, driver)
+    if np.any(shapes.mean(axis=2) <= 0):
+        raise MeasureError("supply: a history draws no current from vddd")
+    filled = fill_codes(SUPPLY_FFE, shapes.reshape(driver, -1), FFE_CODES)
+    own, following = unit_shares(time, current, bits, measured, FIRST_WINDOW,
+                                 segments.index((UNIT_FFE, ())),
+                                 {index: patterns for index, (_, patterns) in enumerate(segments)
+                                  if patterns})
+    if np.any(own.mean(axis=1) + following.mean(axis=1) <= 0):
+        raise MeasureError("supply: a pattern's balance units draw no current")
+    return filled.reshape(FFE_CODES, len(HISTORIES), SHAPE), own, following
 
 
 def measure_comparator(header, netlist, folder):
@@ -904,7 +963,7 @@ def measure_comparator(header, netlist, folder):
     # module is __main__ and comp holds a second copy with its own MeasureError.
     import comp
     try:
-        result = comp.comp_params(header, netlist, folder, seeds=COMP_SEEDS)
+        result = comp.comp_params(header, netlist, folder, nominal=True)
     except comp.MeasureError as error:
         raise MeasureError(f"comparator: {error}") from None
     return {"offset_pu": result["offset_pu_v"], "offset_pd": result["offset_pd_v"],
@@ -944,10 +1003,9 @@ def measure(header, netlist, folder, corner_name=None):
         codes = (driver["meas_pcode"], driver["meas_ncode"])
         levels = pool.submit(measure_levels, runner, paths, vdd, *codes)
         transient = pool.submit(measure_transient, runner, paths, vdd, *codes)
-        supply = pool.submit(measure_supply_driver, runner, paths, *balance, release_reset())
-        balancer = pool.submit(measure_supply_ibal, runner, paths, *balance)
+        supply = pool.submit(measure_supply, runner, paths, *balance, release_reset())
         levels, transient = levels.result(), transient.result()
-        supply, balancer = supply.result(), balancer.result()
+        supply, own, following = supply.result()
         steps = [step.result() for step in steps]
 
     # comp_params runs its own decks, so it waits for the two slots to clear
@@ -963,8 +1021,9 @@ def measure(header, netlist, folder, corner_name=None):
                 f"rref_scale {params['rref_scale']:g}, temp {params.get('temp', float('nan')):g} C",
                 f"z_pu at ncode {balance[1]} and z_pd at pcode {balance[0]}, "
                 "the replica's balance codes",
-                f"supply currents at the balance codes, driver measured at FFE codes "
-                f"{', '.join(map(str, SUPPLY_FFE))} and the others interpolated",
+                f"supply currents at the balance codes, driver and ibal's copies measured at "
+                f"FFE codes {', '.join(map(str, SUPPLY_FFE))} and the others interpolated, "
+                f"balance units at FFE code {UNIT_FFE}",
                 "comparator offsets and decision time from bench/comp.py" if comparator else
                 "no sa_comp in the netlist: comparator offsets 0 and decision time 0, "
                 "not measured",
@@ -985,11 +1044,10 @@ def measure(header, netlist, folder, corner_name=None):
                 ("cmp_decision", comparator["decision"] if comparator else 0.0)]
     entries += [("tank_l", PACKAGE_L), ("tank_r", PACKAGE_R),
                 ("tank_c", DECAP * params["cap_scale"])]
-    for prefix, (mean, charge, edge_at) in (("drv", supply), ("ibal", balancer)):
-        for index, pattern in enumerate(PATTERNS):
-            entries += [(f"{prefix}_i_{pattern}", mean[:, index]),
-                        (f"{prefix}_q_{pattern}", charge[:, index])]
-        entries.append((f"{prefix}_edge_at", edge_at))
+    for index, history in enumerate(HISTORIES):
+        entries.append((f"drv_shape_{history}", supply[:, index, :].reshape(-1)))
+    for index, pattern in enumerate(PATTERNS):
+        entries.append((f"ibal_unit_{pattern}", np.concatenate((own[index], following[index]))))
     (folder / "params.txt").write_text(format_params(comments, entries))
 
     summary = {"rep_pcode": replica["rep_pd_pcode"], "rep_ncode": replica["rep_ncode"],
@@ -1010,9 +1068,9 @@ def measure(header, netlist, folder, corner_name=None):
     for i, step in enumerate(steps):
         summary[f"step{i}_final_v"] = step[-1]
     for index, pattern in enumerate(PATTERNS):
-        summary[f"drv_i_{pattern}_ffe0_ma"] = supply[0][0, index] * 1e3
-        summary[f"drv_i_{pattern}_ffe8_ma"] = supply[0][8, index] * 1e3
-        summary[f"ibal_i_{pattern}_code7_ma"] = balancer[0][7, index] * 1e3
+        summary[f"drv_i_{pattern}_ffe8_ma"] = supply[8, 2 * index:2 * index + 2].mean() * 1e3
+        summary[f"ibal_own_{pattern}_code7_ma"] = own[index].mean() * 1e3
+        summary[f"ibal_next_{pattern}_code7_ma"] = following[index].mean() * 1e3
     summary["cmp_measured"] = int(comparator is not None)
     if comparator:
         summary["cmp_offset_pu_mv"] = comparator["offset_pu"] * 1e3

@@ -17,22 +17,31 @@ module tank_rn
   timeprecision 1fs;
 
   localparam int PATTERNS  = 4;
-  localparam int IBAL_MAX  = 7;
+  localparam int HISTORIES = 8;
+  localparam int IBAL_UNIT = 7;      // code at which the unit shares were measured
   localparam int SUBSTEPS  = 8;      // integration steps a grid point
 
   // -------------------------------------------------------------------------
   // Package, decoupling and currents
   // -------------------------------------------------------------------------
+  // Every current is a shape on the bit's grid of PHASES points. The driver
+  // and the balancer's data copies draw by the bit's last three transitions,
+  // because the post tap's pre-drivers still charge a bit after its edge.
+  // Balance units of a pattern draw in its bit and in the bit after, in
+  // proportion to the pattern's code, as they conduct 60 to 70 ps after the
+  // data edge.
   real ui, vsup, l_pkg, r_pkg, c_dec;
-  real drv_i     [FFE_CODES][PATTERNS];
-  real drv_q     [FFE_CODES][PATTERNS];
-  real drv_at    [FFE_CODES];
-  real ibal_i    [IBAL_MAX + 1][PATTERNS];
-  real ibal_q    [IBAL_MAX + 1][PATTERNS];
-  real ibal_at   [IBAL_MAX + 1];
+  real drv_shape [FFE_CODES][HISTORIES][PHASES];
+  real unit_own  [PATTERNS][PHASES];
+  real unit_next [PATTERNS][PHASES];
+  real g_load    [FFE_CODES];
 
   function automatic string pattern_name(int p);
     return $sformatf("%0d%0d", p / 2, p % 2);
+  endfunction
+
+  function automatic string history_name(int h);
+    return $sformatf("%0d%0d%0d", h / 4, h / 2 % 2, h % 2);
   endfunction
 
   initial begin
@@ -43,54 +52,42 @@ module tank_rn
     c_dec = param("tank_c");
     if (!(l_pkg > 0.0 && r_pkg > 0.0 && c_dec > 0.0))
       $fatal(1, "tank_rn: tank_l, tank_r and tank_c must be positive");
-    for (int p = 0; p < PATTERNS; p++) begin
-      for (int k = 0; k < FFE_CODES; k++) begin
-        drv_i[k][p] = param({"drv_i_", pattern_name(p)}, k);
-        drv_q[k][p] = param({"drv_q_", pattern_name(p)}, k);
-      end
-      for (int c = 0; c <= IBAL_MAX; c++) begin
-        ibal_i[c][p] = param({"ibal_i_", pattern_name(p)}, c);
-        ibal_q[c][p] = param({"ibal_q_", pattern_name(p)}, c);
-      end
-    end
+    for (int h = 0; h < HISTORIES; h++)
+      for (int k = 0; k < FFE_CODES; k++)
+        for (int j = 0; j < PHASES; j++)
+          drv_shape[k][h][j] = param({"drv_shape_", history_name(h)}, k * PHASES + j);
     for (int k = 0; k < FFE_CODES; k++) begin
-      drv_at[k] = param("drv_edge_at", k);
-      if (!(drv_at[k] > 0.0 && drv_at[k] < ui))
-        $fatal(1, "tank_rn: drv_edge_at %0d = %g s lies outside the bit", k, drv_at[k]);
+      g_load[k] = 0.0;
+      for (int h = 0; h < HISTORIES; h++)
+        for (int j = 0; j < PHASES; j++)
+          g_load[k] += drv_shape[k][h][j] / (HISTORIES * PHASES * vsup);
     end
-    for (int c = 0; c <= IBAL_MAX; c++) begin
-      ibal_at[c] = param("ibal_edge_at", c);
-      if (!(ibal_at[c] > 0.0 && ibal_at[c] < ui))
-        $fatal(1, "tank_rn: ibal_edge_at %0d = %g s lies outside the bit", c, ibal_at[c]);
-    end
+    for (int p = 0; p < PATTERNS; p++)
+      for (int j = 0; j < PHASES; j++) begin
+        unit_own[p][j]  = param({"ibal_unit_", pattern_name(p)}, j);
+        unit_next[p][j] = param({"ibal_unit_", pattern_name(p)}, PHASES + j);
+      end
   end
 
   // -------------------------------------------------------------------------
-  // Load current within a bit
+  // Load current
   // -------------------------------------------------------------------------
-  // A bit of pattern p draws its mean current i_p, of which the edge charge
-  // q_p comes as one pulse centred on the measured edge time, as wide as the
-  // bit allows, so both its mean and its first moment match the transistors.
-  // Each step takes the pulse's exact share of its interval.
-  function automatic real edge_current(real mean, real charge, real at, real t0, real t1);
-    real width = 2.0 * ((at < ui - at) ? at : ui - at);
-    real start = (t0 > at - width / 2.0) ? t0 : at - width / 2.0;
-    real stop  = (t1 < at + width / 2.0) ? t1 : at + width / 2.0;
-    return mean - charge / ui
-         + ((stop > start) ? charge / width * (stop - start) / (t1 - t0) : 0.0);
-  endfunction
-
-  function automatic real load_current(int ffe_code, int pattern, int c, real t0, real t1);
-    return edge_current(drv_i[ffe_code][pattern], drv_q[ffe_code][pattern], drv_at[ffe_code],
-                        t0, t1)
-         + edge_current(ibal_i[c][pattern], ibal_q[c][pattern], ibal_at[c], t0, t1);
+  function automatic real load_current(int ffe_code, int history, int code, int previous_pattern,
+                                       int code_before, int point);
+    return drv_shape[ffe_code][history][point]
+         + real'(code) / IBAL_UNIT * unit_own[history / 2][point]
+         + real'(code_before) / IBAL_UNIT * unit_next[previous_pattern][point];
   endfunction
 
   // -------------------------------------------------------------------------
   // Tank
   // -------------------------------------------------------------------------
   //   L di_pkg/dt = vsup - R i_pkg - v_dec
-  //   C dv_dec/dt = i_pkg - i_load
+  //   C dv_dec/dt = i_pkg - i_load - G (v_dec - vsup)
+  // The driver's legs and pre-drivers draw in proportion to vddd, so the
+  // load also acts as a conductance G, its mean current over vsup, which damps
+  // the tank. G takes the driver's mean at the FFE code only, so that vddd
+  // stays linear in the ibal codes for choose_ibal's superposition.
   // Semi-implicit Euler at ui / 256: the current first, then the voltage
   // from the new current, which keeps the ringing from growing. While held,
   // the tank rests at the bit's mean current.
@@ -98,41 +95,48 @@ module tank_rn
   real  v_dec = 0.0;
   logic previous  = 0;
   logic previous2 = 0;
+  logic previous3 = 0;
+  int   pattern_before = 0;
+  int   code_before    = 0;
 
   always @(posedge bit_clk) begin
     int  ffe_code;
+    int  history;
     int  pattern;
-    int  c;
+    int  code;
     real dt;
-    real drawn;
-    real t0;
     real i;
+    real mean;
 
     ffe_code = $countones(ffe_sel);
-    pattern  = 2 * int'(data != previous) + int'(previous != previous2);
-    c        = int'(ibal_code[3 * pattern +: 3]);
+    history  = 4 * int'(data != previous) + 2 * int'(previous != previous2)
+             + int'(previous2 != previous3);
+    pattern  = history / 2;
+    code     = int'(ibal_code[3 * pattern +: 3]);
     dt       = ui / (PHASES * SUBSTEPS);
 
     if (hold) begin
-      i_pkg = drv_i[ffe_code][pattern] + ibal_i[c][pattern];
-      v_dec = vsup - r_pkg * i_pkg;
+      mean = 0.0;
+      for (int point = 0; point < PHASES; point++)
+        mean += load_current(ffe_code, history, code, pattern_before, code_before, point) / PHASES;
+      v_dec = vsup - r_pkg * mean / (1.0 + r_pkg * g_load[ffe_code]);
+      i_pkg = (vsup - v_dec) / r_pkg;
     end
     for (int point = 0; point < PHASES; point++) begin
-      drawn = 0.0;
-      for (int s = 0; s < SUBSTEPS; s++) begin
-        t0     = (point * SUBSTEPS + s) * dt;
-        i      = load_current(ffe_code, pattern, c, t0, t0 + dt);
-        drawn += i / SUBSTEPS;
-        if (!hold) begin
+      i = load_current(ffe_code, history, code, pattern_before, code_before, point);
+      if (!hold)
+        for (int s = 0; s < SUBSTEPS; s++) begin
           i_pkg = i_pkg + dt / l_pkg * (vsup - r_pkg * i_pkg - v_dec);
-          v_dec = v_dec + dt / c_dec * (i_pkg - i);
+          v_dec = v_dec + dt / c_dec * (i_pkg - i - g_load[ffe_code] * (v_dec - vsup));
         end
-      end
       vddd[point]   <= v_dec;
-      i_load[point] <= drawn;
+      i_load[point] <= i;
     end
-    previous  <= data;
-    previous2 <= previous;
+    previous       <= data;
+    previous2      <= previous;
+    previous3      <= previous2;
+    pattern_before <= pattern;
+    code_before    <= code;
 
     assert (ffe_code < FFE_CODES) else $error("tank_rn: FFE code %0d out of range", ffe_code);
     assert (!$isunknown(ibal_code)) else $error("tank_rn: ibal_code unknown");

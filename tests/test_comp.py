@@ -231,6 +231,62 @@ class Decks(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Nominal mode
+# ---------------------------------------------------------------------------
+
+class Nominal(unittest.TestCase):
+    """comp_params with nominal set, its ngspice steps replaced by known answers."""
+
+    def run_nominal(self, trips, decisions,
+                    netlist_text="Nm1 d g s s nmos_rvt l=21n nfin=2\n"):
+        calls = []
+        saved = (comp.nominal_trips, comp.timing, comp.seed_offsets, comp.history_shifts)
+
+        def timing(runner, paths, vdd, fraction, trip, overdrive, name):
+            calls.append((fraction, trip, overdrive))
+            return decisions[fraction]
+
+        def refused(*args):
+            raise AssertionError("nominal mode ran a mismatch or history search")
+
+        comp.nominal_trips = lambda runner, paths, vdd: list(trips)
+        comp.timing = timing
+        comp.seed_offsets = comp.history_shifts = refused
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                header = Path(folder) / "header.spice"
+                header.write_text(".param vdd=0.7 res_scale=1 cap_scale=1 rref_scale=1\n")
+                netlist = Path(folder) / "netlist.spice"
+                if netlist_text is not None:
+                    netlist.write_text(netlist_text)
+                result = comp.comp_params(header, netlist, Path(folder) / "run", nominal=True)
+        finally:
+            comp.nominal_trips, comp.timing, comp.seed_offsets, comp.history_shifts = saved
+        return result, calls
+
+    def test_known_offsets_and_slower_decision(self):
+        result, calls = self.run_nominal((1.5e-3, -0.4e-3), {0.75: 30e-12, 0.5: 45e-12})
+        self.assertEqual(result["seeds"], 0)
+        self.assertAlmostEqual(result["offset_pu_v"], -1.5e-3)
+        self.assertAlmostEqual(result["offset_pd_v"], 0.4e-3)
+        self.assertAlmostEqual(result["decision_s"], 45e-12)
+        self.assertEqual(calls, [(0.75, 1.5e-3, comp.OVERDRIVES[0]),
+                                 (0.5, -0.4e-3, comp.OVERDRIVES[0])])
+
+    def test_slower_decision_in_both_orders(self):
+        result, _ = self.run_nominal((0.0, 0.0), {0.75: 60e-12, 0.5: 30e-12})
+        self.assertAlmostEqual(result["decision_s"], 60e-12)
+        self.assertAlmostEqual(result["decision_pd_s"], 30e-12)
+
+    def test_missing_or_garbled_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_nominal((0.0, 0.0), {0.75: 1e-12, 0.5: 1e-12}, netlist_text=None)
+        with self.assertRaises(MeasureError):
+            self.run_nominal((0.0, 0.0), {0.75: 1e-12, 0.5: 1e-12},
+                             netlist_text="no cells here\n")
+
+
+# ---------------------------------------------------------------------------
 # Transistors, short runs
 # ---------------------------------------------------------------------------
 

@@ -245,76 +245,158 @@ class EdgeTest(unittest.TestCase):
 # Supply current of each bit pattern
 # ---------------------------------------------------------------------------
 
-def pattern_current(bits, measured, levels, charges, at, step=0.125e-12):
-    """A current that holds levels[p] in every measured bit of pattern p,
-    with charges[p] above it in a triangle centred at `at` into the bit;
-    every other bit holds 1 mA. Windows start at 0."""
+def ramp(start, stop, time, bit_start):
+    """start at the bit's start, rising linearly to stop at its end."""
+    return start + (stop - start) * (time - bit_start) / measure.UI
+
+
+def parts(start, stop):
+    """Means of that ramp over SHAPE equal parts of the bit."""
+    return start + (stop - start) * (np.arange(measure.SHAPE) + 0.5) / measure.SHAPE
+
+
+def history_current(bits, measured, levels, step=0.125e-12):
+    """A current that ramps from levels[h][0] to levels[h][1] over every
+    measured bit of history h; every other bit holds 1 mA. Windows start at 0."""
     time = np.arange(0.0, (len(bits) + 1) * measure.UI, step)
     current = np.full_like(time, 1e-3)
-    half = 8e-12
     for _, n in measured:
-        pattern = measure.pattern_of(bits, n)
         start = n * measure.UI
         inside = (time >= start) & (time < start + measure.UI)
-        offset = time - start - at
-        triangle = np.clip(1 - np.abs(offset) / half, 0, None) / half
-        current[inside] = levels[pattern] + charges[pattern] * triangle[inside]
+        history = measure.history_of(measure.padded(bits), n + 3)
+        current[inside] = ramp(*levels[history], time[inside], start)
+    return time, current
+
+
+def unit_current(bits, own, following, step=0.125e-12):
+    """2 mA everywhere, plus the ramp own[p] over every bit of pattern p and
+    the ramp following[p] over the bit after it, in the segments that hold
+    pattern p as supply_segments() places them."""
+    segments = measure.supply_segments()
+    time = np.arange(0.0, (len(bits) + 1) * measure.UI, step)
+    current = np.full_like(time, 2e-3)
+    length = measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)
+    history = measure.padded(bits)
+    for n in range(len(bits)):
+        start = n * measure.UI
+        inside = (time >= start) & (time < start + measure.UI)
+        for pattern in segments[n // length][1]:
+            if measure.pattern_of(history, n + 3) == pattern:
+                current[inside] += ramp(*own[pattern], time[inside], start)
+            if measure.pattern_of(history, n + 2) == pattern:
+                current[inside] += ramp(*following[pattern], time[inside], start)
     return time, current
 
 
 class SupplyTest(unittest.TestCase):
 
-    def test_pattern_of(self):
+    def test_pattern_and_history(self):
         bits = [0, 0, 1, 1, 0, 1, 0, 0]
         self.assertEqual([measure.pattern_of(bits, n) for n in range(2, 8)],
                          [2, 1, 2, 3, 3, 1])
+        self.assertEqual([measure.history_of(bits, n) for n in range(3, 8)],
+                         [2, 5, 6, 7, 3])
         with self.assertRaises(MeasureError):
             measure.pattern_of(bits, 1)
+        with self.assertRaises(MeasureError):
+            measure.history_of(bits, 2)
 
-    def test_every_pattern_twice_in_each_segment(self):
+    def test_every_history_once_in_each_segment(self):
         bits, measured = measure.supply_bits(3)
-        self.assertEqual(len(bits), 3 * (measure.SUPPLY_SETTLE + len(measure.DE_BRUIJN)))
+        self.assertEqual(len(bits), 3 * (measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)))
         for segment in range(3):
-            found = sorted((measure.pattern_of(bits, n), bits[n])
+            found = sorted(measure.history_of(measure.padded(bits), n + 3)
                            for s, n in measured if s == segment)
-            self.assertEqual(found, [(p, b) for p in range(4) for b in (0, 1)])
+            self.assertEqual(found, list(range(8)))
         # the data stays steady across every code change
-        length = measure.SUPPLY_SETTLE + len(measure.DE_BRUIJN)
+        length = measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)
         for segment in range(1, 3):
             start = segment * length
             self.assertEqual(len(set(bits[start - 1:start + measure.SUPPLY_SETTLE])), 1)
 
-    def test_means_charges_and_edge_time(self):
+    def test_history_shapes(self):
         bits, measured = measure.supply_bits(2)
-        levels = [5.0e-3, 4.0e-3, 6.0e-3, 5.5e-3]
-        extra = [0.0, 30e-15, 60e-15, 45e-15]
-        time, current = pattern_current(bits, measured, levels, extra, 25e-12)
-        mean, charge, at = measure.pattern_currents(time, current, bits, measured, 0.0, 2)
-        expected = [level + q / measure.UI for level, q in zip(levels, extra)]
-        np.testing.assert_allclose(mean, [expected] * 2, rtol=2e-3)
-        np.testing.assert_allclose(charge, [[(m - expected[0]) * measure.UI for m in expected]]
-                                   * 2, rtol=0, atol=0.5e-15)
-        self.assertLess(charge[0, 1], 0)
-        self.assertGreater(charge[0, 2], charge[0, 3])
-        # patterns 10 and 11 sit 1 mA and 0.5 mA above 00, and carry their
-        # triangles at 25 ps; the edge time weighs both by |i - i00|
-        level_part = (1.0e-3 + 0.5e-3) * measure.UI * measure.UI / 2
-        pulse_part = (60e-15 + 45e-15) * 25e-12
-        weight = (1.0e-3 + 0.5e-3) * measure.UI + 105e-15
-        np.testing.assert_allclose(at, (level_part + pulse_part) / weight, rtol=2e-3)
+        levels = [(5.0e-3 + 0.1e-3 * h, 5.0e-3 - 0.2e-3 * h) for h in range(8)]
+        time, current = history_current(bits, measured, levels)
+        shapes = measure.history_shapes(time, current, bits, measured, 0.0, 2)
+        self.assertEqual(shapes.shape, (2, 8, measure.SHAPE))
+        # the first and last parts see half a sample of the neighbouring bit
+        expected = np.array([parts(*level) for level in levels])
+        np.testing.assert_allclose(shapes[:, :, 1:-1], [expected[:, 1:-1]] * 2, rtol=0,
+                                   atol=1e-9)
+        self.assertGreater(shapes[0, 7, 1], shapes[0, 7, -2] + 1.5e-3)
 
-    def test_missing_pattern_and_short_run_fail(self):
+    def test_missing_history_and_short_run_fail(self):
         bits, measured = measure.supply_bits(1)
-        time, current = pattern_current(bits, measured, [1e-3] * 4, [0.0] * 4, 20e-12)
-        with self.assertRaisesRegex(MeasureError, "no bit of pattern"):
-            measure.pattern_currents(time, current, bits,
-                                     [(s, n) for s, n in measured
-                                      if measure.pattern_of(bits, n) != 3], 0.0, 1)
+        time, current = history_current(bits, measured, [(1e-3, 1e-3)] * 8)
+        with self.assertRaisesRegex(MeasureError, "no bit of history 101"):
+            measure.history_shapes(time, current, bits,
+                                   [(s, n) for s, n in measured
+                                    if measure.history_of(measure.padded(bits), n + 3) != 5],
+                                   0.0, 1)
         with self.assertRaisesRegex(MeasureError, "outside"):
-            measure.pattern_currents(time[: len(time) // 2], current[: len(time) // 2], bits,
-                                     measured, 0.0, 1)
-        with self.assertRaisesRegex(MeasureError, "no edge"):
-            measure.pattern_currents(time, current, bits, measured, 0.0, 1)
+            measure.history_shapes(time[: len(time) // 2], current[: len(time) // 2], bits,
+                                   measured, 0.0, 1)
+        current[5] = np.nan
+        with self.assertRaisesRegex(MeasureError, "nan"):
+            measure.history_shapes(time, current, bits, measured, 0.0, 1)
+
+    def unit_case(self):
+        segments = measure.supply_segments()
+        bits, measured = measure.supply_bits(len(segments))
+        own = [(0.3e-3, 0.3e-3 + 0.2e-3 * p) for p in range(4)]
+        following = [(0.9e-3 + 0.1e-3 * p, 0.5e-3) for p in range(4)]
+        time, current = unit_current(bits, own, following)
+        base = segments.index((measure.UNIT_FFE, ()))
+        units = {index: patterns for index, (_, patterns) in enumerate(segments) if patterns}
+        return time, current, bits, measured, base, units, own, following
+
+    def test_unit_shares_split_own_and_next_bit(self):
+        time, current, bits, measured, base, units, own, following = self.unit_case()
+        found_own, found_next = measure.unit_shares(time, current, bits, measured, 0.0, base,
+                                                    units)
+        own_parts = np.array([parts(*share) for share in own])
+        next_parts = np.array([parts(*share) for share in following])
+        np.testing.assert_allclose(found_own[:, 1:-1], own_parts[:, 1:-1], rtol=0, atol=1e-9)
+        np.testing.assert_allclose(found_next[:, 1:-1], next_parts[:, 1:-1], rtol=0, atol=1e-9)
+        # a share booked to the wrong bit would be 0.4 mA off at the start
+        self.assertGreater(np.abs(own_parts - next_parts)[:, 1].min(), 0.4e-3)
+
+    def test_unit_shares_need_every_segment(self):
+        time, current, bits, measured, base, units, _, _ = self.unit_case()
+        second = sorted(units)[1]
+        with self.assertRaisesRegex(MeasureError, "no measured bit"):
+            measure.unit_shares(time, current, bits, [(s, n) for s, n in measured
+                                                      if s != second], 0.0, base, units)
+        with self.assertRaisesRegex(MeasureError, "bits against"):
+            measure.unit_shares(time, current, bits, measured[:-1], 0.0, base, units)
+        with self.assertRaisesRegex(MeasureError, "every pattern once"):
+            measure.unit_shares(time, current, bits, measured, 0.0, base,
+                                {**units, second: units[sorted(units)[0]]})
+        current[100] = np.inf
+        with self.assertRaisesRegex(MeasureError, "nan or inf"):
+            measure.unit_shares(time, current, bits, measured, 0.0, base, units)
+
+    def test_supply_deck_segments(self):
+        segments = measure.supply_segments()
+        self.assertEqual(segments[:len(measure.SUPPLY_FFE)],
+                         [(code, ()) for code in measure.SUPPLY_FFE])
+        self.assertEqual(sorted(p for _, pair in segments for p in pair), [0, 1, 2, 3])
+        paths = {"header": Path("h.spice"), "netlist": CASES / "model_balancer_cells.sp"}
+        deck = measure.deck_supply(paths, 10, 12, (0, 1, 2, 3), CASES / "model_balancer_top.sp")
+        self.assertIn("bmb", deck)          # every copy, dummy loads too
+        self.assertIn("Xibal gm gp gn2", deck)
+        self.assertEqual(sum(line.endswith(" vbuf 0 muxbuf") for line in deck.splitlines()), 5)
+        # pattern 10's bit 0 switches on in its pair's segment and off after it
+        line = next(line for line in deck.splitlines() if line.startswith("Vc10_0 "))
+        length = (measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)) * measure.UI
+        segment = next(index for index, (_, pair) in enumerate(segments) if 2 in pair)
+        on = measure.SUPPLY_START + segment * length + measure.SUPPLY_LEAD
+        numbers = line[line.index("(") + 1:-1].replace("{vdd}", "1").split()
+        points = np.array(numbers, dtype=float).reshape(-1, 2)
+        self.assertAlmostEqual(points[1, 0], on, delta=0.1e-12)
+        self.assertEqual(list(points[:, 1]), [0, 0, 1] if segment == len(segments) - 1
+                         else [0, 0, 1, 1, 0])
 
     def test_fill_codes(self):
         codes = measure.SUPPLY_FFE
@@ -442,13 +524,13 @@ class OutputTest(unittest.TestCase):
             self.run_fake(script, lambda runner, paths: measure.measure_replica(runner, paths, 0.7))
 
     def test_garbled_supply_output_fails(self):
-        script = "printf '0.0 5e-3\\n1e-12 ****\\n' > supply_driver.txt\n"
+        script = "printf '0.0 5e-3\\n1e-12 ****\\n' > supply.txt\n"
         with self.assertRaisesRegex(MeasureError, "not numeric"):
-            self.run_fake(script, lambda runner, paths: measure.measure_supply(
-                runner, "supply_driver", "* deck\n", 1))
+            self.run_fake(script, lambda runner, paths: measure.supply_run(
+                runner, "supply", "* deck\n"))
         with self.assertRaisesRegex(MeasureError, "no output"):
-            self.run_fake("exit 0\n", lambda runner, paths: measure.measure_supply(
-                runner, "supply_ibal", "* deck\n", 1))
+            self.run_fake("exit 0\n", lambda runner, paths: measure.supply_run(
+                runner, "supply", "* deck\n"))
 
     def test_command_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -44,21 +44,26 @@ TANK_C = 10e-12
 PATTERN_NAMES = ("00", "01", "10", "11")
 
 
-def tank_lines(drv_i=None, drv_q=None, drv_at=UI / 2, ibal_i=None, ibal_q=None,
-               ibal_at=UI / 2):
-    """Supply entries; drv_i[k][p] and ibal_i[c][p] in A, charges in C."""
-    drv_i = drv_i or [[5e-3] * 4 for _ in range(9)]
-    drv_q = drv_q or [[0.0] * 4 for _ in range(9)]
-    ibal_i = ibal_i or [[0.0] * 4 for _ in range(8)]
-    ibal_q = ibal_q or [[0.0] * 4 for _ in range(8)]
+HISTORY_NAMES = ("000", "001", "010", "011", "100", "101", "110", "111")
+
+
+def tank_lines(drv=None, own=None, following=None):
+    """Supply entries in A: drv[k][h] for FFE code k and history h, own[p] and
+    following[p] for pattern p at code 7, each a value or PHASES values."""
+    drv = drv or [[5e-3] * 8 for _ in range(9)]
+    own = own or [0.0] * 4
+    following = following or [0.0] * 4
+
+    def points(value):
+        return [float(x) for x in np.broadcast_to(np.asarray(value, dtype=float), (PHASES,))]
+
     lines = [f"tank_l 0 {TANK_L!r}", f"tank_r 0 {TANK_R!r}", f"tank_c 0 {TANK_C!r}"]
+    for h, name in enumerate(HISTORY_NAMES):
+        lines += [f"drv_shape_{name} {k * PHASES + j} {value!r}"
+                  for k in range(9) for j, value in enumerate(points(drv[k][h]))]
     for p, name in enumerate(PATTERN_NAMES):
-        lines += [f"drv_i_{name} {k} {drv_i[k][p]!r}" for k in range(9)]
-        lines += [f"drv_q_{name} {k} {drv_q[k][p]!r}" for k in range(9)]
-        lines += [f"ibal_i_{name} {c} {ibal_i[c][p]!r}" for c in range(8)]
-        lines += [f"ibal_q_{name} {c} {ibal_q[c][p]!r}" for c in range(8)]
-    lines += [f"drv_edge_at {k} {drv_at!r}" for k in range(9)]
-    lines += [f"ibal_edge_at {c} {ibal_at!r}" for c in range(8)]
+        lines += [f"ibal_unit_{name} {j} {value!r}"
+                  for j, value in enumerate(points(own[p]) + points(following[p]))]
     return lines
 
 
@@ -314,14 +319,17 @@ class ParamsReader(unittest.TestCase):
 # Supply tank
 # ---------------------------------------------------------------------------
 
-def tank_step(t, current, l=TANK_L, r=TANK_R, c=TANK_C):
-    """vddd drop after a load current step at t = 0, the tank at rest before:
-    I (R + e^-at (-R cos wt + (1/C - a R) / w sin wt))."""
-    alpha = r / (2 * l)
-    omega = np.sqrt(1 / (l * c) - alpha ** 2)
-    ring = np.exp(-alpha * t) * (-r * np.cos(omega * t)
-                                 + (1 / c - alpha * r) / omega * np.sin(omega * t))
-    return current * (r + ring)
+def tank_step(t, current, l=TANK_L, r=TANK_R, c=TANK_C, g=None):
+    """vddd drop after a load current step at t = 0, the tank at rest before,
+    with the load's conductance g (current / 0.7 V unless given) switched on
+    with the step: u_f + e^-at (-u_f cos wt + (I/C - a u_f) / w sin wt)."""
+    g = current / 0.7 if g is None else g
+    alpha = r / (2 * l) + g / (2 * c)
+    omega = np.sqrt((1 + g * r) / (l * c) - alpha ** 2)
+    final = current * r / (1 + g * r)
+    ring = np.exp(-alpha * t) * (-final * np.cos(omega * t)
+                                 + (current / c - alpha * final) / omega * np.sin(omega * t))
+    return final + ring
 
 
 def run_tank(name, lines, rows):
@@ -344,11 +352,10 @@ class Tank(unittest.TestCase):
     BITS = 80
 
     def step_run(self, name):
-        drv_i = [[0.0] * 4] + [[self.STEP] * 4] + [[0.0] * 4] * 7
+        drv = [[0.0] * 8] + [[self.STEP] * 8] + [[0.0] * 8] * 7
         rows = [(1, 1, 0, 0, 0, 0, 0)] * 3 + [(0, 1, 0, 0, 0, 0, 0)]
         rows += [(0, 1, 1, 0, 0, 0, 0)] * self.BITS
-        vddd, _ = run_tank(name, params_lines()[:-len(tank_lines())] + tank_lines(drv_i=drv_i),
-                           rows)
+        vddd, _ = run_tank(name, params_lines()[:-len(tank_lines())] + tank_lines(drv=drv), rows)
         drop = 0.7 - vddd[4:].reshape(-1)
         t = (np.arange(len(drop)) + 1) * DT
         return t, drop
@@ -358,7 +365,7 @@ class Tank(unittest.TestCase):
         scale = self.STEP * np.sqrt(TANK_L / TANK_C)
         np.testing.assert_allclose(drop, tank_step(t, self.STEP), rtol=0, atol=0.003 * scale)
         self.assertAlmostEqual(drop[-1], self.STEP * TANK_R, delta=0.05 * self.STEP * TANK_R)
-        for wrong in ({"l": 2 * TANK_L}, {"c": 2 * TANK_C}, {"r": 2 * TANK_R}):
+        for wrong in ({"l": 2 * TANK_L}, {"c": 2 * TANK_C}, {"r": 2 * TANK_R}, {"g": 0.0}):
             with self.subTest(wrong=wrong):
                 error = np.abs(drop - tank_step(t, self.STEP, **wrong)).max()
                 self.assertGreater(error, 0.03 * scale)
@@ -369,42 +376,42 @@ class Tank(unittest.TestCase):
         rising = np.flatnonzero((ring[:-1] < 0) & (ring[1:] >= 0))
         times = t[rising] - ring[rising] * DT / (ring[rising + 1] - ring[rising])
         period = np.mean(np.diff(times))
-        alpha = TANK_R / (2 * TANK_L)
-        omega = np.sqrt(1 / (TANK_L * TANK_C) - alpha ** 2)
+        g = self.STEP / 0.7
+        alpha = TANK_R / (2 * TANK_L) + g / (2 * TANK_C)
+        omega = np.sqrt((1 + g * TANK_R) / (TANK_L * TANK_C) - alpha ** 2)
         self.assertAlmostEqual(period, 2 * np.pi / omega, delta=0.005 * 2 * np.pi / omega)
         peaks = [ring[a:b].max() for a, b in zip(rising[:-1], rising[1:])]
         decay = np.log(peaks[0] / peaks[2]) / (2 * period)
         self.assertAlmostEqual(decay, alpha, delta=0.03 * alpha)
 
-    def test_edge_charge_sits_at_the_edge_time(self):
-        # Pattern 10 carries 20 fC over the 00 current, centred 20 ps into
-        # the bit; the pulse is then 40 ps wide.
-        charge, at = 20e-15, 20e-12
-        drv_i = [[2e-3, 2e-3, 2e-3 + charge / UI, 2e-3]] * 9
-        drv_q = [[0.0, 0.0, charge, 0.0]] * 9
-        rows = [(1, 0, 0, 0, 0, 0, 0)] * 3 + [(0, 1, 0, 0, 0, 0, 0), (0, 1, 0, 0, 0, 0, 0)]
-        _, load = run_tank("edge", params_lines()[:-len(tank_lines())]
-                           + tank_lines(drv_i=drv_i, drv_q=drv_q, drv_at=at), rows)
-        pulse, steady = load[3] - 2e-3, load[4] - 2e-3
-        centre = (np.arange(PHASES) + 0.5) * DT
-        self.assertAlmostEqual(pulse.sum() * DT, charge, delta=1e-4 * charge)
-        self.assertAlmostEqual((pulse * centre).sum() / pulse.sum(), at, delta=0.05e-12)
-        self.assertAlmostEqual(pulse[:20].min(), charge / (2 * at), delta=1e-9)
-        self.assertLess(np.abs(pulse[21:]).max(), 1e-12)
-        self.assertLess(np.abs(steady).max(), 1e-12)
+    def test_driver_shape_of_the_history(self):
+        # History 101 carries a 2 mA pulse over grid points 3 to 6 and 100 a
+        # 1 mA one over points 20 to 23; every other history draws 2 mA flat.
+        # The bits 0 0 0 1 1 0 1 end with histories 100, 010, 101, 110.
+        drv = [[2e-3] * 8 for _ in range(9)]
+        pulse = np.full(PHASES, 2e-3)
+        pulse[3:7] += 2e-3
+        late = np.full(PHASES, 2e-3)
+        late[20:24] += 1e-3
+        for k in range(9):
+            drv[k][5], drv[k][4] = list(pulse), list(late)
+        rows = [(1, 0, 0, 0, 0, 0, 0)] * 3 + [(0, bit, 0, 0, 0, 0, 0) for bit in (1, 1, 0, 1)]
+        _, load = run_tank("history", params_lines()[:-len(tank_lines())] + tank_lines(drv=drv),
+                           rows)
+        np.testing.assert_allclose(load[3:], [late, np.full(PHASES, 2e-3), pulse,
+                                              np.full(PHASES, 2e-3)], rtol=0, atol=1e-12)
 
-    def test_ibal_code_of_the_bit_pattern(self):
-        # Only pattern 10 at code 5 draws, 1.5 mA; the table gives 10 code 5
-        # and 01 code 2, and the bits run 0 0 1 1 0.
-        ibal_i = [[0.0] * 4 for _ in range(8)]
-        ibal_i[5][2] = 1.5e-3
-        ibal_i[2][1] = 0.7e-3
+    def test_ibal_units_in_their_bit_and_the_next(self):
+        # Pattern 10 at code 5 and 01 at code 2 of 7. At code 7, 10 draws 1.4
+        # mA in its bit and 0.7 mA in the next, 01 0.7 mA and 0.35 mA. The
+        # bits 0 1 1 0 are of patterns 00, 10, 01 and 10.
         lines = params_lines()[:-len(tank_lines())] + tank_lines(
-            drv_i=[[1e-3] * 4] * 9, ibal_i=ibal_i)
+            drv=[[1e-3] * 8] * 9, own=[0.0, 0.7e-3, 1.4e-3, 0.0],
+            following=[0.0, 0.35e-3, 0.7e-3, 0.0])
         rows = [(1, 0, 0, 0, 2, 5, 0)] * 3 + [(0, bit, 0, 0, 2, 5, 0) for bit in (0, 1, 1, 0)]
         _, load = run_tank("ibal", lines, rows)
         means = load[3:].mean(axis=1)
-        np.testing.assert_allclose(means, [1e-3, 2.5e-3, 1.7e-3, 2.5e-3], rtol=0, atol=1e-9)
+        np.testing.assert_allclose(means, [1e-3, 2.0e-3, 1.7e-3, 2.1e-3], rtol=0, atol=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -503,11 +510,12 @@ class IbalChoice(unittest.TestCase):
     def test_model_bounce_superposes(self):
         folder = FOLDER / "superpose"
         folder.mkdir(exist_ok=True)
-        drv_i = [[4e-3, 3e-3, 6e-3, 5e-3]] * 9
-        ibal_i = [[0.3e-3 * c, 0.25e-3 * c, 0.2e-3 * c, 0.1e-3 * c] for c in range(8)]
-        ibal_q = [[0.0, 2e-15 * c, -3e-15 * c, 1e-15 * c] for c in range(8)]
+        drv = [[4e-3, 4.5e-3, 3e-3, 3.2e-3, 6e-3, 6.5e-3, 5e-3, 5.1e-3]] * 9
+        ramp = np.linspace(0.0, 1.0, PHASES)
+        own = [2.1e-3 * ramp, 1.75e-3 * (1 - ramp), 1.4e-3 * ramp, 0.7e-3]
+        following = [0.7e-3 * (1 - ramp), 0.5e-3, 1.0e-3 * ramp, 0.2e-3 * (1 - ramp)]
         params = write_params(folder, "params.txt", params_lines()[:-len(tank_lines())]
-                              + tank_lines(drv_i=drv_i, ibal_i=ibal_i, ibal_q=ibal_q))
+                              + tank_lines(drv=drv, own=own, following=following))
         runs = [(8, 0, 0, 0, 0), (8, 3, 0, 0, 0), (8, 0, 5, 0, 0), (8, 0, 0, 7, 0),
                 (8, 0, 0, 0, 2), (8, 3, 5, 7, 2)]
         pp, waves = model_run.bounce(folder, params, runs, executable=MODEL)

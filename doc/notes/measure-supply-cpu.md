@@ -9,3 +9,9 @@ the three nearest measured codes. Checked against the full run at tt, that fill 
 corner.
 
 Shown by build/run/model/proto (tt) and build/run/model/choose_ibal/measure (every corner).
+
+The two supply runs have since become one (measure-supply-loading), which takes 112 to 148 CPU s
+a corner. The comparator step now runs comp_params in its nominal mode (offsets and decision time
+without mismatch seeds), 4 to 9 CPU s against 38 to 59 s with two seeds. The whole of measure.py
+then took 199 to 262 CPU s a corner (build/run/model2/choose_ibal/measure), against 241 to
+298 s before (build/run/model/choose_ibal/measure), on a shared machine in both cases.
