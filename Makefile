@@ -26,8 +26,7 @@ logic: setup
 	$(PYTHON) bench/logic.py
 
 # unit tests, then the sign-off run
-test: setup
-	$(MAKE) -j2 unit signoff
+test: setup unit signoff
 
 # unit test modules side by side; any failure fails the target
 unit:

@@ -21,8 +21,8 @@ import eye      # noqa: E402
 
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
-BUILD_TIMEOUT = 900         # s
-RUN_TIMEOUT = 600           # s
+BUILD_TIMEOUT = 2700        # s, a guard: eight corners build at once in CI
+RUN_TIMEOUT = 1800          # s, a guard
 JOBS = 2
 
 TRAIN_FIGURES = ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "cursor_ui", "bits", "errors",

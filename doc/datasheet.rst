@@ -337,3 +337,115 @@ encoded as shown in the following table.
    * - 5
      - calibration time-out
      - A search did not finish within its time-out.
+
+The current-balance table is not held in the logic's reset values. The host writes it into
+IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all five corners
+(section 6). The model bench and the lane load it the same way, through the registers.
+
+4. Characteristics
+==================
+
+The figures below come from the CI run of section 9, `signoff run signoff/gert.toml` on a fresh
+clone of commit @@COMMIT@@, at the five corners of the locked table (tt at 0.70 V and 25 C; ss at
+0.665 V and 105 C or 0 C; ff at 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times
+at ff). Schematic means the transistor netlist of spice/ with estimated wire loads, not an
+extracted layout. The following table gives every locked row and the project's own rows, the
+worst value at each corner.
+
+@@ROWS@@
+
+The lane compares 254 bits of PRBS7 after the measured latency and two tank time constants. A
+run of this length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
+noise at the far end and 1.0 ps rms of Gaussian jitter at the sampling phase, seeded, and its
+comparator has a stated 0.5 mV offset and 0.2 mV rms of noise on top of the offset and decision
+time measured on sa_comp at the corner.
+
+.. image:: img/eye_tt.png
+.. image:: img/eye_ss_hot.png
+
+The eyes above are the CI run's lane at tt and ss_hot (schematic). doc/img/channel_loss.png
+plots the channel's loss, 14.00 dB at 8 GHz for the ladder alone and 14.55 dB pad to pad
+(schematic, ngspice AC in tests/test_channel.py).
+
+5. Calibration
+==============
+
+The calibration bench runs the zcal RTL inside the ngspice transient (d_cosim with Icarus)
+against the transistor replica and sa_comp, with the bench's 1 % reference of 600 ohm times
+rref_scale. Every FinFET carries a threshold offset of 31 mV / sqrt(nfin), drawn with a fixed
+seed, and 16 seeds run at every corner. The whole driver is then measured at the codes found,
+with the same seed's offsets, at its DC output level into 100 ohm. The following table gives the
+figures of the CI run (schematic).
+
+@@CAL@@
+
+z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
+pull-down, of each pad's side in both data states. The small-signal impedance is higher because
+a leg's FET is in triode. sa_comp is a StrongARM latch behind two resistor-loaded preamplifiers,
+with a NOR latch on its outputs. Its offset is measured over 32 seeds at both common modes of the
+search (3 vdd/4 and vdd/2) by a bisection that the comparator itself decides.
+
+6. Orderly Turn-On and Supply
+=============================
+
+The four groups are released in the order 0, 1, 2, 3 by the pre-driver loads under release codes
+0, 1, 2 and 3 (RELEASE reset value 0xE4). The release bench steps each group alone, on the main
+tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and takes the 50 %
+crossing of each group's step at the pad. The following table gives its figures (schematic, CI
+run).
+
+@@RELEASE@@
+
+The supply bounce is the 2.6 to 3.2 GHz tank of the package and the decoupling, driven by the
+pattern current. The current balancer ibal draws a coded current for each pattern of (transition
+now, transition one bit earlier). Its units are pull-up and pull-down leg halves in series,
+trimmed by pcode and ncode, so their current tracks the calibrated driver (0.294 to 0.317 mA a
+unit over the corners, bench/ibal_tb.sp and doc/notes/ibal-tracking.md). The model chose one
+table for all five corners (model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds
+codes 0, 1, 0 and 1 for patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
+through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through
+0.3 nH and 0.5 ohm onto the decoupling. The following table gives its figures (schematic, CI
+run).
+
+@@BOUNCE@@
+
+Releasing every group at once changes the bounce by little, because the decoupling takes the edge
+charge and the bounce is the tank driven by the pattern current. The release order shows at the
+pad and in the eye rather than on the supply. The following table compares the lane at tt with
+the release codes and with every group released at once, both run at commit fa4e520 outside the
+sign-off (`python3 bench/lane.py lane --corner tt FOLDER [--release 0,0,0,0]`, schematic).
+
+@@TURNON@@
+
+The driver has no idle state yet, so the idle-exit transient is not measured (section 10).
+
+7. Doubled Wire Loads
+=====================
+
+ASAP7's analog devices are not drawn, so extraction is replaced by doubling every wire load
+(wire_scale 2). The following table gives how the far-end eye and the return loss move from
+wire_scale 1 to 2 at each corner (schematic).
+
+@@WIRE@@
+
+8. Energy
+=========
+
+Energy is taken from the ideal vdd and vddd supplies over the compared bits of the lane, from the
+8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
+the CI run (schematic).
+
+@@ENERGY@@
+
+9. Verification
+===============
+
+@@CI@@
+
+10. Open Items
+==============
+
+signoff/pending lists every row and part that is not met or not built, with its reason and best
+figure. The following table gives them at the time of the CI run.
+
+@@OPEN@@
