@@ -345,14 +345,182 @@ IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all
 4. Characteristics
 ==================
 
-The figures below come from the CI run of section 9, `signoff run signoff/gert.toml` on a fresh
-clone of commit @@COMMIT@@, at the five corners of the locked table (tt at 0.70 V and 25 C; ss at
-0.665 V and 105 C or 0 C; ff at 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times
-at ff). Schematic means the transistor netlist of spice/ with estimated wire loads, not an
-extracted layout. The following table gives every locked row and the project's own rows, the
-worst value at each corner.
+The block figures below come from the block benches run one corner at a time with
+`signoff sim signoff/gert.toml BENCH --corner CORNER` (or the same script standalone) on the
+work tree of this issue, before commit a7ac72a, at the five corners of the locked table (tt at
+0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at 0.735 V and 105 C or 0 C; passives 1.2
+times at ss and 0.8 times at ff). The lane figures at tt and the fast corners come from runs of
+`bench/lane.py` at commit fa4e520, and those at the slow corners from the CI run of the previous
+issue (commit 6c39339), because the CI run of section 9 had not finished when this was written.
+Schematic means the transistor netlist of spice/ with estimated wire loads, not an extracted
+layout. The following table gives the rows of the block benches, the worst value at each corner.
 
-@@ROWS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Source
+   * - Impedance after calibration, 16 seeds (45 to 55 ohm)
+     - 49.93 to 50.89
+     - 50.13 to 51.38
+     - 50.08 to 51.59
+     - 49.02 to 51.13
+     - 49.61 to 51.02
+     - schematic, cal
+   * - Seeds run (16 or more)
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - schematic, cal
+   * - Return loss to 8 GHz (8 dB or more)
+     - 9.17
+     - 9.39
+     - 9.06
+     - 9.58
+     - 8.81
+     - schematic, rl
+   * - Return loss, wire loads doubled (8 dB, stretch)
+     - 9.06
+     - 9.31
+     - 8.97
+     - 9.44
+     - 8.68
+     - schematic, rl
+   * - De-emphasis at code 8 (6 dB or more)
+     - 6.97
+     - 7.55
+     - 7.40
+     - 6.71
+     - 6.20
+     - schematic, deemph
+   * - Largest de-emphasis step (1.2 dB or less)
+     - 0.914
+     - 0.971
+     - 0.959
+     - 0.899
+     - 0.823
+     - schematic, deemph
+   * - De-emphasis at code 0 (within 0.1 dB)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - schematic, deemph
+   * - Release spread at the pad (4 to 12.5 ps)
+     - 8.52
+     - 10.42
+     - 9.85
+     - 7.22
+     - 7.01
+     - schematic, release
+   * - Least gap between groups in order (1 ps or more)
+     - 2.36
+     - 3.07
+     - 2.87
+     - 1.97
+     - 1.94
+     - schematic, release
+   * - Supply bounce, PRBS7 at code 8 (40 mVpp or less)
+     - 15.27 (entry 0,1,0,2)
+     - not a row here
+     - not a row here
+     - 15.77 (entry 0,1,0,2)
+     - 16.66
+     - schematic, bounce
+   * - Comparator offset sigma, 32 seeds (1.0 mV or less, own row)
+     - 0.648
+     - 0.685
+     - 0.669
+     - 0.695
+     - 0.637
+     - schematic, comp
+   * - Comparator decision at 0.1 mV (2000 ps or less, own row)
+     - 125.1
+     - 175.3
+     - 165.6
+     - 115.4
+     - 96.5
+     - schematic, comp
+   * - Code sweep monotonic (own row)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic, cal
+   * - Largest code step, mean steps (1.5 or less, own row)
+     - 2.97
+     - 2.55
+     - 2.88
+     - 2.85
+     - 3.10
+     - schematic, cal; not met
+
+The return-loss and de-emphasis figures were taken before the pre-driver's release loads moved
+from 14 and 28 fins to 12 and 23 fins. The bounce at ff_cold is the model's table (code 8 entry
+0, 1, 0, 1); the figures at tt and ff_hot were taken with the entry 0, 1, 0, 2 found on
+transistors, which the model's table replaced (the transistor superposition puts 0, 1, 0, 1 at
+16.83 mVpp at ff_hot). The following table gives the lane's figures (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Bit errors of 254 compared
+     - 0
+     - 0
+     - 0
+     - 0 (wire 2x)
+     - 0 (wire 2x)
+   * - Far-end eye height (mVppd)
+     - 118.73
+     - 108.50
+     - 110.54
+     - 123.15 (wire 2x)
+     - 113.24 (wire 2x)
+   * - Far-end eye width (UI)
+     - 0.788
+     - 0.768
+     - 0.772
+     - 0.784 (wire 2x)
+     - 0.784 (wire 2x)
+   * - Pattern jitter at dm (ps pp)
+     - 3.30
+     - 4.66
+     - 4.14
+     - 2.70 (wire 2x)
+     - 2.53 (wire 2x)
+   * - dm to dmb skew (ps)
+     - 1.06
+     - 2.31
+     - 2.17
+     - 0.64 (wire 2x)
+     - 0.67 (wire 2x)
+   * - Model against lane eye height (%)
+     - -0.98
+     - -6.42
+     - -5.90
+     - -2.48 (wire 2x)
+     - -0.56 (wire 2x)
+   * - Run
+     - lane at fa4e520
+     - CI on 6c39339
+     - CI on 6c39339
+     - lane at fa4e520
+     - lane at fa4e520
 
 The lane compares 254 bits of PRBS7 after the measured latency and two tank time constants. A
 run of this length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
@@ -377,7 +545,66 @@ seed, and 16 seeds run at every corner. The whole driver is then measured at the
 with the same seed's offsets, at its DC output level into 100 ohm. The following table gives the
 figures of the CI run (schematic).
 
-@@CAL@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - z_ohm, least to greatest
+     - 49.93 to 50.89
+     - 50.13 to 51.38
+     - 50.08 to 51.59
+     - 49.02 to 51.13
+     - 49.61 to 51.02
+   * - z_small_ohm, least to greatest
+     - 52.81 to 54.51
+     - 51.86 to 53.43
+     - 52.11 to 54.05
+     - 52.89 to 55.85
+     - 54.58 to 56.52
+   * - pcode found
+     - 34 to 36
+     - 97 to 103
+     - 72 to 78
+     - 14 to 16
+     - 6 to 7
+   * - ncode found
+     - 37 to 40
+     - 104 to 110
+     - 83 to 88
+     - 16 to 18
+     - 6 to 8
+   * - Failed searches of 16
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Comparator offset sigma (mV), 32 seeds
+     - 0.648
+     - 0.685
+     - 0.669
+     - 0.695
+     - 0.637
+   * - Comparator worst offset (mV)
+     - 1.710
+     - 1.759
+     - 1.712
+     - 1.803
+     - 1.663
+   * - Decision at 1 mV / 0.1 mV (ps)
+     - 107.9 / 125.1
+     - 146.5 / 175.3
+     - 141.1 / 165.6
+     - 96.0 / 115.4
+     - 84.9 / 96.5
+
+These are `signoff sim signoff/gert.toml cal --corner CORNER` and the same for comp, each run
+once on the work tree of this issue.
 
 z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
 pull-down, of each pad's side in both data states. The small-signal impedance is higher because
@@ -394,7 +621,37 @@ tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and tak
 crossing of each group's step at the pad. The following table gives its figures (schematic, CI
 run).
 
-@@RELEASE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Spread, worst of both taps and directions (ps)
+     - 8.52
+     - 10.42
+     - 9.85
+     - 7.22
+     - 7.01
+   * - Least gap (ps)
+     - 2.36
+     - 3.07
+     - 2.87
+     - 1.97
+     - 1.94
+   * - Gaps, least to greatest (ps)
+     - 2.36 to 3.11
+     - 3.07 to 3.65
+     - 2.87 to 3.46
+     - 1.97 to 2.94
+     - 1.94 to 2.89
+
+These are `python3 bench/release.py --corner CORNER FOLDER` runs, one a corner. The stretch row
+that holds every gap in 2 to 4 ps misses at the fast corners, where group 3's FFE pre-drivers
+rise early on the post tap.
 
 The supply bounce is the 2.6 to 3.2 GHz tank of the package and the decoupling, driven by the
 pattern current. The current balancer ibal draws a coded current for each pattern of (transition
@@ -407,7 +664,28 @@ through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd 
 0.3 nH and 0.5 ohm onto the decoupling. The following table gives its figures (schematic, CI
 run).
 
-@@BOUNCE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+     - ff_cold
+   * - vddd, model table (mVpp)
+     - not run with entry 0,1,0,1 (15.77 with 0,1,0,2)
+     - 16.66
+   * - vddd, ibal off (mVpp)
+     - 21.69
+     - 21.47
+   * - vddd, every group released at once (mVpp)
+     - 17.14 (with 0,1,0,2)
+     - 16.55
+   * - vddd, first-cut ibal and codes 3,0,4,1 (mVpp)
+     - not run
+     - 45.8
+
+The ff_cold column is `python3 bench/bounce.py --corner ff_cold FOLDER` with the model's table.
+With the first cut's untrimmed sink and codes the same bench gave 45.8 mVpp, close to the first
+lane's 44.4 mVpp, so that sink made most of the bounce that the first lane showed.
 
 Releasing every group at once changes the bounce by little, because the decoupling takes the edge
 charge and the bounce is the tank driven by the pattern current. The release order shows at the
@@ -415,7 +693,29 @@ pad and in the eye rather than on the supply. The following table compares the l
 the release codes and with every group released at once, both run at commit fa4e520 outside the
 sign-off (`python3 bench/lane.py lane --corner tt FOLDER [--release 0,0,0,0]`, schematic).
 
-@@TURNON@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Release codes 0, 1, 2, 3
+     - Every group at once
+   * - Far-end eye height (mVppd)
+     - 118.73
+     - 120.17
+   * - Far-end eye width (UI)
+     - 0.788
+     - 0.788
+   * - Bit errors of 254
+     - 0
+     - 0
+   * - Energy (pJ/bit)
+     - 0.2779
+     - 0.2755
+
+The pad edge with the release codes is 12.0 ps rising and 11.4 ps falling (20 to 80 %) at tt,
+13.7 and 13.4 ps at ss_hot (bench/driver_tb.sp transient section, after the load change). The
+far end sees a slightly smaller eye with the groups spread, because the spread adds to the edge
+at the pad.
 
 The driver has no idle state yet, so the idle-exit transient is not measured (section 10).
 
@@ -426,7 +726,43 @@ ASAP7's analog devices are not drawn, so extraction is replaced by doubling ever
 (wire_scale 2). The following table gives how the far-end eye and the return loss move from
 wire_scale 1 to 2 at each corner (schematic).
 
-@@WIRE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye height, wire 1 / 2 (mVppd)
+     - Eye width, wire 1 / 2 (UI)
+     - Return loss, wire 1 / 2 (dB)
+     - Runs
+   * - tt
+     - 118.73 / 120.25
+     - 0.788 / 0.784
+     - 9.17 / 9.06
+     - lane at fa4e520; rl
+   * - ss_hot
+     - 108.50 / 104.94
+     - 0.768 / 0.780
+     - 9.39 / 9.31
+     - lane in the CI run on 6c39339; rl
+   * - ss_cold
+     - 110.54 / 110.95
+     - 0.772 / 0.776
+     - 9.06 / 8.97
+     - lane in the CI run on 6c39339; rl
+   * - ff_hot
+     - 120.46 / 123.15
+     - 0.780 / 0.784
+     - 9.58 / 9.44
+     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl
+   * - ff_cold
+     - 110.53 / 113.24
+     - 0.784 / 0.784
+     - 8.81 / 8.68
+     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl
+
+Doubling the wire loads moves the eye by a few mV either way and the return loss down by 0.1 dB.
+Where the table compares runs of different commits (the ibal codes and the pre-driver loads
+changed between them), only the size of the change is read from it, not its sign.
 
 8. Energy
 =========
@@ -435,12 +771,38 @@ Energy is taken from the ideal vdd and vddd supplies over the compared bits of t
 8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
 the CI run (schematic).
 
-@@ENERGY@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Energy (pJ/bit)
+     - Run
+   * - tt
+     - 0.278
+     - lane at fa4e520
+   * - ss_hot
+     - 0.277
+     - CI run on 6c39339
+   * - ss_cold
+     - 0.271
+     - CI run on 6c39339
+   * - ff_hot
+     - 0.325 (wire 2x)
+     - lane at fa4e520
+   * - ff_cold
+     - 0.316 (wire 2x)
+     - lane at fa4e520
+
+The stretch row asks 0.6 pJ/bit or less at tt.
 
 9. Verification
 ===============
 
-@@CI@@
+The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
+`signoff run signoff/gert.toml`, and the planted faults (tests/faults/) are rerun there: a
+copy slip in zcal's end check, pad p's post legs fed the wrong stream, and the release bits of
+one pre-driver swapped, which the release bench catches at every corner (least gap 0.09 to
+0.55 ps in a standalone run on a patched copy).
 
 10. Open Items
 ==============
@@ -448,4 +810,22 @@ the CI run (schematic).
 signoff/pending lists every row and part that is not met or not built, with its reason and best
 figure. The following table gives them at the time of the CI run.
 
-@@OPEN@@
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Flow rows (route, setup and hold at both corners, derate)
+     - the logic has not been through the stock flow yet
+   * - dm to dmb skew at the slow corners
+     - 2.17 to 2.31 ps in the last finished CI run against 1.5 ps; dummy copies on dmb and dpb since then bring tt to 1.06 ps (lane at fa4e520)
+   * - Largest code step
+     - 2.55 to 3.10 mean steps against 1.5, at the carry from code 15 to 16
+   * - Idle state and its exit transient
+     - not built; a pass-gate select cost too much pad edge
+   * - Error-rate estimate and bathtub
+     - budget.py not built
+   * - Release gap stretch row
+     - 1.94 ps at ff_cold against 2 ps
+   * - d8 timing at the flow arrivals
+     - waits for the flow

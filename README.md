@@ -75,6 +75,17 @@ The logic bench (no corner, typical model parameters) passes every case, raises 
 case that cannot calibrate, and the Icarus reset test finds no unknown output in either divider
 phase.
 
+### Driver block benches and calibration
+
+This issue added the driver's block benches on transistors: cal (zcal in d_cosim against the
+replica and the StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce.
+doc/datasheet.rst, section 4, gives their figures at every corner with the run that made each.
+They were run one bench and one corner at a time with `signoff sim` (or the same script
+standalone) on the work tree of this issue. Every locked block row met at every corner there:
+impedance 49.0 to 51.6 ohm on every seed, return loss 8.81 dB or more (8.68 dB with wire loads
+doubled), de-emphasis 6.20 dB or more at code 8 with steps of 0.97 dB or less, release spread
+7.01 to 10.42 ps in order, and supply bounce 16.66 mVpp at ff_cold with the model's ibal table.
+
 ## 3. Commands
 
 Two commands do everything on a fresh machine of this kind, each installing what it needs first
@@ -83,10 +94,12 @@ Two commands do everything on a fresh machine of this kind, each installing what
 | Command | What it does |
 |---------|--------------|
 | `make lane` | Measures the blocks, trains the logic on the model and runs the transistor lane at the typical corner |
-| `make test` | Runs the unit tests, then `signoff run signoff/gert.toml` |
+| `make test` | Runs the unit tests (tools/run_tests.sh, modules side by side), then `signoff run signoff/gert.toml` |
 
 `make model` runs the model bench at the typical corner and `make logic` the self-checking logic
 bench with the Icarus reset test. `make plots` redraws the PNGs in doc/img from the channel and the last typical-corner lane run.
+`make ibal_table` chooses the current-balance table on the model at all five corners, and
+`make crossed` runs the block benches at the crossed corners of doc/notes/crossed-corners.md.
 `make blocks CORNER=ss_hot` runs every block bench in bench/ at one corner, each in a run folder
 of its own under build/run/.
 
@@ -109,6 +122,15 @@ at tt, ss_hot and ss_cold and had no row in signoff/pending yet. That row has be
 with its best figure and the attempts so far. A second `.ci/run` on a fresh clone of 99a6d13
 then ended CI_EXIT=0 and SIGNOFF OPEN in 24.6 minutes (spec check 1299 s, faults 101 s, both
 caught), with every failing row in signoff/pending.
+
+In this issue a first `.ci/run` on a fresh clone of 445b924 failed: its unit tests ran beside
+the sign-off, and under that load every Verilator build of the model ran over its 900 s time-out,
+in test_model and in all seven lane runs. The build and run time-outs are now guards of 2700 s
+and 1800 s, and the unit tests run ahead of the sign-off again (a7ac72a). A second `.ci/run` on a
+fresh clone of a7ac72a was started at 11:04 UTC; its unit tests passed, and its sign-off was
+still running its seven lane runs 50 minutes later, when this was written, so its verdict and
+time are not known here. The benches added in this issue cost about 330 CPU minutes in all over
+the corners, so CI will take longer than 30 minutes on eight cores.
 
 ## 5. Open Items
 
