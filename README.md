@@ -127,9 +127,12 @@ In this issue a first `.ci/run` on a fresh clone of 445b924 failed: its unit tes
 the sign-off, and under that load every Verilator build of the model ran over its 900 s time-out,
 in test_model and in all seven lane runs. The build and run time-outs are now guards of 2700 s
 and 1800 s, and the unit tests run ahead of the sign-off again (a7ac72a). A second `.ci/run` on a
-fresh clone of a7ac72a was started at 11:04 UTC; its unit tests passed, and its sign-off was
-still running its seven lane runs 50 minutes later, when this was written, so its verdict and
-time are not known here. The benches added in this issue cost about 330 CPU minutes in all over
+fresh clone of a7ac72a was started at 11:04 UTC. Its unit tests passed, but in its sign-off the
+seven lane runs failed again at their Verilator build: six ran over the 2700 s guard and one was
+stopped by the kernel's out-of-memory killer (cc1plus at 1.7 to 1.9 GB each, fourteen compiles at
+once with the ngspice runs). The model's larger supply tables made each compile heavier. The run
+was stopped at 12:02 UTC with no verdict. The next step is one Verilator build at a time across
+benches (a lock around the build) or a lighter compile of the model. The benches added in this issue cost about 330 CPU minutes in all over
 the corners, so CI will take longer than 30 minutes on eight cores.
 
 ## 5. Open Items
