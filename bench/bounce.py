@@ -258,12 +258,8 @@ def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
 
 
 def prepare(name, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = folder / "header.spice", folder / "netlist.spice"
-    header.write_text(corner.header(name))
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
-    return header, netlist
+    """Header and leaf netlist of one corner, as signoff would hand them over."""
+    return measure.prepare(name, folder, CELLS)
 
 
 def main(argv):

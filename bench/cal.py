@@ -585,12 +585,7 @@ def bench(header, netlist, folder, seeds=SEEDS):
 
 def prepare(name, folder):
     """Header and leaf netlist of one corner, as signoff would hand them over."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = folder / "header.spice", folder / "netlist.spice"
-    header.write_text(corner.header(name))
-    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
-    return header, netlist
+    return measure.prepare(name, folder, CELLS)
 
 
 def main(argv):

@@ -1083,13 +1083,13 @@ def measure(header, netlist, folder, corner_name=None):
     return summary
 
 
-def prepare(name, folder):
+def prepare(name, folder, cells=LEAVES):
     """Header and leaf netlist of one corner, as signoff would hand them over."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = folder / "header.spice", folder / "netlist.spice"
     header.write_text(corner.header(name))
-    netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
     return header, netlist
 
 
