@@ -347,7 +347,7 @@ IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all
 
 The block figures below come from the block benches run one corner at a time with
 `signoff sim signoff/gert.toml BENCH --corner CORNER` (or the same script standalone) on the
-work tree of this issue, before commit a7ac72a, at the five corners of the locked table (tt at
+work tree before commit a7ac72a, at the five corners of the locked table (tt at
 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at 0.735 V and 105 C or 0 C; passives 1.2
 times at ss and 0.8 times at ff). The lane figures at tt and the fast corners come from runs of
 `bench/lane.py` at commit fa4e520, and those at the slow corners from the CI run of the previous
@@ -604,7 +604,7 @@ figures of the CI run (schematic).
      - 84.9 / 96.5
 
 These are `signoff sim signoff/gert.toml cal --corner CORNER` and the same for comp, each run
-once on the work tree of this issue.
+once on the work tree before commit a7ac72a.
 
 z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
 pull-down, of each pad's side in both data states. The small-signal impedance is higher because

@@ -77,11 +77,11 @@ phase.
 
 ### Driver block benches and calibration
 
-This issue added the driver's block benches on transistors: cal (zcal in d_cosim against the
+The driver's block benches on transistors are: cal (zcal in d_cosim against the
 replica and the StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce.
 doc/datasheet.rst, section 4, gives their figures at every corner with the run that made each.
 They were run one bench and one corner at a time with `signoff sim` (or the same script
-standalone) on the work tree of this issue. Every locked block row met at every corner there:
+standalone) on the work tree before commit a7ac72a. Every locked block row met at every corner there:
 impedance 49.0 to 51.6 ohm on every seed, return loss 8.81 dB or more (8.68 dB with wire loads
 doubled), de-emphasis 6.20 dB or more at code 8 with steps of 0.97 dB or less, release spread
 7.01 to 10.42 ps in order, and supply bounce 16.66 mVpp at ff_cold with the model's ibal table.
@@ -123,7 +123,7 @@ with its best figure and the attempts so far. A second `.ci/run` on a fresh clon
 then ended CI_EXIT=0 and SIGNOFF OPEN in 24.6 minutes (spec check 1299 s, faults 101 s, both
 caught), with every failing row in signoff/pending.
 
-In this issue a first `.ci/run` on a fresh clone of 445b924 failed: its unit tests ran beside
+A first `.ci/run` on a fresh clone of 445b924 failed: its unit tests ran beside
 the sign-off, and under that load every Verilator build of the model ran over its 900 s time-out,
 in test_model and in all seven lane runs. The build and run time-outs are now guards of 2700 s
 and 1800 s, and the unit tests run ahead of the sign-off again (a7ac72a). A second `.ci/run` on a
@@ -132,7 +132,7 @@ seven lane runs failed again at their Verilator build: six ran over the 2700 s g
 stopped by the kernel's out-of-memory killer (cc1plus at 1.7 to 1.9 GB each, fourteen compiles at
 once with the ngspice runs). The model's larger supply tables made each compile heavier. The run
 was stopped at 12:02 UTC with no verdict. The next step is one Verilator build at a time across
-benches (a lock around the build) or a lighter compile of the model. The benches added in this issue cost about 330 CPU minutes in all over
+benches (a lock around the build) or a lighter compile of the model. The block benches cost about 330 CPU minutes in all over
 the corners, so CI will take longer than 30 minutes on eight cores.
 
 ## 5. Open Items
