@@ -236,8 +236,10 @@ def deck_driver(paths, seed, pcode, ncode, state, klu=True):
     rename = {"xdrv.": ""} if high else {"xdrv.": "", "xsidep": "xsiden", "xsiden": "xsidep"}
     for line in measure.slot_shunts() + measure.driver_nodesets():
         lines.append(re.sub("|".join(map(re.escape, rename)), lambda m: rename[m.group(0)], line))
+    # Without a shunt the operating point fell to source stepping on the
+    # pre-drivers' load nodes, 20 s a deck; 1e8 ohm moves the pads 34 uV.
     step = PROBE_CURRENT
-    lines += [".option vntol=1e-5 abstol=1e-10" + (" klu" if klu else ""),
+    lines += [".option vntol=1e-5 abstol=1e-10 rshunt=1e8" + (" klu" if klu else ""),
               ".control",
               "set wr_singlescale",
               f"dc iprobe {-step:.3e} {step:.3e} {step:.3e}",

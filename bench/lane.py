@@ -11,6 +11,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -25,6 +26,7 @@ sys.path.insert(0, str(BENCH))
 import corner      # noqa: E402
 import crossings   # noqa: E402
 import eye         # noqa: E402
+import memo        # noqa: E402
 import model_run   # noqa: E402
 import prbs        # noqa: E402
 
@@ -217,17 +219,38 @@ def energy(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(np.interp(grid, time, current), grid)
 
 
-def train(env, folder):
-    """Block measurements at the corner, then the logic on the model."""
-    measured = folder / "measure"
-    measured.mkdir(parents=True, exist_ok=True)
+def measure_blocks(env, folder):
+    """bench/measure.py at the corner into folder; raises SystemExit on failure."""
     result = subprocess.run([sys.executable, str(BENCH / "measure.py"), env["SIGNOFF_HEADER"],
-                             env["SIGNOFF_NETLIST"], str(measured)],
+                             env["SIGNOFF_NETLIST"], str(folder)],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (measured / "measure.log").write_text(result.stdout)
+    (folder / "measure.log").write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-5:])
-        raise SystemExit(f"lane: block measurements failed, see {measured}/measure.log\n{tail}")
+        raise SystemExit(f"lane: block measurements failed, see {folder}/measure.log\n{tail}")
+
+
+def train(env, folder):
+    """Block measurements at the corner, then the logic on the model.
+
+    The model and lane benches at one corner measure the same blocks, so the
+    measurement is keyed on the header and netlist (comment lines aside, as
+    the netlist's title names the bench), the spice and bench folders and
+    ngspice (bench/memo.py), and made once."""
+    measured = folder / "measure"
+    measured.mkdir(parents=True, exist_ok=True)
+    try:
+        digest = memo.key("measure", [memo.tool_version(["ngspice", "-v"])]
+                          + [memo.spice_text(env[name])
+                             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
+                          memo.files_under(ROOT / "spice", ROOT / "bench",
+                                           patterns=("*.sp", "*.py")))
+        place = memo.shared("measure", digest, lambda target: measure_blocks(env, target))
+    except memo.MemoError as error:
+        raise SystemExit(f"lane: {error}") from None
+    for name in ("params.txt", "measure.log"):
+        shutil.copy(place / name, measured / name)
+    print(f"lane: block measurements from {place}", file=sys.stderr)
     params = measured / "params.txt"
     try:
         binary = model_run.build(folder / "model")

@@ -18,10 +18,11 @@ ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
 
 import eye      # noqa: E402
+import memo     # noqa: E402
 
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
-BUILD_TIMEOUT = 2700        # s, a guard: eight corners build at once in CI
+BUILD_TIMEOUT = 1800        # s, a guard
 RUN_TIMEOUT = 1800          # s, a guard
 JOBS = 2
 
@@ -71,22 +72,35 @@ def _run(command, folder, log_name, timeout):
 
 
 def build(folder, top="model_tb", rtl=RTL, model=MODEL, files=None):
-    """Verilate and compile top in folder/obj; returns the executable.
+    """Verilate and compile top; returns the executable.
 
-    files, when given, replaces the sources of rtl and model.
-    """
+    files, when given, replaces the sources of rtl and model. Runs with the
+    same sources, top and Verilator share one build (bench/memo.py), and
+    folder gets a log that names it."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    paths = [Path(path).resolve() for path in (files if files is not None
+                                                 else sources(rtl, model))]
+    try:
+        digest = memo.key(f"verilator {top}",
+                          [memo.tool_version(["verilator", "--version"]), JOBS], paths)
+        place = memo.shared("model", digest, lambda target: compile_model(target, top, paths))
+    except memo.MemoError as error:
+        raise ModelError(str(error)) from None
+    (folder / f"build_{top}.log").write_text(f"built in {place}, see its build_{top}.log\n")
+    return place / "obj" / top
+
+
+def compile_model(folder, top, paths):
     command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", str(JOBS),
                "--top-module", top, "--Mdir", str(folder / "obj"), "-o", top]
-    command += [str(path) for path in (files if files is not None else sources(rtl, model))]
+    command += [str(path) for path in paths]
     code, text = _run(command, folder, f"build_{top}.log", BUILD_TIMEOUT)
     executable = folder / "obj" / top
     if code != 0 or not executable.is_file():
         lines = [line for line in text.splitlines() if line.startswith("%")][:5]
         raise ModelError(f"Verilator build of {top} failed (exit {code}): "
                          f"{' | '.join(lines) or 'see log'}; log in {folder}/build_{top}.log")
-    return executable
 
 
 def simulate(executable, arguments, folder, log_name, timeout=RUN_TIMEOUT):

@@ -218,7 +218,7 @@ module model_tb;
     if (fd == 0) $fatal(1, "model_tb: cannot open %s", bits_path);
     while ($fgets(line, fd) > 0) begin
       number++;
-      split(line, fields);
+      params_file::split(line, fields);
       if (fields.size() == 0) continue;
       if (fields.size() != 1 || (fields[0] != "0" && fields[0] != "1"))
         $fatal(1, "model_tb: %s:%0d is not a bit: %s", bits_path, number, line);
@@ -287,12 +287,12 @@ module model_tb;
       real        lowest  =  1.0e30;
       real        highest = -1.0e30;
       number++;
-      split(line, fields);
+      params_file::split(line, fields);
       if (fields.size() == 0 || fields[0][0] == "#") continue;
       if (fields.size() != 5) $fatal(1, "model_tb: %s:%0d is not 'ffe c00 c01 c10 c11'",
                                      runs_path, number);
       for (int f = 0; f < 5; f++)
-        if (!is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
+        if (!params_file::is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
           $fatal(1, "model_tb: %s:%0d: '%s' is out of range", runs_path, number, fields[f]);
 
       @(negedge bounce_clk);

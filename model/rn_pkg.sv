@@ -29,100 +29,108 @@ package rn_pkg;
   // Lines are "name index value" in SI units; '#' starts a comment line.
   // Every fault in the file stops the run, so no figure is taken on a
   // default or a zero.
-  string params_path;
-  bit    params_loaded;
-  real   params_value[string];
+  // The reader is a class of static methods, so that Verilator compiles it
+  // once instead of inlining the whole parser at every call of param().
+  class params_file;
+    static string path;
+    static bit    loaded;
+    static real   entries[string];
 
-  function automatic bit is_digit(byte c);
-    return c >= "0" && c <= "9";
-  endfunction
+    static function automatic bit is_digit(byte c);
+      return c >= "0" && c <= "9";
+    endfunction
 
-  function automatic bit is_space(byte c);
-    return c == " " || c == "\t" || c == "\n" || c == "\r";
-  endfunction
+    static function automatic bit is_space(byte c);
+      return c == " " || c == "\t" || c == "\n" || c == "\r";
+    endfunction
 
-  function automatic bit is_index(string text);
-    if (text.len() == 0 || text.len() > 6) return 0;
-    for (int i = 0; i < text.len(); i++)
-      if (!is_digit(text[i])) return 0;
-    return 1;
-  endfunction
+    static function automatic bit is_index(string text);
+      if (text.len() == 0 || text.len() > 6) return 0;
+      for (int i = 0; i < text.len(); i++)
+        if (!is_digit(text[i])) return 0;
+      return 1;
+    endfunction
 
-  // [+-] digits [. digits] [e [+-] digits], with a digit on one side of the point
-  function automatic bit is_real(string text);
-    int  i = 0;
-    int  digits = 0;
-    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-    while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-    if (i < text.len() && text[i] == ".") begin
-      i++;
-      while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-    end
-    if (digits == 0) return 0;
-    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
-      i++;
+    // [+-] digits [. digits] [e [+-] digits], with a digit on one side of the point
+    static function automatic bit is_real(string text);
+      int  i = 0;
+      int  digits = 0;
       if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
-      digits = 0;
       while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
-      if (digits == 0) return 0;
-    end
-    return i == text.len();
-  endfunction
-
-  function automatic void split(string line, ref string fields[$]);
-    int start = -1;
-    fields.delete();
-    for (int i = 0; i <= line.len(); i++) begin
-      if (i == line.len() || is_space(line[i])) begin
-        if (start >= 0) fields.push_back(line.substr(start, i - 1));
-        start = -1;
-      end else if (start < 0) begin
-        start = i;
+      if (i < text.len() && text[i] == ".") begin
+        i++;
+        while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
       end
-    end
-  endfunction
+      if (digits == 0) return 0;
+      if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+        i++;
+        if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+        digits = 0;
+        while (i < text.len() && is_digit(text[i])) begin i++; digits++; end
+        if (digits == 0) return 0;
+      end
+      return i == text.len();
+    endfunction
 
-  function automatic void params_load();
-    int    fd;
-    int    number = 0;
-    string line;
-    string fields[$];
-    string key;
-    real   value;
+    static function automatic void split(string line, ref string fields[$]);
+      int start = -1;
+      fields.delete();
+      for (int i = 0; i <= line.len(); i++) begin
+        if (i == line.len() || is_space(line[i])) begin
+          if (start >= 0) fields.push_back(line.substr(start, i - 1));
+          start = -1;
+        end else if (start < 0) begin
+          start = i;
+        end
+      end
+    endfunction
 
-    if (params_loaded) return;
-    if (!$value$plusargs("params=%s", params_path))
-      $fatal(1, "params: no parameter file given (+params=FILE)");
-    fd = $fopen(params_path, "r");
-    if (fd == 0)
-      $fatal(1, "params: cannot open %s", params_path);
+    static function automatic void load();
+      int    fd;
+      int    number = 0;
+      string line;
+      string fields[$];
+      string key;
+      real   value;
 
-    while ($fgets(line, fd) > 0) begin
-      number++;
-      split(line, fields);
-      if (fields.size() == 0 || fields[0][0] == "#") continue;
-      if (fields.size() != 3 || !is_index(fields[1]) || !is_real(fields[2]))
-        $fatal(1, "params %s:%0d: not 'name index value': %s", params_path, number, line);
-      key = $sformatf("%s %0d", fields[0], fields[1].atoi());
-      if (params_value.exists(key))
-        $fatal(1, "params %s:%0d: %s given twice", params_path, number, key);
-      void'($sscanf(fields[2], "%f", value));
-      params_value[key] = value;
-    end
-    $fclose(fd);
+      if (loaded) return;
+      if (!$value$plusargs("params=%s", path))
+        $fatal(1, "params: no parameter file given (+params=FILE)");
+      fd = $fopen(path, "r");
+      if (fd == 0)
+        $fatal(1, "params: cannot open %s", path);
 
-    if (params_value.num() == 0)
-      $fatal(1, "params: %s holds no values", params_path);
-    params_loaded = 1;
-  endfunction
+      while ($fgets(line, fd) > 0) begin
+        number++;
+        params_file::split(line, fields);
+        if (fields.size() == 0 || fields[0][0] == "#") continue;
+        if (fields.size() != 3 || !is_index(fields[1]) || !is_real(fields[2]))
+          $fatal(1, "params %s:%0d: not 'name index value': %s", path, number, line);
+        key = $sformatf("%s %0d", fields[0], fields[1].atoi());
+        if (entries.exists(key))
+          $fatal(1, "params %s:%0d: %s given twice", path, number, key);
+        void'($sscanf(fields[2], "%f", value));
+        entries[key] = value;
+      end
+      $fclose(fd);
+
+      if (entries.num() == 0)
+        $fatal(1, "params: %s holds no values", path);
+      loaded = 1;
+    endfunction
+
+    static function automatic real get(string name, int index = 0);
+      string key;
+      load();
+      key = $sformatf("%s %0d", name, index);
+      if (!entries.exists(key))
+        $fatal(1, "params: %s has no %s", path, key);
+      return entries[key];
+    endfunction
+  endclass
 
   function automatic real param(string name, int index = 0);
-    string key;
-    params_load();
-    key = $sformatf("%s %0d", name, index);
-    if (!params_value.exists(key))
-      $fatal(1, "params: %s has no %s", params_path, key);
-    return params_value[key];
+    return params_file::get(name, index);
   endfunction
 
   // -------------------------------------------------------------------------
@@ -142,12 +150,12 @@ package rn_pkg;
     while ($fgets(line, fd) > 0) begin
       int ffe;
       number++;
-      split(line, fields);
+      params_file::split(line, fields);
       if (fields.size() == 0 || fields[0][0] == "#") continue;
       if (fields.size() != 5) $fatal(1, "ibal table %s:%0d: not 'ffe c00 c01 c10 c11': %s",
                                      path, number, line);
       for (int f = 0; f < 5; f++)
-        if (!is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
+        if (!params_file::is_index(fields[f]) || fields[f].atoi() > ((f == 0) ? FFE_CODES - 1 : 7))
           $fatal(1, "ibal table %s:%0d: '%s' is out of range", path, number, fields[f]);
       ffe = fields[0].atoi();
       if (seen[ffe]) $fatal(1, "ibal table %s:%0d: FFE code %0d given twice", path, number, ffe);

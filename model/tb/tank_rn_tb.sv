@@ -50,7 +50,7 @@ module tank_rn_tb;
     @(negedge bit_clk);
     while ($fgets(line, fd) > 0) begin
       number++;
-      split(line, fields);
+      params_file::split(line, fields);
       if (fields.size() == 0) continue;
       if (fields.size() != 7) $fatal(1, "tank_rn_tb: %s:%0d: %s", bits_path, number, line);
       hold    = fields[0] == "1";
