@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# bounce.py : driver supply bounce over PRBS7 at FFE code 8
+# bounce.py : driver supply bounce, PRBS7 at FFE code 8 and idle exit
 # ---------------------------------------------------------------------------
 """usage: bounce.py                      (run by signoff)
        bounce.py --corner CORNER FOLDER [--table PATH] [--all]
@@ -46,6 +46,8 @@ CELLS        = ("replica", "tapsel", "predrv", "sst_leg", "ibal", "pad", "decap"
 TABLE        = ROOT / "model" / "ibal_table.txt"
 PACKAGE      = ROOT / "rtl" / "gert_pkg.sv"
 PATTERNS     = ("00", "01", "10", "11")
+WORD_CLOCK   = 1e-9                           # clk1, on which seq spaces the groups
+EXIT_START   = 0.3e-9                         # first group leaves idle, after the operating point
 
 
 # ---------------------------------------------------------------------------
@@ -93,6 +95,18 @@ def read_release(path=PACKAGE):
     return tuple(value >> (2 * group) & 3 for group in range(4))
 
 
+def read_group_gap(path=PACKAGE):
+    """Word-clock cycles between two groups leaving idle, GROUP_GAP_CYCLES."""
+    text = Path(path).read_text()
+    found = re.search(r"GROUP_GAP_CYCLES\s*=\s*(\d+)\s*;", text)
+    if not found:
+        raise MeasureError(f"{path}: no GROUP_GAP_CYCLES")
+    cycles = int(found.group(1))
+    if cycles < 1:
+        raise MeasureError(f"{path}: GROUP_GAP_CYCLES {cycles} below 1")
+    return cycles
+
+
 def balancer_lines(path=ROOT / "spice" / "gert_tx.sp"):
     """gert_tx's ibal with its tapsel and pre-driver copies, at the top level."""
     lines, keep = [], False
@@ -134,6 +148,21 @@ def window():
     return start, start + PERIOD_BITS * UI
 
 
+def exit_times(gap_cycles, at_once=False):
+    """Times at which groups 0 to 3 leave idle, in seq's order."""
+    if gap_cycles < 1:
+        raise MeasureError(f"idle exit: gap of {gap_cycles} cycles")
+    step = 0.0 if at_once else gap_cycles * WORD_CLOCK
+    return tuple(EXIT_START + group * step for group in range(4))
+
+
+def exit_window(times):
+    """From the first group's exit until the tank has settled after the last."""
+    if not times or list(times) != sorted(times):
+        raise MeasureError("idle exit: exit times missing or out of order")
+    return times[0], times[-1] + SETTLE
+
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
@@ -160,9 +189,31 @@ Np2 y m vdd vdd pmos_rvt l=21n nfin=13
 """
 
 
-def deck(paths, vdd, codes, variant, stop):
-    """One bounce run: codes holds pcode, ncode, ibal and release."""
-    bits = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 3)
+def active_sources(times, vdd, edge=DATA_EDGE):
+    """One active line a group, low until its exit time."""
+    return [f"Vactive{group} active{group} 0 PWL(0 0 {at:.5e} 0 {at + edge:.5e} {vdd:.4g})"
+            for group, at in enumerate(times)]
+
+
+def exit_nodesets():
+    """Pre-drivers parked: groups 0 and 2 pull up, groups 1 and 3 down."""
+    lines = []
+    for side, level_in in (("xsidep", "{vdd}"), ("xsiden", "0")):
+        for words in measure.instances("predrv"):
+            group = int(words[0][2])
+            level_out = "0" if group % 2 == 0 else "{vdd}"
+            lines.append(f".nodeset v(xdrv.{side}.{words[1]})={level_in} "
+                         f"v(xdrv.{side}.{words[4]})={level_out}")
+    return lines
+
+
+def deck(paths, vdd, codes, variant, stop, exits=None):
+    """One bounce run: codes holds pcode, ncode, ibal and release. With exit
+    times the data holds a run of ones and the groups leave idle at them."""
+    if exits is None:
+        bits = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 3)
+    else:
+        bits = np.ones(3, dtype=int)
     streams = {"dm": bits[2:], "dp": bits[1:-1], "dn2": bits[:-2]}
     lines = [f"bounce {variant}",
              f".include {paths['header']}", f".include {paths['netlist']}",
@@ -191,8 +242,15 @@ def deck(paths, vdd, codes, variant, stop):
             level = "{vdd}" if code >> bit & 1 else "0"
             lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {level}")
     lines += ["", "* driver, pads and load"]
+    if exits is None:
+        active = "vddd vddd vddd vddd"
+    else:
+        # An ideal edge on the active lines, faster than the logic's, so the
+        # exit step is not understated.
+        active = "active0 active1 active2 active3"
+        lines += active_sources(exits, vdd)
     lines += measure.driver_instance(measure.ffe_nets(FFE_CODE),
-                                     measure.release_nets(codes["release"]))
+                                     measure.release_nets(codes["release"]), active)
     # The channel is a 50 ohm ladder into 50 ohm a side with 1 ohm of DC loss, so
     # a 100 ohm resistor draws the same pattern current without its 4000 elements.
     lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", f"Rload padp padn {LOAD:g}", "",
@@ -202,7 +260,7 @@ def deck(paths, vdd, codes, variant, stop):
               "* A 1 Gohm shunt holds the nodes of switched-off release loads and",
               "* balance units. The nodesets start the pre-drivers at their levels.",
               ".option rshunt=1e9 klu"]
-    lines += measure.driver_nodesets()
+    lines += measure.driver_nodesets() if exits is None else exit_nodesets()
     lines += [".control", "set wr_singlescale",
               f"tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}",
               "wrdata bounce.txt v(vddd)",
@@ -210,12 +268,13 @@ def deck(paths, vdd, codes, variant, stop):
     return "\n".join(lines) + "\n"
 
 
-def run_variant(runner, paths, vdd, codes, variant):
-    stop = window()[1] + 20e-12
-    place = runner.run(variant, deck(paths, vdd, codes, variant, stop))
+def run_variant(runner, paths, vdd, codes, variant, exits=None):
+    span = window() if exits is None else exit_window(exits)
+    stop = span[1] + 20e-12
+    place = runner.run(variant, deck(paths, vdd, codes, variant, stop, exits))
     table = measure.read_table(place / "bounce.txt", 2)
     measure.check_rails(table[:, 1], 0.5 * vdd, 1.5 * vdd, variant)
-    return peak_to_peak(table[:, 0], table[:, 1], *window()) * 1e3
+    return peak_to_peak(table[:, 0], table[:, 1], *span) * 1e3
 
 
 # ---------------------------------------------------------------------------
@@ -236,20 +295,26 @@ def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
     replica = measure.measure_replica(runner, paths, vdd)
     row = {"pcode": replica["rep_pd_pcode"], "ncode": replica["rep_ncode"],
            "ibal": ibal, "release": release}
-    variants = {"row": row}
+    variants = {"row": (row, None)}
     if every or corner_name in FAST:
-        variants["off"] = dict(row, ibal=(0, 0, 0, 0))
-        variants["release0"] = dict(row, release=(0, 0, 0, 0))
+        gap = read_group_gap()
+        variants["off"] = (dict(row, ibal=(0, 0, 0, 0)), None)
+        variants["release0"] = (dict(row, release=(0, 0, 0, 0)), None)
+        variants["exit"] = (row, exit_times(gap))
+        variants["exit_at_once"] = (row, exit_times(gap, at_once=True))
 
     with ThreadPoolExecutor(max_workers=measure.JOBS) as pool:
-        jobs = {name: pool.submit(run_variant, runner, paths, vdd, codes, name)
-                for name, codes in variants.items()}
+        jobs = {name: pool.submit(run_variant, runner, paths, vdd, codes, name, exits)
+                for name, (codes, exits) in variants.items()}
         figures = {name: job.result() for name, job in jobs.items()}
 
     summary = {"vdd_pp_mv": figures["row"]}
     if "off" in figures:
         summary["vdd_pp_off_mv"] = figures["off"]
         summary["vdd_pp_release0_mv"] = figures["release0"]
+        summary["idle_exit_pp_mv"] = figures["exit"]
+        summary["idle_exit_at_once_pp_mv"] = figures["exit_at_once"]
+        summary["idle_exit_gap_cycles"] = gap
     summary.update({"pcode": row["pcode"], "ncode": row["ncode"]})
     summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, ibal)})
     summary.update({f"release_code_{g}": code for g, code in enumerate(release)})

@@ -204,7 +204,7 @@ def side_instance(name, main, post, pad):
             f"+ {sel}",
             "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
             "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-            f"+ {release} {pad} vddd 0 drv_side"]
+            f"+ {release} vddd vddd vddd vddd {pad} vddd 0 drv_side"]
 
 
 def deck_driver(paths, seed, pcode, ncode, state, klu=True):

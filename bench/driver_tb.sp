@@ -92,11 +92,11 @@ Vhigh    high  0 dc {vdd}
 Xsidep   mainp0 mainp1 mainp2 mainp3 postp postp postp postp
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
 + pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
-+ 0 0 high 0 0 high high high padp vddd 0 drv_side
++ 0 0 high 0 0 high high high vddd vddd vddd vddd padp vddd 0 drv_side
 Xsiden   mainn0 mainn1 mainn2 mainn3 postn postn postn postn
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
 + pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
-+ 0 0 high 0 0 high high high padn vddd 0 drv_side
++ 0 0 high 0 0 high high high vddd vddd vddd vddd padn vddd 0 drv_side
 Xpadp    padp 0 pad
 Xpadn    padn 0 pad
 Rloadp   padp cm 50

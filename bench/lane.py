@@ -166,7 +166,7 @@ def deck(env, sent, launches, t_stop, codes):
     text += [
         "* transmitter",
         "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 padp padn "
-        f"{code_nets(codes)} vdd vddd 0 gert_tx",
+        f"{code_nets(codes)} vddd vddd vddd vddd vdd vddd 0 gert_tx",
         "Cclk1 clk1 0 5f",
         "",
         "* channel and far end",

@@ -418,11 +418,12 @@ def release_nets(codes):
     return " ".join("vddd" if code >> bit & 1 else "0" for code in codes for bit in range(2))
 
 
-def driver_instance(sel, release):
+def driver_instance(sel, release, active="vddd vddd vddd vddd"):
+    """The driver, every group active unless active names other nets."""
     return [f"Xdrv dm dmb dp dpb {sel}",
             "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
             "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-            f"+ {release} padp padn vddd 0 driver"]
+            f"+ {release} {active} padp padn vddd 0 driver"]
 
 
 def instances(cell):

@@ -122,18 +122,18 @@ Xb2 main post vdd vss b2 vdd vss tapsel
 Xm3 main post vss vdd m3 vdd vss tapsel
 Xa3 main post vdd vss a3 vdd vss tapsel
 Xb3 main post vdd vss b3 vdd vss tapsel
-Xpm0 m0 vdd vdd pm0 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
-Xpa0 a0 vdd vdd pa0 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
-Xpb0 b0 vdd vdd pb0 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
-Xpm1 m1 vdd vdd pm1 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
-Xpa1 a1 vdd vdd pa1 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
-Xpb1 b1 vdd vdd pb1 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
-Xpm2 m2 vdd vdd pm2 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
-Xpa2 a2 vdd vdd pa2 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
-Xpb2 b2 vdd vdd pb2 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
-Xpm3 m3 vdd vdd pm3 vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
-Xpa3 a3 vdd vdd pa3 vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
-Xpb3 b3 vdd vdd pb3 vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm0 m0 vdd vdd pm0 vdd vdd vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa0 a0 vdd vdd pa0 vdd vdd vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb0 b0 vdd vdd pb0 vdd vdd vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm1 m1 vdd vdd pm1 vdd vdd vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa1 a1 vdd vdd pa1 vdd vdd vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb1 b1 vdd vdd pb1 vdd vdd vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm2 m2 vdd vdd pm2 vdd vdd vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa2 a2 vdd vdd pa2 vdd vdd vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb2 b2 vdd vdd pb2 vdd vdd vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
+Xpm3 m3 vdd vdd pm3 vdd vdd vdd vss predrv nmid=6 pmid=6 nout=24 pout=24
+Xpa3 a3 vdd vdd pa3 vdd vdd vdd vss predrv nmid=2 pmid=2 nout=4  pout=4
+Xpb3 b3 vdd vdd pb3 vdd vdd vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
 .ends side
 
 * pad p takes dm and dpb, pad n dmb and dp
@@ -144,9 +144,9 @@ XsideN dmb dp  vdd 0 side
 Xbsel0 dm  dm  0 vdd bm  vdd 0 tapsel
 Xbsel1 dp  dp  0 vdd bp  vdd 0 tapsel
 Xbsel2 dn2 dn2 0 vdd bn2 vdd 0 tapsel
-Xbdrv0 bm  vdd vdd gm  vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
-Xbdrv1 bp  vdd vdd gp  vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
-Xbdrv2 bn2 vdd vdd gn2 vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+Xbdrv0 bm  vdd vdd gm vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+Xbdrv1 bp  vdd vdd gp vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+Xbdrv2 bn2 vdd vdd gn2 vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
 
 * The held nodes of the dynamic flops have no DC path. The operating point
 * needs a 1 Gohm shunt on every node (10 Gohm still fails at ss_hot).

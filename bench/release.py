@@ -189,7 +189,7 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
                   f"+ {sel}",
                   "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
                   "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-                  f"+ {release} pad{side} vddd 0 drv_side"]
+                  f"+ {release} vddd vddd vddd vddd pad{side} vddd 0 drv_side"]
 
     stop = schedule()[-1] + HOLD
     lines += ["Xpadp padp 0 pad",

@@ -54,7 +54,7 @@ Vhigh    high  0 {vdd}
 Xside    main0 main1 main2 main3 post0 post1 post2 post3
 + sel sel sel sel sel sel sel sel selb selb selb selb selb selb selb selb
 + pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
-+ high high high high high high high high pad vddd 0 drv_side
++ high high high high high high high high vddd vddd vddd vddd pad vddd 0 drv_side
 Xpad     pad 0 pad
 Vcm      cm   0 {vdd/2}
 Rterm    pad  cm 50

@@ -237,8 +237,11 @@ def driver_sides(sel, release):
     """Both drv_side instances wired as in driver.sp, pads included."""
     codes = ("+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6\n"
              "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6")
-    return [f"XsideP dm dm dm dm dpb dpb dpb dpb {sel}", codes, f"+ {release} padp vddd 0 drv_side",
-            f"XsideN dmb dmb dmb dmb dp dp dp dp {sel}", codes, f"+ {release} padn vddd 0 drv_side",
+    active = "vddd vddd vddd vddd"
+    return [f"XsideP dm dm dm dm dpb dpb dpb dpb {sel}", codes,
+            f"+ {release} {active} padp vddd 0 drv_side",
+            f"XsideN dmb dmb dmb dmb dp dp dp dp {sel}", codes,
+            f"+ {release} {active} padn vddd 0 drv_side",
             "Xpadp padp 0 pad",
             "Xpadn padn 0 pad"]
 

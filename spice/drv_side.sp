@@ -12,31 +12,36 @@
 * for the x2 edge it gives. Its balance fins then set its x1 load, which
 * moves its gate about 0.5 ps a fin, to meet the main gate within 1.1 ps
 * at tt and ss_hot. Fanout below is leg fins a stage-3 fin.
+*
+* A group whose active line is low parks every leg on: groups 0 and 2
+* pull up and groups 1 and 3 pull down, so the pad sits at the common
+* mode. A pre-driver's upb pin sets the park direction.
 
 .subckt drv_side main0 main1 main2 main3 post0 post1 post2 post3
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
 + pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
 + g0rel0 g0rel1 g1rel0 g1rel1 g2rel0 g2rel1 g3rel0 g3rel1
++ active0 active1 active2 active3
 + pad vddd vss
 
 * ---- group 0 --------------------------------------------------
 * main 332 leg fins, fanout 4.7, x1 20 fins. ffe1 89 leg fins, fanout 3.6,
 * x1 22 fins. ffe8 41 leg fins, fanout 3.7 on a 1/3 stage 2, x1 20 fins.
 Xg0main_sel  main0 post0 vss vddd g0main_in vddd vss tapsel
-Xg0main_drv  g0main_in g0rel0 g0rel1 g0main_gate vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
+Xg0main_drv  g0main_in g0rel0 g0rel1 g0main_gate active0 active0 vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
 Xg0main_leg  g0main_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=145.9 pbase=32 nbase=26
 + pdata0=78 pdata1=38 pdata2=19 pdata3=39 penable0=156 penable1=76 penable2=38 penable3=78
 + ndata0=44 ndata1=22 ndata2=12 ndata3=22 nenable0=88 nenable1=44 nenable2=24 nenable3=44
 Xg0ffe1_sel  main0 post0 sel1 selb1 g0ffe1_in vddd vss tapsel
-Xg0ffe1_drv  g0ffe1_in g0rel0 g0rel1 g0ffe1_gate vddd vss predrv nmid=2 pmid=6 nout=9 pout=16 nbalance=5 pbalance=9
+Xg0ffe1_drv  g0ffe1_in g0rel0 g0rel1 g0ffe1_gate active0 active0 vddd vss predrv nmid=2 pmid=6 nout=9 pout=16 nbalance=5 pbalance=9
 Xg0ffe1_leg  g0ffe1_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=459.8 pbase=10 nbase=8
 + pdata0=24 pdata1=12 pdata2=6 pdata3=3 penable0=48 penable1=24 penable2=12 penable3=6
 + ndata0=14 ndata1=7 ndata2=3 ndata3=2 nenable0=28 nenable1=14 nenable2=6 nenable3=4
 Xg0ffe8_sel  main0 post0 sel8 selb8 g0ffe8_in vddd vss tapsel
-Xg0ffe8_drv  g0ffe8_in g0rel0 g0rel1 g0ffe8_gate vddd vss predrv nmid=1 pmid=3 nout=4 pout=7 nbalance=5 pbalance=11
+Xg0ffe8_drv  g0ffe8_in g0rel0 g0rel1 g0ffe8_gate active0 active0 vddd vss predrv nmid=1 pmid=3 nout=4 pout=7 nbalance=5 pbalance=11
 Xg0ffe8_leg  g0ffe8_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=1029.6 pbase=5 nbase=4
 + pdata0=11 pdata1=5 pdata2=3 pdata3=1 penable0=22 penable1=10 penable2=6 penable3=2
@@ -46,19 +51,19 @@ Xg0ffe8_leg  g0ffe8_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 nc
 * main 318 leg fins, fanout 4.5. ffe2 80 leg fins, fanout 3.0, x1 22 fins.
 * ffe7 45 leg fins, fanout 2.6, x1 16 fins.
 Xg1main_sel  main1 post1 vss vddd g1main_in vddd vss tapsel
-Xg1main_drv  g1main_in g1rel0 g1rel1 g1main_gate vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
+Xg1main_drv  g1main_in g1rel0 g1rel1 g1main_gate active1 vddd vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
 Xg1main_leg  g1main_gate pcodeb6 pcodeb5 pcodeb4 pcodeb2 ncode6 ncode5 ncode4 ncode2 pad vddd vss sst_leg
 + rleg=143.4 pbase=33 nbase=26
 + pdata0=78 pdata1=39 pdata2=20 pdata3=28 penable0=156 penable1=78 penable2=40 penable3=56
 + ndata0=45 ndata1=22 ndata2=11 ndata3=16 nenable0=90 nenable1=44 nenable2=22 nenable3=32
 Xg1ffe2_sel  main1 post1 sel2 selb2 g1ffe2_in vddd vss tapsel
-Xg1ffe2_drv  g1ffe2_in g1rel0 g1rel1 g1ffe2_gate vddd vss predrv nmid=2 pmid=6 nout=10 pout=17 nbalance=5 pbalance=9
+Xg1ffe2_drv  g1ffe2_in g1rel0 g1rel1 g1ffe2_gate active1 vddd vddd vss predrv nmid=2 pmid=6 nout=10 pout=17 nbalance=5 pbalance=9
 Xg1ffe2_leg  g1ffe2_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=515.8 pbase=9 nbase=7
 + pdata0=22 pdata1=11 pdata2=5 pdata3=3 penable0=44 penable1=22 penable2=10 penable3=6
 + ndata0=12 ndata1=6 ndata2=3 ndata3=2 nenable0=24 nenable1=12 nenable2=6 nenable3=4
 Xg1ffe7_sel  main1 post1 sel7 selb7 g1ffe7_in vddd vss tapsel
-Xg1ffe7_drv  g1ffe7_in g1rel0 g1rel1 g1ffe7_gate vddd vss predrv nmid=1 pmid=3 nout=6 pout=11 nbalance=3 pbalance=9
+Xg1ffe7_drv  g1ffe7_in g1rel0 g1rel1 g1ffe7_gate active1 vddd vddd vss predrv nmid=1 pmid=3 nout=6 pout=11 nbalance=3 pbalance=9
 Xg1ffe7_leg  g1ffe7_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=917.4 pbase=5 nbase=4
 + pdata0=12 pdata1=6 pdata2=3 pdata3=2 penable0=24 penable1=12 penable2=6 penable3=4
@@ -68,19 +73,19 @@ Xg1ffe7_leg  g1ffe7_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 nc
 * main 299 leg fins, fanout 4.3. ffe3 71 leg fins, fanout 2.8, x1 22 fins on
 * a 2/5 stage 2. ffe6 52 leg fins, fanout 4.7, x1 16 fins.
 Xg2main_sel  main2 post2 vss vddd g2main_in vddd vss tapsel
-Xg2main_drv  g2main_in g2rel0 g2rel1 g2main_gate vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
+Xg2main_drv  g2main_in g2rel0 g2rel1 g2main_gate active2 active2 vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
 Xg2main_leg  g2main_gate pcodeb6 pcodeb5 pcodeb4 pcodeb1 ncode6 ncode5 ncode4 ncode1 pad vddd vss sst_leg
 + rleg=141.8 pbase=33 nbase=27
 + pdata0=79 pdata1=39 pdata2=20 pdata3=14 penable0=158 penable1=78 penable2=40 penable3=28
 + ndata0=45 ndata1=23 ndata2=11 ndata3=8 nenable0=90 nenable1=46 nenable2=22 nenable3=16
 Xg2ffe3_sel  main2 post2 sel3 selb3 g2ffe3_in vddd vss tapsel
-Xg2ffe3_drv  g2ffe3_in g2rel0 g2rel1 g2ffe3_gate vddd vss predrv nmid=2 pmid=5 nout=10 pout=15 nbalance=5 pbalance=10
+Xg2ffe3_drv  g2ffe3_in g2rel0 g2rel1 g2ffe3_gate active2 active2 vddd vss predrv nmid=2 pmid=5 nout=10 pout=15 nbalance=5 pbalance=10
 Xg2ffe3_leg  g2ffe3_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=578.9 pbase=8 nbase=6
 + pdata0=19 pdata1=10 pdata2=5 pdata3=2 penable0=38 penable1=20 penable2=10 penable3=4
 + ndata0=11 ndata1=6 ndata2=3 ndata3=1 nenable0=22 nenable1=12 nenable2=6 nenable3=2
 Xg2ffe6_sel  main2 post2 sel6 selb6 g2ffe6_in vddd vss tapsel
-Xg2ffe6_drv  g2ffe6_in g2rel0 g2rel1 g2ffe6_gate vddd vss predrv nmid=1 pmid=3 nout=4 pout=7 nbalance=3 pbalance=9
+Xg2ffe6_drv  g2ffe6_in g2rel0 g2rel1 g2ffe6_gate active2 active2 vddd vss predrv nmid=1 pmid=3 nout=4 pout=7 nbalance=3 pbalance=9
 Xg2ffe6_leg  g2ffe6_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=818.0 pbase=6 nbase=5
 + pdata0=14 pdata1=7 pdata2=3 pdata3=2 penable0=28 penable1=14 penable2=6 penable3=4
@@ -90,19 +95,19 @@ Xg2ffe6_leg  g2ffe6_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 nc
 * main 289 leg fins, fanout 4.1. ffe4 63 and ffe5 56 leg fins, fanouts 4.5
 * and 3.5, x1 12 fins. The P-heavy 5/11 of ffe5 pulls its rise in line.
 Xg3main_sel  main3 post3 vss vddd g3main_in vddd vss tapsel
-Xg3main_drv  g3main_in g3rel0 g3rel1 g3main_gate vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
+Xg3main_drv  g3main_in g3rel0 g3rel1 g3main_gate active3 vddd vddd vss predrv nmid=5 pmid=13 nout=28 pout=42 nbalance=1 pbalance=1
 Xg3main_leg  g3main_gate pcodeb6 pcodeb5 pcodeb4 pcodeb0 ncode6 ncode5 ncode4 ncode0 pad vddd vss sst_leg
 + rleg=141.1 pbase=33 nbase=27
 + pdata0=79 pdata1=40 pdata2=20 pdata3=7 penable0=158 penable1=80 penable2=40 penable3=14
 + ndata0=45 ndata1=23 ndata2=11 ndata3=4 nenable0=90 nenable1=46 nenable2=22 nenable3=8
 Xg3ffe4_sel  main3 post3 sel4 selb4 g3ffe4_in vddd vss tapsel
-Xg3ffe4_drv  g3ffe4_in g3rel0 g3rel1 g3ffe4_gate vddd vss predrv nmid=1 pmid=3 nout=5 pout=9 nbalance=1 pbalance=7
+Xg3ffe4_drv  g3ffe4_in g3rel0 g3rel1 g3ffe4_gate active3 vddd vddd vss predrv nmid=1 pmid=3 nout=5 pout=9 nbalance=1 pbalance=7
 Xg3ffe4_leg  g3ffe4_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=649.4 pbase=7 nbase=6
 + pdata0=17 pdata1=9 pdata2=4 pdata3=2 penable0=34 penable1=18 penable2=8 penable3=4
 + ndata0=10 ndata1=5 ndata2=2 ndata3=1 nenable0=20 nenable1=10 nenable2=4 nenable3=2
 Xg3ffe5_sel  main3 post3 sel5 selb5 g3ffe5_in vddd vss tapsel
-Xg3ffe5_drv  g3ffe5_in g3rel0 g3rel1 g3ffe5_gate vddd vss predrv nmid=1 pmid=3 nout=5 pout=11 nbalance=1 pbalance=7
+Xg3ffe5_drv  g3ffe5_in g3rel0 g3rel1 g3ffe5_gate active3 vddd vddd vss predrv nmid=1 pmid=3 nout=5 pout=11 nbalance=1 pbalance=7
 Xg3ffe5_leg  g3ffe5_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3 pad vddd vss sst_leg
 + rleg=728.6 pbase=6 nbase=5
 + pdata0=15 pdata1=8 pdata2=4 pdata3=2 penable0=30 penable1=16 penable2=8 penable3=4

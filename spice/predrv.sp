@@ -7,16 +7,31 @@
 * through a switch, so the step tracks the drive and ignores cap_scale.
 * The balance load tops x1 up to the main pre-driver's gate load, so the
 * small FFE chains see the same first-stage edge as the main chain.
+*
+* Stage 1 is an AOI21, x1 = not(in and active or up), which parks the leg
+* while active is low: pulling down when upb is high, pulling up when upb
+* is low too (upb tied to active). The static devices sit at the rails at
+* 8 to 12 times the data fins, so in mission the stage is close to the
+* 2/3-fin inverter it replaces and the release step stays as it was.
 
-.subckt predrv in rel0 rel1 out vddd vss nmid=6 pmid=6 nout=20 pout=20 nbalance=1 pbalance=1
+.subckt predrv in rel0 rel1 out active upb vddd vss
++ nmid=6 pmid=6 nout=20 pout=20 nbalance=1 pbalance=1
 
 * ---- stage 1 ------------------------------------------------------
-Nn1      x1 in  vss  vss  nmos_rvt l=21n nfin=2       $ 2 fins: keeps the data input near 0.3 fF
-Np1      x1 in  vddd vddd pmos_rvt l=21n nfin=3       $ 3 fins: x1 rise takes the same release step as its fall
+Nn1      x1 in     n1   vss  nmos_rvt l=21n nfin=2    $ 2 fins: keeps the data input near 0.3 fF
+Nact     n1 active vss  vss  nmos_rvt l=21n nfin=24   $ static, 12x: a 3/6-fin stack cut the release spread 0.7 ps
+Np1      x1 in     p1   vddd pmos_rvt l=21n nfin=3    $ 3 fins: x1 rise takes the same release step as its fall
+Nup      p1 up     vddd vddd pmos_rvt l=21n nfin=24   $ static, 8x
+Npark    x1 active p1   vddd pmos_rvt l=21n nfin=1    $ parks x1 high, static
+Nhold    x1 up     vss  vss  nmos_rvt l=21n nfin=1    $ parks x1 low, static
+
+* ---- park direction -----------------------------------------------
+Nupn     up upb    vss  vss  nmos_rvt l=21n nfin=1
+Nupp     up upb    vddd vddd pmos_rvt l=21n nfin=1
 
 * ---- release load -------------------------------------------------
 Nsw0     c0 rel0 vss vss  nmos_rvt l=21n nfin=6       $ 6 fins: switch well below the load impedance
-Ncap0    c0 x1  c0  vss   nmos_rvt l=21n nfin=12      $ 12 fins: pad spread 7.0 ps at ff_cold, 10.4 at ss_hot
+Ncap0    c0 x1  c0  vss   nmos_rvt l=21n nfin=12      $ 12 fins: pad spread 6.8 ps at ff_cold, 10.9 at ss_hot
 Nsw1     c1 rel1 vss vss  nmos_rvt l=21n nfin=12      $ 12 fins: twice the rel0 switch
 Ncap1    c1 x1  c1  vss   nmos_rvt l=21n nfin=23      $ 23 fins: at twice rel0, code 2 ran 5 to 10 % long
 
@@ -42,4 +57,5 @@ Cw3      c1    vss {0.15f*wire_scale}
 Cw4      x2    vss {0.15f*wire_scale}
 Cw5      out   vss {0.15f*wire_scale}
 Cw6      dummy vss {0.15f*wire_scale}
+Cw7      up    vss {0.15f*wire_scale}
 .ends predrv

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_bounce.py : window, table, release and output checks of the bounce bench
+# test_bounce.py : window, table, release, idle exit and output checks
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -148,6 +148,103 @@ class Release(unittest.TestCase):
         lines = bounce.balancer_lines()
         self.assertTrue(any(line.lower().startswith("xibal") for line in lines))
         self.assertFalse(any(" vss " in f" {line} " for line in lines))
+
+
+# ---------------------------------------------------------------------------
+# Idle exit
+# ---------------------------------------------------------------------------
+
+class IdleExit(unittest.TestCase):
+
+    def package(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".sv", delete=False) as handle:
+            handle.write(text)
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def codes(self):
+        return {"pcode": 34, "ncode": 39, "ibal": (3, 0, 4, 1), "release": (0, 1, 2, 3)}
+
+    def test_gap_from_package(self):
+        self.assertEqual(bounce.read_group_gap(self.package(
+            "  localparam int GROUP_GAP_CYCLES        = 4;\n")), 4)
+        self.assertEqual(bounce.read_group_gap(self.package(
+            "localparam int GROUP_GAP_CYCLES = 8;\n")), 8)
+        self.assertGreaterEqual(bounce.read_group_gap(), 1)
+
+    def test_gap_missing_or_zero_fails(self):
+        for text in ("localparam int GROUP_GAP = 4;\n", "localparam int GROUP_GAP_CYCLES = x;\n",
+                     "localparam int GROUP_GAP_CYCLES = 0;\n"):
+            with self.assertRaises(MeasureError):
+                bounce.read_group_gap(self.package(text))
+
+    def test_groups_leave_in_order_one_gap_apart(self):
+        times = bounce.exit_times(4)
+        self.assertAlmostEqual(times[0], bounce.EXIT_START)
+        self.assertEqual(len(times), 4)
+        for earlier, later in zip(times, times[1:]):
+            self.assertAlmostEqual(later - earlier, 4e-9)
+
+    def test_gap_doubled_doubles_spacing(self):
+        short, long = bounce.exit_times(4), bounce.exit_times(8)
+        self.assertAlmostEqual((long[3] - long[0]) / (short[3] - short[0]), 2.0)
+
+    def test_at_once(self):
+        self.assertEqual(len(set(bounce.exit_times(4, at_once=True))), 1)
+
+    def test_zero_gap_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.exit_times(0)
+
+    def test_window_covers_last_exit_and_settling(self):
+        start, stop = bounce.exit_window(bounce.exit_times(4))
+        self.assertAlmostEqual(start, bounce.EXIT_START)
+        self.assertAlmostEqual(stop - start, 12e-9 + bounce.SETTLE)
+        start, stop = bounce.exit_window(bounce.exit_times(4, at_once=True))
+        self.assertAlmostEqual(stop - start, bounce.SETTLE)
+
+    def test_window_out_of_order_or_empty_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.exit_window((1e-9, 0.5e-9, 2e-9, 3e-9))
+        with self.assertRaises(MeasureError):
+            bounce.exit_window(())
+
+    def test_active_lines_low_until_exit(self):
+        lines = bounce.active_sources((1e-9, 5e-9, 9e-9, 13e-9), 0.7, edge=10e-12)
+        self.assertEqual(len(lines), 4)
+        for group, line in enumerate(lines):
+            words = line.split()
+            self.assertEqual(words[1], f"active{group}")
+            values = [float(x) for x in line.split("PWL(")[1].rstrip(")").split()]
+            times, levels = values[0::2], values[1::2]
+            self.assertEqual(levels, [0, 0, 0.7])
+            self.assertAlmostEqual(times[1], 1e-9 + 4e-9 * group)
+            self.assertAlmostEqual(times[2] - times[1], 10e-12)
+
+    def test_parked_nodesets(self):
+        lines = bounce.exit_nodesets()
+        self.assertEqual(len(lines), 24)
+        for line in lines:
+            group = int(line.split("xside")[1].split(".g")[1][0])
+            gate = line.split()[-1]
+            self.assertTrue(gate.endswith("=0") if group % 2 == 0 else gate.endswith("={vdd}"),
+                            line)
+
+    def test_mission_deck_ties_active_high(self):
+        paths = {"header": "h.spice", "netlist": "n.spice"}
+        text = bounce.deck(paths, 0.7, self.codes(), "row", 1e-9)
+        self.assertIn("vddd vddd vddd vddd padp padn vddd 0 driver", text)
+        self.assertNotIn("Vactive", text)
+
+    def test_exit_deck_drives_active_and_holds_data(self):
+        paths = {"header": "h.spice", "netlist": "n.spice"}
+        text = bounce.deck(paths, 0.7, self.codes(), "exit", 2e-9, bounce.exit_times(4))
+        self.assertIn("active0 active1 active2 active3 padp padn vddd 0 driver", text)
+        self.assertEqual(text.count("Vactive"), 4)
+        data = [line for line in text.splitlines() if line.startswith("Vsd")]
+        self.assertTrue(data)
+        self.assertTrue(all(line.count("PWL(") == 1 and len(line.split("PWL(")[1].split()) == 2
+                            for line in data))
 
 
 # ---------------------------------------------------------------------------
