@@ -116,7 +116,8 @@ which decodes reg_addr directly.
    * - group_active
      - out
      - 4
-     - Group enables. A low bit holds its group idle with half of its legs up and half down.
+     - Group enables, one a group. A low bit parks its group's legs in the pre-drivers,
+       groups 0 and 2 pulling up and groups 1 and 3 pulling down.
    * - cmp_clk
      - out
      - 1
