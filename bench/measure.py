@@ -439,12 +439,15 @@ def instances(cell):
 
 
 def driver_nodesets():
-    """Pre-driver inputs and outputs of both sides at their levels for dm high."""
+    """Pre-driver inputs and outputs of both sides at their levels for dm high,
+    and the parking stage's inner nodes at their mission levels."""
     lines = []
     for side, level_in, level_out in (("xsidep", "{vdd}", "0"), ("xsiden", "0", "{vdd}")):
         for words in instances("predrv"):
+            inner = f"xdrv.{side}.{words[0].lower()}"
             lines.append(f".nodeset v(xdrv.{side}.{words[1]})={level_in} "
-                         f"v(xdrv.{side}.{words[4]})={level_out}")
+                         f"v(xdrv.{side}.{words[4]})={level_out} "
+                         f"v({inner}.n1)=0 v({inner}.p1)={{vdd}} v({inner}.up)=0")
     return lines
 
 

@@ -215,7 +215,8 @@ def nodesets(levels, code, pcode, ncode, vdd):
             drv, name = f"{side}.{predrv[0].lower()}", f"{side}.{leg[0].lower()}"
             lines.append(f".nodeset v({side}.{tapsel[5]})={high:.4g} v({drv}.x1)={low:.4g} "
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
-                         f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0")
+                         f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0 "
+                         f"v({drv}.n1)=0 v({drv}.p1)={vdd:.4g} v({drv}.up)=0")
             slots = [f"v({name}.leg)={pad:.4g}"]
             for slot, net in enumerate(leg[2:6]):
                 enabled = (pcode >> int(net[len("pcodeb"):])) & 1 == 1
