@@ -346,15 +346,12 @@ IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all
 4. Characteristics
 ==================
 
-The block figures below come from the block benches run one corner at a time with
-`signoff sim signoff/gert.toml BENCH --corner CORNER` (or the same script standalone) on the
-work tree before commit a7ac72a, at the five corners of the locked table (tt at
-0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at 0.735 V and 105 C or 0 C; passives 1.2
-times at ss and 0.8 times at ff). The lane figures at tt and the fast corners come from runs of
-`bench/lane.py` at commit fa4e520, and those at the slow corners from the CI run of the previous
-issue (commit 6c39339), because the CI run of section 9 had not finished when this was written.
-Schematic means the transistor netlist of spice/ with estimated wire loads, not an extracted
-layout. The following table gives the rows of the block benches, the worst value at each corner.
+Every figure in this section comes from the `.ci/run` on a fresh clone of commit 2dba466, whose
+`signoff run signoff/gert.toml` ran each bench at every corner that its rows name, at the five
+corners of the locked table (tt at 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at
+0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times at ff). Schematic means the
+transistor netlist of spice/ with estimated wire loads, not an extracted layout. The following
+table gives the rows of the block benches, the worst value at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -367,11 +364,11 @@ layout. The following table gives the rows of the block benches, the worst value
      - ff_cold
      - Source
    * - Impedance after calibration, 16 seeds (45 to 55 ohm)
-     - 49.93 to 50.89
-     - 50.13 to 51.38
-     - 50.08 to 51.59
-     - 49.02 to 51.13
-     - 49.61 to 51.02
+     - 49.93 to 50.99
+     - 50.13 to 51.36
+     - 50.06 to 51.60
+     - 48.96 to 51.29
+     - 49.55 to 51.21
      - schematic, cal
    * - Seeds run (16 or more)
      - 16
@@ -416,24 +413,24 @@ layout. The following table gives the rows of the block benches, the worst value
      - 0.000
      - schematic, deemph
    * - Release spread at the pad (4 to 12.5 ps)
-     - 8.52
-     - 10.42
-     - 9.85
-     - 7.22
-     - 7.01
+     - 8.94
+     - 10.88
+     - 10.20
+     - 7.49
+     - 6.80
      - schematic, release
    * - Least gap between groups in order (1 ps or more)
      - 2.36
      - 3.07
-     - 2.87
-     - 1.97
-     - 1.94
+     - 2.85
+     - 2.15
+     - 1.89
      - schematic, release
    * - Supply bounce, PRBS7 at code 8 (40 mVpp or less)
-     - 15.27 (entry 0,1,0,2)
      - not a row here
      - not a row here
-     - 15.77 (entry 0,1,0,2)
+     - not a row here
+     - 17.11
      - 16.66
      - schematic, bounce
    * - Comparator offset sigma, 32 seeds (1.0 mV or less, own row)
@@ -465,11 +462,8 @@ layout. The following table gives the rows of the block benches, the worst value
      - 3.10
      - schematic, cal; not met
 
-The return-loss and de-emphasis figures were taken before the pre-driver's release loads moved
-from 14 and 28 fins to 12 and 23 fins. The bounce at ff_cold is the model's table (code 8 entry
-0, 1, 0, 1); the figures at tt and ff_hot were taken with the entry 0, 1, 0, 2 found on
-transistors, which the model's table replaced (the transistor superposition puts 0, 1, 0, 1 at
-16.83 mVpp at ff_hot). The following table gives the lane's figures (schematic).
+The bounce bench runs only at the fast corners, where its row is judged. The following table
+gives the lane's figures (schematic, lane bench).
 
 .. list-table::
    :header-rows: 1
@@ -484,44 +478,38 @@ transistors, which the model's table replaced (the transistor superposition puts
      - 0
      - 0
      - 0
-     - 0 (wire 2x)
-     - 0 (wire 2x)
+     - 0
+     - 0
    * - Far-end eye height (mVppd)
-     - 118.73
-     - 108.50
-     - 110.54
-     - 123.15 (wire 2x)
-     - 113.24 (wire 2x)
+     - 116.74
+     - 108.80
+     - 111.64
+     - 120.83
+     - 111.61
    * - Far-end eye width (UI)
-     - 0.788
-     - 0.768
+     - 0.784
      - 0.772
-     - 0.784 (wire 2x)
-     - 0.784 (wire 2x)
-   * - Pattern jitter at dm (ps pp)
-     - 3.30
-     - 4.66
-     - 4.14
-     - 2.70 (wire 2x)
-     - 2.53 (wire 2x)
-   * - dm to dmb skew (ps)
-     - 1.06
-     - 2.31
-     - 2.17
-     - 0.64 (wire 2x)
-     - 0.67 (wire 2x)
-   * - Model against lane eye height (%)
-     - -0.98
-     - -6.42
-     - -5.90
-     - -2.48 (wire 2x)
-     - -0.56 (wire 2x)
-   * - Run
-     - lane at fa4e520
-     - CI on 6c39339
-     - CI on 6c39339
-     - lane at fa4e520
-     - lane at fa4e520
+     - 0.776
+     - 0.784
+     - 0.780
+   * - Pattern jitter at dm (ps pp, 5 or less, own row)
+     - 3.04
+     - 4.05
+     - 3.56
+     - 2.79
+     - 2.53
+   * - dm to dmb skew (ps, 1.5 or less, own row)
+     - 0.32
+     - 0.45
+     - 0.65
+     - 0.11
+     - 0.10
+   * - Model against lane eye height (%, within 20)
+     - 0.50
+     - -2.70
+     - -3.39
+     - -0.59
+     - 0.78
 
 The lane compares 254 bits of PRBS7 after the measured latency and two tank time constants. A
 run of this length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
@@ -532,7 +520,7 @@ time measured on sa_comp at the corner.
 .. image:: img/eye_tt.png
 .. image:: img/eye_ss_hot.png
 
-The eyes above are the CI run's lane at tt and ss_hot (schematic). doc/img/channel_loss.png
+The eyes above are the same run's lanes at tt and ss_hot (schematic). doc/img/channel_loss.png
 plots the channel's loss, 14.00 dB at 8 GHz for the ladder alone and 14.55 dB pad to pad
 (schematic, ngspice AC in tests/test_channel.py).
 
@@ -544,7 +532,7 @@ against the transistor replica and sa_comp, with the bench's 1 % reference of 60
 rref_scale. Every FinFET carries a threshold offset of 31 mV / sqrt(nfin), drawn with a fixed
 seed, and 16 seeds run at every corner. The whole driver is then measured at the codes found,
 with the same seed's offsets, at its DC output level into 100 ohm. The following table gives the
-figures of the CI run (schematic).
+figures of the CI run on commit 2dba466 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -556,17 +544,17 @@ figures of the CI run (schematic).
      - ff_hot
      - ff_cold
    * - z_ohm, least to greatest
-     - 49.93 to 50.89
-     - 50.13 to 51.38
-     - 50.08 to 51.59
-     - 49.02 to 51.13
-     - 49.61 to 51.02
+     - 49.93 to 50.99
+     - 50.13 to 51.36
+     - 50.06 to 51.60
+     - 48.96 to 51.29
+     - 49.55 to 51.21
    * - z_small_ohm, least to greatest
-     - 52.81 to 54.51
-     - 51.86 to 53.43
-     - 52.11 to 54.05
-     - 52.89 to 55.85
-     - 54.58 to 56.52
+     - 53.13 to 54.60
+     - 51.85 to 53.39
+     - 52.08 to 54.05
+     - 52.84 to 56.15
+     - 54.52 to 56.90
    * - pcode found
      - 34 to 36
      - 97 to 103
@@ -604,8 +592,8 @@ figures of the CI run (schematic).
      - 96.0 / 115.4
      - 84.9 / 96.5
 
-These are `signoff sim signoff/gert.toml cal --corner CORNER` and the same for comp, each run
-once on the work tree before commit a7ac72a.
+These are the cal and comp benches of that run. The driver decks of the cal bench carry a
+1e8 ohm shunt on every node, which moves the pads by about 34 uV (doc/notes/cal-driver-op-time.md).
 
 z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
 pull-down, of each pad's side in both data states. The small-signal impedance is higher because
@@ -620,7 +608,7 @@ The four groups are released in the order 0, 1, 2, 3 by the pre-driver loads und
 0, 1, 2 and 3 (RELEASE reset value 0xE4). The release bench steps each group alone, on the main
 tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and takes the 50 %
 crossing of each group's step at the pad. The following table gives its figures (schematic, CI
-run).
+run on commit 2dba466).
 
 .. list-table::
    :header-rows: 1
@@ -632,27 +620,26 @@ run).
      - ff_hot
      - ff_cold
    * - Spread, worst of both taps and directions (ps)
-     - 8.52
-     - 10.42
-     - 9.85
-     - 7.22
-     - 7.01
+     - 8.94
+     - 10.88
+     - 10.20
+     - 7.49
+     - 6.80
    * - Least gap (ps)
      - 2.36
      - 3.07
-     - 2.87
-     - 1.97
-     - 1.94
+     - 2.85
+     - 2.15
+     - 1.89
    * - Gaps, least to greatest (ps)
-     - 2.36 to 3.11
-     - 3.07 to 3.65
-     - 2.87 to 3.46
-     - 1.97 to 2.94
-     - 1.94 to 2.89
+     - 2.36 to 3.15
+     - 3.07 to 3.82
+     - 2.85 to 3.61
+     - 2.15 to 2.89
+     - 1.89 to 2.93
 
-These are `python3 bench/release.py --corner CORNER FOLDER` runs, one a corner. The stretch row
-that holds every gap in 2 to 4 ps misses at the fast corners, where group 3's FFE pre-drivers
-rise early on the post tap.
+The stretch row that holds every gap in 2 to 4 ps misses at ff_cold (1.89 ps), where group 3's
+FFE pre-drivers rise early on the post tap.
 
 The supply bounce is the 2.6 to 3.2 GHz tank of the package and the decoupling, driven by the
 pattern current. The current balancer ibal draws a coded current for each pattern of (transition
@@ -663,7 +650,7 @@ table for all five corners (model/ibal_table.txt, tools/choose_ibal.py). At FFE 
 codes 0, 1, 0 and 1 for patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
 through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through
 0.3 nH and 0.5 ohm onto the decoupling. The following table gives its figures (schematic, CI
-run).
+run on commit 2dba466).
 
 .. list-table::
    :header-rows: 1
@@ -672,21 +659,35 @@ run).
      - ff_hot
      - ff_cold
    * - vddd, model table (mVpp)
-     - not run with entry 0,1,0,1 (15.77 with 0,1,0,2)
+     - 17.11
      - 16.66
    * - vddd, ibal off (mVpp)
-     - 21.69
-     - 21.47
+     - 21.94
+     - 21.55
    * - vddd, every group released at once (mVpp)
-     - 17.14 (with 0,1,0,2)
-     - 16.55
-   * - vddd, first-cut ibal and codes 3,0,4,1 (mVpp)
-     - not run
-     - 45.8
+     - 18.30
+     - 16.34
+   * - vddd over the idle exit, one group every 4 ns (mVpp)
+     - 9.16
+     - 9.22
+   * - vddd over the idle exit, every group at once (mVpp)
+     - 14.21
+     - 15.24
 
-The ff_cold column is `python3 bench/bounce.py --corner ff_cold FOLDER` with the model's table.
-With the first cut's untrimmed sink and codes the same bench gave 45.8 mVpp, close to the first
-lane's 44.4 mVpp, so that sink made most of the bounce that the first lane showed.
+With the first cut's untrimmed sink and codes 3, 0, 4, 1 the same bench gave 45.8 mVpp at
+ff_cold (`python3 bench/bounce.py --corner ff_cold FOLDER` before the sink was rebuilt), close
+to the first lane's 44.4 mVpp, so that sink made most of the bounce that the first lane showed.
+
+Idle parks every leg in its pre-driver, groups 0 and 2 pulling up and groups 1 and 3 pulling
+down, so both pads sit at the common mode. The pre-driver's first stage is an AOI21 on the
+group's active line (doc/notes/idle-select-delay.md). seq releases the groups one at a time,
+GROUP_GAP_CYCLES (4) word-clock cycles apart. The bounce bench holds the data at a run of ones,
+lets the groups leave idle in order 0 to 3, 4 ns apart, and takes vddd from the first exit to
+2.4 ns after the last. The exit one group at a time moves vddd by 9.2 mVpp, about half of what
+PRBS7 itself makes, and by 14.2 to 15.2 mVpp when every group leaves at once. In a probe run at
+ff_cold with an earlier sizing of the stage, the driver drew 6.29 mA in idle and 5.67 mA after
+the exit with steady ones, so the exit does not draw the 3.7 mA step that the plan assumed. What
+drives the ringing, gate charge or leg current, was not separated.
 
 Releasing every group at once changes the bounce by little, because the decoupling takes the edge
 charge and the bounce is the tank driven by the pattern current. The release order shows at the
@@ -714,18 +715,23 @@ sign-off (`python3 bench/lane.py lane --corner tt FOLDER [--release 0,0,0,0]`, s
      - 0.2755
 
 The pad edge with the release codes is 12.0 ps rising and 11.4 ps falling (20 to 80 %) at tt,
-13.7 and 13.4 ps at ss_hot (bench/driver_tb.sp transient section, after the load change). The
+13.7 and 13.4 ps at ss_hot (bench/driver_tb.sp transient section, after the load change and
+before the parking stage; with the stage the driver deck of doc/notes/idle-select-delay.md gives
+a 10.26 ps edge at tt and 14.47 ps at ss_hot, the mean of both directions). The
 far end sees a slightly smaller eye with the groups spread, because the spread adds to the edge
 at the pad.
 
-The driver has no idle state yet, so the idle-exit transient is not measured (section 10).
 
 7. Doubled Wire Loads
 =====================
 
 ASAP7's analog devices are not drawn, so extraction is replaced by doubling every wire load
-(wire_scale 2). The following table gives how the far-end eye and the return loss move from
-wire_scale 1 to 2 at each corner (schematic).
+(wire_scale 2). The sign-off runs the lane at wire_scale 2 at ss_hot and ss_cold, where its
+stretch row stands, and the rl bench at every corner. The following table gives how the far-end
+eye and the return loss move from wire_scale 1 to 2 (schematic). The lanes at wire_scale 2 at
+tt, ff_hot and ff_cold were not run on this design. The figures given for them come from
+`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2` at commit fa4e520, before the
+parking stage and the larger mux output, beside that commit's wire_scale 1 runs.
 
 .. list-table::
    :header-rows: 1
@@ -739,60 +745,54 @@ wire_scale 1 to 2 at each corner (schematic).
      - 118.73 / 120.25
      - 0.788 / 0.784
      - 9.17 / 9.06
-     - lane at fa4e520; rl
+     - lanes at fa4e520; rl in the CI run on 2dba466
    * - ss_hot
-     - 108.50 / 104.94
-     - 0.768 / 0.780
+     - 108.80 / 104.40
+     - 0.772 / 0.784
      - 9.39 / 9.31
-     - lane in the CI run on 6c39339; rl
+     - CI run on 2dba466
    * - ss_cold
-     - 110.54 / 110.95
-     - 0.772 / 0.776
+     - 111.64 / 111.48
+     - 0.776 / 0.776
      - 9.06 / 8.97
-     - lane in the CI run on 6c39339; rl
+     - CI run on 2dba466
    * - ff_hot
      - 120.46 / 123.15
      - 0.780 / 0.784
      - 9.58 / 9.44
-     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl
+     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl in the CI run on 2dba466
    * - ff_cold
      - 110.53 / 113.24
      - 0.784 / 0.784
      - 8.81 / 8.68
-     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl
+     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl in the CI run on 2dba466
 
-Doubling the wire loads moves the eye by a few mV either way and the return loss down by 0.1 dB.
-Where the table compares runs of different commits (the ibal codes and the pre-driver loads
-changed between them), only the size of the change is read from it, not its sign.
+In the one run that has both, doubling the wire loads takes 4.4 mV off the eye at ss_hot and
+0.2 mV at ss_cold, and the return loss falls by 0.08 to 0.14 dB at every corner. Where the table
+compares runs of different commits, only the size of the change is read from it, not its sign.
 
 8. Energy
 =========
 
 Energy is taken from the ideal vdd and vddd supplies over the compared bits of the lane, from the
 8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
-the CI run (schematic).
+the CI run on commit 2dba466 (schematic).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Energy (pJ/bit)
-     - Run
    * - tt
-     - 0.278
-     - lane at fa4e520
+     - 0.276
    * - ss_hot
-     - 0.277
-     - CI run on 6c39339
+     - 0.248
    * - ss_cold
-     - 0.271
-     - CI run on 6c39339
+     - 0.244
    * - ff_hot
-     - 0.325 (wire 2x)
-     - lane at fa4e520
+     - 0.317
    * - ff_cold
-     - 0.316 (wire 2x)
-     - lane at fa4e520
+     - 0.308
 
 The stretch row asks 0.6 pJ/bit or less at tt.
 
@@ -809,7 +809,7 @@ one pre-driver swapped, which the release bench catches at every corner (least g
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives them at the time of the CI run.
+figure. The following table gives them at the time of the CI run on commit 2dba466.
 
 .. list-table::
    :header-rows: 1
@@ -818,15 +818,15 @@ figure. The following table gives them at the time of the CI run.
      - State
    * - Flow rows (route, setup and hold at both corners, derate)
      - the logic has not been through the stock flow yet
-   * - dm to dmb skew at the slow corners
-     - 2.17 to 2.31 ps in the last finished CI run against 1.5 ps; dummy copies on dmb and dpb since then bring tt to 1.06 ps (lane at fa4e520)
    * - Largest code step
-     - 2.55 to 3.10 mean steps against 1.5, at the carry from code 15 to 16
-   * - Idle state and its exit transient
-     - not built; a pass-gate select cost too much pad edge
+     - 2.55 to 3.10 mean steps against 1.5. A resistor in every trim slot gave 1.01 to 1.02 in
+       the sweep on a copy, but is not in the design until cal, ibal, bounce and the lanes pass
+       with it (doc/notes/cal-code-steps.md)
    * - Error-rate estimate and bathtub
      - budget.py not built
    * - Release gap stretch row
-     - 1.94 ps at ff_cold against 2 ps
+     - 1.89 ps at ff_cold against 2 ps
    * - d8 timing at the flow arrivals
      - waits for the flow
+   * - Layout fault
+     - waits for the flow's layout

@@ -42,8 +42,9 @@ The following table lists the findings of the first review.
      - nfin check in the unit tests; replica code sweep at every corner
      - nfin check covered (tests/test_fins.py). The cal bench sweeps every code at every
        corner: monotonic and inside the range (code_monotonic, code_margin), but the largest
-       step is 2.55 to 3.10 mean steps against 1.5 (code_step, in signoff/pending), at the
-       carry from code 15 to 16 where bits 3 to 0 sit on single legs
+       step is 2.55 to 3.10 mean steps against 1.5 (code_step, in signoff/pending), from the
+       shared leg resistor and the carry from code 15 to 16. A resistor in every trim slot gave
+       1.01 to 1.02 on a copy and is not in the design yet (doc/notes/cal-code-steps.md)
    * - DR3
      - serious
      - One pre-driver a group cannot feed main and post data at once, so de-emphasis stays
@@ -131,9 +132,10 @@ The following table lists the findings of the first review.
      - Leaving idle steps vddd by 3.7 mA, about 45 mVpp of ringing at ff.
      - Groups leave idle one at a time; the bounce window starts after the enable.
      - bounce bench with the enable transient
-     - open: the driver has no idle state yet. A transmission-gate select per group slowed the
-       pad edge from 12.1 to 16.1 ps at tt (doc/notes/idle-select-delay.md); a restoring gate
-       is the next step (signoff/pending, idle_exit)
+     - covered: the pre-driver's first stage is an AOI21 that parks each group; the bounce
+       bench gives 9.2 mVpp over the exit one group at a time and 14.2 to 15.2 mVpp with every
+       group at once at ff_hot and ff_cold (CI run on 2dba466). The exit draws no 3.7 mA step,
+       because idle draws about the mission current
    * - DR14
      - serious
      - The model's eye and the lane's eye came from different bits, noise and routines, and the
@@ -242,13 +244,16 @@ retiming flops were clean. The following table lists the faults found and where 
        reaches its selection node through an inverter and a transmission gate on its window.
      - mux41_tb at every corner and at ss_hot with wire loads doubled (0.5 to 0.7 ps pp, from
        6.9 to 44.8 ps with the old mux); lane prints dm_jitter_pp_ps at every corner
-     - covered where the lane meets the row (README, section 2)
+     - covered: 2.53 to 4.05 ps pp in the lane at every corner, 4.10 ps at ss_hot with wire
+       loads doubled (CI run on 2dba466)
    * - DR21
      - serious
      - dm and dmb came from unlike paths and switched 3 ps apart at tt and 5 to 6 ps at ss_hot.
      - Two selection nodes and buffer chains, identical device for device.
      - mux41_tb (0.8 to 1.0 ps); lane prints dm_skew_ps at every corner
-     - covered in mux41_tb; in the lane see the README and signoff/pending
+     - covered: 0.10 to 0.65 ps in the lane at every corner and 0.45 to 0.49 ps with wire
+       loads doubled (CI run on 2dba466), after the output PMOS went from 13 to 15 fins
+       (doc/notes/mux41-lane-skew.md)
    * - DR22
      - serious
      - At ss_hot the FFE leg gates landed up to 7.8 ps from the main gate and rose 30 to 32 %

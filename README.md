@@ -36,40 +36,40 @@ with the codes that the logic found.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone (commit 6c39339), whose
-`signoff run signoff/gert.toml` ran each bench at every corner of the locked table. The lane is
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 2dba466, whose
+`signoff run signoff/gert.toml` ran each bench at every corner that its rows name. The lane is
 the transistor lane (schematic, not extracted): PRBS7 from the eight 2 Gb/s streams into ser84,
 through every block of the data path as transistors, both pads and both sides of the channel,
 into the far-end termination. It uses the FFE code, pcode and ncode that the logic found on the
-model at the same corner, and the first-cut release codes 0 to 3 and ibal codes 3, 0, 4 and 1.
-The model figures come from the model bench (Verilator, parameters measured on transistors at
-that corner). The following table gives the lane and model figures a corner.
+model at the same corner, the ibal codes of the model's table at that FFE code and the release
+codes 0 to 3 of the release register's reset value. The model figures come from the model bench
+(Verilator, parameters measured on transistors at that corner). The following table gives the
+lane and model figures a corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
 |--------|----|--------|---------|--------|---------|--------|
 | Bit errors, of 254 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Far-end eye height (mVppd) | 115.42 | 108.50 | 110.54 | 120.46 | 110.53 | schematic, lane |
-| Far-end eye width (UI) | 0.780 | 0.768 | 0.772 | 0.780 | 0.784 | schematic, lane |
-| Latency, RTL launch to far-end sampling point (UI) | 32.13 | 32.56 | 32.43 | 31.95 | 31.86 | schematic, lane |
-| Pattern jitter at dm (ps pp) | 3.30 | 4.66 | 4.14 | 2.84 | 2.60 | schematic, lane |
-| dm to dmb skew (ps) | 1.66 | 2.31 | 2.17 | 1.27 | 1.24 | schematic, lane |
-| Energy, 8:4 stage to the pads (pJ/bit) | 0.312 | 0.277 | 0.271 | 0.368 | 0.358 | schematic, lane |
+| Far-end eye height (mVppd) | 116.74 | 108.80 | 111.64 | 120.83 | 111.61 | schematic, lane |
+| Far-end eye width (UI) | 0.784 | 0.772 | 0.776 | 0.784 | 0.780 | schematic, lane |
+| Latency, RTL launch to far-end sampling point (UI) | 32.14 | 32.59 | 32.45 | 31.97 | 31.89 | schematic, lane |
+| Pattern jitter at dm (ps pp) | 3.04 | 4.05 | 3.56 | 2.79 | 2.53 | schematic, lane |
+| dm to dmb skew (ps) | 0.32 | 0.45 | 0.65 | 0.11 | 0.10 | schematic, lane |
+| Energy, 8:4 stage to the pads (pJ/bit) | 0.276 | 0.248 | 0.244 | 0.317 | 0.308 | schematic, lane |
 | Codes found by the logic (FFE, pcode, ncode) | 8, 34, 39 | 8, 100, 108 | 8, 74, 85 | 8, 14, 16 | 8, 6, 7 | model, lane bench |
-| Model eye on the lane's own bits (mVppd) | 114.36 | 101.52 | 104.02 | 117.47 | 110.14 | model, lane bench |
-| Model against lane eye height (%) | -0.92 | -6.42 | -5.90 | -2.48 | -0.35 | model and schematic |
-| Model eye, PRBS7 at the chosen code (mVppd) | 114.38 | 101.53 | 104.02 | 117.49 | 110.15 | model, model bench |
-| Model eye at FFE code 0 (mVppd) | -8.87 | -19.62 | -15.21 | -4.94 | -2.90 | model, model bench |
+| Model against lane eye height (%) | 0.50 | -2.70 | -3.39 | -0.59 | 0.78 | model and schematic |
+| Model eye, PRBS7 at the chosen code (mVppd) | 117.32 | 105.87 | 107.87 | 120.12 | 112.49 | model, model bench |
+| Model eye at FFE code 0 (mVppd) | -5.23 | -14.57 | -10.71 | -1.76 | -0.30 | model, model bench |
 | PRBS31 model bits and errors | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | model, model bench |
 
 The long model run adds 1.0 mV rms of Gaussian noise at the far end and 1.0 ps rms of Gaussian
 jitter at the sampling phase, seeded, and the comparator model has a stated 0.5 mV offset and
 0.2 mV rms of noise. A run of 1e6 bits proves no low error rate. With every wire load doubled the
-lane stays error-free at ss_hot (104.94 mVppd, 0.780 UI) and ss_cold (110.95 mVppd, 0.776 UI),
-in the same run. The lane's largest time step is 2 ps. It cost 3.0 to 3.2 CPU s per simulated UI
-in that run, with seven lane runs and the model runs sharing the machine's eight cores (350 UI a
-run). The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
-in tests/test_channel.py); doc/img/channel_loss.png plots it. doc/img/eye_tt.png is the eye of
-the first lane and has not been redrawn for this one.
+lane stays error-free at ss_hot (104.40 mVppd, 0.784 UI) and ss_cold (111.48 mVppd, 0.776 UI),
+in the same run. The lane's largest time step is 2 ps, and a lane run cost 3.5 to 3.8 CPU s per
+simulated UI (350 UI) with seven lanes sharing the eight cores. The channel alone loses 14.00 dB
+at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC in tests/test_channel.py);
+doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and doc/img/eye_ss_hot.png are the
+eyes of this run's lanes at tt and ss_hot.
 
 The logic bench (no corner, typical model parameters) passes every case, raises cal_fail in the
 case that cannot calibrate, and the Icarus reset test finds no unknown output in either divider
@@ -77,14 +77,15 @@ phase.
 
 ### Driver block benches and calibration
 
-The driver's block benches on transistors are: cal (zcal in d_cosim against the
-replica and the StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce.
-doc/datasheet.rst, section 4, gives their figures at every corner with the run that made each.
-They were run one bench and one corner at a time with `signoff sim` (or the same script
-standalone) on the work tree before commit a7ac72a. Every locked block row met at every corner there:
-impedance 49.0 to 51.6 ohm on every seed, return loss 8.81 dB or more (8.68 dB with wire loads
-doubled), de-emphasis 6.20 dB or more at code 8 with steps of 0.97 dB or less, release spread
-7.01 to 10.42 ps in order, and supply bounce 16.66 mVpp at ff_cold with the model's ibal table.
+The driver's block benches on transistors are cal (zcal in d_cosim against the replica and the
+StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce. In the same run
+every locked block row met at every corner that it names: impedance 48.96 to 51.60 ohm on every
+seed and side, return loss 8.81 dB or more (8.68 dB with wire loads doubled), de-emphasis 6.20 dB
+or more at code 8 with steps of 0.97 dB or less, release spread 6.80 to 10.88 ps in order, and
+supply bounce 17.11 mVpp (ff_hot) and 16.66 mVpp (ff_cold) with the model's ibal table.
+doc/datasheet.rst, section 4, gives every figure a corner. The project's own row code_step
+(largest code step 1.5 mean steps or less) is not met (2.55 to 3.10) and stands in
+signoff/pending.
 
 ## 3. Commands
 
