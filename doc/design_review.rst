@@ -134,8 +134,8 @@ The following table lists the findings of the first review.
      - bounce bench with the enable transient
      - covered: the pre-driver's first stage is an AOI21 that parks each group; the bounce
        bench gives 9.2 mVpp over the exit one group at a time and 14.2 to 15.2 mVpp with every
-       group at once at ff_hot and ff_cold (CI run on 2dba466). The exit draws no 3.7 mA step,
-       because idle draws about the mission current
+       group at once at ff_hot and ff_cold (CI run on 2dba466). In a probe at ff_cold with an
+       earlier sizing of the stage, idle drew about the mission current, so no 3.7 mA step
    * - DR14
      - serious
      - The model's eye and the lane's eye came from different bits, noise and routines, and the
