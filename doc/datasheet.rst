@@ -800,10 +800,11 @@ The stretch row asks 0.6 pJ/bit or less at tt.
 ===============
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
-`signoff run signoff/gert.toml`, and the planted faults (tests/faults/) are rerun there: a
-copy slip in zcal's end check, pad p's post legs fed the wrong stream, and the release bits of
-one pre-driver swapped, which the release bench catches at every corner (least gap 0.09 to
-0.55 ps in a standalone run on a patched copy).
+`signoff run signoff/gert.toml`, and the planted faults (tests/faults/) are rerun there on
+patched copies: a copy slip in zcal's end check, pad p's post legs fed the wrong stream, and the
+rel0 and rel1 switches of one pre-driver swapped. The CI run on commit 2dba466 caught all three,
+the last by the release bench's order row (least gap 0.09 to 0.55 ps in an earlier standalone
+run on a patched copy).
 
 10. Open Items
 ==============

@@ -108,7 +108,7 @@ of its own under build/run/.
 
 `signoff` is a tool that this project needs. It is installed on the machine and is not part of
 the repository. `signoff run signoff/gert.toml` runs every bench at every corner of the locked
-table and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means signed
+table that its rows name and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means signed
 off. `SIGNOFF OPEN` means that everything which failed stands in signoff/pending, which CI
 prints. The locked limits in signoff/gert.limits.toml are an unchanged copy and are never
 edited here. signoff/gert.toml adds the project's own rows for the mux (pattern jitter at dm of
@@ -116,25 +116,28 @@ edited here. signoff/gert.toml adds the project's own rows for the mux (pattern 
 benches, and two planted faults (tests/faults/): a copy slip in zcal's end check, caught by the
 logic bench, and pad p's post legs fed dp instead of dpb, caught by the model's slow-corner eye.
 
-The `.ci/run` on commit 6c39339 took 32.0 minutes on the eight cores (173 CPU minutes), while
-other simulations of this work were still running on the machine. Its spec check took 1733 s and
-its fault check 108 s, and both faults were caught. It ended SIGNOFF FAIL, because dm_skew missed
-at tt, ss_hot and ss_cold and had no row in signoff/pending yet. That row has been added since,
-with its best figure and the attempts so far. A second `.ci/run` on a fresh clone of 99a6d13
-then ended CI_EXIT=0 and SIGNOFF OPEN in 24.6 minutes (spec check 1299 s, faults 101 s, both
-caught), with every failing row in signoff/pending.
+signoff/gert.toml also adds the rows of the comparator and the code sweep and a third planted
+fault, the rel0 and rel1 switches of one pre-driver swapped, caught by the release bench.
 
-A first `.ci/run` on a fresh clone of 445b924 failed: its unit tests ran beside
-the sign-off, and under that load every Verilator build of the model ran over its 900 s time-out,
-in test_model and in all seven lane runs. The build and run time-outs are now guards of 2700 s
-and 1800 s, and the unit tests run ahead of the sign-off again (a7ac72a). A second `.ci/run` on a
-fresh clone of a7ac72a was started at 11:04 UTC. Its unit tests passed, but in its sign-off the
-seven lane runs failed again at their Verilator build: six ran over the 2700 s guard and one was
-stopped by the kernel's out-of-memory killer (cc1plus at 1.7 to 1.9 GB each, fourteen compiles at
-once with the ngspice runs). The model's larger supply tables made each compile heavier. The run
-was stopped at 12:02 UTC with no verdict. The next step is one Verilator build at a time across
-benches (a lock around the build) or a lighter compile of the model. The block benches cost about 330 CPU minutes in all over
-the corners, so CI will take longer than 30 minutes on eight cores.
+The `.ci/run` on a fresh clone of commit 2dba466 ended CI_EXIT=0 and SIGNOFF OPEN in
+53.4 minutes on the machine's eight cores, with nothing else running: the setup and the unit
+tests took about 85 s, the spec check 2766 s and the fault check 353 s. All three planted
+faults were caught, and every row that failed stands in signoff/pending. Its figures are those
+of section 2 and of the datasheet. It takes longer than 30 minutes because the work is long, not
+because of waiting: the seven lane runs are single ngspice runs of 350 UI at 3.5 to 3.8 CPU s a UI
+(about 22 CPU minutes each), and the sign-off holds eight bench runs at once, so the block benches
+(cal 9 to 10 CPU minutes a corner, bounce about 25 at each fast corner) mostly wait for the lanes.
+By the benches' own CPU counts the spec check is about 320 CPU minutes, and 30 minutes on eight
+cores would allow at most 240.
+
+The earlier runs failed for reasons that are fixed. In the runs on 445b924 and a7ac72a every
+Verilator build of the model ran over its time-out or out of memory, because Verilator inlined
+the whole parameter parser at every call of param() (doc/notes/model-build-size.md). The parser
+is now compiled once, a build takes 62 CPU s and 0.3 GB instead of 507 CPU s and 2.85 GB, and
+the model and lane benches share one build and one block measurement a corner (bench/memo.py,
+keyed on the hash of every input). In a run on c076e8e the logic bench then failed on stale
+typical parameters (doc/notes/model-params-stale.md). That run was stopped in its fault check,
+and every figure that it had printed is the same in the run on 2dba466.
 
 ## 5. Open Items
 
