@@ -243,7 +243,7 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
             lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {level}")
     lines += ["", "* driver, pads and load"]
     if exits is None:
-        active = "vddd vddd vddd vddd"
+        active = measure.MISSION_ACTIVE
     else:
         # An ideal edge on the active lines, faster than the logic's, so the
         # exit step is not understated.

@@ -418,7 +418,15 @@ def release_nets(codes):
     return " ".join("vddd" if code >> bit & 1 else "0" for code in codes for bit in range(2))
 
 
-def driver_instance(sel, release, active="vddd vddd vddd vddd"):
+MISSION_ACTIVE = "vddd vddd vddd vddd"     # group_active, every group driving
+
+
+def park_nodesets(predrv, vdd):
+    """The pre-driver's parking stage at its mission levels, for .nodeset."""
+    return f"v({predrv}.n1)=0 v({predrv}.p1)={vdd} v({predrv}.up)=0"
+
+
+def driver_instance(sel, release, active=MISSION_ACTIVE):
     """The driver, every group active unless active names other nets."""
     return [f"Xdrv dm dmb dp dpb {sel}",
             "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
@@ -447,7 +455,7 @@ def driver_nodesets():
             inner = f"xdrv.{side}.{words[0].lower()}"
             lines.append(f".nodeset v(xdrv.{side}.{words[1]})={level_in} "
                          f"v(xdrv.{side}.{words[4]})={level_out} "
-                         f"v({inner}.n1)=0 v({inner}.p1)={{vdd}} v({inner}.up)=0")
+                         + park_nodesets(inner, "{vdd}"))
     return lines
 
 

@@ -216,7 +216,7 @@ def nodesets(levels, code, pcode, ncode, vdd):
             lines.append(f".nodeset v({side}.{tapsel[5]})={high:.4g} v({drv}.x1)={low:.4g} "
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
                          f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0 "
-                         f"v({drv}.n1)=0 v({drv}.p1)={vdd:.4g} v({drv}.up)=0")
+                         + measure.park_nodesets(drv, f"{vdd:.4g}"))
             slots = [f"v({name}.leg)={pad:.4g}"]
             for slot, net in enumerate(leg[2:6]):
                 enabled = (pcode >> int(net[len("pcodeb"):])) & 1 == 1
@@ -238,7 +238,7 @@ def driver_sides(sel, release):
     """Both drv_side instances wired as in driver.sp, pads included."""
     codes = ("+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6\n"
              "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6")
-    active = "vddd vddd vddd vddd"
+    active = measure.MISSION_ACTIVE
     return [f"XsideP dm dm dm dm dpb dpb dpb dpb {sel}", codes,
             f"+ {release} {active} padp vddd 0 drv_side",
             f"XsideN dmb dmb dmb dmb dp dp dp dp {sel}", codes,
