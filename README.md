@@ -79,7 +79,7 @@ phase.
 
 The driver's block benches on transistors are cal (zcal in d_cosim against the replica and the
 StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce. In the same run
-every locked block row met at every corner that it names: impedance 48.96 to 51.60 ohm on every
+(schematic) every locked block row met at every corner that it names: impedance 48.96 to 51.60 ohm on every
 seed and side, return loss 8.81 dB or more (8.68 dB with wire loads doubled), de-emphasis 6.20 dB
 or more at code 8 with steps of 0.97 dB or less, release spread 6.80 to 10.88 ps in order, and
 supply bounce 17.11 mVpp (ff_hot) and 16.66 mVpp (ff_cold) with the model's ibal table.
