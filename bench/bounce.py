@@ -303,7 +303,9 @@ def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
         variants["exit"] = (row, exit_times(gap))
         variants["exit_at_once"] = (row, exit_times(gap, at_once=True))
 
-    with ThreadPoolExecutor(max_workers=measure.JOBS) as pool:
+    # Every variant runs at once. In the sign-off run this bench starts after
+    # the lanes, with cores to spare, and its longest variant sets the time.
+    with ThreadPoolExecutor(max_workers=len(variants)) as pool:
         jobs = {name: pool.submit(run_variant, runner, paths, vdd, codes, name, exits)
                 for name, (codes, exits) in variants.items()}
         figures = {name: job.result() for name, job in jobs.items()}

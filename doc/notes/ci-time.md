@@ -1,0 +1,64 @@
+# CI: time of the sign-off run on 8 cores
+
+The plan gives CI 30 minutes on 8 cores. The CI run on commit 2dba466 (a fresh clone, alone on
+an 8-core machine) took 53.4 minutes: about 85 s of setup and unit tests, 2766 s of the spec
+check and 353 s of faults. This note records where the time goes and what was tried. The row
+stays open.
+
+## 1. Where the CPU time goes
+
+The following table gives the CPU time of each bench in that run, summed over its corners (the
+benches print cpu_s, the lane prints cpu_s_per_bit).
+
+| Bench                 | Runs | CPU s  | Share |
+|-----------------------|------|--------|-------|
+| lane, ngspice         | 7    | 8,930  | 46 %  |
+| lane, block measure   | 7    | 2,348  | 12 %  |
+| bounce                | 2    | 3,022  | 15 %  |
+| cal                   | 5    | 2,912  | 15 %  |
+| deemph                | 5    | 721    | 4 %   |
+| comp                  | 5    | 672    | 3 %   |
+| release               | 5    | 609    | 3 %   |
+| rl                    | 10   | 225    | 1 %   |
+| model, logic          | 6    | about 100 | 1 % |
+
+That is about 19,500 CPU s, so the spec check cannot end before 2,440 s on 8 cores however the
+jobs are placed. 30 minutes with setup and faults leaves about 1,350 s for it, which would allow
+about 10,800 CPU s. The lanes alone take 11,300 CPU s with their block measurements, and one
+lane is a single ngspice run of 1,230 to 1,320 CPU s after a measurement of 320 to 345 CPU s, so
+the critical path alone is about 1,600 s.
+
+In that run signoff started the benches in the order in which the rows of the locked limits name
+them (lane, cal, rl, deemph, release, bounce, model, logic, then the project's own rows). Bounce started
+at 1,933 s and set the end at 2,766 s while four cores stood idle for its last 540 s. The bounce
+bench now runs its five variants at once instead of two at a time.
+
+## 2. The lane run
+
+A 4 ns piece of the tt lane deck was run with `rusage all` (build/run/prof, schematic). The
+flattened lane holds 1,954 BSIM-CMG instances and 9,548 equations. Device evaluation (matrix
+load) took 88 % of the time, factoring and solving 6 %. Newton needed 3.7 iterations a time
+point. The following table compares the options tried on that piece, each a single run.
+
+| Change                          | CPU s | Time points | dm crossings against a 1 ps step |
+|---------------------------------|-------|-------------|----------------------------------|
+| as in the bench (2 ps largest)  | 230   | 2,419       | +0.16 to +0.22 ps, spread 0.13 ps |
+| largest step 1 ps               | 393   | 4,402       | reference                        |
+| largest step 2.5 ps             | 202   | 2,041       | +0.25 to +0.30 ps, spread 0.10 ps |
+| largest step 3 ps               | 195   | 1,794       | +0.35 to +0.47 ps, spread 0.23 ps |
+| largest step 5 ps or 10 ps      | none  |             | time step too small at 1.22 ns   |
+| abstol 1e-10 or 1e-9            | 227 to 234 | 2,419  | identical                        |
+| vntol 1e-5, trtol 10, chgtol 1e-13 | 230 to 236 | 2,416 to 2,419 | within 0.001 ps      |
+| method gear                     | 236   | 2,425       | +0.35 ps against 2 ps            |
+
+The tolerances do not move the run, because the step is held by the largest step and the edges.
+A 3 ps step saves 15 % of a lane and moves the crossings by twice what the 2 ps step does, so
+the bench keeps 2 ps. No setting halves the lane.
+
+## 3. What would meet it
+
+The spec check fits 30 minutes only with about 45 % less CPU time and a lane under about 15
+minutes. The lanes' device count is the design's (driver sides 960 instances, balancer and its
+copies 330, 8:4 stage 208, 4:1 stage 242), and every lane run is one that the locked limits name
+(five corners and two at wire_scale 2). The choices left are a cheaper lane netlist, fewer lane
+runs in CI, or a CI time above the plan's figure; each needs a decision outside this note.
