@@ -38,6 +38,7 @@ signoff:
 plots: setup
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+	$(PYTHON) tools/plot_budget.py ss_hot build/signoff/gert/spec/model/ss_hot "signoff run"
 
 # one ibal table for all five corners, chosen on the model
 ibal_table: setup

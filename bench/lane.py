@@ -22,7 +22,9 @@ import numpy as np
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT / "model"))
 
+import budget      # noqa: E402
 import corner      # noqa: E402
 import crossings   # noqa: E402
 import eye         # noqa: E402
@@ -48,6 +50,7 @@ COMPARED    = 254
 WORDS       = 37                     # 296 bits: 39 settling, 254 compared, 3 spare
 LATENCY_MAX = 40                     # UI from launch to the far end that the run leaves room for
 STEP        = 2e-12                # largest step; the edges set smaller ones
+PULSE_QUIET = 40                     # zeros each side of the model's single-bit pulse
 
 # ---------------------------------------------------------------------------
 # Codes
@@ -317,6 +320,28 @@ def run_lane(env, folder, codes):
     }
 
 
+def error_rate_estimate(binary, params, trained, folder):
+    """budget.py on the model's single-bit response at the trained codes, with
+    the noise and jitter of the model's long run."""
+    codes = [int(trained[name]) for name in ("ffe_code", "pcode", "ncode")]
+    waves = {}
+    for name, bits in (("pulse", [0] * PULSE_QUIET + [1] + [0] * PULSE_QUIET),
+                       ("zeros", [0] * (2 * PULSE_QUIET + 1))):
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        try:
+            waves[name] = model_run.lane(folder / name, params, bits, *codes, executable=binary)
+        except model_run.ModelError as error:
+            raise SystemExit(f"model: {error}") from None
+    (time, pulse), (time_zeros, zeros) = waves["pulse"], waves["zeros"]
+    if time.shape != time_zeros.shape or np.abs(time - time_zeros).max() > 1e-18:
+        raise SystemExit("model: the pulse and zeros runs are not on one time grid")
+    try:
+        return budget.estimate(time, pulse, zeros, UI, trained["noise_mv_rms"],
+                               trained["jitter_ps_rms"])
+    except budget.BudgetError as error:
+        raise SystemExit(f"model: {error}") from None
+
+
 def model_on_lane_bits(binary, params, sent, codes, folder):
     """The model on the lane's own bits, noise and jitter off, measured by
     the lane's eye routine over the same compared bits."""
@@ -378,6 +403,12 @@ def main(argv):
     if mode == "model":
         for name, value in trained.items():
             show(name, value)
+        estimate = error_rate_estimate(binary, params, trained, folder / "model" / "budget")
+        print(f"ber_log10 = {estimate['ber_log10']:.2f}")
+        print(f"budget_phase_ui = {estimate['phase_ui']:.3f}")
+        print(f"budget_width_ui_1e12 = {estimate['width_ui']:.3f}")
+        print(f"budget_noise_mv_rms = {estimate['noise_mv']:.3f}")
+        print(f"budget_jitter_ps_rms = {estimate['jitter_ps']:.3f}")
         return
 
     # the logic's codes on transistors

@@ -46,6 +46,12 @@ module model_tb;
     .word         (16'h0000)
   );
 
+  // calibration search, a line each comparator clock: ns, side, codes on trial
+  always @(posedge u_slice.cmp_clk)
+    if (mode_name == "train" && !u_slice.cal_done && !u_slice.cal_fail)
+      $display("search %.3f %0d %0d %0d", $realtime / 1000.0, u_slice.rep_sel,
+               u_slice.rep_pcode, u_slice.rep_ncode);
+
   // -------------------------------------------------------------------------
   // Lane chain
   // -------------------------------------------------------------------------

@@ -17,7 +17,7 @@ fi
 
 # python packages, pinned
 python3 -m pip install --quiet --disable-pip-version-check \
-    numpy==2.4.6 matplotlib==3.9.2
+    numpy==2.4.6 scipy==1.16.3 matplotlib==3.9.2
 
 # tools that come with the machine and cannot be installed here
 fail() { echo "setup: $*" >&2; exit 1; }
