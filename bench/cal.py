@@ -25,6 +25,7 @@ sys.path.insert(0, str(BENCH))
 import corner    # noqa: E402
 import measure   # noqa: E402
 import mismatch  # noqa: E402
+import rl        # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -231,15 +232,17 @@ def deck_driver(paths, seed, pcode, ncode, state, klu=True):
               f"Rload padp padn {LOAD:g}",
               "Iprobe 0 padp 0",
               ""]
-    # measure.py names the sides inside Xdrv, with pad p high. Here they sit
-    # at the top level, and with pad p low the two sides trade levels.
-    rename = {"xdrv.": ""} if high else {"xdrv.": "", "xsidep": "xsiden", "xsiden": "xsidep"}
-    for line in measure.slot_shunts() + measure.driver_nodesets():
-        lines.append(re.sub("|".join(map(re.escape, rename)), lambda m: rename[m.group(0)], line))
-    # Without a shunt the operating point fell to source stepping on the
-    # pre-drivers' load nodes, 20 s a deck; 1e8 ohm moves the pads 34 uV.
+    # The sides sit at the top level, as in rl's decks, so rl's nodesets fit
+    # them. With every pre-driver, leg and slot node set, the operating point
+    # solves at once and needs no rshunt. With only the pre-driver inputs and
+    # outputs set, decks at ff_cold fell to gmin or source stepping, and one
+    # to a transient operating point.
+    lines += [line.replace("xdrv.", "") for line in measure.slot_shunts()]
+    vdd = measure.read_header(paths["header"])["vdd"]
+    levels = {"dm": int(high), "dpb": int(high), "dmb": int(not high), "dp": int(not high)}
+    lines += rl.nodesets(levels, 0, pcode, ncode, vdd)
     step = PROBE_CURRENT
-    lines += [".option vntol=1e-5 abstol=1e-10 rshunt=1e8" + (" klu" if klu else ""),
+    lines += [".option vntol=1e-5 abstol=1e-10" + (" klu" if klu else ""),
               ".control",
               "set wr_singlescale",
               f"dc iprobe {-step:.3e} {step:.3e} {step:.3e}",

@@ -9,7 +9,7 @@ ibal bench : pattern current and step timing on the vddd tank
 .param t0 = 100p
 .param k00 = 0 k01 = 0 k10 = 0 k11 = 0
 * replica balance codes at tt
-.param pcode = 35 ncode = 39
+.param pcode = 52 ncode = 46
 .func bit(k, i) {floor(k/pow(2, i)) - 2*floor(k/pow(2, i+1))}
 .csparam vsup = {vdd}
 .csparam ui = {ui}

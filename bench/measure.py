@@ -459,14 +459,36 @@ def driver_nodesets():
     return lines
 
 
+def leg_nodesets(leg, words, bit, pad, pcode, ncode, vdd):
+    """One sst_leg's inner nodes at their static levels, for .nodeset. leg is
+    the instance's flattened name, words its drv_side.sp line, bit 1 when
+    its input is low (pull-up on) and pad the pad level in volts.
+
+    The leg and slot nodes sit at the pad. A slot's middle node follows its
+    data FET's rail when that FET is on or the slot is off, and the pad
+    through the enable when the data FET is off and the slot is on."""
+    levels = [f"v({leg}.leg)={pad:.4g}"]
+    levels += [f"v({leg}.slot{slot})={pad:.4g}" for slot in range(4)]
+    for slot, net in enumerate(words[2:6]):
+        enabled = pcode >> int(net[len("pcodeb"):]) & 1
+        level = pad if enabled and not bit else vdd
+        levels.append(f"v({leg}.ps{slot})={level:.4g}")
+    for slot, net in enumerate(words[6:10]):
+        enabled = ncode >> int(net[len("ncode"):]) & 1
+        level = pad if enabled and bit else 0.0
+        levels.append(f"v({leg}.ns{slot})={level:.4g}")
+    return ".nodeset " + " ".join(levels)
+
+
 def slot_shunts():
-    """1 Gohm from every trim slot node of the driver to its enable's rail."""
+    """1 Gohm from every trim slot node of the driver to its enable's rail,
+    which is the enable's bulk terminal (the rail of its side)."""
     slots = []
     for line in (ROOT / "spice" / "sst_leg.sp").read_text().splitlines():
         words = line.split()
         if (len(words) > 4 and words[0].lower().startswith("n")
                 and re.fullmatch(r"[pn]t\d", words[2])):
-            slots.append((words[1], "vddd" if words[3] == "vddd" else "0"))
+            slots.append((words[1], "vddd" if words[4] == "vddd" else "0"))
     if not slots:
         raise MeasureError("spice/sst_leg.sp: no trim slot found")
     # A top-level element reaches a node inside a subcircuit by its

@@ -217,16 +217,7 @@ def nodesets(levels, code, pcode, ncode, vdd):
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
                          f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0 "
                          + measure.park_nodesets(drv, f"{vdd:.4g}"))
-            slots = [f"v({name}.leg)={pad:.4g}"]
-            for slot, net in enumerate(leg[2:6]):
-                enabled = (pcode >> int(net[len("pcodeb"):])) & 1 == 1
-                level = vdd if enabled else (pad if bit else 0.0)
-                slots.append(f"v({name}.ps{slot})={level:.4g}")
-            for slot, net in enumerate(leg[6:10]):
-                enabled = (ncode >> int(net[len("ncode"):])) & 1 == 1
-                level = 0.0 if enabled else (0.0 if bit else pad)
-                slots.append(f"v({name}.ns{slot})={level:.4g}")
-            lines.append(".nodeset " + " ".join(slots))
+            lines.append(measure.leg_nodesets(name, leg, bit, pad, pcode, ncode, vdd))
     return lines
 
 

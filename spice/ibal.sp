@@ -60,7 +60,7 @@ Nxp8  xpu dn2 vddd vddd pmos_rvt l=21n nfin=24
 
 * ---- pattern enables, active high ---------------------------------
 * e00 = nor(tn, tp), e01 = nor(tn, xp), e10 = nor(xn, tp), e11 = nor(xn, xp)
-Ne00a e00 tn  vss  vss  nmos_rvt l=21n nfin=20   $ NOR2 into 210 unit gate fins
+Ne00a e00 tn  vss  vss  nmos_rvt l=21n nfin=20   $ NOR2 into 245 unit gate fins
 Ne00b e00 tp  vss  vss  nmos_rvt l=21n nfin=20
 Ne00c e00 tn  h00  vddd pmos_rvt l=21n nfin=44   $ stacked pull-up turns the units on
 Ne00d h00 tp  vddd vddd pmos_rvt l=21n nfin=44
@@ -149,47 +149,73 @@ Cw27  h11  vss {0.15f*wire_scale}
 
 * ---------------------------------------------------------------
 * Balance unit: pull-up and pull-down halves of 1.5 driver legs in
-* series, trimmed by bits 6 to 3 as the driver's FFE legs are. Bits 2
-* to 0 cannot be split into whole fins at this size, so each base
-* carries their mean share. on_b is the static code bit (active low) on
-* the pull-up data gates, en the pattern enable on the pull-down ones.
+* series, built as sst_leg is, each trim slot a whole number of unit
+* cells behind its own resistor. A side is 64/3 units. on_b is the
+* static code bit (active low) on the pull-up data gates, en the
+* pattern enable on the pull-down ones.
+*
+* Bits 6 to 4 are 12, 6 and 3 cells and bit 3 is 1.5 cells, drawn as
+* one slot of 2 data and 2 enable fins (1.0 fin in series, as 1.5 x 2/3)
+* behind 1.5 cells' resistor. Bits 2 to 0 are below one cell, so each
+* base branch carries their mean share (0.66 cells) at the fin-to-ohm
+* ratio of the driver's base branch.
 * ---------------------------------------------------------------
 .subckt ibal_unit en on_b pt3 pt4 pt5 pt6 nt3 nt4 nt5 nt6 vddd vss scale=1
 
-* ---- pull-up half -------------------------------------------------
-Npbase  pu  on_b vddd vddd pmos_rvt l=21n nfin=10 m={scale}  $ 187 x 3/64 = 8.8, plus bits 2..0
-Npen3   ps3 pt3  vddd vddd pmos_rvt l=21n nfin=4  m={scale}  $ 3 and 4 in series, 1.71 against 1.75
-Npdat3  pu  on_b ps3  vddd pmos_rvt l=21n nfin=3  m={scale}
-Npen4   ps4 pt4  vddd vddd pmos_rvt l=21n nfin=12 m={scale}  $ 5 and 12, 3.53 against 3.5
-Npdat4  pu  on_b ps4  vddd pmos_rvt l=21n nfin=5  m={scale}
-Npen5   ps5 pt5  vddd vddd pmos_rvt l=21n nfin=24 m={scale}  $ 10 and 24, 7.06 against 7
-Npdat5  pu  on_b ps5  vddd pmos_rvt l=21n nfin=10 m={scale}
-Npen6   ps6 pt6  vddd vddd pmos_rvt l=21n nfin=42 m={scale}
-Npdat6  pu  on_b ps6  vddd pmos_rvt l=21n nfin=21 m={scale}  $ 448 x 3/64
+* ---- pull-up base branch ---------------------------------------------
+Npbase  pleg   on_b vddd   vddd pmos_rvt l=21n nfin=16 m={scale}  $ 328 x 3/64 = 15.4, plus bits 2..0
+Rpbase  pleg   mid  {922.5*res_scale/scale}                      $ 45 ohm x 64/3 at 15.4 fins, scaled to 16
 
-* ---- leg resistors ------------------------------------------------
-Runit   pu  pd   {1066.7*res_scale/scale}                    $ two 800 ohm leg resistors over 1.5
+* ---- pull-up trim slots ----------------------------------------------
+Npdat3  ps3    on_b vddd   vddd pmos_rvt l=21n nfin=2  m={scale}
+Npen3   ps3    pt3  pslot3 vddd pmos_rvt l=21n nfin=2  m={scale}  $ 1.5 cells
+Npdat4  ps4    on_b vddd   vddd pmos_rvt l=21n nfin=3  m={scale}
+Npen4   ps4    pt4  pslot4 vddd pmos_rvt l=21n nfin=6  m={scale}  $ 3 cells
+Npdat5  ps5    on_b vddd   vddd pmos_rvt l=21n nfin=6  m={scale}
+Npen5   ps5    pt5  pslot5 vddd pmos_rvt l=21n nfin=12 m={scale}  $ 6 cells
+Npdat6  ps6    on_b vddd   vddd pmos_rvt l=21n nfin=12 m={scale}
+Npen6   ps6    pt6  pslot6 vddd pmos_rvt l=21n nfin=24 m={scale}  $ 12 cells, side 256 x 3/64
+Rpslot3 pslot3 mid  {14766.7*res_scale/scale}                    $ 22150 ohm over the cell count
+Rpslot4 pslot4 mid  {7383.3*res_scale/scale}
+Rpslot5 pslot5 mid  {3691.7*res_scale/scale}
+Rpslot6 pslot6 mid  {1845.8*res_scale/scale}
 
-* ---- pull-down half -----------------------------------------------
-Nnbase  pd  en   vss  vss  nmos_rvt l=21n nfin=8  m={scale}  $ 151 x 3/64 = 7.1, plus bits 2..0
-Nnen3   ns3 nt3  vss  vss  nmos_rvt l=21n nfin=2  m={scale}  $ 2 and 2 in series, 1.0 as 1.5 x 2/3
-Nndat3  pd  en   ns3  vss  nmos_rvt l=21n nfin=2  m={scale}
-Nnen4   ns4 nt4  vss  vss  nmos_rvt l=21n nfin=6  m={scale}
-Nndat4  pd  en   ns4  vss  nmos_rvt l=21n nfin=3  m={scale}
-Nnen5   ns5 nt5  vss  vss  nmos_rvt l=21n nfin=12 m={scale}
-Nndat5  pd  en   ns5  vss  nmos_rvt l=21n nfin=6  m={scale}
-Nnen6   ns6 nt6  vss  vss  nmos_rvt l=21n nfin=24 m={scale}
-Nndat6  pd  en   ns6  vss  nmos_rvt l=21n nfin=12 m={scale}  $ 256 x 3/64
+* ---- pull-down base branch -------------------------------------------
+Rnbase  mid    nleg {900*res_scale/scale}                        $ 45 ohm x 64/3 at 11.25 fins, scaled to 12
+Nnbase  nleg   en   vss    vss  nmos_rvt l=21n nfin=12 m={scale}  $ 240 x 3/64 = 11.25, plus bits 2..0
 
-* ---- wire load ----------------------------------------------------
-Cw1     pu  vss {0.15f*wire_scale}
-Cw2     pd  vss {0.15f*wire_scale}
-Cw3     ps3 vss {0.15f*wire_scale}
-Cw4     ps4 vss {0.15f*wire_scale}
-Cw5     ps5 vss {0.15f*wire_scale}
-Cw6     ps6 vss {0.15f*wire_scale}
-Cw7     ns3 vss {0.15f*wire_scale}
-Cw8     ns4 vss {0.15f*wire_scale}
-Cw9     ns5 vss {0.15f*wire_scale}
-Cw10    ns6 vss {0.15f*wire_scale}
+* ---- pull-down trim slots --------------------------------------------
+Nndat3  ns3    en   vss    vss  nmos_rvt l=21n nfin=2  m={scale}
+Nnen3   ns3    nt3  nslot3 vss  nmos_rvt l=21n nfin=2  m={scale}  $ 1.5 cells
+Nndat4  ns4    en   vss    vss  nmos_rvt l=21n nfin=3  m={scale}
+Nnen4   ns4    nt4  nslot4 vss  nmos_rvt l=21n nfin=6  m={scale}
+Nndat5  ns5    en   vss    vss  nmos_rvt l=21n nfin=6  m={scale}
+Nnen5   ns5    nt5  nslot5 vss  nmos_rvt l=21n nfin=12 m={scale}
+Nndat6  ns6    en   vss    vss  nmos_rvt l=21n nfin=12 m={scale}
+Nnen6   ns6    nt6  nslot6 vss  nmos_rvt l=21n nfin=24 m={scale}
+Rnslot3 nslot3 mid  {14766.7*res_scale/scale}
+Rnslot4 nslot4 mid  {7383.3*res_scale/scale}
+Rnslot5 nslot5 mid  {3691.7*res_scale/scale}
+Rnslot6 nslot6 mid  {1845.8*res_scale/scale}
+
+* ---- wire load -------------------------------------------------------
+Cw1     mid    vss {0.15f*wire_scale}
+Cw2     pleg   vss {0.15f*wire_scale}
+Cw3     nleg   vss {0.15f*wire_scale}
+Cw4     ps3    vss {0.15f*wire_scale}
+Cw5     ps4    vss {0.15f*wire_scale}
+Cw6     ps5    vss {0.15f*wire_scale}
+Cw7     ps6    vss {0.15f*wire_scale}
+Cw8     ns3    vss {0.15f*wire_scale}
+Cw9     ns4    vss {0.15f*wire_scale}
+Cw10    ns5    vss {0.15f*wire_scale}
+Cw11    ns6    vss {0.15f*wire_scale}
+Cw12    pslot3 vss {0.15f*wire_scale}
+Cw13    pslot4 vss {0.15f*wire_scale}
+Cw14    pslot5 vss {0.15f*wire_scale}
+Cw15    pslot6 vss {0.15f*wire_scale}
+Cw16    nslot3 vss {0.15f*wire_scale}
+Cw17    nslot4 vss {0.15f*wire_scale}
+Cw18    nslot5 vss {0.15f*wire_scale}
+Cw19    nslot6 vss {0.15f*wire_scale}
 .ends ibal_unit

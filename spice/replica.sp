@@ -2,52 +2,65 @@
 * replica.sp : PU and PD calibration replicas with node select
 * ---------------------------------------------------------------
 * pcodeb is active low, as on the driver's trim gates. Each replica is
-* one quarter of a driver side lumped into one leg: the side's 32 leg
-* resistors in parallel are 25 ohm, and its fins per slot are the sums
-* over its twelve leg instances divided by four.
+* one quarter of a driver side. Its base branch has a quarter of the
+* side's base fins behind four times the side's 45 ohm, and its slot for
+* bit b is 2^b of the driver's unit cells, where a side has 4 x 2^b.
 
 .subckt replica pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
 + sel selb rref cmp_in cmp_ref vdd vss
 
 * ---- PU replica over Rref -----------------------------------------
-* Data gates are tied on. The slot sizes of bits 1 and 0 cannot be a
-* quarter of the side's 14 and 7 data fins, so their enables carry 1.5x
-* instead of 2x data fins to hold each slot's series strength within 3 %.
-Npubase  pu_leg  vss     vdd     vdd  pmos_rvt l=21n  nfin=47   $ side 187 / 4 = 46.75, rounded up
-Npuen0   pu_s0   pcodeb0 vdd     vdd  pmos_rvt l=21n  nfin=3    $ 2 + 3 in series is 1.20 fins against 1.17
-Npudat0  pu_leg  vss     pu_s0   vdd  pmos_rvt l=21n  nfin=2    $ side 7 / 4 = 1.75
-Npuen1   pu_s1   pcodeb1 vdd     vdd  pmos_rvt l=21n  nfin=6    $ 4 + 6 in series is 2.40 fins against 2.33
-Npudat1  pu_leg  vss     pu_s1   vdd  pmos_rvt l=21n  nfin=4    $ side 14 / 4 = 3.5
-Npuen2   pu_s2   pcodeb2 vdd     vdd  pmos_rvt l=21n  nfin=14   $ 2x data fins
-Npudat2  pu_leg  vss     pu_s2   vdd  pmos_rvt l=21n  nfin=7    $ side 28 / 4
-Npuen3   pu_s3   pcodeb3 vdd     vdd  pmos_rvt l=21n  nfin=28   $ 2x data fins
-Npudat3  pu_leg  vss     pu_s3   vdd  pmos_rvt l=21n  nfin=14   $ side 56 / 4
-Npuen4   pu_s4   pcodeb4 vdd     vdd  pmos_rvt l=21n  nfin=56   $ 2x data fins
-Npudat4  pu_leg  vss     pu_s4   vdd  pmos_rvt l=21n  nfin=28   $ side 112 / 4
-Npuen5   pu_s5   pcodeb5 vdd     vdd  pmos_rvt l=21n  nfin=112  $ 2x data fins
-Npudat5  pu_leg  vss     pu_s5   vdd  pmos_rvt l=21n  nfin=56   $ side 224 / 4
-Npuen6   pu_s6   pcodeb6 vdd     vdd  pmos_rvt l=21n  nfin=224  $ 2x data fins
-Npudat6  pu_leg  vss     pu_s6   vdd  pmos_rvt l=21n  nfin=112  $ side 448 / 4
-Rpu      pu_leg  rref    {100*res_scale}                        $ eight 800 ohm leg resistors in parallel
+* Data gates are tied on. Each slot has its own resistor, as in sst_leg,
+* so the replica stays a quarter of a side at every code.
+Npubase  pu_leg  vss     vdd     vdd  pmos_rvt l=21n  nfin=82  $ side 328 / 4
+Rpu      pu_leg  rref    {180*res_scale}                        $ the side's base resistors, four times
+Npudat0  pu_s0   vss     vdd     vdd  pmos_rvt l=21n  nfin=1   $ 1 cell, side 4
+Npuen0   pu_s0   pcodeb0 pu_t0   vdd  pmos_rvt l=21n  nfin=2   $ 2x data fins
+Rpu0     pu_t0   rref    {22150*res_scale}
+Npudat1  pu_s1   vss     vdd     vdd  pmos_rvt l=21n  nfin=2   $ 2 cells, side 8
+Npuen1   pu_s1   pcodeb1 pu_t1   vdd  pmos_rvt l=21n  nfin=4   $ 2x data fins
+Rpu1     pu_t1   rref    {11075*res_scale}
+Npudat2  pu_s2   vss     vdd     vdd  pmos_rvt l=21n  nfin=4   $ 4 cells, side 16
+Npuen2   pu_s2   pcodeb2 pu_t2   vdd  pmos_rvt l=21n  nfin=8   $ 2x data fins
+Rpu2     pu_t2   rref    {5537.5*res_scale}
+Npudat3  pu_s3   vss     vdd     vdd  pmos_rvt l=21n  nfin=8   $ 8 cells, side 32
+Npuen3   pu_s3   pcodeb3 pu_t3   vdd  pmos_rvt l=21n  nfin=16  $ 2x data fins
+Rpu3     pu_t3   rref    {2768.75*res_scale}
+Npudat4  pu_s4   vss     vdd     vdd  pmos_rvt l=21n  nfin=16  $ 16 cells, side 64
+Npuen4   pu_s4   pcodeb4 pu_t4   vdd  pmos_rvt l=21n  nfin=32  $ 2x data fins
+Rpu4     pu_t4   rref    {1384.38*res_scale}
+Npudat5  pu_s5   vss     vdd     vdd  pmos_rvt l=21n  nfin=32  $ 32 cells, side 128
+Npuen5   pu_s5   pcodeb5 pu_t5   vdd  pmos_rvt l=21n  nfin=64  $ 2x data fins
+Rpu5     pu_t5   rref    {692.188*res_scale}
+Npudat6  pu_s6   vss     vdd     vdd  pmos_rvt l=21n  nfin=64  $ 64 cells, side 256
+Npuen6   pu_s6   pcodeb6 pu_t6   vdd  pmos_rvt l=21n  nfin=128 $ 2x data fins
+Rpu6     pu_t6   rref    {346.094*res_scale}
 
 * ---- PU copy for the PD step --------------------------------------
-Ncpbase  cp_leg  vss     vdd     vdd  pmos_rvt l=21n  nfin=47   $ same as the PU replica
-Ncpen0   cp_s0   pcodeb0 vdd     vdd  pmos_rvt l=21n  nfin=3    $ as in the PU replica
-Ncpdat0  cp_leg  vss     cp_s0   vdd  pmos_rvt l=21n  nfin=2    $ as in the PU replica
-Ncpen1   cp_s1   pcodeb1 vdd     vdd  pmos_rvt l=21n  nfin=6    $ as in the PU replica
-Ncpdat1  cp_leg  vss     cp_s1   vdd  pmos_rvt l=21n  nfin=4    $ as in the PU replica
-Ncpen2   cp_s2   pcodeb2 vdd     vdd  pmos_rvt l=21n  nfin=14   $ as in the PU replica
-Ncpdat2  cp_leg  vss     cp_s2   vdd  pmos_rvt l=21n  nfin=7    $ as in the PU replica
-Ncpen3   cp_s3   pcodeb3 vdd     vdd  pmos_rvt l=21n  nfin=28   $ as in the PU replica
-Ncpdat3  cp_leg  vss     cp_s3   vdd  pmos_rvt l=21n  nfin=14   $ as in the PU replica
-Ncpen4   cp_s4   pcodeb4 vdd     vdd  pmos_rvt l=21n  nfin=56   $ as in the PU replica
-Ncpdat4  cp_leg  vss     cp_s4   vdd  pmos_rvt l=21n  nfin=28   $ as in the PU replica
-Ncpen5   cp_s5   pcodeb5 vdd     vdd  pmos_rvt l=21n  nfin=112  $ as in the PU replica
-Ncpdat5  cp_leg  vss     cp_s5   vdd  pmos_rvt l=21n  nfin=56   $ as in the PU replica
-Ncpen6   cp_s6   pcodeb6 vdd     vdd  pmos_rvt l=21n  nfin=224  $ as in the PU replica
-Ncpdat6  cp_leg  vss     cp_s6   vdd  pmos_rvt l=21n  nfin=112  $ as in the PU replica
-Rcp      cp_leg  cp_out  {100*res_scale}                        $ as in the PU replica
+Ncpbase  cp_leg  vss     vdd     vdd  pmos_rvt l=21n  nfin=82  $ as in the PU replica
+Rcp      cp_leg  cp_out  {180*res_scale}                        $ as in the PU replica
+Ncpdat0  cp_s0   vss     vdd     vdd  pmos_rvt l=21n  nfin=1   $ as in the PU replica
+Ncpen0   cp_s0   pcodeb0 cp_t0   vdd  pmos_rvt l=21n  nfin=2   $ as in the PU replica
+Rcp0     cp_t0   cp_out  {22150*res_scale}
+Ncpdat1  cp_s1   vss     vdd     vdd  pmos_rvt l=21n  nfin=2   $ as in the PU replica
+Ncpen1   cp_s1   pcodeb1 cp_t1   vdd  pmos_rvt l=21n  nfin=4   $ as in the PU replica
+Rcp1     cp_t1   cp_out  {11075*res_scale}
+Ncpdat2  cp_s2   vss     vdd     vdd  pmos_rvt l=21n  nfin=4   $ as in the PU replica
+Ncpen2   cp_s2   pcodeb2 cp_t2   vdd  pmos_rvt l=21n  nfin=8   $ as in the PU replica
+Rcp2     cp_t2   cp_out  {5537.5*res_scale}
+Ncpdat3  cp_s3   vss     vdd     vdd  pmos_rvt l=21n  nfin=8   $ as in the PU replica
+Ncpen3   cp_s3   pcodeb3 cp_t3   vdd  pmos_rvt l=21n  nfin=16  $ as in the PU replica
+Rcp3     cp_t3   cp_out  {2768.75*res_scale}
+Ncpdat4  cp_s4   vss     vdd     vdd  pmos_rvt l=21n  nfin=16  $ as in the PU replica
+Ncpen4   cp_s4   pcodeb4 cp_t4   vdd  pmos_rvt l=21n  nfin=32  $ as in the PU replica
+Rcp4     cp_t4   cp_out  {1384.38*res_scale}
+Ncpdat5  cp_s5   vss     vdd     vdd  pmos_rvt l=21n  nfin=32  $ as in the PU replica
+Ncpen5   cp_s5   pcodeb5 cp_t5   vdd  pmos_rvt l=21n  nfin=64  $ as in the PU replica
+Rcp5     cp_t5   cp_out  {692.188*res_scale}
+Ncpdat6  cp_s6   vss     vdd     vdd  pmos_rvt l=21n  nfin=64  $ as in the PU replica
+Ncpen6   cp_s6   pcodeb6 cp_t6   vdd  pmos_rvt l=21n  nfin=128 $ as in the PU replica
+Rcp6     cp_t6   cp_out  {346.094*res_scale}
 
 * ---- split resistor ------------------------------------------------
 * Two halves so that the midpoint is a node.
@@ -55,22 +68,29 @@ Rmid1    cp_out  mid     {200*res_scale}                        $ 400 in all: ea
 Rmid2    mid     pd_out  {200*res_scale}                        $ other half, midpoint at vdd/2 on balance
 
 * ---- PD replica ---------------------------------------------------
-Rpd      pd_out  pd_leg  {100*res_scale}                        $ eight 800 ohm leg resistors in parallel
-Npdbase  pd_leg  vdd     vss     vss  nmos_rvt l=21n  nfin=38   $ side 151 / 4 = 37.75, rounded up
-Npden0   pd_s0   ncode0  vss     vss  nmos_rvt l=21n  nfin=2    $ 2x data fins
-Npddat0  pd_leg  vdd     pd_s0   vss  nmos_rvt l=21n  nfin=1    $ side 4 / 4
-Npden1   pd_s1   ncode1  vss     vss  nmos_rvt l=21n  nfin=4    $ 2x data fins
-Npddat1  pd_leg  vdd     pd_s1   vss  nmos_rvt l=21n  nfin=2    $ side 8 / 4
-Npden2   pd_s2   ncode2  vss     vss  nmos_rvt l=21n  nfin=8    $ 2x data fins
-Npddat2  pd_leg  vdd     pd_s2   vss  nmos_rvt l=21n  nfin=4    $ side 16 / 4
-Npden3   pd_s3   ncode3  vss     vss  nmos_rvt l=21n  nfin=16   $ 2x data fins
-Npddat3  pd_leg  vdd     pd_s3   vss  nmos_rvt l=21n  nfin=8    $ side 32 / 4
-Npden4   pd_s4   ncode4  vss     vss  nmos_rvt l=21n  nfin=32   $ 2x data fins
-Npddat4  pd_leg  vdd     pd_s4   vss  nmos_rvt l=21n  nfin=16   $ side 64 / 4
-Npden5   pd_s5   ncode5  vss     vss  nmos_rvt l=21n  nfin=64   $ 2x data fins
-Npddat5  pd_leg  vdd     pd_s5   vss  nmos_rvt l=21n  nfin=32   $ side 128 / 4
-Npden6   pd_s6   ncode6  vss     vss  nmos_rvt l=21n  nfin=128  $ 2x data fins
-Npddat6  pd_leg  vdd     pd_s6   vss  nmos_rvt l=21n  nfin=64   $ side 256 / 4
+Rpd      pd_out  pd_leg  {180*res_scale}                        $ the side's base resistors, four times
+Npdbase  pd_leg  vdd     vss     vss  nmos_rvt l=21n  nfin=60  $ side 240 / 4
+Rpd0     pd_out  pd_t0   {22150*res_scale}
+Npden0   pd_s0   ncode0  pd_t0   vss  nmos_rvt l=21n  nfin=2   $ 2x data fins
+Npddat0  pd_s0   vdd     vss     vss  nmos_rvt l=21n  nfin=1   $ 1 cell
+Rpd1     pd_out  pd_t1   {11075*res_scale}
+Npden1   pd_s1   ncode1  pd_t1   vss  nmos_rvt l=21n  nfin=4   $ 2x data fins
+Npddat1  pd_s1   vdd     vss     vss  nmos_rvt l=21n  nfin=2   $ 2 cells
+Rpd2     pd_out  pd_t2   {5537.5*res_scale}
+Npden2   pd_s2   ncode2  pd_t2   vss  nmos_rvt l=21n  nfin=8   $ 2x data fins
+Npddat2  pd_s2   vdd     vss     vss  nmos_rvt l=21n  nfin=4   $ 4 cells
+Rpd3     pd_out  pd_t3   {2768.75*res_scale}
+Npden3   pd_s3   ncode3  pd_t3   vss  nmos_rvt l=21n  nfin=16  $ 2x data fins
+Npddat3  pd_s3   vdd     vss     vss  nmos_rvt l=21n  nfin=8   $ 8 cells
+Rpd4     pd_out  pd_t4   {1384.38*res_scale}
+Npden4   pd_s4   ncode4  pd_t4   vss  nmos_rvt l=21n  nfin=32  $ 2x data fins
+Npddat4  pd_s4   vdd     vss     vss  nmos_rvt l=21n  nfin=16  $ 16 cells
+Rpd5     pd_out  pd_t5   {692.188*res_scale}
+Npden5   pd_s5   ncode5  pd_t5   vss  nmos_rvt l=21n  nfin=64  $ 2x data fins
+Npddat5  pd_s5   vdd     vss     vss  nmos_rvt l=21n  nfin=32  $ 32 cells
+Rpd6     pd_out  pd_t6   {346.094*res_scale}
+Npden6   pd_s6   ncode6  pd_t6   vss  nmos_rvt l=21n  nfin=128 $ 2x data fins
+Npddat6  pd_s6   vdd     vss     vss  nmos_rvt l=21n  nfin=64  $ 64 cells
 
 * ---- reference ladder ---------------------------------------------
 * 5 kohm units left cmp_ref 21 mV from vdd/2 at the first PD decision
@@ -129,4 +149,25 @@ Cw30     ref12   vss     {0.15f*wire_scale}
 Cw31     ref14   vss     {0.15f*wire_scale}
 Cw32     cmp_in  vss     {0.15f*wire_scale}
 Cw33     cmp_ref vss     {0.15f*wire_scale}
+Cw34     pu_t0   vss     {0.15f*wire_scale}
+Cw35     pu_t1   vss     {0.15f*wire_scale}
+Cw36     pu_t2   vss     {0.15f*wire_scale}
+Cw37     pu_t3   vss     {0.15f*wire_scale}
+Cw38     pu_t4   vss     {0.15f*wire_scale}
+Cw39     pu_t5   vss     {0.15f*wire_scale}
+Cw40     pu_t6   vss     {0.15f*wire_scale}
+Cw41     cp_t0   vss     {0.15f*wire_scale}
+Cw42     cp_t1   vss     {0.15f*wire_scale}
+Cw43     cp_t2   vss     {0.15f*wire_scale}
+Cw44     cp_t3   vss     {0.15f*wire_scale}
+Cw45     cp_t4   vss     {0.15f*wire_scale}
+Cw46     cp_t5   vss     {0.15f*wire_scale}
+Cw47     cp_t6   vss     {0.15f*wire_scale}
+Cw48     pd_t0   vss     {0.15f*wire_scale}
+Cw49     pd_t1   vss     {0.15f*wire_scale}
+Cw50     pd_t2   vss     {0.15f*wire_scale}
+Cw51     pd_t3   vss     {0.15f*wire_scale}
+Cw52     pd_t4   vss     {0.15f*wire_scale}
+Cw53     pd_t5   vss     {0.15f*wire_scale}
+Cw54     pd_t6   vss     {0.15f*wire_scale}
 .ends replica

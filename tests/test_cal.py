@@ -135,6 +135,45 @@ wrdata dc_high.txt v(vddd) v(padp) v(padn)
             cal.driver_impedance(table)
 
 
+class DriverDeckTest(unittest.TestCase):
+
+    def nodesets(self, state):
+        with tempfile.TemporaryDirectory() as folder:
+            header = write(folder, "header.spice", f".param vdd={VDD} res_scale=1 "
+                           "cap_scale=1 rref_scale=1\n")
+            text = cal.deck_driver({"header": header, "netlist": "n.spice"}, 1101, 0x50, 0x20,
+                                   state)
+        levels = {}
+        for line in text.splitlines():
+            if line.startswith(".nodeset"):
+                for word in line.split()[1:]:
+                    levels[word.split("=")[0][2:-1]] = float(word.split("=")[1])
+        return text, levels
+
+    def test_pad_p_high(self):
+        text, levels = self.nodesets("high")
+        self.assertGreater(levels["padp"], 0.7 * VDD)
+        self.assertLess(levels["padn"], 0.3 * VDD)
+        self.assertEqual(levels["xsidep.xg0main_leg.ps1"], VDD)
+        self.assertEqual(levels["xsiden.xg0main_leg.ps0"], levels["padn"])
+        self.assertNotIn("rshunt", text)
+
+    def test_pad_p_low_swaps_the_sides(self):
+        _, levels = self.nodesets("low")
+        self.assertLess(levels["padp"], 0.3 * VDD)
+        self.assertEqual(levels["xsidep.xg0main_leg.ps0"], levels["padp"])
+        self.assertEqual(levels["xsiden.xg0main_leg.ns1"], levels["padn"])
+
+    def test_every_leg_node_set(self):
+        _, levels = self.nodesets("high")
+        legs = [words[0].lower() for words in cal.measure.instances("sst_leg")]
+        for side in ("xsidep", "xsiden"):
+            for leg in legs:
+                for node in ["leg"] + [f"{kind}{slot}" for kind in ("ps", "ns", "slot")
+                                       for slot in range(4)]:
+                    self.assertIn(f"{side}.{leg}.{node}", levels)
+
+
 # ---------------------------------------------------------------------------
 # Search output
 # ---------------------------------------------------------------------------

@@ -242,6 +242,45 @@ class EdgeTest(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Leg nodes
+# ---------------------------------------------------------------------------
+
+LEG = "Xg0main_leg g0main_gate pcodeb6 pcodeb5 pcodeb4 pcodeb3 ncode6 ncode5 ncode4 ncode3".split()
+
+
+def levels_of(line):
+    words = line.split()
+    if words[0] != ".nodeset":
+        raise AssertionError(line)
+    return {word.split("=")[0][2:-1]: float(word.split("=")[1]) for word in words[1:]}
+
+
+class LegNodeTest(unittest.TestCase):
+
+    def test_pull_up_on(self):
+        # pcode 0x50 enables bits 6 and 4, ncode 0x20 bit 5
+        levels = levels_of(measure.leg_nodesets("xsidep.xleg", LEG, 1, 0.5, 0x50, 0x20, 0.7))
+        self.assertEqual(levels["xsidep.xleg.leg"], 0.5)
+        self.assertEqual(levels["xsidep.xleg.slot3"], 0.5)
+        self.assertEqual([levels[f"xsidep.xleg.ps{slot}"] for slot in range(4)], [0.7] * 4)
+        self.assertEqual([levels[f"xsidep.xleg.ns{slot}"] for slot in range(4)],
+                         [0.0, 0.5, 0.0, 0.0])
+
+    def test_pull_down_on(self):
+        levels = levels_of(measure.leg_nodesets("xleg", LEG, 0, 0.2, 0x50, 0x20, 0.7))
+        self.assertEqual([levels[f"xleg.ps{slot}"] for slot in range(4)], [0.2, 0.7, 0.2, 0.7])
+        self.assertEqual([levels[f"xleg.ns{slot}"] for slot in range(4)], [0.0] * 4)
+
+    def test_shunts_to_each_side_rail(self):
+        rails = {}
+        for line in measure.slot_shunts():
+            words = line.split()
+            rails[words[1].split(".")[-1]] = words[2]
+        self.assertEqual({rails[f"ps{slot}"] for slot in range(4)}, {"vddd"})
+        self.assertEqual({rails[f"ns{slot}"] for slot in range(4)}, {"0"})
+
+
+# ---------------------------------------------------------------------------
 # Supply current of each bit pattern
 # ---------------------------------------------------------------------------
 
