@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 CORNER  ?= tt
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
-.PHONY: setup lane model logic test unit signoff plots blocks ibal_table crossed clean
+.PHONY: setup lane model logic flow test unit signoff plots blocks ibal_table crossed clean
 
 setup:
 	bash tools/setup.sh
@@ -24,6 +24,11 @@ model: setup
 # self-checking logic bench and the Icarus reset test
 logic: setup
 	$(PYTHON) bench/logic.py
+
+# logic through the stock ASAP7 flow, its timing at both corners, and the layout plot
+flow: setup
+	$(PYTHON) bench/flow.py
+	$(PYTHON_EXE) tools/plot_layout.py
 
 # unit tests, then the sign-off run
 test: setup unit signoff

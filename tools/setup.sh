@@ -30,4 +30,8 @@ verilator --version | grep -q "Verilator 5\." || fail "Verilator 5 is needed (fo
 command -v iverilog >/dev/null && command -v vvp >/dev/null || fail "Icarus Verilog is not on PATH"
 command -v yosys >/dev/null || fail "yosys is not on PATH"
 yosys -p "help read_slang" >/dev/null 2>&1 || fail "yosys has no read_slang"
+command -v openroad >/dev/null || fail "openroad is not on PATH"
+command -v sta >/dev/null || fail "sta (OpenSTA) is not on PATH"
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || fail "the OpenROAD flow scripts are missing under FLOW_HOME"
+[ -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/asap7" ] || fail "the flow has no asap7 platform"
 echo "setup: ok"

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# flow.py : stock ASAP7 flow of the logic and its timing
+# ---------------------------------------------------------------------------
+"""Command bench. Runs flow/run.sh, then times the routed logic at the slow
+and the fast corner, each in its own OpenSTA session, and prints the route
+violations, the worst setup and hold slack of each corner, the derate and
+the CPU time."""
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+DESIGN = "gert_logic"
+CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
+FLOW_TIMEOUT = 3600         # s, a guard
+STA_TIMEOUT = 600           # s, a guard
+UNBOUNDED_PS = 1e9          # OpenSTA's slack on a corner with no timed path
+
+VIOLATIONS = re.compile(r"Number of violations = (\d+)\.")
+ROUTE_DONE = "Complete detail routing."
+CHECK_SETUP = r"^Warning: There (?:is|are) .*$"     # check_setup: unclocked, unconstrained, loops
+DERATE = re.compile(r"^\s*set_timing_derate\s+(.*)$", re.MULTILINE)
+NUMBER = r"(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Parsers
+# ---------------------------------------------------------------------------
+
+def route_violations(text):
+    """The last violation count before the detailed router's closing line.
+
+    A log cut short would still hold the counts of the early iterations, so
+    the closing line must be there.
+    """
+    end = text.rfind(ROUTE_DONE)
+    if end < 0:
+        raise FlowError("the detailed-route log does not reach the end of routing")
+    found = VIOLATIONS.findall(text[:end])
+    if not found:
+        raise FlowError("the detailed-route log holds no violation count")
+    return int(found[-1])
+
+
+def derate_pct(sdc_text):
+    """Smallest of the early and late derates in %, from set_timing_derate lines.
+
+    Both an -early factor below 1 and a -late factor above 1 must be there.
+    """
+    early, late = [], []
+    for line in DERATE.findall(sdc_text):
+        words = line.split()
+        values = [float(word) for word in words if re.fullmatch(NUMBER, word)]
+        if len(values) != 1:
+            raise FlowError(f"garbled derate line: {line.strip()}")
+        if "-early" in words:
+            early.append(values[0])
+        elif "-late" in words:
+            late.append(values[0])
+        else:
+            raise FlowError(f"derate line with neither -early nor -late: {line.strip()}")
+    if not early or not late:
+        raise FlowError("the SDC sets no early or no late derate")
+    if max(early) > 1.0 or min(late) < 1.0:
+        raise FlowError("the early and late derates are swapped")
+    return 100.0 * min(1.0 - max(early), min(late) - 1.0)
+
+
+def sta_figures(text, corner):
+    """setup_slack_ps and hold_slack_ps printed by one corner's session."""
+    figures = {}
+    for name in ("setup_slack_ps", "hold_slack_ps"):
+        found = re.findall(rf"^{name} = {NUMBER}$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"{corner}: {len(found)} values of {name} in the timing log")
+        value = float(found[0])
+        if not math.isfinite(value) or abs(value) >= UNBOUNDED_PS:
+            raise FlowError(f"{corner}: {name} is {found[0]}, no path was timed")
+        figures[name] = value
+    unchecked = re.findall(CHECK_SETUP, text, re.MULTILINE)
+    if unchecked:
+        raise FlowError(f"{corner}: check_setup: {unchecked[0].strip()}")
+    corner_found = re.findall(r"^corner = (\w+)$", text, re.MULTILINE)
+    if corner_found != [corner]:
+        raise FlowError(f"timing log is of corner {corner_found}, not {corner}")
+    return figures
+
+
+def make_list(text, name):
+    """Words of a `make print-NAME` line."""
+    found = re.findall(rf"^{name}: (.*)$", text, re.MULTILINE)
+    if len(found) != 1 or not found[0].split():
+        raise FlowError(f"make printed no {name}")
+    return found[0].split()
+
+
+# ---------------------------------------------------------------------------
+# Flow
+# ---------------------------------------------------------------------------
+
+def folders(work=WORK):
+    tail = Path("asap7") / DESIGN / "base"
+    return {area: Path(work) / area / tail for area in ("logs", "reports", "results")}
+
+
+def run_flow(log, root=ROOT):
+    """flow/run.sh from scratch; its whole output goes to log."""
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["bash", str(root / "flow" / "run.sh")], cwd=root,
+                                    stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=FLOW_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"flow ran over {FLOW_TIMEOUT} s, see {log}") from None
+    if result.returncode != 0:
+        raise FlowError(f"flow exited {result.returncode}, see {log}")
+
+
+def library_files(corner, root=ROOT):
+    """Liberty files of one corner as the flow's own configuration lists them."""
+    name = CORNERS[corner]
+    result = subprocess.run(["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
+                             f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}", f"print-{name}"],
+                            cwd=root, capture_output=True, text=True, timeout=120)
+    if result.returncode != 0:
+        raise FlowError(f"make print-{name} exited {result.returncode}")
+    files = make_list(result.stdout, name)
+    missing = [path for path in files if not Path(path).is_file()]
+    if missing:
+        raise FlowError(f"{corner} Liberty missing: {' '.join(missing)}")
+    return files
+
+
+def sta_script(corner, libraries, results):
+    lines = [f"puts \"corner = {corner}\""]
+    lines += [f"read_liberty {path}" for path in libraries]
+    lines += [
+        f"read_verilog {results / '6_final.v'}",
+        f"link_design {DESIGN}",
+        "set_cmd_units -time ps -capacitance fF",
+        f"read_sdc {results / '6_final.sdc'}",
+        f"read_spef {results / '6_final.spef'}",
+        "set_propagated_clock [all_clocks]",
+        "check_setup -verbose",
+        "report_checks -path_delay max -digits 2 -fields {slew cap}",
+        "report_checks -path_delay min -digits 2 -fields {slew cap}",
+        "report_checks -to [get_ports d8*] -path_delay min_max -digits 2",
+        "puts \"setup_slack_ps = [format %.2f [worst_slack -max]]\"",
+        "puts \"hold_slack_ps = [format %.2f [worst_slack -min]]\"",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def time_corner(corner, libraries, results, folder):
+    """One OpenSTA session on the final netlist, SDC and SPEF of one corner."""
+    for name in ("6_final.v", "6_final.sdc", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"{results / name} is missing")
+    script = folder / f"sta_{corner}.tcl"
+    script.write_text(sta_script(corner, libraries, results))
+    log = folder / f"sta_{corner}.log"
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                                cwd=folder, capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"{corner}: OpenSTA ran over {STA_TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
+        raise FlowError(f"{corner}: OpenSTA failed, see {log}")
+    return sta_figures(text, corner)
+
+
+def judge(folder, work=WORK, root=ROOT):
+    """Figures of a finished flow in work."""
+    places = folders(work)
+    route_log = places["logs"] / "5_2_route.log"
+    final_sdc = places["results"] / "6_final.sdc"
+    for path in (route_log, final_sdc):
+        if not path.is_file():
+            raise FlowError(f"{path} is missing")
+    figures = {"route_violations": route_violations(route_log.read_text())}
+    for corner in CORNERS:
+        slacks = time_corner(corner, library_files(corner, root), places["results"], folder)
+        figures[f"setup_slack_{corner}_ps"] = slacks["setup_slack_ps"]
+        figures[f"hold_slack_{corner}_ps"] = slacks["hold_slack_ps"]
+    figures["derate_pct"] = derate_pct(final_sdc.read_text())
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR",
+                                                          str(ROOT / "build" / "run" / "flow")))
+    parser.add_argument("--no-run", action="store_true",
+                        help="time the flow results already in build/flow")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    start = time.monotonic()
+    try:
+        if "FLOW_HOME" not in os.environ:
+            raise FlowError("FLOW_HOME is not set")
+        if not args.no_run:
+            run_flow(folder / "flow.log")
+        figures = judge(folder)
+    except (FlowError, OSError, subprocess.SubprocessError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"route_violations = {figures['route_violations']}")
+    for name in ("setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps",
+                 "hold_slack_fast_ps", "derate_pct"):
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,3 +11,6 @@ In the same runs bench/run_deck.sh reported "simulation errors" on a clean log, 
 lines that start with "error" also matches a figure named `errors`. The figure is now printed as
 `bit_errors`. A run that stops early now counts all 88 bits as wrong, which was checked by running the
 bench at ss_cold without its rshunt option (bit_errors = 88).
+
+At ss_hot the bench gives a capture setup of 33.125 ps with no bit error of 88 (schematic), which
+the flow's d8 constraint takes (doc/notes/flow-d8-setup-source.md).
