@@ -346,7 +346,7 @@ IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all
 4. Characteristics
 ==================
 
-Every figure in this section comes from the `.ci/run` on a fresh clone of commit 2dba466, whose
+Every figure in this section comes from the `.ci/run` on a fresh clone of commit a818e87, whose
 `signoff run signoff/gert.toml` ran each bench at every corner that its rows name, at the five
 corners of the locked table (tt at 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at
 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times at ff). Schematic means the
@@ -364,11 +364,11 @@ table gives the rows of the block benches, the worst value at each corner.
      - ff_cold
      - Source
    * - Impedance after calibration, 16 seeds (45 to 55 ohm)
-     - 49.93 to 50.99
-     - 50.13 to 51.36
-     - 50.06 to 51.60
-     - 48.96 to 51.29
-     - 49.55 to 51.21
+     - 49.43 to 50.74
+     - 50.04 to 51.40
+     - 50.09 to 51.41
+     - 49.15 to 50.30
+     - 48.92 to 50.06
      - schematic, cal
    * - Seeds run (16 or more)
      - 16
@@ -378,60 +378,60 @@ table gives the rows of the block benches, the worst value at each corner.
      - 16
      - schematic, cal
    * - Return loss to 8 GHz (8 dB or more)
-     - 9.17
-     - 9.39
-     - 9.06
-     - 9.58
-     - 8.81
+     - 10.42
+     - 9.02
+     - 9.16
+     - 11.03
+     - 11.14
      - schematic, rl
    * - Return loss, wire loads doubled (8 dB, stretch)
-     - 9.06
-     - 9.31
-     - 8.97
-     - 9.44
-     - 8.68
+     - 10.24
+     - 8.89
+     - 9.02
+     - 10.97
+     - 11.07
      - schematic, rl
    * - De-emphasis at code 8 (6 dB or more)
-     - 6.97
-     - 7.55
-     - 7.40
-     - 6.71
-     - 6.20
+     - 7.38
+     - 7.54
+     - 7.52
+     - 7.28
+     - 7.24
      - schematic, deemph
    * - Largest de-emphasis step (1.2 dB or less)
-     - 0.914
-     - 0.971
-     - 0.959
-     - 0.899
-     - 0.823
+     - 0.935
+     - 0.965
+     - 0.968
+     - 0.932
+     - 0.936
      - schematic, deemph
    * - De-emphasis at code 0 (within 0.1 dB)
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
+     - -0.001
+     - -0.002
+     - -0.001
+     - -0.002
      - 0.000
      - schematic, deemph
    * - Release spread at the pad (4 to 12.5 ps)
-     - 8.94
-     - 10.88
-     - 10.20
-     - 7.49
-     - 6.80
+     - 9.15
+     - 10.98
+     - 10.37
+     - 8.67
+     - 7.50
      - schematic, release
    * - Least gap between groups in order (1 ps or more)
-     - 2.36
-     - 3.07
-     - 2.85
-     - 2.15
-     - 1.89
+     - 2.56
+     - 3.18
+     - 3.02
+     - 2.37
+     - 2.32
      - schematic, release
    * - Supply bounce, PRBS7 at code 8 (40 mVpp or less)
      - not a row here
      - not a row here
      - not a row here
-     - 17.11
-     - 16.66
+     - 17.52
+     - 17.33
      - schematic, bounce
    * - Comparator offset sigma, 32 seeds (1.0 mV or less, own row)
      - 0.648
@@ -455,12 +455,12 @@ table gives the rows of the block benches, the worst value at each corner.
      - 1
      - schematic, cal
    * - Largest code step, mean steps (1.5 or less, own row)
-     - 2.97
-     - 2.55
-     - 2.88
-     - 2.85
-     - 3.10
-     - schematic, cal; not met
+     - 1.012
+     - 1.020
+     - 1.019
+     - 1.009
+     - 1.008
+     - schematic, cal
 
 The bounce bench runs only at the fast corners, where its row is judged. The following table
 gives the lane's figures (schematic, lane bench).
@@ -481,23 +481,23 @@ gives the lane's figures (schematic, lane bench).
      - 0
      - 0
    * - Far-end eye height (mVppd)
-     - 116.74
-     - 108.80
-     - 111.64
-     - 120.83
-     - 111.61
+     - 121.40
+     - 109.09
+     - 112.43
+     - 128.45
+     - 129.99
    * - Far-end eye width (UI)
      - 0.784
+     - 0.764
      - 0.772
-     - 0.776
-     - 0.784
-     - 0.780
+     - 0.788
+     - 0.796
    * - Pattern jitter at dm (ps pp, 5 or less, own row)
-     - 3.04
-     - 4.05
-     - 3.56
+     - 3.05
+     - 4.07
+     - 3.58
      - 2.79
-     - 2.53
+     - 2.52
    * - dm to dmb skew (ps, 1.5 or less, own row)
      - 0.32
      - 0.45
@@ -505,11 +505,11 @@ gives the lane's figures (schematic, lane bench).
      - 0.11
      - 0.10
    * - Model against lane eye height (%, within 20)
-     - 0.50
-     - -2.70
-     - -3.39
-     - -0.59
-     - 0.78
+     - -2.56
+     - -3.61
+     - -2.90
+     - -0.01
+     - -0.21
 
 The lane compares 254 bits of PRBS7 after the measured latency and two tank time constants. A
 run of this length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
@@ -524,6 +524,47 @@ The eyes above are the same run's lanes at tt and ss_hot (schematic). doc/img/ch
 plots the channel's loss, 14.00 dB at 8 GHz for the ladder alone and 14.55 dB pad to pad
 (schematic, ngspice AC in tests/test_channel.py).
 
+model/budget.py estimates the error rate from the model's single-bit response at the trained
+codes: every other bit is an equally likely symbol, the far-end noise is Gaussian at 1.0 mV rms
+and the sampling jitter Gaussian at 1.0 ps rms, the figures of the model's long run. It is an
+estimate under those assumptions, not a measurement. The following table gives the model bench's
+figures of the same run (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Error-rate estimate at the best phase, log10 (-12 or less, stretch)
+     - -220
+     - -179
+     - -190
+     - -266
+     - -268
+   * - Bathtub width at 1e-12 (UI)
+     - 0.516
+     - 0.500
+     - 0.500
+     - 0.531
+     - 0.516
+   * - PRBS31 bits and errors of the long run
+     - 1e6, 0
+     - 1e6, 0
+     - 1e6, 0
+     - 1e6, 0
+     - 1e6, 0
+
+.. image:: img/bathtub_ss_hot.png
+.. image:: img/training_ss_hot.png
+
+The bathtub is that estimate against the sampling phase at ss_hot, and the training trace shows
+the model's calibration search and the logic's FFE sweep at ss_hot, both from the model bench of
+the same run.
+
 5. Calibration
 ==============
 
@@ -532,7 +573,7 @@ against the transistor replica and sa_comp, with the bench's 1 % reference of 60
 rref_scale. Every FinFET carries a threshold offset of 31 mV / sqrt(nfin), drawn with a fixed
 seed, and 16 seeds run at every corner. The whole driver is then measured at the codes found,
 with the same seed's offsets, at its DC output level into 100 ohm. The following table gives the
-figures of the CI run on commit 2dba466 (schematic).
+figures of the CI run on commit a818e87 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -544,29 +585,29 @@ figures of the CI run on commit 2dba466 (schematic).
      - ff_hot
      - ff_cold
    * - z_ohm, least to greatest
-     - 49.93 to 50.99
-     - 50.13 to 51.36
-     - 50.06 to 51.60
-     - 48.96 to 51.29
-     - 49.55 to 51.21
+     - 49.43 to 50.74
+     - 50.04 to 51.40
+     - 50.09 to 51.41
+     - 49.15 to 50.30
+     - 48.92 to 50.06
    * - z_small_ohm, least to greatest
-     - 53.13 to 54.60
-     - 51.85 to 53.39
-     - 52.08 to 54.05
-     - 52.84 to 56.15
-     - 54.52 to 56.90
+     - 50.70 to 52.36
+     - 51.67 to 53.84
+     - 51.61 to 53.55
+     - 50.53 to 51.76
+     - 50.05 to 51.30
    * - pcode found
-     - 34 to 36
-     - 97 to 103
-     - 72 to 78
-     - 14 to 16
-     - 6 to 7
+     - 50 to 53
+     - 107 to 111
+     - 88 to 92
+     - 20 to 23
+     - 12 to 14
    * - ncode found
-     - 37 to 40
-     - 104 to 110
-     - 83 to 88
-     - 16 to 18
-     - 6 to 8
+     - 45 to 48
+     - 87 to 90
+     - 77 to 79
+     - 21 to 22
+     - 14 to 16
    * - Failed searches of 16
      - 0
      - 0
@@ -592,8 +633,14 @@ figures of the CI run on commit 2dba466 (schematic).
      - 96.0 / 115.4
      - 84.9 / 96.5
 
-These are the cal and comp benches of that run. The driver decks of the cal bench carry a
-1e8 ohm shunt on every node, which moves the pads by about 34 uV (doc/notes/cal-driver-op-time.md).
+These are the cal and comp benches of that run. The driver decks of the cal bench set every
+pre-driver, leg and slot node to its static level with nodesets, so each operating point solves
+directly (doc/notes/cal-code-steps.md, section 3.3).
+
+Each trim slot of a leg has its own resistor to the pad, so every code step adds the same
+conductance. The code sweep of the same run gave a largest step of 1.008 to 1.020 mean steps
+and 1.001 to 1.003 against the local slope, monotonic at every corner, with the found codes at
+least 12 codes from either end (ff_cold).
 
 z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
 pull-down, of each pad's side in both data states. The small-signal impedance is higher because
@@ -608,7 +655,7 @@ The four groups are released in the order 0, 1, 2, 3 by the pre-driver loads und
 0, 1, 2 and 3 (RELEASE reset value 0xE4). The release bench steps each group alone, on the main
 tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and takes the 50 %
 crossing of each group's step at the pad. The following table gives its figures (schematic, CI
-run on commit 2dba466).
+run on commit a818e87).
 
 .. list-table::
    :header-rows: 1
@@ -620,37 +667,39 @@ run on commit 2dba466).
      - ff_hot
      - ff_cold
    * - Spread, worst of both taps and directions (ps)
-     - 8.94
-     - 10.88
-     - 10.20
-     - 7.49
-     - 6.80
+     - 9.15
+     - 10.98
+     - 10.37
+     - 8.67
+     - 7.50
    * - Least gap (ps)
-     - 2.36
-     - 3.07
-     - 2.85
-     - 2.15
-     - 1.89
+     - 2.56
+     - 3.18
+     - 3.02
+     - 2.37
+     - 2.32
    * - Gaps, least to greatest (ps)
-     - 2.36 to 3.15
-     - 3.07 to 3.82
-     - 2.85 to 3.61
-     - 2.15 to 2.89
-     - 1.89 to 2.93
+     - 2.56 to 3.32
+     - 3.18 to 3.86
+     - 3.02 to 3.62
+     - 2.37 to 3.42
+     - 2.32 to 2.77
 
-The stretch row that holds every gap in 2 to 4 ps misses at ff_cold (1.89 ps), where group 3's
-FFE pre-drivers rise early on the post tap.
+Every gap lies in the stretch range of 2 to 4 ps. With the leg of one shared resistor, whose
+gates carried 5 to 11 % more fins, the least gap was 1.89 ps at ff_cold (CI run on 2dba466).
 
 The supply bounce is the 2.6 to 3.2 GHz tank of the package and the decoupling, driven by the
 pattern current. The current balancer ibal draws a coded current for each pattern of (transition
-now, transition one bit earlier). Its units are pull-up and pull-down leg halves in series,
-trimmed by pcode and ncode, so their current tracks the calibrated driver (0.294 to 0.317 mA a
-unit over the corners, bench/ibal_tb.sp and doc/notes/ibal-tracking.md). The model chose one
-table for all five corners (model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds
-codes 0, 1, 0 and 1 for patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
+now, transition one bit earlier). Each unit is 3/64 of a driver side built as the driver's
+leg, a base branch and a slot with its own resistor for each of trim bits 6 to 3, its pull-up
+and pull-down halves in series and trimmed by pcode and ncode. Its conductance stays within
+0.5 % of 3/64 of the driver's over the corners at the balance codes, and a unit draws 0.297 to
+0.338 mA (doc/notes/ibal-tracking.md). The model chose one table for all five corners
+(model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds codes 0, 0, 1 and 2 for
+patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
 through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through
 0.3 nH and 0.5 ohm onto the decoupling. The following table gives its figures (schematic, CI
-run on commit 2dba466).
+run on commit a818e87).
 
 .. list-table::
    :header-rows: 1
@@ -659,20 +708,20 @@ run on commit 2dba466).
      - ff_hot
      - ff_cold
    * - vddd, model table (mVpp)
-     - 17.11
-     - 16.66
+     - 17.52
+     - 17.33
    * - vddd, ibal off (mVpp)
-     - 21.94
-     - 21.55
+     - 22.90
+     - 26.18
    * - vddd, every group released at once (mVpp)
-     - 18.30
-     - 16.34
+     - 19.30
+     - 21.39
    * - vddd over the idle exit, one group every 4 ns (mVpp)
-     - 9.16
-     - 9.22
+     - 9.10
+     - 8.74
    * - vddd over the idle exit, every group at once (mVpp)
-     - 14.21
-     - 15.24
+     - 15.78
+     - 15.72
 
 With the first cut's untrimmed sink and codes 3, 0, 4, 1 the same bench gave 45.8 mVpp at
 ff_cold (`python3 bench/bounce.py --corner ff_cold FOLDER` before the sink was rebuilt), close
@@ -683,15 +732,15 @@ down, so both pads sit at the common mode. The pre-driver's first stage is an AO
 group's active line (doc/notes/idle-select-delay.md). seq releases the groups one at a time,
 GROUP_GAP_CYCLES (4) word-clock cycles apart. The bounce bench holds the data at a run of ones,
 lets the groups leave idle in order 0 to 3, 4 ns apart, and takes vddd from the first exit to
-2.4 ns after the last. The exit one group at a time moves vddd by 9.2 mVpp, about half of what
-PRBS7 itself makes, and by 14.2 to 15.2 mVpp when every group leaves at once. In a probe run at
+2.4 ns after the last. The exit one group at a time moves vddd by 8.7 to 9.1 mVpp, about half
+of what PRBS7 itself makes, and by 15.7 to 15.8 mVpp when every group leaves at once. In a probe run at
 ff_cold with an earlier sizing of the stage, the driver drew 6.29 mA in idle and 5.67 mA after
 the exit with steady ones, so the exit does not draw the 3.7 mA step that the plan assumed. What
 drives the ringing, gate charge or leg current, was not separated.
 
-Releasing every group at once changes the bounce by little, because the decoupling takes the edge
-charge and the bounce is the tank driven by the pattern current. The release order shows at the
-pad and in the eye rather than on the supply. The following table compares the lane at tt with
+Releasing every group at once raises the bounce by 1.8 mVpp at ff_hot and 4.1 mVpp at ff_cold,
+a small share of it, because the decoupling takes most of the edge charge and the bounce is the
+tank driven by the pattern current. The following table compares the lane at tt with
 the release codes and with every group released at once, both run at commit fa4e520 outside the
 sign-off (`python3 bench/lane.py lane --corner tt FOLDER [--release 0,0,0,0]`, schematic).
 
@@ -727,11 +776,10 @@ at the pad.
 
 ASAP7's analog devices are not drawn, so extraction is replaced by doubling every wire load
 (wire_scale 2). The sign-off runs the lane at wire_scale 2 at ss_hot and ss_cold, where its
-stretch row stands, and the rl bench at every corner. The following table gives how the far-end
-eye and the return loss move from wire_scale 1 to 2 (schematic). The lanes at wire_scale 2 at
-tt, ff_hot and ff_cold were not run on this design. The figures given for them come from
-`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2` at commit fa4e520, before the
-parking stage and the larger mux output, beside that commit's wire_scale 1 runs.
+stretch row stands, and the rl bench at every corner. The lanes at wire_scale 2 at tt, ff_hot
+and ff_cold ran outside the sign-off on a clone of the same commit
+(`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2`). The following table gives
+how the far-end eye and the return loss move from wire_scale 1 to 2 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -742,41 +790,41 @@ parking stage and the larger mux output, beside that commit's wire_scale 1 runs.
      - Return loss, wire 1 / 2 (dB)
      - Runs
    * - tt
-     - 118.73 / 120.25
-     - 0.788 / 0.784
-     - 9.17 / 9.06
-     - lanes at fa4e520; rl in the CI run on 2dba466
+     - 121.40 / 122.59
+     - 0.784 / 0.776
+     - 10.42 / 10.24
+     - CI run on a818e87; lane at wire 2 outside it, at a818e87
    * - ss_hot
-     - 108.80 / 104.40
-     - 0.772 / 0.784
-     - 9.39 / 9.31
-     - CI run on 2dba466
+     - 109.09 / 104.77
+     - 0.764 / 0.772
+     - 9.02 / 8.89
+     - CI run on a818e87
    * - ss_cold
-     - 111.64 / 111.48
-     - 0.776 / 0.776
-     - 9.06 / 8.97
-     - CI run on 2dba466
+     - 112.43 / 111.96
+     - 0.772 / 0.772
+     - 9.16 / 9.02
+     - CI run on a818e87
    * - ff_hot
-     - 120.46 / 123.15
-     - 0.780 / 0.784
-     - 9.58 / 9.44
-     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl in the CI run on 2dba466
+     - 128.45 / 129.77
+     - 0.788 / 0.784
+     - 11.03 / 10.97
+     - CI run on a818e87; lane at wire 2 outside it, at a818e87
    * - ff_cold
-     - 110.53 / 113.24
-     - 0.784 / 0.784
-     - 8.81 / 8.68
-     - lane wire 1 in the CI run on 6c39339, wire 2 at fa4e520; rl in the CI run on 2dba466
+     - 129.99 / 131.13
+     - 0.796 / 0.788
+     - 11.14 / 11.07
+     - CI run on a818e87; lane at wire 2 outside it, at a818e87
 
-In the one run that has both, doubling the wire loads takes 4.4 mV off the eye at ss_hot and
-0.2 mV at ss_cold, and the return loss falls by 0.08 to 0.14 dB at every corner. Where the table
-compares runs of different commits, only the size of the change is read from it, not its sign.
+Doubling the wire loads takes 4.3 mV off the eye at ss_hot and 0.5 mV at ss_cold, adds 1.1 to
+1.3 mV at tt and at the fast corners, and moves the eye width by 0.008 UI or less. The return
+loss falls by 0.06 to 0.18 dB at every corner. Every lane at wire_scale 2 is error-free.
 
 8. Energy
 =========
 
 Energy is taken from the ideal vdd and vddd supplies over the compared bits of the lane, from the
 8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
-the CI run on commit 2dba466 (schematic).
+the CI run on commit a818e87 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -784,50 +832,107 @@ the CI run on commit 2dba466 (schematic).
    * - Corner
      - Energy (pJ/bit)
    * - tt
-     - 0.276
+     - 0.292
    * - ss_hot
-     - 0.248
+     - 0.258
    * - ss_cold
-     - 0.244
+     - 0.254
    * - ff_hot
-     - 0.317
+     - 0.338
    * - ff_cold
-     - 0.308
+     - 0.333
 
-The stretch row asks 0.6 pJ/bit or less at tt.
+The stretch row asks 0.6 pJ/bit or less at tt. With the leg of one shared resistor the figure
+at tt was 0.276 pJ/bit (CI run on 2dba466). The driver's supply current at FFE code 8 is 4 to
+6 % higher with a resistor in every slot, and the new ibal table at code 8 switches three units
+against two.
 
-9. Verification
-===============
+9. Logic Implementation
+=======================
+
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by flow/run.sh (flow/config.mk,
+flow/gert_logic.sdc and flow/pins.tcl), with synthesis at the slow corner, the slow and fast
+corners in the flow, and a 5 % derate (set_timing_derate -early 0.95 and -late 1.05 in the
+SDC). clk2 runs at 2 GHz and clk1 at 1 GHz, both rising at 0. Every cell is a low-VT cell,
+because the half-cycle path from ser16to8's half select into d8 does not close at the slow
+corner with the regular-VT flops (doc/notes/flow-half-select-setup.md). d8 leaves by the east
+edge with clk2, toward ser84, and carries an output delay of 33.1 ps against the falling edge of
+clk2, ser84's capture setup at ss_hot (doc/notes/flow-d8-setup-source.md). The capture edge at
+the port carries no clock tree, so the clk2 insertion delay comes out of the 250 ps.
+
+The flow bench times the routed netlist with its parasitics at each corner in an OpenSTA session
+of its own. The following table gives its figures in the CI run on commit a818e87.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Figure
+   * - Detailed-route violations (0)
+     - 0
+   * - Setup slack, slow corner (0 ps or more)
+     - 16.86 ps
+   * - Hold slack, slow corner (0 ps or more)
+     - 16.33 ps
+   * - Setup slack, fast corner (0 ps or more)
+     - 105.26 ps
+   * - Hold slack, fast corner (0 ps or more)
+     - 18.94 ps
+   * - Derate (5 % or more)
+     - 5.00 %
+
+In the flow's run in build/run/flow before that CI run, d8 arrived at most 152.4 ps after the
+rising clk2 edge at the port (slow corner), against 216.9 ps required, and at least 70.9 ps
+(fast corner). doc/img/layout.png draws the routed block from the GDS of the CI run on
+a818e87 (tools/plot_layout.py).
+
+10. Verification
+================
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
-`signoff run signoff/gert.toml`, and the planted faults (tests/faults/) are rerun there on
-patched copies: a copy slip in zcal's end check, pad p's post legs fed the wrong stream, and the
-rel0 and rel1 switches of one pre-driver swapped. The CI run on commit 2dba466 caught all three,
-the last by the release bench's order row (least gap 0.09 to 0.55 ps in an earlier standalone
-run on a patched copy).
+`signoff run signoff/gert.toml`, and the four planted faults (tests/faults/) are rerun there on
+patched copies. The following table gives what caught each in the CI run on commit a818e87.
 
-10. Open Items
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - fault_logic
+     - a copy slip in zcal's end check
+     - logic_failures, 4 failed checks
+   * - fault_circuit_model
+     - pad p's post legs fed the wrong stream
+     - model_eye_slow, -12.25 mVppd at ss_hot
+   * - fault_circuit
+     - the rel0 and rel1 switches of one pre-driver swapped
+     - release_order, least gap 0.13 ps at ff_cold
+   * - fault_layout
+     - the logic mapped to the regular-VT cells, the platform's default
+     - flow_setup_slow, -24.39 ps
+
+The layout fault is a slip in the flow's configuration. Two pins placed on one spot were tried
+first: the placer moved one pin a track aside, or global routing stopped with an error, so the
+bench failed without a row to catch it (doc/notes/flow-fault-pins.md).
+
+11. Open Items
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives them at the time of the CI run on commit 2dba466.
+figure. The following table gives the open items at the time of the CI run on commit a818e87.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Flow rows (route, setup and hold at both corners, derate)
-     - the logic has not been through the stock flow yet
-   * - Largest code step
-     - 2.55 to 3.10 mean steps against 1.5. A resistor in every trim slot gave 1.01 to 1.02 in
-       the sweep on a copy, but is not in the design until cal, ibal, bounce and the lanes pass
-       with it (doc/notes/cal-code-steps.md)
-   * - Error-rate estimate and bathtub
-     - budget.py not built
-   * - Release gap stretch row
-     - 1.89 ps at ff_cold against 2 ps
-   * - d8 timing at the flow arrivals
-     - waits for the flow
-   * - Layout fault
-     - waits for the flow's layout
+   * - d8 timing at the flow arrivals (DR18)
+     - the lane drives d8 at one nominal arrival and has not run at the flow's earliest
+       (70.9 ps) and latest (152.4 ps) arrival after the clk2 edge
+   * - CI time
+     - the plan allows 30 minutes on 8 cores, and the CI run on a818e87 took longer
+       (README, section 4, and doc/notes/ci-time.md)
+   * - Crossed corners
+     - the runs of doc/notes/crossed-corners.md predate the parking stage, the mux output
+       change and the slot-resistor leg, and were not repeated

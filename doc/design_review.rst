@@ -40,11 +40,11 @@ The following table lists the findings of the first review.
        rounded segments make the code non-monotonic.
      - Whole fins, trim units added in a fixed order, 7 bits a side, a deck check on nfin.
      - nfin check in the unit tests; replica code sweep at every corner
-     - nfin check covered (tests/test_fins.py). The cal bench sweeps every code at every
-       corner: monotonic and inside the range (code_monotonic, code_margin), but the largest
-       step is 2.55 to 3.10 mean steps against 1.5 (code_step, in signoff/pending), from the
-       shared leg resistor and the carry from code 15 to 16. A resistor in every trim slot gave
-       1.01 to 1.02 on a copy and is not in the design yet (doc/notes/cal-code-steps.md)
+     - covered: nfin check (tests/test_fins.py), and the cal bench's sweep of every code at
+       every corner in the CI run on a818e87: monotonic, at least 12 codes inside the range,
+       largest step 1.008 to 1.020 mean steps (code_step). Each trim slot now has its own
+       resistor to the pad; with one shared leg resistor the step reached 3.10
+       (doc/notes/cal-code-steps.md)
    * - DR3
      - serious
      - One pre-driver a group cannot feed main and post data at once, so de-emphasis stays
@@ -194,9 +194,10 @@ of its part.
      - bench/ibal_tb.sp at tt, ss_hot and ff_cold: pattern 00 at code 4 draws 1.80, 1.33 and
        2.41 mA, so the untrimmed sink moves by -26 % and +34 % over corners. Bounce bench at ff
        with the typical table to follow.
-     - covered: ibal is built from leg units trimmed by pcode and ncode, whose current moves
-       -5.5 % to +3.2 % over the corners (doc/notes/ibal-tracking.md), with one table at every
-       corner in the bounce bench
+     - covered: ibal is built from units of the driver's own leg (a resistor in every trim
+       slot), trimmed by pcode and ncode, whose conductance against the driver's stays within
+       0.5 % over the corners at the balance codes (doc/notes/ibal-tracking.md), with one
+       table at every corner in the bounce bench
    * - DR18
      - serious
      - No run checks the routed RTL's d8 timing into ser84. At the slow corner data can arrive
@@ -204,8 +205,11 @@ of its part.
        slack.
      - An output constraint on d8 of 250 ps less ser84's setup from the clk2 port with the
        propagated tree; the lane drives d8 at the flow's earliest and latest arrival.
-     - flow slack on d8; lane at both arrival times (not run: the flow is not built)
-     - pending (flow not built)
+     - flow slack on d8; lane at both arrival times
+     - flow part covered: the SDC holds d8 to 250 ps less ser84's setup at ss_hot (33.1 ps)
+       from the clk2 port, and the flow bench times it with the propagated tree at both
+       corners (flow rows met in the CI run on a818e87). Lane at the flow's earliest and latest
+       d8 arrival: pending, not run (signoff/pending, lane_d8_timing)
    * - DR19
      - serious
      - Return loss checked at FFE code 0 misses the de-emphasised state, in which the legs move

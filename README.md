@@ -36,7 +36,7 @@ with the codes that the logic found.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 2dba466, whose
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit a818e87, whose
 `signoff run signoff/gert.toml` ran each bench at every corner that its rows name. The lane is
 the transistor lane (schematic, not extracted): PRBS7 from the eight 2 Gb/s streams into ser84,
 through every block of the data path as transistors, both pads and both sides of the channel,
@@ -49,27 +49,33 @@ lane and model figures a corner.
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
 |--------|----|--------|---------|--------|---------|--------|
 | Bit errors, of 254 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Far-end eye height (mVppd) | 116.74 | 108.80 | 111.64 | 120.83 | 111.61 | schematic, lane |
-| Far-end eye width (UI) | 0.784 | 0.772 | 0.776 | 0.784 | 0.780 | schematic, lane |
-| Latency, RTL launch to far-end sampling point (UI) | 32.14 | 32.59 | 32.45 | 31.97 | 31.89 | schematic, lane |
-| Pattern jitter at dm (ps pp) | 3.04 | 4.05 | 3.56 | 2.79 | 2.53 | schematic, lane |
+| Far-end eye height (mVppd) | 121.40 | 109.09 | 112.43 | 128.45 | 129.99 | schematic, lane |
+| Far-end eye width (UI) | 0.784 | 0.764 | 0.772 | 0.788 | 0.796 | schematic, lane |
+| Latency, RTL launch to far-end sampling point (UI) | 32.11 | 32.60 | 32.46 | 31.92 | 31.81 | schematic, lane |
+| Pattern jitter at dm (ps pp) | 3.05 | 4.07 | 3.58 | 2.79 | 2.52 | schematic, lane |
 | dm to dmb skew (ps) | 0.32 | 0.45 | 0.65 | 0.11 | 0.10 | schematic, lane |
-| Energy, 8:4 stage to the pads (pJ/bit) | 0.276 | 0.248 | 0.244 | 0.317 | 0.308 | schematic, lane |
-| Codes found by the logic (FFE, pcode, ncode) | 8, 34, 39 | 8, 100, 108 | 8, 74, 85 | 8, 14, 16 | 8, 6, 7 | model, lane bench |
-| Model against lane eye height (%) | 0.50 | -2.70 | -3.39 | -0.59 | 0.78 | model and schematic |
-| Model eye, PRBS7 at the chosen code (mVppd) | 117.32 | 105.87 | 107.87 | 120.12 | 112.49 | model, model bench |
-| Model eye at FFE code 0 (mVppd) | -5.23 | -14.57 | -10.71 | -1.76 | -0.30 | model, model bench |
+| Energy, 8:4 stage to the pads (pJ/bit) | 0.292 | 0.258 | 0.254 | 0.338 | 0.333 | schematic, lane |
+| Codes found by the logic (FFE, pcode, ncode) | 8, 51, 47 | 8, 108, 89 | 8, 90, 79 | 8, 21, 22 | 8, 12, 15 | model, lane bench |
+| Model against lane eye height (%) | -2.56 | -3.61 | -2.90 | -0.01 | -0.21 | model and schematic |
+| Model eye, PRBS7 at the chosen code (mVppd) | 118.21 | 105.16 | 109.14 | 127.69 | 129.09 | model, model bench |
+| Model eye at FFE code 0 (mVppd) | -5.57 | -16.55 | -11.71 | -1.69 | 0.43 | model, model bench |
 | PRBS31 model bits and errors | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | model, model bench |
+| Error-rate estimate, log10 | -220 | -179 | -190 | -266 | -268 | model, budget.py |
+| Bathtub width at 1e-12 (UI) | 0.516 | 0.500 | 0.500 | 0.531 | 0.516 | model, budget.py |
 
 The long model run adds 1.0 mV rms of Gaussian noise at the far end and 1.0 ps rms of Gaussian
 jitter at the sampling phase, seeded, and the comparator model has a stated 0.5 mV offset and
-0.2 mV rms of noise. A run of 1e6 bits proves no low error rate. With every wire load doubled the
-lane stays error-free at ss_hot (104.40 mVppd, 0.784 UI) and ss_cold (111.48 mVppd, 0.776 UI),
-in the same run. The lane's largest time step is 2 ps, and a lane run cost 3.5 to 3.8 CPU s per
-simulated UI (350 UI) with seven lanes sharing the eight cores. The channel alone loses 14.00 dB
-at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC in tests/test_channel.py);
-doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and doc/img/eye_ss_hot.png are the
-eyes of this run's lanes at tt and ss_hot.
+0.2 mV rms of noise. A run of 1e6 bits proves no low error rate. The error-rate estimate is
+model/budget.py's statistical eye on the model's single-bit response at the trained codes, every
+other bit an equally likely symbol, with the same 1.0 mV and 1.0 ps rms taken as Gaussian. It is
+an estimate under those assumptions, not a measurement. doc/img/bathtub_ss_hot.png plots its
+bathtub and doc/img/training_ss_hot.png the model's calibration search and FFE sweep at ss_hot.
+With every wire load doubled the lane stays error-free at ss_hot (104.77 mVppd, 0.772 UI) and
+ss_cold (111.96 mVppd, 0.772 UI), in the same run. The lane's largest time step is 2 ps, and a
+lane run cost 3.2 to 3.4 CPU s per simulated UI (350 UI) with seven lanes sharing the eight
+cores. The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
+in tests/test_channel.py); doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and
+doc/img/eye_ss_hot.png are the eyes of this run's lanes at tt and ss_hot.
 
 The logic bench (no corner, typical model parameters) passes every case, raises cal_fail in the
 case that cannot calibrate, and the Icarus reset test finds no unknown output in either divider
@@ -79,13 +85,20 @@ phase.
 
 The driver's block benches on transistors are cal (zcal in d_cosim against the replica and the
 StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce. In the same run
-(schematic) every locked block row met at every corner that it names: impedance 48.96 to 51.60 ohm on every
-seed and side, return loss 8.81 dB or more (8.68 dB with wire loads doubled), de-emphasis 6.20 dB
-or more at code 8 with steps of 0.97 dB or less, release spread 6.80 to 10.88 ps in order, and
-supply bounce 17.11 mVpp (ff_hot) and 16.66 mVpp (ff_cold) with the model's ibal table.
-doc/datasheet.rst, section 4, gives every figure a corner. The project's own row code_step
-(largest code step 1.5 mean steps or less) is not met (2.55 to 3.10) and stands in
-signoff/pending.
+(schematic) every locked block row met at every corner that it names: impedance 48.92 to 51.41
+ohm on every seed and side, return loss 9.02 dB or more (8.89 dB with wire loads doubled),
+de-emphasis 7.24 dB or more at code 8 with steps of 0.97 dB or less, release spread 7.50 to
+10.98 ps in order with every gap 2.32 ps or more, and supply bounce 17.52 mVpp (ff_hot) and
+17.33 mVpp (ff_cold) with the model's ibal table. Every trim slot of a driver leg has its own
+resistor to the pad, so the largest code step is 1.008 to 1.020 mean steps (the project's own
+row code_step, 1.5 or less). doc/datasheet.rst, section 4, gives every figure a corner.
+
+### Logic
+
+The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with no route violation,
+setup slack 16.86 ps and hold slack 16.33 ps at the slow corner, 105.26 ps and 18.94 ps at the
+fast corner, with a 5 % derate (flow bench, same run). doc/img/layout.png draws the routed block.
+The SDC holds d8 to 250 ps less ser84's setup from the clk2 port (doc/datasheet.rst, section 9).
 
 ## 3. Commands
 
@@ -97,8 +110,10 @@ Two commands do everything on a fresh machine of this kind, each installing what
 | `make lane` | Measures the blocks, trains the logic on the model and runs the transistor lane at the typical corner |
 | `make test` | Runs the unit tests (tools/run_tests.sh, modules side by side), then `signoff run signoff/gert.toml` |
 
-`make model` runs the model bench at the typical corner and `make logic` the self-checking logic
-bench with the Icarus reset test. `make plots` redraws the PNGs in doc/img from the channel and the last typical-corner lane run.
+`make model` runs the model bench at the typical corner, `make logic` the self-checking logic
+bench with the Icarus reset test, and `make flow` the logic through the stock OpenROAD flow with
+its timing at both corners and the layout plot. `make plots` redraws the PNGs in doc/img from the channel, the last typical-corner lane run and
+the last sign-off's model bench at ss_hot (bathtub and training trace).
 `make ibal_table` chooses the current-balance table on the model at all five corners, and
 `make crossed` runs the block benches at the crossed corners of doc/notes/crossed-corners.md.
 `make blocks CORNER=ss_hot` runs every block bench in bench/ at one corner, each in a run folder
@@ -108,39 +123,35 @@ of its own under build/run/.
 
 `signoff` is a tool that this project needs. It is installed on the machine and is not part of
 the repository. `signoff run signoff/gert.toml` runs every bench at every corner of the locked
-table that its rows name and judges each figure. Its last line is the verdict, and only `SIGNOFF PASS` means signed
-off. `SIGNOFF OPEN` means that everything which failed stands in signoff/pending, which CI
-prints. The locked limits in signoff/gert.limits.toml are an unchanged copy and are never
-edited here. signoff/gert.toml adds the project's own rows for the mux (pattern jitter at dm of
-5 ps pp or less and dm to dmb skew of 1.5 ps or less at every corner), the model, lane and logic
-benches, and two planted faults (tests/faults/): a copy slip in zcal's end check, caught by the
-logic bench, and pad p's post legs fed dp instead of dpb, caught by the model's slow-corner eye.
+table that its rows name and judges each figure. Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed stands in
+signoff/pending, which CI prints. The locked limits in signoff/gert.limits.toml are an unchanged
+copy and are never edited here. signoff/gert.toml adds the project's own rows for the mux
+(pattern jitter at dm of 5 ps pp or less and dm to dmb skew of 1.5 ps or less at every corner),
+the comparator and the code sweep, the benches, and four planted faults (tests/faults/): a copy
+slip in zcal's end check, caught by the logic bench; pad p's post legs fed dp instead of dpb,
+caught by the model's slow-corner eye; the rel0 and rel1 switches of one pre-driver swapped,
+caught by the release bench; and the logic mapped to the platform's regular-VT cells, caught by
+the flow's setup slack at the slow corner.
 
-signoff/gert.toml also adds the rows of the comparator and the code sweep and a third planted
-fault, the rel0 and rel1 switches of one pre-driver swapped, caught by the release bench.
+The `.ci/run` on a fresh clone of commit a818e87 ended CI_EXIT=0 and `SIGNOFF PASS gert` in
+82.2 minutes (4932 s) on the machine's eight cores: the setup and the unit tests took about
+74 s, the spec check 3378 s and the fault check 1480 s. Nothing else ran on the machine until
+the fault check, during which three lanes at wire_scale 2 for the datasheet ran beside it. All
+four planted faults were caught. Its figures are those of section 2 and of the datasheet.
 
-The `.ci/run` on a fresh clone of commit 2dba466 ended CI_EXIT=0 and SIGNOFF OPEN in
-53.4 minutes on the machine's eight cores, with nothing else running: the setup and the unit
-tests took about 85 s, the spec check 2766 s and the fault check 353 s. All three planted
-faults were caught, and every row that failed stands in signoff/pending. Its figures are those
-of section 2 and of the datasheet. It takes longer than 30 minutes because the work is long, not
-because of waiting: the seven lane runs are single ngspice runs of 350 UI at 3.5 to 3.8 CPU s a UI
-(about 22 CPU minutes each), and the sign-off holds eight bench runs at once, so the block benches
-(cal 9 to 10 CPU minutes a corner, bounce about 25 at each fast corner) mostly wait for the lanes.
-By the benches' own CPU counts the spec check is about 320 CPU minutes, and 30 minutes on eight
-cores would allow at most 240.
-
-The earlier runs failed for reasons that are fixed. In the runs on 445b924 and a7ac72a every
-Verilator build of the model ran over its time-out or out of memory, because Verilator inlined
-the whole parameter parser at every call of param() (doc/notes/model-build-size.md). The parser
-is now compiled once, a build takes 62 CPU s and 0.3 GB instead of 507 CPU s and 2.85 GB, and
-the model and lane benches share one build and one block measurement a corner (bench/memo.py,
-keyed on the hash of every input). In a run on c076e8e the logic bench then failed on stale
-typical parameters (doc/notes/model-params-stale.md). That run was stopped in its fault check,
-and every figure that it had printed is the same in the run on 2dba466.
+The plan allows CI 30 minutes on eight cores, and this run took 82. The benches other than the
+flow took about 16,600 CPU s, and the seven lanes are single ngspice runs of 1,100 to 1,200 CPU s
+each after a block measurement of about 320 CPU s. The flow bench starts after the logic bench
+because its rows come last in the locked limits, and its detailed route ran for 1,253 s at about
+one core, so it set the end of the spec check. The fault check reruns the flow for the layout
+fault. doc/notes/ci-time.md gives the CPU time of every bench and what was tried.
 
 ## 5. Open Items
 
-signoff/pending holds every locked row not yet met, with its reason, and every block, bench and
-fault of the plan that is not built yet. doc/design_review.rst tracks the review findings and
-which of them are covered today. doc/notes/ holds one note for each design failure met so far.
+signoff/pending holds every part of the plan that is not built or not run yet, with its reason.
+Today that is the lane at the flow's earliest and latest d8 arrival (DR18). The CI time above is
+over the plan's figure, and the crossed-corner runs of doc/notes/crossed-corners.md predate the
+parking stage, the mux output change and the slot-resistor leg. doc/design_review.rst tracks the
+review findings and which of them are covered today. doc/notes/ holds one note for each design
+failure met so far.

@@ -62,3 +62,30 @@ minutes. The lanes' device count is the design's (driver sides 960 instances, ba
 copies 330, 8:4 stage 208, 4:1 stage 242), and every lane run is one that the locked limits name
 (five corners and two at wire_scale 2). The choices left are a cheaper lane netlist, fewer lane
 runs in CI, or a CI time above the plan's figure; each needs a decision outside this note.
+
+## 4. The run on a818e87
+
+The CI run on commit a818e87 (fresh clone, alone on the machine until its fault check, then with
+three lanes of the datasheet beside it) added the flow bench and its planted fault, and had the
+slot-resistor leg. The following table gives its CPU time a bench, summed over the corners.
+
+| Bench                 | Runs | CPU s  |
+|-----------------------|------|--------|
+| lane, ngspice         | 7    | 8,220  |
+| lane, block measure   | 7    | 2,252  |
+| bounce                | 2    | 2,209  |
+| cal                   | 5    | 2,129  |
+| flow                  | 1    | 1,594  |
+| deemph                | 5    | 596    |
+| release               | 5    | 524    |
+| comp                  | 5    | 513    |
+| rl                    | 10   | 175    |
+
+Without the flow the benches took about 16,600 CPU s against 19,500 before: the cal bench's
+driver decks now solve their operating points directly, and bounce ran its variants at once and
+ended at 2,351 s instead of 2,766 s. The flow bench starts after the logic bench, at 1,748 s,
+because its rows come last in the locked limits, and it took 1,630 s, so it set the end of the
+spec check at 3,378 s. Its detailed route took 1,253 s of that, at about one core (cpu time
+equal to elapsed time in the router's log), while the other stages took under 4 minutes
+together. The fault check then reruns the flow for fault_layout and took 1,480 s, so the whole
+run took 4,932 s (82.2 minutes).
