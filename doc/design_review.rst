@@ -133,8 +133,8 @@ The following table lists the findings of the first review.
      - Groups leave idle one at a time; the bounce window starts after the enable.
      - bounce bench with the enable transient
      - covered: the pre-driver's first stage is an AOI21 that parks each group; the bounce
-       bench gives 9.2 mVpp over the exit one group at a time and 14.2 to 15.2 mVpp with every
-       group at once at ff_hot and ff_cold (CI run on 2dba466). In a probe at ff_cold with an
+       bench gives 8.7 to 9.1 mVpp over the exit one group at a time and 15.7 to 15.8 mVpp with
+       every group at once at ff_hot and ff_cold (CI run on a818e87). In a probe at ff_cold with an
        earlier sizing of the stage, idle drew about the mission current, so no 3.7 mA step
    * - DR14
      - serious
@@ -248,15 +248,15 @@ retiming flops were clean. The following table lists the faults found and where 
        reaches its selection node through an inverter and a transmission gate on its window.
      - mux41_tb at every corner and at ss_hot with wire loads doubled (0.5 to 0.7 ps pp, from
        6.9 to 44.8 ps with the old mux); lane prints dm_jitter_pp_ps at every corner
-     - covered: 2.53 to 4.05 ps pp in the lane at every corner, 4.10 ps at ss_hot with wire
-       loads doubled (CI run on 2dba466)
+     - covered: 2.52 to 4.07 ps pp in the lane at every corner, 4.11 ps at ss_hot with wire
+       loads doubled (CI run on a818e87)
    * - DR21
      - serious
      - dm and dmb came from unlike paths and switched 3 ps apart at tt and 5 to 6 ps at ss_hot.
      - Two selection nodes and buffer chains, identical device for device.
      - mux41_tb (0.8 to 1.0 ps); lane prints dm_skew_ps at every corner
-     - covered: 0.10 to 0.65 ps in the lane at every corner and 0.45 to 0.49 ps with wire
-       loads doubled (CI run on 2dba466), after the output PMOS went from 13 to 15 fins
+     - covered: 0.10 to 0.65 ps in the lane at every corner and 0.45 to 0.48 ps with wire
+       loads doubled (CI run on a818e87), after the output PMOS went from 13 to 15 fins
        (doc/notes/mux41-lane-skew.md)
    * - DR22
      - serious
@@ -276,8 +276,9 @@ retiming flops were clean. The following table lists the faults found and where 
      - bounce bench at ff_hot and ff_cold
      - covered: the bounce bench gave 45.8 mVpp at ff_cold with the first-cut ibal and its
        codes, close to the first lane's 44.4, and 20.7 with that ibal off, so the first-cut
-       balancer made most of the bounce. All groups at once move the bounce by under
-       1.5 mVpp (README, section 2)
+       balancer made most of the bounce. With the trimmed balancer the CI run on a818e87 gave
+       17.52 and 17.33 mVpp at ff_hot and ff_cold (22.90 and 26.18 with ibal off, 19.30 and
+       21.39 with all groups released at once; datasheet, section 6)
    * - DR24
      - minor
      - A closed eye stopped the lane's latency search, so no error count was printed.
