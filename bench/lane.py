@@ -263,12 +263,12 @@ def train(env, folder):
     return params, binary, figures
 
 
-def run_lane(env, folder, codes):
+def run_lane(env, folder, codes, launch=RTL_LAUNCH):
     """The transistor lane with the given codes; its figures as a dict."""
     vdd = float(env["SIGNOFF_VDD"])
     sent = prbs.prbs7(8 * WORDS)
     first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
-    launches = first_ck2_rise + RTL_LAUNCH + np.arange(WORDS) * WORD2
+    launches = first_ck2_rise + launch + np.arange(WORDS) * WORD2
     t_start = launches[0]
     settle = 2 * TANK_TAU
     first = math.ceil(settle / UI - 1e-9)
@@ -366,22 +366,24 @@ def show(name, value):
 
 
 USAGE = """usage: lane.py model|lane
-       lane.py lane --corner CORNER FOLDER [--release A,B,C,D] [--wire-scale X]
+       lane.py lane --corner CORNER FOLDER [--release A,B,C,D] [--wire-scale X] [--d8-launch PS]
 
 Under signoff the corner comes from its environment. The second form runs
 outside the sign-off, for the datasheet's runs: --release replaces the four
-release codes that the logic holds (all 0 releases every group at once)."""
+release codes that the logic holds (all 0 releases every group at once), and
+--d8-launch moves the start of each d8 edge to PS after the ideal rise of the
+bench's ck2 instead of 150 ps."""
 
 
 def options(argv):
     if len(argv) == 2 and argv[1] in ("model", "lane"):
-        return argv[1], environment(), None
+        return argv[1], environment(), None, RTL_LAUNCH
     if len(argv) < 4 or argv[1] != "lane" or argv[2] != "--corner":
         raise SystemExit(USAGE)
     name, folder, rest = argv[3], Path(argv[4]).resolve() if len(argv) > 4 else None, argv[5:]
     if folder is None or len(rest) % 2:
         raise SystemExit(USAGE)
-    overrides, release = {}, None
+    overrides, release, launch = {}, None, RTL_LAUNCH
     for flag, value in zip(rest[0::2], rest[1::2]):
         if flag == "--release":
             release = tuple(int(part) for part in value.split(","))
@@ -389,13 +391,17 @@ def options(argv):
                 raise SystemExit(f"lane: --release needs four codes 0 to 3, not {value}")
         elif flag == "--wire-scale":
             overrides["wire_scale"] = float(value)
+        elif flag == "--d8-launch":
+            launch = float(value) * 1e-12
+            if not 0 < launch < WORD2:
+                raise SystemExit(f"lane: --d8-launch needs 0 to {WORD2 * 1e12:.0f} ps, not {value}")
         else:
             raise SystemExit(USAGE)
-    return "lane", standalone(name, folder, overrides), release
+    return "lane", standalone(name, folder, overrides), release, launch
 
 
 def main(argv):
-    mode, env, release = options(argv)
+    mode, env, release, launch = options(argv)
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -423,7 +429,7 @@ def main(argv):
         for index, part in enumerate(value):
             print(f"{name}_{index} = {part}")
 
-    sent, figures = run_lane(env, folder, codes)
+    sent, figures = run_lane(env, folder, codes, launch)
     for name, value in figures.items():
         show(name, value)
 
