@@ -886,6 +886,49 @@ rising clk2 edge at the port (slow corner), against 216.9 ps required, and at le
 (fast corner). doc/img/layout.png draws the routed block from the GDS of the CI run on
 a818e87 (tools/plot_layout.py).
 
+The lane ran with d8 at those two arrivals at tt and ss_hot, outside the sign-off, on a clone of
+commit 2fa78c7 (`python3 bench/lane.py lane --corner CORNER FOLDER --d8-launch PS`, schematic).
+--d8-launch places each d8 edge after the bench's ideal ck2 rise. It was set to the divider's
+delay to the 50 % point of ck2 in the CI run's lanes (46.6 ps at tt, 58.1 ps at ss_hot) plus
+the arrival, less half of the 20 ps data edge. The following table gives those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d8 after the clk2 edge (ps)
+     - --d8-launch (ps)
+     - Bit errors of 254
+     - Eye height (mVppd)
+     - Eye width (UI)
+   * - tt
+     - 70.9
+     - 107.5
+     - 0
+     - 121.40
+     - 0.784
+   * - tt
+     - 152.4
+     - 189.0
+     - 0
+     - 121.40
+     - 0.784
+   * - ss_hot
+     - 70.9
+     - 119.0
+     - 0
+     - 109.10
+     - 0.764
+   * - ss_hot
+     - 152.4
+     - 200.5
+     - 0
+     - 109.09
+     - 0.764
+
+The eye does not move with the arrival, because ser84 retimes d8 on its own clock, and the
+latency moves with the launch.
+
 10. Verification
 ================
 
@@ -927,9 +970,6 @@ figure. The following table gives the open items at the time of the CI run on co
 
    * - Item
      - State
-   * - d8 timing at the flow arrivals (DR18)
-     - the lane drives d8 at one nominal arrival and has not run at the flow's earliest
-       (70.9 ps) and latest (152.4 ps) arrival after the clk2 edge
    * - CI time
      - the plan allows 30 minutes on 8 cores, and the CI run on a818e87 took longer
        (README, section 4, and doc/notes/ci-time.md)

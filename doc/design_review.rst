@@ -206,10 +206,11 @@ of its part.
      - An output constraint on d8 of 250 ps less ser84's setup from the clk2 port with the
        propagated tree; the lane drives d8 at the flow's earliest and latest arrival.
      - flow slack on d8; lane at both arrival times
-     - flow part covered: the SDC holds d8 to 250 ps less ser84's setup at ss_hot (33.1 ps)
+     - covered: the SDC holds d8 to 250 ps less ser84's setup at ss_hot (33.1 ps)
        from the clk2 port, and the flow bench times it with the propagated tree at both
-       corners (flow rows met in the CI run on a818e87). Lane at the flow's earliest and latest
-       d8 arrival: pending, not run (signoff/pending, lane_d8_timing)
+       corners (flow rows met in the CI run on a818e87). The lane at the flow's earliest and
+       latest d8 arrival (70.9 and 152.4 ps) at tt and ss_hot is error-free with an unchanged
+       eye, run outside the sign-off (datasheet, section 9)
    * - DR19
      - serious
      - Return loss checked at FFE code 0 misses the de-emphasised state, in which the legs move

@@ -149,9 +149,10 @@ fault. doc/notes/ci-time.md gives the CPU time of every bench and what was tried
 
 ## 5. Open Items
 
-signoff/pending holds every part of the plan that is not built or not run yet, with its reason.
-Today that is the lane at the flow's earliest and latest d8 arrival (DR18). The CI time above is
-over the plan's figure, and the crossed-corner runs of doc/notes/crossed-corners.md predate the
+signoff/pending holds every part of the plan that is not built or not run yet, with its reason,
+and is empty today. The lane at the flow's earliest and latest d8 arrival (DR18) ran outside the
+sign-off, error-free at tt and ss_hot (doc/datasheet.rst, section 9). The CI time above is over
+the plan's figure, and the crossed-corner runs of doc/notes/crossed-corners.md predate the
 parking stage, the mux output change and the slot-resistor leg. doc/design_review.rst tracks the
 review findings and which of them are covered today. doc/notes/ holds one note for each design
 failure met so far.
