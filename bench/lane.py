@@ -332,10 +332,8 @@ def error_rate_estimate(binary, params, trained, folder):
             waves[name] = model_run.lane(folder / name, params, bits, *codes, executable=binary)
         except model_run.ModelError as error:
             raise SystemExit(f"model: {error}") from None
-    (time, pulse), (time_zeros, zeros) = waves["pulse"], waves["zeros"]
-    if time.shape != time_zeros.shape or np.abs(time - time_zeros).max() > 1e-18:
-        raise SystemExit("model: the pulse and zeros runs are not on one time grid")
     try:
+        time, pulse, zeros = budget.one_grid(waves["pulse"], waves["zeros"])
         return budget.estimate(time, pulse, zeros, UI, trained["noise_mv_rms"],
                                trained["jitter_ps_rms"])
     except budget.BudgetError as error:

@@ -49,6 +49,15 @@ def single_bit_response(time, pulse, zeros):
     return time, pulse - zeros, zeros
 
 
+def one_grid(pulse_run, zeros_run):
+    """(time, pulse, zeros) from two (time, volts) runs that share a grid."""
+    (time, pulse), (time_zeros, zeros) = pulse_run, zeros_run
+    if (np.shape(time) != np.shape(time_zeros)
+            or np.abs(np.subtract(time, time_zeros)).max() > 1e-18):
+        raise BudgetError("the pulse and zeros runs are not on one time grid")
+    return time, pulse, zeros
+
+
 def read_waveform(path):
     """Two columns, time and volts."""
     try:
@@ -176,10 +185,7 @@ def main(argv=None):
     parser.add_argument("--ui", type=float, default=UI)
     args = parser.parse_args(argv)
     try:
-        time, pulse = read_waveform(args.pulse)
-        time_zeros, zeros = read_waveform(args.zeros)
-        if time.shape != time_zeros.shape or np.abs(time - time_zeros).max() > 1e-18:
-            raise BudgetError("the two waveforms are not on one time grid")
+        time, pulse, zeros = one_grid(read_waveform(args.pulse), read_waveform(args.zeros))
         result = estimate(time, pulse, zeros, args.ui, args.noise_mv, args.jitter_ps)
     except BudgetError as error:
         print(f"budget: {error}", file=sys.stderr)

@@ -127,6 +127,13 @@ class BadInput(unittest.TestCase):
         with self.assertRaises(budget.BudgetError):
             budget.estimate(time, pulse, zeros)
 
+    def test_two_grids(self):
+        time, pulse, zeros = waveforms([6e-3])
+        with self.assertRaises(budget.BudgetError):
+            budget.one_grid((time, pulse), (time + STEP / 2, zeros))
+        with self.assertRaises(budget.BudgetError):
+            budget.one_grid((time, pulse), (time[:-1], zeros[:-1]))
+
     def test_garbled_file(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "wave.txt"

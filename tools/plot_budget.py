@@ -35,8 +35,9 @@ def main(argv):
     corner, folder, run = argv[1], Path(argv[2]), argv[3]
     printed = figures(folder / "command.log")
     try:
-        time, pulse = budget.read_waveform(folder / "model/budget/pulse/lane_wave.txt")
-        _, zeros = budget.read_waveform(folder / "model/budget/zeros/lane_wave.txt")
+        time, pulse, zeros = budget.one_grid(
+            budget.read_waveform(folder / "model/budget/pulse/lane_wave.txt"),
+            budget.read_waveform(folder / "model/budget/zeros/lane_wave.txt"))
         offsets, log10_ber = budget.bathtub(time, pulse, zeros,
                                             noise_mv=printed["noise_mv_rms"],
                                             jitter_ps=printed["jitter_ps_rms"])
