@@ -694,7 +694,7 @@ now, transition one bit earlier). Each unit is 3/64 of a driver side built as th
 leg, a base branch and a slot with its own resistor for each of trim bits 6 to 3, its pull-up
 and pull-down halves in series and trimmed by pcode and ncode. Its conductance stays within
 0.5 % of 3/64 of the driver's over the corners at the balance codes, and a unit draws 0.297 to
-0.338 mA (doc/notes/ibal-tracking.md). The model chose one table for all five corners
+0.338 mA (schematic, DC runs at every corner recorded in doc/notes/ibal-tracking.md). The model chose one table for all five corners
 (model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds codes 0, 0, 1 and 2 for
 patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
 through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through

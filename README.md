@@ -97,7 +97,7 @@ row code_step, 1.5 or less). doc/datasheet.rst, section 4, gives every figure a 
 
 The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with no route violation,
 setup slack 16.86 ps and hold slack 16.33 ps at the slow corner, 105.26 ps and 18.94 ps at the
-fast corner, with a 5 % derate (flow bench, same run). doc/img/layout.png draws the routed block.
+fast corner, with a 5 % derate (flow bench on the routed netlist and its parasitics, same run). doc/img/layout.png draws the routed block.
 The SDC holds d8 to 250 ps less ser84's setup from the clk2 port (doc/datasheet.rst, section 9).
 
 ## 3. Commands
