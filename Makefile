@@ -6,9 +6,14 @@ PYTHON  := python3
 export PDK_ROOT ?= /opt/pdk
 
 CORNER  ?= tt
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+# the sweeps below run every corner, or only the one given as CORNER=
+SWEEP   = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(CORNERS))
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
-.PHONY: setup lane model logic flow test unit signoff plots blocks ibal_table crossed clean
+.PHONY: setup lane model logic flow test unit signoff plots blocks ibal_table crossed wire2x \
+        bounce_variants clean
 
 setup:
 	bash tools/setup.sh
@@ -62,6 +67,26 @@ blocks: setup
 	for deck in $(BLOCKS); do \
 	    bench/run_deck.sh bench/$$deck.sp $(CORNER) build/run/$$deck/$(CORNER) || exit 1; \
 	done
+
+# lane with every wire load doubled, one corner at a time
+wire2x: setup
+	status=0; for corner in $(SWEEP); do \
+	    mkdir -p build/run/wire2x/$$corner; \
+	    $(PYTHON) bench/lane.py lane --corner $$corner build/run/wire2x/$$corner --wire-scale 2 \
+	        > build/run/wire2x/$$corner/figures.txt 2> build/run/wire2x/$$corner/stderr.txt \
+	        || { echo "wire2x: $$corner failed, see build/run/wire2x/$$corner"; status=1; }; \
+	    echo "---- wire2x $$corner"; cat build/run/wire2x/$$corner/figures.txt; \
+	done; exit $$status
+
+# bounce variants that no row judges: ibal off, every group at once, idle exits
+bounce_variants: setup
+	status=0; for corner in $(SWEEP); do \
+	    mkdir -p build/run/bounce_variants/$$corner; \
+	    $(PYTHON) bench/bounce.py --variants --corner $$corner build/run/bounce_variants/$$corner \
+	        > build/run/bounce_variants/$$corner/figures.txt \
+	        || { echo "bounce_variants: $$corner failed, see build/run/bounce_variants/$$corner"; status=1; }; \
+	    echo "---- bounce_variants $$corner"; cat build/run/bounce_variants/$$corner/figures.txt; \
+	done; exit $$status
 
 clean:
 	rm -rf build
