@@ -24,13 +24,8 @@ from measure import MeasureError     # noqa: E402
 # Conditions
 # ---------------------------------------------------------------------------
 FFE_CODES     = range(9)
-BIT           = 200e-12              # slowed bit, so that every level settles
-BITS          = (0, 1, 1, 0, 0)      # from a steady 0: trans 1, steady 1, trans 0, steady 0
-LEAD          = 50e-12               # the first bit, which starts settled from the operating point
-STEP          = 2e-12                # largest time step; 5 ps failed at ff_cold
-WINDOW        = 20e-12               # settling window at the end of a bit
-GUARD         = 5e-12                # window ends this long before the next edge
-DRIFT         = 0.1e-3               # V allowed across the window
+STATES        = (("trans", "high"), ("trans", "low"), ("steady", "high"), ("steady", "low"))
+LOAD          = 100.0                # ohm, differential
 CELLS         = ("replica", "tapsel", "predrv", "sst_leg", "pad")
 
 
@@ -38,44 +33,14 @@ CELLS         = ("replica", "tapsel", "predrv", "sst_leg", "pad")
 # Levels and de-emphasis
 # ---------------------------------------------------------------------------
 
-def settled_level(time, wave, end, window=WINDOW, drift=DRIFT):
-    """Level at `end`, after checking that the wave moved less than `drift`
-    over the window before it."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if not time[0] <= end - window or end > time[-1]:
-        raise MeasureError(f"level: window ending at {end:.4g} s lies outside the run")
-    inside = (time > end - window) & (time < end)
-    samples = np.concatenate(([measure.value_at(time, wave, end - window)], wave[inside],
-                              [measure.value_at(time, wave, end)]))
-    spread = samples.max() - samples.min()
-    if spread > drift:
-        raise MeasureError(f"level: moves {spread * 1e3:.3f} mV in the {window * 1e12:.0f} ps "
-                           f"before {end:.4g} s")
-    return float(samples[-1])
-
-
-def bit_start(index, bit=BIT, lead=LEAD):
-    return 0.0 if index == 0 else lead + (index - 1) * bit
-
-
-def bit_levels(time, wave, bits=BITS, guard=GUARD):
-    """Settled level at the end of every bit."""
-    return [settled_level(time, wave, bit_start(index + 1) - guard) for index in range(len(bits))]
-
-
-def swing(levels, bits=BITS):
-    """Half the difference of the high and low levels on a transition bit
-    and on a steady bit."""
-    found = {}
-    for index in range(1, len(bits)):
-        kind = "trans" if bits[index] != bits[index - 1] else "steady"
-        found.setdefault((kind, bits[index]), levels[index])
-    missing = [key for key in (("trans", 1), ("trans", 0), ("steady", 1), ("steady", 0))
-               if key not in found]
+def swing(levels):
+    """Half the difference of the pad p high and low levels on a transition
+    bit and on a steady bit, from the pad differential of every state."""
+    missing = [state for state in STATES if state not in levels]
     if missing:
-        raise MeasureError(f"levels: the bit pattern holds no {missing}")
-    trans = (found[("trans", 1)] - found[("trans", 0)]) / 2
-    steady = (found[("steady", 1)] - found[("steady", 0)]) / 2
+        raise MeasureError(f"levels: no level for {missing}")
+    trans = (levels[("trans", "high")] - levels[("trans", "low")]) / 2
+    steady = (levels[("steady", "high")] - levels[("steady", "low")]) / 2
     if trans <= 0 or steady <= 0:
         raise MeasureError(f"levels: swing {trans * 1e3:.2f} mV on a transition and "
                            f"{steady * 1e3:.2f} mV on a steady bit")
@@ -102,49 +67,34 @@ def largest_step(values):
 # Deck
 # ---------------------------------------------------------------------------
 
-def data_source(name, bits, invert, delay):
-    """PWL bit stream, `delay` bits late, with the bench's edges."""
-    levels = [bit ^ invert for bit in bits]
-    stream = [levels[0]] * delay + levels[:len(levels) - delay]
-    points = [(0.0, stream[0])]
-    for index in range(1, len(stream)):
-        if stream[index] != stream[index - 1]:
-            start = bit_start(index)
-            points += [(start, stream[index - 1]), (start + measure.DATA_EDGE, stream[index])]
-    text = " ".join(f"{time:.4e} {'{vdd}' if level else '0'}" for time, level in points)
-    return [f"V{name:<7} s{name:<4} 0 PWL({text})",
-            f"R{name:<7} s{name:<4} {name:<4} {measure.DATA_SOURCE:g}"]
+def state_name(code, level, polarity):
+    return f"code{code}_{level}_{polarity}"
 
 
-def deck(paths, vdd, pcode, ncode, release, code):
-    stop = bit_start(len(BITS))
-    lines = [f"deemph code {code}",
+def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
+    data = rl.data_levels(level, polarity)
+    lines = [f"deemph code {code} {level} bit pad p {polarity}",
              f".include {paths['header']}",
              f".include {paths['netlist']}",
              f".include {ROOT}/spice/drv_side.sp",
              "",
-             "* ---- driver supply -------------------------------------------",
-             "* Ideal, because the levels are DC. Behind the package's 0.5 ohm alone",
-             "* the run stopped on a time step too small at vddd.",
-             "Vvddd    vddd 0    {vdd}",
-             "",
-             "* ---- data, dp one bit after dm ------------------------------"]
-    lines += data_source("dm", BITS, 0, 0) + data_source("dmb", BITS, 1, 0)
-    lines += data_source("dp", BITS, 0, 1) + data_source("dpb", BITS, 1, 1)
+             "* ---- supply and static data -------------------------------------",
+             "Vvddd    vddd 0    {vdd}"]
+    lines += [f"V{name:<7} {name:<4} 0    {'{vdd}' if bit else '0'}" for name, bit in data.items()]
     lines += ["", "* ---- codes and driver ------------------------------------------"]
     lines += rl.code_lines(pcode, ncode)
     lines += rl.driver_sides(measure.ffe_nets(code), measure.release_nets(release))
-    lines += ["Rload    padp padn 100",
+    lines += [f"Rload    padp padn {LOAD:g}",
               "",
               "* ---- operating point estimate ----------------------------------"]
-    first = {"dm": BITS[0], "dmb": 1 - BITS[0], "dp": BITS[0], "dpb": 1 - BITS[0]}
-    lines += rl.nodesets(first, code, pcode, ncode, vdd)
+    lines += rl.nodesets(data, code, pcode, ncode, vdd)
     lines += ["",
+              "* A release load whose switches are off floats in DC.",
               ".option rshunt=1e9",
               ".control",
               "set wr_singlescale",
-              f"tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
-              "wrdata levels.txt v(padp)-v(padn)",
+              "op",
+              "wrdata pads.txt v(padp) v(padn)",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -154,21 +104,28 @@ def deck(paths, vdd, pcode, ncode, release, code):
 # Bench
 # ---------------------------------------------------------------------------
 
-def read_levels(path, vdd):
-    """Time and pad differential of one run, which must cover every bit."""
-    table = measure.read_table(path, 2)
-    time, pad = table[:, 0], table[:, 1]
-    measure.check_rails(pad, -vdd, vdd, str(path))
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    if time[-1] < bit_start(len(BITS)) * (1 - 1e-6):
-        raise MeasureError(f"{path}: the run stops at {time[-1]:.4g} s")
-    return time, pad
+def read_pads(path, vdd, polarity):
+    """Pad differential of one state, checked against the rails and the data."""
+    table = measure.read_table(path, 3, rows=1)
+    padp, padn = table[0, 1:]
+    measure.check_rails(table[0, 1:], 0.0, vdd, str(path))
+    if (padp > padn) != (polarity == "high"):
+        raise MeasureError(f"{path}: pad p at {padp:.4f} V and pad n at {padn:.4f} V "
+                           f"do not match pad p {polarity}")
+    return float(padp - padn)
 
 
 def measure_code(runner, paths, vdd, codes, code):
-    place = runner.run(f"code{code}", deck(paths, vdd, *codes, code))
-    return swing(bit_levels(*read_levels(place / "levels.txt", vdd)))
+    """Transition and steady swing of one FFE code."""
+    # Every state gets its own run. Four states in one deck took 21 CPU s
+    # against 0.6 s for one, because the nodeset iterations grow with the
+    # square of the circuit.
+    levels = {}
+    for level, polarity in STATES:
+        place = runner.run(state_name(code, level, polarity),
+                           deck(paths, vdd, *codes, code, level, polarity))
+        levels[(level, polarity)] = read_pads(place / "pads.txt", vdd, polarity)
+    return swing(levels)
 
 
 def bench(header, netlist, folder):
@@ -178,6 +135,7 @@ def bench(header, netlist, folder):
     runner = measure.Runner(folder)
     pcode, ncode = rl.calibration(runner, paths, vdd)
     release = rl.release_codes()
+    calibration_cpu = sum(runner.cpu.values())
 
     trans, steady = [], []
     for code in FFE_CODES:
@@ -195,7 +153,8 @@ def bench(header, netlist, folder):
         figures[f"step{code}_db"] = values[code] - values[code - 1]
     figures["step_min_db"] = float(np.diff(values).min())
     figures.update({"v_trans0_mv": trans[0] * 1e3, "v_steady8_mv": steady[-1] * 1e3,
-                    "pcode": pcode, "ncode": ncode, "cpu_s": sum(runner.cpu.values())})
+                    "pcode": pcode, "ncode": ncode, "cpu_s": sum(runner.cpu.values()),
+                    "cpu_levels_s": sum(runner.cpu.values()) - calibration_cpu})
     for group, value in enumerate(release):
         figures[f"release{group}"] = value
     return figures
