@@ -30,43 +30,55 @@ from measure import MeasureError  # noqa: E402
 # ---------------------------------------------------------------------------
 # Conditions
 # ---------------------------------------------------------------------------
-SEEDS         = tuple(range(1, 33))
-MODES         = (("pu", 0.75), ("pd", 0.5))   # common mode as a fraction of vdd
-RESOLUTION    = 0.05e-3          # V, widest bracket accepted
-RANGE         = 6e-3             # V either side of the nominal trip point
-STEPS         = 8                # 12 mV / 2^8 = 0.047 mV
-WIDE_RANGE    = 50e-3            # V, rerun of a seed that left RANGE
-WIDE_STEPS    = 11               # 100 mV / 2^11 = 0.049 mV
-NOMINAL_STEPS = 12               # 12 mV / 2^12 = 0.003 mV
+SEEDS                = tuple(range(1, 33))
+MODES                = (("pu", 0.75), ("pd", 0.5))   # common mode as a fraction of vdd
+RESOLUTION           = 0.05e-3           # V, widest bracket accepted
+WINDOW               = 1.5e-3            # V either side of the nominal trip point, first search
+WINDOW_STEPS         = 6                 # 3 mV / 2^6, the grid of RANGE and STEPS
+RANGE                = 6e-3              # V, second search of a mode that left WINDOW
+STEPS                = 8                 # 12 mV / 2^8 = 0.047 mV
+WIDE_RANGE           = 50e-3             # V, rerun of a mode that left RANGE
+WIDE_STEPS           = 11                # 100 mV / 2^11 = 0.049 mV
+NOMINAL_WINDOW_STEPS = 10                # 3 mV / 2^10, the grid of RANGE and NOMINAL_STEPS
+NOMINAL_STEPS        = 12                # 12 mV / 2^12 = 0.003 mV
 
-SOURCE_NODE   = 1e3              # ohm, replica node and its transmission gate
-SOURCE_REF    = 5e3              # ohm before res_scale, ladder tap and gate
-CLOCK_SOURCE  = 100.0            # ohm
-CLOCK_EDGE    = 15e-12           # 0 to 100 %
-CLOCK_START   = 20e-12
-SEARCH_STOP   = 0.7e-9           # q and qb read here
-SEARCH_STEP   = 5e-12            # largest time step of a search decision
-TIMING_STOP   = 1.0e-9
-TIMING_STEP   = 1e-12
-OVERDRIVES    = (1e-3, 0.1e-3)   # V beyond the nominal trip point
+SOURCE_NODE          = 1e3               # ohm, replica node and its transmission gate
+SOURCE_REF           = 5e3               # ohm before res_scale, ladder tap and gate
+CLOCK_SOURCE         = 100.0             # ohm
+CLOCK_EDGE           = 15e-12            # 0 to 100 %
+CLOCK_START          = 20e-12
+SEARCH_STOP          = 0.7e-9            # q and qb read here
+SEARCH_SHORT         = 0.35e-9           # first read, to SEARCH_STOP if not yet settled
+SEARCH_STEP          = 5e-12             # largest time step of a search decision
+TIMING_STOP          = 1.0e-9
+TIMING_SHORT         = 0.4e-9            # first read, as SEARCH_SHORT
+TIMING_STEP          = 1e-12
+SETTLED              = 0.9               # fraction of the swing a settled output has made
+OVERDRIVES           = (1e-3, 0.1e-3)    # V beyond the nominal trip point
 
-PREVIOUS      = (20e-3, -20e-3)  # V, input of the decision before the probe
-PREVIOUS_HIGH = 1e-9             # clock high for that decision
-SETTLE        = 8e-9             # zcal's SETTLE_CYCLES of clk1, probe change to clock rise
-HISTORY_RANGE = 1e-3             # V either side of the nominal trip point
-HISTORY_STEPS = 6                # 2 mV / 2^6 = 0.031 mV
+PREVIOUS             = (20e-3, -20e-3)   # V, input of the decision before the probe
+PREVIOUS_HIGH        = 1e-9              # clock high for that decision
+SETTLE               = 8e-9              # zcal's SETTLE_CYCLES of clk1, probe change to clock rise
+HISTORY_WINDOW       = 0.25e-3           # V either side of the nominal trip point, first search
+HISTORY_WINDOW_STEPS = 4                 # 0.5 mV / 2^4, the grid of HISTORY_RANGE
+HISTORY_RANGE        = 1e-3              # V, second search after HISTORY_WINDOW
+HISTORY_STEPS        = 6                 # 2 mV / 2^6 = 0.031 mV
 
-DECISION      = re.compile(r"^decision\s+(.*)$", re.MULTILINE)
-CELLS         = ("sa_comp",)
+SETTLED_HIGH         = (("spend", True), ("snend", False), ("qend", True), ("qbend", False))
+SETTLED_LOW          = (("spend", False), ("snend", True), ("qend", False), ("qbend", True))
+SETTLED_TIMING       = (("q1end", True), ("qb1end", False), ("q2end", False), ("qb2end", True))
+
+DECISION             = re.compile(r"^decision\s+(.*)$", re.MULTILINE)
+CELLS                = ("sa_comp",)
 
 
 # ---------------------------------------------------------------------------
 # Decisions and offsets
 # ---------------------------------------------------------------------------
 
-def parse_decisions(text, modes=len(MODES)):
-    """Decisions of each mode in a search log, as (v(inp) - v(inn), q, qb)."""
-    found = {mode: [] for mode in range(modes)}
+def parse_decisions(text, modes=tuple(range(len(MODES)))):
+    """Decisions of each mode searched in a log, as (v(inp) - v(inn), q, qb)."""
+    found = {mode: [] for mode in modes}
     for line in DECISION.findall(text):
         fields = line.split()
         if len(fields) != 4:
@@ -181,12 +193,25 @@ def fixture(suffix, clock_stop, previous=None):
         f"Xcomp{suffix}  inp{suffix} inn{suffix} clk{suffix} q{suffix} qb{suffix} vdd 0 sa_comp"]
 
 
-def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=None):
+def at_rails(vdd, levels):
+    """Control expression, true when each vector of levels sits within
+    1 - SETTLED of vdd from its rail (True for vdd, False for ground).
+
+    It uses gt, lt and and, because > in a let line is a redirection."""
+    high, low = SETTLED * vdd, (1 - SETTLED) * vdd
+    return " and ".join(f"({name} gt {high:.6g})" if up else f"({name} lt {low:.6g})"
+                        for name, up in levels)
+
+
+def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=None, modes=None):
     """Bisection on v(inp) - v(inn) at each common mode, one decision a run.
 
     Every run starts from the precharged operating point with q low, so no
-    earlier decision is carried in, unless previous asks for one."""
+    earlier decision is carried in, unless previous asks for one. A decision is
+    read SEARCH_STOP - SEARCH_SHORT early when both latch outputs and q and qb
+    already sit at their rails, and otherwise run again to the full stop."""
     stop = SEARCH_STOP + (PREVIOUS_HIGH + SETTLE if previous is not None else 0.0)
+    short = stop - (SEARCH_STOP - SEARCH_SHORT)
     lines = [f"comp search seed {seed or 0}"]
     if seed is not None:
         # ngspice keeps the first seed option, and signoff's header holds one
@@ -194,17 +219,33 @@ def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=N
     lines += [f".include {paths['header']}", f".include {netlist}", "",
               "Vvdd     vdd     0  {vdd}"] + fixture("", stop, previous)
     lines += [".ic v(q)=0 v(qb)={vdd}", "", ".control"]
+
+    unsettled = (f"  let unsettled = not (({at_rails(vdd, SETTLED_HIGH)}) or "
+                 f"({at_rails(vdd, SETTLED_LOW)}))")
+    read = ["  let last = length(v(q)) - 1",
+            "  let qend = v(q)[last]",
+            "  let qbend = v(qb)[last]"]
     for mode, ((_, fraction), centre) in enumerate(zip(MODES, centres)):
+        if modes is not None and mode not in modes:
+            continue
         lines += [f"alter vref dc = {fraction * vdd:.9g}",
                   f"set lo = {centre - span:.9g}",
                   f"set hi = {centre + span:.9g}",
                   f"repeat {steps}",
                   "  let mid = ($lo + $hi)/2",
                   "  alter vdiff dc = $&mid",
-                  f"  tran {SEARCH_STEP:g} {stop:g}",
-                  "  let last = length(v(q)) - 1",
-                  "  let qend = v(q)[last]",
-                  "  let qbend = v(qb)[last]",
+                  f"  tran {SEARCH_STEP:g} {short:g}"]
+        # sp and sn are sa_comp's own buffer nodes. After a rename there, ngspice logs an
+        # error for the missing vector and the log check stops the bench.
+        lines += read + ["  let spend = v(xcomp.sp)[last]",
+                         "  let snend = v(xcomp.sn)[last]",
+                         unsettled,
+                         "  if unsettled",
+                         f"    echo rerun {mode} $&mid",
+                         "    destroy all",
+                         f"    tran {SEARCH_STEP:g} {stop:g}"]
+        lines += ["  " + line for line in read]
+        lines += ["  end",
                   f"  echo decision {mode} $&mid $&qend $&qbend",
                   "  if qend > qbend",
                   '    set hi = "$&mid"',
@@ -218,7 +259,10 @@ def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=N
 
 
 def deck_timing(paths, vdd, fraction, trip, overdrive):
-    """q rising on one comparator and qb rising on a copy, overdrive either way."""
+    """q rising on one comparator and qb rising on a copy, overdrive either way.
+
+    The run ends at TIMING_SHORT when both copies have flipped, which leaves
+    every edge that decision_time reads in the table."""
     lines = ["comp decision time", f".include {paths['header']}",
              f".include {paths['netlist']}", "", "Vvdd     vdd     0  {vdd}"]
     lines += fixture("1", TIMING_STOP) + fixture("2", TIMING_STOP)
@@ -228,7 +272,18 @@ def deck_timing(paths, vdd, fraction, trip, overdrive):
               f"alter vref2 dc = {fraction * vdd:.9g}",
               f"alter vdiff1 dc = {trip + overdrive:.9g}",
               f"alter vdiff2 dc = {trip - overdrive:.9g}",
-              f"tran {TIMING_STEP:g} {TIMING_STOP:g}",
+              f"tran {TIMING_STEP:g} {TIMING_SHORT:g}",
+              "let last = length(v(q1)) - 1",
+              "let q1end = v(q1)[last]",
+              "let qb1end = v(qb1)[last]",
+              "let q2end = v(q2)[last]",
+              "let qb2end = v(qb2)[last]",
+              f"let unsettled = not ({at_rails(vdd, SETTLED_TIMING)})",
+              "if unsettled",
+              "  echo rerun timing",
+              "  destroy all",
+              f"  tran {TIMING_STEP:g} {TIMING_STOP:g}",
+              "end",
               "wrdata timing.txt v(clk1) v(q1) v(qb1) v(clk2) v(q2) v(qb2)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -238,42 +293,51 @@ def deck_timing(paths, vdd, fraction, trip, overdrive):
 # Runs
 # ---------------------------------------------------------------------------
 
-def search(runner, name, text, vdd):
+def search(runner, name, text, vdd, modes=tuple(range(len(MODES)))):
     place = runner.run(name, text)
-    return parse_decisions((place / f"{name}.log").read_text())
+    return parse_decisions((place / f"{name}.log").read_text(), modes)
+
+
+def staged_search(runner, paths, name, netlist, vdd, centres, stages, seed=None,
+                  previous=None):
+    """Decisions of each mode from the first stage that brackets its trip point.
+
+    A stage is (span, steps, suffix). A mode whose decisions all went one way
+    left that stage's span, and only that mode runs again in the next stage."""
+    found, modes = {}, tuple(range(len(MODES)))
+    for span, steps, suffix in stages:
+        text = deck_search(paths, netlist, vdd, centres, span, steps, seed, previous, modes)
+        decisions = search(runner, name + suffix, text, vdd, modes)
+        found.update(decisions)
+        modes = tuple(mode for mode in modes if pinned(decisions[mode], vdd))
+        if not modes:
+            break
+    return found
 
 
 def nominal_trips(runner, paths, vdd):
-    decisions = search(runner, "nominal",
-                       deck_search(paths, paths["netlist"], vdd, (0.0, 0.0), RANGE,
-                                   NOMINAL_STEPS), vdd)
-    if any(pinned(decisions[mode], vdd) for mode in decisions):
-        decisions = search(runner, "nominal_wide",
-                           deck_search(paths, paths["netlist"], vdd, (0.0, 0.0), WIDE_RANGE,
-                                       WIDE_STEPS), vdd)
+    stages = ((WINDOW, NOMINAL_WINDOW_STEPS, ""), (RANGE, NOMINAL_STEPS, "_full"),
+              (WIDE_RANGE, WIDE_STEPS, "_wide"))
+    decisions = staged_search(runner, paths, "nominal", paths["netlist"], vdd, (0.0, 0.0),
+                              stages)
     return [-offset_of(decisions[mode], vdd)[0] for mode in range(len(MODES))]
 
 
 def seed_offsets(runner, paths, vdd, trips, seed):
-    decisions = search(runner, f"seed{seed:02d}",
-                       deck_search(paths, paths["mismatch"], vdd, trips, RANGE, STEPS, seed), vdd)
-    if any(pinned(decisions[mode], vdd) for mode in decisions):
-        decisions = search(runner, f"seed{seed:02d}_wide",
-                           deck_search(paths, paths["mismatch"], vdd, trips,
-                                       WIDE_RANGE, WIDE_STEPS, seed), vdd)
+    stages = ((WINDOW, WINDOW_STEPS, ""), (RANGE, STEPS, "_full"),
+              (WIDE_RANGE, WIDE_STEPS, "_wide"))
+    decisions = staged_search(runner, paths, f"seed{seed:02d}", paths["mismatch"], vdd, trips,
+                              stages, seed)
     return [offset_of(decisions[mode], vdd) for mode in range(len(MODES))]
 
 
 def history_shifts(runner, paths, vdd, trips, previous):
     """Trip points after a decision at trip + previous, less the nominal trips."""
+    stages = ((HISTORY_WINDOW, HISTORY_WINDOW_STEPS, ""), (HISTORY_RANGE, HISTORY_STEPS, "_full"),
+              (RANGE, STEPS, "_wide"))
     name = f"history_{'high' if previous > 0 else 'low'}"
-    text = deck_search(paths, paths["netlist"], vdd, trips, HISTORY_RANGE, HISTORY_STEPS,
-                       previous=previous)
-    decisions = search(runner, name, text, vdd)
-    if any(pinned(decisions[mode], vdd) for mode in decisions):
-        text = deck_search(paths, paths["netlist"], vdd, trips, RANGE, STEPS,
-                           previous=previous)
-        decisions = search(runner, f"{name}_wide", text, vdd)
+    decisions = staged_search(runner, paths, name, paths["netlist"], vdd, trips, stages,
+                              previous=previous)
     return [-offset_of(decisions[mode], vdd)[0] - trips[mode] for mode in range(len(MODES))]
 
 

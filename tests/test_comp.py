@@ -124,6 +124,21 @@ class Logs(unittest.TestCase):
         with self.assertRaises(MeasureError):
             comp.parse_decisions("")
 
+    def test_rerun_log(self):
+        text = (CASES / "comp_rerun.log").read_text()
+        found = comp.parse_decisions(text)
+        self.assertEqual(found, {0: [(1.5e-3, 0.7, 4.28475e-09)],
+                                 1: [(-1.5e-3, 1.54675e-06, 0.699999)]})
+        self.assertEqual(text.count("rerun"), 2)
+
+    def test_one_mode_of_two(self):
+        text = (CASES / "comp_search.log").read_text()
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("decision 0"))
+        found = comp.parse_decisions(text, modes=(1,))
+        self.assertEqual(sorted(found), [1])
+        with self.assertRaisesRegex(MeasureError, "unknown mode 1"):
+            comp.parse_decisions((CASES / "comp_search.log").read_text(), modes=(0,))
+
 
 # ---------------------------------------------------------------------------
 # Statistics and worst cases
@@ -230,6 +245,162 @@ class Decks(unittest.TestCase):
                                                     6e-3, 8))
 
 
+    def test_modes_and_early_read(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        text = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8, modes=(1,))
+        self.assertNotIn("alter vref dc = 0.525", text)
+        self.assertIn("alter vref dc = 0.35", text)
+        lines = [line.strip() for line in text.splitlines()]
+        short = lines.index(f"tran {comp.SEARCH_STEP:g} {comp.SEARCH_SHORT:g}")
+        full = lines.index(f"tran {comp.SEARCH_STEP:g} {comp.SEARCH_STOP:g}")
+        check = lines.index("if unsettled")
+        self.assertLess(short, check)
+        self.assertLess(check, full)
+        self.assertLess(full, next(index for index, line in enumerate(lines)
+                                   if line.startswith("echo decision")))
+
+    def test_early_read_after_a_previous_decision(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        text = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 1e-3, 6,
+                                previous=20e-3)
+        stop = comp.SEARCH_STOP + comp.PREVIOUS_HIGH + comp.SETTLE
+        self.assertIn(f"tran {comp.SEARCH_STEP:g} {stop - comp.SEARCH_STOP + comp.SEARCH_SHORT:g}",
+                      text)
+        self.assertIn(f"tran {comp.SEARCH_STEP:g} {stop:g}", text)
+
+    def test_no_redirection_in_let_lines(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        decks = [comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8),
+                 comp.deck_timing(paths, VDD, 0.5, 0.0, 1e-3)]
+        for text in decks:
+            for line in text.splitlines():
+                if line.strip().startswith("let"):
+                    self.assertNotRegex(line, "[<>]")
+
+    def test_rail_expression(self):
+        self.assertEqual(comp.at_rails(VDD, (("a", True), ("b", False))),
+                         "(a gt 0.63) and (b lt 0.07)")
+        self.assertEqual(comp.at_rails(1.0, (("b", False), ("a", True))),
+                         "(b lt 0.1) and (a gt 0.9)")
+
+    def test_timing_reads_early_and_reruns(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        lines = comp.deck_timing(paths, VDD, 0.5, 0.0, 1e-3).splitlines()
+        lines = [line.strip() for line in lines]
+        short = lines.index(f"tran {comp.TIMING_STEP:g} {comp.TIMING_SHORT:g}")
+        full = lines.index(f"tran {comp.TIMING_STEP:g} {comp.TIMING_STOP:g}")
+        write = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
+        self.assertLess(short, lines.index("if unsettled"))
+        self.assertLess(lines.index("if unsettled"), full)
+        self.assertLess(full, write)
+
+
+# ---------------------------------------------------------------------------
+# Staged search
+# ---------------------------------------------------------------------------
+
+class IdealRunner:
+    """Stands in for ngspice: runs each deck's bisections on an ideal comparator
+    whose q turns high above trips[mode], and logs the decisions as ngspice would."""
+
+    def __init__(self, folder, trips):
+        self.folder, self.trips, self.decks = Path(folder), trips, []
+
+    def run(self, name, text):
+        modes = {f"alter vref dc = {fraction * VDD:.9g}": mode
+                 for mode, (_, fraction) in enumerate(comp.MODES)}
+        log, mode, lo, hi = [], None, None, None
+        for line in text.splitlines():
+            line = line.strip()
+            if line in modes:
+                mode = modes[line]
+            elif line.startswith("set lo =") and "$" not in line:
+                lo = float(line.split("=")[1])
+            elif line.startswith("set hi =") and "$" not in line:
+                hi = float(line.split("=")[1])
+            elif line.startswith("repeat"):
+                for _ in range(int(line.split()[1])):
+                    mid = 0.5 * (lo + hi)
+                    high = mid > self.trips[mode]
+                    outputs = "0.7 4e-09" if high else "1e-06 0.7"
+                    log.append(f"decision {mode} {mid:.9g} {outputs}")
+                    lo, hi = (lo, mid) if high else (mid, hi)
+        self.decks.append((name, sorted({int(line.split()[1]) for line in log})))
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        (place / f"{name}.log").write_text("\n".join(log) + "\n")
+        return place
+
+
+def bracket(trip, centre, span, steps):
+    """Final low and high probe of a plain bisection on an ideal comparator."""
+    lo, hi = centre - span, centre + span
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if mid > trip else (mid, hi)
+    return lo, hi
+
+
+class StagedSearch(unittest.TestCase):
+
+    def offsets(self, trips, centres=(0.0, 0.0)):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = IdealRunner(folder, trips)
+            paths = {"header": Path("header.spice"), "mismatch": Path("mismatch.spice")}
+            result = comp.seed_offsets(runner, paths, VDD, list(centres), 3)
+        return result, runner.decks
+
+    def test_windows_share_the_full_grid(self):
+        for window, window_steps, span, steps in (
+                (comp.WINDOW, comp.WINDOW_STEPS, comp.RANGE, comp.STEPS),
+                (comp.WINDOW, comp.NOMINAL_WINDOW_STEPS, comp.RANGE, comp.NOMINAL_STEPS),
+                (comp.HISTORY_WINDOW, comp.HISTORY_WINDOW_STEPS, comp.HISTORY_RANGE,
+                 comp.HISTORY_STEPS)):
+            cell = 2 * span / 2 ** steps
+            self.assertAlmostEqual(2 * window / 2 ** window_steps, cell, delta=1e-12 * cell)
+            for trip in np.linspace(-0.95 * window, 0.95 * window, 101) + 0.2e-3 + 0.3 * cell:
+                narrow = bracket(trip, 0.2e-3, window, window_steps)
+                full = bracket(trip, 0.2e-3, span, steps)
+                self.assertAlmostEqual(narrow[0], full[0], delta=1e-6 * cell)
+                self.assertAlmostEqual(narrow[1], full[1], delta=1e-6 * cell)
+
+    def test_inside_the_window_one_deck(self):
+        (pu, pd), decks = self.offsets((0.61e-3, -1.2e-3))
+        self.assertEqual(decks, [("seed03", [0, 1])])
+        self.assertAlmostEqual(pu[0], -0.61e-3, delta=0.5 * pu[1])
+        self.assertAlmostEqual(pd[0], 1.2e-3, delta=0.5 * pd[1])
+        self.assertLessEqual(max(pu[1], pd[1]), comp.RESOLUTION)
+
+    def test_only_the_mode_that_left_reruns(self):
+        for trips, pinned in (((3.1e-3, 0.2e-3), 0), ((0.2e-3, -3.1e-3), 1)):
+            (pu, pd), decks = self.offsets(trips)
+            self.assertEqual(decks, [("seed03", [0, 1]), ("seed03_full", [pinned])])
+            self.assertAlmostEqual(pu[0], -trips[0], delta=0.5 * pu[1])
+            self.assertAlmostEqual(pd[0], -trips[1], delta=0.5 * pd[1])
+
+    def test_far_trip_goes_wide(self):
+        (pu, pd), decks = self.offsets((0.1e-3, 21e-3))
+        self.assertEqual(decks, [("seed03", [0, 1]), ("seed03_full", [1]), ("seed03_wide", [1])])
+        self.assertAlmostEqual(pd[0], -21e-3, delta=0.5 * pd[1])
+        self.assertLessEqual(pd[1], comp.RESOLUTION)
+
+    def test_centre_moves_the_window(self):
+        (pu, _), decks = self.offsets((2.4e-3, 2.4e-3), centres=(2e-3, 2e-3))
+        self.assertEqual(decks, [("seed03", [0, 1])])
+        self.assertAlmostEqual(pu[0], -2.4e-3, delta=0.5 * pu[1])
+
+    def test_beyond_every_stage_fails(self):
+        with self.assertRaisesRegex(MeasureError, "never high"):
+            self.offsets((0.0, 60e-3))
+
+    def test_result_matches_the_full_search(self):
+        for trip in (-1.37e-3, -0.2e-3, 0.05e-3, 0.9e-3, 1.49e-3, 1.51e-3, -4.4e-3):
+            (pu, _), _ = self.offsets((trip, 0.0))
+            lo, hi = bracket(trip, 0.0, comp.RANGE, comp.STEPS)
+            self.assertAlmostEqual(pu[0], -0.5 * (lo + hi), delta=1e-9)
+            self.assertAlmostEqual(pu[1], hi - lo, delta=1e-9)
+
+
 # ---------------------------------------------------------------------------
 # Nominal mode
 # ---------------------------------------------------------------------------
@@ -304,6 +475,30 @@ class Polarity(unittest.TestCase):
                 for mode in found:
                     diff, q, qb = found[mode][0]
                     self.assertAlmostEqual(diff, centre)
+                    self.assertEqual(comp.reads_high(q, qb, VDD), expected)
+
+    def test_short_read_agrees_with_the_full_run(self):
+        """A read before the latch settles must fall back to the full run."""
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = comp.prepare("tt", folder)
+            paths = {"header": header.resolve(), "netlist": netlist.resolve()}
+            runner = measure.Runner(folder)
+            found, logs = {}, {}
+            saved = comp.SEARCH_SHORT
+            for name, short in (("early", saved), ("forced", 50e-12)):
+                comp.SEARCH_SHORT = short
+                try:
+                    text = comp.deck_search(paths, paths["netlist"], VDD, (1.5e-3, -1.5e-3),
+                                            0.5e-3, 1)
+                finally:
+                    comp.SEARCH_SHORT = saved
+                found[name] = comp.search(runner, name, text, VDD)
+                logs[name] = (Path(folder) / name / f"{name}.log").read_text()
+            self.assertNotIn("rerun", logs["early"])
+            self.assertEqual(logs["forced"].count("\nrerun "), 2)
+            for mode, expected in ((0, True), (1, False)):
+                for name in found:
+                    _, q, qb = found[name][mode][0]
                     self.assertEqual(comp.reads_high(q, qb, VDD), expected)
 
 
