@@ -35,9 +35,6 @@ FFE_CODES     = 9                    # 0 to 8
 GROUPS        = 4
 RREF          = 600.0                # ohm before rref_scale
 RMID          = 400.0                # ohm before res_scale
-PACKAGE_L     = 0.3e-9               # H, vddd package
-PACKAGE_R     = 0.5                  # ohm
-DECAP         = 10e-12               # F before cap_scale
 
 DATA_EDGE     = 15e-12               # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0                # ohm
@@ -61,22 +58,9 @@ STEP_EDGE     = 1e-12
 STEP_SWING    = 0.5                  # V on each side
 STEP_MAX      = 1e-12                # largest time step of the step runs
 
-SUPPLY_START  = 200e-12              # first bit of the supply-current runs
-SUPPLY_STEP   = 2e-12                # largest time step of those runs
-SUPPLY_SETTLE = 2                    # bits after each code change, not measured
-SUPPLY_LEAD   = UI / 2               # source edge to the start of its bit's window
-TRANSITIONS   = (0, 1, 0, 1, 1, 1, 0, 0)   # after two steady bits, every history
-                                           # of three transitions once
-PATTERNS      = ("00", "01", "10", "11")   # (transition now, transition one bit before)
-HISTORIES     = ("000", "001", "010", "011", "100", "101", "110", "111")   # and two before
-UNIT_PAIRS    = ((0, 3), (1, 2))     # patterns on together in an ibal segment
-IBAL_UNIT     = 7                    # code of the patterns on in an ibal segment
-SHAPE         = 32                   # current samples a bit, the model's grid
-SUPPLY_FFE    = (0, 2, 4, 6, 8)      # FFE codes of the driver supply run, the odd
-                                     # codes interpolated to save 50 s of CPU
-UNIT_FFE      = 8                    # FFE code of the segments with balance units on
-
-JOBS          = 2                    # ngspice runs at once
+# The sign-off counts one core a bench, so under it (SIGNOFF_DIR set) the
+# ngspice runs go one at a time. Standalone, two run at once.
+JOBS          = 1 if os.environ.get("SIGNOFF_DIR") else 2
 LEAVES        = ("clkrx", "div2", "dff_ret", "mux2", "qmux", "tapsel", "predrv",
                  "sst_leg", "ibal", "pad", "decap", "replica", "sa_comp")
 REQUIRED      = ("vdd", "res_scale", "cap_scale", "rref_scale")
@@ -252,136 +236,6 @@ def on_grid(time, wave, start, step, count):
     return np.interp(grid, time, wave)
 
 
-def pattern_of(bits, n):
-    """Pattern index 2 tn + tp of bit n, tn its own transition, tp the one before."""
-    return history_of(bits, n, 2)
-
-
-def history_of(bits, n, depth=3):
-    """Index of the last depth transitions up to bit n, bit n's own the most significant."""
-    if n < depth or n >= len(bits):
-        raise MeasureError(f"history: bit {n} has no {depth} bits before it")
-    index = 0
-    for back in range(depth):
-        index = 2 * index + int(bits[n - back] != bits[n - back - 1])
-    return index
-
-
-def supply_bits(segments):
-    """Bits of a supply-current run and the (segment, bit) pairs it measures.
-
-    Each segment holds one code. Its first SUPPLY_SETTLE bits hold the data
-    steady across the change, and the measured bits then make the
-    transitions of TRANSITIONS, so each sees its own history of three."""
-    level, bits, measured = 0, [], []
-    for segment in range(segments):
-        bits += [level] * SUPPLY_SETTLE
-        for change in TRANSITIONS:
-            level ^= change
-            measured.append((segment, len(bits)))
-            bits.append(level)
-    return bits, measured
-
-
-def padded(bits):
-    """bits behind three copies of the first, as the sources hold it before the run."""
-    return [bits[0]] * 3 + list(bits)
-
-
-def window(time, wave, start, width=UI, points=257):
-    """The wave on a uniform grid over [start, start + width] and that grid."""
-    if start < time[0] or start + width > time[-1]:
-        raise MeasureError(f"window {start:.4g} to {start + width:.4g} s lies outside the run")
-    grid = np.linspace(start, start + width, points)
-    return grid, np.interp(grid, time, wave)
-
-
-def history_shapes(time, current, bits, measured, first_window, segments):
-    """Mean current of each history of three transitions in each segment on
-    SHAPE equal parts of its bit window, (segments, HISTORIES, SHAPE) in A."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if not np.isfinite(current).all():
-        raise MeasureError("supply: current holds nan or inf")
-    waves = [[[] for _ in HISTORIES] for _ in range(segments)]
-    for segment, n in measured:
-        _, values = window(time, current, first_window + n * UI, points=8 * SHAPE + 1)
-        waves[segment][history_of(padded(bits), n + 3)].append(part_means(values))
-    for segment in range(segments):
-        for history, name in enumerate(HISTORIES):
-            if not waves[segment][history]:
-                raise MeasureError(f"supply: segment {segment} has no bit of history {name}")
-    return np.array([[np.mean(waves[segment][history], axis=0)
-                      for history in range(len(HISTORIES))] for segment in range(segments)])
-
-
-def part_means(values):
-    """Trapezoid means of a window sampled at 8 SHAPE + 1 points over SHAPE parts."""
-    samples = np.asarray(values).reshape(-1)
-    trapezoids = (samples[:-1] + samples[1:]) / 2
-    return trapezoids.reshape(SHAPE, -1).mean(axis=1)
-
-
-def unit_shares(time, current, bits, measured, first_window, base, segments):
-    """Own-bit and next-bit current of each pattern's balance units at IBAL_UNIT.
-
-    segments maps a segment to the patterns on at IBAL_UNIT in it, and base
-    is the segment of the same bits with ibal off. A bit draws above the same
-    bit of base own_p when it is of pattern p and next_p when the bit before
-    it was, for every pattern p on, which least squares over the segment's
-    bits solves for. Returns own and next as (patterns, SHAPE) in A."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
-    if not np.isfinite(current).all():
-        raise MeasureError("supply: current holds nan or inf")
-    rows = {}
-    for segment, n in measured:
-        _, values = window(time, current, first_window + n * UI, points=8 * SHAPE + 1)
-        rows.setdefault(segment, []).append((pattern_of(padded(bits), n + 3),
-                                             pattern_of(padded(bits), n + 2), part_means(values)))
-    missing = sorted(set([base, *segments]) - set(rows))
-    if missing:
-        raise MeasureError(f"supply: no measured bit in segment {', '.join(map(str, missing))}")
-    if sorted(p for patterns in segments.values() for p in patterns) != list(range(len(PATTERNS))):
-        raise MeasureError(f"supply: ibal segments {segments} do not hold every pattern once")
-    reference = np.array([values for _, _, values in rows[base]])
-    own, following = np.zeros((len(PATTERNS), SHAPE)), np.zeros((len(PATTERNS), SHAPE))
-    for segment, patterns in segments.items():
-        if len(rows[segment]) != len(reference):
-            raise MeasureError(f"supply: ibal segment {segment} has {len(rows[segment])} bits "
-                               f"against {len(reference)} with ibal off")
-        design = np.array([[now == p for p in patterns] + [before == p for p in patterns]
-                           for now, before, _ in rows[segment]], dtype=float)
-        if np.linalg.matrix_rank(design) < 2 * len(patterns):
-            raise MeasureError(f"supply: patterns {patterns} cannot be split into own and "
-                               "next bit")
-        extra = np.array([values for _, _, values in rows[segment]]) - reference
-        shares = np.linalg.lstsq(design, extra, rcond=None)[0]
-        for index, pattern in enumerate(patterns):
-            own[pattern], following[pattern] = shares[index], shares[len(patterns) + index]
-    return own, following
-
-
-def fill_codes(codes, values, count):
-    """Rows for codes 0 .. count - 1 from rows measured at codes, each missing
-    code from the quadratic through the three nearest measured codes."""
-    codes, values = list(codes), np.asarray(values, dtype=float)
-    if len(codes) != len(values) or len(codes) < 3 or sorted(set(codes)) != codes:
-        raise MeasureError(f"fill: need three or more rising codes with a row each, got {codes}")
-    if codes[0] != 0 or codes[-1] != count - 1:
-        raise MeasureError(f"fill: codes {codes} do not span 0 to {count - 1}")
-    rows = []
-    for code in range(count):
-        if code in codes:
-            rows.append(values[codes.index(code)])
-            continue
-        nearest_three = sorted(sorted(range(len(codes)), key=lambda i: abs(codes[i] - code))[:3])
-        x = np.array([codes[i] for i in nearest_three], dtype=float)
-        y = values[nearest_three]
-        weights = [np.prod([(code - x[j]) / (x[i] - x[j]) for j in range(3) if j != i])
-                   for i in range(3)]
-        rows.append(sum(weight * row for weight, row in zip(weights, y)))
-    return np.array(rows)
-
-
 # ---------------------------------------------------------------------------
 # Deck pieces
 # ---------------------------------------------------------------------------
@@ -511,18 +365,6 @@ DATABUF = ["* Two inverters of about the qmux output strength give the data real
            "Np2 y m vdd vdd pmos_rvt l=21n nfin=4",
            ".ends databuf",
            ""]
-
-
-# The supply runs take their data from qmux's own output stage, because the
-# pre-driver charge and the balance units follow the data edge.
-MUXBUF = ["* Two inverters of qmux's output stage.",
-          ".subckt muxbuf a y vdd vss",
-          "Nn1 m a vss vss nmos_rvt l=21n nfin=3",
-          "Np1 m a vdd vdd pmos_rvt l=21n nfin=4",
-          "Nn2 y m vss vss nmos_rvt l=21n nfin=9",
-          "Np2 y m vdd vdd pmos_rvt l=21n nfin=13",
-          ".ends muxbuf",
-          ""]
 
 
 FROM_REST = ("* The run starts from rest and settles before the first change, because\n"
@@ -720,128 +562,6 @@ def subckt_ports(path, name):
     raise MeasureError(f"{path}: no .subckt {name}")
 
 
-def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp", every_copy=False):
-    """The tapsel and pre-driver copies of gert_tx that feed ibal's data ports,
-    as written there, and an ibal instance on the netlist's own port list. Its
-    data ports take the nets of gert_tx's instance and every other port the
-    net of its own name. Copies that drive anything else (dummy loads) are
-    left out, so that none of their inputs floats, unless every_copy is set."""
-    outputs = {"tapsel": subckt_ports(netlist, "tapsel").index("y"),
-               "predrv": subckt_ports(netlist, "predrv").index("out")}
-    inputs = {"tapsel": [index for index, port in enumerate(subckt_ports(netlist, "tapsel"))
-                         if port in ("main", "post")],
-              "predrv": [subckt_ports(netlist, "predrv").index("in")]}
-    copies, data = [], None
-    for words in cards(gert_tx):
-        model = [word for word in words if "=" not in word][-1].lower()
-        if not words[0].lower().startswith("x"):
-            continue
-        if model in outputs:
-            copies.append((model, words))
-        elif model == "ibal":
-            data = words[1:4]
-    if data is None:
-        raise MeasureError(f"{gert_tx}: no ibal instance found")
-
-    # walk back from ibal's data ports through the copies
-    wanted, kept = set(data), []
-    for _ in range(len(copies)):
-        for model, words in copies:
-            nets = words[1:]
-            if nets[outputs[model]] in wanted and words not in kept:
-                kept.append(words)
-                wanted.update(nets[index] for index in inputs[model])
-    ports = subckt_ports(netlist, "ibal")
-    if ports[:3] != ["dm", "dp", "dn2"]:
-        raise MeasureError(f"{netlist}: ibal's first ports are {ports[:3]}, not dm dp dn2")
-    lines = [" ".join(words) for _, words in copies if every_copy or words in kept]
-    return lines + [" ".join(["Xibal"] + data + ports[3:] + ["ibal"])]
-
-
-def data_wave(bits, delay=0.0, invert=False):
-    """PWL of a bit stream from SUPPLY_START, one bit a UI, delay later."""
-    def level(bit):
-        return "{vdd}" if bool(bit) != invert else "0"
-    points = [(0.0, level(bits[0]))]
-    for n in range(1, len(bits)):
-        if bits[n] != bits[n - 1]:
-            start = SUPPLY_START + delay + n * UI
-            points += [(start, level(bits[n - 1])), (start + DATA_EDGE, level(bits[n]))]
-    return pwl(points)
-
-
-def segment_wave(count, high):
-    """PWL that holds high(segment) over each segment of a supply run."""
-    length = (SUPPLY_SETTLE + len(TRANSITIONS)) * UI
-    points, previous = [(0.0, "{vdd}" if high(0) else "0")], high(0)
-    for segment in range(1, count):
-        if high(segment) != previous:
-            start = SUPPLY_START + segment * length + SUPPLY_LEAD
-            old, new = ("{vdd}", "0") if previous else ("0", "{vdd}")
-            points += [(start, old), (start + DATA_EDGE, new)]
-            previous = high(segment)
-    return pwl(points)
-
-
-def data_sources(streams, supply):
-    """Sources, 100 ohm and a mux output stage for each (name, bits, delay, invert)."""
-    lines = []
-    for name, bits, delay, invert in streams:
-        lines += [f"Vs{name} src{name} 0 {data_wave(bits, delay, invert)}",
-                  f"Rs{name} src{name} in{name} {DATA_SOURCE:g}",
-                  f"Xb{name} in{name} {name} {supply} 0 muxbuf"]
-    return lines
-
-
-def supply_stop(segments):
-    return (SUPPLY_START + (segments * (SUPPLY_SETTLE + len(TRANSITIONS)) + 1) * UI
-            + SUPPLY_LEAD + DATA_EDGE)
-
-
-def supply_segments():
-    """(FFE code, patterns whose balance units are on) a segment: the driver
-    at every code of SUPPLY_FFE with ibal off, then each pair of UNIT_PAIRS
-    at IBAL_UNIT and FFE code UNIT_FFE."""
-    return [(code, ()) for code in SUPPLY_FFE] + [(UNIT_FFE, pair) for pair in UNIT_PAIRS]
-
-
-def deck_supply(paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
-    """vddd current of the driver, its pre-drivers and gert_tx's balancer, one
-    segment of supply_segments() after the other."""
-    segments = supply_segments()
-    bits, _ = supply_bits(len(segments))
-    lines = head("measure driver and ibal supply", paths, driver=True) + MUXBUF
-    lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "Vvss vss 0 0"]
-    lines += data_sources((("dm", bits, 0.0, False), ("dmb", bits, 0.0, True),
-                           ("dp", bits, UI, False), ("dpb", bits, UI, True),
-                           ("dn2", bits, 2 * UI, False)), "vbuf")
-    for k in range(1, 9):
-        on = segment_wave(len(segments), lambda segment: segments[segment][0] >= k)
-        off = segment_wave(len(segments), lambda segment: segments[segment][0] < k)
-        lines += [f"Vsel{k} sel{k} 0 {on}", f"Vselb{k} selb{k} 0 {off}"]
-    for index, pattern in enumerate(PATTERNS):
-        for bit in range(3):
-            wave = segment_wave(len(segments), lambda segment: index in segments[segment][1]
-                                and IBAL_UNIT >> bit & 1)
-            lines.append(f"Vc{pattern}_{bit} c{pattern}_{bit} 0 {wave}")
-    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
-    sel = " ".join([f"sel{k}" for k in range(1, 9)] + [f"selb{k}" for k in range(1, 9)])
-    lines += driver_instance(sel, release_nets(release))
-    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "Rload padp padn 100"]
-    # The balancer shares the driver's data nets as in gert_tx. Run on its
-    # own, its copies saw a lighter dm and dp and switched the units early.
-    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx,
-                                                         every_copy=True)
-    lines += ["* A 1 Gohm shunt holds the release-load nodes whose switches are off",
-              "* and the sink nodes of idle patterns.",
-              ".option rshunt=1e9", FROM_REST,
-              ".control", "set wr_singlescale",
-              f"tran {SUPPLY_STEP:.1e} {supply_stop(len(segments)):.4e} 0 {SUPPLY_STEP:.1e} uic",
-              "wrdata supply.txt -i(vvddd)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 # ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
@@ -953,39 +673,6 @@ def measure_step(runner, paths, vdd, index):
     return on_grid(table[:, 0], table[:, 1], start, STEP_DT, STEP_SAMPLES)
 
 
-FIRST_WINDOW = SUPPLY_START + DATA_EDGE / 2 + SUPPLY_LEAD
-
-
-def supply_run(runner, name, deck):
-    """Time and vddd current of one supply run."""
-    place = runner.run(name, deck)
-    table = read_table(place / f"{name}.txt", 2)
-    return table[:, 0], table[:, 1]
-
-
-def measure_supply(runner, paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
-    """Current shape of every history at every FFE code with ibal off,
-    (codes, HISTORIES, SHAPE), and each pattern's own-bit and next-bit unit
-    current at IBAL_UNIT, (patterns, SHAPE) each."""
-    time, current = supply_run(runner, "supply", deck_supply(paths, pcode, ncode, release,
-                                                             gert_tx))
-    segments = supply_segments()
-    bits, measured = supply_bits(len(segments))
-    driver = len(SUPPLY_FFE)
-    shapes = history_shapes(time, current, bits, [(s, n) for s, n in measured if s < driver],
-                            FIRST_WINDOW, driver)
-    if np.any(shapes.mean(axis=2) <= 0):
-        raise MeasureError("supply: a history draws no current from vddd")
-    filled = fill_codes(SUPPLY_FFE, shapes.reshape(driver, -1), FFE_CODES)
-    own, following = unit_shares(time, current, bits, measured, FIRST_WINDOW,
-                                 segments.index((UNIT_FFE, ())),
-                                 {index: patterns for index, (_, patterns) in enumerate(segments)
-                                  if patterns})
-    if np.any(own.mean(axis=1) + following.mean(axis=1) <= 0):
-        raise MeasureError("supply: a pattern's balance units draw no current")
-    return filled.reshape(FFE_CODES, len(HISTORIES), SHAPE), own, following
-
-
 def measure_comparator(header, netlist, folder):
     """sa_comp's systematic offsets at both common modes and its decision time,
     from bench/comp.py; None when the netlist holds no sa_comp."""
@@ -1029,7 +716,7 @@ def measure(header, netlist, folder, corner_name=None):
         raise MeasureError(f"{netlist}: no such netlist")
     runner = Runner(folder)
 
-    with ThreadPoolExecutor(max_workers=4 + len(STEP_Z)) as pool:
+    with ThreadPoolExecutor(max_workers=2 + len(STEP_Z)) as pool:
         steps = [pool.submit(measure_step, runner, paths, vdd, i) for i in range(len(STEP_Z))]
         replica = measure_replica(runner, paths, vdd)
         balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
@@ -1037,9 +724,7 @@ def measure(header, netlist, folder, corner_name=None):
         codes = (driver["meas_pcode"], driver["meas_ncode"])
         levels = pool.submit(measure_levels, runner, paths, vdd, *codes)
         transient = pool.submit(measure_transient, runner, paths, vdd, *codes)
-        supply = pool.submit(measure_supply, runner, paths, *balance, release_reset())
         levels, transient = levels.result(), transient.result()
-        supply, own, following = supply.result()
         steps = [step.result() for step in steps]
 
     # comp_params runs its own decks, so it waits for the two slots to clear
@@ -1055,9 +740,7 @@ def measure(header, netlist, folder, corner_name=None):
                 f"rref_scale {params['rref_scale']:g}, temp {params.get('temp', float('nan')):g} C",
                 f"z_pu at ncode {balance[1]} and z_pd at pcode {balance[0]}, "
                 "the replica's balance codes",
-                f"supply currents at the balance codes, driver and ibal's copies measured at "
-                f"FFE codes {', '.join(map(str, SUPPLY_FFE))} and the others interpolated, "
-                f"balance units at FFE code {UNIT_FFE}",
+                "supply currents and the vddd tank are not measured here (bench/supply.py)",
                 "comparator offsets and decision time from bench/comp.py" if comparator else
                 "no sa_comp in the netlist: comparator offsets 0 and decision time 0, "
                 "not measured",
@@ -1076,12 +759,6 @@ def measure(header, netlist, folder, corner_name=None):
     entries += [("cmp_offset_pu", comparator["offset_pu"] if comparator else 0.0),
                 ("cmp_offset_pd", comparator["offset_pd"] if comparator else 0.0),
                 ("cmp_decision", comparator["decision"] if comparator else 0.0)]
-    entries += [("tank_l", PACKAGE_L), ("tank_r", PACKAGE_R),
-                ("tank_c", DECAP * params["cap_scale"])]
-    for index, history in enumerate(HISTORIES):
-        entries.append((f"drv_shape_{history}", supply[:, index, :].reshape(-1)))
-    for index, pattern in enumerate(PATTERNS):
-        entries.append((f"ibal_unit_{pattern}", np.concatenate((own[index], following[index]))))
     (folder / "params.txt").write_text(format_params(comments, entries))
 
     summary = {"rep_pcode": replica["rep_pd_pcode"], "rep_ncode": replica["rep_ncode"],
@@ -1101,10 +778,6 @@ def measure(header, netlist, folder, corner_name=None):
         summary[f"group_delay{g}_rise_ps"] = transient["group_delay_rise"][g] * 1e12
     for i, step in enumerate(steps):
         summary[f"step{i}_final_v"] = step[-1]
-    for index, pattern in enumerate(PATTERNS):
-        summary[f"drv_i_{pattern}_ffe8_ma"] = supply[8, 2 * index:2 * index + 2].mean() * 1e3
-        summary[f"ibal_own_{pattern}_code7_ma"] = own[index].mean() * 1e3
-        summary[f"ibal_next_{pattern}_code7_ma"] = following[index].mean() * 1e3
     summary["cmp_measured"] = int(comparator is not None)
     if comparator:
         summary["cmp_offset_pu_mv"] = comparator["offset_pu"] * 1e3

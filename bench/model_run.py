@@ -18,7 +18,6 @@ ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
 
 import eye      # noqa: E402
-import memo     # noqa: E402
 
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
@@ -30,8 +29,9 @@ TRAIN_FIGURES = ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "cursor_ui", "
                  "ffe_code", "pcode", "ncode", "cal_done", "cal_fail", "noise_mv_rms",
                  "jitter_ps_rms", "cmp_offset_mv", "cmp_noise_mv_rms", "seed") + tuple(
                      f"eye_code{code}_mv" for code in range(9)) + (
-                     "vdd_pp_mv", "vdd_pp_off_mv", "ibal_c00", "ibal_c01", "ibal_c10", "ibal_c11",
+                     "supply_shapes", "ibal_c00", "ibal_c01", "ibal_c10", "ibal_c11",
                      "cmp_offset_pu_mv", "cmp_offset_pd_mv", "cmp_decision_ps")
+SUPPLY_FIGURES = ("vdd_pp_mv", "vdd_pp_off_mv")
 BOUNCE_FIGURES = ("runs", "bounce_bits", "settle_bits")
 IBAL_TABLE = MODEL / "ibal_table.txt"
 LANE_FIGURES = ("lane_bits", "samples", "cursor_ui", "z_ohm")
@@ -72,26 +72,16 @@ def _run(command, folder, log_name, timeout):
 
 
 def build(folder, top="model_tb", rtl=RTL, model=MODEL, files=None):
-    """Verilate and compile top; returns the executable.
+    """Verilate and compile top in folder/obj; returns the executable.
 
-    files, when given, replaces the sources of rtl and model. Runs with the
-    same sources, top and Verilator share one build (bench/memo.py), and
-    folder gets a log that names it."""
+    files, when given, replaces the sources of rtl and model."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = [Path(path).resolve() for path in (files if files is not None
                                                  else sources(rtl, model))]
-    try:
-        digest = memo.key(f"verilator {top}",
-                          [memo.tool_version(["verilator", "--version"]), JOBS], paths)
-        place = memo.shared("model", digest, lambda target: compile_model(target, top, paths))
-    except memo.MemoError as error:
-        raise ModelError(str(error)) from None
-    (folder / f"build_{top}.log").write_text(f"built in {place}, see its build_{top}.log\n")
-    return place / "obj" / top
-
-
-def compile_model(folder, top, paths):
+    for path in paths:
+        if not path.is_file():
+            raise ModelError(f"model source {path} is missing")
     command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", str(JOBS),
                "--top-module", top, "--Mdir", str(folder / "obj"), "-o", top]
     command += [str(path) for path in paths]
@@ -101,11 +91,13 @@ def compile_model(folder, top, paths):
         lines = [line for line in text.splitlines() if line.startswith("%")][:5]
         raise ModelError(f"Verilator build of {top} failed (exit {code}): "
                          f"{' | '.join(lines) or 'see log'}; log in {folder}/build_{top}.log")
+    return executable
 
 
 def simulate(executable, arguments, folder, log_name, timeout=RUN_TIMEOUT):
     """Run a built bench in folder; any fault line or a non-zero exit raises."""
     folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     code, text = _run([str(Path(executable).resolve())] + list(arguments), folder, log_name,
                       timeout)
     fault = FAULT.search(text)
@@ -163,7 +155,22 @@ def train(folder, params, noise_mv=None, jitter_ps=None, seed=None, long_bits=No
                         ("long_bits", long_bits)):
         if value is not None:
             arguments.append(f"+{name}={value}")
-    return parse(simulate(executable, arguments, folder, "train.log"), TRAIN_FIGURES)
+    return train_figures(simulate(executable, arguments, folder, "train.log"))
+
+
+def train_figures(text):
+    """The train mode's figures, vdd_pp_mv and vdd_pp_off_mv only with supply shapes."""
+    figures = parse(text, TRAIN_FIGURES)
+    if figures["supply_shapes"] == 1:
+        figures.update(parse(text, SUPPLY_FIGURES))
+    elif figures["supply_shapes"] != 0:
+        raise ModelError(f"supply_shapes = {figures['supply_shapes']} is neither 0 nor 1")
+    else:
+        printed = [name for name in SUPPLY_FIGURES
+                   if re.search(rf"^{name} = ", text, re.MULTILINE)]
+        if printed:
+            raise ModelError(f"the model printed {', '.join(printed)} without supply shapes")
+    return figures
 
 
 def lane(folder, params, bits, ffe, pcode, ncode, executable=None):

@@ -148,14 +148,16 @@ module model_tb;
     u_slice.sweep(best, height_v, width_ui, phase_ui, ok);
     if (!ok) $fatal(1, "model_tb: the logic did not take an FFE code");
 
+    // Without supply shapes the bounce is not measured, but the logic still
+    // steps through ibal on and off, so the long run starts the same way.
     u_slice.drive_code(best, MODE_PRBS7, ok);
     if (!ok) $fatal(1, "model_tb: the logic did not take FFE code %0d for the bounce", best);
     ibal_in_use = u_slice.ibal_code;
-    u_slice.measure_bounce(vdd_pp_v);
+    if (u_slice.u_tank.supplied) u_slice.measure_bounce(vdd_pp_v);
     u_slice.drive_code(best, MODE_PRBS7, ok, 1);
     if (!ok) $fatal(1, "model_tb: the logic did not turn ibal off");
     if (u_slice.ibal_code != '0) $fatal(1, "model_tb: ibal stayed on at %h", u_slice.ibal_code);
-    u_slice.measure_bounce(vdd_pp_off_v);
+    if (u_slice.u_tank.supplied) u_slice.measure_bounce(vdd_pp_off_v);
 
     u_slice.drive_code(best, MODE_PRBS31, ok);
     if (!ok) $fatal(1, "model_tb: the logic did not take FFE code %0d in PRBS31", best);
@@ -183,8 +185,11 @@ module model_tb;
     $display("seed = %0d", seed);
     for (int code = 0; code < FFE_CODES; code++)
       $display("eye_code%0d_mv = %.2f", code, height_v[code] * 1.0e3);
-    $display("vdd_pp_mv = %.2f", vdd_pp_v * 1.0e3);
-    $display("vdd_pp_off_mv = %.2f", vdd_pp_off_v * 1.0e3);
+    $display("supply_shapes = %0d", u_slice.u_tank.supplied);
+    if (u_slice.u_tank.supplied) begin
+      $display("vdd_pp_mv = %.2f", vdd_pp_v * 1.0e3);
+      $display("vdd_pp_off_mv = %.2f", vdd_pp_off_v * 1.0e3);
+    end
     for (int pattern = 0; pattern < 4; pattern++)
       $display("ibal_c%0d%0d = %0d", pattern / 2, pattern % 2, ibal_in_use[3 * pattern +: 3]);
   endtask
@@ -277,6 +282,8 @@ module model_tb;
     int    settle;
 
     if (!$value$plusargs("runs=%s", runs_path)) $fatal(1, "model_tb: bounce mode needs +runs=FILE");
+    if (!u_bounce_tank.supplied)
+      $fatal(1, "model_tb: bounce mode needs the supply shapes of bench/supply.py in +params");
     if (!$value$plusargs("wave=%s", wave_path)) $fatal(1, "model_tb: bounce mode needs +wave=FILE");
     ui_s   = param("ui");
     settle = int'($ceil(2.0 * 2.0 * param("tank_l") / param("tank_r") / ui_s));

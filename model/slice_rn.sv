@@ -348,7 +348,10 @@ module slice_rn
   task automatic measure_bounce(output real pp_v);
     real lowest  =  1.0e30;
     real highest = -1.0e30;
-    int  settle  = int'($ceil(2.0 * 2.0 * param("tank_l") / param("tank_r") / param("ui")));
+    int  settle;
+
+    if (!u_tank.supplied) $fatal(1, "slice_rn: no supply shapes in the parameters, no bounce");
+    settle = int'($ceil(2.0 * 2.0 * param("tank_l") / param("tank_r") / param("ui")));
 
     @(negedge bit_clk);
     tank_hold = 0;

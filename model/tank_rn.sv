@@ -35,6 +35,21 @@ module tank_rn
   real unit_own  [PATTERNS][PHASES];
   real unit_next [PATTERNS][PHASES];
   real g_load    [FFE_CODES];
+  bit  supplied;
+
+  // A parameter file without the supply part (bench/supply.py) leaves vddd
+  // at vsup and draws no current. Any part of it present asks for all of it.
+  function automatic bit supply_given();
+    string key;
+    params_file::load();
+    if (params_file::entries.first(key) != 0)
+      do
+        if (key.substr(0, 4) == "tank_" || key.substr(0, 9) == "drv_shape_"
+            || key.substr(0, 9) == "ibal_unit_")
+          return 1;
+      while (params_file::entries.next(key) != 0);
+    return 0;
+  endfunction
 
   function automatic string pattern_name(int p);
     return $sformatf("%0d%0d", p / 2, p % 2);
@@ -45,28 +60,31 @@ module tank_rn
   endfunction
 
   initial begin
-    ui    = param("ui");
-    vsup  = param("vddd");
-    l_pkg = param("tank_l");
-    r_pkg = param("tank_r");
-    c_dec = param("tank_c");
-    if (!(l_pkg > 0.0 && r_pkg > 0.0 && c_dec > 0.0))
-      $fatal(1, "tank_rn: tank_l, tank_r and tank_c must be positive");
-    for (int h = 0; h < HISTORIES; h++)
-      for (int k = 0; k < FFE_CODES; k++)
-        for (int j = 0; j < PHASES; j++)
-          drv_shape[k][h][j] = param({"drv_shape_", history_name(h)}, k * PHASES + j);
-    for (int k = 0; k < FFE_CODES; k++) begin
-      g_load[k] = 0.0;
+    ui       = param("ui");
+    vsup     = param("vddd");
+    supplied = supply_given();
+    if (supplied) begin
+      l_pkg = param("tank_l");
+      r_pkg = param("tank_r");
+      c_dec = param("tank_c");
+      if (!(l_pkg > 0.0 && r_pkg > 0.0 && c_dec > 0.0))
+        $fatal(1, "tank_rn: tank_l, tank_r and tank_c must be positive");
       for (int h = 0; h < HISTORIES; h++)
-        for (int j = 0; j < PHASES; j++)
-          g_load[k] += drv_shape[k][h][j] / (HISTORIES * PHASES * vsup);
-    end
-    for (int p = 0; p < PATTERNS; p++)
-      for (int j = 0; j < PHASES; j++) begin
-        unit_own[p][j]  = param({"ibal_unit_", pattern_name(p)}, j);
-        unit_next[p][j] = param({"ibal_unit_", pattern_name(p)}, PHASES + j);
+        for (int k = 0; k < FFE_CODES; k++)
+          for (int j = 0; j < PHASES; j++)
+            drv_shape[k][h][j] = param({"drv_shape_", history_name(h)}, k * PHASES + j);
+      for (int k = 0; k < FFE_CODES; k++) begin
+        g_load[k] = 0.0;
+        for (int h = 0; h < HISTORIES; h++)
+          for (int j = 0; j < PHASES; j++)
+            g_load[k] += drv_shape[k][h][j] / (HISTORIES * PHASES * vsup);
       end
+      for (int p = 0; p < PATTERNS; p++)
+        for (int j = 0; j < PHASES; j++) begin
+          unit_own[p][j]  = param({"ibal_unit_", pattern_name(p)}, j);
+          unit_next[p][j] = param({"ibal_unit_", pattern_name(p)}, PHASES + j);
+        end
+    end
   end
 
   // -------------------------------------------------------------------------
@@ -115,7 +133,7 @@ module tank_rn
     code     = int'(ibal_code[3 * pattern +: 3]);
     dt       = ui / (PHASES * SUBSTEPS);
 
-    if (hold) begin
+    if (hold && supplied) begin
       mean = 0.0;
       for (int point = 0; point < PHASES; point++)
         mean += load_current(ffe_code, history, code, pattern_before, code_before, point) / PHASES;
@@ -123,13 +141,14 @@ module tank_rn
       i_pkg = (vsup - v_dec) / r_pkg;
     end
     for (int point = 0; point < PHASES; point++) begin
-      i = load_current(ffe_code, history, code, pattern_before, code_before, point);
-      if (!hold)
+      i = supplied ? load_current(ffe_code, history, code, pattern_before, code_before, point)
+                   : 0.0;
+      if (supplied && !hold)
         for (int s = 0; s < SUBSTEPS; s++) begin
           i_pkg = i_pkg + dt / l_pkg * (vsup - r_pkg * i_pkg - v_dec);
           v_dec = v_dec + dt / c_dec * (i_pkg - i - g_load[ffe_code] * (v_dec - vsup));
         end
-      vddd[point]   <= v_dec;
+      vddd[point]   <= supplied ? v_dec : vsup;
       i_load[point] <= i;
     end
     previous       <= data;

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_measure.py : parsers, picks and edges of bench/measure.py
+# test_measure.py : parsers, picks and edges of measure.py and supply.py
 # ---------------------------------------------------------------------------
 import os
 import stat
+import subprocess
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -14,6 +16,7 @@ BENCH = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = Path(BENCH).parent / "tests" / "cases"
 sys.path.insert(0, BENCH)
 import measure  # noqa: E402
+import supply   # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -291,7 +294,7 @@ def ramp(start, stop, time, bit_start):
 
 def parts(start, stop):
     """Means of that ramp over SHAPE equal parts of the bit."""
-    return start + (stop - start) * (np.arange(measure.SHAPE) + 0.5) / measure.SHAPE
+    return start + (stop - start) * (np.arange(supply.SHAPE) + 0.5) / supply.SHAPE
 
 
 def history_current(bits, measured, levels, step=0.125e-12):
@@ -302,7 +305,7 @@ def history_current(bits, measured, levels, step=0.125e-12):
     for _, n in measured:
         start = n * measure.UI
         inside = (time >= start) & (time < start + measure.UI)
-        history = measure.history_of(measure.padded(bits), n + 3)
+        history = supply.history_of(supply.padded(bits), n + 3)
         current[inside] = ramp(*levels[history], time[inside], start)
     return time, current
 
@@ -311,18 +314,18 @@ def unit_current(bits, own, following, step=0.125e-12):
     """2 mA everywhere, plus the ramp own[p] over every bit of pattern p and
     the ramp following[p] over the bit after it, in the segments that hold
     pattern p as supply_segments() places them."""
-    segments = measure.supply_segments()
+    segments = supply.supply_segments()
     time = np.arange(0.0, (len(bits) + 1) * measure.UI, step)
     current = np.full_like(time, 2e-3)
-    length = measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)
-    history = measure.padded(bits)
+    length = supply.SUPPLY_SETTLE + len(supply.TRANSITIONS)
+    history = supply.padded(bits)
     for n in range(len(bits)):
         start = n * measure.UI
         inside = (time >= start) & (time < start + measure.UI)
         for pattern in segments[n // length][1]:
-            if measure.pattern_of(history, n + 3) == pattern:
+            if supply.pattern_of(history, n + 3) == pattern:
                 current[inside] += ramp(*own[pattern], time[inside], start)
-            if measure.pattern_of(history, n + 2) == pattern:
+            if supply.pattern_of(history, n + 2) == pattern:
                 current[inside] += ramp(*following[pattern], time[inside], start)
     return time, current
 
@@ -331,34 +334,34 @@ class SupplyTest(unittest.TestCase):
 
     def test_pattern_and_history(self):
         bits = [0, 0, 1, 1, 0, 1, 0, 0]
-        self.assertEqual([measure.pattern_of(bits, n) for n in range(2, 8)],
+        self.assertEqual([supply.pattern_of(bits, n) for n in range(2, 8)],
                          [2, 1, 2, 3, 3, 1])
-        self.assertEqual([measure.history_of(bits, n) for n in range(3, 8)],
+        self.assertEqual([supply.history_of(bits, n) for n in range(3, 8)],
                          [2, 5, 6, 7, 3])
         with self.assertRaises(MeasureError):
-            measure.pattern_of(bits, 1)
+            supply.pattern_of(bits, 1)
         with self.assertRaises(MeasureError):
-            measure.history_of(bits, 2)
+            supply.history_of(bits, 2)
 
     def test_every_history_once_in_each_segment(self):
-        bits, measured = measure.supply_bits(3)
-        self.assertEqual(len(bits), 3 * (measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)))
+        bits, measured = supply.supply_bits(3)
+        self.assertEqual(len(bits), 3 * (supply.SUPPLY_SETTLE + len(supply.TRANSITIONS)))
         for segment in range(3):
-            found = sorted(measure.history_of(measure.padded(bits), n + 3)
+            found = sorted(supply.history_of(supply.padded(bits), n + 3)
                            for s, n in measured if s == segment)
             self.assertEqual(found, list(range(8)))
         # the data stays steady across every code change
-        length = measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)
+        length = supply.SUPPLY_SETTLE + len(supply.TRANSITIONS)
         for segment in range(1, 3):
             start = segment * length
-            self.assertEqual(len(set(bits[start - 1:start + measure.SUPPLY_SETTLE])), 1)
+            self.assertEqual(len(set(bits[start - 1:start + supply.SUPPLY_SETTLE])), 1)
 
     def test_history_shapes(self):
-        bits, measured = measure.supply_bits(2)
+        bits, measured = supply.supply_bits(2)
         levels = [(5.0e-3 + 0.1e-3 * h, 5.0e-3 - 0.2e-3 * h) for h in range(8)]
         time, current = history_current(bits, measured, levels)
-        shapes = measure.history_shapes(time, current, bits, measured, 0.0, 2)
-        self.assertEqual(shapes.shape, (2, 8, measure.SHAPE))
+        shapes = supply.history_shapes(time, current, bits, measured, 0.0, 2)
+        self.assertEqual(shapes.shape, (2, 8, supply.SHAPE))
         # the first and last parts see half a sample of the neighbouring bit
         expected = np.array([parts(*level) for level in levels])
         np.testing.assert_allclose(shapes[:, :, 1:-1], [expected[:, 1:-1]] * 2, rtol=0,
@@ -366,33 +369,33 @@ class SupplyTest(unittest.TestCase):
         self.assertGreater(shapes[0, 7, 1], shapes[0, 7, -2] + 1.5e-3)
 
     def test_missing_history_and_short_run_fail(self):
-        bits, measured = measure.supply_bits(1)
+        bits, measured = supply.supply_bits(1)
         time, current = history_current(bits, measured, [(1e-3, 1e-3)] * 8)
         with self.assertRaisesRegex(MeasureError, "no bit of history 101"):
-            measure.history_shapes(time, current, bits,
+            supply.history_shapes(time, current, bits,
                                    [(s, n) for s, n in measured
-                                    if measure.history_of(measure.padded(bits), n + 3) != 5],
+                                    if supply.history_of(supply.padded(bits), n + 3) != 5],
                                    0.0, 1)
         with self.assertRaisesRegex(MeasureError, "outside"):
-            measure.history_shapes(time[: len(time) // 2], current[: len(time) // 2], bits,
+            supply.history_shapes(time[: len(time) // 2], current[: len(time) // 2], bits,
                                    measured, 0.0, 1)
         current[5] = np.nan
         with self.assertRaisesRegex(MeasureError, "nan"):
-            measure.history_shapes(time, current, bits, measured, 0.0, 1)
+            supply.history_shapes(time, current, bits, measured, 0.0, 1)
 
     def unit_case(self):
-        segments = measure.supply_segments()
-        bits, measured = measure.supply_bits(len(segments))
+        segments = supply.supply_segments()
+        bits, measured = supply.supply_bits(len(segments))
         own = [(0.3e-3, 0.3e-3 + 0.2e-3 * p) for p in range(4)]
         following = [(0.9e-3 + 0.1e-3 * p, 0.5e-3) for p in range(4)]
         time, current = unit_current(bits, own, following)
-        base = segments.index((measure.UNIT_FFE, ()))
+        base = segments.index((supply.UNIT_FFE, ()))
         units = {index: patterns for index, (_, patterns) in enumerate(segments) if patterns}
         return time, current, bits, measured, base, units, own, following
 
     def test_unit_shares_split_own_and_next_bit(self):
         time, current, bits, measured, base, units, own, following = self.unit_case()
-        found_own, found_next = measure.unit_shares(time, current, bits, measured, 0.0, base,
+        found_own, found_next = supply.unit_shares(time, current, bits, measured, 0.0, base,
                                                     units)
         own_parts = np.array([parts(*share) for share in own])
         next_parts = np.array([parts(*share) for share in following])
@@ -405,32 +408,32 @@ class SupplyTest(unittest.TestCase):
         time, current, bits, measured, base, units, _, _ = self.unit_case()
         second = sorted(units)[1]
         with self.assertRaisesRegex(MeasureError, "no measured bit"):
-            measure.unit_shares(time, current, bits, [(s, n) for s, n in measured
+            supply.unit_shares(time, current, bits, [(s, n) for s, n in measured
                                                       if s != second], 0.0, base, units)
         with self.assertRaisesRegex(MeasureError, "bits against"):
-            measure.unit_shares(time, current, bits, measured[:-1], 0.0, base, units)
+            supply.unit_shares(time, current, bits, measured[:-1], 0.0, base, units)
         with self.assertRaisesRegex(MeasureError, "every pattern once"):
-            measure.unit_shares(time, current, bits, measured, 0.0, base,
+            supply.unit_shares(time, current, bits, measured, 0.0, base,
                                 {**units, second: units[sorted(units)[0]]})
         current[100] = np.inf
         with self.assertRaisesRegex(MeasureError, "nan or inf"):
-            measure.unit_shares(time, current, bits, measured, 0.0, base, units)
+            supply.unit_shares(time, current, bits, measured, 0.0, base, units)
 
     def test_supply_deck_segments(self):
-        segments = measure.supply_segments()
-        self.assertEqual(segments[:len(measure.SUPPLY_FFE)],
-                         [(code, ()) for code in measure.SUPPLY_FFE])
+        segments = supply.supply_segments()
+        self.assertEqual(segments[:len(supply.SUPPLY_FFE)],
+                         [(code, ()) for code in supply.SUPPLY_FFE])
         self.assertEqual(sorted(p for _, pair in segments for p in pair), [0, 1, 2, 3])
         paths = {"header": Path("h.spice"), "netlist": CASES / "model_balancer_cells.sp"}
-        deck = measure.deck_supply(paths, 10, 12, (0, 1, 2, 3), CASES / "model_balancer_top.sp")
+        deck = supply.deck_supply(paths, 10, 12, (0, 1, 2, 3), CASES / "model_balancer_top.sp")
         self.assertIn("bmb", deck)          # every copy, dummy loads too
         self.assertIn("Xibal gm gp gn2", deck)
         self.assertEqual(sum(line.endswith(" vbuf 0 muxbuf") for line in deck.splitlines()), 5)
         # pattern 10's bit 0 switches on in its pair's segment and off after it
         line = next(line for line in deck.splitlines() if line.startswith("Vc10_0 "))
-        length = (measure.SUPPLY_SETTLE + len(measure.TRANSITIONS)) * measure.UI
+        length = (supply.SUPPLY_SETTLE + len(supply.TRANSITIONS)) * measure.UI
         segment = next(index for index, (_, pair) in enumerate(segments) if 2 in pair)
-        on = measure.SUPPLY_START + segment * length + measure.SUPPLY_LEAD
+        on = supply.SUPPLY_START + segment * length + supply.SUPPLY_LEAD
         numbers = line[line.index("(") + 1:-1].replace("{vdd}", "1").split()
         points = np.array(numbers, dtype=float).reshape(-1, 2)
         self.assertAlmostEqual(points[1, 0], on, delta=0.1e-12)
@@ -438,15 +441,15 @@ class SupplyTest(unittest.TestCase):
                          else [0, 0, 1, 1, 0])
 
     def test_fill_codes(self):
-        codes = measure.SUPPLY_FFE
+        codes = supply.SUPPLY_FFE
         quadratic = np.array([[1 + 0.3 * k - 0.02 * k * k, 5 - k] for k in codes])
-        filled = measure.fill_codes(codes, quadratic, 9)
+        filled = supply.fill_codes(codes, quadratic, 9)
         k = np.arange(9)
         np.testing.assert_allclose(filled[:, 0], 1 + 0.3 * k - 0.02 * k * k, rtol=1e-12)
         np.testing.assert_allclose(filled[:, 1], 5 - k, rtol=1e-12)
         for bad in ((0, 4, 8, 4), (2, 4, 8), (0, 8)):
             with self.subTest(codes=bad), self.assertRaises(MeasureError):
-                measure.fill_codes(bad, np.zeros((len(bad), 2)), 9)
+                supply.fill_codes(bad, np.zeros((len(bad), 2)), 9)
 
     def test_release_reset(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -459,7 +462,7 @@ class SupplyTest(unittest.TestCase):
         self.assertEqual(len(measure.release_reset()), 4)
 
     def test_balancer_instances(self):
-        lines = measure.balancer_instances(CASES / "model_balancer_cells.sp",
+        lines = supply.balancer_instances(CASES / "model_balancer_cells.sp",
                                            CASES / "model_balancer_top.sp")
         self.assertEqual(len(lines), 3)
         self.assertFalse(any("bmb" in line for line in lines))
@@ -472,20 +475,20 @@ class SupplyTest(unittest.TestCase):
             top = write(folder, "top.sp", (CASES / "model_balancer_top.sp").read_text()
                         .replace("vddd vss ibal", "vddd vss sink"))
             with self.assertRaisesRegex(MeasureError, "no ibal instance"):
-                measure.balancer_instances(CASES / "model_balancer_cells.sp", top)
+                supply.balancer_instances(CASES / "model_balancer_cells.sp", top)
             cells = write(folder, "cells.sp", (CASES / "model_balancer_cells.sp").read_text()
                           .replace(".subckt ibal", ".subckt sink"))
             with self.assertRaisesRegex(MeasureError, "no .subckt ibal"):
-                measure.balancer_instances(cells, CASES / "model_balancer_top.sp")
+                supply.balancer_instances(cells, CASES / "model_balancer_top.sp")
 
     def test_data_wave(self):
-        wave = measure.data_wave([0, 1, 1, 0], delay=measure.UI)
+        wave = supply.data_wave([0, 1, 1, 0], delay=measure.UI)
         points = wave[4:-1].split()
         self.assertEqual(points[:2], ["0.0000e+00", "0"])
-        first = measure.SUPPLY_START + 2 * measure.UI
+        first = supply.SUPPLY_START + 2 * measure.UI
         self.assertAlmostEqual(float(points[2]), first, delta=1e-16)
         self.assertEqual(points[5], "{vdd}")
-        self.assertEqual(measure.data_wave([1, 1], invert=True), "PWL(0.0000e+00 0)")
+        self.assertEqual(supply.data_wave([1, 1], invert=True), "PWL(0.0000e+00 0)")
 
 
 class ComparatorTest(unittest.TestCase):
@@ -565,11 +568,38 @@ class OutputTest(unittest.TestCase):
     def test_garbled_supply_output_fails(self):
         script = "printf '0.0 5e-3\\n1e-12 ****\\n' > supply.txt\n"
         with self.assertRaisesRegex(MeasureError, "not numeric"):
-            self.run_fake(script, lambda runner, paths: measure.supply_run(
+            self.run_fake(script, lambda runner, paths: supply.supply_run(
                 runner, "supply", "* deck\n"))
         with self.assertRaisesRegex(MeasureError, "no output"):
-            self.run_fake("exit 0\n", lambda runner, paths: measure.supply_run(
+            self.run_fake("exit 0\n", lambda runner, paths: supply.supply_run(
                 runner, "supply", "* deck\n"))
+
+    def test_runner_holds_to_jobs(self):
+        # each fake run logs its start and end around a pause, so the log
+        # shows how many ran at once
+        script = "echo start >> ../events\nsleep 0.3\necho end >> ../events\n"
+        saved = measure.JOBS
+        try:
+            for jobs in (2, 1):
+                measure.JOBS = jobs
+                with self.subTest(jobs=jobs):
+                    self.assertEqual(self.run_fake(script, self.three_at_once), jobs)
+        finally:
+            measure.JOBS = saved
+
+    @staticmethod
+    def three_at_once(runner, paths):
+        threads = [threading.Thread(target=runner.run, args=(f"deck{k}", "* deck\n"))
+                   for k in range(3)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        running, most = 0, 0
+        for line in (runner.folder / "events").read_text().split():
+            running += 1 if line == "start" else -1
+            most = max(most, running)
+        return most
 
     def test_command_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -577,6 +607,88 @@ class OutputTest(unittest.TestCase):
             with self.assertRaises(SystemExit) as caught:
                 measure.main([str(header), str(header), str(Path(folder) / "run")])
         self.assertIn("rref_scale", str(caught.exception.code))
+
+
+class JobsTest(unittest.TestCase):
+
+    def jobs(self, environment):
+        script = "import sys; sys.path.insert(0, sys.argv[1]); import measure; print(measure.JOBS)"
+        clean = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+        result = subprocess.run([sys.executable, "-c", script, BENCH], env={**clean, **environment},
+                                capture_output=True, text=True, check=True)
+        return int(result.stdout)
+
+    def test_one_run_at_a_time_under_signoff(self):
+        self.assertEqual(self.jobs({"SIGNOFF_DIR": "/tmp/signoff_run"}), 1)
+        self.assertEqual(self.jobs({}), 2)
+        self.assertEqual(self.jobs({"SIGNOFF_DIR": ""}), 2)
+
+
+# ---------------------------------------------------------------------------
+# Supply part of the parameter file
+# ---------------------------------------------------------------------------
+
+class MergeTest(unittest.TestCase):
+
+    measured = CASES / "supply_measured.txt"
+    part = CASES / "supply_part.txt"
+
+    def test_merged_file_holds_both(self):
+        with tempfile.TemporaryDirectory() as folder:
+            merged = supply.merge(self.measured, self.part, Path(folder) / "params.txt")
+            self.assertEqual(merged.read_text(),
+                             self.measured.read_text() + self.part.read_text())
+            names = supply.entry_names(merged)
+        self.assertEqual(names, {"vddd", "ui", "z_pu"} | set(supply.NAMES))
+        self.assertEqual(len(supply.NAMES), 3 + 8 + 4)
+
+    def test_entry_names_of_measure_part(self):
+        self.assertEqual(supply.entry_names(self.measured), {"vddd", "ui", "z_pu"})
+
+    def test_supply_entries_twice_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            both = write(folder, "both.txt", self.measured.read_text() + "tank_r 0 0.5\n")
+            with self.assertRaisesRegex(MeasureError, "already holds tank_r"):
+                supply.merge(both, self.part, Path(folder) / "params.txt")
+            with self.assertRaisesRegex(MeasureError, "already holds"):
+                supply.merge(self.part, self.part, Path(folder) / "params.txt")
+
+    def test_incomplete_or_garbled_part_fails(self):
+        text = self.part.read_text()
+        cases = {
+            "no unit 11": "".join(line for line in text.splitlines(keepends=True)
+                                  if not line.startswith("ibal_unit_11 ")),
+            "no tank": "".join(line for line in text.splitlines(keepends=True)
+                               if not line.startswith("tank_c ")),
+            "short line": text.replace("drv_shape_101 1 ", "drv_shape_101 "),
+            "measure part": self.measured.read_text(),
+            "empty": "",
+        }
+        for name, case in cases.items():
+            with tempfile.TemporaryDirectory() as folder, self.subTest(case=name):
+                part = write(folder, "supply.txt", case)
+                with self.assertRaises(MeasureError):
+                    supply.merge(self.measured, part, Path(folder) / "params.txt")
+                self.assertFalse((Path(folder) / "params.txt").exists())
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "cannot read"):
+                supply.merge(self.measured, Path(folder) / "absent.txt",
+                             Path(folder) / "params.txt")
+            with self.assertRaisesRegex(MeasureError, "cannot read"):
+                supply.merge(Path(folder) / "absent.txt", self.part, Path(folder) / "params.txt")
+
+
+    def test_command_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = write(folder, "h.spice", SIGNOFF_HEADER.replace(".param cap_scale=1.2", ""))
+            with self.assertRaises(SystemExit) as caught:
+                supply.main([str(header), str(header), str(Path(folder) / "run")])
+            self.assertIn("cap_scale", str(caught.exception.code))
+            with self.assertRaises(SystemExit) as caught:
+                supply.main([str(header), str(header), str(Path(folder) / "run"), "--params"])
+            self.assertIn("usage", str(caught.exception.code))
 
 
 if __name__ == "__main__":

@@ -415,6 +415,95 @@ class Tank(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Without supply shapes
+# ---------------------------------------------------------------------------
+
+def without_supply(lines):
+    return [line for line in lines if not line.startswith(("tank_", "drv_shape_", "ibal_unit_"))]
+
+
+class SupplyShapes(unittest.TestCase):
+
+    # Noise well above the stand-in eye, so that the long run counts errors
+    # and its figures depend on every random draw.
+    RUN = {"noise_mv": 300.0, "jitter_ps": 3.0, "seed": 7, "long_bits": 4000}
+
+    def train(self, name, lines):
+        folder = FOLDER / name
+        folder.mkdir(exist_ok=True)
+        return model_run.train(folder, write_params(folder, "params.txt", lines),
+                               executable=MODEL, **self.RUN)
+
+    def test_same_figures_with_and_without(self):
+        # a history-dependent current, so that the bounce is not zero
+        drv = [[4e-3, 4.5e-3, 3e-3, 3.2e-3, 6e-3, 6.5e-3, 5e-3, 5.1e-3]] * 9
+        shaped = self.train("shaped", params_lines()[:-len(tank_lines())] + tank_lines(drv=drv))
+        bare = self.train("bare", without_supply(params_lines()))
+        self.assertEqual((shaped["supply_shapes"], bare["supply_shapes"]), (1, 0))
+        self.assertGreater(shaped["vdd_pp_mv"], 1.0)
+        self.assertNotIn("vdd_pp_mv", bare)
+        self.assertNotIn("vdd_pp_off_mv", bare)
+        self.assertGreater(bare["errors"], 0)
+        common = sorted(set(bare) - {"supply_shapes"})
+        self.assertEqual(set(shaped) - set(bare), {"vdd_pp_mv", "vdd_pp_off_mv"})
+        self.assertEqual({name: shaped[name] for name in common},
+                         {name: bare[name] for name in common})
+
+    def test_tank_without_shapes_holds_vddd(self):
+        rows = [(1, 1, 8, 0, 0, 0, 0)] * 3 + [(0, bit, 8, 7, 7, 7, 7) for bit in (0, 1, 1, 0, 1)]
+        vddd, load = run_tank("bare_tank", without_supply(params_lines()), rows)
+        np.testing.assert_array_equal(vddd[3:], np.full((5, PHASES), 0.7))
+        np.testing.assert_array_equal(load[3:], np.zeros((5, PHASES)))
+
+    def test_bounce_mode_needs_shapes(self):
+        folder = FOLDER / "bare_bounce"
+        folder.mkdir(exist_ok=True)
+        params = write_params(folder, "params.txt", without_supply(params_lines()))
+        with self.assertRaises(model_run.ModelError) as caught:
+            model_run.bounce(folder, params, [(8, 0, 0, 0, 0)], executable=MODEL)
+        self.assertIn("needs the supply shapes", str(caught.exception))
+
+    def test_part_of_the_shapes_fails(self):
+        folder = FOLDER / "part_shapes"
+        folder.mkdir(exist_ok=True)
+        for missing in ("ibal_unit_11 ", "tank_c ", "drv_shape_010 "):
+            with self.subTest(missing=missing):
+                lines = [line for line in params_lines() if not line.startswith(missing)]
+                params = write_params(folder, "params.txt", lines)
+                with self.assertRaises(model_run.ModelError) as caught:
+                    model_run.bounce(folder, params, [(8, 0, 0, 0, 0)], executable=MODEL)
+                self.assertIn(f"no {missing}", str(caught.exception))
+                with self.assertRaises(model_run.ModelError):
+                    model_run.train(folder, params, executable=MODEL, long_bits=100)
+
+    def test_train_figures_follow_supply_shapes(self):
+        text = "".join(f"{name} = 1\n" for name in model_run.TRAIN_FIGURES)
+        bare = text.replace("supply_shapes = 1", "supply_shapes = 0")
+        supplied = "vdd_pp_mv = 12.5\nvdd_pp_off_mv = 20.25\n"
+        figures = model_run.train_figures(text + supplied)
+        self.assertEqual((figures["vdd_pp_mv"], figures["vdd_pp_off_mv"]), (12.5, 20.25))
+        self.assertNotIn("vdd_pp_mv", model_run.train_figures(bare))
+        for name, case in (("shapes without bounce", text),
+                           ("bounce without shapes", bare + supplied),
+                           ("one bounce figure", text + "vdd_pp_mv = 12.5\n"),
+                           ("flag of 2", text.replace("supply_shapes = 1", "supply_shapes = 2")
+                            + supplied)):
+            with self.subTest(case=name), self.assertRaises(model_run.ModelError):
+                model_run.train_figures(case)
+
+    def test_choose_ibal_refuses_params_without_shapes(self):
+        folder = FOLDER / "choose_bare"
+        folder.mkdir(exist_ok=True)
+        bare = write_params(folder, "bare.txt", without_supply(params_lines()))
+        full = write_params(folder, "full.txt", params_lines())
+        self.assertEqual(choose_ibal.given(full), full.resolve())
+        with self.assertRaisesRegex(choose_ibal.TableError, "supply shapes"):
+            choose_ibal.given(bare)
+        with self.assertRaises(choose_ibal.TableError):
+            choose_ibal.given(folder / "absent.txt")
+
+
+# ---------------------------------------------------------------------------
 # ibal table
 # ---------------------------------------------------------------------------
 

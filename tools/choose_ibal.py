@@ -4,9 +4,10 @@
 # ---------------------------------------------------------------------------
 """usage: choose_ibal.py [--params CORNER=FILE ...] [--folder FOLDER] [--table FILE]
 
-Measures the blocks at each of the five corners with bench/measure.py (or
-takes the parameter files given), runs the model's vddd bounce over every
-table candidate and writes the table that serves every corner."""
+Measures the blocks at each of the five corners with bench/measure.py and
+their supply currents with bench/supply.py (or takes the parameter files
+given, which must hold the supply shapes), runs the model's vddd bounce over
+every table candidate and writes the table that serves every corner."""
 import argparse
 import itertools
 import shlex
@@ -21,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model_run  # noqa: E402
+import supply     # noqa: E402
 
 FFE_CODES = 9
 PATTERNS  = ("00", "01", "10", "11")
@@ -158,16 +160,38 @@ def bounce_table(folder, params, executable):
 
 
 def measure(corner, folder):
-    """Parameters at one corner from bench/measure.py in its own folder."""
-    place = folder / "measure" / corner
-    command = [sys.executable, str(ROOT / "bench" / "measure.py"), "--corner", corner, str(place)]
-    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-    place.mkdir(parents=True, exist_ok=True)
-    (place / "measure.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise TableError(f"measure.py at {corner} failed, see {place}/measure.log")
-    return place / "params.txt"
+    """Parameters at one corner from bench/measure.py and bench/supply.py,
+    each in its own folder, written together as one file."""
+    places = {}
+    for script in ("measure", "supply"):
+        place = places[script] = folder / script / corner
+        command = [sys.executable, str(ROOT / "bench" / f"{script}.py"), "--corner", corner,
+                   str(place)]
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        place.mkdir(parents=True, exist_ok=True)
+        (place / f"{script}.log").write_text(result.stdout)
+        if result.returncode != 0:
+            raise TableError(f"{script}.py at {corner} failed, see {place}/{script}.log")
+    try:
+        return supply.merge(places["measure"] / "params.txt", places["supply"] / "supply.txt",
+                            folder / f"params_{corner}.txt")
+    except supply.MeasureError as error:
+        raise TableError(str(error)) from None
+
+
+def given(path):
+    """A parameter file named on the command line; it must hold the supply shapes."""
+    path = Path(path).resolve()
+    try:
+        names = supply.entry_names(path)
+    except supply.MeasureError as error:
+        raise TableError(str(error)) from None
+    missing = [name for name in supply.NAMES if name not in names]
+    if missing:
+        raise TableError(f"{path} lacks the supply shapes that bench/supply.py writes "
+                         f"({len(missing)} of {len(supply.NAMES)} names missing)")
+    return path
 
 
 def origin(params):
@@ -188,12 +212,12 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     names = corners()
-    given = dict(item.split("=", 1) for item in args.params)
-    unknown = sorted(set(given) - set(names))
+    files = dict(item.split("=", 1) for item in args.params)
+    unknown = sorted(set(files) - set(names))
     try:
         if unknown:
             raise TableError(f"no corner named {', '.join(unknown)}")
-        params = {name: Path(given[name]).resolve() if name in given else measure(name, folder)
+        params = {name: given(files[name]) if name in files else measure(name, folder)
                   for name in names}
         executable = model_run.build(folder / "model")
         pp = np.array([bounce_table(folder / "model", params[name], executable)
