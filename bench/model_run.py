@@ -23,7 +23,9 @@ RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
 BUILD_TIMEOUT = 1800        # s, a guard
 RUN_TIMEOUT = 1800          # s, a guard
-JOBS = 2
+# Compile jobs of a Verilator build: one under the sign-off (SIGNOFF_DIR set),
+# which counts one core a bench, and two standalone.
+JOBS = 1 if os.environ.get("SIGNOFF_DIR") else 2
 
 TRAIN_FIGURES = ("eye_height_mv", "eye_width_ui", "eye_phase_ui", "cursor_ui", "bits", "errors",
                  "ffe_code", "pcode", "ncode", "cal_done", "cal_fail", "noise_mv_rms",

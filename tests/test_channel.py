@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import subprocess
+import tempfile
 import unittest
 import warnings
 
@@ -10,7 +11,8 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "bench", "channel.sp")
-RUN = os.path.join(ROOT, "build", "run", "channel", "test")
+# Each run of the tests simulates in a fresh temporary folder, left behind for its logs.
+RUN = tempfile.mkdtemp(prefix="gert_test_channel_")
 
 # ---------------------------------------------------------------------------
 # Targets and tolerances

@@ -17,7 +17,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-RUN = ROOT / "build" / "run" / "rtl"
+# Each run of the tests builds in a fresh temporary folder, left behind for its logs.
+RUN = Path(tempfile.mkdtemp(prefix="gert_test_rtl_"))
 sys.path.insert(0, str(ROOT / "bench"))
 import logic_reset  # noqa: E402
 import prbs         # noqa: E402
