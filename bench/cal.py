@@ -35,6 +35,7 @@ SEEDS          = (1101, 1213, 1327, 1439, 1543, 1657, 1769, 1871,
                   1987, 2099, 2203, 2311, 2423, 2539, 2647, 2753)
 CELLS          = ("replica", "sa_comp", "tapsel", "predrv", "sst_leg", "pad")
 RTL            = ("rtl/gert_pkg.sv", "rtl/zcal.sv", "rtl/seq.sv", "bench/cal_top.sv")
+DECIDE_RTL     = RTL + ("bench/cal_decide.sv",)
 PACKAGE        = ROOT / "rtl" / "gert_pkg.sv"
 
 LOAD           = 100.0               # ohm, differential
@@ -56,9 +57,19 @@ SETTLE_BAND    = 0.1e-3              # V, replica node against its value at the 
 SETTLE_GUARD   = 20e-12              # value taken this long before the comparator clock
 DRIFT_WINDOW   = 1e-9                # last stretch before a decision
 
-RELEASE_CODES  = (3, 3, 3, 3)        # every release switch on, no load node floats in DC
-JOBS           = measure.JOBS
+TRIP_ESTIMATE  = 5e-3                # V either side of zero input, preamp DC sweep
+TRIP_DC_STEP   = 0.1e-3
+TRIP_SPAN      = 1.2e-3              # V either side of the preamp's balance
+TRIP_STEPS     = 7                   # 2.4 mV / 2^7 = 18.8 uV
+WIDE_SPAN      = 10e-3               # V either side of zero input, when TRIP_SPAN missed
+WIDE_STEPS     = 10                  # 20 mV / 2^10 = 19.5 uV
+TRIP_START     = 20e-12              # comparator clock rise
+TRIP_STOP      = 0.5e-9              # q and qb read here
+TRIP_STEP      = 10e-12
+LEVEL_AGREE    = 10e-6               # V, trip deck's operating point against the sweep
+GUARD          = 0.02e-3             # V, about one trip bracket
 
+RELEASE_CODES  = (3, 3, 3, 3)        # every release switch on, no load node floats in DC
 REVERSAL_LIMIT = 25e-12              # s, a logic input may land this far behind
 WAVE_COLUMNS   = 21                  # time and the 20 vectors of search.txt
 
@@ -82,6 +93,15 @@ def package_constant(name, text=None):
     found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
     if not found:
         raise MeasureError(f"gert_pkg.sv: no int localparam {name}")
+    return int(found.group(1))
+
+
+def package_code(name, text=None):
+    """A 7-bit code localparam of gert_pkg.sv, such as DEFAULT_NCODE."""
+    text = PACKAGE.read_text() if text is None else text
+    found = re.search(rf"localparam\s+logic\s*\[6:0\]\s+{name}\s*=\s*7'd(\d+)\s*;", text)
+    if not found:
+        raise MeasureError(f"gert_pkg.sv: no 7-bit localparam {name}")
     return int(found.group(1))
 
 
@@ -115,11 +135,15 @@ Np1 y a vdd vdd pmos_rvt l=21n nfin=2
 # The replica and comparator come first in both decks, in the same order,
 # so that a seed gives them the same threshold offsets in both runs and the
 # driver draws its own.
-CORE = ["Rref rref 0 {600*rref_scale}",
-        "Xrep pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
-        "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-        "+ sel selb rref cmp_in cmp_ref vdd 0 replica",
-        "Xcmp cmp_in cmp_ref cmp_clk q qb vdd 0 sa_comp"]
+def core(replica_node="cmp_in"):
+    return ["Rref rref 0 {600*rref_scale}",
+            "Xrep pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
+            "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
+            f"+ sel selb rref {replica_node} cmp_ref vdd 0 replica",
+            "Xcmp cmp_in cmp_ref cmp_clk q qb vdd 0 sa_comp"]
+
+
+CORE = core()
 
 # In the driver deck the same two instances only take their draws: every
 # port on ground leaves them off. Live, they tripled its operating point time.
@@ -131,6 +155,23 @@ def head(title, paths, seed):
     # ngspice keeps the first seed option it reads, and the header carries one.
     return [title, mismatch.seed_line(seed).strip(), f".include {paths['header']}",
             f".include {paths['netlist']}", BUFFER]
+
+
+def blocks():
+    """Logic outputs a_* into the replica and comparator, with the closed
+    loop's buffers and loads in its order, so their draws match too."""
+    lines = ["* logic outputs into the blocks",
+             f"Rcc a_cmp_clk cc_in {CLOCK_SOURCE:g}",
+             "Xccbuf cc_in cmp_clk vdd 0 cal_buf",
+             f"Rsel a_sel sel {CODE_SOURCE:g}",
+             "Xselb sel selb vdd 0 cal_inv"]
+    for bit in range(7):
+        lines += [f"Rpb{bit} a_pcodeb{bit} pcodeb{bit} {CODE_SOURCE:g}",
+                  f"Rnc{bit} a_ncode{bit} ncode{bit} {CODE_SOURCE:g}"]
+    return lines + ["",
+                    "* comparator outputs into flop-sized loads",
+                    "Xlq q q_load vdd 0 cal_inv",
+                    "Xlqb qb qb_load vdd 0 cal_inv"]
 
 
 def deck_search(paths, seed, vdd, stop, gear=False):
@@ -160,22 +201,11 @@ def deck_search(paths, seed, vdd, stop, gear=False):
               f"delay={LOGIC_DELAY:.4e}",
               f".model cal_dac dac_bridge out_low=0 out_high={vdd:.6g} "
               f"t_rise={CODE_EDGE:.4e} t_fall={CODE_EDGE:.4e}",
-              "",
-              "* logic outputs into the blocks",
-              f"Rcc a_cmp_clk cc_in {CLOCK_SOURCE:g}",
-              "Xccbuf cc_in cmp_clk vdd 0 cal_buf",
-              f"Rsel a_sel sel {CODE_SOURCE:g}",
-              "Xselb sel selb vdd 0 cal_inv"]
-    for bit in range(7):
-        lines += [f"Rpb{bit} a_pcodeb{bit} pcodeb{bit} {CODE_SOURCE:g}",
-                  f"Rnc{bit} a_ncode{bit} ncode{bit} {CODE_SOURCE:g}"]
+              ""]
+    lines += blocks()
     codes = " ".join(f"v(a_pcodeb{bit})" for bit in range(7))
     codes += " " + " ".join(f"v(a_ncode{bit})" for bit in range(7))
     lines += ["",
-              "* comparator outputs into flop-sized loads",
-              "Xlq q q_load vdd 0 cal_inv",
-              "Xlqb qb qb_load vdd 0 cal_inv",
-              "",
               "* The SR latch's operating point is its metastable midpoint, right at the",
               "* bridge threshold, and the run stalled leaving it. It starts set instead.",
               f".ic v(q)=0 v(qb)={vdd:.6g}",
@@ -247,6 +277,92 @@ def deck_driver(paths, seed, pcode, ncode, state, klu=True):
               "set wr_singlescale",
               f"dc iprobe {-step:.3e} {step:.3e} {step:.3e}",
               f"wrdata dc_{state}.txt v(vddd) v(padp) v(padn)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_levels(paths, seed, side, pcode=None, reverse=False, klu=False):
+    """DC sweep of the replica node and reference over one side's code, with
+    the closed loop's blocks and draws. The PU side holds ncode at its reset
+    value, and the PD side holds pcode at the PU result."""
+    lines = head(f"cal levels seed {seed} {side}", paths, seed) + CORE
+    lines += ["Vvdd vdd 0 {vdd}",
+              "Vcc a_cmp_clk 0 0",
+              "Vcode code 0 0.5"]
+    if side == "pu":
+        lines += ["Vsel a_sel 0 0"]
+        lines += measure.code_decoder("a_pcodeb", "code", True)
+        lines += measure.fixed_code("a_ncode", package_code("DEFAULT_NCODE"), False)
+    else:
+        lines += ["Vsel a_sel 0 {vdd}"]
+        lines += measure.fixed_code("a_pcodeb", pcode, True)
+        lines += measure.code_decoder("a_ncode", "code", False)
+    lines += [""] + blocks()
+    lines += ["",
+              ".nodeset v(q)=0 v(qb)={vdd}",
+              ".option reltol=1e-4 vntol=1e-7" + (" klu" if klu else ""),
+              ".control",
+              "set wr_singlescale",
+              "dc vcode 127.5 0.5 -1" if reverse else "dc vcode 0.5 127.5 1",
+              "wrdata levels.txt v(cmp_in) v(cmp_ref)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck_trip(paths, seed, side, pcode, ncode, wide=False):
+    """Bisection on a source between the replica node and the comparator
+    input at fixed codes, one comparator decision a transient. Each step
+    starts from the operating point with q low, as comp's search does.
+    The bisection is centred where the second preamp balances in DC, or
+    with wide set on zero comparator input."""
+    span, steps = (WIDE_SPAN, WIDE_STEPS) if wide else (TRIP_SPAN, TRIP_STEPS)
+    lines = head(f"cal trip seed {seed} {side}", paths, seed) + core("rep_in")
+    lines += ["Vvdd vdd 0 {vdd}",
+              "Vtrip cmp_in rep_in 0",
+              "Vcc a_cmp_clk 0 " + measure.pwl([(0, 0), (TRIP_START, 0),
+                                                 (TRIP_START + CODE_EDGE, "{vdd}"),
+                                                 (TRIP_STOP, "{vdd}")]),
+              f"Vsel a_sel 0 {'{vdd}' if side == 'pd' else 0}"]
+    lines += measure.fixed_code("a_pcodeb", pcode, True)
+    lines += measure.fixed_code("a_ncode", ncode, False)
+    lines += [""] + blocks()
+    lines += ["",
+              ".ic v(q)=0 v(qb)={vdd}",
+              ".option chgtol=1e-18",
+              ".control",
+              "op",
+              "let centre = v(cmp_ref) - v(rep_in)",
+              "echo centre $&centre"]
+    if wide:
+        lines += ["let middle = centre"]
+    else:
+        lines += [f"let first = centre - {TRIP_ESTIMATE:g}",
+                  f"let last = centre + {TRIP_ESTIMATE:g}",
+                  'set first = "$&first"',
+                  'set last = "$&last"',
+                  f"dc vtrip $first $last {TRIP_DC_STEP:g}",
+                  "meas dc balance when v(xcmp.s2p)=v(xcmp.s2n)",
+                  "let middle = balance"]
+    lines += [f"let low = middle - {span:g}",
+              f"let high = middle + {span:g}",
+              'set lo = "$&low"',
+              'set hi = "$&high"',
+              "destroy all",
+              f"repeat {steps}",
+              "  let mid = ($lo + $hi)/2",
+              "  alter vtrip dc = $&mid",
+              f"  tran {TRIP_STEP:g} {TRIP_STOP:g}",
+              "  let last = length(v(q)) - 1",
+              "  let qend = v(q)[last]",
+              "  let qbend = v(qb)[last]",
+              "  echo decision $&mid $&qend $&qbend",
+              "  if qend > qbend",
+              '    set hi = "$&mid"',
+              "  else",
+              '    set lo = "$&mid"',
+              "  end",
+              "  destroy all",
+              "end",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -438,10 +554,10 @@ def check_run(place, name, cosim=False):
     return reversals
 
 
-def build_logic(folder):
-    """cal_top and the RTL it holds, compiled for ivlng."""
-    target = Path(folder) / "cal_top.vvp"
-    command = ["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / path) for path in RTL]
+def build_logic(folder, sources=RTL, name="cal_top.vvp"):
+    """cal_top and the RTL it holds, compiled for ivlng, or with cal_decide."""
+    target = Path(folder) / name
+    command = ["iverilog", "-g2012", "-o", str(target)] + [str(ROOT / path) for path in sources]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
         raise MeasureError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
@@ -488,15 +604,244 @@ def run_driver(runner, paths, seed, pcode, ncode, state):
     raise AssertionError("unreachable")
 
 
-def run_seed(runner, paths, vdd, seed, logic):
-    search = run_search(runner, paths, vdd, seed, logic)
+LEVEL_TRIES = (("", False, False), ("_reverse", True, False), ("_klu", False, True))
+
+
+def run_levels(runner, paths, vdd, seed, side, pcode=None):
+    """Replica node less reference at every code of one side, in volts.
+
+    The sweep lost the comparator's operating point at one code for a few
+    seeds (gmin stepping failed, ngspice exit 1), so it runs again from the
+    top code down and then with KLU. Those agreed with a forward run at
+    gmin=1e-15 to 0.03 uV."""
+    for suffix, reverse, klu in LEVEL_TRIES:
+        name = f"levels_{seed}_{side}{suffix}"
+        try:
+            place = runner.run(name, deck_levels(paths, seed, side, pcode, reverse, klu))
+            check_run(place, name)
+            table = measure.read_table(place / "levels.txt", 3, CODES)
+            break
+        except MeasureError:
+            if klu:
+                raise
+    table = table[np.argsort(table[:, 0])]
+    if not np.allclose(table[:, 0], np.arange(CODES) + 0.5):
+        raise MeasureError(f"{name}: the sweep does not cover codes 0 to {CODES - 1}")
+    measure.check_rails(table[:, 1:], 0.0, vdd, name)
+    return table[:, 1] - table[:, 2]
+
+
+def run_trip(runner, paths, vdd, seed, side, pcode, ncode):
+    """Offset to add to the replica node for a zero-margin decision at these
+    codes: the centre of the bisection less the trip source at the flip.
+    A narrow bisection that never flips, or whose preamp never balanced
+    in the DC sweep, is run again wide."""
+    for wide in (False, True):
+        name = f"trip_{seed}_{side}" + ("_wide" if wide else "")
+        try:
+            place = runner.run(name, deck_trip(paths, seed, side, pcode, ncode, wide))
+            check_run(place, name)
+            text = (place / f"{name}.log").read_text(errors="replace")
+            if wide or not trip_pinned(text, vdd, name):
+                return read_trip(text, vdd, name, wide)
+        except MeasureError:
+            if wide:
+                raise
+    raise AssertionError("unreachable")
+
+
+def trip_decisions(text, vdd, name="trip"):
+    """centre and the source values read high and low in a trip log."""
+    centres = re.findall(r"^centre\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(centres) != 1:
+        raise MeasureError(f"{name}: {len(centres)} centre lines, expected 1")
+    high, low = [], []
+    for line in [centres[0]] + re.findall(r"^decision\s+(.*)$", text, re.MULTILINE):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise MeasureError(f"{name}: garbled line {line.strip()[:60]!r}") from None
+        if len(values) == 1:
+            centre = values[0]
+            continue
+        if len(values) != 3:
+            raise MeasureError(f"{name}: decision line {line.strip()[:60]!r}")
+        value, q, qb = values
+        if q > 0.75 * vdd and qb < 0.25 * vdd:
+            high.append(value)
+        elif q < 0.25 * vdd and qb > 0.75 * vdd:
+            low.append(value)
+        else:
+            raise MeasureError(f"{name}: undecided at {value * 1e3:.4f} mV, q {q:.3g} V, "
+                               f"qb {qb:.3g} V")
+    return centre, high, low
+
+
+def trip_pinned(text, vdd, name="trip"):
+    """A bisection whose decisions all went one way left its span."""
+    _, high, low = trip_decisions(text, vdd, name)
+    return bool(high or low) and not (high and low)
+
+
+def read_trip(text, vdd, name="trip", wide=False):
+    """centre and trip point of a trip log. Every source value read high must
+    lie above every one read low, and the bracket must be one bisection step."""
+    span, steps = (WIDE_SPAN, WIDE_STEPS) if wide else (TRIP_SPAN, TRIP_STEPS)
+    centre, high, low = trip_decisions(text, vdd, name)
+    if len(high) + len(low) != steps:
+        raise MeasureError(f"{name}: {len(high) + len(low)} decisions, expected {steps}")
+    if not high or not low:
+        raise MeasureError(f"{name}: q never {'high' if not high else 'low'} within "
+                           f"{span * 1e3:g} mV")
+    if max(low) >= min(high):
+        raise MeasureError(f"{name}: low at {max(low) * 1e3:.4f} mV above high at "
+                           f"{min(high) * 1e3:.4f} mV")
+    if min(high) - max(low) > 1.01 * 2 * span / 2 ** steps:
+        raise MeasureError(f"{name}: trip bracket {(min(high) - max(low)) * 1e6:.1f} uV wide")
+    return centre, 0.5 * (max(low) + min(high))
+
+
+def balance_code(diff):
+    """Code whose replica node lies closest to the reference."""
+    return int(np.argmin(np.abs(np.asarray(diff))))
+
+
+def write_margins(path, pu, pd):
+    """Margins of both sides in whole uV, PU first, one a line."""
+    values = list(np.asarray(pu, dtype=float)) + list(np.asarray(pd, dtype=float))
+    if len(values) != 2 * CODES or not np.all(np.isfinite(values)):
+        raise MeasureError(f"margins: {len(values)} values or some not finite")
+    Path(path).write_text("".join(f"{round(value * 1e6):d}\n" for value in values))
+
+
+def read_decide(text, name="decide"):
+    """Decisions (sel, pcode, ncode, margin in V, q) and the result of a
+    cal_decide run."""
+    decisions, results = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "decision" and len(fields) == 6:
+            try:
+                sel, pcode, ncode, margin, q = (int(field) for field in fields[1:])
+            except ValueError:
+                raise MeasureError(f"{name}: garbled line {line.strip()[:60]!r}") from None
+            if q != int(margin > 0):
+                raise MeasureError(f"{name}: q {q} against margin {margin} uV")
+            decisions.append((sel, pcode, ncode, margin * 1e-6, q))
+        elif fields[0] == "result" and len(fields) == 4:
+            try:
+                results.append(tuple(int(field) for field in fields[1:]))
+            except ValueError:
+                raise MeasureError(f"{name}: garbled line {line.strip()[:60]!r}") from None
+        elif "error" in line.lower() or "warning" in line.lower():
+            raise MeasureError(f"{name}: {line.strip()[:100]}")
+    if len(results) != 1:
+        raise MeasureError(f"{name}: {len(results)} result lines, expected 1")
+    if not decisions:
+        raise MeasureError(f"{name}: no decision")
+    pcode, ncode, fail = results[0]
+    return {"decisions": decisions, "pcode": pcode, "ncode": ncode, "cal_fail": fail}
+
+
+def run_decide(runner, logic, name, pu, pd):
+    """cal_top in Icarus, deciding on the margins of both sides. It takes one
+    of the runner's slots and its CPU counts with the runs'."""
+    place = runner.folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    write_margins(place / "margins.txt", pu, pd)
+    with runner.slots:
+        with open(place / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["vvp", "-n", str(logic), "+margins=margins.txt"],
+                                       cwd=place, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    runner.cpu[name] = usage.ru_utime + usage.ru_stime
+    code = process.returncode
+    if code != 0:
+        raise MeasureError(f"{name}: vvp exited {code}, see {place}/{name}.log")
+    return read_decide((place / f"{name}.log").read_text(errors="replace"), name)
+
+
+def run_table(runner, paths, vdd, seed, logic):
+    """The per-seed form: each side's levels and the comparator's trip on
+    transistors with the seed's draws, and zcal deciding on them. The PD
+    levels need the PU result, so the logic runs once on the PU side alone
+    and then on both."""
+    diff_pu = run_levels(runner, paths, vdd, seed, "pu")
+    start = balance_code(diff_pu)
+    centre, trip = run_trip(runner, paths, vdd, seed, "pu", start,
+                            package_code("DEFAULT_NCODE"))
+    check_centre(centre, diff_pu[start], f"seed {seed} pu")
+    margin_pu = diff_pu + centre - trip
+    first = run_decide(runner, logic, f"decide_{seed}_pu", margin_pu,
+                       np.ones(CODES))
+    on_pd = [decision for decision in first["decisions"] if decision[0] == 1]
+    if not on_pd:
+        return dict(first, seed=seed, margin=least_margin(first["decisions"]))
+    pcode = on_pd[0][1]
+
+    diff_pd = run_levels(runner, paths, vdd, seed, "pd", pcode)
+    start = balance_code(diff_pd)
+    centre, trip = run_trip(runner, paths, vdd, seed, "pd", pcode, start)
+    check_centre(centre, diff_pd[start], f"seed {seed} pd")
+    margin_pd = diff_pd + centre - trip
+    both = run_decide(runner, logic, f"decide_{seed}", margin_pu, margin_pd)
+    if [d for d in both["decisions"] if d[0] == 0] != [d for d in first["decisions"] if d[0] == 0]:
+        raise MeasureError(f"seed {seed}: the PU decisions changed between the two logic runs")
+    return dict(both, seed=seed, margin=least_margin(both["decisions"]))
+
+
+def check_centre(centre, diff, name):
+    """The trip deck's operating point must be the sweep's at the same code."""
+    if abs(centre + diff) > LEVEL_AGREE:
+        raise MeasureError(f"{name}: trip deck at {-centre * 1e3:.4f} mV, sweep at "
+                           f"{diff * 1e3:.4f} mV")
+
+
+def least_margin(decisions):
+    """Smallest distance of any decision from the comparator's trip, in volts."""
+    if not decisions:
+        raise MeasureError("no decision")
+    return min(abs(decision[3]) for decision in decisions)
+
+
+def loop_seeds(tables, guard=GUARD):
+    """Seeds that run the closed loop: every seed with a decision within guard
+    of the trip, and the seed of least margin among the rest, whose codes the
+    closed loop must then repeat."""
+    if not tables:
+        raise MeasureError("no per-seed result")
+    close = {seed for seed, table in tables.items() if table["margin"] < guard}
+    clear = [seed for seed in tables if seed not in close]
+    if clear:
+        close.add(min(clear, key=lambda seed: (tables[seed]["margin"], seed)))
+    return close
+
+
+def run_seed(runner, paths, vdd, seed, logic, table, loop, guard=GUARD):
+    """Codes of the per-seed form, or of the closed loop for a seed in
+    loop_seeds, and the driver's impedance at them."""
+    result = {"seed": seed, "cal_fail": table["cal_fail"], "pcode": table["pcode"],
+              "ncode": table["ncode"], "margin": table["margin"], "loop": int(loop),
+              "form": (table["pcode"], table["ncode"])}
+    if loop:
+        search = run_search(runner, paths, vdd, seed, logic)
+        found = (search["pcode"], search["ncode"], search["cal_fail"])
+        expected = (table["pcode"], table["ncode"], table["cal_fail"])
+        if table["margin"] >= guard and found != expected:
+            raise MeasureError(f"seed {seed}: closed loop found pcode {found[0]} ncode "
+                               f"{found[1]} fail {found[2]}, the per-seed form pcode "
+                               f"{expected[0]} ncode {expected[1]} fail {expected[2]}")
+        result.update({"cal_fail": search["cal_fail"], "pcode": search["pcode"],
+                       "ncode": search["ncode"], "settle": settle_time(search["wave"], vdd),
+                       "drift": settle_drift(search["wave"]), "reversals": search["reversals"],
+                       "gear": search["gear"]})
     values = {}
     for state in ("high", "low"):
-        values.update(run_driver(runner, paths, seed, search["pcode"], search["ncode"], state))
-    return {"seed": seed, "cal_fail": search["cal_fail"], "pcode": search["pcode"],
-            "ncode": search["ncode"], "z": values, "settle": settle_time(search["wave"], vdd),
-            "drift": settle_drift(search["wave"]), "reversals": search["reversals"],
-            "gear": search["gear"]}
+        values.update(run_driver(runner, paths, seed, result["pcode"], result["ncode"], state))
+    return dict(result, z=values)
 
 
 # ---------------------------------------------------------------------------
@@ -525,19 +870,29 @@ def report(results, seeds, sweep):
             every.append(z)
         lines += [f"cal_fail = {result['cal_fail']}  seed {seed}",
                   f"pcode = {result['pcode']}  seed {seed}",
-                  f"ncode = {result['ncode']}  seed {seed}"]
+                  f"ncode = {result['ncode']}  seed {seed}",
+                  f"margin_mv = {result['margin'] * 1e3:.4f}  seed {seed}",
+                  f"closed_loop = {result['loop']}  seed {seed}"]
+        if result["loop"]:
+            lines += [f"form_pcode = {result['form'][0]}  seed {seed}",
+                      f"form_ncode = {result['form'][1]}  seed {seed}"]
     passed = [result for result in results if not result["cal_fail"]]
+    looped = [result for result in results if result["loop"]]
+    if not looped:
+        raise MeasureError("no seed ran the closed loop")
     codes = [sweep["rep_pcode"], sweep["rep_ncode"]]
     codes += [code for result in passed for code in (result["pcode"], result["ncode"])]
     lines += [f"samples = {len(seeds)}",
               f"z_min_ohm = {min(every):.3f}",
               f"z_max_ohm = {max(every):.3f}",
               f"cal_fail_count = {sum(result['cal_fail'] for result in results)}",
-              f"settle_ns = {max(result['settle'] for result in results) * 1e9:.3f}",
-              f"settle_drift_mv = {max(result['drift'] for result in results) * 1e3:.4f}",
-              f"cosim_reversals = {sum(result['reversals'][0] for result in results)}",
-              f"gear_reruns = {sum(result['gear'] for result in results)}",
-              f"cosim_reversal_ps = {max(result['reversals'][1] for result in results) * 1e12:.2f}",
+              f"margin_min_mv = {min(result['margin'] for result in results) * 1e3:.4f}",
+              f"closed_loops = {len(looped)}",
+              f"settle_ns = {max(result['settle'] for result in looped) * 1e9:.3f}",
+              f"settle_drift_mv = {max(result['drift'] for result in looped) * 1e3:.4f}",
+              f"cosim_reversals = {sum(result['reversals'][0] for result in looped)}",
+              f"gear_reruns = {sum(result['gear'] for result in looped)}",
+              f"cosim_reversal_ps = {max(result['reversals'][1] for result in looped) * 1e12:.2f}",
               f"rep_pcode = {sweep['rep_pcode']}",
               f"rep_ncode = {sweep['rep_ncode']}",
               f"rep_monotonic = {sweep['monotonic']}",
@@ -575,11 +930,20 @@ def bench(header, netlist, folder, seeds=SEEDS):
     plain = {"header": Path(header).resolve(), "netlist": netlist}
     paths = {"header": plain["header"], "netlist": varied}
     logic = build_logic(folder)
+    decide = build_logic(folder, DECIDE_RTL, "cal_decide.vvp")
     runner = measure.Runner(folder)
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=measure.JOBS) as pool:
         sweep = pool.submit(run_sweep, runner, plain, vdd)
-        jobs = [pool.submit(run_seed, runner, paths, vdd, seed, logic) for seed in seeds]
+        tables = {seed: pool.submit(run_table, runner, paths, vdd, seed, decide)
+                  for seed in seeds}
+        tables = {seed: job.result() for seed, job in tables.items()}
+        looped = loop_seeds(tables)
+
+        # closed loops first, they are the longest runs
+        order = sorted(seeds, key=lambda seed: seed not in looped)
+        jobs = [pool.submit(run_seed, runner, paths, vdd, seed, logic, tables[seed],
+                            seed in looped) for seed in order]
         results = [job.result() for job in jobs]
         sweep = sweep.result()
 

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -302,10 +303,13 @@ class LogTest(unittest.TestCase):
 # Figures
 # ---------------------------------------------------------------------------
 
-def result(seed, values, fail=0, pcode=34, ncode=39):
+def result(seed, values, fail=0, pcode=34, ncode=39, margin=1e-4, loop=1):
     z = {side: (value, value + 2.0) for side, value in zip(cal.SIDES, values)}
-    return {"seed": seed, "cal_fail": fail, "pcode": pcode, "ncode": ncode, "z": z,
-            "settle": 1e-9, "drift": 1e-5, "reversals": (2, 5e-12), "gear": False}
+    found = {"seed": seed, "cal_fail": fail, "pcode": pcode, "ncode": ncode, "z": z,
+             "margin": margin, "loop": loop, "form": (pcode, ncode)}
+    if loop:
+        found.update({"settle": 1e-9, "drift": 1e-5, "reversals": (2, 5e-12), "gear": False})
+    return found
 
 
 SWEEP = {"rep_pcode": 40, "rep_ncode": 45, "monotonic": 1, "step_ratio": 1.2, "step_local": 1.1}
@@ -340,6 +344,21 @@ class ReportTest(unittest.TestCase):
         for found in (first, second):
             self.assertEqual(found["z_min_ohm"], [44.0])
             self.assertEqual(found["z_max_ohm"], [56.0])
+
+    def test_looped_seeds_only(self):
+        found = figures(cal.report([result(1, [50] * 4, margin=3e-5, loop=0),
+                                    result(2, [50] * 4, margin=1e-5, loop=1)], (1, 2), SWEEP))
+        self.assertEqual(found["closed_loop"], [0.0, 1.0])
+        self.assertEqual(found["closed_loops"], [1.0])
+        self.assertEqual(found["form_pcode"], [34.0])
+        self.assertEqual(found["margin_min_mv"], [0.01])
+        found = figures(cal.report([result(2, [50] * 4, margin=1e-5, loop=1),
+                                    result(1, [50] * 4, margin=3e-5, loop=0)], (1, 2), SWEEP))
+        self.assertEqual(found["margin_min_mv"], [0.01])
+
+    def test_no_closed_loop_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.report([result(1, [50] * 4, loop=0)], (1,), SWEEP)
 
     def test_silent_seed_fails(self):
         with self.assertRaises(MeasureError):
@@ -447,6 +466,360 @@ class PackageTest(unittest.TestCase):
 
     def test_stop_covers_both_sides(self):
         self.assertGreater(cal.search_stop(), 2 * 11 * 40 * cal.CLOCK_PERIOD)
+
+    def test_codes(self):
+        text = "localparam logic [6:0] DEFAULT_NCODE = 7'd40;      // 50 ohm at tt\n"
+        self.assertEqual(cal.package_code("DEFAULT_NCODE", text), 40)
+        with self.assertRaises(MeasureError):
+            cal.package_code("DEFAULT_PCODE", text)
+
+
+# ---------------------------------------------------------------------------
+# Per-seed form
+# ---------------------------------------------------------------------------
+SS_VDD = 0.665
+
+
+def ramp_margins(trip_code, slope=1e-4):
+    """Margins that rise with the code and change sign between trip_code and
+    the code above it."""
+    return (np.arange(cal.CODES) - trip_code - 0.5) * slope
+
+
+class TripTest(unittest.TestCase):
+
+    def test_known_trip(self):
+        centre, trip = cal.read_trip((CASES / "cal_trip_good.log").read_text(), SS_VDD,
+                                     wide=True)
+        self.assertAlmostEqual(centre, 1.13387e-05, delta=1e-10)
+        self.assertAlmostEqual(trip, (0.000753508 + 0.000773039) / 2, delta=1e-10)
+
+    def test_known_narrow_trip(self):
+        centre, trip = cal.read_trip((CASES / "cal_trip_narrow.log").read_text(), SS_VDD)
+        self.assertAlmostEqual(centre, 1.13387e-05, delta=1e-10)
+        self.assertAlmostEqual(trip, (0.000754182 + 0.000772932) / 2, delta=1e-10)
+        self.assertLess(0.000772932 - 0.000754182, 1.01 * 2 * cal.TRIP_SPAN / 2 ** cal.TRIP_STEPS)
+
+    def test_wide_log_read_as_narrow_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.read_trip((CASES / "cal_trip_good.log").read_text(), SS_VDD)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.read_trip((CASES / "cal_trip_garbled.log").read_text(), SS_VDD, wide=True)
+
+    def test_short_log_fails(self):
+        lines = (CASES / "cal_trip_good.log").read_text().splitlines()
+        with self.assertRaises(MeasureError):
+            cal.read_trip("\n".join(lines[:-1]) + "\n", SS_VDD, wide=True)
+        with self.assertRaises(MeasureError):
+            cal.read_trip("\n".join(lines[1:]) + "\n", SS_VDD, wide=True)
+
+    def test_undecided_fails(self):
+        text = (CASES / "cal_trip_good.log").read_text().replace(
+            "decision 0.000773039 0.664999 1.48371E-07", "decision 0.000773039 0.4 0.3")
+        with self.assertRaises(MeasureError):
+            cal.read_trip(text, SS_VDD, wide=True)
+
+    def test_reversed_decision_fails(self):
+        text = (CASES / "cal_trip_good.log").read_text().replace(
+            "decision 0.00501131 0.664998 -1.42468E-07", "decision 0.00501131 1E-05 0.66498")
+        with self.assertRaises(MeasureError):
+            cal.read_trip(text, SS_VDD, wide=True)
+
+    def test_pinned_either_way(self):
+        good = (CASES / "cal_trip_good.log").read_text()
+        self.assertFalse(cal.trip_pinned(good, SS_VDD))
+        lines = good.splitlines()
+        high = [line for line in lines if not line.startswith("decision")
+                or float(line.split()[2]) > SS_VDD / 2]
+        low = [line for line in lines if not line.startswith("decision")
+               or float(line.split()[2]) < SS_VDD / 2]
+        for kept in (high, low):
+            text = "\n".join(kept) + "\n"
+            self.assertTrue(cal.trip_pinned(text, SS_VDD))
+            with self.assertRaises(MeasureError):
+                cal.read_trip(text, SS_VDD, wide=True)
+
+    def test_centre_must_match_the_sweep(self):
+        cal.check_centre(1.0e-5, -1.0e-5 + 0.5 * cal.LEVEL_AGREE, "seed")
+        with self.assertRaises(MeasureError):
+            cal.check_centre(1.0e-5, -1.0e-5 + 2 * cal.LEVEL_AGREE, "seed")
+        with self.assertRaises(MeasureError):
+            cal.check_centre(1.0e-5, 1.0e-5, "seed")
+
+
+class DecideTest(unittest.TestCase):
+
+    def test_known_log(self):
+        found = cal.read_decide((CASES / "cal_decide_good.log").read_text())
+        self.assertEqual((found["pcode"], found["ncode"], found["cal_fail"]), (111, 87, 0))
+        self.assertEqual(len(found["decisions"]), 22)
+        self.assertAlmostEqual(cal.least_margin(found["decisions"]), 115e-6, delta=1e-12)
+
+    def test_cut_log_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.read_decide((CASES / "cal_decide_cut.log").read_text())
+
+    def test_q_against_margin_fails(self):
+        text = (CASES / "cal_decide_good.log").read_text().replace(
+            "decision 0 112 40 333 1", "decision 0 112 40 333 0")
+        with self.assertRaises(MeasureError):
+            cal.read_decide(text)
+
+    def test_error_line_fails(self):
+        text = (CASES / "cal_decide_good.log").read_text() + "ERROR: cannot open m.txt\n"
+        with self.assertRaises(MeasureError):
+            cal.read_decide(text)
+
+    def test_margins_in_microvolts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "margins.txt"
+            cal.write_margins(path, np.full(cal.CODES, 1e-3), np.full(cal.CODES, -2e-6))
+            values = [int(line) for line in path.read_text().split()]
+        self.assertEqual(values, [1000] * cal.CODES + [-2] * cal.CODES)
+
+    def test_short_or_infinite_margins_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "margins.txt"
+            with self.assertRaises(MeasureError):
+                cal.write_margins(path, np.zeros(cal.CODES - 1), np.zeros(cal.CODES))
+            with self.assertRaises(MeasureError):
+                cal.write_margins(path, np.full(cal.CODES, np.nan), np.zeros(cal.CODES))
+
+    def test_balance_code(self):
+        self.assertEqual(cal.balance_code(ramp_margins(80)), 80)
+        self.assertEqual(cal.balance_code(-ramp_margins(80, 2e-4) + 1e-5), 81)
+
+    def test_zcal_on_a_known_table(self):
+        # PU: q high from pcode 81 up, so the search ends on 80. PD: the
+        # replica node falls as ncode rises, q high up to ncode 42, so the
+        # search ends on the lowest code that reads low, 43.
+        with tempfile.TemporaryDirectory() as folder:
+            logic = cal.build_logic(folder, cal.DECIDE_RTL, "cal_decide.vvp")
+            runner = FakeRunner(folder)
+            found = cal.run_decide(runner, logic, "decide", ramp_margins(80),
+                                   -ramp_margins(42))
+            self.assertEqual((found["pcode"], found["ncode"], found["cal_fail"]), (80, 43, 0))
+            self.assertIn("decide", runner.cpu)
+            found = cal.run_decide(runner, logic, "half", ramp_margins(40),
+                                   -ramp_margins(42))
+            self.assertEqual(found["pcode"], 40)
+
+    def test_zcal_without_a_flip_fails_the_calibration(self):
+        with tempfile.TemporaryDirectory() as folder:
+            logic = cal.build_logic(folder, cal.DECIDE_RTL, "cal_decide.vvp")
+            found = cal.run_decide(FakeRunner(folder), logic, "decide",
+                                   np.full(cal.CODES, -1e-3), -ramp_margins(42))
+            self.assertEqual(found["cal_fail"], 1)
+            self.assertFalse([d for d in found["decisions"] if d[0] == 1])
+
+    def test_short_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            logic = cal.build_logic(folder, cal.DECIDE_RTL, "cal_decide.vvp")
+            (Path(folder) / "margins.txt").write_text("12\n")
+            done = subprocess.run(["vvp", "-n", str(logic), "+margins=margins.txt"],
+                                  cwd=folder, capture_output=True, text=True)
+            self.assertIn("ERROR", done.stdout)
+            with self.assertRaises(MeasureError):
+                cal.read_decide(done.stdout)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            logic = cal.build_logic(folder, cal.DECIDE_RTL, "cal_decide.vvp")
+            done = subprocess.run(["vvp", "-n", str(logic), "+margins=none.txt"],
+                                  cwd=folder, capture_output=True, text=True)
+            with self.assertRaises(MeasureError):
+                cal.read_decide(done.stdout)
+
+
+class TripRunner:
+    """Writes canned trip logs: narrow ones from narrow, wide ones from wide."""
+
+    def __init__(self, folder, narrow, wide):
+        self.folder = Path(folder)
+        self.logs = {False: narrow, True: wide}
+        self.names = []
+
+    def run(self, name, text):
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        body = self.logs[name.endswith("_wide")]
+        finished = "Note: Simulation executed from .control section\n"
+        (place / f"{name}.log").write_text(body + finished)
+        self.names.append(name)
+        return place
+
+
+class TripRunTest(unittest.TestCase):
+
+    PATHS = {"header": "header.spice", "netlist": "netlist.spice"}
+
+    def run_trip(self, narrow, wide):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = TripRunner(folder, narrow, wide)
+            found = cal.run_trip(runner, self.PATHS, SS_VDD, 5, "pu", 100, 40)
+        return found, runner.names
+
+    def test_narrow_taken(self):
+        narrow = (CASES / "cal_trip_narrow.log").read_text()
+        (_, trip), names = self.run_trip(narrow, "")
+        self.assertEqual(names, ["trip_5_pu"])
+        self.assertAlmostEqual(trip, (0.000754182 + 0.000772932) / 2, delta=1e-10)
+
+    def test_pinned_narrow_runs_wide(self):
+        lines = (CASES / "cal_trip_narrow.log").read_text().splitlines()
+        pinned = "\n".join(line for line in lines if not line.startswith("decision")
+                           or float(line.split()[2]) < SS_VDD / 2) + "\n"
+        wide = (CASES / "cal_trip_good.log").read_text()
+        (_, trip), names = self.run_trip(pinned, wide)
+        self.assertEqual(names, ["trip_5_pu", "trip_5_pu_wide"])
+        self.assertAlmostEqual(trip, (0.000753508 + 0.000773039) / 2, delta=1e-10)
+
+    def test_garbled_wide_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_trip("centre 0\n", (CASES / "cal_trip_garbled.log").read_text())
+
+
+class LevelRunner:
+    """Fails the first sweep, then writes a sweep from the top code down."""
+
+    def __init__(self, folder, rows=cal.CODES):
+        self.folder = Path(folder)
+        self.rows = rows
+        self.names = []
+
+    def run(self, name, text):
+        self.names.append(name)
+        if len(self.names) == 1:
+            raise MeasureError(f"{name}: ngspice exited 1")
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        codes = np.arange(cal.CODES)[::-1][:self.rows] + 0.5
+        table = np.column_stack([codes, 0.3 + 1e-3 * codes, np.full(len(codes), 0.35)])
+        np.savetxt(place / "levels.txt", table)
+        (place / f"{name}.log").write_text("Note: Simulation executed from .control section\n")
+        return place
+
+
+class LevelRunTest(unittest.TestCase):
+
+    PATHS = {"header": "header.spice", "netlist": "netlist.spice"}
+
+    def test_reverse_sweep_after_a_failure(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = LevelRunner(folder)
+            diff = cal.run_levels(runner, self.PATHS, VDD, 5, "pu")
+        self.assertEqual(runner.names, ["levels_5_pu", "levels_5_pu_reverse"])
+        expected = 0.3 + 1e-3 * (np.arange(cal.CODES) + 0.5) - 0.35
+        self.assertTrue(np.allclose(diff, expected, atol=1e-12))
+
+    def test_short_sweep_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                cal.run_levels(LevelRunner(folder, rows=100), self.PATHS, VDD, 5, "pu")
+
+    def test_reverse_and_klu_decks(self):
+        deck = cal.deck_levels(self.PATHS, 5, "pu", reverse=True, klu=True)
+        self.assertIn("dc vcode 127.5 0.5 -1", deck)
+        self.assertIn(".option reltol=1e-4 vntol=1e-7 klu", deck)
+        self.assertIn("dc vcode 0.5 127.5 1", cal.deck_levels(self.PATHS, 5, "pu"))
+
+
+class FakeRunner:
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.slots = threading.BoundedSemaphore(1)
+        self.cpu = {}
+
+
+def table(seed, margin, pcode=110, ncode=88, fail=0):
+    return {"seed": seed, "margin": margin, "pcode": pcode, "ncode": ncode, "cal_fail": fail,
+            "decisions": []}
+
+
+class LoopTest(unittest.TestCase):
+
+    def test_least_clear_margin_and_every_close_seed(self):
+        tables = {1: table(1, 0.3e-3), 2: table(2, 0.1e-3), 3: table(3, 0.2e-3),
+                  4: table(4, 0.5 * cal.GUARD)}
+        self.assertEqual(cal.loop_seeds(tables), {2, 4})
+        reverse = dict(reversed(list(tables.items())))
+        self.assertEqual(cal.loop_seeds(reverse), {2, 4})
+
+    def test_every_seed_close(self):
+        tables = {1: table(1, 0.0), 2: table(2, 0.1 * cal.GUARD)}
+        self.assertEqual(cal.loop_seeds(tables), {1, 2})
+
+    def test_no_seed_fails(self):
+        with self.assertRaises(MeasureError):
+            cal.loop_seeds({})
+
+    def seed(self, found, margin):
+        original = cal.run_search, cal.run_driver, cal.settle_time, cal.settle_drift
+        cal.run_search = lambda *args: dict(found, wave=None, reversals=(0, 0.0), gear=False)
+        cal.run_driver = lambda *args: {}
+        cal.settle_time = lambda wave, vdd: 1e-9
+        cal.settle_drift = lambda wave: 1e-5
+        try:
+            return cal.run_seed(None, None, VDD, 7, None, table(7, margin), True)
+        finally:
+            cal.run_search, cal.run_driver, cal.settle_time, cal.settle_drift = original
+
+    def test_equal_codes_pass(self):
+        found = self.seed({"pcode": 110, "ncode": 88, "cal_fail": 0}, 0.2e-3)
+        self.assertEqual((found["pcode"], found["ncode"], found["loop"]), (110, 88, 1))
+
+    def test_unequal_codes_fail_in_both_orders(self):
+        for codes in ((111, 88), (110, 87), (109, 88), (110, 89)):
+            with self.assertRaises(MeasureError):
+                self.seed({"pcode": codes[0], "ncode": codes[1], "cal_fail": 0}, 0.2e-3)
+
+    def test_close_seed_takes_the_closed_loop(self):
+        found = self.seed({"pcode": 111, "ncode": 88, "cal_fail": 0}, 0.5 * cal.GUARD)
+        self.assertEqual(found["pcode"], 111)
+
+
+class DeckTest(unittest.TestCase):
+
+    PATHS = {"header": "header.spice", "netlist": "netlist.spice"}
+
+    def finfet_order(self, text):
+        return [line.split()[0] for line in text.splitlines()
+                if line.startswith("X") and line.split()[0] in
+                ("Xrep", "Xcmp", "Xccbuf", "Xselb", "Xlq", "Xlqb")]
+
+    def test_same_draw_order_as_the_closed_loop(self):
+        search = self.finfet_order(cal.deck_search(self.PATHS, 5, VDD, 1e-6))
+        self.assertEqual(search, ["Xrep", "Xcmp", "Xccbuf", "Xselb", "Xlq", "Xlqb"])
+        for text in (cal.deck_levels(self.PATHS, 5, "pu"),
+                     cal.deck_levels(self.PATHS, 5, "pd", 100),
+                     cal.deck_trip(self.PATHS, 5, "pd", 100, 80)):
+            self.assertEqual(self.finfet_order(text), search)
+            self.assertIn(".option seed=5", text.splitlines()[1])
+
+    def test_narrow_trip_centred_on_the_preamp(self):
+        narrow = cal.deck_trip(self.PATHS, 5, "pu", 100, 40)
+        wide = cal.deck_trip(self.PATHS, 5, "pu", 100, 40, wide=True)
+        self.assertIn("meas dc balance when v(xcmp.s2p)=v(xcmp.s2n)", narrow)
+        self.assertNotIn("meas dc", wide)
+        self.assertIn(f"repeat {cal.TRIP_STEPS}", narrow)
+        self.assertIn(f"repeat {cal.WIDE_STEPS}", wide)
+
+    def test_trip_source_in_front_of_the_comparator(self):
+        text = cal.deck_trip(self.PATHS, 5, "pu", 100, 40)
+        self.assertIn("+ sel selb rref rep_in cmp_ref vdd 0 replica", text)
+        self.assertIn("Vtrip cmp_in rep_in 0", text)
+        self.assertIn("Xcmp cmp_in cmp_ref cmp_clk q qb vdd 0 sa_comp", text)
+
+    def test_levels_hold_the_other_side(self):
+        pu = cal.deck_levels(self.PATHS, 5, "pu")
+        self.assertIn("Vsel a_sel 0 0", pu)
+        self.assertIn("Va_ncode3 a_ncode3 0 {vdd}", pu)        # 40 = 0b0101000
+        pd = cal.deck_levels(self.PATHS, 5, "pd", 100)
+        self.assertIn("Vsel a_sel 0 {vdd}", pd)
+        self.assertIn("Va_pcodeb2 a_pcodeb2 0 0", pd)          # 100 = 0b1100100, active low
 
 
 if __name__ == "__main__":
