@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Command bench. Runs flow/run.sh, then times the routed logic at the slow
 and the fast corner, each in its own OpenSTA session, and prints the route
-violations, the worst setup and hold slack of each corner, the derate and
-the CPU time."""
+violations, the worst setup and hold slack of each corner, the derate, the
+detailed route's wall and CPU time and the bench's own."""
 import argparse
 import math
 import os
@@ -17,7 +17,6 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "flow"
 DESIGN = "gert_logic"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 FLOW_TIMEOUT = 3600         # s, a guard
@@ -29,6 +28,10 @@ ROUTE_DONE = "Complete detail routing."
 CHECK_SETUP = r"^Warning: There (?:is|are) .*$"     # check_setup: unclocked, unconstrained, loops
 DERATE = re.compile(r"^\s*set_timing_derate\s+(.*)$", re.MULTILINE)
 NUMBER = r"(-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+STAGE_TIME = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ",
+                        re.MULTILINE)
+CLOCK_HOURS = re.compile(r"(\d+):(\d\d):(\d\d)")
+CLOCK_MINUTES = re.compile(r"(\d+):(\d\d\.\d+)")
 
 
 class FlowError(RuntimeError):
@@ -52,6 +55,32 @@ def route_violations(text):
     if not found:
         raise FlowError("the detailed-route log holds no violation count")
     return int(found[-1])
+
+
+def stage_times(text):
+    """Wall and CPU seconds of one flow stage, from the line that the flow's
+    time wrapper appends to the stage log.
+
+    GNU time writes the wall time as m:ss.ss, or h:mm:ss from an hour on.
+    """
+    found = STAGE_TIME.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} stage time lines in the log")
+    wall, user, system = found[0]
+    if clock := CLOCK_HOURS.fullmatch(wall):
+        hours, minutes, seconds = clock.groups()
+    elif clock := CLOCK_MINUTES.fullmatch(wall):
+        hours, (minutes, seconds) = 0, clock.groups()
+    else:
+        raise FlowError(f"garbled wall time {wall}")
+    wall_s = 3600 * int(hours) + 60 * int(minutes) + float(seconds)
+    try:
+        cpu_s = float(user) + float(system)
+    except ValueError:
+        raise FlowError(f"garbled CPU time: user {user} sys {system}") from None
+    if not math.isfinite(cpu_s) or min(float(user), float(system)) < 0:
+        raise FlowError(f"garbled CPU time: user {user} sys {system}")
+    return wall_s, cpu_s
 
 
 def derate_pct(sdc_text):
@@ -110,16 +139,24 @@ def make_list(text, name):
 # Flow
 # ---------------------------------------------------------------------------
 
-def folders(work=WORK):
+def work_area():
+    """The flow's own work area: inside the sign-off's run folder when the
+    sign-off runs the bench, so that no two runs share one."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    return ROOT / "build" / "flow"
+
+
+def folders(work):
     tail = Path("asap7") / DESIGN / "base"
     return {area: Path(work) / area / tail for area in ("logs", "reports", "results")}
 
 
-def run_flow(log, root=ROOT):
-    """flow/run.sh from scratch; its whole output goes to log."""
+def run_flow(log, work, root=ROOT):
+    """flow/run.sh from scratch in work; its whole output goes to log."""
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(["bash", str(root / "flow" / "run.sh")], cwd=root,
+            result = subprocess.run(["bash", str(root / "flow" / "run.sh"), str(work)], cwd=root,
                                     stdout=handle, stderr=subprocess.STDOUT,
                                     timeout=FLOW_TIMEOUT)
     except subprocess.TimeoutExpired:
@@ -183,7 +220,7 @@ def time_corner(corner, libraries, results, folder):
     return sta_figures(text, corner)
 
 
-def judge(folder, work=WORK, root=ROOT):
+def judge(folder, work, root=ROOT):
     """Figures of a finished flow in work."""
     places = folders(work)
     route_log = places["logs"] / "5_2_route.log"
@@ -191,7 +228,9 @@ def judge(folder, work=WORK, root=ROOT):
     for path in (route_log, final_sdc):
         if not path.is_file():
             raise FlowError(f"{path} is missing")
-    figures = {"route_violations": route_violations(route_log.read_text())}
+    route_text = route_log.read_text()
+    figures = {"route_violations": route_violations(route_text)}
+    figures["route_wall_s"], figures["route_cpu_s"] = stage_times(route_text)
     for corner in CORNERS:
         slacks = time_corner(corner, library_files(corner, root), places["results"], folder)
         figures[f"setup_slack_{corner}_ps"] = slacks["setup_slack_ps"]
@@ -203,20 +242,23 @@ def judge(folder, work=WORK, root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR",
-                                                          str(ROOT / "build" / "run" / "flow")))
+                                                          str(ROOT / "build" / "flow")),
+                        help="folder of the flow log and the timing sessions")
+    parser.add_argument("--work", default=str(work_area()), help="the flow's work area")
     parser.add_argument("--no-run", action="store_true",
-                        help="time the flow results already in build/flow")
+                        help="time the flow results already in the work area")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    work = Path(args.work).resolve()
 
     start = time.monotonic()
     try:
         if "FLOW_HOME" not in os.environ:
             raise FlowError("FLOW_HOME is not set")
         if not args.no_run:
-            run_flow(folder / "flow.log")
-        figures = judge(folder)
+            run_flow(folder / "flow.log", work)
+        figures = judge(folder, work)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -226,6 +268,8 @@ def main(argv=None):
     for name in ("setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps",
                  "hold_slack_fast_ps", "derate_pct"):
         print(f"{name} = {figures[name]:.2f}")
+    print(f"route_wall_s = {figures['route_wall_s']:.1f}")
+    print(f"route_cpu_s = {figures['route_cpu_s']:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     return 0

@@ -34,10 +34,17 @@ export ABC_CLOCK_PERIOD_IN_PS = 500
 # Floorplan and placement
 # ---------------------------------------------------------------------------
 export IO_CONSTRAINTS      = $(FLOW_DIR)/pins.tcl
-export CORE_UTILIZATION    = 40
+export PLACE_PINS_ARGS     = -min_distance 4 -min_distance_in_tracks
+export CORE_UTILIZATION    = 30
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
-export PLACE_DENSITY       = 0.60
+export PLACE_DENSITY       = 0.50
+
+# A free site beside every cell, with the utilisation and density above, gives
+# the router room at the M1 pins. The tighter floorplan left one M1 spacing
+# violation to a stubborn-tiles pass of several minutes.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # ---------------------------------------------------------------------------
 # Repair

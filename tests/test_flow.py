@@ -1,9 +1,11 @@
 # ---------------------------------------------------------------------------
 # test_flow.py : parsers of the flow bench
 # ---------------------------------------------------------------------------
+import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -14,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DONE = "[INFO DRT-0198] Complete detail routing.\n"
 SLOW_SETUP_PS, SLOW_HOLD_PS = 16.86, 16.33     # the slow-corner case, from its last lines
+ROUTE_WALL_S, ROUTE_CPU_S = 573.02, 1021.56      # the timed route case, from its time line
 
 
 def case(name):
@@ -56,6 +59,50 @@ class RouteViolations(unittest.TestCase):
     def test_empty_log_fails(self):
         with self.assertRaises(FlowError):
             flow.route_violations("")
+
+
+# ---------------------------------------------------------------------------
+# Stage time of the detailed route
+# ---------------------------------------------------------------------------
+
+class StageTimes(unittest.TestCase):
+
+    def test_route_log(self):
+        self.assertEqual(flow.route_violations(case("flow_route_timed.log")), 0)
+        wall_s, cpu_s = flow.stage_times(case("flow_route_timed.log"))
+        self.assertAlmostEqual(wall_s, ROUTE_WALL_S, places=2)
+        self.assertAlmostEqual(cpu_s, ROUTE_CPU_S, places=2)
+
+    def test_minutes_and_hours(self):
+        line = "Elapsed time: {}[h:]min:sec. CPU time: user 1250.10 sys 3.20 (99%). Peak memory: 1KB.\n"
+        self.assertAlmostEqual(flow.stage_times(line.format("20:53.12"))[0], 1253.12, places=6)
+        self.assertAlmostEqual(flow.stage_times(line.format("1:02:03"))[0], 3723.0, places=6)
+        self.assertAlmostEqual(flow.stage_times(line.format("0:59.50"))[1], 1253.3, places=6)
+
+    def test_wall_and_cpu_not_swapped(self):
+        text = ("Elapsed time: 1:00.00[h:]min:sec. CPU time: user 200.00 sys 40.00 (400%). "
+                "Peak memory: 1KB.\n")
+        self.assertEqual(flow.stage_times(text), (60.0, 240.0))
+
+    def test_route_log_without_time_fails(self):
+        with self.assertRaises(FlowError):
+            flow.stage_times(case("flow_route.log"))
+        with self.assertRaises(FlowError):
+            flow.stage_times("")
+
+    def test_garbled_time_fails(self):
+        with self.assertRaises(FlowError):
+            flow.stage_times(case("flow_route_time_garbled.log"))
+        line = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys 0.50 (99%). Peak memory: 1KB.\n"
+        for wall, user in (("1:2:3:4", "1.0"), ("1:00", "1.0"), ("x:00.00", "1.0"),
+                           ("1:00.00", "-1.0"), ("1:00.00", "1.0.0"), ("1:00.00", "nan")):
+            with self.subTest(wall=wall, user=user), self.assertRaises(FlowError):
+                flow.stage_times(line.format(wall, user))
+
+    def test_two_time_lines_fail(self):
+        line = "Elapsed time: 1:00.00[h:]min:sec. CPU time: user 1.00 sys 0.50 (99%). Peak memory: 1KB.\n"
+        with self.assertRaises(FlowError):
+            flow.stage_times(line + line)
 
 
 # ---------------------------------------------------------------------------
@@ -160,7 +207,14 @@ class Results(unittest.TestCase):
     def test_missing_results_fail(self):
         with tempfile.TemporaryDirectory() as work, tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FlowError):
-                flow.judge(Path(folder), work=Path(work))
+                flow.judge(Path(folder), Path(work))
+
+    def test_work_area_follows_the_sign_off(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": "/tmp/signoff/flow_tt"}):
+            self.assertEqual(flow.work_area(), Path("/tmp/signoff/flow_tt/flow"))
+        with mock.patch.dict(os.environ):
+            os.environ.pop("SIGNOFF_DIR", None)
+            self.assertEqual(flow.work_area(), ROOT / "build" / "flow")
 
     def test_missing_final_files_fail(self):
         with tempfile.TemporaryDirectory() as results, tempfile.TemporaryDirectory() as folder:
