@@ -11,7 +11,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -28,7 +27,6 @@ import budget      # noqa: E402
 import corner      # noqa: E402
 import crossings   # noqa: E402
 import eye         # noqa: E402
-import memo        # noqa: E402
 import model_run   # noqa: E402
 import prbs        # noqa: E402
 
@@ -44,13 +42,98 @@ RESET_CYCLES = 2                     # ph0 cycles with rstb low
 RTL_LAUNCH  = 150e-12                # ph0 edge to d8 change: divider, RTL tree and clock-to-q
 DATA_EDGE   = 20e-12                 # d8 edges, 0 to 100 %
 DATA_SOURCE = 500.0                  # ohm, RTL output driver
-TANK_TAU    = 2 * 0.3e-9 / 0.5       # envelope time constant of the supply tank, 2L/R
+PACKAGE_L   = 0.3e-9                 # H, vddd package inductance
+PACKAGE_R   = 0.5                    # ohm, in series with it
 FLIGHT      = 1.21e-9                # channel delay, pad to pad
-COMPARED    = 254
-WORDS       = 37                     # 296 bits: 39 settling, 254 compared, 3 spare
-LATENCY_MAX = 40                     # UI from launch to the far end that the run leaves room for
-STEP        = 2e-12                # largest step; the edges set smaller ones
+SETTLE_UI   = 24                     # UI from the first launch to the first compared bit
+COMPARED    = 254                    # two PRBS7 periods
+SPARE       = 3                      # bits sent after the last compared one
+WORDS       = math.ceil((SETTLE_UI + COMPARED + SPARE) / 8)
+LATENCY_MAX = 36                     # UI from launch to the far end that the run leaves room for
+STEP        = 2e-12                  # largest step; the edges set smaller ones
 PULSE_QUIET = 40                     # zeros each side of the model's single-bit pulse
+
+# ---------------------------------------------------------------------------
+# Supply start
+# ---------------------------------------------------------------------------
+# The package starts at the driver's mean current over the compared pattern,
+# from the corner's own measured impedances and pad levels: each side is its
+# up and down legs at z_pu and z_pd, split by the post tap's share, into the
+# 100 ohm load. A steady bit has the post legs fighting the main ones, and a
+# transition bit has them all pulling one way. Pre-drivers, ibal and the
+# edges' charge are left out, so the start lies under the run's own mean.
+LOAD        = 100.0                  # ohm, far-end termination
+START_RATIO = 2.0                    # run's mean current against its start, either way
+
+
+def read_params(path):
+    """params.txt as name -> array by index; a garbled line or a gap fails."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SystemExit(f"lane: cannot read {path} ({error.strerror})") from None
+    entries = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            name, index, value = fields[0], int(fields[1]), float(fields[2])
+        except ValueError:
+            raise SystemExit(f"lane: {path}:{number} is not 'name index value'") from None
+        if not math.isfinite(value):
+            raise SystemExit(f"lane: {path}:{number} is not finite")
+        entries.setdefault(name, {})[index] = value
+    params = {}
+    for name, values in entries.items():
+        if sorted(values) != list(range(len(values))):
+            raise SystemExit(f"lane: {path} has a gap in the indices of {name}")
+        params[name] = np.array([values[index] for index in range(len(values))])
+    return params
+
+
+def entry(params, name, index):
+    values = params.get(name)
+    if values is None or not 0 <= index < len(values):
+        raise SystemExit(f"lane: params.txt has no {name} {index}")
+    return float(values[index])
+
+
+def side_currents(vdd, up, down):
+    """Supply current of both sides into the load; up and down are the (p, n)
+    conductances of the legs that pull each pad up and down."""
+    load = 1 / LOAD
+    matrix = np.array([[up[0] + down[0] + load, -load], [-load, up[1] + down[1] + load]])
+    pads = np.linalg.solve(matrix, vdd * np.array(up))
+    return float(np.dot(vdd - pads, up))
+
+
+def supply_start(params, bits, ffe_code, pcode, ncode, vdd):
+    """Package current (A) and vddd (V) at the mean of a periodic pattern."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 2 or not np.isin(bits, (0, 1)).all():
+        raise SystemExit("lane: the supply start needs a 1-D pattern of 0 and 1")
+    pull_up, pull_down = entry(params, "z_pu", pcode), entry(params, "z_pd", ncode)
+    steady, transition = entry(params, "v_steady", ffe_code), entry(params, "v_trans", ffe_code)
+    if min(pull_up, pull_down, steady, transition) <= 0 or steady > transition:
+        raise SystemExit("lane: params.txt needs positive impedances and a steady level "
+                         "at or under the transition level")
+
+    # post tap's share of each side, from the de-emphasis it gives
+    share = (1 - steady / transition) / 2
+    steady_amps = side_currents(vdd, ((1 - share) / pull_up, share / pull_up),
+                                (share / pull_down, (1 - share) / pull_down))
+    transition_amps = side_currents(vdd, (1 / pull_up, 0.0), (0.0, 1 / pull_down))
+
+    moved = np.mean(bits != np.roll(bits, 1))
+    amps = moved * transition_amps + (1 - moved) * steady_amps
+
+    # every branch scales with the drooped vddd
+    amps /= 1 + PACKAGE_R * amps / vdd
+    return amps, vdd - PACKAGE_R * amps
+
 
 # ---------------------------------------------------------------------------
 # Codes
@@ -135,8 +218,9 @@ def code_nets(codes):
     return " ".join(nets)
 
 
-def deck(env, sent, launches, t_stop, codes):
+def deck(env, sent, launches, t_stop, codes, start, step=STEP):
     vdd = float(env["SIGNOFF_VDD"])
+    amps, vddd = start
     streams = prbs.split_streams(sent)
     release = CLOCK_START + RESET_CYCLES * CLOCK4 + CLOCK4 / 2
     text = [
@@ -153,8 +237,8 @@ def deck(env, sent, launches, t_stop, codes):
         "* supplies",
         "Vvdd vdd 0 {vdd}",
         "Vsup vsup 0 {vdd}",
-        "Lpkg vsup vpkg 0.3n",
-        "Rpkg vpkg vddd 0.5",
+        f"Lpkg vsup vpkg {PACKAGE_L:.3g} ic={amps:.6e}",
+        f"Rpkg vpkg vddd {PACKAGE_R:g}",
         "",
         "* four 4 GHz phases through 100 ohm",
         clock_sources(vdd),
@@ -178,16 +262,18 @@ def deck(env, sent, launches, t_stop, codes):
         "Xfar farp farn farend",
         "",
         "* The operating point of the dynamic flops fails under KLU, so the run starts",
-        "* from rest with the supply charged and the reset held, and settles in the",
-        "* reset cycles and the two tank time constants before any bit is compared.",
+        "* from rest with the reset held. The package already carries the load's mean",
+        f"* current over the compared pattern, {amps * 1e3:.3f} mA, estimated from the",
+        "* measured driver impedances and pad levels at this corner, and vddd sits",
+        f"* {PACKAGE_R:g} ohm of drop below the supply.",
         ".option rshunt=1e9 klu",
-        ".ic v(vddd)={vdd} v(vpkg)={vdd}",
-        f".tran {STEP:.1e} {t_stop:.4e} 0 {STEP:.1e} uic",
-        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb)",
+        f".ic v(vddd)={vddd:.6f} v(vpkg)={vdd}",
+        f".tran {step:.2e} {t_stop:.4e} 0 {step:.2e} uic",
+        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb)",
+        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         "quit",
         ".endc",
         ".end",
@@ -234,27 +320,14 @@ def measure_blocks(env, folder):
 
 
 def train(env, folder):
-    """Block measurements at the corner, then the logic on the model.
-
-    The model and lane benches at one corner measure the same blocks, so the
-    measurement is keyed on the header and netlist (comment lines aside, as
-    the netlist's title names the bench), the spice and bench folders and
-    ngspice (bench/memo.py), and made once."""
+    """Block measurements at the corner into the run's own folder, then the
+    logic on the model built there."""
     measured = folder / "measure"
     measured.mkdir(parents=True, exist_ok=True)
-    try:
-        digest = memo.key("measure", [memo.tool_version(["ngspice", "-v"])]
-                          + [memo.spice_text(env[name])
-                             for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")],
-                          memo.files_under(ROOT / "spice", ROOT / "bench",
-                                           patterns=("*.sp", "*.py")))
-        place = memo.shared("measure", digest, lambda target: measure_blocks(env, target))
-    except memo.MemoError as error:
-        raise SystemExit(f"lane: {error}") from None
-    for name in ("params.txt", "measure.log"):
-        shutil.copy(place / name, measured / name)
-    print(f"lane: block measurements from {place}", file=sys.stderr)
+    measure_blocks(env, measured)
     params = measured / "params.txt"
+    if not params.is_file():
+        raise SystemExit(f"lane: the block measurement left no {params}")
     try:
         binary = model_run.build(folder / "model")
         figures = model_run.train(folder / "model", params, executable=binary)
@@ -263,23 +336,34 @@ def train(env, folder):
     return params, binary, figures
 
 
-def run_lane(env, folder, codes, launch=RTL_LAUNCH):
+def mean_current(time, current, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise SystemExit("lane: the current window lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+
+
+def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
     """The transistor lane with the given codes; its figures as a dict."""
     vdd = float(env["SIGNOFF_VDD"])
     sent = prbs.prbs7(8 * WORDS)
     first_ck2_rise = CLOCK_START + (RESET_CYCLES + 1) * CLOCK4
     launches = first_ck2_rise + launch + np.arange(WORDS) * WORD2
     t_start = launches[0]
-    settle = 2 * TANK_TAU
-    first = math.ceil(settle / UI - 1e-9)
+    first = SETTLE_UI
+    settle = first * UI
     t_stop = t_start + (first + COMPARED + LATENCY_MAX + 2) * UI
 
-    (folder / "lane.sp").write_text(deck(env, sent, launches, t_stop, codes))
+    compared = sent[first:first + COMPARED]
+    start = supply_start(read_params(params), compared, codes["ffe_code"], codes["pcode"],
+                         codes["ncode"], vdd)
+    (folder / "lane.sp").write_text(deck(env, sent, launches, t_stop, codes, start, step))
     cpu = run_ngspice(folder)
 
     columns = np.loadtxt(folder / "far.txt")
-    if columns.ndim != 2 or columns.shape[1] != 7 or not np.isfinite(columns).all():
-        raise SystemExit("lane: far.txt is not seven finite columns")
+    if columns.ndim != 2 or columns.shape[1] != 8 or not np.isfinite(columns).all():
+        raise SystemExit("lane: far.txt is not eight finite columns")
     time = columns[:, 0]
     far, supply_vdd, supply_vddd = columns[:, 1], columns[:, 2], columns[:, 3]
     dm, dmb = columns[:, 5], columns[:, 6]
@@ -301,9 +385,17 @@ def run_lane(env, folder, codes, launch=RTL_LAUNCH):
     joules = (energy(time, supply_vdd, vdd, window_start, window_stop)
               + energy(time, supply_vddd, vdd, window_start, window_stop))
 
+    # the package current that the run settles to, against its start
+    package = -mean_current(time, supply_vddd, window_start, window_stop)
+    if not 1 / START_RATIO <= package / start[0] <= START_RATIO:
+        raise SystemExit(f"lane: the package started at {start[0] * 1e3:.3f} mA, but the "
+                         f"compared bits draw {package * 1e3:.3f} mA")
+
     summary = {"corner": env["SIGNOFF_CORNER"], "ui": UI, "t_start": t_start,
                "latency_ui": latency, "phase_ui": result.phase_ui, "settle": settle,
-               "compared": COMPARED, "words": WORDS, "codes": codes}
+               "compared": COMPARED, "words": WORDS, "codes": codes, "step": step,
+               "supply_start_a": start[0], "vddd_start_v": start[1],
+               "cpu_s": cpu}
     (folder / "lane.json").write_text(json.dumps(summary, indent=1))
     return sent, {
         "errors": errors,
@@ -315,6 +407,8 @@ def run_lane(env, folder, codes, launch=RTL_LAUNCH):
         "dm_jitter_pp_ps": jitter * 1e12,
         "dm_skew_ps": skew * 1e12,
         "pj_per_bit": joules / COMPARED * 1e12,
+        "supply_start_ma": start[0] * 1e3,
+        "supply_mean_ma": package * 1e3,
         "cpu_s_per_bit": cpu / (t_stop / UI),
         "simulated_ui": t_stop / UI,
     }
@@ -348,15 +442,15 @@ def model_on_lane_bits(binary, params, sent, codes, folder):
                                    codes["ncode"], executable=binary)
     except model_run.ModelError as error:
         raise SystemExit(f"lane: {error}") from None
-    settle = 2 * TANK_TAU
     latency, _ = eye.best_latency(time, far, sent, UI, 0.0)
-    return eye.eye(time, far, sent, UI, 0.0, latency, settle, COMPARED)
+    return eye.eye(time, far, sent, UI, 0.0, latency, SETTLE_UI * UI, COMPARED)
 
 
 FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
            "model_eye_height_mv": ".2f", "model_eye_width_ui": ".3f",
            "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
-           "pj_per_bit": ".4f", "cpu_s_per_bit": ".3f", "simulated_ui": ".0f"}
+           "pj_per_bit": ".4f", "supply_start_ma": ".3f", "supply_mean_ma": ".3f",
+           "cpu_s_per_bit": ".3f", "simulated_ui": ".0f"}
 
 
 def show(name, value):
@@ -365,23 +459,25 @@ def show(name, value):
 
 USAGE = """usage: lane.py model|lane
        lane.py lane --corner CORNER FOLDER [--release A,B,C,D] [--wire-scale X] [--d8-launch PS]
+                    [--step PS]
 
 Under signoff the corner comes from its environment. The second form runs
 outside the sign-off, for the datasheet's runs: --release replaces the four
-release codes that the logic holds (all 0 releases every group at once), and
+release codes that the logic holds (all 0 releases every group at once),
 --d8-launch moves the start of each d8 edge to PS after the ideal rise of the
-bench's ck2 instead of 150 ps."""
+bench's ck2 instead of 150 ps, and --step sets the lane deck's largest time
+step in ps."""
 
 
 def options(argv):
     if len(argv) == 2 and argv[1] in ("model", "lane"):
-        return argv[1], environment(), None, RTL_LAUNCH
+        return argv[1], environment(), None, RTL_LAUNCH, STEP
     if len(argv) < 4 or argv[1] != "lane" or argv[2] != "--corner":
         raise SystemExit(USAGE)
     name, folder, rest = argv[3], Path(argv[4]).resolve() if len(argv) > 4 else None, argv[5:]
     if folder is None or len(rest) % 2:
         raise SystemExit(USAGE)
-    overrides, release, launch = {}, None, RTL_LAUNCH
+    overrides, release, launch, step = {}, None, RTL_LAUNCH, STEP
     for flag, value in zip(rest[0::2], rest[1::2]):
         if flag == "--release":
             release = tuple(int(part) for part in value.split(","))
@@ -393,13 +489,17 @@ def options(argv):
             launch = float(value) * 1e-12
             if not 0 < launch < WORD2:
                 raise SystemExit(f"lane: --d8-launch needs 0 to {WORD2 * 1e12:.0f} ps, not {value}")
+        elif flag == "--step":
+            step = float(value) * 1e-12
+            if not 0.5e-12 <= step <= 5e-12:
+                raise SystemExit(f"lane: --step needs 0.5 to 5 ps, not {value}")
         else:
             raise SystemExit(USAGE)
-    return "lane", standalone(name, folder, overrides), release, launch
+    return "lane", standalone(name, folder, overrides), release, launch, step
 
 
 def main(argv):
-    mode, env, release, launch = options(argv)
+    mode, env, release, launch, step = options(argv)
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -427,7 +527,7 @@ def main(argv):
         for index, part in enumerate(value):
             print(f"{name}_{index} = {part}")
 
-    sent, figures = run_lane(env, folder, codes, launch)
+    sent, figures = run_lane(env, folder, codes, params, launch, step)
     for name, value in figures.items():
         show(name, value)
 

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_lane.py : the lane script's sources, tie-offs and energy
+# test_lane.py : lane sources, tie-offs, energy and supply start
 # ---------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -11,6 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import lane   # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 class CodeNets(unittest.TestCase):
@@ -80,6 +83,121 @@ class Energy(unittest.TestCase):
     def test_sign_follows_source_convention(self):
         time = np.linspace(0, 1e-9, 11)
         self.assertLess(lane.energy(time, np.full_like(time, 1e-3), 0.7, 0, 1e-9), 0)
+
+
+class SupplyStart(unittest.TestCase):
+    """lane_params_good.txt: 50 ohm a side at pcode 2 and ncode 1, the post
+    tap a quarter of each side at FFE code 1."""
+
+    def setUp(self):
+        self.params = lane.read_params(CASES / "lane_params_good.txt")
+
+    def start(self, bits, ffe=1, pcode=2, ncode=1):
+        return lane.supply_start(self.params, bits, ffe, pcode, ncode, 0.7)
+
+    @staticmethod
+    def drooped(amps):
+        return amps / (1 + 0.5 * amps / 0.7)
+
+    def test_transitions_only(self):
+        amps, vddd = self.start([0, 1] * 4)
+        self.assertAlmostEqual(amps, self.drooped(0.7 / 200), delta=1e-9)
+        self.assertAlmostEqual(vddd, 0.7 - 0.5 * amps, delta=1e-12)
+
+    def test_steady_bits_fight_the_post_legs(self):
+        # pads at 0.4375 and 0.2625 V, 15 mS up on p and 5 mS up on n
+        amps, _ = self.start([1] * 8)
+        self.assertAlmostEqual(amps, self.drooped(0.2625 * 15e-3 + 0.4375 * 5e-3), delta=1e-9)
+
+    def test_no_deemphasis_draws_the_load_current(self):
+        amps, _ = self.start([1] * 8, ffe=0)
+        self.assertAlmostEqual(amps, self.drooped(0.7 / 200), delta=1e-9)
+
+    def test_half_and_half(self):
+        amps, _ = self.start([0, 0, 1, 1] * 2)
+        self.assertAlmostEqual(amps, self.drooped((6.125e-3 + 3.5e-3) / 2), delta=1e-9)
+
+    def test_pull_up_and_pull_down_codes_in_both_orders(self):
+        amps, _ = self.start([0, 1] * 4, pcode=3, ncode=0)
+        self.assertAlmostEqual(amps, self.drooped(0.7 / (40 + 100 + 90)), delta=1e-9)
+        amps, _ = self.start([0, 1] * 4, pcode=0, ncode=3)
+        self.assertAlmostEqual(amps, self.drooped(0.7 / (80 + 100 + 40)), delta=1e-9)
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(SystemExit):
+            lane.read_params(CASES / "lane_params_garbled.txt")
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SystemExit):
+                lane.read_params(Path(folder) / "params.txt")
+
+    def test_gap_in_indices_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "params.txt"
+            path.write_text("vddd 0 0.7\nz_pu 0 50\nz_pu 2 51\n")
+            with self.assertRaises(SystemExit):
+                lane.read_params(path)
+
+    def test_missing_entry_fails(self):
+        del self.params["z_pd"]
+        with self.assertRaises(SystemExit):
+            self.start([0, 1] * 4)
+        with self.assertRaises(SystemExit):
+            lane.supply_start(lane.read_params(CASES / "lane_params_good.txt"), [0, 1] * 4,
+                              2, 2, 1, 0.7)
+
+    def test_steady_above_transition_fails(self):
+        self.params["v_steady"] = np.array([0.35, 0.4])
+        with self.assertRaises(SystemExit):
+            self.start([0, 1] * 4)
+
+    def test_bad_pattern_fails(self):
+        for bits in ([0, 2, 1, 1], [[0, 1], [1, 0]], [1]):
+            with self.assertRaises(SystemExit):
+                self.start(bits)
+
+
+class SupplyMean(unittest.TestCase):
+
+    def test_mean_current(self):
+        time = np.linspace(0, 10e-9, 1001)
+        current = -(1 + time / 1e-9) * 1e-3
+        self.assertAlmostEqual(lane.mean_current(time, current, 4e-9, 8e-9), -7e-3, delta=1e-9)
+        with self.assertRaises(SystemExit):
+            lane.mean_current(time, current, 8e-9, 12e-9)
+
+
+class Deck(unittest.TestCase):
+
+    def text(self, start, step=lane.STEP):
+        env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "header.spice",
+               "SIGNOFF_NETLIST": "netlist.spice"}
+        codes = {"ffe_code": 8, "pcode": 52, "ncode": 46, "release_code": (0, 1, 2, 3),
+                 "ibal_code": (3, 0, 4, 1)}
+        sent = np.tile([0, 1, 1, 0], 8)
+        launches = 1e-9 + np.arange(4) * lane.WORD2
+        return lane.deck(env, sent, launches, 5e-9, codes, start, step).splitlines()
+
+    def test_package_starts_at_the_given_current(self):
+        lines = self.text((5e-3, 0.6975))
+        self.assertIn("Lpkg vsup vpkg 3e-10 ic=5.000000e-03", lines)
+        self.assertIn(".ic v(vddd)=0.697500 v(vpkg)=0.7", lines)
+
+    def test_step(self):
+        lines = self.text((5e-3, 0.6975), step=2e-12)
+        self.assertIn(".tran 2.00e-12 5.0000e-09 0 2.00e-12 uic", lines)
+
+
+class Timing(unittest.TestCase):
+
+    def test_room_for_latency(self):
+        # the last eye sample sits 1.5 UI past the latency's whole UI
+        self.assertGreaterEqual(lane.LATENCY_MAX + 2 - 1.5, 32.6 + 3)
+
+    def test_sent_bits_cover_the_compared_ones(self):
+        self.assertGreaterEqual(8 * lane.WORDS, lane.SETTLE_UI + lane.COMPARED + lane.SPARE)
+        self.assertEqual(lane.COMPARED, 2 * 127)
 
 
 class Environment(unittest.TestCase):
