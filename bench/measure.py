@@ -44,9 +44,6 @@ TRAN_STOP     = 0.7e-9
 TRAN_STEP     = 1e-12
 SETTLE_GUARD  = 5e-12                # level taken this long before an edge
 
-LEVEL_START   = 150e-12              # first FFE code and data change
-LEVEL_HOLD    = 200e-12              # each code and data state
-LEVEL_STEP    = 5e-12
 LEVEL_SETTLED = 20e-12               # settling window at the end of a hold
 LEVEL_DRIFT   = 0.1e-3               # V allowed across that window
 
@@ -434,43 +431,6 @@ def deck_impedance(paths, pcode_fixed, ncode_fixed):
     return "\n".join(lines) + "\n"
 
 
-def level_schedule():
-    """Segment k holds FFE code k // 2, the transition bit when k is even."""
-    return [LEVEL_START + k * LEVEL_HOLD for k in range(2 * FFE_CODES)]
-
-
-def deck_levels(paths, pcode, ncode):
-    """Settled pad levels against FFE code, transition bit then steady bit."""
-    starts = level_schedule()
-    stop = starts[-1] + LEVEL_HOLD + LEVEL_STEP
-
-    def steps(high_in):
-        points, previous = [(0.0, "0")], "0"
-        for index, start in enumerate(starts):
-            level = "{vdd}" if high_in(index) else "0"
-            if level != previous:
-                points += [(start, previous), (start + DATA_EDGE, level)]
-                previous = level
-        return pwl(points)
-
-    lines = head("measure levels", paths, driver=True)
-    lines += ["Vvddd vddd 0 {vdd}", "Vdm dm 0 {vdd}", "Vdmb dmb 0 0",
-              f"Vdp dp 0 {steps(lambda index: index % 2 == 1)}",
-              f"Vdpb dpb 0 {steps(lambda index: index % 2 == 0)}"]
-    for k in range(1, 9):
-        lines.append(f"Vsel{k} sel{k} 0 {steps(lambda index: index // 2 >= k)}")
-        lines.append(f"Vselb{k} selb{k} 0 {steps(lambda index: index // 2 < k)}")
-    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
-    sel = " ".join([f"sel{k}" for k in range(1, 9)] + [f"selb{k}" for k in range(1, 9)])
-    lines += driver_instance(sel, release_nets((3, 3, 3, 3)))
-    lines += ["Rload padp padn 100", FROM_REST,
-              ".control", "set wr_singlescale",
-              f"tran {LEVEL_STEP:.1e} {stop:.4e} 0 {LEVEL_STEP:.1e} uic",
-              "wrdata levels.txt v(padp)-v(padn)",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def deck_transient(paths, pcode, ncode):
     """Square wave through the data buffers, FFE code 0, release codes 0 to 3."""
     lines = head("measure transient", paths, driver=True)
@@ -625,20 +585,24 @@ def measure_impedance(runner, paths, vdd, pcode, ncode):
 
 
 def measure_levels(runner, paths, vdd, pcode, ncode):
-    place = runner.run("levels", deck_levels(paths, pcode, ncode))
-    table = read_table(place / "levels.txt", 2)
-    time, pad = table[:, 0], table[:, 1]
-    check_rails(pad, -vdd, vdd, "levels")
-    levels = []
-    for start in level_schedule():
-        end = start + LEVEL_HOLD - SETTLE_GUARD
-        level = value_at(time, pad, end)
-        drift = abs(level - value_at(time, pad, end - LEVEL_SETTLED))
-        if drift > LEVEL_DRIFT:
-            raise MeasureError(f"levels: pad moves {drift * 1e3:.3f} mV in the "
-                               f"{LEVEL_SETTLED * 1e12:.0f} ps before {end:.4g} s")
-        levels.append(level)
-    result = {"v_trans": np.array(levels[0::2]), "v_steady": np.array(levels[1::2])}
+    """Settled pad levels of every FFE code, dm high, as operating points.
+
+    bench/deemph.py solves the same static states, so its deck is used here.
+    It is imported here, because deemph imports this module; run as a
+    script, this module is __main__ and deemph holds a second copy of it
+    with its own MeasureError."""
+    import deemph
+    trans, steady = [], []
+    try:
+        for code in range(FFE_CODES):
+            for level, values in (("trans", trans), ("steady", steady)):
+                place = runner.run(f"levels_{deemph.state_name(code, level, 'high')}",
+                                   deemph.deck(paths, vdd, pcode, ncode, (3, 3, 3, 3), code,
+                                               level, "high"))
+                values.append(deemph.read_pads(place / "pads.txt", vdd, "high"))
+    except deemph.MeasureError as error:
+        raise MeasureError(f"levels: {error}") from None
+    result = {"v_trans": np.array(trans), "v_steady": np.array(steady)}
     if np.any(result["v_trans"] <= 0) or np.any(result["v_steady"] <= 0):
         raise MeasureError("levels: pad p is not above pad n at every FFE code")
     return result
