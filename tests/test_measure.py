@@ -693,3 +693,51 @@ class MergeTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ImpedanceRunTest(unittest.TestCase):
+    """measure_impedance on a stand-in runner: KLU first, the default solver after a failure."""
+
+    class Runner:
+        def __init__(self, folder, fail):
+            self.folder, self.fail, self.decks = Path(folder), set(fail), []
+
+        def run(self, name, deck):
+            self.decks.append((name, deck))
+            if name in self.fail:
+                raise MeasureError(f"{name}: ngspice reports 'no convergence'")
+            place = self.folder / name
+            place.mkdir(parents=True, exist_ok=True)
+            codes = np.arange(measure.CODES)
+            # pad p 0.4 V and pad n 0.3 V at code 0: 1 mA, so 300 ohm up and down
+            for side in ("pu", "pd"):
+                padp = 0.4 + 0.05 * codes / 127
+                padn = 0.3 - 0.05 * codes / 127
+                rows = np.column_stack((codes, np.full(len(codes), 0.7), padp, padn))
+                np.savetxt(place / f"z_{side}.txt", rows)
+            return place
+
+    def test_klu_first(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = self.Runner(folder, fail=())
+            measure.measure_impedance(runner, {"header": "h", "netlist": "n"}, 0.7, 51, 47)
+        self.assertEqual([name for name, _ in runner.decks], ["impedance"])
+        self.assertIn(" klu", runner.decks[0][1])
+
+    def test_default_solver_after_klu_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = self.Runner(folder, fail=("impedance",))
+            result = measure.measure_impedance(runner, {"header": "h", "netlist": "n"}, 0.7,
+                                               51, 47)
+        self.assertEqual([name for name, _ in runner.decks], ["impedance", "impedance_sparse"])
+        self.assertNotIn(" klu", runner.decks[1][1].split(".control")[0].splitlines()[-1])
+        self.assertEqual(len(result["z_pu"]), measure.CODES)
+        self.assertAlmostEqual(result["z_pu"][0], 300.0, places=6)
+        self.assertAlmostEqual(result["z_pd"][0], 300.0, places=6)
+        self.assertAlmostEqual(result["z_pu"][127], 0.25 / 0.002, places=6)
+
+    def test_both_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = self.Runner(folder, fail=("impedance", "impedance_sparse"))
+            with self.assertRaises(MeasureError):
+                measure.measure_impedance(runner, {"header": "h", "netlist": "n"}, 0.7, 51, 47)
