@@ -3,12 +3,13 @@
 # bounce.py : driver supply bounce, PRBS7 at FFE code 8 and idle exit
 # ---------------------------------------------------------------------------
 """usage: bounce.py                      (run by signoff)
-       bounce.py --corner CORNER FOLDER [--table PATH] [--all]
+       bounce.py --corner CORNER FOLDER [--table PATH] [--variants]
 
 The second form writes the corner's header and leaf cells into FOLDER with
 bench/corner.py and spice/, then does what the signoff run does. --table
-reads the ibal table from PATH instead of model/ibal_table.txt, and --all
-runs every variant at any corner."""
+reads the ibal table from PATH instead of model/ibal_table.txt. --variants
+adds the runs that no row judges: ibal off, every group released at once,
+and the idle exit in order and at once."""
 import os
 import re
 import sys
@@ -41,7 +42,6 @@ DATA_EDGE    = 15e-12                         # source edges, 0 to 100 %
 DATA_SOURCE  = 100.0                          # ohm, ahead of the mux-like buffer
 LOAD         = 100.0                          # ohm, differential
 STEP         = 2e-12                          # largest time step
-FAST         = ("ff_hot", "ff_cold")
 CELLS        = ("replica", "tapsel", "predrv", "sst_leg", "ibal", "pad", "decap")
 TABLE        = ROOT / "model" / "ibal_table.txt"
 PACKAGE      = ROOT / "rtl" / "gert_pkg.sv"
@@ -281,7 +281,20 @@ def run_variant(runner, paths, vdd, codes, variant, exits=None):
 # Bench
 # ---------------------------------------------------------------------------
 
-def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
+def plan(row, gap=None):
+    """Runs as {name: (codes, exit times)}. With the group gap the unjudged
+    variants follow the row's run, the longest first, so two slots drain evenly."""
+    runs = {"row": (row, None)}
+    if gap is None:
+        return runs
+    return {"exit": (row, exit_times(gap)),
+            **runs,
+            "off": (dict(row, ibal=(0, 0, 0, 0)), None),
+            "release0": (dict(row, release=(0, 0, 0, 0)), None),
+            "exit_at_once": (row, exit_times(gap, at_once=True))}
+
+
+def bounce(header, netlist, folder, table_path=TABLE, variants=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = measure.read_header(header)["vdd"]
@@ -290,28 +303,22 @@ def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
         raise MeasureError(f"{netlist}: no such netlist")
     ibal = read_ibal_table(table_path)[FFE_CODE]
     release = read_release()
+    gap = read_group_gap() if variants else None
     runner = measure.Runner(folder)
 
     replica = measure.measure_replica(runner, paths, vdd)
     row = {"pcode": replica["rep_pd_pcode"], "ncode": replica["rep_ncode"],
            "ibal": ibal, "release": release}
-    variants = {"row": (row, None)}
-    if every or corner_name in FAST:
-        gap = read_group_gap()
-        variants["off"] = (dict(row, ibal=(0, 0, 0, 0)), None)
-        variants["release0"] = (dict(row, release=(0, 0, 0, 0)), None)
-        variants["exit"] = (row, exit_times(gap))
-        variants["exit_at_once"] = (row, exit_times(gap, at_once=True))
+    runs = plan(row, gap)
 
-    # Every variant runs at once. In the sign-off run this bench starts after
-    # the lanes, with cores to spare, and its longest variant sets the time.
-    with ThreadPoolExecutor(max_workers=len(variants)) as pool:
+    # at most measure.JOBS runs at once
+    with ThreadPoolExecutor(max_workers=max(1, min(measure.JOBS, len(runs)))) as pool:
         jobs = {name: pool.submit(run_variant, runner, paths, vdd, codes, name, exits)
-                for name, (codes, exits) in variants.items()}
+                for name, (codes, exits) in runs.items()}
         figures = {name: job.result() for name, job in jobs.items()}
 
     summary = {"vdd_pp_mv": figures["row"]}
-    if "off" in figures:
+    if variants:
         summary["vdd_pp_off_mv"] = figures["off"]
         summary["vdd_pp_release0_mv"] = figures["release0"]
         summary["idle_exit_pp_mv"] = figures["exit"]
@@ -320,6 +327,7 @@ def bounce(header, netlist, folder, corner_name, table_path=TABLE, every=False):
     summary.update({"pcode": row["pcode"], "ncode": row["ncode"]})
     summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, ibal)})
     summary.update({f"release_code_{g}": code for g, code in enumerate(release)})
+    summary.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
     summary["cpu_s"] = sum(runner.cpu.values())
     return summary
 
@@ -329,27 +337,39 @@ def prepare(name, folder):
     return measure.prepare(name, folder, CELLS)
 
 
-def main(argv):
-    table, every = TABLE, False
+def options(argv):
+    """(corner, folder, table, variants) from the standalone form, corner and
+    folder None when signoff runs the bench."""
+    if not argv:
+        return None, None, TABLE, False
+    argv, table, variants = list(argv), TABLE, False
     if "--table" in argv:
         at = argv.index("--table")
+        if at + 1 >= len(argv) or argv[at + 1].startswith("--"):
+            raise SystemExit(f"bounce: --table needs a path\n{__doc__}")
         table = Path(argv[at + 1])
-        argv = argv[:at] + argv[at + 2:]
-    if "--all" in argv:
-        every = True
-        argv = [arg for arg in argv if arg != "--all"]
+        del argv[at:at + 2]
+    if "--variants" in argv:
+        variants = True
+        argv.remove("--variants")
+    if len(argv) == 3 and argv[0] == "--corner" and not argv[1].startswith("--") \
+            and not argv[2].startswith("--"):
+        return argv[1], argv[2], table, variants
+    raise SystemExit(__doc__)
+
+
+def main(argv):
+    corner_name, folder, table, variants = options(argv)
     try:
-        if len(argv) == 3 and argv[0] == "--corner":
-            header, netlist = prepare(argv[1], argv[2])
-            summary = bounce(header, netlist, argv[2], argv[1], table, every)
-        elif not argv:
-            names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+        if corner_name:
+            header, netlist = prepare(corner_name, folder)
+            summary = bounce(header, netlist, folder, table, variants)
+        else:
+            names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
             missing = [name for name in names if not os.environ.get(name)]
             if missing:
                 raise SystemExit(f"bounce: not run by signoff, {', '.join(missing)} unset")
-            summary = bounce(*(os.environ[name] for name in names), table, every)
-        else:
-            raise SystemExit(__doc__)
+            summary = bounce(*(os.environ[name] for name in names))
     except MeasureError as error:
         raise SystemExit(f"bounce: {error}")
     for name, value in summary.items():

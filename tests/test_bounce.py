@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_bounce.py : window, table, release, idle exit and output checks
+# test_bounce.py : window, table, release, idle exit, modes and output
 # ---------------------------------------------------------------------------
 import os
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 
@@ -245,6 +246,149 @@ class IdleExit(unittest.TestCase):
         self.assertTrue(data)
         self.assertTrue(all(line.count("PWL(") == 1 and len(line.split("PWL(")[1].split()) == 2
                             for line in data))
+
+
+# ---------------------------------------------------------------------------
+# Bench and variants modes
+# ---------------------------------------------------------------------------
+
+ROW = {"pcode": 34, "ncode": 39, "ibal": (5, 0, 6, 2), "release": (0, 1, 2, 3)}
+
+
+class Plan(unittest.TestCase):
+
+    def test_bench_runs_row_alone(self):
+        runs = bounce.plan(ROW)
+        self.assertEqual(list(runs), ["row"])
+        self.assertEqual(runs["row"], (ROW, None))
+
+    def test_variants_run_all_five(self):
+        runs = bounce.plan(ROW, 4)
+        self.assertEqual(sorted(runs), ["exit", "exit_at_once", "off", "release0", "row"])
+        self.assertEqual(runs["row"], (ROW, None))
+
+    def test_longest_run_first(self):
+        runs = bounce.plan(ROW, 4)
+        self.assertEqual(list(runs)[:2], ["exit", "row"])
+        self.assertEqual(list(runs)[-1], "exit_at_once")
+
+    def test_off_zeroes_ibal_only(self):
+        codes, exits = bounce.plan(ROW, 4)["off"]
+        self.assertIsNone(exits)
+        self.assertEqual(codes["ibal"], (0, 0, 0, 0))
+        self.assertEqual(codes["release"], ROW["release"])
+        self.assertEqual((codes["pcode"], codes["ncode"]), (34, 39))
+
+    def test_release0_zeroes_release_only(self):
+        codes, exits = bounce.plan(ROW, 4)["release0"]
+        self.assertIsNone(exits)
+        self.assertEqual(codes["release"], (0, 0, 0, 0))
+        self.assertEqual(codes["ibal"], ROW["ibal"])
+
+    def test_row_codes_untouched(self):
+        bounce.plan(ROW, 4)
+        self.assertEqual(ROW["ibal"], (5, 0, 6, 2))
+        self.assertEqual(ROW["release"], (0, 1, 2, 3))
+
+    def test_exit_runs_take_the_gap(self):
+        runs = bounce.plan(ROW, 8)
+        self.assertEqual(runs["exit"][1], bounce.exit_times(8))
+        self.assertEqual(runs["exit_at_once"][1], bounce.exit_times(8, at_once=True))
+        self.assertNotEqual(runs["exit"][1], runs["exit_at_once"][1])
+
+    def test_zero_gap_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.plan(ROW, 0)
+
+
+class Options(unittest.TestCase):
+
+    def test_signoff_form(self):
+        self.assertEqual(bounce.options([]), (None, None, bounce.TABLE, False))
+
+    def test_bench_form(self):
+        self.assertEqual(bounce.options(["--corner", "ff_hot", "run"]),
+                         ("ff_hot", "run", bounce.TABLE, False))
+
+    def test_variants_either_place(self):
+        for argv in (["--variants", "--corner", "tt", "run"],
+                     ["--corner", "tt", "run", "--variants"]):
+            self.assertEqual(bounce.options(argv), ("tt", "run", bounce.TABLE, True))
+
+    def test_table_path(self):
+        corner_name, folder, table, variants = bounce.options(
+            ["--corner", "ss_cold", "run", "--table", "other.txt", "--variants"])
+        self.assertEqual((corner_name, folder, table, variants),
+                         ("ss_cold", "run", Path("other.txt"), True))
+
+    def test_garbled_fails(self):
+        for argv in (["--table"], ["--corner", "tt", "run", "--table"],
+                     ["--corner", "tt", "run", "--table", "--variants"],
+                     ["--corner", "tt"], ["--corner", "--variants", "run"],
+                     ["--variants"], ["--table", "t.txt"], ["--all", "--corner", "tt", "run"],
+                     ["--corner", "tt", "run", "extra"], ["tt", "run"]):
+            with self.assertRaises(SystemExit, msg=argv):
+                bounce.options(argv)
+
+
+class Inputs(unittest.TestCase):
+    """A bad input stops the bench before its first ngspice run."""
+
+    def setUp(self):
+        temporary = tempfile.TemporaryDirectory()
+        self.addCleanup(temporary.cleanup)
+        self.folder = Path(temporary.name)
+        self.header = self.folder / "header.spice"
+        self.header.write_text(".param vdd=0.7 res_scale=1 cap_scale=1 rref_scale=1\n.temp 27\n")
+        self.netlist = self.folder / "netlist.spice"
+        self.netlist.write_text("* leaves\n")
+        runner = mock.patch.object(bounce.measure, "Runner", side_effect=AssertionError("ran"))
+        self.runner = runner.start()
+        self.addCleanup(runner.stop)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.bounce(self.header, self.netlist, self.folder / "run",
+                          CASES / "no_such_table.txt")
+        self.runner.assert_not_called()
+
+    def test_garbled_table_fails(self):
+        for variants in (False, True):
+            with self.assertRaises(MeasureError):
+                bounce.bounce(self.header, self.netlist, self.folder / "run",
+                              CASES / "bounce_table_garbled.txt", variants)
+        self.runner.assert_not_called()
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.bounce(self.header, self.folder / "none.spice", self.folder / "run")
+        self.runner.assert_not_called()
+
+    def test_missing_header_fails(self):
+        with self.assertRaises(MeasureError):
+            bounce.bounce(self.folder / "none.spice", self.netlist, self.folder / "run")
+        self.runner.assert_not_called()
+
+    def test_variants_without_gap_fail(self):
+        with mock.patch.object(bounce, "read_group_gap",
+                               side_effect=MeasureError("no GROUP_GAP_CYCLES")):
+            with self.assertRaises(MeasureError):
+                bounce.bounce(self.header, self.netlist, self.folder / "run", variants=True)
+        self.runner.assert_not_called()
+
+    def test_main_reports_bad_table(self):
+        with mock.patch.object(bounce, "prepare", return_value=(self.header, self.netlist)):
+            with self.assertRaises(SystemExit) as caught:
+                bounce.main(["--corner", "tt", str(self.folder / "run"),
+                             "--table", str(CASES / "bounce_table_garbled.txt")])
+        self.assertIn("not whole numbers", str(caught.exception))
+        self.runner.assert_not_called()
+
+    def test_main_outside_signoff_fails(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_HEADER": ""}):
+            with self.assertRaises(SystemExit) as caught:
+                bounce.main([])
+        self.assertIn("not run by signoff", str(caught.exception))
 
 
 # ---------------------------------------------------------------------------
