@@ -511,8 +511,10 @@ gives the lane's figures (schematic, lane bench).
      - -0.01
      - -0.21
 
-The lane compares 254 bits of PRBS7 after the measured latency and two tank time constants. A
-run of this length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
+The lane starts the package inductor and vddd at the pattern's current, estimated from the
+lane's own measured impedances and levels at the trained codes, and compares 254 bits of PRBS7
+from 24 UI after the first launch, at the measured latency. It simulates 331 UI. A run of this
+length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
 noise at the far end and 1.0 ps rms of Gaussian jitter at the sampling phase, seeded, and its
 comparator has a stated 0.5 mV offset and 0.2 mV rms of noise on top of the offset and decision
 time measured on sa_comp at the corner.
@@ -568,11 +570,18 @@ the same run.
 5. Calibration
 ==============
 
-The calibration bench runs the zcal RTL inside the ngspice transient (d_cosim with Icarus)
-against the transistor replica and sa_comp, with the bench's 1 % reference of 600 ohm times
-rref_scale. Every FinFET carries a threshold offset of 31 mV / sqrt(nfin), drawn with a fixed
-seed, and 16 seeds run at every corner. The whole driver is then measured at the codes found,
-with the same seed's offsets, at its DC output level into 100 ohm. The following table gives the
+The calibration bench finds each seed's codes with the real zcal RTL deciding on that seed's
+transistors, with the bench's 1 % reference of 600 ohm times rref_scale. Every FinFET carries a
+threshold offset of 31 mV / sqrt(nfin), drawn with a fixed seed, and 16 seeds run at every
+corner. For each seed a DC sweep of every code gives the replica node of each side, a trip run
+brackets sa_comp's trip point to 18.8 uV, and zcal (cal_top in Icarus) searches on the margins
+between the two. At every corner the seed with the smallest margin above 0.02 mV also runs the
+closed loop, zcal inside the ngspice transient (d_cosim with Icarus) against the replica and
+sa_comp, and the bench fails unless both find the same codes. A seed whose margin falls under
+0.02 mV, about one trip bracket, takes its codes from the closed loop. At ss_hot the per-seed
+form and the closed loop found the same codes on all 16 seeds (doc/notes/cal-search-cost.md).
+The whole driver is then measured at the codes found, with the same seed's offsets, at its DC
+output level into 100 ohm. The following table gives the
 figures of the CI run on commit a818e87 (schematic).
 
 .. list-table::
@@ -698,30 +707,56 @@ and pull-down halves in series and trimmed by pcode and ncode. Its conductance s
 (model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds codes 0, 0, 1 and 2 for
 patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
 through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through
-0.3 nH and 0.5 ohm onto the decoupling. The following table gives its figures (schematic, CI
-run on commit a818e87).
+0.3 nH and 0.5 ohm onto the decoupling. Under the sign-off it runs only the row's case, the
+model's table at the fast corners. `make bounce_variants` runs every case at every corner (or
+one, `make bounce_variants CORNER=ff_hot`), two ngspice runs at a time. The following table
+gives its figures (schematic, `python3 bench/bounce.py --variants --corner CORNER FOLDER` on
+the working tree that became commit beb1f56, with the circuits, RTL and ibal table of 25b8b69,
+which are today's). The row's case
+printed the same 17.52 and 17.33 mVpp in the sign-off bench at ff_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (mVpp)
+     - tt
+     - ss_hot
+     - ss_cold
      - ff_hot
      - ff_cold
-   * - vddd, model table (mVpp)
+   * - vddd, model table (row at ff: 40 or less)
+     - 13.70
+     - 11.17
+     - 12.63
      - 17.52
      - 17.33
-   * - vddd, ibal off (mVpp)
+   * - vddd, ibal off
+     - 17.71
+     - 16.22
+     - 16.57
      - 22.90
      - 26.18
-   * - vddd, every group released at once (mVpp)
+   * - vddd, every group released at once
+     - 15.90
+     - 14.07
+     - 15.31
      - 19.30
      - 21.39
-   * - vddd over the idle exit, one group every 4 ns (mVpp)
+   * - vddd over the idle exit, one group every 4 ns
+     - 7.75
+     - 6.98
+     - 6.64
      - 9.10
      - 8.74
-   * - vddd over the idle exit, every group at once (mVpp)
+   * - vddd over the idle exit, every group at once
+     - 11.00
+     - 8.73
+     - 9.09
      - 15.78
      - 15.72
+
+The ibal table takes 4 to 9 mVpp off the bounce at every corner, and the release order 1.8 to
+4.1 mVpp. A corner's five cases cost 1,504 to 1,638 CPU s.
 
 With the first cut's untrimmed sink and codes 3, 0, 4, 1 the same bench gave 45.8 mVpp at
 ff_cold (`python3 bench/bounce.py --corner ff_cold FOLDER` before the sink was rebuilt), close
@@ -775,10 +810,14 @@ at the pad.
 =====================
 
 ASAP7's analog devices are not drawn, so extraction is replaced by doubling every wire load
-(wire_scale 2). The sign-off runs the lane at wire_scale 2 at ss_hot and ss_cold, where its
-stretch row stands, and the rl bench at every corner. The lanes at wire_scale 2 at tt, ff_hot
-and ff_cold ran outside the sign-off on a clone of the same commit
-(`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2`). The following table gives
+(wire_scale 2). The sign-off runs the rl bench at wire_scale 2 at every corner. The lane at
+wire_scale 2 is `make wire2x`, at every corner or at one (`make wire2x CORNER=ss_hot`), one lane
+at a time, and no longer a sign-off row. The figures below come from the lanes of commit
+a818e87: those at ss_hot and ss_cold ran in that commit's CI run and those at tt, ff_hot and
+ff_cold outside it on a clone of the same commit
+(`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2`). They predate the lane's
+settled supply start, which moved no figure of the lanes at tt and ss_hot by more than 0.7 %
+(doc/notes/lane-settled-start.md); `make wire2x` has not been run since. The following table gives
 how the far-end eye and the return loss move from wire_scale 1 to 2 (schematic).
 
 .. list-table::

@@ -31,9 +31,11 @@ The following table lists the findings of the first review.
      - PU replica of eight legs over a 3x reference compared with 3 vdd/4. PD replica on a node
        of its own. z_ohm taken large-signal at the DC output level.
      - cal bench at every corner, 16 seeds; replica bench at vdd/4 and vdd/2 drops
-     - covered: the cal bench (bench/cal.py) calibrates with zcal in d_cosim against the
-       transistor replica and sa_comp, 16 seeds at every corner, and prints the large-signal
-       z_ohm of both sides, PU and PD, with z_small_ohm beside it (README, section 2)
+     - covered: the cal bench (bench/cal.py) calibrates 16 seeds at every corner with zcal
+       deciding on each seed's transistor replica sweep and sa_comp trip point, checks one or
+       more seeds a corner in the closed loop (zcal in d_cosim against the transistor replica
+       and sa_comp), and prints the large-signal z_ohm of both sides, PU and PD, with
+       z_small_ohm beside it (README, section 2)
    * - DR2
      - serious
      - A 1 % step is a fraction of a fin, BSIM-CMG accepts fractional nfin silently, and
@@ -77,7 +79,9 @@ The following table lists the findings of the first review.
        settling.
      - 254 compared bits after the measured latency and two tank time constants.
      - lane at tt printing bits and latency_ui
-     - covered (lane at tt)
+     - covered (lane at tt). The lane now starts the package inductor and vddd at the
+       pattern's current and compares from 24 UI after the first launch
+       (doc/notes/lane-settled-start.md)
    * - DR7
      - serious
      - ibal sized from the DC current alone makes bounce 2.8 to 3 times worse, and keyed on the
@@ -86,7 +90,8 @@ The following table lists the findings of the first review.
        pre-driver copies, with a table per FFE code from the model.
      - bounce bench at ff_hot and ff_cold with the chosen code and with ibal off
      - covered: bench/bounce.py at ff_hot and ff_cold prints the bounce with the model's
-       table, with ibal off and with all groups at once (README, section 2)
+       table in the sign-off, and `make bounce_variants` prints it with ibal off and with all
+       groups at once at every corner (datasheet, section 6)
    * - DR8
      - minor
      - The eye budget at a 6 dB code leaves 6 to 42 mV at ss.
@@ -279,7 +284,8 @@ retiming flops were clean. The following table lists the faults found and where 
        codes, close to the first lane's 44.4, and 20.7 with that ibal off, so the first-cut
        balancer made most of the bounce. With the trimmed balancer the CI run on a818e87 gave
        17.52 and 17.33 mVpp at ff_hot and ff_cold (22.90 and 26.18 with ibal off, 19.30 and
-       21.39 with all groups released at once; datasheet, section 6)
+       21.39 with all groups released at once; datasheet, section 6). The cases that no row
+       judges are now `make bounce_variants`, which gave the same figures at every corner
    * - DR24
      - minor
      - A closed eye stopped the lane's latency search, so no error count was printed.
@@ -287,3 +293,125 @@ retiming flops were clean. The following table lists the faults found and where 
        negative eye; a garbled or missing waveform still fails.
      - tests/test_eye.py closed-eye case (exact error count and negative height)
      - covered
+
+4. Review of the Built Slice
+============================
+
+The slice as landed on commit 25b8b69, with every locked row met, was reviewed by reading its
+netlists, benches, logic, model and flow and by short runs on copies, and its CPU budget was
+reviewed again by arithmetic on two CI runs. The following table lists the findings. DR25,
+DR33, DR35 and DR36 are the work on the sign-off's cost and its shared results. The others are
+circuit, logic, flow and model repairs that come next, and each stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR25
+     - serious
+     - The lane and model benches shared one block measurement and one Verilator build through
+       build/memo, and the unit tests filled the same store, so the model rows at a corner
+       rested on another bench's run, keyed without the release codes or the build flags.
+     - bench/memo.py and build/memo removed. The lane and model benches each measure the
+       blocks (measure.log and params.txt) and build the model in their own run folder, and
+       the unit tests build in temporary folders. The supply shapes, which only the model's
+       tank uses, moved to bench/supply.py, and the lane and model benches no longer measure
+       them.
+     - CI_DR25
+     - covered
+   * - DR26
+     - serious
+     - No row judges cal_fail_count, code_margin leaves failed seeds out, the default codes
+       lie inside the impedance row at tt, and cal_fail stays set after a good recalibration.
+     - A row on cal_fail_count, failed seeds in code_margin, recentred defaults, cal_fail
+       cleared by a good search.
+     - cal bench at every corner; logic-bench case
+     - pending
+   * - DR27
+     - serious
+     - The release loads delay x1's fall more than its rise, and the bench averages the two
+       pads (padp - padn).
+     - A release load that delays both edges alike; each pad judged single-ended.
+     - release bench at every corner
+     - pending
+   * - DR28
+     - serious
+     - clkrx's outputs carry 44, 34, 34 and 58 gate fins, a fixed error between the
+       quarter-rate slots.
+     - Equal phase loads; clocks_tb with the real loads; slot spread printed by the lane.
+     - lane at every corner; clocks_tb
+     - pending
+   * - DR29
+     - serious
+     - ibal's current lands about a bit late.
+     - ibal retimed so that 80 % of a unit's current falls in its keyed bit.
+     - measurement step at every corner; bounce at every corner
+     - pending
+   * - DR30
+     - serious
+     - flow_setup_slow is met only because the SDC ignores clk1's latency against clk2.
+     - clk1's latency in the SDC from the clocks bench; first_half released in the clk2
+       domain.
+     - flow bench with the latency
+     - pending
+   * - DR31
+     - serious
+     - budget.py folds the jitter with a Gaussian cut at 4 sigma.
+     - The whole Gaussian and a known-answer test.
+     - unit test; model bench at the slow corners
+     - pending
+   * - DR32
+     - serious
+     - Two checks of the logic bench cannot fail.
+     - A mission case with writes while driving; the FFE pick checked against eyes computed
+       apart.
+     - logic bench with a planted slip caught
+     - pending
+   * - DR33
+     - serious
+     - CI took 89.5 minutes and 24,575 CPU s on eight cores and would not end within CI's 120
+       minutes on two. The flow ran on one thread, bounce variants that no row judges took
+       about 2,450 CPU s, and each lane simulated 96 UI that were not compared.
+     - Flow threads from the affinity (four at most) and a floorplan that gives the router
+       room; bounce variants to `make bounce_variants` and the lane at doubled wire loads to
+       `make wire2x`, both recorded in the datasheet; the lane from a settled supply with a
+       shorter settling and tail (331 UI against 350); each bench measures only what it
+       uses; de-emphasis levels and the model's levels as operating points; cheaper
+       comparator and calibration benches.
+     - CI_DR33
+     - CI_DR33_STATUS
+   * - DR34
+     - minor
+     - fault_layout is a library choice read at synthesis, not a slip in the layout.
+     - A slip in the physical design caught by a flow row.
+     - flow bench under the planted patch
+     - pending
+   * - DR35
+     - serious
+     - With the first levers alone the sign-off still needed about 150 minutes on two cores.
+     - Every lever of DR33, with cheaper calibration, operating points for settled levels and
+       the supply shapes in a deck of their own.
+     - CI_DR35
+     - CI_DR35_STATUS
+   * - DR36
+     - serious
+     - The flow's rows came last, so the flow started 35 minutes into the run and set its
+       end; one lane and a fault round leave little of 30 minutes on eight cores.
+     - The locked rows come longest first, and signoff/gert.toml orders its benches, own rows
+       and faults the same way (lanes, flow, model, calibration, bounce; the flow's fault
+       first).
+     - CI_DR36
+     - CI_DR36_STATUS
+   * - DR37
+     - minor
+     - Repairs add runs that no row judges (release spread with every group at once, bounce
+       at every corner).
+     - Both to make targets of unjudged variants, recorded in the datasheet.
+     - `make bounce_variants` at every corner (datasheet, section 6)
+     - bounce covered; the release case waits for DR27

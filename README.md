@@ -83,8 +83,9 @@ phase.
 
 ### Driver block benches and calibration
 
-The driver's block benches on transistors are cal (zcal in d_cosim against the replica and the
-StrongARM sa_comp, 16 mismatch seeds), comp, rl, deemph, release and bounce. In the same run
+The driver's block benches on transistors are cal (zcal deciding on each of 16 mismatch seeds'
+replica sweeps and sa_comp trip point, with one or more seeds a corner run closed-loop in
+d_cosim as a check), comp, rl, deemph, release and bounce. In the same run
 (schematic) every locked block row met at every corner that it names: impedance 48.92 to 51.41
 ohm on every seed and side, return loss 9.02 dB or more (8.89 dB with wire loads doubled),
 de-emphasis 7.24 dB or more at code 8 with steps of 0.97 dB or less, release spread 7.50 to
