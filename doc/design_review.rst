@@ -139,8 +139,10 @@ The following table lists the findings of the first review.
      - bounce bench with the enable transient
      - covered: the pre-driver's first stage is an AOI21 that parks each group; the bounce
        bench gives 8.7 to 9.1 mVpp over the exit one group at a time and 15.7 to 15.8 mVpp with
-       every group at once at ff_hot and ff_cold (CI run on a818e87). In a probe at ff_cold with an
-       earlier sizing of the stage, idle drew about the mission current, so no 3.7 mA step
+       every group at once at ff_hot and ff_cold (CI run on a818e87), and `make
+       bounce_variants` gives 6.6 to 9.1 and 8.7 to 15.8 mVpp at every corner (datasheet,
+       section 6). In a probe at ff_cold with an earlier sizing of the stage, idle drew about
+       the mission current, so no 3.7 mA step
    * - DR14
      - serious
      - The model's eye and the lane's eye came from different bits, noise and routines, and the
