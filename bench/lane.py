@@ -453,6 +453,13 @@ FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
            "cpu_s_per_bit": ".3f", "simulated_ui": ".0f"}
 
 
+def bench_cpu():
+    """CPU seconds of this bench and every run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
 def show(name, value):
     print(f"{name} = {value:{FORMATS.get(name, '')}}")
 
@@ -513,6 +520,7 @@ def main(argv):
         print(f"budget_width_ui_1e12 = {estimate['width_ui']:.3f}")
         print(f"budget_noise_mv_rms = {estimate['noise_mv']:.3f}")
         print(f"budget_jitter_ps_rms = {estimate['jitter_ps']:.3f}")
+        print(f"bench_cpu_s = {bench_cpu():.1f}")
         return
 
     # the logic's codes on transistors
@@ -536,6 +544,7 @@ def main(argv):
     show("model_eye_height_mv", modelled.height_mv)
     show("model_eye_width_ui", modelled.width_ui)
     print(f"model_error_pct = {error:.2f}")
+    print(f"bench_cpu_s = {bench_cpu():.1f}")
 
 
 if __name__ == "__main__":

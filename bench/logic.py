@@ -8,6 +8,7 @@ prints failures, cal_fail_flagged and unknown_outputs."""
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -69,6 +70,9 @@ def main(argv=None):
         print(f"case {name:<32} {'pass' if passed else 'FAIL'}  {detail}")
     for name in ("failures", "cal_fail_flagged", "unknown_outputs"):
         print(f"{name} = {figures[name]}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.1f}")
     return 0
 
 
