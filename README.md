@@ -115,7 +115,11 @@ Two commands do everything on a fresh machine of this kind, each installing what
 bench with the Icarus reset test, and `make flow` the logic through the stock OpenROAD flow with
 its timing at both corners and the layout plot. `make plots` redraws the PNGs in doc/img from the channel, the last typical-corner lane run and
 the last sign-off's model bench at ss_hot (bathtub and training trace).
-`make ibal_table` chooses the current-balance table on the model at all five corners, and
+`make wire2x` runs the lane with every wire load doubled and `make bounce_variants` the bounce
+cases that no row judges (ibal off, every group at once, the idle exits), each at every corner
+or at one (`CORNER=ss_hot`), with the figures in build/run/. `make ibal_table` chooses the
+current-balance table on the model at all five corners, with the supply shapes of
+bench/supply.py, and
 `make crossed` runs the block benches at the crossed corners of doc/notes/crossed-corners.md.
 `make blocks CORNER=ss_hot` runs every block bench in bench/ at one corner, each in a run folder
 of its own under build/run/.
