@@ -104,3 +104,45 @@ unchanged in this respect.
 
 The whole sign-off was not run, nor a flow on an idle machine, so no pass time without other
 load is on record. The four floorplan changes were not tried one at a time.
+
+## 5. Routing layers and global-route adjustment
+
+Two stock settings were tried against the detailed route's cost. Trial a limited routing to
+M2 to M5 (MAX_ROUTING_LAYER = M5, the platform's 0.25 adjustment kept). Trial b added the
+stock layer adjustment of 0.5 in place of the platform's 0.25 (FASTROUTE_TCL emptied,
+ROUTING_LAYER_ADJUSTMENT = 0.5). Each ran the bench on its own copy of the tree under
+build/h_drt, pinned to one core, so the flow ran one thread. A copy of each with the layout
+fault was started as well. A reference route of the committed floorplan was run on one thread
+from the global route of the run on two cores (build/h_drt/base1, route stage only).
+
+The following table gives the first two passes at one thread.
+
+| Run                      | Pass 0 CPU | Violations after pass 0 | Pass 1 CPU at 70 % |
+|--------------------------|------------|-------------------------|--------------------|
+| Committed, reference     | 5:23       | 374                     | 3:59               |
+| a, M2 to M5              | 5:32       | 499                     | 3:55               |
+| b, M2 to M5, 0.5         | 5:26       | 465                     | 3:57               |
+| a with the layout fault  | 5:33       | 448                     |                    |
+| b with the layout fault  | 5:39       | 448                     |                    |
+
+Neither setting made a pass cheaper, and both left a third more violations after pass 0.
+The committed route puts no wire above M5, so the upper layers cost the router little. The fault
+copy of b was ended early to free a core for the reference, and its process group held all four
+trials, so every trial stopped in pass 1. No flow figures of the trials are on record, and
+flow/config.mk is unchanged.
+
+The reference pass 0 took 5:23 CPU on one thread against 6:54 on two and 6:42 on four (section
+1), and pass 1 took 6:05 against 6:57. The router's threads thus cost about a fifth more CPU
+than the work needs, while the passes take about half the wall time on two threads.
+
+The reference route ended with no violation (374, 43, 16 and 0 after passes 0 to 3, as on two
+threads). The following table compares its stage time with the run on two cores.
+
+| Route of the committed floorplan | Wall (s) | CPU (s) | Peak memory (GB) |
+|----------------------------------|----------|---------|------------------|
+| One thread                       | 837      | 836.8   | 1.40             |
+| Two threads, `taskset -c 6,7`    | 589.5    | 1,055.7 | 1.76             |
+
+On a two-core sign-off, where the flow shares its cores with other benches, the route on one
+thread would save about 220 CPU s a run. Where the flow has both cores to itself, two threads
+save about 250 s of wall time. The thread count is set in flow/run.sh and was not changed here.
