@@ -404,7 +404,7 @@ def deck_replica(paths, side, pcode=None):
     return "\n".join(lines) + "\n"
 
 
-def deck_impedance(paths, pcode_fixed, ncode_fixed, klu=False):
+def deck_impedance(paths, pcode_fixed, ncode_fixed):
     """pcode sweep at a fixed ncode, then ncode sweep at a fixed pcode."""
     lines = head("measure impedance", paths, driver=True)
     lines += ["Vvddd vddd 0 {vdd}",
@@ -420,7 +420,7 @@ def deck_impedance(paths, pcode_fixed, ncode_fixed, klu=False):
     # nodes, the nodesets start the pre-drivers at their logic levels, and
     # 10 uV of settling is a 5e-5 error in z.
     lines += slot_shunts() + driver_nodesets()
-    lines += [".option vntol=1e-5 abstol=1e-10" + (" klu" if klu else ""),
+    lines += [".option vntol=1e-5 abstol=1e-10",
               ".control", "set wr_singlescale",
               "dc vpcode 0.5 127.5 1",
               "wrdata z_pu.txt v(vddd) v(padp) v(padn)",
@@ -573,23 +573,11 @@ def measure_replica(runner, paths, vdd):
 
 
 def measure_impedance(runner, paths, vdd, pcode, ncode):
-    # KLU took 37 CPU s against 60 at tt with the same impedances to 0.2 nV.
-    # The default solver stays as the fallback, because KLU has failed on
-    # operating points of this driver.
-    for klu in (True, False):
-        name = "impedance" if klu else "impedance_sparse"
-        try:
-            place = runner.run(name, deck_impedance(paths, pcode, ncode, klu))
-            tables = {side: read_table(place / f"z_{side}.txt", 4, CODES) for side in ("pu", "pd")}
-            for table in tables.values():
-                check_rails(table[:, 2:], 0.0, vdd, name)
-            break
-        except MeasureError:
-            if not klu:
-                raise
+    place = runner.run("impedance", deck_impedance(paths, pcode, ncode))
     result = {}
     for side, column in (("pu", 0), ("pd", 1)):
-        table = tables[side]
+        table = read_table(place / f"z_{side}.txt", 4, CODES)
+        check_rails(table[:, 2:], 0.0, vdd, "impedance")
         result[f"z_{side}"] = impedances(table[:, 1], table[:, 2], table[:, 3])[column]
     result["meas_pcode"] = nearest(result["z_pu"], Z_TARGET)
     result["meas_ncode"] = nearest(result["z_pd"], Z_TARGET)
