@@ -584,23 +584,53 @@ def measure_impedance(runner, paths, vdd, pcode, ncode):
     return result
 
 
-def measure_levels(runner, paths, vdd, pcode, ncode):
-    """Settled pad levels of every FFE code, dm high, as operating points.
+def deck_level(paths, vdd, pcode, ncode, code, level, data, nodesets):
+    """Operating point of the whole driver (driver.sp) in one static data state."""
+    lines = head(f"measure level, FFE code {code}, {level} bit", paths, driver=True)
+    lines += ["Vvddd vddd 0 {vdd}"]
+    lines += [f"V{name} {name} 0 {'{vdd}' if bit else '0'}" for name, bit in data.items()]
+    lines += fixed_code("pcodeb", pcode, True) + fixed_code("ncode", ncode, False)
+    # Every release switch is on, so that no load node floats in the DC solution.
+    lines += driver_instance(ffe_nets(code), release_nets((3, 3, 3, 3)))
+    lines += ["Rload padp padn 100", ""]
+    lines += [line.replace("v(xside", "v(xdrv.xside") for line in nodesets]
+    lines += ["* A release load whose switches are off floats in DC.",
+              ".option rshunt=1e9",
+              ".control", "set wr_singlescale", "op",
+              "wrdata pads.txt v(padp) v(padn)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    bench/deemph.py solves the same static states, so its deck is used here.
-    It is imported here, because deemph imports this module; run as a
-    script, this module is __main__ and deemph holds a second copy of it
-    with its own MeasureError."""
-    import deemph
+
+def read_level(path, vdd):
+    """Pad p less pad n of one operating point, pad p high."""
+    table = read_table(path, 3, rows=1)
+    padp, padn = table[0, 1:]
+    check_rails(table[0, 1:], 0.0, vdd, str(path))
+    if padp <= padn:
+        raise MeasureError(f"{path}: pad p at {padp:.4f} V is not above pad n at {padn:.4f} V")
+    return float(padp - padn)
+
+
+def measure_levels(runner, paths, vdd, pcode, ncode):
+    """Settled pad levels of every FFE code, dm high, as operating points of
+    the driver as wired in driver.sp.
+
+    rl.nodesets starts each point; rl imports this module, so it is imported
+    here. Run as a script, this module is __main__ and rl holds a second
+    copy of it with its own MeasureError."""
+    import rl
     trans, steady = [], []
     try:
         for code in range(FFE_CODES):
             for level, values in (("trans", trans), ("steady", steady)):
-                place = runner.run(f"levels_{deemph.state_name(code, level, 'high')}",
-                                   deemph.deck(paths, vdd, pcode, ncode, (3, 3, 3, 3), code,
-                                               level, "high"))
-                values.append(deemph.read_pads(place / "pads.txt", vdd, "high"))
-    except deemph.MeasureError as error:
+                data = rl.data_levels(level, "high")
+                nodesets = rl.nodesets(data, code, pcode, ncode, vdd)
+                place = runner.run(f"levels_code{code}_{level}",
+                                   deck_level(paths, vdd, pcode, ncode, code, level, data,
+                                              nodesets))
+                values.append(read_level(place / "pads.txt", vdd))
+    except rl.MeasureError as error:
         raise MeasureError(f"levels: {error}") from None
     result = {"v_trans": np.array(trans), "v_steady": np.array(steady)}
     if np.any(result["v_trans"] <= 0) or np.any(result["v_steady"] <= 0):

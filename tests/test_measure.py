@@ -693,3 +693,36 @@ class MergeTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LevelDeckTest(unittest.TestCase):
+    """The model's settled levels come from the whole driver as driver.sp wires it."""
+
+    def test_deck_uses_driver_and_prefixed_nodesets(self):
+        data = {"dm": 1, "dmb": 0, "dp": 0, "dpb": 1}
+        nodesets = [".nodeset v(padp)=0.45 v(padn)=0.25",
+                    ".nodeset v(xsidep.g0main_in)=0.7 v(xsidep.xg0main_drv.x1)=0"]
+        deck = measure.deck_level({"header": "h.spice", "netlist": "n.spice"}, 0.7, 51, 47, 8,
+                                  "trans", data, nodesets)
+        self.assertIn("driver.sp", deck)
+        self.assertIn("Xdrv dm dmb dp dpb", deck)
+        self.assertIn("v(xdrv.xsidep.g0main_in)=0.7", deck)
+        self.assertIn("v(padp)=0.45", deck)
+        self.assertNotIn(" v(xsidep.", deck)
+        self.assertIn("Vdpb dpb 0 {vdd}", deck)
+        self.assertIn("Vdp dp 0 0", deck)
+        self.assertIn("\nop\n", deck)
+
+    def test_read_level(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "pads.txt"
+            path.write_text(" 0.000000e+00  4.500000e-01  2.750000e-01\n")
+            self.assertAlmostEqual(measure.read_level(path, 0.7), 0.175, places=9)
+            path.write_text(" 0.000000e+00  2.750000e-01  4.500000e-01\n")
+            with self.assertRaises(MeasureError):
+                measure.read_level(path, 0.7)
+            path.write_text(" 0.000000e+00  4.5e-01 garbled\n")
+            with self.assertRaises(MeasureError):
+                measure.read_level(path, 0.7)
+            with self.assertRaises(MeasureError):
+                measure.read_level(Path(folder) / "missing.txt", 0.7)
