@@ -899,8 +899,14 @@ edge with clk2, toward ser84, and carries an output delay of 33.1 ps against the
 clk2, ser84's capture setup at ss_hot (doc/notes/flow-d8-setup-source.md). The capture edge at
 the port carries no clock tree, so the clk2 insertion delay comes out of the 250 ps.
 
-The flow bench times the routed netlist with its parasitics at each corner in an OpenSTA session
-of its own. The following table gives its figures in the CI run on commit a818e87.
+The floorplan is set at 30 % utilisation and a placement density of 0.50, with one site of cell
+padding and the pins at least four tracks apart, so that the detailed route finishes without a
+stubborn-tiles pass (doc/notes/flow-route-time.md). The flow takes its thread count from the
+process's CPU affinity, four at most. The flow bench times the routed netlist with its
+parasitics at each corner in an OpenSTA session of its own. The following table gives its
+figures in the sign-off run on commit b7f3f13 (clean clone, cores 2 to 7); the CI run on
+a818e87, on the earlier floorplan, gave 16.86 and 16.33 ps at the slow corner and 105.26 and
+18.94 ps at the fast one.
 
 .. list-table::
    :header-rows: 1
@@ -910,22 +916,24 @@ of its own. The following table gives its figures in the CI run on commit a818e8
    * - Detailed-route violations (0)
      - 0
    * - Setup slack, slow corner (0 ps or more)
-     - 16.86 ps
+     - 34.81 ps
    * - Hold slack, slow corner (0 ps or more)
-     - 16.33 ps
+     - 22.37 ps
    * - Setup slack, fast corner (0 ps or more)
-     - 105.26 ps
+     - 128.74 ps
    * - Hold slack, fast corner (0 ps or more)
-     - 18.94 ps
+     - 18.11 ps
    * - Derate (5 % or more)
      - 5.00 %
 
-In the flow's run in build/run/flow before that CI run, d8 arrived at most 152.4 ps after the
-rising clk2 edge at the port (slow corner), against 216.9 ps required, and at least 70.9 ps
-(fast corner). doc/img/layout.png draws the routed block from the GDS of the CI run on
-a818e87 (tools/plot_layout.py).
+In the flow's run in build/run/flow before the CI run on a818e87, d8 arrived at most 152.4 ps
+after the rising clk2 edge at the port (slow corner), against 216.9 ps required, and at least
+70.9 ps (fast corner). On today's floorplan (a standalone flow run at four threads before
+b7f3f13, doc/notes/flow-route-time.md) it arrives at most 151.67 ps and at least 70.55 ps after
+that edge. doc/img/layout.png draws the routed block from the GDS of the sign-off run on
+b7f3f13 (tools/plot_layout.py --gds on that run's 6_final.gds).
 
-The lane ran with d8 at those two arrivals at tt and ss_hot, outside the sign-off, on a clone of
+The lane ran with d8 at the two arrivals of a818e87 at tt and ss_hot, outside the sign-off, on a clone of
 commit 2fa78c7 (`python3 bench/lane.py lane --corner CORNER FOLDER --d8-launch PS`, schematic).
 --d8-launch places each d8 edge after the bench's ideal ck2 rise. It was set to the divider's
 delay to the 50 % point of ck2 in the CI run's lanes (46.6 ps at tt, 58.1 ps at ss_hot) plus
