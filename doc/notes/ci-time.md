@@ -89,3 +89,41 @@ spec check at 3,378 s. Its detailed route took 1,253 s of that, at about one cor
 equal to elapsed time in the router's log), while the other stages took under 4 minutes
 together. The fault check then reruns the flow for fault_layout and took 1,480 s, so the whole
 run took 4,932 s (82.2 minutes).
+
+## 5. Benches that own their results, and a two-core machine
+
+The memo that let the lane and model benches share a block measurement and a model build is
+gone (DR25), so each of the ten lane and model runs measures and builds for itself. The work
+then took every lever of the review (DR33, DR35) that did not weaken a row. The following table
+gives each bench's CPU time before and after, summed over the corners that its rows name. Before
+is the CI run on 25b8b69 where known, or the helper runs stated; after is the sign-off run on
+commit b7f3f13 on cores 2 to 7 of a clean clone, with the two-core run beside it (section 6).
+The benches print their CPU time: cpu_s for the ngspice and Icarus runs of a block bench, and
+bench_cpu_s for the whole lane, model and logic bench with its Verilator build.
+
+| Bench   | Runs | CPU s before | CPU s after | What changed |
+|---------|------|--------------|-------------|--------------|
+| lane    | 5    | about 9,255 for 7 runs, 2 of them at wire_scale 2 | 7,394 | measurement without the supply shapes (90 to 120 s against 372); settled supply start and a shorter tail, 331 UI against 350; wire_scale 2 lanes to `make wire2x`; own Verilator build (about 70 s) |
+| model   | 5    | shared with the lane | 1,078 | own measurement and build |
+| flow    | 1    | 1,889 on one thread | 1,424 | threads from the affinity, a floorplan that leaves the router no stubborn pass (route 1,013 CPU s, 472 s wall) |
+| cal     | 5    | 2,531 | 1,669 | codes from each seed's replica sweep and comparator trip, decided by zcal in Icarus; one to three closed-loop seeds a corner |
+| bounce  | 2    | 3,059 | 703 | the row's run only; the other cases to `make bounce_variants` |
+| release | 5    | 524 | 585 | unchanged |
+| comp    | 5    | 721 | 405 | window search on the same grid, early decision reads |
+| rl      | 10   | 175 | 248 | unchanged |
+| deemph  | 5    | 683 | 121 | operating points instead of slowed-clock transients |
+| logic   | 1    | not printed | 54 | unchanged |
+| faults  | 9    | about 2,400 | 2,177 | flow 1,336, release 477, model 295, logic 69 |
+
+The spec check took 2,325 s and the fault check 575 s, and the whole `.ci/run` 2,978 s
+(49.6 minutes) and 16,109 CPU s on six cores, with the two-core run using the other two. Its
+fault check missed fault_circuit_model: the model's settled levels had moved to the de-emphasis
+bench's deck, which copies driver.sp's wiring instead of using it, so the planted slip in
+driver.sp never reached the model (doc/notes/measure-levels-op.md). The levels now come from
+driver.sp itself, and the fault gave -12.26 mVppd at ss_hot on a patched copy. The same run
+showed the KLU impedance sweep settling 55 uV off at ff_cold (doc/notes/measure-impedance-klu.md),
+and KLU was taken out again.
+
+The lanes cost 3.71 to 3.94 CPU s a simulated UI in that run, with eight cores busy. They are
+7,394 of the 13,681 CPU s of the spec check, and one lane with its measurement and build is
+1,415 to 1,520 CPU s, the critical path of the spec check on any number of cores.
