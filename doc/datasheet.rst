@@ -346,8 +346,9 @@ IBAL_TABLE after reset, from model/ibal_table.txt, which the model chose for all
 4. Characteristics
 ==================
 
-Every figure in this section comes from the `.ci/run` on a fresh clone of commit a818e87, whose
-`signoff run signoff/gert.toml` ran each bench at every corner that its rows name, at the five
+Every figure in this section comes from the `.ci/run` on a fresh clone of commit e20f6e0 (cores
+2 to 7, empty HOME), whose `signoff run signoff/gert.toml` ran each bench at every corner that
+its rows name, at the five
 corners of the locked table (tt at 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at
 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times at ff). Schematic means the
 transistor netlist of spice/ with estimated wire loads, not an extracted layout. The following
@@ -394,8 +395,8 @@ table gives the rows of the block benches, the worst value at each corner.
    * - De-emphasis at code 8 (6 dB or more)
      - 7.38
      - 7.54
-     - 7.52
-     - 7.28
+     - 7.53
+     - 7.29
      - 7.24
      - schematic, deemph
    * - Largest de-emphasis step (1.2 dB or less)
@@ -406,10 +407,10 @@ table gives the rows of the block benches, the worst value at each corner.
      - 0.936
      - schematic, deemph
    * - De-emphasis at code 0 (within 0.1 dB)
-     - -0.001
-     - -0.002
-     - -0.001
-     - -0.002
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
      - 0.000
      - schematic, deemph
    * - Release spread at the pad (4 to 12.5 ps)
@@ -484,7 +485,7 @@ gives the lane's figures (schematic, lane bench).
      - 121.40
      - 109.09
      - 112.43
-     - 128.45
+     - 128.44
      - 129.99
    * - Far-end eye width (UI)
      - 0.784
@@ -493,23 +494,23 @@ gives the lane's figures (schematic, lane bench).
      - 0.788
      - 0.796
    * - Pattern jitter at dm (ps pp, 5 or less, own row)
-     - 3.05
-     - 4.07
-     - 3.58
-     - 2.79
+     - 3.03
+     - 4.02
+     - 3.56
+     - 2.77
      - 2.52
    * - dm to dmb skew (ps, 1.5 or less, own row)
-     - 0.32
-     - 0.45
-     - 0.65
-     - 0.11
-     - 0.10
+     - 0.29
+     - 0.44
+     - 0.64
+     - 0.20
+     - 0.08
    * - Model against lane eye height (%, within 20)
-     - -2.56
-     - -3.61
-     - -2.90
-     - -0.01
-     - -0.21
+     - -2.54
+     - -3.58
+     - -2.87
+     - 0.01
+     - -0.20
 
 The lane starts the package inductor and vddd at the pattern's current, estimated from the
 lane's own measured impedances and levels at the trained codes, and compares 254 bits of PRBS7
@@ -581,8 +582,10 @@ sa_comp, and the bench fails unless both find the same codes. A seed whose margi
 0.02 mV, about one trip bracket, takes its codes from the closed loop. At ss_hot the per-seed
 form and the closed loop found the same codes on all 16 seeds (doc/notes/cal-search-cost.md).
 The whole driver is then measured at the codes found, with the same seed's offsets, at its DC
-output level into 100 ohm. The following table gives the
-figures of the CI run on commit a818e87 (schematic).
+output level into 100 ohm. The following table gives the figures of the `.ci/run` on commit
+e20f6e0 (schematic), the same to the digits shown as those of the CI run on a818e87, in which
+every seed ran the closed loop. The run checked one to three seeds a corner in the closed loop
+(3, 3, 1, 2 and 3 from tt to ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -663,8 +666,8 @@ search (3 vdd/4 and vdd/2) by a bisection that the comparator itself decides.
 The four groups are released in the order 0, 1, 2, 3 by the pre-driver loads under release codes
 0, 1, 2 and 3 (RELEASE reset value 0xE4). The release bench steps each group alone, on the main
 tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and takes the 50 %
-crossing of each group's step at the pad. The following table gives its figures (schematic, CI
-run on commit a818e87).
+crossing of each group's step at the pad. The following table gives its figures (schematic,
+`.ci/run` on commit e20f6e0, the same to the digits shown as the CI run on a818e87).
 
 .. list-table::
    :header-rows: 1
@@ -863,7 +866,10 @@ loss falls by 0.06 to 0.18 dB at every corner. Every lane at wire_scale 2 is err
 
 Energy is taken from the ideal vdd and vddd supplies over the compared bits of the lane, from the
 8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
-the CI run on commit a818e87 (schematic).
+the `.ci/run` on commit e20f6e0 (schematic). They are 0.5 to 0.8 % above those of the CI run
+on a818e87 (0.292, 0.258, 0.254, 0.338 and 0.333 pJ/bit), before the lane started from a
+settled supply and compared from 24 UI after the first launch. That is within the 1 % stated
+for the change (doc/notes/lane-settled-start.md), and its cause was not separated.
 
 .. list-table::
    :header-rows: 1
@@ -871,15 +877,15 @@ the CI run on commit a818e87 (schematic).
    * - Corner
      - Energy (pJ/bit)
    * - tt
-     - 0.292
+     - 0.294
    * - ss_hot
-     - 0.258
+     - 0.259
    * - ss_cold
-     - 0.254
+     - 0.256
    * - ff_hot
-     - 0.338
+     - 0.340
    * - ff_cold
-     - 0.333
+     - 0.335
 
 The stretch row asks 0.6 pJ/bit or less at tt. With the leg of one shared resistor the figure
 at tt was 0.276 pJ/bit (CI run on 2dba466). The driver's supply current at FFE code 8 is 4 to
