@@ -36,8 +36,10 @@ with the codes that the logic found.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit a818e87, whose
-`signoff run signoff/gert.toml` ran each bench at every corner that its rows name. The lane is
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit e20f6e0, with an
+empty HOME on cores 2 to 7 of the machine, whose `signoff run signoff/gert.toml` ran each bench
+at every corner that its rows name. Each lane and model bench measured the blocks and built the
+model in its own run folder. The lane is
 the transistor lane (schematic, not extracted): PRBS7 from the eight 2 Gb/s streams into ser84,
 through every block of the data path as transistors, both pads and both sides of the channel,
 into the far-end termination. It uses the FFE code, pcode and ncode that the logic found on the
@@ -49,18 +51,18 @@ lane and model figures a corner.
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
 |--------|----|--------|---------|--------|---------|--------|
 | Bit errors, of 254 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Far-end eye height (mVppd) | 121.40 | 109.09 | 112.43 | 128.45 | 129.99 | schematic, lane |
+| Far-end eye height (mVppd) | 121.40 | 109.09 | 112.43 | 128.44 | 129.99 | schematic, lane |
 | Far-end eye width (UI) | 0.784 | 0.764 | 0.772 | 0.788 | 0.796 | schematic, lane |
 | Latency, RTL launch to far-end sampling point (UI) | 32.11 | 32.60 | 32.46 | 31.92 | 31.81 | schematic, lane |
-| Pattern jitter at dm (ps pp) | 3.05 | 4.07 | 3.58 | 2.79 | 2.52 | schematic, lane |
-| dm to dmb skew (ps) | 0.32 | 0.45 | 0.65 | 0.11 | 0.10 | schematic, lane |
-| Energy, 8:4 stage to the pads (pJ/bit) | 0.292 | 0.258 | 0.254 | 0.338 | 0.333 | schematic, lane |
+| Pattern jitter at dm (ps pp) | 3.03 | 4.02 | 3.56 | 2.77 | 2.52 | schematic, lane |
+| dm to dmb skew (ps) | 0.29 | 0.44 | 0.64 | 0.20 | 0.08 | schematic, lane |
+| Energy, 8:4 stage to the pads (pJ/bit) | 0.294 | 0.259 | 0.256 | 0.340 | 0.335 | schematic, lane |
 | Codes found by the logic (FFE, pcode, ncode) | 8, 51, 47 | 8, 108, 89 | 8, 90, 79 | 8, 21, 22 | 8, 12, 15 | model, lane bench |
-| Model against lane eye height (%) | -2.56 | -3.61 | -2.90 | -0.01 | -0.21 | model and schematic |
-| Model eye, PRBS7 at the chosen code (mVppd) | 118.21 | 105.16 | 109.14 | 127.69 | 129.09 | model, model bench |
-| Model eye at FFE code 0 (mVppd) | -5.57 | -16.55 | -11.71 | -1.69 | 0.43 | model, model bench |
+| Model against lane eye height (%) | -2.54 | -3.58 | -2.87 | 0.01 | -0.20 | model and schematic |
+| Model eye, PRBS7 at the chosen code (mVppd) | 118.23 | 105.20 | 109.18 | 127.68 | 129.09 | model, model bench |
+| Model eye at FFE code 0 (mVppd) | -5.56 | -16.54 | -11.71 | -1.68 | 0.43 | model, model bench |
 | PRBS31 model bits and errors | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | model, model bench |
-| Error-rate estimate, log10 | -220 | -179 | -190 | -266 | -268 | model, budget.py |
+| Error-rate estimate, log10 | -221 | -179 | -190 | -266 | -268 | model, budget.py |
 | Bathtub width at 1e-12 (UI) | 0.516 | 0.500 | 0.500 | 0.531 | 0.516 | model, budget.py |
 
 The long model run adds 1.0 mV rms of Gaussian noise at the far end and 1.0 ps rms of Gaussian
@@ -70,12 +72,14 @@ model/budget.py's statistical eye on the model's single-bit response at the trai
 other bit an equally likely symbol, with the same 1.0 mV and 1.0 ps rms taken as Gaussian. It is
 an estimate under those assumptions, not a measurement. doc/img/bathtub_ss_hot.png plots its
 bathtub and doc/img/training_ss_hot.png the model's calibration search and FFE sweep at ss_hot.
-With every wire load doubled the lane stays error-free at ss_hot (104.77 mVppd, 0.772 UI) and
-ss_cold (111.96 mVppd, 0.772 UI), in the same run. The lane's largest time step is 2 ps, and a
-lane run cost 3.2 to 3.4 CPU s per simulated UI (350 UI) with seven lanes sharing the eight
-cores. The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
+With every wire load doubled the lane stayed error-free at every corner in the runs on a818e87
+(datasheet, section 7), which `make wire2x` repeats outside the sign-off. The lane starts the
+package inductor and vddd at the pattern's current and simulates 331 UI. Its largest time step
+is 2 ps, and a lane run cost 2.81 to 3.28 CPU s per simulated UI with the machine's eight cores
+busy. The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
 in tests/test_channel.py); doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and
-doc/img/eye_ss_hot.png are the eyes of this run's lanes at tt and ss_hot.
+doc/img/eye_ss_hot.png are the eyes of this run's lanes at tt and ss_hot. The bathtub and the
+training trace come from this run's model bench at ss_hot.
 
 The logic bench (no corner, typical model parameters) passes every case, raises cal_fail in the
 case that cannot calibrate, and the Icarus reset test finds no unknown output in either divider
@@ -97,8 +101,10 @@ row code_step, 1.5 or less). doc/datasheet.rst, section 4, gives every figure a 
 ### Logic
 
 The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with no route violation,
-setup slack 16.86 ps and hold slack 16.33 ps at the slow corner, 105.26 ps and 18.94 ps at the
-fast corner, with a 5 % derate (flow bench on the routed netlist and its parasitics, same run). doc/img/layout.png draws the routed block.
+setup slack 34.81 ps and hold slack 22.37 ps at the slow corner, 128.74 ps and 18.11 ps at the
+fast corner, with a 5 % derate (flow bench on the routed netlist and its parasitics, same run).
+The detailed route took 795 CPU s and 355 s of wall time. doc/img/layout.png draws the routed
+block of the sign-off run on b7f3f13, the same floorplan.
 The SDC holds d8 to 250 ps less ser84's setup from the clk2 port (doc/datasheet.rst, section 9).
 
 ## 3. Commands
