@@ -543,7 +543,7 @@ figures of the same run (model).
      - ff_hot
      - ff_cold
    * - Error-rate estimate at the best phase, log10 (-12 or less, stretch)
-     - -220
+     - -221
      - -179
      - -190
      - -266
@@ -987,7 +987,7 @@ latency moves with the launch.
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
 `signoff run signoff/gert.toml`, and the four planted faults (tests/faults/) are rerun there on
-patched copies. The following table gives what caught each in the CI run on commit a818e87.
+patched copies. The following table gives what caught each in the `.ci/run` on commit e20f6e0.
 
 .. list-table::
    :header-rows: 1
@@ -1000,23 +1000,26 @@ patched copies. The following table gives what caught each in the CI run on comm
      - logic_failures, 4 failed checks
    * - fault_circuit_model
      - pad p's post legs fed the wrong stream
-     - model_eye_slow, -12.25 mVppd at ss_hot
+     - model_eye_slow, -12.26 mVppd at ss_hot
    * - fault_circuit
      - the rel0 and rel1 switches of one pre-driver swapped
      - release_order, least gap 0.13 ps at ff_cold
    * - fault_layout
      - the logic mapped to the regular-VT cells, the platform's default
-     - flow_setup_slow, -24.39 ps
+     - flow_setup_slow, -26.52 ps
 
 The layout fault is a slip in the flow's configuration. Two pins placed on one spot were tried
 first: the placer moved one pin a track aside, or global routing stopped with an error, so the
-bench failed without a row to catch it (doc/notes/flow-fault-pins.md).
+bench failed without a row to catch it (doc/notes/flow-fault-pins.md). In the sign-off run on
+b7f3f13 fault_circuit_model was missed, because the model's settled levels came from a copy of
+driver.sp's wiring; they now come from driver.sp itself (doc/notes/measure-levels-op.md).
 
 11. Open Items
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives the open items at the time of the CI run on commit a818e87.
+figure. The following table gives the open items at the time of the `.ci/run` on commit
+e20f6e0.
 
 .. list-table::
    :header-rows: 1
@@ -1024,8 +1027,14 @@ figure. The following table gives the open items at the time of the CI run on co
    * - Item
      - State
    * - CI time
-     - the plan allows 30 minutes on 8 cores, and the CI run on a818e87 took longer
-       (README, section 4, and doc/notes/ci-time.md)
+     - the plan allows 30 minutes on 8 cores and CI stops at 120 minutes on the standard two
+       cores; the sign-off needs about 15,500 CPU s, about 130 minutes on two cores (README,
+       section 4, and doc/notes/ci-time.md)
+   * - Review findings DR26 to DR32, DR34, DR37
+     - not repaired yet (doc/design_review.rst, section 4)
    * - Crossed corners
      - the runs of doc/notes/crossed-corners.md predate the parking stage, the mux output
        change and the slot-resistor leg, and were not repeated
+   * - deemph and rl benches
+     - they wire the driver's two halves from a copy of driver.sp, so a slip in driver.sp
+       alone moves none of their rows
