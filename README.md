@@ -145,25 +145,36 @@ caught by the model's slow-corner eye; the rel0 and rel1 switches of one pre-dri
 caught by the release bench; and the logic mapped to the platform's regular-VT cells, caught by
 the flow's setup slack at the slow corner.
 
-The `.ci/run` on a fresh clone of commit a818e87 ended CI_EXIT=0 and `SIGNOFF PASS gert` in
-82.2 minutes (4932 s) on the machine's eight cores: the setup and the unit tests took about
-74 s, the spec check 3378 s and the fault check 1480 s. Nothing else ran on the machine until
-the fault check, during which three lanes at wire_scale 2 for the datasheet ran beside it. All
-four planted faults were caught. Its figures are those of section 2 and of the datasheet.
+Three `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset: one on cores 0 and
+1, the size of this machine kind's standard machine, and beside it, one after the other, two on
+the other six cores. No eight-core run was made, because the two-core run held two of the
+eight. The following table gives their times.
 
-The plan allows CI 30 minutes on eight cores, and this run took 82. The benches other than the
-flow took about 16,600 CPU s, and the seven lanes are single ngspice runs of 1,100 to 1,200 CPU s
-each after a block measurement of about 320 CPU s. The flow bench starts after the logic bench
-because its rows come last in the locked limits, and its detailed route ran for 1,253 s at about
-one core, so it set the end of the spec check. The fault check reruns the flow for the layout
-fault. doc/notes/ci-time.md gives the CPU time of every bench and what was tried.
+| Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
+|-----|--------|-------|---------|------|-------|------------|-------------|
+| `.ci/run` | e20f6e0 | 2 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
+| `.ci/run` | b7f3f13 | 0 and 1 | TWO_VERDICT | TWO_WALL | TWO_CPU | 6,338 s | TWO_FAULTS |
+| `.ci/run` | b7f3f13 | 2 to 7 | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
+
+On e20f6e0 every row passed and all four planted faults were caught. b7f3f13 took the model's
+settled levels from a copy of driver.sp's wiring, so the planted slip in driver.sp did not
+reach the model; e20f6e0 takes them from driver.sp and differs from b7f3f13 in that and in
+taking KLU out of the impedance sweep (doc/notes/measure-levels-op.md,
+doc/notes/measure-impedance-klu.md). Its figures are those of section 2 and of the datasheet.
+
+The plan allows CI 30 minutes on eight cores, and CI stops at 120 minutes on two, so neither is
+met. The lane and model benches now measure and build for themselves, the sign-off runs only
+rows that it judges, and the unjudged cases are make targets (`make wire2x`, `make
+bounce_variants`). The sign-off still needs about 15,500 CPU s, of which the five lanes take
+about 5,900 to 7,400 (2.8 to 3.9 CPU s a simulated UI, 331 UI each) and the flow and its fault
+about 2,900. doc/notes/ci-time.md gives the CPU time of every bench, the levers taken and the
+arithmetic of what would close both figures.
 
 ## 5. Open Items
 
-signoff/pending holds every part of the plan that is not built or not run yet, with its reason,
-and is empty today. The lane at the flow's earliest and latest d8 arrival (DR18) ran outside the
-sign-off, error-free at tt and ss_hot (doc/datasheet.rst, section 9). The CI time above is over
-the plan's figure, and the crossed-corner runs of doc/notes/crossed-corners.md predate the
-parking stage, the mux output change and the slot-resistor leg. doc/design_review.rst tracks the
-review findings and which of them are covered today. doc/notes/ holds one note for each design
-failure met so far.
+signoff/pending holds every part of the plan that is not built or not met yet, with its reason:
+the review findings of the built slice that are not repaired yet (DR26 to DR32, DR34 and the
+release case of DR37), the crossed-corner runs, and the benches' finds in files that this work
+did not change. The CI time above is over both of the plan's figures (doc/notes/ci-time.md).
+doc/design_review.rst tracks the review findings and which of them are covered today.
+doc/notes/ holds one note for each design failure met so far.

@@ -127,3 +127,62 @@ and KLU was taken out again.
 The lanes cost 3.71 to 3.94 CPU s a simulated UI in that run, with eight cores busy. They are
 7,394 of the 13,681 CPU s of the spec check, and one lane with its measurement and build is
 1,415 to 1,520 CPU s, the critical path of the spec check on any number of cores.
+
+## 6. The runs on b7f3f13 and e20f6e0
+
+Three `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset. The two-core run
+used cores 0 and 1 from start to end. Beside it, one after the other, the run on b7f3f13 and the
+run on e20f6e0 used cores 2 to 7, so every core of the machine was busy for most of the
+two-core run. No eight-core run was made.
+
+| Commit  | Cores   | Verdict | Wall | CPU s | Spec check | Fault check |
+|---------|---------|---------|------|-------|------------|-------------|
+| b7f3f13 | 0, 1    | TWO_VERDICT | TWO_WALL | TWO_CPU | 6,338 s | TWO_FAULTS |
+| b7f3f13 | 2 to 7  | SIGNOFF FAIL, fault_circuit_model missed | 2,978 s | 16,109 | 2,325 s | 575 s |
+| e20f6e0 | 2 to 7  | SIGNOFF PASS, CI_EXIT=0 | 2,837 s | 15,506 | 2,070 s | 713 s |
+
+The following table gives each bench's CPU time in the run on e20f6e0, from the figures that the
+benches print.
+
+| Bench   | Runs | CPU s | Per run |
+|---------|------|-------|---------|
+| lane    | 5    | 5,916 | 1,095 to 1,268 (2.81 to 3.28 CPU s a simulated UI) |
+| cal     | 5    | 1,857 | 322 to 414 |
+| flow    | 1    | 1,173 | route 795 CPU s, 355 s wall |
+| model   | 5    | 908   | 135 to 229 |
+| bounce  | 2    | 811   | 403 and 408 |
+| release | 5    | 645   | 121 to 134 |
+| comp    | 5    | 464   | 89 to 99 |
+| rl      | 10   | 259   | 23 to 28 |
+| deemph  | 5    | 125   | 22 to 29 |
+| logic   | 1    | 46    | |
+| faults  | 9    | 3,111 | flow 1,744, model 706, release 599, logic 62 |
+
+The lane's CPU a UI moves with the machine's load: 2.81 to 3.28 in this run, 3.71 to 3.94 in
+the run on b7f3f13 beside the same two-core run. A lane with its measurement and build is the
+longest single run, 1,095 to 1,520 CPU s.
+
+## 7. What would close the two figures
+
+Two cores. The sign-off needs about 15,500 CPU s and keeps both cores busy, so it takes about
+130 minutes with setup and tests. 100 minutes leaves about 5,900 s for `signoff run` after
+setup and the unit tests, about 11,700 CPU s on two cores: some 3,800 CPU s less. The lanes
+hold 5,900 to 7,400 of it. Halving the lane's CPU a UI saves about 2,900 to 3,400 and is a
+design change: the lane's device evaluation is 88 % of its time and its largest step is held at
+2 ps (section 2; a 2.5 ps step moved the tt eye by 1.009 mV against a 1 mV tolerance set
+beforehand, doc/notes/lane-step-trial.md), so only fewer device instances in the lane deck
+would do it, for example the balancer's three-stage pre-driver copies that DR29 already asks to
+replace. The route on one thread instead of two saves about 440 CPU s over the flow and its
+fault (doc/notes/flow-route-time.md, section 5). The rest, about 500 CPU s, would have to come
+from the calibration bench's closed-loop seeds (about 30 CPU s each, one to three a corner) or
+the release bench's 1 ps step.
+
+Eight cores. The spec check's CPU, 12,200 s on e20f6e0, spread over eight cores is about
+1,525 s, more than one lane (1,100 to 1,270 s), and the fault check is held by the flow's rerun
+(about 700 s of wall time). With about 60 s of setup and tests that is about 38 minutes. 30
+minutes needs the spec check under about 1,050 s, so about 8,400 CPU s and a lane under
+1,000 s, and a fault check under about 650 s. The halved lane above brings the spec check to
+about 9,300 CPU s, or about 1,160 s on eight cores, so a fault check aimed at a run shorter
+than the whole flow would be needed as well.
+
+Neither figure has had three recorded attempts: this work is the first attempt at both.
