@@ -185,4 +185,6 @@ minutes needs the spec check under about 1,050 s, so about 8,400 CPU s and a lan
 about 9,300 CPU s, or about 1,160 s on eight cores, so a fault check aimed at a run shorter
 than the whole flow would be needed as well.
 
-Neither figure has had three recorded attempts: this work is the first attempt at both.
+The eight-core figure has now been missed in four recorded rounds of work (sections 1 to 3 on
+2dba466, section 4 on a818e87, the review's run on 25b8b69, and sections 5 and 6). The two-core
+figure is missed in its first round.
