@@ -325,7 +325,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
        the unit tests build in temporary folders. The supply shapes, which only the model's
        tank uses, moved to bench/supply.py, and the lane and model benches no longer measure
        them.
-     - CI_DR25
+     - `.ci/run` on e20f6e0: every lane and model run folder holds its own measure/
+       (measure.log, params.txt) and model/ build; tests/test_model.py builds in temporary
+       folders
      - covered
    * - DR26
      - serious
@@ -386,8 +388,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
        shorter settling and tail (331 UI against 350); each bench measures only what it
        uses; de-emphasis levels and the model's levels as operating points; cheaper
        comparator and calibration benches.
-     - CI_DR33
-     - CI_DR33_STATUS
+     - `.ci/run` on clean clones: e20f6e0 on six cores, b7f3f13 on two (README, section 4;
+       doc/notes/ci-time.md, sections 5 to 7)
+     - open: 47.3 minutes and 15,506 CPU s on six cores; 126.0 minutes (7,558 s) on two
    * - DR34
      - minor
      - fault_layout is a library choice read at synthesis, not a slip in the layout.
@@ -399,8 +402,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
      - With the first levers alone the sign-off still needed about 150 minutes on two cores.
      - Every lever of DR33, with cheaper calibration, operating points for settled levels and
        the supply shapes in a deck of their own.
-     - CI_DR35
-     - CI_DR35_STATUS
+     - `.ci/run` under taskset -c 0,1 on b7f3f13
+     - open: 126.0 minutes (7,558 s) on two cores against 100; the arithmetic of what would close it is in
+       doc/notes/ci-time.md, section 7
    * - DR36
      - serious
      - The flow's rows came last, so the flow started 35 minutes into the run and set its
@@ -408,8 +412,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
      - The locked rows come longest first, and signoff/gert.toml orders its benches, own rows
        and faults the same way (lanes, flow, model, calibration, bounce; the flow's fault
        first).
-     - CI_DR36
-     - CI_DR36_STATUS
+     - `.ci/run` on e20f6e0, cores 2 to 7
+     - order covered; the time is open: no eight-core run was made, and about 38 minutes is
+       the estimate from the run's CPU (doc/notes/ci-time.md, section 7)
    * - DR37
      - minor
      - Repairs add runs that no row judges (release spread with every group at once, bounce

@@ -153,7 +153,7 @@ eight. The following table gives their times.
 | Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
 |-----|--------|-------|---------|------|-------|------------|-------------|
 | `.ci/run` | e20f6e0 | 2 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
-| `.ci/run` | b7f3f13 | 0 and 1 | TWO_VERDICT | TWO_WALL | TWO_CPU | 6,338 s | TWO_FAULTS |
+| `.ci/run` | b7f3f13 | 0 and 1 | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
 | `.ci/run` | b7f3f13 | 2 to 7 | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
 
 On e20f6e0 every row passed and all four planted faults were caught. b7f3f13 took the model's

@@ -137,7 +137,7 @@ two-core run. No eight-core run was made.
 
 | Commit  | Cores   | Verdict | Wall | CPU s | Spec check | Fault check |
 |---------|---------|---------|------|-------|------------|-------------|
-| b7f3f13 | 0, 1    | TWO_VERDICT | TWO_WALL | TWO_CPU | 6,338 s | TWO_FAULTS |
+| b7f3f13 | 0, 1    | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
 | b7f3f13 | 2 to 7  | SIGNOFF FAIL, fault_circuit_model missed | 2,978 s | 16,109 | 2,325 s | 575 s |
 | e20f6e0 | 2 to 7  | SIGNOFF PASS, CI_EXIT=0 | 2,837 s | 15,506 | 2,070 s | 713 s |
 
@@ -164,8 +164,9 @@ longest single run, 1,095 to 1,520 CPU s.
 
 ## 7. What would close the two figures
 
-Two cores. The sign-off needs about 15,500 CPU s and keeps both cores busy, so it takes about
-130 minutes with setup and tests. 100 minutes leaves about 5,900 s for `signoff run` after
+Two cores. The sign-off needs about 15,000 to 15,500 CPU s and keeps both cores busy: the
+run on b7f3f13 under taskset -c 0,1 took 126.0 minutes (14,891 CPU s), with the spec check at
+6,338 s. 100 minutes leaves about 5,900 s for `signoff run` after
 setup and the unit tests, about 11,700 CPU s on two cores: some 3,800 CPU s less. The lanes
 hold 5,900 to 7,400 of it. Halving the lane's CPU a UI saves about 2,900 to 3,400 and is a
 design change: the lane's device evaluation is 88 % of its time and its largest step is held at
