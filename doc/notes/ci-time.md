@@ -167,7 +167,7 @@ longest single run, 1,095 to 1,520 CPU s.
 Two cores. The sign-off needs about 15,000 to 15,500 CPU s and keeps both cores busy: the
 run on b7f3f13 under taskset -c 0,1 took 126.0 minutes (14,891 CPU s), with the spec check at
 6,338 s. 100 minutes leaves about 5,900 s for `signoff run` after
-setup and the unit tests, about 11,700 CPU s on two cores: some 3,800 CPU s less. The lanes
+setup and the unit tests, about 11,700 CPU s on two cores: some 3,200 to 3,800 CPU s less. The lanes
 hold 5,900 to 7,400 of it. Halving the lane's CPU a UI saves about 2,900 to 3,400 and is a
 design change: the lane's device evaluation is 88 % of its time and its largest step is held at
 2 ps (section 2; a 2.5 ps step moved the tt eye by 1.009 mV against a 1 mV tolerance set
