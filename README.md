@@ -162,8 +162,8 @@ reach the model; e20f6e0 takes them from driver.sp and differs from b7f3f13 in t
 taking KLU out of the impedance sweep (doc/notes/measure-levels-op.md,
 doc/notes/measure-impedance-klu.md). Its figures are those of section 2 and of the datasheet.
 
-The plan allows CI 30 minutes on eight cores, and CI stops at 120 minutes on two, so neither is
-met. The lane and model benches now measure and build for themselves, the sign-off runs only
+The plan aims at 30 minutes on eight cores and the design review at 100 minutes on two, where CI
+stops at 120. Neither is met: the two-core run took 126 minutes. The lane and model benches now measure and build for themselves, the sign-off runs only
 rows that it judges, and the unjudged cases are make targets (`make wire2x`, `make
 bounce_variants`). The sign-off still needs about 15,500 CPU s, of which the five lanes take
 about 5,900 to 7,400 (2.8 to 3.9 CPU s a simulated UI, 331 UI each) and the flow and its fault
