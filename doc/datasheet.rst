@@ -1028,7 +1028,7 @@ e20f6e0.
      - State
    * - CI time
      - the plan allows 30 minutes on 8 cores and CI stops at 120 minutes on the standard two
-       cores; the sign-off took 126.0 minutes on two cores (taskset -c 0,1) and 14,891 CPU s (README,
+       cores; the sign-off took 126.0 minutes on two cores (taskset -c 0,1) and 38.9 on eight (README,
        section 4, and doc/notes/ci-time.md)
    * - Review findings DR26 to DR32, DR34, DR37
      - not repaired yet (doc/design_review.rst, section 4)

@@ -413,8 +413,8 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
        and faults the same way (lanes, flow, model, calibration, bounce; the flow's fault
        first).
      - `.ci/run` on e20f6e0, cores 2 to 7
-     - order covered; the time is open: no eight-core run was made, and about 38 minutes is
-       the estimate from the run's CPU (doc/notes/ci-time.md, section 7)
+     - order covered; the time is open: 38.9 minutes on eight cores (`.ci/run` on
+       14006cc, doc/notes/ci-time.md, section 6)
    * - DR37
      - minor
      - Repairs add runs that no row judges (release spread with every group at once, bounce

@@ -145,13 +145,14 @@ caught by the model's slow-corner eye; the rel0 and rel1 switches of one pre-dri
 caught by the release bench; and the logic mapped to the platform's regular-VT cells, caught by
 the flow's setup slack at the slow corner.
 
-Three `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset: one on cores 0 and
+Four `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset: one on cores 0 and
 1, the size of this machine kind's standard machine, and beside it, one after the other, two on
-the other six cores. No eight-core run was made, because the two-core run held two of the
-eight. The following table gives their times.
+the other six cores, and last one on all eight cores of the final commit 14006cc, which differs
+from e20f6e0 only in docs, plots and signoff/pending. The following table gives their times.
 
 | Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
 |-----|--------|-------|---------|------|-------|------------|-------------|
+| `.ci/run` | 14006cc | 0 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 38.9 min (2,332 s) | 15,216 | 1,511 s | 744 s |
 | `.ci/run` | e20f6e0 | 2 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
 | `.ci/run` | b7f3f13 | 0 and 1 | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
 | `.ci/run` | b7f3f13 | 2 to 7 | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
@@ -163,7 +164,7 @@ taking KLU out of the impedance sweep (doc/notes/measure-levels-op.md,
 doc/notes/measure-impedance-klu.md). Its figures are those of section 2 and of the datasheet.
 
 The plan aims at 30 minutes on eight cores and the design review at 100 minutes on two, where CI
-stops at 120. Neither is met: the two-core run took 126 minutes. The lane and model benches now measure and build for themselves, the sign-off runs only
+stops at 120. Neither is met: the two-core run took 126 minutes and the eight-core run 38.9. The lane and model benches now measure and build for themselves, the sign-off runs only
 rows that it judges, and the unjudged cases are make targets (`make wire2x`, `make
 bounce_variants`). The sign-off still needs about 15,500 CPU s, of which the five lanes take
 about 5,900 to 7,400 (2.8 to 3.9 CPU s a simulated UI, 331 UI each) and the flow and its fault

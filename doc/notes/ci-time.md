@@ -133,10 +133,12 @@ The lanes cost 3.71 to 3.94 CPU s a simulated UI in that run, with eight cores b
 Three `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset. The two-core run
 used cores 0 and 1 from start to end. Beside it, one after the other, the run on b7f3f13 and the
 run on e20f6e0 used cores 2 to 7, so every core of the machine was busy for most of the
-two-core run. No eight-core run was made.
+two-core run. After them a run of the final commit 14006cc (docs, plots and pending rows after
+e20f6e0) used all eight cores alone: 38.9 minutes.
 
 | Commit  | Cores   | Verdict | Wall | CPU s | Spec check | Fault check |
 |---------|---------|---------|------|-------|------------|-------------|
+| 14006cc | 0 to 7  | CI_EXIT=0, `SIGNOFF PASS gert` | 2,332 s | 15,216 | 1,511 s | 744 s |
 | b7f3f13 | 0, 1    | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
 | b7f3f13 | 2 to 7  | SIGNOFF FAIL, fault_circuit_model missed | 2,978 s | 16,109 | 2,325 s | 575 s |
 | e20f6e0 | 2 to 7  | SIGNOFF PASS, CI_EXIT=0 | 2,837 s | 15,506 | 2,070 s | 713 s |
