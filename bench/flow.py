@@ -2,10 +2,14 @@
 # ---------------------------------------------------------------------------
 # flow.py : stock ASAP7 flow of the logic and its timing
 # ---------------------------------------------------------------------------
-"""Command bench. Runs flow/run.sh, then times the routed logic at the slow
-and the fast corner, each in its own OpenSTA session, and prints the route
-violations, the worst setup and hold slack of each corner, the derate, the
-detailed route's wall and CPU time and the bench's own."""
+"""Command bench. Runs flow/run.sh up to the global route and times that
+result at each corner with the global route's parasitics. If setup already
+fails there, the detailed route is not run: the bench prints that setup slack
+as the corner's figure and no other flow figure, so every row fails. Otherwise
+it routes, times the routed logic at the slow and the fast corner, each in its
+own OpenSTA session, and prints the route violations, the worst setup and hold
+slack of each corner, the derate, the detailed route's wall and CPU time and
+the bench's own."""
 import argparse
 import math
 import os
@@ -152,17 +156,62 @@ def folders(work):
     return {area: Path(work) / area / tail for area in ("logs", "reports", "results")}
 
 
-def run_flow(log, work, root=ROOT):
-    """flow/run.sh from scratch in work; its whole output goes to log."""
+def run_flow(log, work, stage, root=ROOT):
+    """flow/run.sh in work: stage grt is a fresh run up to the global route,
+    stage finish the rest of the flow; its whole output goes to log."""
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(["bash", str(root / "flow" / "run.sh"), str(work)], cwd=root,
-                                    stdout=handle, stderr=subprocess.STDOUT,
+            result = subprocess.run(["bash", str(root / "flow" / "run.sh"), str(work), stage],
+                                    cwd=root, stdout=handle, stderr=subprocess.STDOUT,
                                     timeout=FLOW_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise FlowError(f"flow ran over {FLOW_TIMEOUT} s, see {log}") from None
     if result.returncode != 0:
         raise FlowError(f"flow exited {result.returncode}, see {log}")
+
+
+def grt_figures(text, corners=tuple(CORNERS)):
+    """grt_setup_slack_<corner>_ps of every corner, each printed once, from
+    the global-route timing session."""
+    figures = {}
+    for corner in corners:
+        name = f"grt_setup_slack_{corner}_ps"
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"{len(found)} values of {name} in the global-route timing log")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise FlowError(f"{name} = {found[0]} is not a number")
+        value = float(found[0])
+        if not math.isfinite(value) or abs(value) >= UNBOUNDED_PS:
+            raise FlowError(f"{name} is {found[0]}, no path was timed")
+        figures[name] = value
+    return figures
+
+
+def failed_early(grt):
+    """Setup figures of the corners whose global-route setup slack is below
+    zero, named as the routed figures; empty when every corner meets setup."""
+    return {f"setup_slack_{corner}_ps": grt[f"grt_setup_slack_{corner}_ps"]
+            for corner in CORNERS if grt[f"grt_setup_slack_{corner}_ps"] < 0}
+
+
+def time_global_route(folder, work, root=ROOT):
+    """flow/grt_timing.tcl through the flow's run target on the global route in work."""
+    log = folder / "grt_timing.log"
+    try:
+        result = subprocess.run(["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
+                                 f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}",
+                                 f"WORK_HOME={work}", "run",
+                                 f"RUN_SCRIPT={root / 'flow' / 'grt_timing.tcl'}",
+                                 "RUN_LOG_NAME_STEM=grt_timing"],
+                                cwd=root, capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise FlowError(f"global-route timing ran over {STA_TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"^(?:\[ERROR|Error)", text, re.MULTILINE):
+        raise FlowError(f"global-route timing failed, see {log}")
+    return grt_figures(text)
 
 
 def library_files(corner, root=ROOT):
@@ -257,12 +306,29 @@ def main(argv=None):
         if "FLOW_HOME" not in os.environ:
             raise FlowError("FLOW_HOME is not set")
         if not args.no_run:
-            run_flow(folder / "flow.log", work)
-        figures = judge(folder, work)
+            run_flow(folder / "flow.log", work, "grt")
+        grt = time_global_route(folder, work)
+        early = failed_early(grt)
+        if not early:
+            if not args.no_run:
+                run_flow(folder / "flow_route.log", work, "finish")
+            figures = judge(folder, work)
     except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for name, value in grt.items():
+        print(f"{name} = {value:.2f}")
+    if early:
+        print("flow: setup fails after the global route, so the detailed route was not run; "
+              "the setup figures below are the global route's, and no other flow figure "
+              "is printed", file=sys.stderr)
+        for name, value in early.items():
+            print(f"{name} = {value:.2f}")
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        print(f"wall_s = {time.monotonic() - start:.1f}")
+        return 0
 
     print(f"route_violations = {figures['route_violations']}")
     for name in ("setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps",

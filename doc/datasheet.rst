@@ -908,8 +908,13 @@ the port carries no clock tree, so the clk2 insertion delay comes out of the 250
 The floorplan is set at 30 % utilisation and a placement density of 0.50, with one site of cell
 padding and the pins at least four tracks apart, so that the detailed route finishes without a
 stubborn-tiles pass (doc/notes/flow-route-time.md). The flow takes its thread count from the
-process's CPU affinity, four at most. The flow bench times the routed netlist with its
-parasitics at each corner in an OpenSTA session of its own. The following table gives its
+process's CPU affinity: half of its cores, one at least and four at most, so that on a two-core
+sign-off the router runs one thread. The flow bench first runs the flow up to the global route
+and times that result at each corner with the global route's parasitics (flow/grt_timing.tcl),
+printing grt_setup_slack_slow_ps and grt_setup_slack_fast_ps. A corner whose setup slack is
+already below zero there fails without the detailed route: the bench prints that slack as the
+corner's setup figure and no other flow figure, so every flow row fails. Otherwise it routes and
+times the routed netlist with its parasitics at each corner in an OpenSTA session of its own. The following table gives its
 figures in the sign-off run on commit b7f3f13 (clean clone, cores 2 to 7); the CI run on
 a818e87, on the earlier floorplan, gave 16.86 and 16.33 ps at the slow corner and 105.26 and
 18.94 ps at the fast one.

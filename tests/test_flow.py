@@ -17,6 +17,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 DONE = "[INFO DRT-0198] Complete detail routing.\n"
 SLOW_SETUP_PS, SLOW_HOLD_PS = 16.86, 16.33     # the slow-corner case, from its last lines
 ROUTE_WALL_S, ROUTE_CPU_S = 573.02, 1021.56      # the timed route case, from its time line
+GRT_SLOW_PS, GRT_FAST_PS = 24.71, 117.24          # the global-route timing case, its last lines
 
 
 def case(name):
@@ -188,6 +189,60 @@ class Slack(unittest.TestCase):
         text = "corner = slow\nsetup_slack_ps = 12.0.1\nhold_slack_ps = 3.00\n"
         with self.assertRaises(FlowError):
             flow.sta_figures(text, "slow")
+
+
+# ---------------------------------------------------------------------------
+# Global-route timing and the stop before the detailed route
+# ---------------------------------------------------------------------------
+
+class GlobalRoute(unittest.TestCase):
+
+    def test_session_log(self):
+        self.assertEqual(flow.grt_figures(case("flow_grt_timing.log")),
+                         {"grt_setup_slack_slow_ps": GRT_SLOW_PS,
+                          "grt_setup_slack_fast_ps": GRT_FAST_PS})
+
+    def test_corners_not_swapped(self):
+        text = "grt_setup_slack_fast_ps = 50.00\ngrt_setup_slack_slow_ps = -12.50\n"
+        self.assertEqual(flow.grt_figures(text),
+                         {"grt_setup_slack_slow_ps": -12.5, "grt_setup_slack_fast_ps": 50.0})
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(FlowError):
+            flow.grt_figures("grt_setup_slack_slow_ps = 24.71\n")
+
+    def test_repeated_corner_fails(self):
+        text = case("flow_grt_timing.log") + "grt_setup_slack_slow_ps = 30.00\n"
+        with self.assertRaises(FlowError):
+            flow.grt_figures(text)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(FlowError):
+            flow.grt_figures("grt_setup_slack_slow_ps = 24.7.1\ngrt_setup_slack_fast_ps = 1.00\n")
+
+    def test_untimed_corner_fails(self):
+        with self.assertRaises(FlowError):
+            flow.grt_figures("grt_setup_slack_slow_ps = 1e+30\ngrt_setup_slack_fast_ps = 1.00\n")
+
+    def test_empty_log_fails(self):
+        with self.assertRaises(FlowError):
+            flow.grt_figures("")
+
+    def test_met_setup_routes_on(self):
+        self.assertEqual(flow.failed_early(flow.grt_figures(case("flow_grt_timing.log"))), {})
+        self.assertEqual(flow.failed_early({"grt_setup_slack_slow_ps": 0.0,
+                                            "grt_setup_slack_fast_ps": 0.0}), {})
+
+    def test_failed_corner_stops_in_both_orders(self):
+        slow = {"grt_setup_slack_slow_ps": -35.99, "grt_setup_slack_fast_ps": 113.49}
+        fast = {"grt_setup_slack_slow_ps": 20.0, "grt_setup_slack_fast_ps": -3.0}
+        self.assertEqual(flow.failed_early(slow), {"setup_slack_slow_ps": -35.99})
+        self.assertEqual(flow.failed_early(fast), {"setup_slack_fast_ps": -3.0})
+
+    def test_project_script_prints_every_corner(self):
+        script = (ROOT / "flow" / "grt_timing.tcl").read_text()
+        self.assertIn("grt_setup_slack_${corner}_ps", script)
+        self.assertIn("estimate_parasitics -global_routing", script)
 
 
 # ---------------------------------------------------------------------------
