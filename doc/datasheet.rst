@@ -815,13 +815,11 @@ at the pad.
 ASAP7's analog devices are not drawn, so extraction is replaced by doubling every wire load
 (wire_scale 2). The sign-off runs the rl bench at wire_scale 2 at every corner. The lane at
 wire_scale 2 is `make wire2x`, at every corner or at one (`make wire2x CORNER=ss_hot`), one lane
-at a time, and no longer a sign-off row. The figures below come from the lanes of commit
-a818e87: those at ss_hot and ss_cold ran in that commit's CI run and those at tt, ff_hot and
-ff_cold outside it on a clone of the same commit
-(`python3 bench/lane.py lane --corner CORNER FOLDER --wire-scale 2`). They predate the lane's
-settled supply start, which moved no figure of the lanes at tt and ss_hot by more than 0.7 %
-(doc/notes/lane-settled-start.md); `make wire2x` has not been run since. The following table gives
-how the far-end eye and the return loss move from wire_scale 1 to 2 (schematic).
+at a time, and no longer a sign-off row. The wire-2 eyes below come from `make wire2x
+CORNER=<corner>` on commit 7e218c0, the five corners run side by side, each pinned to a core of
+its own (build/run/wire2x). The wire-1 eyes and both return losses come from the `.ci/run` on
+commit 14006cc (eight cores); the lane and rl benches are the same on both commits. The following
+table gives how the far-end eye and the return loss move from wire_scale 1 to 2 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -830,36 +828,34 @@ how the far-end eye and the return loss move from wire_scale 1 to 2 (schematic).
      - Eye height, wire 1 / 2 (mVppd)
      - Eye width, wire 1 / 2 (UI)
      - Return loss, wire 1 / 2 (dB)
-     - Runs
    * - tt
      - 121.40 / 122.59
      - 0.784 / 0.776
      - 10.42 / 10.24
-     - CI run on a818e87; lane at wire 2 outside it, at a818e87
    * - ss_hot
      - 109.09 / 104.77
      - 0.764 / 0.772
      - 9.02 / 8.89
-     - CI run on a818e87
    * - ss_cold
-     - 112.43 / 111.96
+     - 112.43 / 111.97
      - 0.772 / 0.772
      - 9.16 / 9.02
-     - CI run on a818e87
    * - ff_hot
-     - 128.45 / 129.77
+     - 128.44 / 129.78
      - 0.788 / 0.784
      - 11.03 / 10.97
-     - CI run on a818e87; lane at wire 2 outside it, at a818e87
    * - ff_cold
      - 129.99 / 131.13
      - 0.796 / 0.788
      - 11.14 / 11.07
-     - CI run on a818e87; lane at wire 2 outside it, at a818e87
 
 Doubling the wire loads takes 4.3 mV off the eye at ss_hot and 0.5 mV at ss_cold, adds 1.1 to
 1.3 mV at tt and at the fast corners, and moves the eye width by 0.008 UI or less. The return
-loss falls by 0.06 to 0.18 dB at every corner. Every lane at wire_scale 2 is error-free.
+loss falls by 0.06 to 0.18 dB at every corner. Every lane at wire_scale 2 is error-free (254
+bits each), with latency 31.94 to 32.84 UI and dm pattern jitter 2.47 to 4.09 ps pp. The lanes
+at wire_scale 2 spent 3.55 to 3.84 CPU s a simulated UI with the two-core `.ci/run` and the
+other four lanes beside them. The wire-2 eyes agree within 0.01 mV with those of the lanes of
+commit a818e87 that this table gave before, which predated the lane's settled supply start.
 
 8. Energy
 =========

@@ -72,8 +72,8 @@ model/budget.py's statistical eye on the model's single-bit response at the trai
 other bit an equally likely symbol, with the same 1.0 mV and 1.0 ps rms taken as Gaussian. It is
 an estimate under those assumptions, not a measurement. doc/img/bathtub_ss_hot.png plots its
 bathtub and doc/img/training_ss_hot.png the model's calibration search and FFE sweep at ss_hot.
-With every wire load doubled the lane stayed error-free at every corner in the runs on a818e87
-(datasheet, section 7), which `make wire2x` repeats outside the sign-off. The lane starts the
+With every wire load doubled the lane stayed error-free at every corner (`make wire2x` on
+7e218c0, one run a corner outside the sign-off; datasheet, section 7). The lane starts the
 package inductor and vddd at the pattern's current and simulates 331 UI. Its largest time step
 is 2 ps, and a lane run cost 2.81 to 3.28 CPU s per simulated UI with the machine's eight cores
 busy. The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC

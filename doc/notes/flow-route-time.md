@@ -146,3 +146,31 @@ threads). The following table compares its stage time with the run on two cores.
 On a two-core sign-off, where the flow shares its cores with other benches, the route on one
 thread would save about 220 CPU s a run. Where the flow has both cores to itself, two threads
 save about 250 s of wall time. The thread count is set in flow/run.sh and was not changed here.
+
+## 6. Half the cores, and no detailed route when setup is already lost
+
+Two changes followed section 5, on commit 7e218c0.
+
+flow/run.sh now gives the flow half of the cores of its affinity, one at least and four at most:
+four on eight cores as before, one on a two-core sign-off, where section 5 found the route on one
+thread about 220 CPU s cheaper than on two while the other benches keep both cores busy.
+
+The planted layout fault (the logic mapped to the regular-VT cells) missed setup at the slow
+corner by 26.52 ps on the routed netlist, and the flow bench detail-routed it for 1,327 to
+1,744 CPU s before it could say so. The flow's own report after the global route already gave
+-35.99 ps (5_global_route.rpt of the fault run on 14006cc), and the route then moved the slow
+corner's slack by +9.5 ps in the fault and by +10.1 ps in the good design (24.71 ps after the
+global route, 34.81 ps routed). The bench now runs the flow up to the global route, times that
+result at each corner with the global route's parasitics (flow/grt_timing.tcl through the
+flow's `run` target, printed as grt_setup_slack_slow_ps and grt_setup_slack_fast_ps), and goes
+on to the detailed route only if both corners meet setup there. A corner below zero ends the
+bench with that slack as the corner's setup figure and no other flow figure, so every flow row
+fails. A design whose slack sits between about -10 ps and zero after the global route would be
+failed although its route might have met setup; the bench fails it rather than route it.
+
+Runs, each on its own work area:
+
+| Run | Where | grt slow / fast (ps) | Routed figures | CPU s | Wall s |
+|-----|-------|----------------------|----------------|-------|--------|
+| Good design, `signoff sim signoff/gert.toml flow` (eight cores, four threads) | build/signoff/gert.sim.flow | 24.71 / 117.24 | 0 violations; setup 34.81 and hold 22.37 ps slow, 128.74 and 18.11 ps fast; derate 5 % (as on e20f6e0) | 1,157 | 586 |
+| Layout fault on a patched copy of the tree, `taskset -c 6,7` (one thread) | build/h_fl | -35.99 / 113.49 | not routed; setup_slack_slow_ps = -35.99 | 271 | 274 |
