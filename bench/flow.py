@@ -197,21 +197,26 @@ def failed_early(grt):
 
 def time_global_route(folder, work, root=ROOT):
     """flow/grt_timing.tcl through the flow's run target on the global route in work."""
-    log = folder / "grt_timing.log"
+    command = ["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
+               f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}", f"WORK_HOME={work}", "run",
+               f"RUN_SCRIPT={root / 'flow' / 'grt_timing.tcl'}", "RUN_LOG_NAME_STEM=grt_timing"]
+    return grt_figures(timing_session(command, root, folder / "grt_timing.log",
+                                      "global-route timing"))
+
+
+def timing_session(command, cwd, log, what):
+    """One timing tool run; its output goes to log and is returned. A time-out,
+    a non-zero exit or an error line fails."""
     try:
-        result = subprocess.run(["make", "-s", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
-                                 f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}",
-                                 f"WORK_HOME={work}", "run",
-                                 f"RUN_SCRIPT={root / 'flow' / 'grt_timing.tcl'}",
-                                 "RUN_LOG_NAME_STEM=grt_timing"],
-                                cwd=root, capture_output=True, text=True, timeout=STA_TIMEOUT)
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                                timeout=STA_TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise FlowError(f"global-route timing ran over {STA_TIMEOUT} s") from None
+        raise FlowError(f"{what} ran over {STA_TIMEOUT} s") from None
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0 or re.search(r"^(?:\[ERROR|Error)", text, re.MULTILINE):
-        raise FlowError(f"global-route timing failed, see {log}")
-    return grt_figures(text)
+        raise FlowError(f"{what} failed, see {log}")
+    return text
 
 
 def library_files(corner, root=ROOT):
@@ -256,16 +261,8 @@ def time_corner(corner, libraries, results, folder):
             raise FlowError(f"{results / name} is missing")
     script = folder / f"sta_{corner}.tcl"
     script.write_text(sta_script(corner, libraries, results))
-    log = folder / f"sta_{corner}.log"
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                                cwd=folder, capture_output=True, text=True, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{corner}: OpenSTA ran over {STA_TIMEOUT} s") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0 or re.search(r"^Error", text, re.MULTILINE):
-        raise FlowError(f"{corner}: OpenSTA failed, see {log}")
+    text = timing_session(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder,
+                          folder / f"sta_{corner}.log", f"{corner}: OpenSTA")
     return sta_figures(text, corner)
 
 
