@@ -911,9 +911,11 @@ printing grt_setup_slack_slow_ps and grt_setup_slack_fast_ps. A corner whose set
 already below zero there fails without the detailed route: the bench prints that slack as the
 corner's setup figure and no other flow figure, so every flow row fails. Otherwise it routes and
 times the routed netlist with its parasitics at each corner in an OpenSTA session of its own. The following table gives its
-figures in the sign-off run on commit b7f3f13 (clean clone, cores 2 to 7); the CI run on
-a818e87, on the earlier floorplan, gave 16.86 and 16.33 ps at the slow corner and 105.26 and
-18.94 ps at the fast one.
+figures in the sign-off run on commit b7f3f13 (clean clone, cores 2 to 7). The two-core
+`.ci/run` on 96d4839 gave the same figures, with 24.71 ps (slow) and 117.24 ps (fast) of setup
+slack after the global route, and routed on one thread in 514 s. The CI run on a818e87, on the
+earlier floorplan, gave 16.86 and 16.33 ps at the slow corner and 105.26 and 18.94 ps at the
+fast one.
 
 .. list-table::
    :header-rows: 1
@@ -988,7 +990,9 @@ latency moves with the launch.
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
 `signoff run signoff/gert.toml`, and the four planted faults (tests/faults/) are rerun there on
-patched copies. The following table gives what caught each in the `.ci/run` on commit e20f6e0.
+patched copies. The following table gives what caught each in the `.ci/run` on commit e20f6e0;
+the two-core `.ci/run` on 96d4839 caught each by the same row with the same figure, except
+fault_layout, which it stopped after the global route.
 
 .. list-table::
    :header-rows: 1
@@ -1007,7 +1011,8 @@ patched copies. The following table gives what caught each in the `.ci/run` on c
      - release_order, least gap 0.13 ps at ff_cold
    * - fault_layout
      - the logic mapped to the regular-VT cells, the platform's default
-     - flow_setup_slow, -26.52 ps
+     - flow_setup_slow, -26.52 ps routed; -35.99 ps after the global route, where the bench now
+       stops (`.ci/run` on 96d4839)
 
 The layout fault is a slip in the flow's configuration. Two pins placed on one spot were tried
 first: the placer moved one pin a track aside, or global routing stopped with an error, so the
@@ -1019,18 +1024,15 @@ driver.sp's wiring; they now come from driver.sp itself (doc/notes/measure-level
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives the open items at the time of the `.ci/run` on commit
-e20f6e0.
+figure. The following table gives the open items at the time of the two `.ci/run` runs on commit
+96d4839. CI's time is no longer one of them: the sign-off took 85.1 minutes on two cores
+(taskset -c 0,1) and 25.1 on eight (README, section 4, and doc/notes/ci-time.md).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - CI time
-     - the plan allows 30 minutes on 8 cores and CI stops at 120 minutes on the standard two
-       cores; the sign-off took 126.0 minutes on two cores (taskset -c 0,1) and 38.9 on eight (README,
-       section 4, and doc/notes/ci-time.md)
    * - Review findings DR26 to DR32, DR34, DR37
      - not repaired yet (doc/design_review.rst, section 4)
    * - Crossed corners

@@ -325,9 +325,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
        the unit tests build in temporary folders. The supply shapes, which only the model's
        tank uses, moved to bench/supply.py, and the lane and model benches no longer measure
        them.
-     - `.ci/run` on e20f6e0: every lane and model run folder holds its own measure/
-       (measure.log, params.txt) and model/ build; tests/test_model.py builds in temporary
-       folders
+     - `.ci/run` on e20f6e0 and both `.ci/run` runs on 96d4839: every lane and model run folder
+       holds its own measure/ (measure.log, params.txt) and model/ build, and no build/memo
+       is made; tests/test_model.py builds in temporary folders
      - covered
    * - DR26
      - serious
@@ -387,10 +387,12 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
        `make wire2x`, both recorded in the datasheet; the lane from a settled supply with a
        shorter settling and tail (331 UI against 350); each bench measures only what it
        uses; de-emphasis levels and the model's levels as operating points; cheaper
-       comparator and calibration benches.
-     - `.ci/run` on clean clones: e20f6e0 on six cores, b7f3f13 on two (README, section 4;
-       doc/notes/ci-time.md, sections 5 to 7)
-     - open: 47.3 minutes and 15,506 CPU s on six cores; 126.0 minutes (7,558 s) on two
+       comparator and calibration benches; the router on half the cores of the affinity, and
+       no detailed route when setup already fails after the global route.
+     - `.ci/run` on clean clones of 96d4839, each alone on the machine: under taskset -c 0,1
+       and on eight cores (README, section 4; doc/notes/ci-time.md, section 8)
+     - covered: 85.1 minutes (5,107 s) and 10,044 CPU s on two cores; 25.1 minutes
+       (1,508 s) and 10,719 CPU s on eight
    * - DR34
      - minor
      - fault_layout is a library choice read at synthesis, not a slip in the layout.
@@ -402,9 +404,9 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
      - With the first levers alone the sign-off still needed about 150 minutes on two cores.
      - Every lever of DR33, with cheaper calibration, operating points for settled levels and
        the supply shapes in a deck of their own.
-     - `.ci/run` under taskset -c 0,1 on b7f3f13
-     - open: 126.0 minutes (7,558 s) on two cores against 100; the arithmetic of what would close it is in
-       doc/notes/ci-time.md, section 7
+     - `.ci/run` under taskset -c 0,1 on b7f3f13, then on 96d4839
+     - covered: 85.1 minutes on two cores against 100 (96d4839, alone on the machine), after
+       126.0 minutes on b7f3f13 with the machine's other cores busy
    * - DR36
      - serious
      - The flow's rows came last, so the flow started 35 minutes into the run and set its
@@ -412,9 +414,10 @@ circuit, logic, flow and model repairs that come next, and each stands in signof
      - The locked rows come longest first, and signoff/gert.toml orders its benches, own rows
        and faults the same way (lanes, flow, model, calibration, bounce; the flow's fault
        first).
-     - `.ci/run` on e20f6e0, cores 2 to 7
-     - order covered; the time is open: 38.9 minutes on eight cores (`.ci/run` on
-       14006cc, doc/notes/ci-time.md, section 6)
+     - `.ci/run` on e20f6e0, cores 2 to 7, and on 96d4839, eight cores: the flow started
+       with the lanes and ended before them
+     - covered: 25.1 minutes on eight cores (`.ci/run` on 96d4839, doc/notes/ci-time.md,
+       section 8), after 38.9 on 14006cc
    * - DR37
      - minor
      - Repairs add runs that no row judges (release spread with every group at once, bounce

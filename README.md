@@ -75,9 +75,10 @@ bathtub and doc/img/training_ss_hot.png the model's calibration search and FFE s
 With every wire load doubled the lane stayed error-free at every corner (`make wire2x` on
 7e218c0, one run a corner outside the sign-off; datasheet, section 7). The lane starts the
 package inductor and vddd at the pattern's current and simulates 331 UI. Its largest time step
-is 2 ps, and a lane run cost 2.81 to 3.28 CPU s per simulated UI with the machine's eight cores
-busy. The channel alone loses 14.00 dB at 8 GHz and 14.55 dB pad to pad (schematic, ngspice AC
-in tests/test_channel.py); doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and
+is 2 ps, and a lane run cost 2.81 to 3.28 CPU s per simulated UI in this run, with the
+machine's eight cores busy, 2.70 to 2.81 in the eight-core `.ci/run` on 96d4839 and 2.22 to
+2.92 in the two-core one (section 4). The channel alone loses 14.00 dB at 8 GHz and 14.55 dB
+pad to pad (schematic, ngspice AC in tests/test_channel.py); doc/img/channel_loss.png plots it, and doc/img/eye_tt.png and
 doc/img/eye_ss_hot.png are the eyes of this run's lanes at tt and ss_hot. The bathtub and the
 training trace come from this run's model bench at ss_hot.
 
@@ -145,37 +146,48 @@ caught by the model's slow-corner eye; the rel0 and rel1 switches of one pre-dri
 caught by the release bench; and the logic mapped to the platform's regular-VT cells, caught by
 the flow's setup slack at the slow corner.
 
-Four `.ci/run`s ran on fresh clones with an empty HOME, pinned with taskset: one on cores 0 and
-1, the size of this machine kind's standard machine, and beside it, one after the other, two on
-the other six cores, and last one on all eight cores of the final commit 14006cc, which differs
-from e20f6e0 only in docs, plots and signoff/pending. The following table gives their times.
+The last two `.ci/run`s ran on fresh clones of commit 96d4839 with an empty HOME, each alone on
+the machine: first under `taskset -c 0,1`, the size of this machine kind's standard machine, then
+on all eight cores. Earlier runs, on b7f3f13, e20f6e0 and 14006cc, ran two at a time on one
+machine or before the flow's last changes. The following table gives their times.
 
 | Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
 |-----|--------|-------|---------|------|-------|------------|-------------|
-| `.ci/run` | 14006cc | 0 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 38.9 min (2,332 s) | 15,216 | 1,511 s | 744 s |
-| `.ci/run` | e20f6e0 | 2 to 7 | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
-| `.ci/run` | b7f3f13 | 0 and 1 | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
-| `.ci/run` | b7f3f13 | 2 to 7 | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
+| `.ci/run` | 96d4839 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 25.1 min (1,508 s) | 10,719 | 1,204 s | 240 s |
+| `.ci/run` | 96d4839 | 0 and 1, alone | exit 0, `SIGNOFF PASS gert` | 85.1 min (5,107 s) | 10,044 | 4,519 s | 498 s |
+| `.ci/run` | 14006cc | 0 to 7, alone | CI_EXIT=0, `SIGNOFF PASS gert` | 38.9 min (2,332 s) | 15,216 | 1,511 s | 744 s |
+| `.ci/run` | e20f6e0 | 2 to 7, beside the next | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
+| `.ci/run` | b7f3f13 | 0 and 1, beside the others | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
+| `.ci/run` | b7f3f13 | 2 to 7, beside the last | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
 
-On e20f6e0 every row passed and all four planted faults were caught. b7f3f13 took the model's
+On 96d4839 every row passed and all four planted faults were caught, on both core counts, and
+every lane and model figure of section 2 came out as on e20f6e0. b7f3f13 took the model's
 settled levels from a copy of driver.sp's wiring, so the planted slip in driver.sp did not
 reach the model; e20f6e0 takes them from driver.sp and differs from b7f3f13 in that and in
 taking KLU out of the impedance sweep (doc/notes/measure-levels-op.md,
-doc/notes/measure-impedance-klu.md). Its figures are those of section 2 and of the datasheet.
+doc/notes/measure-impedance-klu.md). 96d4839 differs from e20f6e0 in the flow bench: the router
+runs on half the cores of the affinity (one thread on two cores), and the bench times the
+global route and detail-routes only when setup is met there, so the planted layout fault stops
+after the global route.
 
 The plan aims at 30 minutes on eight cores and the design review at 100 minutes on two, where CI
-stops at 120. Neither is met: the two-core run took 126 minutes and the eight-core run 38.9. The lane and model benches now measure and build for themselves, the sign-off runs only
-rows that it judges, and the unjudged cases are make targets (`make wire2x`, `make
-bounce_variants`). The sign-off still needs about 15,500 CPU s, of which the five lanes take
-about 5,900 to 7,400 (2.8 to 3.9 CPU s a simulated UI, 331 UI each) and the flow and its fault
-about 2,900. doc/notes/ci-time.md gives the CPU time of every bench, the levers taken and the
-arithmetic of what would close both figures.
+stops at 120. Both are met by the runs on 96d4839: 25.1 minutes on eight cores and 85.1 on two.
+The lane and model benches measure and build for themselves, the sign-off runs only rows that it
+judges, and the unjudged cases are make targets (`make wire2x`, `make bounce_variants`). In the
+two-core run the benches printed 8,932 CPU s in the spec check, of which the five lanes took
+4,916 (2.22 to 2.92 CPU s a simulated UI, 331 UI each), and 923 in the fault check. A lane
+with its measurement and build, about 19 minutes, holds the eight-core figure. The margin on
+two cores, about 15 minutes, holds on a host whose other cores are idle: in an unfinished
+two-core run of 7e218c0 with five other lanes on the machine's remaining cores, the tt, ss_hot,
+ss_cold and ff_hot lanes cost 3.65 to 4.03 CPU s a UI and together about 2,100 CPU s more, some
+18 minutes on two cores. doc/notes/ci-time.md gives the CPU time of every bench a run, the
+levers taken and the arithmetic of each round.
 
 ## 5. Open Items
 
 signoff/pending holds every part of the plan that is not built or not met yet, with its reason:
 the review findings of the built slice that are not repaired yet (DR26 to DR32, DR34 and the
 release case of DR37), the crossed-corner runs, and the benches' finds in files that this work
-did not change. The CI time above is over both of the plan's figures (doc/notes/ci-time.md).
+did not change.
 doc/design_review.rst tracks the review findings and which of them are covered today.
 doc/notes/ holds one note for each design failure met so far.

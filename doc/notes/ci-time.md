@@ -1,9 +1,10 @@
-# CI: time of the sign-off run on 8 cores
+# CI: time of the sign-off run on eight and on two cores
 
-The plan gives CI 30 minutes on 8 cores. The CI run on commit 2dba466 (a fresh clone, alone on
-an 8-core machine) took 53.4 minutes: about 85 s of setup and unit tests, 2766 s of the spec
-check and 353 s of faults. This note records where the time goes and what was tried. The row
-stays open.
+The plan gives CI 30 minutes on 8 cores, and the design review 100 minutes on two, the machine
+kind's standard size, where CI stops at 120. The CI run on commit 2dba466 (a fresh clone, alone
+on an 8-core machine) took 53.4 minutes: about 85 s of setup and unit tests, 2766 s of the spec
+check and 353 s of faults. This note records where the time goes and what was tried, round by
+round. Both figures are met since the runs on 96d4839 (section 8).
 
 ## 1. Where the CPU time goes
 
@@ -191,3 +192,67 @@ than the whole flow would be needed as well.
 The eight-core figure has now been missed in four recorded rounds of work (sections 1 to 3 on
 2dba466, section 4 on a818e87, the review's run on 25b8b69, and sections 5 and 6). The two-core
 figure is missed in its first round.
+
+## 8. The runs on 96d4839: both figures met
+
+Two levers followed section 7, both in the flow bench (doc/notes/flow-route-time.md, section
+6): the flow takes half the cores of its affinity, so the router runs one thread on a two-core
+sign-off, and the bench times the global route at both corners and detail-routes only when
+setup is met there, so the planted layout fault ends after the global route.
+
+A `.ci/run` of 96d4839 on a fresh clone with an empty HOME ran under `taskset -c 0,1` from
+13:26:30 to 14:51:38 UTC with the rest of the machine idle: `SIGNOFF PASS gert`, exit 0,
+85.1 minutes (5,107 s) and 10,044 CPU s (9,855 user, 189 system). Setup and the unit tests took
+about 90 s, the spec check 4,519 s and the fault check 498 s, and all four planted faults were
+caught. Every lane and model figure of the README's results table came out as on e20f6e0. The
+following table gives each bench's CPU time in that run, from the figures that the benches
+print (bench_cpu_s for the lane, model and logic benches, cpu_s for the others).
+
+| Bench   | Runs | CPU s | Per run |
+|---------|------|-------|---------|
+| lane    | 5    | 4,916 | 838 to 1,099 (2.22 to 2.92 CPU s a simulated UI) |
+| cal     | 5    | 1,204 | 203 to 264 |
+| flow    | 1    | 761   | route 511 CPU s and 514 s wall on one thread |
+| model   | 5    | 648   | 111 to 156 |
+| bounce  | 2    | 519   | 252 and 267 |
+| release | 5    | 392   | 64 to 88 |
+| comp    | 5    | 260   | 46 to 64 |
+| rl      | 10   | 117   | 10 to 13 |
+| deemph  | 5    | 82    | 13 to 18 |
+| logic   | 1    | 34    | |
+| faults  | 9    | 923   | model 399 (2 runs), release 343 (5 runs), flow 150 (not routed), logic 31 |
+
+The benches printed 8,932 CPU s in the spec check, against about 12,200 on e20f6e0, which ran
+on cores 2 to 7 beside the two-core run. The flow's one thread accounts for about 410 CPU s of
+that (761 against 1,173), and its early stop for about 1,600 in the fault check (150 against
+1,744). The rest is the machine's load: a lane costs less
+CPU a simulated UI when the other cores are idle. The same lanes of 7e218c0, under the same
+taskset with five lanes of `make wire2x` on cores 2 to 6 beside them, spent 3.65 to 4.03 CPU s
+a simulated UI, and 1,400 to 1,563 CPU s each for tt, ss_hot, ss_cold and ff_hot, against 838
+to 1,078 here. That run was stopped after 75 minutes to run this one alone, and its folder did
+not survive a restart of the machine; its figures above were read from it before. The run on b7f3f13
+(126.0 minutes, section 6) also had the other six cores busy.
+
+The two-core figure is met: 85.1 minutes against 100, with CI stopping at 120. The margin is
+about 15 minutes, some 1,800 CPU s on two cores. In the run of 7e218c0 with five lanes beside
+it, the four lanes above cost about 2,100 CPU s more than here, some 18 minutes on two cores, so
+a two-core CI host that shares its caches and memory with busy neighbours could pass 100
+minutes, though not 120 on that account alone. The longest single run is a lane with its
+measurement and build, 838 to 1,099 CPU s, and the lanes take 55 % of the benches' CPU.
+
+Right after it, a `.ci/run` of the same commit on a fresh clone with an empty HOME used all eight
+cores alone, from 14:55:42 to 15:20:50 UTC: `SIGNOFF PASS gert`, exit 0, 25.1 minutes (1,508 s)
+and 10,719 CPU s (10,503 user, 216 system). Setup and the unit tests took about 63 s, the spec
+check 1,204 s and the fault check 240 s. The benches printed 9,450 CPU s in the spec check: lanes
+5,321 (1,036 to 1,089 each, 2.70 to 2.81 CPU s a simulated UI), cal 1,212, flow 828 (four
+threads, route 538 CPU s and 228 s wall), model 747, bounce 562, release 330, comp 204, rl 112,
+deemph 87 and logic 47. The fault check's runs printed 1,083 CPU s: model 453 (2 runs), release
+395 (5 runs), flow 200 (not routed) and logic 34. The spec check ended about one lane after the
+lanes started, so a lane with its measurement and build (about 1,140 s of wall time here) is
+what holds the eight-core figure, with the fault check's model reruns (about 240 s) after it.
+
+Both figures are met: 85.1 minutes on two cores against the design review's 100, and 25.1 on
+eight against the plan's 30, each on one clean-clone run alone on the machine. The eight-core
+margin is about 5 minutes. A lane is about 19 of the 25 minutes, so a bench that adds a run as
+long as a lane after the lanes adds its whole length to the eight-core figure, and a repair that
+lengthens the lane lengthens it too.
