@@ -111,17 +111,24 @@ def derate_pct(sdc_text):
     return 100.0 * min(1.0 - max(early), min(late) - 1.0)
 
 
+def slack(text, name, where):
+    """The one `name = value` slack line in text, in ps. A missing, repeated or
+    garbled line, or OpenSTA's unbounded slack of an untimed corner, fails."""
+    found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} values of {name} in the {where} log")
+    if not re.fullmatch(NUMBER, found[0]):
+        raise FlowError(f"{where}: {name} = {found[0]} is not a number")
+    value = float(found[0])
+    if not math.isfinite(value) or abs(value) >= UNBOUNDED_PS:
+        raise FlowError(f"{where}: {name} is {found[0]}, no path was timed")
+    return value
+
+
 def sta_figures(text, corner):
     """setup_slack_ps and hold_slack_ps printed by one corner's session."""
-    figures = {}
-    for name in ("setup_slack_ps", "hold_slack_ps"):
-        found = re.findall(rf"^{name} = {NUMBER}$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError(f"{corner}: {len(found)} values of {name} in the timing log")
-        value = float(found[0])
-        if not math.isfinite(value) or abs(value) >= UNBOUNDED_PS:
-            raise FlowError(f"{corner}: {name} is {found[0]}, no path was timed")
-        figures[name] = value
+    figures = {name: slack(text, name, f"{corner} timing")
+               for name in ("setup_slack_ps", "hold_slack_ps")}
     unchecked = re.findall(CHECK_SETUP, text, re.MULTILINE)
     if unchecked:
         raise FlowError(f"{corner}: check_setup: {unchecked[0].strip()}")
@@ -173,19 +180,9 @@ def run_flow(log, work, stage, root=ROOT):
 def grt_figures(text, corners=tuple(CORNERS)):
     """grt_setup_slack_<corner>_ps of every corner, each printed once, from
     the global-route timing session."""
-    figures = {}
-    for corner in corners:
-        name = f"grt_setup_slack_{corner}_ps"
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError(f"{len(found)} values of {name} in the global-route timing log")
-        if not re.fullmatch(NUMBER, found[0]):
-            raise FlowError(f"{name} = {found[0]} is not a number")
-        value = float(found[0])
-        if not math.isfinite(value) or abs(value) >= UNBOUNDED_PS:
-            raise FlowError(f"{name} is {found[0]}, no path was timed")
-        figures[name] = value
-    return figures
+    return {f"grt_setup_slack_{corner}_ps":
+            slack(text, f"grt_setup_slack_{corner}_ps", "global-route timing")
+            for corner in corners}
 
 
 def failed_early(grt):
