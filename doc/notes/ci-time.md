@@ -256,3 +256,11 @@ eight against the plan's 30, each on one clean-clone run alone on the machine. T
 margin is about 5 minutes. A lane is about 19 of the 25 minutes, so a bench that adds a run as
 long as a lane after the lanes adds its whole length to the eight-core figure, and a repair that
 lengthens the lane lengthens it too.
+
+Two more eight-core `.ci/run`s, each on a fresh clone with an empty HOME and alone on the
+machine, checked the commits that followed: e578a18 (docs and signoff/pending only) took 23.5
+minutes (1,412 s) and 9,926 CPU s, with the spec check at 1,117 s and the fault check at 248 s;
+d7479d4 (one slack-line parser in the flow bench for both timing logs) took 24.2 minutes
+(1,454 s) and 10,209 CPU s, with 1,149 s and 246 s. Both ended `SIGNOFF PASS gert` with exit 0
+and every fault caught by the same row with the same figure as on 96d4839. Neither was run on
+two cores; their benches are those of 96d4839 but for that parser.
