@@ -526,11 +526,25 @@ def sweep_figures(replica, driver):
     return int(monotonic), max(ratios), max(local)
 
 
-def code_margin(codes):
-    """Fewest codes between any calibrated code and either end of the range."""
-    if not codes:
+# A failed search found no code inside the range, and the part drives the
+# default codes instead. It counts as one code beyond an end, so that it fails
+# the code_margin row and reads apart from a real code at 0 or 127.
+FAILED_MARGIN = -1
+
+
+def code_margin(codes, failed=0):
+    """Fewest codes between any calibrated code and either end of the range,
+    FAILED_MARGIN when any of the failed searches counted in failed."""
+    if isinstance(failed, bool) or not isinstance(failed, int) or failed < 0:
+        raise MeasureError(f"code margin: failed search count {failed!r}")
+    if not codes and not failed:
         raise MeasureError("code margin: no calibrated code")
-    return min(min(code, CODES - 1 - code) for code in codes)
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+                or not 0 <= code < CODES:
+            raise MeasureError(f"code margin: code {code!r} outside 0 to {CODES - 1}")
+    margins = [min(code, CODES - 1 - code) for code in codes]
+    return min(margins + [FAILED_MARGIN] * bool(failed))
 
 
 # ---------------------------------------------------------------------------
@@ -859,6 +873,8 @@ def report(results, seeds, sweep):
         if seed not in found:
             raise MeasureError(f"seed {seed}: no result")
         result = found[seed]
+        if result.get("cal_fail") not in (0, 1):
+            raise MeasureError(f"seed {seed}: cal_fail {result.get('cal_fail')!r}, not 0 or 1")
         for side in SIDES:
             if side not in result["z"]:
                 raise MeasureError(f"seed {seed}: no impedance for pad {side[0]} {side[1]}")
@@ -876,6 +892,7 @@ def report(results, seeds, sweep):
         if result["loop"]:
             lines += [f"form_pcode = {result['form'][0]}  seed {seed}",
                       f"form_ncode = {result['form'][1]}  seed {seed}"]
+    failed = [result for result in results if result["cal_fail"]]
     passed = [result for result in results if not result["cal_fail"]]
     looped = [result for result in results if result["loop"]]
     if not looped:
@@ -885,7 +902,7 @@ def report(results, seeds, sweep):
     lines += [f"samples = {len(seeds)}",
               f"z_min_ohm = {min(every):.3f}",
               f"z_max_ohm = {max(every):.3f}",
-              f"cal_fail_count = {sum(result['cal_fail'] for result in results)}",
+              f"cal_fail_count = {len(failed)}",
               f"margin_min_mv = {min(result['margin'] for result in results) * 1e3:.4f}",
               f"closed_loops = {len(looped)}",
               f"settle_ns = {max(result['settle'] for result in looped) * 1e9:.3f}",
@@ -898,7 +915,7 @@ def report(results, seeds, sweep):
               f"rep_monotonic = {sweep['monotonic']}",
               f"rep_step_ratio = {sweep['step_ratio']:.3f}",
               f"rep_step_local_ratio = {sweep['step_local']:.3f}",
-              f"rep_code_margin = {code_margin(codes)}"]
+              f"rep_code_margin = {code_margin(codes, len(failed))}"]
     return lines
 
 

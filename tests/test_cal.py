@@ -370,17 +370,54 @@ class ReportTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             cal.report([partial], (1,), SWEEP)
 
-    def test_margin_from_failed_seed_left_out(self):
-        found = figures(cal.report([result(1, [50] * 4, pcode=120), result(2, [50] * 4, fail=1,
-                                                                             pcode=2)],
+    def test_known_code_margin(self):
+        found = figures(cal.report([result(1, [50] * 4, pcode=120), result(2, [50] * 4,
+                                                                             ncode=9)],
                                    (1, 2), SWEEP))
         self.assertEqual(found["rep_code_margin"], [7.0])
+        self.assertEqual(found["cal_fail_count"], [0.0])
+
+    def test_failed_seed_fails_the_margin_in_both_orders(self):
+        good = [result(1, [50] * 4, pcode=60), result(3, [50] * 4, ncode=70)]
+        bad = result(2, [50] * 4, fail=1, pcode=52, ncode=46)
+        for order in (good[:1] + [bad] + good[1:], [bad] + good, good + [bad]):
+            found = figures(cal.report(order, (1, 2, 3), SWEEP))
+            self.assertEqual(found["rep_code_margin"], [cal.FAILED_MARGIN])
+            self.assertEqual(found["cal_fail_count"], [1.0])
+        self.assertLess(cal.FAILED_MARGIN, 0)
+
+    def test_every_failed_seed_counted(self):
+        found = figures(cal.report([result(1, [50] * 4, fail=1), result(2, [50] * 4, fail=1)],
+                                   (1, 2), SWEEP))
+        self.assertEqual(found["cal_fail_count"], [2.0])
+        self.assertEqual(found["rep_code_margin"], [cal.FAILED_MARGIN])
+
+    def test_garbled_or_missing_fail_flag_fails(self):
+        for value in (2, -1, None, "0"):
+            with self.assertRaises(MeasureError):
+                cal.report([result(1, [50] * 4, fail=value)], (1,), SWEEP)
+        missing = result(1, [50] * 4)
+        del missing["cal_fail"]
+        with self.assertRaises(MeasureError):
+            cal.report([missing], (1,), SWEEP)
 
     def test_code_margin_both_ends(self):
         self.assertEqual(cal.code_margin([10, 120]), 7)
         self.assertEqual(cal.code_margin([120, 10]), 7)
+        self.assertEqual(cal.code_margin([0, 64]), 0)
         with self.assertRaises(MeasureError):
             cal.code_margin([])
+
+    def test_code_margin_with_failures(self):
+        self.assertEqual(cal.code_margin([64, 64], failed=1), cal.FAILED_MARGIN)
+        self.assertEqual(cal.code_margin([], failed=3), cal.FAILED_MARGIN)
+        self.assertEqual(cal.code_margin([64, 3], failed=0), 3)
+
+    def test_code_margin_garbled_fails(self):
+        for codes, failed in (([128], 0), ([-1], 0), ([12.5], 0), ([None], 0), (["12"], 0),
+                              ([True], 0), ([64], -1), ([64], 1.0), ([64], None)):
+            with self.assertRaises(MeasureError, msg=f"{codes} {failed}"):
+                cal.code_margin(codes, failed)
 
 
 class SweepTest(unittest.TestCase):
