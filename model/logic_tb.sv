@@ -275,6 +275,57 @@ module logic_tb;
   endtask
 
   // -------------------------------------------------------------------------
+  // Failed, then good calibration
+  // -------------------------------------------------------------------------
+  // The pull-up target lies beyond the range at power-up, so the part flags
+  // and drives the default codes. With the target back in range a restart
+  // must clear the flag and the failure record and load the codes found,
+  // which lie on the bench's own crossings and away from the defaults. Ends
+  // in mission.
+  task automatic failed_then_good_calibration();
+    bit          finished, back, first_right, second_right;
+    int          wrong = 0;
+    int          pcode, ncode;
+    real         pu_ideal, pd_ideal;
+    logic [15:0] first, second;
+    logic [6:0]  first_pcode, first_ncode;
+
+    defaults();
+    shift_pu_v = u_slice.u_rep.pu_ref - u_slice.u_rep.pu_node(0) + BEYOND_V;
+    u_slice.power_up(POWER_UP_CYCLES, finished);
+    repeat (200) @(posedge u_slice.clk1);
+    u_slice.read_register(ADDR_STATUS, first);
+    first_pcode  = u_slice.pcode;
+    first_ncode  = u_slice.ncode;
+    first_right  = finished && first[STATUS_CAL_DONE] && first[STATUS_CAL_FAIL] &&
+                   u_slice.cal_fail && first[STATUS_CAUSE +: 3] == CAUSE_NO_FLIP &&
+                   first[STATUS_FAIL_STATE +: 3] == SEQ_CAL_PU &&
+                   first_pcode == DEFAULT_PCODE && first_ncode == DEFAULT_NCODE;
+
+    defaults();
+    put(ADDR_CTRL, 16'(1 << CTRL_CAL_START));
+    play(wrong);
+    settle(SEQ_MISSION, 4'hf, 1, back);
+    u_slice.read_register(ADDR_STATUS, second);
+    pcode        = int'(u_slice.pcode);
+    ncode        = int'(u_slice.ncode);
+    pu_ideal     = pu_crossing();
+    pd_ideal     = pd_crossing(pcode);
+    second_right = back && second[STATUS_CAL_DONE] && !second[STATUS_CAL_FAIL] &&
+                   !u_slice.cal_fail && second[STATUS_CAUSE +: 3] == CAUSE_NONE &&
+                   second[STATUS_FAIL_STATE +: 3] == SEQ_POWER_WAIT &&
+                   distance(pcode, pu_ideal) < 1.0 && distance(ncode, pd_ideal) < 1.0 &&
+                   (u_slice.pcode != DEFAULT_PCODE || u_slice.ncode != DEFAULT_NCODE);
+
+    report("failed_then_good_calibration", first_right && second_right && wrong == 0,
+           {$sformatf("first: cal_fail %0d, cause %0d, codes %0d/%0d; ", first[STATUS_CAL_FAIL],
+                      first[STATUS_CAUSE +: 3], first_pcode, first_ncode),
+            $sformatf("second: cal_fail %0d, cause %0d, codes %0d/%0d against %.2f/%.2f",
+                      second[STATUS_CAL_FAIL], second[STATUS_CAUSE +: 3], pcode, ncode,
+                      pu_ideal, pd_ideal)});
+  endtask
+
+  // -------------------------------------------------------------------------
   // Sequencer time-outs
   // -------------------------------------------------------------------------
   // The wait is made to hang by holding zcal's done low from the state on.
@@ -767,6 +818,7 @@ module logic_tb;
     calibration_converges();
     calibration_with_noise();
     flagged_parts();
+    failed_then_good_calibration();
     for (int side = 0; side < 2; side++)
       wait_timeout(side == 0 ? "pu_wait_timeout" : "pd_wait_timeout",
                    side == 0 ? SEQ_CAL_PU : SEQ_CAL_PD);

@@ -35,8 +35,8 @@ package gert_pkg;
   // Codes and reset values
   // -------------------------------------------------------------------------
   localparam int         FFE_CODE_MAX  = 8;
-  localparam logic [6:0] DEFAULT_PCODE = 7'd37;      // 50 ohm at tt
-  localparam logic [6:0] DEFAULT_NCODE = 7'd40;      // 50 ohm at tt
+  localparam logic [6:0] DEFAULT_PCODE = 7'd52;      // tt balance code, 50.12 ohm
+  localparam logic [6:0] DEFAULT_NCODE = 7'd46;      // tt balance code, 50.13 ohm
   localparam logic [7:0] RELEASE_RESET = 8'hE4;      // groups 0 to 3 at codes 0 to 3
   localparam logic [11:0] IBAL_RESET   = 12'h000;    // every table entry, balancer off
 

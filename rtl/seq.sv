@@ -46,7 +46,8 @@ module seq
   // -------------------------------------------------------------------------
   // Code load
   // -------------------------------------------------------------------------
-  // Once a calibration has failed the default codes are loaded until reset.
+  // A failed calibration loads the default codes, and the next good one clears
+  // cal_fail and its failure record before its own codes are loaded.
   assign code_load  = (state == SEQ_LOAD) && (count == '0);
   assign load_pcode = cal_fail ? DEFAULT_PCODE : zcal_pcode;
   assign load_ncode = cal_fail ? DEFAULT_NCODE : zcal_ncode;
@@ -117,8 +118,11 @@ module seq
 
         SEQ_CAL_PD: begin
           if (zcal_done && zcal_cause == CAUSE_NONE) begin
-            count <= '0;
-            state <= SEQ_LOAD;
+            cal_fail   <= 1'b0;
+            fail_state <= SEQ_POWER_WAIT;
+            fail_cause <= CAUSE_NONE;
+            count      <= '0;
+            state      <= SEQ_LOAD;
           end else if (zcal_done) begin
             record_failure(zcal_cause);
           end else if (count == CAL_LAST) begin

@@ -30,7 +30,7 @@ PRBS_BITS = 2000
 CAUSE = {"none": 0, "decision_timeout": 1, "no_flip": 2, "wrong_flip": 3, "unsteady": 4,
          "cal_timeout": 5}
 STATE_CAL_PU, STATE_CAL_PD = 1, 2
-DEFAULT_PCODE, DEFAULT_NCODE = 37, 40
+DEFAULT_PCODE, DEFAULT_NCODE = 52, 46
 
 
 # ---------------------------------------------------------------------------
