@@ -147,8 +147,8 @@ which decodes reg_addr directly.
    * - cal_fail
      - out
      - 1
-     - High when a calibration failed. It stays high until por_n is asserted, and while it is
-       high the driver takes the default codes unless the override is set.
+     - High when the last calibration failed. A later successful calibration or por_n clears
+       it. While it is high the driver takes the default codes unless the override is set.
 
 3. Register Map
 ===============
@@ -217,7 +217,7 @@ table lists the registers.
    * - 0x05
      - PCODE
      - [6:0]
-     - 37
+     - 52
      - R
      - Pull-up code at the driver: the calibrated code (the default after a failed
        calibration), or PCODE_OVERRIDE under the override, as last taken while every group
@@ -225,7 +225,7 @@ table lists the registers.
    * - 0x06
      - NCODE
      - [6:0]
-     - 40
+     - 46
      - R
      - Pull-down code at the driver: the calibrated code (the default after a failed
        calibration), or NCODE_OVERRIDE under the override, as last taken while every group
@@ -233,13 +233,13 @@ table lists the registers.
    * - 0x07
      - PCODE_OVERRIDE
      - [6:0]
-     - 37
+     - 52
      - RW
      - Pull-up code used while the override is set
    * - 0x08
      - NCODE_OVERRIDE
      - [6:0]
-     - 40
+     - 46
      - RW
      - Pull-down code used while the override is set
    * - 0x09
@@ -265,13 +265,15 @@ table lists the registers.
      - [7:5]
      - 0
      - R
-     - Sequencer state in which the first failure was seen
+     - Sequencer state in which the first failure since the last good calibration was seen
+       (0 after a good calibration)
    * -
      -
      - [10:8]
      - 0
      - R
-     - Cause of the first failure
+     - Cause of the first failure since the last good calibration (0 after a good
+       calibration)
    * - 0x10 + k
      - IBAL_TABLE[k]
      - [11:0]
@@ -281,8 +283,10 @@ table lists the registers.
        write to the entry of the FFE code in use also loads IBAL, so the table may be written
        before or after the FFE code; a write to any other entry leaves IBAL.
 
-The default codes 37 and 40 give 50 ohm at the typical corner. They are loaded after a failed
-calibration and stay in use until reset.
+The default codes 52 and 46 are the replica's balance codes at the typical corner and give
+50.12 and 50.13 ohm there (cal bench's DC sweep, schematic, on 672da46). They are loaded after a
+failed calibration and stay in use until a calibration succeeds, which clears cal_fail and the
+failure fields and loads its own codes.
 
 The sequencer states in STATUS are encoded as shown in the following table.
 
@@ -304,7 +308,7 @@ The sequencer states in STATUS are encoded as shown in the following table.
      - Pull-down search, with the same time-out
    * - 3
      - LOAD
-     - Loads the calibrated codes, or the default codes once a calibration has failed.
+     - Loads the calibrated codes, or the default codes when this calibration failed.
    * - 4
      - RELEASE
      - Groups 0 to 3 leave idle one at a time, 4 clk1 cycles apart.
