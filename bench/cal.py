@@ -74,7 +74,7 @@ REVERSAL_LIMIT = 25e-12              # s, a logic input may land this far behind
 WAVE_COLUMNS   = 21                  # time and the 20 vectors of search.txt
 
 # Output vector of cal_top, MSB first
-OUTPUTS = (["cmp_clk", "sel"] + [f"pcodeb{bit}" for bit in range(6, -1, -1)]
+OUTPUTS = (["cal_active", "cmp_clk", "sel"] + [f"pcodeb{bit}" for bit in range(6, -1, -1)]
            + [f"ncode{bit}" for bit in range(6, -1, -1)] + ["cal_done", "cal_fail"])
 
 STOP_MESSAGE = "tran simulation interrupted"
@@ -139,16 +139,16 @@ def core(replica_node="cmp_in"):
     return ["Rref rref 0 {600*rref_scale}",
             "Xrep pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
             "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-            f"+ sel selb rref {replica_node} cmp_ref vdd 0 replica",
-            "Xcmp cmp_in cmp_ref cmp_clk q qb vdd 0 sa_comp"]
+            f"+ sel selb cal_active rref {replica_node} cmp_ref vdd 0 replica",
+            "Xcmp cmp_in cmp_ref cmp_clk cal_active q qb vdd 0 sa_comp"]
 
 
 CORE = core()
 
 # In the driver deck the same two instances only take their draws: every
 # port on ground leaves them off. Live, they tripled its operating point time.
-CORE_DRAWS = ["Xrep " + "0 " * 21 + "replica",
-              "Xcmp " + "0 " * 7 + "sa_comp"]
+CORE_DRAWS = ["Xrep " + "0 " * 22 + "replica",
+              "Xcmp " + "0 " * 8 + "sa_comp"]
 
 
 def head(title, paths, seed):
@@ -164,7 +164,8 @@ def blocks():
              f"Rcc a_cmp_clk cc_in {CLOCK_SOURCE:g}",
              "Xccbuf cc_in cmp_clk vdd 0 cal_buf",
              f"Rsel a_sel sel {CODE_SOURCE:g}",
-             "Xselb sel selb vdd 0 cal_inv"]
+             "Xselb sel selb vdd 0 cal_inv",
+             f"Ractive a_cal_active cal_active {CODE_SOURCE:g}"]
     for bit in range(7):
         lines += [f"Rpb{bit} a_pcodeb{bit} pcodeb{bit} {CODE_SOURCE:g}",
                   f"Rnc{bit} a_ncode{bit} ncode{bit} {CODE_SOURCE:g}"]
@@ -287,6 +288,7 @@ def deck_levels(paths, seed, side, pcode=None, reverse=False, klu=False):
     value, and the PD side holds pcode at the PU result."""
     lines = head(f"cal levels seed {seed} {side}", paths, seed) + CORE
     lines += ["Vvdd vdd 0 {vdd}",
+              "Vactive a_cal_active 0 {vdd}",
               "Vcc a_cmp_clk 0 0",
               "Vcode code 0 0.5"]
     if side == "pu":
@@ -318,6 +320,7 @@ def deck_trip(paths, seed, side, pcode, ncode, wide=False):
     span, steps = (WIDE_SPAN, WIDE_STEPS) if wide else (TRIP_SPAN, TRIP_STEPS)
     lines = head(f"cal trip seed {seed} {side}", paths, seed) + core("rep_in")
     lines += ["Vvdd vdd 0 {vdd}",
+              "Vactive a_cal_active 0 {vdd}",
               "Vtrip cmp_in rep_in 0",
               "Vcc a_cmp_clk 0 " + measure.pwl([(0, 0), (TRIP_START, 0),
                                                  (TRIP_START + CODE_EDGE, "{vdd}"),

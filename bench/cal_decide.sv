@@ -17,7 +17,7 @@ module cal_decide;
   logic        por_n = 1'b0;
   logic        q     = 1'b0;
   logic        qb    = 1'b1;
-  logic [17:0] out;
+  logic [18:0] out;
 
   integer margin [0:1][0:127];
 

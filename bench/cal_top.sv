@@ -12,7 +12,7 @@ module cal_top
   import gert_pkg::*;
 (
   input  logic [3:0]  in,
-  output logic [17:0] out
+  output logic [18:0] out
 );
 
   logic       clk;
@@ -34,6 +34,7 @@ module cal_top
   logic [6:0] ncode;
   logic       cal_done;
   logic       cal_fail;
+  logic       cal_active;
   mode_t      mode;
 
   assign {clk, por_n, cmp_q, cmp_qb} = in;
@@ -92,7 +93,8 @@ module cal_top
     .fail_state   (),
     .fail_cause   (),
     .cal_done     (cal_done),
-    .cal_fail     (cal_fail)
+    .cal_fail     (cal_fail),
+    .cal_active   (cal_active)
   );
 
   // ---- outputs, MSB first ---------------------------------------------
@@ -110,6 +112,6 @@ module cal_top
 
   assign pcode = cal_done ? load_pcode : rep_pcode;
   assign ncode = cal_done ? load_ncode : rep_ncode;
-  assign out   = {cmp_clk, rep_sel, ~pcode, ncode, done_delay[3], cal_fail};
+  assign out   = {cal_active, cmp_clk, rep_sel, ~pcode, ncode, done_delay[3], cal_fail};
 
 endmodule

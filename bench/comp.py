@@ -190,7 +190,7 @@ def fixture(suffix, clock_stop, previous=None):
         f"Rref{suffix}   ref{suffix}  inn{suffix}  {{{SOURCE_REF:g}*res_scale}}",
         f"Vclk{suffix}   ck{suffix}   0            {clock}",
         f"Rclk{suffix}   ck{suffix}   clk{suffix}  {CLOCK_SOURCE:g}",
-        f"Xcomp{suffix}  inp{suffix} inn{suffix} clk{suffix} q{suffix} qb{suffix} vdd 0 sa_comp"]
+        f"Xcomp{suffix}  inp{suffix} inn{suffix} clk{suffix} vdd q{suffix} qb{suffix} vdd 0 sa_comp"]
 
 
 def at_rails(vdd, levels):

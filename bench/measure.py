@@ -384,7 +384,7 @@ def head(title, paths, driver=False, channel=False):
 def deck_replica(paths, side, pcode=None):
     """PU sweep with sel low, or PD sweep with sel high and the PU copy at pcode."""
     lines = head(f"measure replica {side}", paths)
-    lines += ["Vvdd vdd 0 {vdd}", "Rref rref 0 {600*rref_scale}"]
+    lines += ["Vvdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Rref rref 0 {600*rref_scale}"]
     if side == "pu":
         lines += ["Vsel sel 0 0", "Vselb selb 0 {vdd}", "Vpcode pcode 0 0.5", "Vncode ncode 0 0.5"]
         lines += code_decoder("pcodeb", "pcode", True) + fixed_code("ncode", 0, False)
@@ -395,7 +395,7 @@ def deck_replica(paths, side, pcode=None):
         sweep = "vncode"
     lines += ["Xrep pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
               "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-              "+ sel selb rref cmp_in cmp_ref vdd 0 replica",
+              "+ sel selb en rref cmp_in cmp_ref vdd 0 replica",
               ".option reltol=1e-4",
               ".control", "set wr_singlescale",
               f"dc {sweep} 0.5 127.5 1",

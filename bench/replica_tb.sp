@@ -9,6 +9,7 @@ replica_tb : PU and PD replica code sweeps, balance codes and steps
 Vvdd     vdd    0 {vdd}
 Vsel     sel    0 0
 Vselb    selb   0 {vdd}
+Ven      en     0 {vdd}
 
 * ---- codes --------------------------------------------------------
 * Each code is one swept source decoded into its bits, so that a DC
@@ -36,7 +37,7 @@ Bnc6     ncode6  0 V = {vdd}*(floor(V(ncode)/64) - 2*floor(V(ncode)/128))
 Rref     rref   0 {600*rref_scale}
 Xrep     pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6
-+ sel selb rref cmp_in cmp_ref vdd 0 replica
++ sel selb en rref cmp_in cmp_ref vdd 0 replica
 
 .option reltol=1e-4
 
@@ -49,6 +50,8 @@ let pu_ref = v(cmp_ref)
 let pu_current = v(rref)/@rref[resistance]
 let pu_ohm = (vsup - v(rref))/pu_current
 let pu_fet_siemens = pu_current/(vsup - v(xrep.pu_leg))
+let ladder_top_ohm = (vsup - v(xrep.lad_top))/((v(xrep.lad_top) - v(xrep.ref34))/@r.xrep.rlad1[resistance])
+let ladder_bottom_ohm = v(xrep.lad_bot)/((v(xrep.ref14) - v(xrep.lad_bot))/@r.xrep.rlad4[resistance])
 
 * zcal ties the PU toward the higher impedance, so its code is the
 * last one whose node is still at or below the reference.
@@ -89,7 +92,10 @@ let pu_node_code127_mv = 1000*pu_node[127]
 let r_pu_code0_ohm = pu_ohm[0]
 let r_pu_code127_ohm = pu_ohm[127]
 let pu_in_range = (pu_code gt 0) and (pu_code lt 127)
+let header_ohm = ladder_top_ohm[0]
+let footer_ohm = ladder_bottom_ohm[0]
 print pu_code pu_in_range pu_crossing pu_ref_mv pu_node_below_mv pu_node_above_mv
+print header_ohm footer_ohm
 print r_pu_ohm r_pu_next_ohm r_pu_code0_ohm r_pu_code127_ohm
 print pu_node_code0_mv pu_node_code127_mv
 print pu_monotonic pu_steps_ok pu_min_rise_uv pu_max_step_ratio pu_min_step_ratio

@@ -71,7 +71,7 @@ set_output_delay -clock clk1 -min 0   [get_ports {reg_rdata[*]}]
 # comparator waits 8 clk1 cycles after a change, so half a cycle is left.
 set analog_outputs [get_ports {ffe_sel[*] pcode[*] ncode[*] release_code[*] ibal_code[*] \
                                group_active[*] cmp_clk rep_sel rep_pcode[*] rep_ncode[*] \
-                               cal_done cal_fail}]
+                               cal_done cal_fail cal_active}]
 set_output_delay -clock clk1 -max 500 $analog_outputs
 set_output_delay -clock clk1 -min 0   $analog_outputs
 

@@ -96,7 +96,8 @@ module slice_rn
     .cmp_q        (cmp_q),
     .cmp_qb       (cmp_qb),
     .cal_done     (cal_done),
-    .cal_fail     (cal_fail)
+    .cal_fail     (cal_fail),
+    .cal_active   ()
   );
 
   // -------------------------------------------------------------------------

@@ -37,7 +37,8 @@ module gert_logic
   input  logic        cmp_qb,
 
   output logic        cal_done,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        cal_active
 );
 
   // -------------------------------------------------------------------------
@@ -142,7 +143,8 @@ module gert_logic
     .fail_state   (fail_state),
     .fail_cause   (fail_cause),
     .cal_done     (cal_done),
-    .cal_fail     (cal_fail)
+    .cal_fail     (cal_fail),
+    .cal_active   (cal_active)
   );
 
   // -------------------------------------------------------------------------

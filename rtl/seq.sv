@@ -31,7 +31,8 @@ module seq
   output seq_state_t fail_state,
   output cause_t     fail_cause,
   output logic       cal_done,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       cal_active
 );
 
   localparam int COUNT_WIDTH = $clog2(CAL_TIMEOUT_CYCLES + 1);
@@ -55,6 +56,19 @@ module seq
   // Codes freeze as RELEASE begins, a whole gap before the first group leaves
   // idle, and open again only once PARK has idled the last group.
   assign driver_idle = !(state == SEQ_RELEASE || state == SEQ_MISSION || state == SEQ_PARK);
+
+  // -------------------------------------------------------------------------
+  // Replica and comparator power
+  // -------------------------------------------------------------------------
+  // On through the power wait and both searches. A flop, so that the PU to
+  // PD state change cannot glitch it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_active <= 1'b1;
+    end else begin
+      cal_active <= state == SEQ_POWER_WAIT || state == SEQ_CAL_PU || state == SEQ_CAL_PD;
+    end
+  end
 
   // -------------------------------------------------------------------------
   // Sequence

@@ -6,12 +6,14 @@
 * never see a clocked node. A large pair clocked straight from cmp_in
 * (about 1 kohm) and cmp_ref (about 5 kohm) was kicked into more than
 * 20 mV of offset by the unequal source impedances. The preamps draw
-* 140 to 310 uA from vdd at all times.
+* 140 to 310 uA from vdd while en is high. en low cuts the bias, holds
+* the StrongARM in precharge whatever clk does, and parks q low and qb
+* high.
 
-.subckt sa_comp inp inn clk q qb vdd vss
+.subckt sa_comp inp inn clk en q qb vdd vss
 
 * ---- preamp bias ----------------------------------------------------
-Rbias    vdd     nb      {20k*res_scale}                         $ 10 to 24 uA over corners
+Rbias    bias_top nb     {20k*res_scale}                         $ 10 to 24 uA over corners
 Nbias    nb      nb      vss     vss  nmos_rvt  l=21n  nfin=4    $ mirror reference, 1/6 of a tail
 
 * ---- first preamp ---------------------------------------------------
@@ -43,7 +45,7 @@ Nnc      s2n     s1n     s2n     vss  nmos_rvt  l=21n  nfin=1024 $ preamp chain 
 Nnd      s2p     s1p     s2p     vss  nmos_rvt  l=21n  nfin=1024 $ same as Nnc
 
 * ---- StrongARM -------------------------------------------------------
-Ntail    tail    clk     vss     vss  nmos_rvt  l=21n  nfin=8    $ slow integration builds gain ahead of the latch, which dominated at 64 fins
+Ntail    tail    ck      vss     vss  nmos_rvt  l=21n  nfin=8    $ slow integration builds gain ahead of the latch, which dominated at 64 fins
 Ninp     xp      s2p     tail    vss  nmos_rvt  l=21n  nfin=256  $ 2.7 mV sigma, 1/19 of it at the input
 Ninn     xn      s2n     tail    vss  nmos_rvt  l=21n  nfin=256  $ same as Ninp
 Nlnp     om      op      xp      vss  nmos_rvt  l=21n  nfin=256  $ under 0.1 mV at the input
@@ -52,18 +54,19 @@ Nlpp     om      op      vdd     vdd  pmos_rvt  l=21n  nfin=256  $ under 0.1 mV 
 Nlpn     op      om      vdd     vdd  pmos_rvt  l=21n  nfin=256  $ same as Nlpp
 
 * ---- precharge ------------------------------------------------------
-Nrom     om      clk     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ resets the latch in well under 1 ns
-Nrop     op      clk     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ same as Nrom
-Nrxp     xp      clk     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ clears the last decision from xp and xn
-Nrxn     xn      clk     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ same as Nrxp
+Nrom     om      ck      vdd     vdd  pmos_rvt  l=21n  nfin=16   $ resets the latch in well under 1 ns
+Nrop     op      ck      vdd     vdd  pmos_rvt  l=21n  nfin=16   $ same as Nrom
+Nrxp     xp      ck      vdd     vdd  pmos_rvt  l=21n  nfin=16   $ clears the last decision from xp and xn
+Nrxn     xn      ck      vdd     vdd  pmos_rvt  l=21n  nfin=16   $ same as Nrxp
 
 * ---- output buffers -------------------------------------------------
-* Equal inverters keep the SR latch's state off om and op. The NAND
-* latch first placed on om and op gave 3 mV of hysteresis.
+* Equal buffers keep the SR latch's state off om and op. The NAND
+* latch first placed on om and op gave 3 mV of hysteresis. Their
+* pull-downs end in the en devices of the power-down section.
 Nbmp     sp      om      vdd     vdd  pmos_rvt  l=21n  nfin=2    $ small load on om
-Nbmn     sp      om      vss     vss  nmos_rvt  l=21n  nfin=2    $ small load on om
+Nbmn     sp      om      spx     vss  nmos_rvt  l=21n  nfin=2    $ small load on om
 Nbpp     sn      op      vdd     vdd  pmos_rvt  l=21n  nfin=2    $ same as Nbmp
-Nbpn     sn      op      vss     vss  nmos_rvt  l=21n  nfin=2    $ same as Nbmn
+Nbpn     sn      op      snx     vss  nmos_rvt  l=21n  nfin=2    $ same as Nbmn
 
 * ---- SR latch, NOR ---------------------------------------------------
 Nqp1     qs      sn      vdd     vdd  pmos_rvt  l=21n  nfin=4    $ 2x for the PMOS stack
@@ -74,6 +77,29 @@ Nbp1     qbs     sp      vdd     vdd  pmos_rvt  l=21n  nfin=4    $ mirror of the
 Nbp2     qb      q       qbs     vdd  pmos_rvt  l=21n  nfin=4    $ mirror of the q gate
 Nbn1     qb      sp      vss     vss  nmos_rvt  l=21n  nfin=2    $ mirror of the q gate
 Nbn2     qb      q       vss     vss  nmos_rvt  l=21n  nfin=2    $ mirror of the q gate
+
+* ---- power-down -----------------------------------------------------
+* New devices come after the old ones, so a mismatch seed draws the
+* same offsets on the old devices as before.
+Nenbp    enb     en      vdd     vdd  pmos_rvt  l=21n  nfin=2    $ 65 fins of gate, no timing
+Nenbn    enb     en      vss     vss  nmos_rvt  l=21n  nfin=2    $ same as Nenbp
+Nbiasp   bias_top enb    vdd     vdd  pmos_rvt  l=21n  nfin=64   $ 0.1 to 0.2 kohm, 1 % of Rbias
+Nbiasn   nb      enb     vss     vss  nmos_rvt  l=21n  nfin=1    $ holds the tails off, leaks 1 nA when on
+
+* clock gate, ck = clk and en
+Ngcp1    ckb     clk     vdd     vdd  pmos_rvt  l=21n  nfin=4    $ drives the 24-fin clock inverter
+Ngcp2    ckb     en      vdd     vdd  pmos_rvt  l=21n  nfin=4    $ as Ngcp1
+Ngcn1    ckb     clk     gcx     vss  nmos_rvt  l=21n  nfin=8    $ stacked NMOS at twice the PMOS
+Ngcn2    gcx     en      vss     vss  nmos_rvt  l=21n  nfin=8    $ as Ngcn1
+Nckp     ck      ckb     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ 64 fins of precharge gate, rises as fast as the bench clock did
+Nckn     ck      ckb     vss     vss  nmos_rvt  l=21n  nfin=8    $ 8-fin tail gate and precharge off
+
+* Output buffers as NAND gates: en low pulls sn high, which sets q low.
+* The om side carries the same devices tied on and off.
+Nbpe     snx     en      vss     vss  nmos_rvt  l=21n  nfin=2    $ as Nbpn, sn falls only in precharge
+Nbpq     sn      en      vdd     vdd  pmos_rvt  l=21n  nfin=1    $ parks sn, least load
+Nbme     spx     vdd     vss     vss  nmos_rvt  l=21n  nfin=2    $ same as Nbpe, always on
+Nbmq     sp      vdd     vdd     vdd  pmos_rvt  l=21n  nfin=1    $ same as Nbpq, always off
 
 * ---- wire load ------------------------------------------------------
 Cw1      nb      vss     {0.15f*wire_scale}
@@ -94,5 +120,12 @@ Cw15     qs      vss     {0.15f*wire_scale}
 Cw16     qbs     vss     {0.15f*wire_scale}
 Cw17     q       vss     {0.15f*wire_scale}
 Cw18     qb      vss     {0.15f*wire_scale}
+Cw19     enb     vss     {0.15f*wire_scale}
+Cw20     bias_top vss    {0.15f*wire_scale}
+Cw21     ckb     vss     {0.15f*wire_scale}
+Cw22     gcx     vss     {0.15f*wire_scale}
+Cw23     ck      vss     {0.15f*wire_scale}
+Cw24     snx     vss     {0.15f*wire_scale}
+Cw25     spx     vss     {0.15f*wire_scale}
 
 .ends sa_comp

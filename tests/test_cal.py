@@ -809,9 +809,9 @@ class DeckTest(unittest.TestCase):
 
     def test_trip_source_in_front_of_the_comparator(self):
         text = cal.deck_trip(self.PATHS, 5, "pu", 100, 40)
-        self.assertIn("+ sel selb rref rep_in cmp_ref vdd 0 replica", text)
+        self.assertIn("+ sel selb cal_active rref rep_in cmp_ref vdd 0 replica", text)
         self.assertIn("Vtrip cmp_in rep_in 0", text)
-        self.assertIn("Xcmp cmp_in cmp_ref cmp_clk q qb vdd 0 sa_comp", text)
+        self.assertIn("Xcmp cmp_in cmp_ref cmp_clk cal_active q qb vdd 0 sa_comp", text)
 
     def test_levels_hold_the_other_side(self):
         pu = cal.deck_levels(self.PATHS, 5, "pu")

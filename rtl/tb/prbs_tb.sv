@@ -37,7 +37,8 @@ module prbs_tb;
     .cmp_clk, .rep_sel, .rep_pcode, .rep_ncode,
     .cmp_q        (1'b0),
     .cmp_qb       (1'b1),
-    .cal_done, .cal_fail
+    .cal_done, .cal_fail,
+    .cal_active   ()
   );
 
   // clocks, clk1 divided from clk2

@@ -38,7 +38,8 @@ module regs_tb;
     .word         (16'h0000),
     .d8, .ffe_sel, .pcode, .ncode, .release_code, .ibal_code, .group_active,
     .cmp_clk, .rep_sel, .rep_pcode, .rep_ncode, .cmp_q, .cmp_qb,
-    .cal_done, .cal_fail
+    .cal_done, .cal_fail,
+    .cal_active   ()
   );
 
   // -------------------------------------------------------------------------

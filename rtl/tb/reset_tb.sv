@@ -16,7 +16,7 @@ module reset_tb;
   localparam real COMPARATOR   = 0.05;      // ns, cmp_clk edge to q
   localparam real ORDER_START  = 40.0;      // ns, word order checked from here
   localparam real RUN_END      = 800.0;     // ns
-  localparam int  OUTPUT_BITS  = 88;
+  localparam int  OUTPUT_BITS  = 89;
 
   logic por_n;
 
@@ -52,6 +52,7 @@ module reset_tb;
     logic        cmp_qb;
     logic        cal_done;
     logic        cal_fail;
+    logic        cal_active;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_seen;
@@ -67,11 +68,12 @@ module reset_tb;
       .reg_rdata,
       .word, .d8, .ffe_sel, .pcode, .ncode, .release_code, .ibal_code, .group_active,
       .cmp_clk, .rep_sel, .rep_pcode, .rep_ncode, .cmp_q, .cmp_qb,
-      .cal_done, .cal_fail
+      .cal_done, .cal_fail, .cal_active
     );
 
     assign outputs = {reg_rdata, d8, ffe_sel, pcode, ncode, release_code, ibal_code,
-                      group_active, cmp_clk, rep_sel, rep_pcode, rep_ncode, cal_done, cal_fail};
+                      group_active, cmp_clk, rep_sel, rep_pcode, rep_ncode, cal_done, cal_fail,
+                      cal_active};
 
     // clocks held, then clk1 divided from clk2
     initial begin
