@@ -60,6 +60,7 @@ Np1 y a vdd vdd pmos_rvt l=21n nfin=2
 .ends power_inv
 
 .nodeset v(q)=0 v(qb)={vdd}
+.ic v(q)=0 v(qb)={vdd}
 * As the blocks power down, the run stopped on a time step too small
 * with the trapezoidal rule and with gear alone. gear with abstol and
 * chgtol as in cal's search runs through.

@@ -81,18 +81,19 @@ Nbn2     qb      q       vss     vss  nmos_rvt  l=21n  nfin=2    $ mirror of the
 * ---- power-down -----------------------------------------------------
 * New devices come after the old ones, so a mismatch seed draws the
 * same offsets on the old devices as before.
-Nenbp    enb     en      vdd     vdd  pmos_rvt  l=21n  nfin=2    $ 65 fins of gate, no timing
+Nenbp    enb     en      vdd     vdd  pmos_rvt  l=21n  nfin=2    $ 53 fins of gate, no timing
 Nenbn    enb     en      vss     vss  nmos_rvt  l=21n  nfin=2    $ same as Nenbp
 Nbiasp   bias_top enb    vdd     vdd  pmos_rvt  l=21n  nfin=64   $ 0.1 to 0.2 kohm, 1 % of Rbias
 Nbiasn   nb      enb     vss     vss  nmos_rvt  l=21n  nfin=1    $ holds the tails off, leaks 1 nA when on
 
 * clock gate, ck = clk and en
-Ngcp1    ckb     clk     vdd     vdd  pmos_rvt  l=21n  nfin=4    $ drives the 24-fin clock inverter
-Ngcp2    ckb     en      vdd     vdd  pmos_rvt  l=21n  nfin=4    $ as Ngcp1
-Ngcn1    ckb     clk     gcx     vss  nmos_rvt  l=21n  nfin=8    $ stacked NMOS at twice the PMOS
-Ngcn2    gcx     en      vss     vss  nmos_rvt  l=21n  nfin=8    $ as Ngcn1
-Nckp     ck      ckb     vdd     vdd  pmos_rvt  l=21n  nfin=16   $ 64 fins of precharge gate, rises as fast as the bench clock did
-Nckn     ck      ckb     vss     vss  nmos_rvt  l=21n  nfin=8    $ 8-fin tail gate and precharge off
+* A pass gate, so ck follows clk with no gate delay. A NAND and inverter
+* here added 13 to 17 ps to the decision, and with them a trip run at
+* ss_hot stopped on a time step too small, undecided within 20 uV of the
+* trip point.
+Ncgn     ck      en      clk     vss  nmos_rvt  l=21n  nfin=16   $ 0.3 to 0.5 kohm into 72 fins of clock gate
+Ncgp     ck      enb     clk     vdd  pmos_rvt  l=21n  nfin=16   $ same as Ncgn
+Ncgo     ck      enb     vss     vss  nmos_rvt  l=21n  nfin=1    $ holds ck low when off
 
 * Output buffers as NAND gates: en low pulls sn high, which sets q low.
 * The om side carries the same devices tied on and off.
@@ -122,10 +123,8 @@ Cw17     q       vss     {0.15f*wire_scale}
 Cw18     qb      vss     {0.15f*wire_scale}
 Cw19     enb     vss     {0.15f*wire_scale}
 Cw20     bias_top vss    {0.15f*wire_scale}
-Cw21     ckb     vss     {0.15f*wire_scale}
-Cw22     gcx     vss     {0.15f*wire_scale}
-Cw23     ck      vss     {0.15f*wire_scale}
-Cw24     snx     vss     {0.15f*wire_scale}
-Cw25     spx     vss     {0.15f*wire_scale}
+Cw21     ck      vss     {0.15f*wire_scale}
+Cw22     snx     vss     {0.15f*wire_scale}
+Cw23     spx     vss     {0.15f*wire_scale}
 
 .ends sa_comp
