@@ -59,7 +59,7 @@ output within 0.014 to 0.132 mV (under 5 uV at the input).
 
 Calibration with the blocks enabled is unchanged within the runs' resolution. The comparator
 gained 4 to 6 ps of decision time from its clock pass gate. The following table compares the
-figures of this change (schematic, `signoff sim`-equivalent standalone runs `python3
+figures of this change (schematic, standalone runs `python3
 bench/comp.py --corner CORNER build/run/comp/CORNER` and `python3 bench/cal.py --corner CORNER
 build/run/cal/CORNER`) with the datasheet's figures of the `.ci/run` on e20f6e0.
 
