@@ -13,7 +13,7 @@ SWEEP   = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(C
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
 .PHONY: setup lane model logic logic_slip flow test unit signoff plots blocks ibal_table crossed \
-        wire2x bounce_variants clean
+        wire2x bounce_variants release_variants clean
 
 setup:
 	bash tools/setup.sh
@@ -103,6 +103,16 @@ bounce_variants: setup
 	        > build/run/bounce_variants/$$corner/figures.txt \
 	        || { echo "bounce_variants: $$corner failed, see build/run/bounce_variants/$$corner"; status=1; }; \
 	    echo "---- bounce_variants $$corner"; cat build/run/bounce_variants/$$corner/figures.txt; \
+	done; exit $$status
+
+# release variants that no row judges: every group at once on PRBS7
+release_variants: setup
+	status=0; for corner in $(SWEEP); do \
+	    mkdir -p build/run/release_variants/$$corner; \
+	    $(PYTHON) bench/release.py --all-at-once --corner $$corner build/run/release_variants/$$corner \
+	        > build/run/release_variants/$$corner/figures.txt \
+	        || { echo "release_variants: $$corner failed, see build/run/release_variants/$$corner"; status=1; }; \
+	    echo "---- release_variants $$corner"; cat build/run/release_variants/$$corner/figures.txt; \
 	done; exit $$status
 
 clean:

@@ -2,13 +2,15 @@
 # ---------------------------------------------------------------------------
 # release.py : group release order and spread at the pad
 # ---------------------------------------------------------------------------
-"""usage: release.py
-       release.py --corner CORNER FOLDER [--codes C0,C1,C2,C3]
+"""usage: release.py [--codes C0,C1,C2,C3]
+       release.py --corner CORNER FOLDER [--codes C0,C1,C2,C3] [--all-at-once]
 
 Run by signoff, the corner comes from SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. With --corner the script writes the header and the leaf cells
 into FOLDER itself and then does the same. --codes replaces the release
-codes of groups 0 to 3 for a sweep."""
+codes of groups 0 to 3 for a sweep. --all-at-once runs every group on one
+PRBS7 stream instead and reads each group's crossing at its main leg gate;
+no row judges it, so it runs only with --corner."""
 import os
 import sys
 import tomllib
@@ -22,6 +24,7 @@ sys.path.insert(0, str(BENCH))
 
 import corner   # noqa: E402
 import measure  # noqa: E402
+import prbs     # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ---------------------------------------------------------------------------
@@ -31,16 +34,21 @@ RELEASE_CODES = (0, 1, 2, 3)      # groups 0 to 3, rel1 rel0
 GROUPS        = 4
 TAPS          = (("main", 0), ("post", 8))    # tap and the FFE code it runs at
 DIRECTIONS    = ("rise", "fall")
+PADS          = ("padp", "padn")  # pad n moves opposite to pad p
 
 DATA_EDGE     = 15e-12            # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0             # ohm
-START         = 150e-12           # first step, after the driver settles from rest
+START         = 250e-12           # first step, after both pads settle from rest
 HOLD          = 180e-12           # each state
 TRAN_STEP     = 1e-12
 SETTLE_GUARD  = 5e-12             # level taken this long before the next step
 SETTLE_WINDOW = 20e-12
 SETTLE_DRIFT  = 0.5e-3            # V allowed across that window
 LEAST_STEP    = 0.01              # V, a group step smaller than this did not switch
+
+PRBS_BITS     = 128               # every group at once: one PRBS7 period and its first bit
+UI            = measure.UI
+PRBS_TAIL     = 150e-12           # after the last bit, for the last crossings
 
 
 # ---------------------------------------------------------------------------
@@ -52,32 +60,36 @@ def schedule():
     return [START + k * HOLD for k in range(2 * GROUPS)]
 
 
-def step_delays(time, wave, starts):
+def step_delays(time, wave, starts, pad=PADS[0]):
     """Delay from each source step to the 50 % crossing of the pad step it causes.
 
-    Entry 2g is group g's rising step and 2g + 1 its falling one. Each step's
-    levels are taken just before it and just before the next one."""
+    Entry 2g is group g's rising data step and 2g + 1 its falling one. Pad p
+    follows the data and pad n its complement, and the delays are keyed by
+    the pad's own direction. Each step's levels are taken just before it and
+    just before the next one."""
+    if pad not in PADS:
+        raise MeasureError(f"release: no pad named {pad}")
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if len(time) < 2 or len(time) != len(wave) or not np.isfinite(wave).all():
-        raise MeasureError("release: pad wave is empty, ragged or not finite")
+        raise MeasureError(f"release: {pad} wave is empty, ragged or not finite")
     ends = list(starts[1:]) + [starts[-1] + HOLD]
     delays = {"rise": [], "fall": []}
     for at in list(starts) + [ends[-1]]:
         level = measure.value_at(time, wave, at - SETTLE_GUARD)
         drift = abs(level - measure.value_at(time, wave, at - SETTLE_GUARD - SETTLE_WINDOW))
         if drift > SETTLE_DRIFT:
-            raise MeasureError(f"release: pad moves {drift * 1e3:.2f} mV in the "
+            raise MeasureError(f"release: {pad} moves {drift * 1e3:.2f} mV in the "
                                f"{SETTLE_WINDOW * 1e12:.0f} ps before {at:.4g} s")
     for index, (start, end) in enumerate(zip(starts, ends)):
         before = measure.value_at(time, wave, start - SETTLE_GUARD)
         after = measure.value_at(time, wave, end - SETTLE_GUARD)
-        rising = index % 2 == 0
+        rising = (index % 2 == 0) == (pad == PADS[0])
         if (after - before if rising else before - after) < LEAST_STEP:
-            raise MeasureError(f"release: the pad does not {'rise' if rising else 'fall'} "
+            raise MeasureError(f"release: {pad} does not {'rise' if rising else 'fall'} "
                                f"after the step at {start:.4g} s")
         cross = measure.crossing(time, wave, (before + after) / 2, rising, start)
         if cross > end:
-            raise MeasureError(f"release: crossing at {cross:.4g} s lies past the next step")
+            raise MeasureError(f"release: {pad} crossing at {cross:.4g} s lies past the next step")
         delays["rise" if rising else "fall"].append(cross - (start + DATA_EDGE / 2))
     return {direction: np.array(values) for direction, values in delays.items()}
 
@@ -108,25 +120,131 @@ def spread_limits():
     raise MeasureError("gert.limits.toml: no release_spread row")
 
 
+def opposite(direction):
+    return DIRECTIONS[1 - DIRECTIONS.index(direction)]
+
+
+def offset_move(results):
+    """Largest change of the pad p to pad n delay offset from group 0 to
+    group 3 over taps and data steps, in ps with its sign."""
+    moves = []
+    for tap, _ in TAPS:
+        for direction in DIRECTIONS:
+            offset = (results[(PADS[0], tap, direction)]
+                      - results[(PADS[1], tap, opposite(direction))]) * 1e12
+            moves.append(offset[-1] - offset[0])
+    return max(moves, key=abs)
+
+
 def figures(results):
-    """Printed figures from delays keyed by (tap, direction)."""
+    """Printed figures from delays keyed by (pad, tap, direction), each pad
+    judged single-ended and the headline figures the worst of both pads."""
     low, high = spread_limits()
-    out, spreads, gap_list = [], [], []
-    for tap, _ in TAPS:
-        for direction in DIRECTIONS:
-            steps, spread = gaps(results[(tap, direction)] * 1e12)
-            spreads.append(spread)
-            gap_list += list(steps)
-    out.append(("spread_ps", worst_spread(spreads, low, high)))
-    out.append(("min_gap_ps", min(gap_list)))
+    spreads, gap_list, per_pad = [], [], []
+    for pad in PADS:
+        pad_spreads, pad_gaps = [], []
+        for tap, _ in TAPS:
+            for direction in DIRECTIONS:
+                steps, spread = gaps(results[(pad, tap, direction)] * 1e12)
+                pad_spreads.append(spread)
+                pad_gaps += list(steps)
+        per_pad += [(f"spread_{pad}_ps", worst_spread(pad_spreads, low, high)),
+                    (f"min_gap_{pad}_ps", min(pad_gaps))]
+        spreads += pad_spreads
+        gap_list += pad_gaps
+    out = [("spread_ps", worst_spread(spreads, low, high)),
+           ("min_gap_ps", min(gap_list))]
+    out += per_pad
     out += [("gap_ps", gap) for gap in gap_list]
-    for tap, _ in TAPS:
-        for direction in DIRECTIONS:
-            _, spread = gaps(results[(tap, direction)] * 1e12)
-            out.append((f"spread_{tap}_{direction}_ps", spread))
-            for group, delay in enumerate(results[(tap, direction)]):
-                out.append((f"delay_{tap}_{direction}_g{group}_ps", delay * 1e12))
+    out.append(("offset_move_ps", offset_move(results)))
+    for pad in PADS:
+        for tap, _ in TAPS:
+            for direction in DIRECTIONS:
+                delays = results[(pad, tap, direction)]
+                _, spread = gaps(delays * 1e12)
+                out.append((f"spread_{pad}_{tap}_{direction}_ps", spread))
+                for group, delay in enumerate(delays):
+                    out.append((f"delay_{pad}_{tap}_{direction}_g{group}_ps", delay * 1e12))
     return out
+
+
+# ---------------------------------------------------------------------------
+# Every group at once
+# ---------------------------------------------------------------------------
+
+def prbs_bits():
+    return prbs.prbs7(PRBS_BITS)
+
+
+def transitions(bits):
+    """Source transition times and whether each one rises, bit k starting at
+    START + k UI."""
+    bits = np.asarray(bits, dtype=int)
+    index = np.flatnonzero(np.diff(bits)) + 1
+    return START + index * UI, bits[index] == 1
+
+
+def gate_crossings(time, wave, half):
+    """Every crossing of half, its time and whether it rises."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if len(time) < 2 or len(time) != len(wave) or not np.isfinite(wave).all():
+        raise MeasureError("release: gate wave is empty, ragged or not finite")
+    above = wave > half
+    found = np.flatnonzero(above[1:] != above[:-1])
+    at = time[found] + (half - wave[found]) * (time[found + 1] - time[found]) \
+        / (wave[found + 1] - wave[found])
+    return at, above[found + 1]
+
+
+def gate_delays(time, wave, half, times, rising, inverted, name):
+    """Delay from each source transition to the gate's crossing that answers it.
+
+    The crossings after START are matched to the transitions in order, so a
+    gate that misses or adds one fails. inverted is True when the gate falls
+    on rising data."""
+    at, up = gate_crossings(time, wave, half)
+    keep = at > START
+    at, up = at[keep], up[keep]
+    if len(at) != len(times):
+        raise MeasureError(f"release: {name} crosses {len(at)} times for "
+                           f"{len(times)} data transitions")
+    if np.any(up != (np.asarray(rising) != inverted)):
+        raise MeasureError(f"release: {name} crosses the wrong way")
+    delays = at - (np.asarray(times) + DATA_EDGE / 2)
+    if np.any(delays <= 0):
+        raise MeasureError(f"release: {name} crosses ahead of its data")
+    return delays
+
+
+def at_once_figures(delays, rising):
+    """Figures from gate delays keyed by (pad, group) over the transitions.
+
+    A pad rises with its side's gates falling, so pad p rises on rising data
+    and pad n on falling data."""
+    low, high = spread_limits()
+    rising = np.asarray(rising, dtype=bool)
+    out, spreads, gap_list, detail = [], [], [], []
+    for pad in PADS:
+        table = np.array([delays[(pad, group)] for group in range(GROUPS)]) * 1e12
+        if table.ndim != 2 or not table.shape[1] or not np.isfinite(table).all():
+            raise MeasureError(f"release: no finite gate delays on {pad}")
+        steps = np.diff(table, axis=0)
+        spread = table[-1] - table[0]
+        pad_rises = rising if pad == PADS[0] else ~rising
+        for direction, chosen in (("rise", pad_rises), ("fall", ~pad_rises)):
+            if not chosen.any():
+                raise MeasureError(f"release: {pad} never moves to {direction}")
+            detail += [(f"all_spread_{pad}_{direction}_min_ps", spread[chosen].min()),
+                       (f"all_spread_{pad}_{direction}_max_ps", spread[chosen].max())]
+            detail += [(f"all_delay_{pad}_{direction}_g{group}_ps", table[group, chosen].mean())
+                       for group in range(GROUPS)]
+        out += [(f"all_spread_{pad}_ps", worst_spread(spread, low, high)),
+                (f"all_min_gap_{pad}_ps", steps.min())]
+        spreads += list(spread)
+        gap_list += list(steps.ravel())
+    return ([("all_spread_ps", worst_spread(spreads, low, high)),
+             ("all_min_gap_ps", min(gap_list)),
+             ("all_transitions", len(rising))] + out + detail)
 
 
 # ---------------------------------------------------------------------------
@@ -145,9 +263,22 @@ def steps(moving, rising_first):
     return measure.pwl(points)
 
 
-def deck(paths, tap, ffe_code, codes, pcode, ncode):
-    """Both sides at FFE code ffe_code, each group stepping alone on one tap."""
-    lines = measure.head(f"release {tap} tap", paths)
+def prbs_source(bits, follows):
+    """PWL of a source that carries the bits, or their complement."""
+    levels = [("{vdd}" if bit == follows else "0") for bit in bits]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(bits)):
+        if levels[index] != levels[index - 1]:
+            start = START + index * UI
+            points += [(start, levels[index - 1]), (start + DATA_EDGE, levels[index])]
+    return measure.pwl(points)
+
+
+def body(title, paths, sources, ffe_code, codes, pcode, ncode):
+    """Both sides at FFE code ffe_code with their data sources, pads and load.
+
+    sources maps each input (main or post, side, group) to its source text."""
+    lines = measure.head(title, paths)
     lines += [f".include {ROOT}/spice/drv_side.sp",
               "",
               "* ---- source buffers",
@@ -161,21 +292,12 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
               ".ends databuf",
               "",
               "Vvddd    vddd 0 {vdd}"]
-
-    # ---- data: side p follows the step, side n its complement
-    # Post legs on pad p take dpb, so a rising post input on side p raises the pad.
-    for side, follows in (("p", True), ("n", False)):
+    for side in ("p", "n"):
         for group in range(GROUPS):
             for input_tap in ("main", "post"):
                 node = f"{input_tap}{side}{group}"
-                moving = group if input_tap == tap else None
-                if moving is None:
-                    # Held inputs: main high and post low on side p (dm high, dp high).
-                    level = (input_tap == "main") == follows
-                    lines.append(f"V{node} src{node} 0 {'{vdd}' if level else '0'}")
-                else:
-                    lines.append(f"V{node} src{node} 0 {steps(moving, follows)}")
-                lines += [f"R{node} src{node} buf{node} {DATA_SOURCE:g}",
+                lines += [f"V{node} src{node} 0 {sources[node]}",
+                          f"R{node} src{node} buf{node} {DATA_SOURCE:g}",
                           f"Xb{node} buf{node} {node} vddd 0 databuf"]
 
     # ---- codes
@@ -190,18 +312,55 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
                   "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
                   "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
                   f"+ {release} vddd vddd vddd vddd pad{side} vddd 0 drv_side"]
+    return lines + ["Xpadp padp 0 pad",
+                    "Xpadn padn 0 pad",
+                    "Rload padp padn 100",
+                    "",
+                    "* A 1 Gohm shunt holds the release-load nodes whose switches are off.",
+                    ".option rshunt=1e9",
+                    measure.FROM_REST]
 
+
+def deck(paths, tap, ffe_code, codes, pcode, ncode):
+    """Both sides at FFE code ffe_code, each group stepping alone on one tap."""
+    # Side p follows the step, side n its complement. Post legs on pad p
+    # take dpb, so a rising post input on side p raises the pad.
+    sources = {}
+    for side, follows in (("p", True), ("n", False)):
+        for group in range(GROUPS):
+            for input_tap in ("main", "post"):
+                if input_tap == tap:
+                    source = steps(group, follows)
+                else:
+                    # held inputs: main high and post low on side p (dm high, dp high)
+                    source = "{vdd}" if (input_tap == "main") == follows else "0"
+                sources[f"{input_tap}{side}{group}"] = source
     stop = schedule()[-1] + HOLD
-    lines += ["Xpadp padp 0 pad",
-              "Xpadn padn 0 pad",
-              "Rload padp padn 100",
-              "",
-              "* A 1 Gohm shunt holds the release-load nodes whose switches are off.",
-              ".option rshunt=1e9",
-              measure.FROM_REST,
-              ".control", "set wr_singlescale",
+    lines = body(f"release {tap} tap", paths, sources, ffe_code, codes, pcode, ncode)
+    lines += [".control", "set wr_singlescale",
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
-              "wrdata pad.txt v(padp)-v(padn)",
+              "wrdata pad.txt v(padp) v(padn)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_node(side, group):
+    return f"xside{side}.g{group}main_gate"
+
+
+def deck_at_once(paths, codes, pcode, ncode, bits):
+    """Every group's main input on one PRBS7 stream at FFE code 0."""
+    sources = {}
+    for side, follows in (("p", True), ("n", False)):
+        for group in range(GROUPS):
+            sources[f"main{side}{group}"] = prbs_source(bits, follows)
+            sources[f"post{side}{group}"] = "0" if follows else "{vdd}"
+    stop = START + len(bits) * UI + PRBS_TAIL
+    gates = " ".join(f"v({gate_node(side, group)})" for side in "pn" for group in range(GROUPS))
+    lines = body("release, every group at once", paths, sources, 0, codes, pcode, ncode)
+    lines += [".control", "set wr_singlescale",
+              f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
+              f"wrdata gates.txt {gates}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -211,12 +370,33 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
 # ---------------------------------------------------------------------------
 
 def measure_tap(runner, paths, tap, ffe_code, codes, pcode, ncode):
+    """Group delays of each pad, keyed by pad and the pad's own direction."""
     place = runner.run(f"release_{tap}", deck(paths, tap, ffe_code, codes, pcode, ncode))
-    table = measure.read_table(place / "pad.txt", 2)
-    return step_delays(table[:, 0], table[:, 1], schedule())
+    table = measure.read_table(place / "pad.txt", 1 + len(PADS))
+    return {pad: step_delays(table[:, 0], table[:, 1 + index], schedule(), pad)
+            for index, pad in enumerate(PADS)}
 
 
-def release(header, netlist, folder, codes):
+def measure_at_once(runner, paths, codes, pcode, ncode, vdd):
+    """Main gate delays of every group, keyed by (pad, group), and the data's
+    rising transitions."""
+    bits = prbs_bits()
+    times, rising = transitions(bits)
+    place = runner.run("release_at_once", deck_at_once(paths, codes, pcode, ncode, bits))
+    table = measure.read_table(place / "gates.txt", 1 + len(PADS) * GROUPS)
+    if table[-1, 0] < times[-1] + PRBS_TAIL / 2:
+        raise MeasureError(f"release: {place}/gates.txt stops at {table[-1, 0]:.4g} s")
+    delays = {}
+    for index, (pad, side) in enumerate(zip(PADS, "pn")):
+        for group in range(GROUPS):
+            # side p's gates fall on rising data, side n's rise
+            delays[(pad, group)] = gate_delays(
+                table[:, 0], table[:, 1 + index * GROUPS + group], vdd / 2, times, rising,
+                side == "p", gate_node(side, group))
+    return delays, rising
+
+
+def release(header, netlist, folder, codes, at_once=False):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = measure.read_header(header)
@@ -227,15 +407,19 @@ def release(header, netlist, folder, codes):
 
     balance = measure.measure_replica(runner, paths, params["vdd"])
     pcode, ncode = balance["rep_pd_pcode"], balance["rep_ncode"]
-    results = {}
-    for tap, ffe_code in TAPS:
-        delays = measure_tap(runner, paths, tap, ffe_code, codes, pcode, ncode)
-        for direction in DIRECTIONS:
-            results[(tap, direction)] = delays[direction]
-
     out = [(f"release_code_g{group}", code) for group, code in enumerate(codes)]
     out += [("pcode", pcode), ("ncode", ncode)]
-    out += figures(results)
+    if at_once:
+        delays, rising = measure_at_once(runner, paths, codes, pcode, ncode, params["vdd"])
+        out += at_once_figures(delays, rising)
+    else:
+        results = {}
+        for tap, ffe_code in TAPS:
+            delays = measure_tap(runner, paths, tap, ffe_code, codes, pcode, ncode)
+            for pad in PADS:
+                for direction in DIRECTIONS:
+                    results[(pad, tap, direction)] = delays[pad][direction]
+        out += figures(results)
     out.append(("cpu_s", sum(runner.cpu.values())))
     return out
 
@@ -273,15 +457,27 @@ def parse_codes(text):
     return codes
 
 
+def options(argv):
+    """Release codes, the every-group-at-once flag and the remaining words."""
+    codes, at_once, rest = RELEASE_CODES, False, []
+    words = iter(argv)
+    for word in words:
+        if word == "--codes":
+            codes = parse_codes(next(words, ""))
+        elif word == "--all-at-once":
+            at_once = True
+        else:
+            rest.append(word)
+    return codes, at_once, rest
+
+
 def main(argv):
-    codes = RELEASE_CODES
-    if len(argv) >= 2 and argv[-2] == "--codes":
-        codes, argv = parse_codes(argv[-1]), argv[:-2]
+    codes, at_once, argv = options(argv)
     try:
         if len(argv) == 3 and argv[0] == "--corner":
             header, netlist = prepare(argv[1], argv[2])
-            out = release(header, netlist, argv[2], codes)
-        elif not argv:
+            out = release(header, netlist, argv[2], codes, at_once)
+        elif not argv and not at_once:
             names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
             missing = [name for name in names if not os.environ.get(name)]
             if missing:

@@ -20,24 +20,32 @@ LOW, HIGH = -0.35, -0.18    # pad levels before and after a group rises
 PATHS = {"header": "header.spice", "netlist": "netlist.spice"}
 
 
-def pad_wave(rise_delays, fall_delays, step=0.25e-12, low=LOW, high=HIGH):
-    """Pad wave whose step k is centred its delay after source step k."""
+def pad_wave(rise_delays, fall_delays, step=0.25e-12, low=LOW, high=HIGH, pad="padp"):
+    """Pad wave whose step k is centred its delay after source step k. Pad p
+    rises on the even steps and pad n falls on them, from its mirrored level."""
     starts = release.schedule()
     stop = starts[-1] + release.HOLD
     time = np.arange(0.0, stop, step)
-    wave = np.full_like(time, low)
+    polarity = 1 if pad == "padp" else -1
+    wave = np.full_like(time, polarity * low)
+    first, second = (rise_delays, fall_delays) if pad == "padp" else (fall_delays, rise_delays)
     for group in range(release.GROUPS):
-        for index, delay, sign in ((2 * group, rise_delays[group], 1),
-                                   (2 * group + 1, fall_delays[group], -1)):
+        for index, delay, sign in ((2 * group, first[group], 1),
+                                   (2 * group + 1, second[group], -1)):
             centre = starts[index] + release.DATA_EDGE / 2 + delay
             ramp = np.clip((time - centre) / EDGE + 0.5, 0.0, 1.0)
-            wave += sign * (high - low) * ramp
+            wave += polarity * sign * (high - low) * ramp
     return time, wave
 
 
-def known(rise, fall):
-    return {("main", "rise"): np.array(rise) * PS, ("main", "fall"): np.array(fall) * PS,
-            ("post", "rise"): np.array(rise) * PS, ("post", "fall"): np.array(fall) * PS}
+def known(rise, fall, padn=None):
+    """Delays keyed by (pad, tap, direction); pad n copies pad p unless given."""
+    results = {}
+    for pad, (up, down) in (("padp", (rise, fall)), ("padn", padn or (rise, fall))):
+        for tap in ("main", "post"):
+            results[(pad, tap, "rise")] = np.array(up) * PS
+            results[(pad, tap, "fall")] = np.array(down) * PS
+    return results
 
 
 def printed(out, name):
@@ -52,6 +60,21 @@ class Crossings(unittest.TestCase):
                                      release.schedule())
         np.testing.assert_allclose(delays["rise"] / PS, rise, atol=0.02)
         np.testing.assert_allclose(delays["fall"] / PS, fall, atol=0.02)
+
+    def test_known_delays_pad_n(self):
+        rise, fall = [47.0, 50.5, 53.0, 57.0], [52.0, 55.0, 59.5, 62.0]
+        time, wave = pad_wave(np.array(rise) * PS, np.array(fall) * PS, pad="padn")
+        delays = release.step_delays(time, wave, release.schedule(), "padn")
+        np.testing.assert_allclose(delays["rise"] / PS, rise, atol=0.02)
+        np.testing.assert_allclose(delays["fall"] / PS, fall, atol=0.02)
+
+    def test_pad_n_read_as_pad_p_fails(self):
+        delays = np.array([50.0, 53.0, 56.0, 59.0]) * PS
+        time, wave = pad_wave(delays, delays, pad="padn")
+        with self.assertRaisesRegex(MeasureError, "padp does not rise"):
+            release.step_delays(time, wave, release.schedule(), "padp")
+        with self.assertRaisesRegex(MeasureError, "no pad named"):
+            release.step_delays(time, wave, release.schedule(), "pad")
 
     def test_factor_two_in_delay(self):
         rise = np.array([30.0, 33.0, 36.0, 39.0]) * PS
@@ -75,7 +98,7 @@ class Crossings(unittest.TestCase):
         delays = np.array([50.0, 53.0, 56.0, 59.0]) * PS
         time, wave = pad_wave(delays, delays)
         wave = wave + 1e-3 * np.sin(2 * np.pi * time / 40e-12)
-        with self.assertRaisesRegex(MeasureError, "pad moves"):
+        with self.assertRaisesRegex(MeasureError, "padp moves"):
             release.step_delays(time, wave, release.schedule())
 
     def test_garbled_wave_fails(self):
@@ -96,8 +119,9 @@ class Gaps(unittest.TestCase):
     def test_out_of_order(self):
         out = release.figures(known([50.0, 54.0, 53.0, 58.0], [50.0, 53.0, 56.0, 59.0]))
         self.assertAlmostEqual(printed(out, "min_gap_ps")[0], -1.0)
-        self.assertEqual(len(printed(out, "gap_ps")), 12)
-        self.assertAlmostEqual(printed(out, "spread_main_rise_ps")[0], 8.0)
+        self.assertEqual(len(printed(out, "gap_ps")), 24)
+        self.assertAlmostEqual(printed(out, "spread_padp_main_rise_ps")[0], 8.0)
+        self.assertAlmostEqual(printed(out, "spread_padn_main_rise_ps")[0], 8.0)
 
     def test_wrong_count_fails(self):
         with self.assertRaises(MeasureError):
@@ -119,12 +143,62 @@ class Worst(unittest.TestCase):
         self.assertEqual(release.worst_spread([13.0, 3.0], 4, 12.5), 3.0)
 
     def test_worst_of_taps_and_directions(self):
-        for worst in (("main", "rise"), ("post", "fall")):
+        for worst in (("padp", "main", "rise"), ("padp", "post", "fall"),
+                      ("padn", "main", "fall"), ("padn", "post", "rise")):
             results = known([50.0, 53.0, 56.0, 59.0], [50.0, 53.0, 56.0, 59.0])
             results[worst] = np.array([50.0, 54.0, 58.0, 63.0]) * PS
             out = release.figures(results)
             self.assertAlmostEqual(printed(out, "spread_ps")[0], 13.0)
             self.assertAlmostEqual(printed(out, "min_gap_ps")[0], 3.0)
+            self.assertAlmostEqual(printed(out, f"spread_{worst[0]}_ps")[0], 13.0)
+
+
+class Pads(unittest.TestCase):
+    """Each pad judged alone, the headline figures the worse pad."""
+
+    WIDE = ([50.0, 54.5, 59.0, 63.5], [50.0, 54.5, 59.0, 63.5])     # 13.5 ps, gaps 4.5
+    NARROW = ([50.0, 51.5, 53.0, 54.5], [50.0, 51.5, 53.0, 54.5])   # 4.5 ps, gaps 1.5
+
+    def both_orders(self):
+        yield "padp", known(*self.WIDE, padn=self.NARROW)
+        yield "padn", known(*self.NARROW, padn=self.WIDE)
+
+    def test_known_answer_each_pad(self):
+        for wide, results in self.both_orders():
+            narrow = "padn" if wide == "padp" else "padp"
+            out = release.figures(results)
+            self.assertAlmostEqual(printed(out, f"spread_{wide}_ps")[0], 13.5)
+            self.assertAlmostEqual(printed(out, f"spread_{narrow}_ps")[0], 4.5)
+            self.assertAlmostEqual(printed(out, f"min_gap_{wide}_ps")[0], 4.5)
+            self.assertAlmostEqual(printed(out, f"min_gap_{narrow}_ps")[0], 1.5)
+
+    def test_worse_pad_wins_either_order(self):
+        for _, results in self.both_orders():
+            out = release.figures(results)
+            self.assertAlmostEqual(printed(out, "spread_ps")[0], 13.5)
+            self.assertAlmostEqual(printed(out, "min_gap_ps")[0], 1.5)
+            gap_list = printed(out, "gap_ps")
+            self.assertEqual(len(gap_list), 24)
+            self.assertEqual(sorted(set(np.round(gap_list, 6))), [1.5, 4.5])
+
+    def test_not_the_average(self):
+        # The old differential figure would sit near 9 ps, between the pads.
+        out = release.figures(known(*self.WIDE, padn=self.NARROW))
+        self.assertNotAlmostEqual(printed(out, "spread_ps")[0], 9.0, delta=1.0)
+
+    def test_offset_move_sign(self):
+        late = ([50.0, 53.0, 56.0, 59.0], [50.0, 53.0, 56.0, 59.0])
+        early = ([50.0, 52.0, 54.0, 56.0], [50.0, 52.0, 54.0, 56.0])
+        out = release.figures(known(*late, padn=early))
+        self.assertAlmostEqual(printed(out, "offset_move_ps")[0], 3.0)
+        out = release.figures(known(*early, padn=late))
+        self.assertAlmostEqual(printed(out, "offset_move_ps")[0], -3.0)
+
+    def test_missing_pad_fails(self):
+        results = known(*self.WIDE)
+        del results[("padn", "post", "fall")]
+        with self.assertRaises(KeyError):
+            release.figures(results)
 
 
 class Outputs(unittest.TestCase):
@@ -155,12 +229,205 @@ class Outputs(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "outside the run"):
             self.tap((CASES / "release_short.txt").read_text())
 
+    def text(self, step=1e-12):
+        rise = np.array([50.0, 53.0, 56.0, 59.0]) * PS
+        fall = np.array([48.0, 51.0, 54.5, 57.0]) * PS
+        time, padp = pad_wave(rise, fall, step=step)
+        _, padn = pad_wave(rise + 2 * PS, fall - 1 * PS, step=step, pad="padn")
+        return "".join(f" {t:.9e} {p:.9e} {n:.9e}\n" for t, p, n in zip(time, padp, padn))
+
     def test_good_output(self):
-        delays = np.array([50.0, 53.0, 56.0, 59.0]) * PS
-        time, wave = pad_wave(delays, delays, step=1e-12)
-        text = "".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, wave))
-        found = self.tap(text)
-        np.testing.assert_allclose(found["rise"] / PS, [50, 53, 56, 59], atol=0.05)
+        found = self.tap(self.text())
+        np.testing.assert_allclose(found["padp"]["rise"] / PS, [50, 53, 56, 59], atol=0.05)
+        np.testing.assert_allclose(found["padp"]["fall"] / PS, [48, 51, 54.5, 57], atol=0.05)
+        np.testing.assert_allclose(found["padn"]["rise"] / PS, [52, 55, 58, 61], atol=0.05)
+        np.testing.assert_allclose(found["padn"]["fall"] / PS, [47, 50, 53.5, 56], atol=0.05)
+
+    def test_one_pad_only_fails(self):
+        text = "".join(" ".join(line.split()[:2]) + "\n" for line in self.text().splitlines())
+        with self.assertRaisesRegex(MeasureError, "2 columns, expected 3"):
+            self.tap(text)
+
+    def test_pads_swapped_fails(self):
+        lines = [line.split() for line in self.text().splitlines()]
+        text = "".join(f"{t} {n} {p}\n" for t, p, n in lines)
+        with self.assertRaisesRegex(MeasureError, "does not"):
+            self.tap(text)
+
+
+VDD = 0.7
+
+
+def gate_wave(bits, delays, inverted, step=0.5e-12, edge=10e-12):
+    """Gate wave that crosses vdd/2 each delay after the data transition it answers."""
+    times, rising = release.transitions(bits)
+    stop = release.START + len(bits) * release.UI + release.PRBS_TAIL
+    time = np.arange(0.0, stop, step)
+    start_high = (bits[0] == 1) != inverted
+    wave = np.full_like(time, VDD if start_high else 0.0)
+    for at, up, delay in zip(times, rising, np.broadcast_to(delays, times.shape)):
+        centre = at + release.DATA_EDGE / 2 + delay
+        sign = 1 if up != inverted else -1
+        wave += sign * VDD * np.clip((time - centre) / edge + 0.5, 0.0, 1.0)
+    return time, wave
+
+
+class AtOnce(unittest.TestCase):
+
+    def test_transitions(self):
+        times, rising = release.transitions([0, 1, 1, 0, 1])
+        np.testing.assert_allclose((times - release.START) / release.UI, [1, 3, 4])
+        self.assertEqual(list(rising), [True, False, True])
+
+    def test_known_gate_delay_longer_than_a_bit(self):
+        bits = release.prbs_bits()
+        times, rising = release.transitions(bits)
+        for inverted in (True, False):
+            time, wave = gate_wave(bits, 71.5 * PS, inverted)
+            found = release.gate_delays(time, wave, VDD / 2, times, rising, inverted, "gate")
+            self.assertEqual(len(found), 64)
+            np.testing.assert_allclose(found / PS, 71.5, atol=0.02)
+
+    def test_wrong_polarity_fails(self):
+        bits = release.prbs_bits()
+        times, rising = release.transitions(bits)
+        time, wave = gate_wave(bits, 60 * PS, True)
+        with self.assertRaisesRegex(MeasureError, "wrong way"):
+            release.gate_delays(time, wave, VDD / 2, times, rising, False, "gate")
+
+    def test_missing_crossing_fails(self):
+        bits = release.prbs_bits()
+        times, rising = release.transitions(bits)
+        time, wave = gate_wave(bits, 60 * PS, True)
+        with self.assertRaisesRegex(MeasureError, "crosses 64 times for 63"):
+            release.gate_delays(time, wave, VDD / 2, times[:-1], rising[:-1], True, "gate")
+        time, wave = gate_wave(bits, 60 * PS, True)
+        wave[time > times[-1]] = wave[np.flatnonzero(time > times[-1])[0]]
+        with self.assertRaisesRegex(MeasureError, "crosses 63 times"):
+            release.gate_delays(time, wave, VDD / 2, times, rising, True, "gate")
+
+    def test_garbled_gate_fails(self):
+        bits = release.prbs_bits()
+        times, rising = release.transitions(bits)
+        time, wave = gate_wave(bits, 60 * PS, True)
+        wave[1000] = np.nan
+        with self.assertRaisesRegex(MeasureError, "not finite"):
+            release.gate_delays(time, wave, VDD / 2, times, rising, True, "gate")
+
+    def delays(self, gap_p, gap_n, count=6):
+        rising = np.arange(count) % 2 == 0
+        found = {}
+        for pad, gap in (("padp", gap_p), ("padn", gap_n)):
+            for group in range(release.GROUPS):
+                found[(pad, group)] = np.full(count, 60.0 + gap * group) * PS
+        return found, rising
+
+    def test_known_spread_each_pad(self):
+        out = release.at_once_figures(*self.delays(3.0, 2.0))
+        self.assertAlmostEqual(printed(out, "all_spread_padp_ps")[0], 9.0)
+        self.assertAlmostEqual(printed(out, "all_spread_padn_ps")[0], 6.0)
+        self.assertAlmostEqual(printed(out, "all_min_gap_padn_ps")[0], 2.0)
+        self.assertAlmostEqual(printed(out, "all_delay_padp_rise_g3_ps")[0], 69.0)
+        self.assertEqual(printed(out, "all_transitions")[0], 6)
+
+    def test_worse_pad_either_order(self):
+        for gap_p, gap_n in ((4.5, 2.0), (2.0, 4.5)):
+            out = release.at_once_figures(*self.delays(gap_p, gap_n))
+            self.assertAlmostEqual(printed(out, "all_spread_ps")[0], 13.5)
+            self.assertAlmostEqual(printed(out, "all_min_gap_ps")[0], 2.0)
+
+    def test_pad_directions(self):
+        found, rising = self.delays(3.0, 3.0)
+        # only the transitions on which pad p rises are late on group 3
+        found[("padp", 3)] = np.where(rising, 75.0, 69.0) * PS
+        out = release.at_once_figures(found, rising)
+        self.assertAlmostEqual(printed(out, "all_spread_padp_rise_max_ps")[0], 15.0)
+        self.assertAlmostEqual(printed(out, "all_spread_padp_fall_max_ps")[0], 9.0)
+
+    def test_one_direction_only_fails(self):
+        found, rising = self.delays(3.0, 3.0)
+        with self.assertRaisesRegex(MeasureError, "never moves"):
+            release.at_once_figures(found, np.ones_like(rising))
+
+    class Runner:
+        def __init__(self, folder, text):
+            self.folder, self.text = Path(folder), text
+
+        def run(self, name, deck):
+            if self.text is not None:
+                (self.folder / "gates.txt").write_text(self.text)
+            return self.folder
+
+    def measured(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = self.Runner(folder, text)
+            return release.measure_at_once(runner, PATHS, (0, 1, 2, 3), 35, 39, VDD)
+
+    def gates_text(self, cut=None):
+        bits = release.prbs_bits()
+        columns = []
+        for inverted in (True, False):
+            for group in range(release.GROUPS):
+                time, wave = gate_wave(bits, (60 + 3 * group + (0 if inverted else 1)) * PS,
+                                       inverted, step=1e-12)
+                columns.append(wave)
+        rows = np.column_stack([time] + columns)[:cut]
+        return "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+
+    def test_good_output(self):
+        found, rising = self.measured(self.gates_text())
+        self.assertEqual(len(rising), 64)
+        np.testing.assert_allclose(found[("padp", 2)] / PS, 66.0, atol=0.05)
+        np.testing.assert_allclose(found[("padn", 3)] / PS, 70.0, atol=0.05)
+
+    def test_missing_output_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no output"):
+            self.measured(None)
+
+    def test_short_output_fails(self):
+        with self.assertRaisesRegex(MeasureError, "stops at"):
+            self.measured(self.gates_text(cut=7000))
+
+    def test_garbled_output_fails(self):
+        text = self.gates_text().replace("e-10", "e#10", 1)
+        with self.assertRaisesRegex(MeasureError, "not numeric"):
+            self.measured(text)
+
+    def test_deck(self):
+        bits = release.prbs_bits()
+        text = release.deck_at_once(PATHS, (0, 1, 2, 3), 35, 39, bits)
+        for side in "pn":
+            for group in range(release.GROUPS):
+                self.assertRegex(text, rf"(?m)^Vmain{side}{group} \S+ 0 PWL")
+                self.assertRegex(text, rf"(?m)^Vpost{side}{group} \S+ 0 [0{{]")
+        self.assertIn("v(xsidep.g0main_gate)", text)
+        self.assertIn("v(xsiden.g3main_gate)", text)
+        # side n carries the complement
+        p_source = re.search(r"(?m)^Vmainp0 \S+ 0 (.*)$", text).group(1)
+        n_source = re.search(r"(?m)^Vmainn0 \S+ 0 (.*)$", text).group(1)
+        self.assertEqual(p_source.replace("{vdd}", "X").replace(" 0", " {vdd}")
+                         .replace("X", "0"), n_source)
+
+
+class Options(unittest.TestCase):
+
+    def test_forms(self):
+        self.assertEqual(release.options([]), ((0, 1, 2, 3), False, []))
+        self.assertEqual(release.options(["--all-at-once", "--corner", "tt", "x"]),
+                         ((0, 1, 2, 3), True, ["--corner", "tt", "x"]))
+        self.assertEqual(release.options(["--corner", "tt", "x", "--codes", "1,1,1,1"]),
+                         ((1, 1, 1, 1), False, ["--corner", "tt", "x"]))
+
+    def test_bad_codes_fail(self):
+        for words in (["--codes"], ["--codes", "0,1,2"], ["--codes", "0,1,2,4"],
+                      ["--codes", "a,b,c,d"]):
+            with self.assertRaises(SystemExit):
+                release.options(words)
+
+    def test_at_once_never_under_signoff(self):
+        with self.assertRaises(SystemExit) as caught:
+            release.main(["--all-at-once"])
+        self.assertIn("usage", str(caught.exception.code))
 
 
 class Deck(unittest.TestCase):
@@ -177,6 +444,11 @@ class Deck(unittest.TestCase):
                 for group in range(release.GROUPS):
                     self.assertTrue(sources[f"{tap}{side}{group}"].startswith("PWL"))
                     self.assertFalse(sources[f"{other}{side}{group}"].startswith("PWL"))
+
+    def test_both_pads_written(self):
+        text = release.deck(PATHS, "main", 0, (0, 1, 2, 3), 35, 39)
+        self.assertIn("wrdata pad.txt v(padp) v(padn)", text)
+        self.assertNotIn("v(padp)-v(padn)", text)
 
     def test_one_group_moves_at_a_time(self):
         starts = release.schedule()
