@@ -126,14 +126,15 @@ def opposite(direction):
 
 def offset_move(results):
     """Largest change of the pad p to pad n delay offset from group 0 to
-    group 3 over taps and data steps, in ps with its sign."""
+    group 3 over taps and data steps, in ps. Each group's release then moves
+    the pads' common mode by that much."""
     moves = []
     for tap, _ in TAPS:
         for direction in DIRECTIONS:
             offset = (results[(PADS[0], tap, direction)]
                       - results[(PADS[1], tap, opposite(direction))]) * 1e12
             moves.append(offset[-1] - offset[0])
-    return max(moves, key=abs)
+    return max(abs(move) for move in moves)
 
 
 def figures(results):

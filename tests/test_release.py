@@ -186,13 +186,15 @@ class Pads(unittest.TestCase):
         out = release.figures(known(*self.WIDE, padn=self.NARROW))
         self.assertNotAlmostEqual(printed(out, "spread_ps")[0], 9.0, delta=1.0)
 
-    def test_offset_move_sign(self):
+    def test_offset_move_either_order(self):
         late = ([50.0, 53.0, 56.0, 59.0], [50.0, 53.0, 56.0, 59.0])
         early = ([50.0, 52.0, 54.0, 56.0], [50.0, 52.0, 54.0, 56.0])
         out = release.figures(known(*late, padn=early))
         self.assertAlmostEqual(printed(out, "offset_move_ps")[0], 3.0)
         out = release.figures(known(*early, padn=late))
-        self.assertAlmostEqual(printed(out, "offset_move_ps")[0], -3.0)
+        self.assertAlmostEqual(printed(out, "offset_move_ps")[0], 3.0)
+        out = release.figures(known(*late))
+        self.assertAlmostEqual(printed(out, "offset_move_ps")[0], 0.0)
 
     def test_missing_pad_fails(self):
         results = known(*self.WIDE)
