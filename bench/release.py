@@ -49,6 +49,11 @@ LEAST_STEP    = 0.01              # V, a group step smaller than this did not sw
 PRBS_BITS     = 128               # every group at once: one PRBS7 period and its first bit
 UI            = measure.UI
 PRBS_TAIL     = 150e-12           # after the last bit, for the last crossings
+LEAD_IN       = 8                 # bits ahead of a later run's first measured transition
+
+# The period runs in two parts. A single 8.4 ns run stopped with "timestep
+# too small" at a breakpoint past 8.1 ns at every try, on the old loads too.
+PRBS_PARTS    = ((0, 64), (64 - LEAD_IN, 128))
 
 
 # ---------------------------------------------------------------------------
@@ -379,22 +384,35 @@ def measure_tap(runner, paths, tap, ffe_code, codes, pcode, ncode):
 
 
 def measure_at_once(runner, paths, codes, pcode, ncode, vdd):
-    """Main gate delays of every group, keyed by (pad, group), and the data's
-    rising transitions."""
+    """Main gate delays of every group, keyed by (pad, group), over every
+    transition of the PRBS7 period, and whether the data rises at each."""
     bits = prbs_bits()
-    times, rising = transitions(bits)
-    place = runner.run("release_at_once", deck_at_once(paths, codes, pcode, ncode, bits))
-    table = measure.read_table(place / "gates.txt", 1 + len(PADS) * GROUPS)
-    if table[-1, 0] < times[-1] + PRBS_TAIL / 2:
-        raise MeasureError(f"release: {place}/gates.txt stops at {table[-1, 0]:.4g} s")
-    delays = {}
-    for index, (pad, side) in enumerate(zip(PADS, "pn")):
-        for group in range(GROUPS):
-            # side p's gates fall on rising data, side n's rise
-            delays[(pad, group)] = gate_delays(
-                table[:, 0], table[:, 1 + index * GROUPS + group], vdd / 2, times, rising,
-                side == "p", gate_node(side, group))
-    return delays, rising
+    delays = {(pad, group): [] for pad in PADS for group in range(GROUPS)}
+    rising_all, measured = [], 1
+    for part, (first, stop) in enumerate(PRBS_PARTS):
+        if first > max(measured - LEAD_IN, 0) or stop <= measured:
+            raise MeasureError(f"release: PRBS part {first} to {stop} lacks its lead-in or leaves a gap")
+        piece = bits[first:stop]
+        times, rising = transitions(piece)
+        name = f"release_at_once{part}"
+        place = runner.run(name, deck_at_once(paths, codes, pcode, ncode, piece))
+        table = measure.read_table(place / "gates.txt", 1 + len(PADS) * GROUPS)
+        if table[-1, 0] < times[-1] + PRBS_TAIL / 2:
+            raise MeasureError(f"release: {place}/gates.txt stops at {table[-1, 0]:.4g} s")
+        # transitions of the lead-in were measured in the part before
+        keep = first + np.flatnonzero(np.diff(piece)) + 1 >= measured
+        for index, (pad, side) in enumerate(zip(PADS, "pn")):
+            for group in range(GROUPS):
+                # side p's gates fall on rising data, side n's rise
+                found = gate_delays(table[:, 0], table[:, 1 + index * GROUPS + group], vdd / 2,
+                                    times, rising, side == "p", f"{name} {gate_node(side, group)}")
+                delays[(pad, group)].append(found[keep])
+        rising_all.append(rising[keep])
+        measured = stop
+    if measured != len(bits):
+        raise MeasureError(f"release: PRBS parts end at bit {measured} of {len(bits)}")
+    return ({key: np.concatenate(value) for key, value in delays.items()},
+            np.concatenate(rising_all))
 
 
 def release(header, netlist, folder, codes, at_once=False):

@@ -352,21 +352,28 @@ class AtOnce(unittest.TestCase):
             release.at_once_figures(found, np.ones_like(rising))
 
     class Runner:
-        def __init__(self, folder, text):
-            self.folder, self.text = Path(folder), text
+        """Writes each part's gate waves, or text in place of the part named."""
+
+        def __init__(self, folder, texts):
+            self.folder, self.texts = Path(folder), texts
 
         def run(self, name, deck):
-            if self.text is not None:
-                (self.folder / "gates.txt").write_text(self.text)
-            return self.folder
+            part = int(name[len("release_at_once"):])
+            place = self.folder / name
+            place.mkdir()
+            text = self.texts[part]
+            if text is not None:
+                (place / "gates.txt").write_text(text)
+            return place
 
-    def measured(self, text):
+    def measured(self, texts):
         with tempfile.TemporaryDirectory() as folder:
-            runner = self.Runner(folder, text)
+            runner = self.Runner(folder, texts)
             return release.measure_at_once(runner, PATHS, (0, 1, 2, 3), 35, 39, VDD)
 
-    def gates_text(self, cut=None):
-        bits = release.prbs_bits()
+    def gates_text(self, part, cut=None):
+        first, stop = release.PRBS_PARTS[part]
+        bits = release.prbs_bits()[first:stop]
         columns = []
         for inverted in (True, False):
             for group in range(release.GROUPS):
@@ -376,24 +383,45 @@ class AtOnce(unittest.TestCase):
         rows = np.column_stack([time] + columns)[:cut]
         return "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
 
+    def good(self):
+        return [self.gates_text(part) for part in range(len(release.PRBS_PARTS))]
+
     def test_good_output(self):
-        found, rising = self.measured(self.gates_text())
+        found, rising = self.measured(self.good())
+        times, every = release.transitions(release.prbs_bits())
         self.assertEqual(len(rising), 64)
+        np.testing.assert_array_equal(rising, every)
         np.testing.assert_allclose(found[("padp", 2)] / PS, 66.0, atol=0.05)
         np.testing.assert_allclose(found[("padn", 3)] / PS, 70.0, atol=0.05)
 
     def test_missing_output_fails(self):
-        with self.assertRaisesRegex(MeasureError, "no output"):
-            self.measured(None)
+        for part in range(len(release.PRBS_PARTS)):
+            texts = self.good()
+            texts[part] = None
+            with self.assertRaisesRegex(MeasureError, "no output"):
+                self.measured(texts)
 
     def test_short_output_fails(self):
+        texts = self.good()
+        texts[1] = self.gates_text(1, cut=4000)
         with self.assertRaisesRegex(MeasureError, "stops at"):
-            self.measured(self.gates_text(cut=7000))
+            self.measured(texts)
 
     def test_garbled_output_fails(self):
-        text = self.gates_text().replace("e-10", "e#10", 1)
+        texts = self.good()
+        texts[0] = texts[0].replace("e-10", "e#10", 1)
         with self.assertRaisesRegex(MeasureError, "not numeric"):
-            self.measured(text)
+            self.measured(texts)
+
+    def test_parts_with_a_gap_fail(self):
+        for parts in (((0, 64), (64, 128)), ((0, 64), (56, 120))):
+            with self.subTest(parts=parts):
+                saved, release.PRBS_PARTS = release.PRBS_PARTS, parts
+                try:
+                    with self.assertRaisesRegex(MeasureError, "lead-in|end at bit"):
+                        self.measured([self.gates_text(0), self.gates_text(1)])
+                finally:
+                    release.PRBS_PARTS = saved
 
     def test_deck(self):
         bits = release.prbs_bits()
