@@ -297,16 +297,26 @@ def instances(cell):
     return found
 
 
+def release_nodesets(predrv, vdd):
+    """The release loads' channel nodes at their rails (NMOS loads at vss,
+    PMOS loads at vddd), for .nodeset. Without them an operating point with
+    the PMOS loads switched on falls into gmin stepping."""
+    return (f"v({predrv}.c0)=0 v({predrv}.c1)=0 "
+            f"v({predrv}.d0)={vdd} v({predrv}.d1)={vdd}")
+
+
 def driver_nodesets():
     """Pre-driver inputs and outputs of both sides at their levels for dm high,
-    and the parking stage's inner nodes at their mission levels."""
+    and the parking stage's and release loads' inner nodes at their mission
+    levels."""
     lines = []
     for side, level_in, level_out in (("xsidep", "{vdd}", "0"), ("xsiden", "0", "{vdd}")):
         for words in instances("predrv"):
             inner = f"xdrv.{side}.{words[0].lower()}"
             lines.append(f".nodeset v(xdrv.{side}.{words[1]})={level_in} "
                          f"v(xdrv.{side}.{words[4]})={level_out} "
-                         + park_nodesets(inner, "{vdd}"))
+                         + park_nodesets(inner, "{vdd}") + " "
+                         + release_nodesets(inner, "{vdd}"))
     return lines
 
 

@@ -215,8 +215,9 @@ def nodesets(levels, code, pcode, ncode, vdd):
             drv, name = f"{side}.{predrv[0].lower()}", f"{side}.{leg[0].lower()}"
             lines.append(f".nodeset v({side}.{tapsel[5]})={high:.4g} v({drv}.x1)={low:.4g} "
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
-                         f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0 "
-                         + measure.park_nodesets(drv, f"{vdd:.4g}"))
+                         f"v({side}.{predrv[4]})={low:.4g} "
+                         + measure.park_nodesets(drv, f"{vdd:.4g}") + " "
+                         + measure.release_nodesets(drv, f"{vdd:.4g}"))
             lines.append(measure.leg_nodesets(name, leg, bit, pad, pcode, ncode, vdd))
     return lines
 

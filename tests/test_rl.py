@@ -2,6 +2,7 @@
 # test_rl.py : return loss, worst state and outputs of bench/rl.py
 # ---------------------------------------------------------------------------
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -190,6 +191,17 @@ class CodesTest(unittest.TestCase):
         self.assertAlmostEqual(padn, 0.175, delta=0.01)
         steady = rl.nodesets(rl.data_levels("steady", "high"), 8, 40, 40, 0.7)[0]
         self.assertLess(float(steady.split()[1].split("=")[1]), padp - 0.05)
+
+    def test_release_loads_start_at_their_rails(self):
+        # The PMOS release loads' channel nodes start at vddd and the NMOS ones at
+        # vss; without them the operating points fell into gmin stepping.
+        text = "\n".join(rl.nodesets(rl.data_levels("trans", "high"), 8, 40, 40, 0.7))
+        predrvs = len(re.findall(r"_drv\.x1\)", text))
+        self.assertEqual(predrvs, 24)
+        for node, level in (("c0", 0.0), ("c1", 0.0), ("d0", 0.7), ("d1", 0.7)):
+            found = re.findall(rf"_drv\.{node}\)=([-0-9.e]+)", text)
+            self.assertEqual(len(found), predrvs)
+            self.assertTrue(all(float(value) == level for value in found))
 
 
 if __name__ == "__main__":
