@@ -270,7 +270,7 @@ def deck_driver(paths, seed, pcode, ncode, state, klu=True):
     lines += [line.replace("xdrv.", "") for line in measure.slot_shunts()]
     vdd = measure.read_header(paths["header"])["vdd"]
     levels = {"dm": int(high), "dpb": int(high), "dmb": int(not high), "dp": int(not high)}
-    lines += rl.nodesets(levels, 0, pcode, ncode, vdd)
+    lines += rl.nodesets(levels, 0, pcode, ncode, vdd, RELEASE_CODES)
     step = PROBE_CURRENT
     lines += [".option vntol=1e-5 abstol=1e-10" + (" klu" if klu else ""),
               ".control",

@@ -87,7 +87,7 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
     lines += [f"Rload    padp padn {LOAD:g}",
               "",
               "* ---- operating point estimate ----------------------------------"]
-    lines += rl.nodesets(data, code, pcode, ncode, vdd)
+    lines += rl.nodesets(data, code, pcode, ncode, vdd, release)
     lines += ["",
               "* A release load whose switches are off floats in DC.",
               ".option rshunt=1e9",

@@ -297,18 +297,35 @@ def instances(cell):
     return found
 
 
-def release_nodesets(predrv, vdd):
+def release_nodesets(predrv, vdd, code=None):
     """The release loads' channel nodes at their rails (NMOS loads at vss,
-    PMOS loads at vddd), for .nodeset. Without them an operating point with
-    the PMOS loads switched on falls into gmin stepping."""
-    return (f"v({predrv}.c0)=0 v({predrv}.c1)=0 "
-            f"v({predrv}.d0)={vdd} v({predrv}.d1)={vdd}")
+    PMOS loads at vddd) and, with the pre-driver's release code, the
+    complements of its bits, for .nodeset. Without the channel nodes an
+    operating point with the PMOS loads switched on falls into gmin stepping,
+    and without the complements it takes three times the iterations."""
+    levels = (f"v({predrv}.c0)=0 v({predrv}.c1)=0 "
+              f"v({predrv}.d0)={vdd} v({predrv}.d1)={vdd}")
+    if code is not None:
+        for bit in range(2):
+            levels += f" v({predrv}.rel{bit}b)={0 if code >> bit & 1 else vdd}"
+    return levels
 
 
-def driver_nodesets():
+def release_code(words, codes):
+    """The release code of one predrv instance, from the group of its rel0 net."""
+    if codes is None:
+        return None
+    found = re.fullmatch(r"g(\d)rel0", words[2])
+    if not found or int(found.group(1)) >= len(codes):
+        raise MeasureError(f"spice/drv_side.sp: {words[0]} takes rel0 from {words[2]}, "
+                           "not a group's release net")
+    return codes[int(found.group(1))]
+
+
+def driver_nodesets(release=None):
     """Pre-driver inputs and outputs of both sides at their levels for dm high,
     and the parking stage's and release loads' inner nodes at their mission
-    levels."""
+    levels. release holds the groups' release codes where they are known."""
     lines = []
     for side, level_in, level_out in (("xsidep", "{vdd}", "0"), ("xsiden", "0", "{vdd}")):
         for words in instances("predrv"):
@@ -316,7 +333,7 @@ def driver_nodesets():
             lines.append(f".nodeset v(xdrv.{side}.{words[1]})={level_in} "
                          f"v(xdrv.{side}.{words[4]})={level_out} "
                          + park_nodesets(inner, "{vdd}") + " "
-                         + release_nodesets(inner, "{vdd}"))
+                         + release_nodesets(inner, "{vdd}", release_code(words, release)))
     return lines
 
 
@@ -429,7 +446,7 @@ def deck_impedance(paths, pcode_fixed, ncode_fixed):
     # the sweep failed on it at ss_cold and ff_cold. The shunts hold those
     # nodes, the nodesets start the pre-drivers at their logic levels, and
     # 10 uV of settling is a 5e-5 error in z.
-    lines += slot_shunts() + driver_nodesets()
+    lines += slot_shunts() + driver_nodesets((3, 3, 3, 3))
     lines += [".option vntol=1e-5 abstol=1e-10",
               ".control", "set wr_singlescale",
               "dc vpcode 0.5 127.5 1",
@@ -635,7 +652,7 @@ def measure_levels(runner, paths, vdd, pcode, ncode):
         for code in range(FFE_CODES):
             for level, values in (("trans", trans), ("steady", steady)):
                 data = rl.data_levels(level, "high")
-                nodesets = rl.nodesets(data, code, pcode, ncode, vdd)
+                nodesets = rl.nodesets(data, code, pcode, ncode, vdd, (3, 3, 3, 3))
                 place = runner.run(f"levels_code{code}_{level}",
                                    deck_level(paths, vdd, pcode, ncode, code, level, data,
                                               nodesets))

@@ -182,8 +182,9 @@ def leg_parameter(words, name):
     raise MeasureError(f"spice/drv_side.sp: {words[0]} has no {name}")
 
 
-def nodesets(levels, code, pcode, ncode, vdd):
+def nodesets(levels, code, pcode, ncode, vdd, release=None):
     """Node voltages of the driver in a static data state, for .nodeset.
+    release holds the groups' release codes where they are known.
 
     Without them every operating point falls into gmin stepping, because
     the release loads and trim slots that are switched off float."""
@@ -217,7 +218,8 @@ def nodesets(levels, code, pcode, ncode, vdd):
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
                          f"v({side}.{predrv[4]})={low:.4g} "
                          + measure.park_nodesets(drv, f"{vdd:.4g}") + " "
-                         + measure.release_nodesets(drv, f"{vdd:.4g}"))
+                         + measure.release_nodesets(drv, f"{vdd:.4g}",
+                                                    measure.release_code(predrv, release)))
             lines.append(measure.leg_nodesets(name, leg, bit, pad, pcode, ncode, vdd))
     return lines
 
@@ -307,7 +309,7 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
     lines += code_lines(pcode, ncode)
     lines += driver_sides(measure.ffe_nets(code), measure.release_nets(release))
     lines += ["", "* ---- operating point estimate ----------------------------------"]
-    lines += nodesets(data_levels(level, polarity), code, pcode, ncode, vdd)
+    lines += nodesets(data_levels(level, polarity), code, pcode, ncode, vdd, release)
     lines += ["",
               "* ---- port -------------------------------------------------------",
               "* The load sets the DC state and is taken off the measured Z again.",

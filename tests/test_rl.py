@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import measure  # noqa: E402
 import rl  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -202,6 +203,25 @@ class CodesTest(unittest.TestCase):
             found = re.findall(rf"_drv\.{node}\)=([-0-9.e]+)", text)
             self.assertEqual(len(found), predrvs)
             self.assertTrue(all(float(value) == level for value in found))
+        self.assertNotIn("rel0b", text)
+
+    def test_release_complements_follow_the_codes(self):
+        for codes in ((0, 1, 2, 3), (3, 2, 1, 0)):
+            text = "\n".join(rl.nodesets(rl.data_levels("trans", "high"), 8, 40, 40, 0.7, codes))
+            for group, code in enumerate(codes):
+                for bit in range(2):
+                    found = re.findall(rf"xg{group}\w+_drv\.rel{bit}b\)=([-0-9.e]+)", text)
+                    self.assertEqual(len(found), 6)      # three pre-drivers a side
+                    expected = 0.0 if code >> bit & 1 else 0.7
+                    self.assertTrue(all(float(value) == expected for value in found))
+
+    def test_release_code_of_a_stray_net_fails(self):
+        words = ["Xg0main_drv", "g0main_in", "rel_a", "g0rel1", "g0main_gate"]
+        with self.assertRaisesRegex(MeasureError, "not a group's release net"):
+            measure.release_code(words, (0, 1, 2, 3))
+        self.assertIsNone(measure.release_code(words, None))
+        words[2] = "g3rel0"
+        self.assertEqual(measure.release_code(words, (0, 1, 2, 3)), 3)
 
 
 if __name__ == "__main__":
