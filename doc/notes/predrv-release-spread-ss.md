@@ -41,3 +41,6 @@ The pad edge gets faster because the groups are released over a shorter time.
 | Largest rise against fall, any gate (%) | 8.5        | 8.8        | 11.2        | 10.7        |
 | Gate 20 to 80 % edges (ps)              | 5.8 to 8.6 | 5.7 to 8.6 | 8.9 to 13.4 | 8.8 to 13.4 |
 | Pad rise and fall, 20 to 80 % (ps)      | 12.6, 12.1 | 12.0, 11.4 | 14.5, 14.1  | 13.7, 13.4  |
+
+These loads were later paired with PMOS loads and resized on the single-ended release bench
+(doc/notes/predrv-release-single-ended.md).
