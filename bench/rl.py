@@ -182,8 +182,9 @@ def leg_parameter(words, name):
     raise MeasureError(f"spice/drv_side.sp: {words[0]} has no {name}")
 
 
-def nodesets(levels, code, pcode, ncode, vdd):
+def nodesets(levels, code, pcode, ncode, vdd, release=None):
     """Node voltages of the driver in a static data state, for .nodeset.
+    release holds the groups' release codes where they are known.
 
     Without them every operating point falls into gmin stepping, because
     the release loads and trim slots that are switched off float."""
@@ -215,8 +216,10 @@ def nodesets(levels, code, pcode, ncode, vdd):
             drv, name = f"{side}.{predrv[0].lower()}", f"{side}.{leg[0].lower()}"
             lines.append(f".nodeset v({side}.{tapsel[5]})={high:.4g} v({drv}.x1)={low:.4g} "
                          f"v({drv}.x2)={high:.4g} v({drv}.dummy)={high:.4g} "
-                         f"v({side}.{predrv[4]})={low:.4g} v({drv}.c0)=0 v({drv}.c1)=0 "
-                         + measure.park_nodesets(drv, f"{vdd:.4g}"))
+                         f"v({side}.{predrv[4]})={low:.4g} "
+                         + measure.park_nodesets(drv, f"{vdd:.4g}") + " "
+                         + measure.release_nodesets(drv, f"{vdd:.4g}",
+                                                    measure.release_code(predrv, release)))
             lines.append(measure.leg_nodesets(name, leg, bit, pad, pcode, ncode, vdd))
     return lines
 
@@ -306,7 +309,7 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
     lines += code_lines(pcode, ncode)
     lines += driver_sides(measure.ffe_nets(code), measure.release_nets(release))
     lines += ["", "* ---- operating point estimate ----------------------------------"]
-    lines += nodesets(data_levels(level, polarity), code, pcode, ncode, vdd)
+    lines += nodesets(data_levels(level, polarity), code, pcode, ncode, vdd, release)
     lines += ["",
               "* ---- port -------------------------------------------------------",
               "* The load sets the DC state and is taken off the measured Z again.",
