@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# crossings.py : level crossings, pattern jitter and complement skew
+# crossings.py : level crossings, pattern jitter, slot spread and skew
 # ---------------------------------------------------------------------------
 """Times in seconds. Crossings are found by linear interpolation between
 samples, so the waveform should be sampled at a step well under its edge."""
@@ -65,6 +65,31 @@ def pattern_jitter_pp(t, v, level, ui, start=None, stop=None):
     times, _ = crossings(t, v, level, start, stop)
     residuals = grid_residuals(times, ui)
     return float(residuals.max() - residuals.min())
+
+
+def slot_means(t, v, level, ui, slots=4, origin=0.0, start=None, stop=None):
+    """Mean residual against the UI grid of the crossings in each slot.
+
+    A crossing's slot is the index of its grid point, counted in UI from
+    origin, modulo slots: in a quarter-rate mux, the phase that launched the
+    bit. Every slot must hold at least two crossings.
+    """
+    times, _ = crossings(t, v, level, start, stop)
+    residuals = grid_residuals(times, ui)
+    index = np.rint((times - residuals - origin) / ui).astype(int) % slots
+    means = []
+    for slot in range(slots):
+        mine = residuals[index == slot]
+        if len(mine) < 2:
+            raise CrossingError(f"{len(mine)} crossings in slot {slot}, two or more are needed")
+        means.append(float(mine.mean()))
+    return np.array(means)
+
+
+def slot_spread(t, v, level, ui, slots=4, origin=0.0, start=None, stop=None):
+    """Largest minus least of the slot means, in seconds."""
+    means = slot_means(t, v, level, ui, slots, origin, start, stop)
+    return float(means.max() - means.min())
 
 
 def skew(t, v, vb, level, start=None, stop=None, window=None):

@@ -392,6 +392,11 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
     jitter = crossings.pattern_jitter_pp(time, dm, vdd / 2, UI, *window)
     skew = crossings.skew(time, dm, dmb, vdd / 2, *window)
 
+    # A slot is the quarter-rate phase that launched the bit, counted from
+    # ckin0's first rise, so a fixed error between phases shows as a spread of
+    # the slot means.
+    slots = crossings.slot_means(time, dm, vdd / 2, UI, 4, CLOCK_START, *window)
+
     # energy over the compared bits, timed at the transmitter's pads
     window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
     window_stop = window_start + COMPARED * UI
@@ -419,6 +424,8 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
         "eye_width_ui": result.width_ui,
         "dm_jitter_pp_ps": jitter * 1e12,
         "dm_skew_ps": skew * 1e12,
+        "slot_spread_ps": (slots.max() - slots.min()) * 1e12,
+        **{f"dm_slot{slot}_ps": mean * 1e12 for slot, mean in enumerate(slots)},
         "pj_per_bit": joules / COMPARED * 1e12,
         "supply_start_ma": start[0] * 1e3,
         "supply_mean_ma": package * 1e3,
@@ -491,12 +498,14 @@ def model_on_lane_bits(binary, params, sent, codes, folder):
 FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
            "model_eye_height_mv": ".2f", "model_eye_width_ui": ".3f",
            "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
+           "slot_spread_ps": ".2f",
            "pj_per_bit": ".4f", "supply_start_ma": ".3f", "supply_mean_ma": ".3f",
            "cpu_s_per_bit": ".3f", "simulated_ui": ".0f", "cal_offset_mv": ".1f"}
 FORMATS.update({f"cal_{sign}_z_{side}_ohm": ".3f" for sign in ("pos", "neg")
                 for side in ("pu", "pd")})
 FORMATS["cal_offset_z_ohm"] = ".3f"
 FORMATS["params_tt_worst_share"] = ".3f"
+FORMATS.update({f"dm_slot{slot}_ps": ".2f" for slot in range(4)})
 
 
 def bench_cpu():

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_crossings.py : crossings, pattern jitter and skew on known edges
+# test_crossings.py : crossings, jitter, slot spread and skew on known edges
 # ---------------------------------------------------------------------------
 import sys
 import unittest
@@ -95,6 +95,75 @@ class PatternJitter(unittest.TestCase):
         t, v = nrz([0, 0, 1, 1], np.zeros(4))
         with self.assertRaises(crossings.CrossingError):
             crossings.pattern_jitter_pp(t, v, VDD / 2, UI)
+
+
+class SlotSpread(unittest.TestCase):
+
+    def wave(self, per_slot, delay=0.0):
+        bits = prbs.prbs7(127)
+        offsets = np.array([per_slot[k % 4] for k in range(127)])
+        return nrz(bits, offsets, delay=delay)
+
+    def test_known_slot_means(self):
+        per_slot = np.array([0.0, 1.5e-12, -0.5e-12, 0.7e-12])
+        t, v = self.wave(per_slot)
+        means = crossings.slot_means(t, v, VDD / 2, UI)
+        self.assertTrue(np.allclose(means - means[0], per_slot - per_slot[0], atol=0.02e-12))
+        self.assertAlmostEqual(crossings.slot_spread(t, v, VDD / 2, UI), 2.0e-12, delta=0.02e-12)
+
+    def test_doubled_offsets(self):
+        per_slot = np.array([0.0, 3.0e-12, -1.0e-12, 1.4e-12])
+        t, v = self.wave(per_slot)
+        self.assertAlmostEqual(crossings.slot_spread(t, v, VDD / 2, UI), 4.0e-12, delta=0.02e-12)
+
+    def test_late_slot_either_order(self):
+        for late in range(4):
+            for sign in (1, -1):
+                with self.subTest(late=late, sign=sign):
+                    per_slot = np.zeros(4)
+                    per_slot[late] = sign * 2e-12
+                    t, v = self.wave(per_slot)
+                    means = crossings.slot_means(t, v, VDD / 2, UI)
+                    pick = means.argmax() if sign > 0 else means.argmin()
+                    self.assertEqual(pick, late)
+                    self.assertAlmostEqual(means[late] - np.delete(means, late).mean(),
+                                           sign * 2e-12, delta=0.02e-12)
+                    self.assertAlmostEqual(crossings.slot_spread(t, v, VDD / 2, UI), 2e-12,
+                                           delta=0.02e-12)
+
+    def test_origin_rotates_slots(self):
+        per_slot = np.array([0.0, 1.0e-12, 2.0e-12, 3.0e-12])
+        t, v = self.wave(per_slot)
+        means = crossings.slot_means(t, v, VDD / 2, UI, origin=UI)
+        self.assertTrue(np.allclose(means - means[0], np.roll(per_slot, -1) - per_slot[1],
+                                    atol=0.02e-12))
+
+    def test_grid_near_half_ui(self):
+        per_slot = np.array([1.5e-12, -1.5e-12, 0.0, 0.0])
+        t, v = self.wave(per_slot, delay=31e-12)
+        self.assertAlmostEqual(crossings.slot_spread(t, v, VDD / 2, UI), 3e-12, delta=0.02e-12)
+
+    def test_equal_slots(self):
+        t, v = self.wave(np.zeros(4), delay=5e-12)
+        self.assertLess(crossings.slot_spread(t, v, VDD / 2, UI), 0.01e-12)
+
+    def test_empty_slot_fails(self):
+        # a clock pattern at a quarter of the bit rate crosses in two slots only
+        bits = [0, 0, 1, 1] * 20
+        t, v = nrz(bits, np.zeros(len(bits)))
+        with self.assertRaises(crossings.CrossingError):
+            crossings.slot_spread(t, v, VDD / 2, UI)
+
+    def test_garbled_fails(self):
+        t, v = self.wave(np.zeros(4))
+        v = v.copy()
+        v[100] = np.nan
+        with self.assertRaises(crossings.CrossingError):
+            crossings.slot_spread(t, v, VDD / 2, UI)
+        with self.assertRaises(crossings.CrossingError):
+            crossings.slot_spread(t[:1], v[:1], VDD / 2, UI)
+        with self.assertRaises(crossings.CrossingError):
+            crossings.slot_spread(t, np.zeros_like(v), VDD / 2, UI)
 
 
 class Skew(unittest.TestCase):
