@@ -1,18 +1,26 @@
-clocks_tb : clkrx and two div2 at 4 GHz in
+* clocks_tb : clkrx and two div2 at 4 GHz in, with gert_tx's loads
 * ---------------------------------------------------------------
 * clocks_tb.sp : clock receiver and divider bench
 * ---------------------------------------------------------------
 .include header.spice
 .include spice/clkrx.sp
 .include spice/div2.sp
+.include spice/dff_ret.sp
+.include spice/mux2.sp
+.include spice/qwin.sp
+.include spice/qmux.sp
+.include spice/ser84.sp
+.include spice/mux41.sp
+.include logic_clocks.sp
 
 * ---------------------------------------------------------------
 * Supply and sources
 * ---------------------------------------------------------------
-* Linear 33.3 ps ramps give 20 ps from 20 to 80 %. The phases start 100 ps
-* in. rstb is released at 1.08 ns, in a low half of ph0, and asserted again
-* at 4.32 ns, while ck2 and clk1 are high and ph0 is low, to show that the
-* reset acts without a clock edge.
+* Linear 33.3 ps ramps give 20 ps from 20 to 80 %. clocks_lane_tb.sp runs
+* this deck on the lane's 15 ps ramps. The phases start 100 ps in. rstb is
+* released at 1.08 ns, in a low half of ph0, and asserted again at 4.32 ns,
+* while ck2 and clk1 are high and ph0 is low, to show that the reset acts
+* without a clock edge.
 .param tedge = 33.333p
 .param thigh = {125p - tedge}
 Vdd   vdd  0    {vdd}
@@ -37,23 +45,38 @@ Xdiv4 ph0 phb0 rstb ck2 ck2b vdd 0 div2
 Xdiv2 ck2 ck2b rstb clk1 clk1b vdd 0 div2
 
 * ---------------------------------------------------------------
-* Next-stage loads
+* Next-stage loads, as in gert_tx
 * ---------------------------------------------------------------
-* 6 fF a phase: mux41 flop clock pins and qmux gates, about 100 fins
-* 8 fF on ck2 and ck2b: 12 ser84 flops and 4 mux2 selects
-* 5 fF on clk1 and clk1b: RTL clock tree input, the spare side balanced
-Cph0  ph0  0 6f
-Cph1  ph1  0 6f
-Cph2  ph2  0 6f
-Cph3  ph3  0 6f
-Cphb0 phb0 0 6f
-Cphb1 phb1 0 6f
-Cphb2 phb2 0 6f
-Cphb3 phb3 0 6f
-Cck2  ck2  0 8f
-Cck2b ck2b 0 8f
-Cclk1 clk1 0 5f
-Cclkb clk1b 0 5f
+* ser84 and mux41 load the phases and ck2 with their own clock pins. The
+* words alternate, so every flop and the three muxes switch on each ck2
+* edge: d[i] and d[i+4] differ, and ser84's outputs toggle at 2 GHz.
+Vd1   dhi  0    {vdd}
+Rd0   dhi  d0   500
+Rd1   0    d1   500
+Rd2   dhi  d2   500
+Rd3   0    d3   500
+Rd4   0    d4   500
+Rd5   dhi  d5   500
+Rd6   0    d6   500
+Rd7   dhi  d7   500
+Xser  d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b q0 q1 q2 q3 vdd 0 ser84
+Xmux  q0 q1 q2 q3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 dm dmb dp dpb dn2 dn2b vdd 0 mux41
+
+* mux outputs, fixed: they do not reach the clocks
+Cdm   dm   0 4f
+Cdmb  dmb  0 4f
+Cdp   dp   0 4f
+Cdpb  dpb  0 4f
+Cdn2  dn2  0 2f
+Cdn2b dn2b 0 2f
+
+* The logic's clock inputs, clk2 (ck2) and clk1, as the lane loads them.
+* clk1b stays inside gert_tx with its wire alone.
+Xlogic ck2 clk1 0 logic_clocks
+
+* The held nodes of the dynamic flops and the trim capacitors' drains have
+* no DC path, so every node gets a 1 Gohm shunt, as in mux41_tb.
+.option rshunt=1e9
 
 .tran 0.5p 5.3n 0 1p
 
@@ -89,6 +112,13 @@ let quad01_ps = 0.5e12 * (qa01 + qb01 + abs(qa01 - qb01))
 let quad12_ps = 0.5e12 * (qa12 + qb12 + abs(qa12 - qb12))
 let quad23_ps = 0.5e12 * (qa23 + qb23 + abs(qa23 - qb23))
 let quad30_ps = 0.5e12 * (qa30 + qb30 + abs(qa30 - qb30))
+
+* each phase against the mean of the four, rising edges of the first period
+let mid = (r0a + r1a - ui + r2a - 2 * ui + r3a - 3 * ui) / 4
+let phase0_ps = 1e12 * (r0a - mid)
+let phase1_ps = 1e12 * (r1a - ui - mid)
+let phase2_ps = 1e12 * (r2a - 2 * ui - mid)
+let phase3_ps = 1e12 * (r3a - 3 * ui - mid)
 
 * duty, falling edge after each rising edge
 let period = r0b - r0a
@@ -192,6 +222,10 @@ echo "quad01_ps = $&quad01_ps"
 echo "quad12_ps = $&quad12_ps"
 echo "quad23_ps = $&quad23_ps"
 echo "quad30_ps = $&quad30_ps"
+echo "phase0_ps = $&phase0_ps"
+echo "phase1_ps = $&phase1_ps"
+echo "phase2_ps = $&phase2_ps"
+echo "phase3_ps = $&phase3_ps"
 echo "duty0_pct = $&duty0_pct"
 echo "duty1_pct = $&duty1_pct"
 echo "duty2_pct = $&duty2_pct"

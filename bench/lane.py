@@ -215,6 +215,7 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         f".include {ROOT}/spice/driver.sp",
         f".include {ROOT}/spice/gert_tx.sp",
         f".include {ROOT}/bench/channel.sp",
+        f".include {ROOT}/bench/logic_clocks.sp",
         "",
         "* supplies",
         "Vvdd vdd 0 {vdd}",
@@ -234,9 +235,11 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         text.append(stream_source(f"d{index}", f"d{index}", stream, launches, vdd))
     text += [
         "* transmitter",
-        "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 padp padn "
+        "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 clk2 padp padn "
         f"{code_nets(codes)} vddd vddd vddd vddd vdd vddd 0 gert_tx",
-        "Cclk1 clk1 0 5f",
+        "",
+        "* the logic's clock inputs, as routed",
+        "Xlogic clk2 clk1 0 logic_clocks",
         "",
         "* channel and far end",
         "Xchp padp farp channel",
@@ -251,11 +254,11 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         ".option rshunt=1e9 klu",
         f".ic v(vddd)={vddd:.6f} v(vpkg)={vdd}",
         f".tran {step:.2e} {t_stop:.4e} 0 {step:.2e} uic",
-        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
+        ".save v(farp) v(farn) i(vvdd) i(vsup) v(clk2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
+        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(clk2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         "quit",
         ".endc",
         ".end",
