@@ -7,7 +7,9 @@
 * clock shifted by half a period. Every output then sees two equal
 * inverters, so ph and phb cross together without a cross-coupled pair.
 * The input p/n ratio was set against the 20 ps bench edges. One fin
-* either way moves the ph to phb skew by 1 to 2 ps at ss_hot.
+* either way moves the ph to phb skew by 1 to 2 ps at ss_hot. On the
+* lane's 15 ps edges (clocks_lane_tb.sp) the same sizes hold ph to phb
+* within 0.35 ps and quadrature within 0.25 ps at every corner.
 
 * input inverters
 Nip0  x0   ckin0 vdd vdd pmos_rvt l=21n nfin=5   $ 5 fins: with 4 nmos fins sets the ph to phb skew within 1 ps
@@ -20,7 +22,7 @@ Nip3  x3   ckin3 vdd vdd pmos_rvt l=21n nfin=5   $ 5 fins: as phase 0
 Nin3  x3   ckin3 vss vss nmos_rvt l=21n nfin=4   $ 4 fins: as phase 0
 
 * true outputs
-Nop0  ph0  x0    vdd vdd pmos_rvt l=21n nfin=7   $ 7 fins: 6 fF mux41 load plus div2, 18 ps 20-80 % at tt
+Nop0  ph0  x0    vdd vdd pmos_rvt l=21n nfin=7   $ 7 fins: 58 gate fins after the trim, 8.4 ps 20-80 % at tt
 Non0  ph0  x0    vss vss nmos_rvt l=21n nfin=6   $ 6 fins: falls as fast as the pmos rises
 Nop1  ph1  x1    vdd vdd pmos_rvt l=21n nfin=7   $ 7 fins: same as ph0 to hold quadrature
 Non1  ph1  x1    vss vss nmos_rvt l=21n nfin=6   $ 6 fins: as ph0
