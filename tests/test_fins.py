@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_fins.py : whole fins in every block, and the checker itself
+# test_fins.py : whole fins, the checker, and the phases' gate loads
 # ---------------------------------------------------------------------------
 import unittest
 from pathlib import Path
 
-from tools import fincheck
+from tools import fincheck, gateload
 
 CASES = Path(__file__).parent / "cases"
 
@@ -45,6 +45,31 @@ class FinCheck(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(FileNotFoundError):
             fincheck.check([CASES / "no_such_file.sp"])
+
+
+class GateLoad(unittest.TestCase):
+
+    def test_phases_carry_equal_loads(self):
+        nets = [f"ph{k}" for k in range(4)] + [f"phb{k}" for k in range(4)]
+        found = gateload.loads("gert_tx", nets)
+        self.assertEqual(set(found.values()), {(28, 30)}, found)
+
+    def test_known_counts(self):
+        found = gateload.loads("top", ["a", "b", "y1"], [CASES / "gateload_small.sp"])
+        # a: 3 nmos and 2 pmos in X1, 2 nmos (1 fin, m=2) in X2; b the other way round
+        self.assertEqual(found["a"], (5, 2))
+        self.assertEqual(found["b"], (7, 2))
+        self.assertEqual(found["y1"], (4, 0))
+
+    def test_wrong_pin_count_fails(self):
+        with self.assertRaises(gateload.LoadError):
+            gateload.loads("broken", ["a"], [CASES / "gateload_small.sp"])
+
+    def test_unknown_net_and_block_fail(self):
+        with self.assertRaises(gateload.LoadError):
+            gateload.loads("top", ["nowhere"], [CASES / "gateload_small.sp"])
+        with self.assertRaises(gateload.LoadError):
+            gateload.loads("absent", ["a"], [CASES / "gateload_small.sp"])
 
 
 if __name__ == "__main__":
