@@ -56,7 +56,7 @@ the dynamic flops, as mux41_tb does. The bench prints phase0_ps to phase3_ps as 
 phase's rising edge against the mean of the four, with its UI offset taken out.
 
 The following table gives the figures of `bench/run_deck.sh bench/clocks_tb.sp CORNER
-build/run/clocks_new/CORNER` (commit 1786bc5) and of the same deck with the clkrx of cf97ff6 in a
+build/run/clocks_new/CORNER` (commit 33a2a4b) and of the same deck with the clkrx of cf97ff6 in a
 copy of the tree (build/run/clocks_old), schematic. skewb is phb falling minus ph rising.
 
 | Corner  | clkrx  | Quadrature error, worst (ps) | phase0..3 (ps)             | skewb0..3 (ps)             | Duty (%)      |
@@ -78,7 +78,7 @@ stepping failed in mux41's qmux), so those two corners have no figures before th
 
 clkrx's input p/n ratio was set on 20 ps (20 to 80 %) edges, and the lane drives 15 ps (0 to
 100 %) through 100 ohm. `bench/run_deck.sh bench/clocks_lane_tb.sp CORNER
-build/run/clocks_lane_new/CORNER` (commit 1786bc5, schematic) gives a worst quadrature error of
+build/run/clocks_lane_new/CORNER` (commit 33a2a4b, schematic) gives a worst quadrature error of
 0.18 to 0.23 ps, complement skew within -0.17 and +0.34 ps and duty 49.63 to 49.76 % over the five
 corners, so no size was changed for the faster edges. Before the fix the same edges gave 1.67 to
 2.71 ps of quadrature error and phb3 2.30 to 3.24 ps ahead of ph3 (build/run/clocks_lane_old, no
