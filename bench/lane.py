@@ -215,6 +215,7 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         f".include {ROOT}/spice/driver.sp",
         f".include {ROOT}/spice/gert_tx.sp",
         f".include {ROOT}/bench/channel.sp",
+        f".include {ROOT}/bench/logic_clocks.sp",
         "",
         "* supplies",
         "Vvdd vdd 0 {vdd}",
@@ -234,9 +235,11 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         text.append(stream_source(f"d{index}", f"d{index}", stream, launches, vdd))
     text += [
         "* transmitter",
-        "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 padp padn "
+        "Xtx ckin0 ckin1 ckin2 ckin3 rstb d0 d1 d2 d3 d4 d5 d6 d7 clk1 clk2 padp padn "
         f"{code_nets(codes)} vddd vddd vddd vddd vdd vddd 0 gert_tx",
-        "Cclk1 clk1 0 5f",
+        "",
+        "* the logic's clock inputs, as routed",
+        "Xlogic clk2 clk1 0 logic_clocks",
         "",
         "* channel and far end",
         "Xchp padp farp channel",
@@ -251,11 +254,11 @@ def deck(env, sent, launches, t_stop, codes, start, step=STEP):
         ".option rshunt=1e9 klu",
         f".ic v(vddd)={vddd:.6f} v(vpkg)={vdd}",
         f".tran {step:.2e} {t_stop:.4e} 0 {step:.2e} uic",
-        ".save v(farp) v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
+        ".save v(farp) v(farn) i(vvdd) i(vsup) v(clk2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         ".control",
         "set wr_singlescale",
         "run",
-        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(xtx.ck2) v(xtx.dm) v(xtx.dmb) v(vddd)",
+        "wrdata far.txt v(farp)-v(farn) i(vvdd) i(vsup) v(clk2) v(xtx.dm) v(xtx.dmb) v(vddd)",
         "quit",
         ".endc",
         ".end",
@@ -392,6 +395,11 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
     jitter = crossings.pattern_jitter_pp(time, dm, vdd / 2, UI, *window)
     skew = crossings.skew(time, dm, dmb, vdd / 2, *window)
 
+    # A slot is the quarter-rate phase that launched the bit, counted from
+    # ckin0's first rise, so a fixed error between phases shows as a spread of
+    # the slot means.
+    slots = crossings.slot_means(time, dm, vdd / 2, UI, 4, CLOCK_START, *window)
+
     # energy over the compared bits, timed at the transmitter's pads
     window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
     window_stop = window_start + COMPARED * UI
@@ -419,6 +427,8 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
         "eye_width_ui": result.width_ui,
         "dm_jitter_pp_ps": jitter * 1e12,
         "dm_skew_ps": skew * 1e12,
+        "slot_spread_ps": (slots.max() - slots.min()) * 1e12,
+        **{f"dm_slot{slot}_ps": mean * 1e12 for slot, mean in enumerate(slots)},
         "pj_per_bit": joules / COMPARED * 1e12,
         "supply_start_ma": start[0] * 1e3,
         "supply_mean_ma": package * 1e3,
@@ -491,12 +501,14 @@ def model_on_lane_bits(binary, params, sent, codes, folder):
 FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
            "model_eye_height_mv": ".2f", "model_eye_width_ui": ".3f",
            "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
+           "slot_spread_ps": ".2f",
            "pj_per_bit": ".4f", "supply_start_ma": ".3f", "supply_mean_ma": ".3f",
            "cpu_s_per_bit": ".3f", "simulated_ui": ".0f", "cal_offset_mv": ".1f"}
 FORMATS.update({f"cal_{sign}_z_{side}_ohm": ".3f" for sign in ("pos", "neg")
                 for side in ("pu", "pd")})
 FORMATS["cal_offset_z_ohm"] = ".3f"
 FORMATS["params_tt_worst_share"] = ".3f"
+FORMATS.update({f"dm_slot{slot}_ps": ".2f" for slot in range(4)})
 
 
 def bench_cpu():
