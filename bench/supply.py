@@ -4,11 +4,15 @@
 # ---------------------------------------------------------------------------
 """usage: supply.py HEADER NETLIST FOLDER [--params FILE]
        supply.py --corner CORNER FOLDER [--params FILE]
+       supply.py --shares                  (run by signoff)
+       supply.py --shares --corner CORNER FOLDER
 
 Writes FOLDER/supply.txt, the tank and current entries of the model's
 parameter file. With --params, a measure.py parameter file, it also writes
 the two together as FOLDER/params.txt and prints the model's vddd bounce at
-every FFE code with model/ibal_table.txt and with ibal off."""
+every FFE code with model/ibal_table.txt and with ibal off. --shares runs the
+balance-unit segments alone and prints the share of each pattern's unit
+charge that falls in its own bit."""
 import os
 import sys
 from pathlib import Path
@@ -45,6 +49,7 @@ SHAPE         = 32                   # current samples a bit, the model's grid
 SUPPLY_FFE    = (0, 2, 4, 6, 8)      # FFE codes of the driver supply run, the odd
                                      # codes interpolated to save 50 s of CPU
 UNIT_FFE      = 8                    # FFE code of the segments with balance units on
+UNIT_LEAST    = 0.1e-3               # A over the two bits; a code-7 unit set draws 2 mA
 
 
 # ---------------------------------------------------------------------------
@@ -159,6 +164,33 @@ def unit_shares(time, current, bits, measured, first_window, base, segments):
     return own, following
 
 
+def own_shares(own, following):
+    """Share of each pattern's balance-unit charge that falls in its own bit,
+    own / (own + next), from unit_shares. A pattern whose units draw less than
+    UNIT_LEAST over the two bits, or a share outside 0 to 1, raises."""
+    own, following = np.asarray(own, dtype=float), np.asarray(following, dtype=float)
+    if own.shape != following.shape or own.shape[:1] != (len(PATTERNS),) or own.ndim != 2 \
+            or own.shape[1] == 0:
+        raise MeasureError(f"share: own {own.shape} and next {following.shape} are not "
+                           f"{len(PATTERNS)} shapes each")
+    if not (np.isfinite(own).all() and np.isfinite(following).all()):
+        raise MeasureError("share: a unit current holds nan or inf")
+    charge_own, charge_next = own.mean(axis=1) * UI, following.mean(axis=1) * UI
+    found = []
+    for pattern, first, second in zip(PATTERNS, charge_own, charge_next):
+        if first + second < UNIT_LEAST * UI:
+            raise MeasureError(f"share: pattern {pattern}'s units draw "
+                               f"{(first + second) * 1e15:.2f} fC over their two bits, "
+                               "which is no current")
+        share = first / (first + second)
+        if not 0.0 <= share <= 1.0:
+            raise MeasureError(f"share: pattern {pattern}'s own-bit share {share:.3f} lies "
+                               f"outside 0 to 1 ({first * 1e15:.2f} fC own, "
+                               f"{second * 1e15:.2f} fC next)")
+        found.append(share)
+    return np.array(found)
+
+
 def fill_codes(codes, values, count):
     """Rows for codes 0 .. count - 1 from rows measured at codes, each missing
     code from the quadratic through the three nearest measured codes."""
@@ -198,42 +230,26 @@ MUXBUF = ["* Two inverters of qmux's output stage.",
 
 
 
-def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp", every_copy=False):
-    """The tapsel and pre-driver copies of gert_tx that feed ibal's data ports,
-    as written there, and an ibal instance on the netlist's own port list. Its
-    data ports take the nets of gert_tx's instance and every other port the
-    net of its own name. Copies that drive anything else (dummy loads) are
-    left out, so that none of their inputs floats, unless every_copy is set."""
-    outputs = {"tapsel": subckt_ports(netlist, "tapsel").index("y"),
-               "predrv": subckt_ports(netlist, "predrv").index("out")}
-    inputs = {"tapsel": [index for index, port in enumerate(subckt_ports(netlist, "tapsel"))
-                         if port in ("main", "post")],
-              "predrv": [subckt_ports(netlist, "predrv").index("in")]}
-    copies, data = [], None
-    for words in cards(gert_tx):
-        model = [word for word in words if "=" not in word][-1].lower()
-        if not words[0].lower().startswith("x"):
-            continue
-        if model in outputs:
-            copies.append((model, words))
-        elif model == "ibal":
-            data = words[1:4]
-    if data is None:
-        raise MeasureError(f"{gert_tx}: no ibal instance found")
+BALANCER_DATA = ("dm", "dmb", "dp", "dpb", "dn2")     # ibal's data ports and the mux outputs
 
-    # walk back from ibal's data ports through the copies
-    wanted, kept = set(data), []
-    for _ in range(len(copies)):
-        for model, words in copies:
-            nets = words[1:]
-            if nets[outputs[model]] in wanted and words not in kept:
-                kept.append(words)
-                wanted.update(nets[index] for index in inputs[model])
+
+def balancer_instances(netlist, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """gert_tx's ibal instance on the netlist's own port list. Its data ports
+    must take the mux outputs of the same names, which the supply deck
+    drives, and every other port takes the net of its own name."""
     ports = subckt_ports(netlist, "ibal")
-    if ports[:3] != ["dm", "dp", "dn2"]:
-        raise MeasureError(f"{netlist}: ibal's first ports are {ports[:3]}, not dm dp dn2")
-    lines = [" ".join(words) for _, words in copies if every_copy or words in kept]
-    return lines + [" ".join(["Xibal"] + data + ports[3:] + ["ibal"])]
+    if ports[:len(BALANCER_DATA)] != list(BALANCER_DATA):
+        raise MeasureError(f"{netlist}: ibal's first ports are {ports[:len(BALANCER_DATA)]}, "
+                           f"not {' '.join(BALANCER_DATA)}")
+    found = [words for words in cards(gert_tx) if words[0].lower().startswith("x")
+             and [word for word in words if "=" not in word][-1].lower() == "ibal"]
+    if len(found) != 1:
+        raise MeasureError(f"{gert_tx}: {len(found)} ibal instances, not one")
+    data = found[0][1:1 + len(BALANCER_DATA)]
+    if data != list(BALANCER_DATA):
+        raise MeasureError(f"{gert_tx}: ibal's data ports take {' '.join(data)}, not the mux "
+                           f"outputs {' '.join(BALANCER_DATA)}")
+    return [" ".join(["Xibal"] + data + ports[len(BALANCER_DATA):] + ["ibal"])]
 
 
 def data_wave(bits, delay=0.0, invert=False):
@@ -280,13 +296,20 @@ def supply_segments():
     """(FFE code, patterns whose balance units are on) a segment: the driver
     at every code of SUPPLY_FFE with ibal off, then each pair of UNIT_PAIRS
     at IBAL_UNIT and FFE code UNIT_FFE."""
-    return [(code, ()) for code in SUPPLY_FFE] + [(UNIT_FFE, pair) for pair in UNIT_PAIRS]
+    return [(code, ()) for code in SUPPLY_FFE] + share_segments()
 
 
-def deck_supply(paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+def share_segments():
+    """The balance-unit segments alone: FFE code UNIT_FFE with ibal off, then
+    each pair of UNIT_PAIRS at IBAL_UNIT."""
+    return [(UNIT_FFE, ())] + [(UNIT_FFE, pair) for pair in UNIT_PAIRS]
+
+
+def deck_supply(paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp",
+                segments=None):
     """vddd current of the driver, its pre-drivers and gert_tx's balancer, one
-    segment of supply_segments() after the other."""
-    segments = supply_segments()
+    segment of supply_segments() (or of segments) after the other."""
+    segments = supply_segments() if segments is None else segments
     bits, _ = supply_bits(len(segments))
     lines = head("measure driver and ibal supply", paths, driver=True) + MUXBUF
     lines += ["Vvddd vddd 0 {vdd}", "Vbuf vbuf 0 {vdd}", "Vvss vss 0 0"]
@@ -307,9 +330,8 @@ def deck_supply(paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.
     lines += driver_instance(sel, release_nets(release))
     lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "Rload padp padn 100"]
     # The balancer shares the driver's data nets as in gert_tx. Run on its
-    # own, its copies saw a lighter dm and dp and switched the units early.
-    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx,
-                                                         every_copy=True)
+    # own, it would see a lighter dm and dp and switch the units early.
+    lines += ["* gert_tx's balancer"] + balancer_instances(paths["netlist"], gert_tx)
     lines += ["* A 1 Gohm shunt holds the release-load nodes whose switches are off",
               "* and the sink nodes of idle patterns.",
               ".option rshunt=1e9", FROM_REST,
@@ -331,7 +353,7 @@ FIRST_WINDOW = SUPPLY_START + DATA_EDGE / 2 + SUPPLY_LEAD
 def supply_run(runner, name, deck):
     """Time and vddd current of one supply run."""
     place = runner.run(name, deck)
-    table = read_table(place / f"{name}.txt", 2)
+    table = read_table(place / "supply.txt", 2)
     return table[:, 0], table[:, 1]
 
 
@@ -349,13 +371,27 @@ def measure_supply(runner, paths, pcode, ncode, release, gert_tx=ROOT / "spice" 
     if np.any(shapes.mean(axis=2) <= 0):
         raise MeasureError("supply: a history draws no current from vddd")
     filled = fill_codes(SUPPLY_FFE, shapes.reshape(driver, -1), FFE_CODES)
+    own, following = split_units(time, current, segments)
+    return filled.reshape(FFE_CODES, len(HISTORIES), SHAPE), own, following
+
+
+def split_units(time, current, segments):
+    """Own-bit and next-bit unit current of a supply run over segments."""
+    bits, measured = supply_bits(len(segments))
     own, following = unit_shares(time, current, bits, measured, FIRST_WINDOW,
                                  segments.index((UNIT_FFE, ())),
                                  {index: patterns for index, (_, patterns) in enumerate(segments)
                                   if patterns})
-    if np.any(own.mean(axis=1) + following.mean(axis=1) <= 0):
-        raise MeasureError("supply: a pattern's balance units draw no current")
-    return filled.reshape(FFE_CODES, len(HISTORIES), SHAPE), own, following
+    return own, following
+
+
+def measure_shares(runner, paths, pcode, ncode, release, gert_tx=ROOT / "spice" / "gert_tx.sp"):
+    """Each pattern's own-bit and next-bit unit current from the unit
+    segments alone, (patterns, SHAPE) each."""
+    segments = share_segments()
+    time, current = supply_run(runner, "shares", deck_supply(paths, pcode, ncode, release,
+                                                             gert_tx, segments))
+    return split_units(time, current, segments)
 
 
 # ---------------------------------------------------------------------------
@@ -431,12 +467,43 @@ def supply(header, netlist, folder, corner_name=None):
         for code in (0, FFE_CODES - 1):
             summary[f"drv_i_{pattern}_ffe{code}_ma"] = (
                 shapes[code, 2 * index:2 * index + 2].mean() * 1e3)
-    for index, pattern in enumerate(PATTERNS):
-        summary[f"ibal_own_{pattern}_code{IBAL_UNIT}_ma"] = own[index].mean() * 1e3
-        summary[f"ibal_next_{pattern}_code{IBAL_UNIT}_ma"] = following[index].mean() * 1e3
+    summary.update(share_figures(own, following))
     for run, seconds in runner.cpu.items():
         summary[f"cpu_{run}_s"] = seconds
     summary["cpu_s"] = cpu
+    return summary
+
+
+def share_figures(own, following):
+    """Printed unit figures: each pattern's own and next current at IBAL_UNIT,
+    its own-bit share, and the least share."""
+    split = own_shares(own, following)
+    summary = {}
+    for index, pattern in enumerate(PATTERNS):
+        summary[f"ibal_own_{pattern}_code{IBAL_UNIT}_ma"] = own[index].mean() * 1e3
+        summary[f"ibal_next_{pattern}_code{IBAL_UNIT}_ma"] = following[index].mean() * 1e3
+        summary[f"ibal_own_share_{pattern}"] = split[index]
+    summary["ibal_own_share"] = split.min()
+    return summary
+
+
+def shares(header, netlist, folder):
+    """The unit segments alone at the replica's balance codes."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = measure.read_header(header)
+    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
+    if not paths["netlist"].is_file():
+        raise MeasureError(f"{netlist}: no such netlist")
+    runner = measure.Runner(folder)
+    replica = measure.measure_replica(runner, paths, params["vdd"])
+    balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
+    own, following = measure_shares(runner, paths, *balance, measure.release_reset())
+    summary = {"rep_pcode": balance[0], "rep_ncode": balance[1]}
+    summary.update(share_figures(own, following))
+    for run, seconds in runner.cpu.items():
+        summary[f"cpu_{run}_s"] = seconds
+    summary["cpu_s"] = sum(runner.cpu.values())
     return summary
 
 
@@ -469,24 +536,49 @@ def model_bounce(params, folder):
 
 
 def main(argv):
-    measured = None
-    if len(argv) == 5 and argv[-2] == "--params":
-        measured, argv = Path(argv[-1]).resolve(), argv[:-2]
     try:
-        if len(argv) == 3 and argv[0] == "--corner":
-            header, netlist = measure.prepare(argv[1], argv[2])
-            folder, summary = Path(argv[2]), supply(header, netlist, argv[2], argv[1])
-        elif len(argv) == 3:
-            folder, summary = Path(argv[2]), supply(*argv)
+        if argv and argv[0] == "--shares":
+            summary = main_shares(argv[1:])
         else:
-            raise SystemExit(__doc__)
-        if measured is not None:
-            params = merge(measured, folder / "supply.txt", folder / "params.txt")
-            summary.update(model_bounce(params, folder / "model"))
+            summary = main_supply(argv)
     except MeasureError as error:
         raise SystemExit(f"supply: {error}")
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
+
+
+def main_shares(argv):
+    if not argv:
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"supply: not run by signoff, {', '.join(missing)} unset")
+        return shares(*(os.environ[name] for name in names))
+    if len(argv) == 3 and argv[0] == "--corner" and not any(arg.startswith("--")
+                                                            for arg in argv[1:]):
+        header, netlist = measure.prepare(argv[1], argv[2])
+        return shares(header, netlist, argv[2])
+    raise SystemExit(__doc__)
+
+
+def main_supply(argv):
+    measured = None
+    if len(argv) == 5 and argv[-2] == "--params":
+        measured, argv = Path(argv[-1]).resolve(), argv[:-2]
+    if any(arg.startswith("--") for arg in argv[1:]) or len(argv) != 3:
+        raise SystemExit(__doc__)
+    if argv[0] == "--corner":
+        header, netlist = measure.prepare(argv[1], argv[2])
+        summary = supply(header, netlist, argv[2], argv[1])
+    elif argv[0].startswith("--"):
+        raise SystemExit(__doc__)
+    else:
+        summary = supply(*argv)
+    if measured is not None:
+        folder = Path(argv[2])
+        params = merge(measured, folder / "supply.txt", folder / "params.txt")
+        summary.update(model_bounce(params, folder / "model"))
+    return summary
 
 
 if __name__ == "__main__":

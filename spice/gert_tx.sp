@@ -32,23 +32,10 @@ Xdrv    dm dmb dp dpb
 + active0 active1 active2 active3
 + padp padn vddd vss driver
 
-* ---- current balancer, timed like a leg -------------------------
-* Copies of the tapsel and of a pre-driver at release code 1 line the
-* balancer's current up with the legs' own. The copies' last stages are
-* sized for ibal's decode inputs (100 fins on dm and dn2, 200 on dp).
-Xbsel0  dm  dm  vss vddd bm  vddd vss tapsel
-Xbsel1  dp  dp  vss vddd bp  vddd vss tapsel
-Xbsel2  dn2 dn2 vss vddd bn2 vddd vss tapsel
-Xbdrv0  bm  vddd vss gm  vddd vddd vddd vss predrv nmid=2 pmid=4 nout=6  pout=10
-Xbdrv1  bp  vddd vss gp  vddd vddd vddd vss predrv nmid=3 pmid=6 nout=12 pout=19
-Xbdrv2  bn2 vddd vss gn2 vddd vddd vddd vss predrv nmid=2 pmid=4 nout=6  pout=10
-* Dummy copies give dmb and dpb the load of dm and dp, to avoid a skew
-* between the mux's true and complement outputs.
-Xbsel3  dmb dmb vss vddd bmb vddd vss tapsel
-Xbsel4  dpb dpb vss vddd bpb vddd vss tapsel
-Xbdrv3  bmb vddd vss gmb vddd vddd vddd vss predrv nmid=1 pmid=1 nout=1 pout=1
-Xbdrv4  bpb vddd vss gpb vddd vddd vddd vss predrv nmid=1 pmid=1 nout=1 pout=1
-Xibal   gm gp gn2 c00_0 c00_1 c00_2 c01_0 c01_1 c01_2 c10_0 c10_1 c10_2
+* ---- current balancer -------------------------------------------
+* ibal takes the mux outputs directly, every one of them but dn2b
+* through a 12-fin input, so dm and dmb (and dp and dpb) carry equal loads.
+Xibal   dm dmb dp dpb dn2 c00_0 c00_1 c00_2 c01_0 c01_1 c01_2 c10_0 c10_1 c10_2
 + c11_0 c11_1 c11_2
 + pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6
 + ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6

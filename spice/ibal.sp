@@ -2,80 +2,108 @@
 * ibal.sp : pattern-keyed vddd balance sink of trimmed leg units
 * ---------------------------------------------------------------
 
-.subckt ibal dm dp dn2 c00_0 c00_1 c00_2 c01_0 c01_1 c01_2 c10_0 c10_1 c10_2 c11_0 c11_1 c11_2
+.subckt ibal dm dmb dp dpb dn2 c00_0 c00_1 c00_2 c01_0 c01_1 c01_2 c10_0 c10_1 c10_2
++ c11_0 c11_1 c11_2
 + pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode0 ncode1 ncode2 ncode3 ncode4
 + ncode5 ncode6 vddd vss
 
 * Patterns (tn, tp) with tn = dm xor dp and tp = dp xor dn2. Code bit
 * _k of a pattern switches 2^k units. pcodeb0..2 and ncode0..2 are not
 * used: see the unit below.
+*
+* The decode takes the mux outputs directly and stands in for a leg's
+* pre-driver: four stages from dm to the unit gates, against a tapsel
+* and three stages to a leg gate. dmb and dpb give the complements, so
+* only dn2 needs an inverter of its own, and the true and complement
+* outputs of the mux see the same load.
 
-* ---- input complements --------------------------------------------
-Nmbn  mb  dm  vss  vss  nmos_rvt l=21n nfin=8    $ drives 2 XOR inputs at FO4
-Nmbp  mb  dm  vddd vddd pmos_rvt l=21n nfin=12
-Npbn  pb  dp  vss  vss  nmos_rvt l=21n nfin=16   $ drives 4 XOR inputs
-Npbp  pb  dp  vddd vddd pmos_rvt l=21n nfin=24
-Nnbn  nb  dn2 vss  vss  nmos_rvt l=21n nfin=8
-Nnbp  nb  dn2 vddd vddd pmos_rvt l=21n nfin=12
+* ---- inputs -------------------------------------------------------
+* 12 fins an input: 0.47 fC an edge on the mux output at tt, against
+* 0.49 fC of the tapsel and pre-driver copies that stood here before.
+Nimn  mb  dm  vss  vss  nmos_rvt l=21n nfin=5
+Nimp  mb  dm  vddd vddd pmos_rvt l=21n nfin=7
+Nibn  m   dmb vss  vss  nmos_rvt l=21n nfin=5
+Nibp  m   dmb vddd vddd pmos_rvt l=21n nfin=7
+Nipn  pb  dp  vss  vss  nmos_rvt l=21n nfin=5
+Nipp  pb  dp  vddd vddd pmos_rvt l=21n nfin=7
+Niqn  p   dpb vss  vss  nmos_rvt l=21n nfin=5
+Niqp  p   dpb vddd vddd pmos_rvt l=21n nfin=7
+Ninn  nb  dn2 vss  vss  nmos_rvt l=21n nfin=5
+Ninp  nb  dn2 vddd vddd pmos_rvt l=21n nfin=7
+Nicn  n   nb  vss  vss  nmos_rvt l=21n nfin=3    $ two XOR inputs, about the fanout of mb
+Nicp  n   nb  vddd vddd pmos_rvt l=21n nfin=5
 
-* ---- transition now: tn = dm xor dp, xn = dm xnor dp ---------------
-* Each AOI22 pull-up follows its product terms, (a or b) in series with
-* (c or d). A pull-up of complementary pairs is always on.
-Ntn1  tn  dm  tna1 vss  nmos_rvt l=21n nfin=16   $ AOI22 into two NOR2 inputs
-Ntn2  tna1 dp vss  vss  nmos_rvt l=21n nfin=16
-Ntn3  tn  mb  tna2 vss  nmos_rvt l=21n nfin=16
-Ntn4  tna2 pb vss  vss  nmos_rvt l=21n nfin=16
-Ntn5  tn  dm  tnu  vddd pmos_rvt l=21n nfin=24
-Ntn6  tn  dp  tnu  vddd pmos_rvt l=21n nfin=24
-Ntn7  tnu mb  vddd vddd pmos_rvt l=21n nfin=24
-Ntn8  tnu pb  vddd vddd pmos_rvt l=21n nfin=24
+* ---- transitions --------------------------------------------------
+* tn = dm xor dp, xn = dm xnor dp, tp and xp likewise of dp and dn2,
+* each an AOI22 of complementary pairs. A pull-up of complementary
+* pairs is always on. 8 and 12 fins a device: two NAND2 inputs (36
+* fins) at fanout 3.6 on the stacks, which keeps p and pb, with four
+* XOR inputs each, at fanout 6.7 from the 12-fin input stage.
+Ntn1  tn  m   tna1 vss  nmos_rvt l=21n nfin=8
+Ntn2  tna1 p  vss  vss  nmos_rvt l=21n nfin=8
+Ntn3  tn  mb  tna2 vss  nmos_rvt l=21n nfin=8
+Ntn4  tna2 pb vss  vss  nmos_rvt l=21n nfin=8
+Ntn5  tn  m   tnu  vddd pmos_rvt l=21n nfin=12
+Ntn6  tn  p   tnu  vddd pmos_rvt l=21n nfin=12
+Ntn7  tnu mb  vddd vddd pmos_rvt l=21n nfin=12
+Ntn8  tnu pb  vddd vddd pmos_rvt l=21n nfin=12
 
-Nxn1  xn  dm  xna1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
-Nxn2  xna1 pb vss  vss  nmos_rvt l=21n nfin=16
-Nxn3  xn  mb  xna2 vss  nmos_rvt l=21n nfin=16
-Nxn4  xna2 dp vss  vss  nmos_rvt l=21n nfin=16
-Nxn5  xn  dm  xnu  vddd pmos_rvt l=21n nfin=24
-Nxn6  xn  pb  xnu  vddd pmos_rvt l=21n nfin=24
-Nxn7  xnu mb  vddd vddd pmos_rvt l=21n nfin=24
-Nxn8  xnu dp  vddd vddd pmos_rvt l=21n nfin=24
+Nxn1  xn  m   xna1 vss  nmos_rvt l=21n nfin=8
+Nxn2  xna1 pb vss  vss  nmos_rvt l=21n nfin=8
+Nxn3  xn  mb  xna2 vss  nmos_rvt l=21n nfin=8
+Nxn4  xna2 p  vss  vss  nmos_rvt l=21n nfin=8
+Nxn5  xn  m   xnu  vddd pmos_rvt l=21n nfin=12
+Nxn6  xn  pb  xnu  vddd pmos_rvt l=21n nfin=12
+Nxn7  xnu mb  vddd vddd pmos_rvt l=21n nfin=12
+Nxn8  xnu p   vddd vddd pmos_rvt l=21n nfin=12
 
-* ---- transition before: tp = dp xor dn2, xp = dp xnor dn2 ---------
-Ntp1  tp  dp  tpa1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
-Ntp2  tpa1 dn2 vss vss  nmos_rvt l=21n nfin=16
-Ntp3  tp  pb  tpa2 vss  nmos_rvt l=21n nfin=16
-Ntp4  tpa2 nb vss  vss  nmos_rvt l=21n nfin=16
-Ntp5  tp  dp  tpu  vddd pmos_rvt l=21n nfin=24
-Ntp6  tp  dn2 tpu  vddd pmos_rvt l=21n nfin=24
-Ntp7  tpu pb  vddd vddd pmos_rvt l=21n nfin=24
-Ntp8  tpu nb  vddd vddd pmos_rvt l=21n nfin=24
+Ntp1  tp  p   tpa1 vss  nmos_rvt l=21n nfin=8
+Ntp2  tpa1 n  vss  vss  nmos_rvt l=21n nfin=8
+Ntp3  tp  pb  tpa2 vss  nmos_rvt l=21n nfin=8
+Ntp4  tpa2 nb vss  vss  nmos_rvt l=21n nfin=8
+Ntp5  tp  p   tpu  vddd pmos_rvt l=21n nfin=12
+Ntp6  tp  n   tpu  vddd pmos_rvt l=21n nfin=12
+Ntp7  tpu pb  vddd vddd pmos_rvt l=21n nfin=12
+Ntp8  tpu nb  vddd vddd pmos_rvt l=21n nfin=12
 
-Nxp1  xp  dp  xpa1 vss  nmos_rvt l=21n nfin=16   $ as the tn gate
-Nxp2  xpa1 nb vss  vss  nmos_rvt l=21n nfin=16
-Nxp3  xp  pb  xpa2 vss  nmos_rvt l=21n nfin=16
-Nxp4  xpa2 dn2 vss vss  nmos_rvt l=21n nfin=16
-Nxp5  xp  dp  xpu  vddd pmos_rvt l=21n nfin=24
-Nxp6  xp  nb  xpu  vddd pmos_rvt l=21n nfin=24
-Nxp7  xpu pb  vddd vddd pmos_rvt l=21n nfin=24
-Nxp8  xpu dn2 vddd vddd pmos_rvt l=21n nfin=24
+Nxp1  xp  p   xpa1 vss  nmos_rvt l=21n nfin=8
+Nxp2  xpa1 nb vss  vss  nmos_rvt l=21n nfin=8
+Nxp3  xp  pb  xpa2 vss  nmos_rvt l=21n nfin=8
+Nxp4  xpa2 n  vss  vss  nmos_rvt l=21n nfin=8
+Nxp5  xp  p   xpu  vddd pmos_rvt l=21n nfin=12
+Nxp6  xp  nb  xpu  vddd pmos_rvt l=21n nfin=12
+Nxp7  xpu pb  vddd vddd pmos_rvt l=21n nfin=12
+Nxp8  xpu n   vddd vddd pmos_rvt l=21n nfin=12
 
 * ---- pattern enables, active high ---------------------------------
-* e00 = nor(tn, tp), e01 = nor(tn, xp), e10 = nor(xn, tp), e11 = nor(xn, xp)
-Ne00a e00 tn  vss  vss  nmos_rvt l=21n nfin=20   $ NOR2 into 245 unit gate fins
-Ne00b e00 tp  vss  vss  nmos_rvt l=21n nfin=20
-Ne00c e00 tn  h00  vddd pmos_rvt l=21n nfin=44   $ stacked pull-up turns the units on
-Ne00d h00 tp  vddd vddd pmos_rvt l=21n nfin=44
-Ne01a e01 tn  vss  vss  nmos_rvt l=21n nfin=20
-Ne01b e01 xp  vss  vss  nmos_rvt l=21n nfin=20
-Ne01c e01 tn  h01  vddd pmos_rvt l=21n nfin=44
-Ne01d h01 xp  vddd vddd pmos_rvt l=21n nfin=44
-Ne10a e10 xn  vss  vss  nmos_rvt l=21n nfin=20
-Ne10b e10 tp  vss  vss  nmos_rvt l=21n nfin=20
-Ne10c e10 xn  h10  vddd pmos_rvt l=21n nfin=44
-Ne10d h10 tp  vddd vddd pmos_rvt l=21n nfin=44
-Ne11a e11 xn  vss  vss  nmos_rvt l=21n nfin=20
-Ne11b e11 xp  vss  vss  nmos_rvt l=21n nfin=20
-Ne11c e11 xn  h11  vddd pmos_rvt l=21n nfin=44
-Ne11d h11 xp  vddd vddd pmos_rvt l=21n nfin=44
+* e00 = xn and xp, e01 = xn and tp, e10 = tn and xp, e11 = tn and tp,
+* each a NAND2 and an inverter. A NOR2 here had a stacked pull-up on
+* 245 unit gate fins and switched 5 to 10 ps later.
+Nf00a f00 xn  s00  vss  nmos_rvt l=21n nfin=10   $ drives the 50-fin inverter at fanout 3.8
+Nf00b s00 xp  vss  vss  nmos_rvt l=21n nfin=10
+Nf00c f00 xn  vddd vddd pmos_rvt l=21n nfin=8
+Nf00d f00 xp  vddd vddd pmos_rvt l=21n nfin=8
+Nf01a f01 xn  s01  vss  nmos_rvt l=21n nfin=10
+Nf01b s01 tp  vss  vss  nmos_rvt l=21n nfin=10
+Nf01c f01 xn  vddd vddd pmos_rvt l=21n nfin=8
+Nf01d f01 tp  vddd vddd pmos_rvt l=21n nfin=8
+Nf10a f10 tn  s10  vss  nmos_rvt l=21n nfin=10
+Nf10b s10 xp  vss  vss  nmos_rvt l=21n nfin=10
+Nf10c f10 tn  vddd vddd pmos_rvt l=21n nfin=8
+Nf10d f10 xp  vddd vddd pmos_rvt l=21n nfin=8
+Nf11a f11 tn  s11  vss  nmos_rvt l=21n nfin=10
+Nf11b s11 tp  vss  vss  nmos_rvt l=21n nfin=10
+Nf11c f11 tn  vddd vddd pmos_rvt l=21n nfin=8
+Nf11d f11 tp  vddd vddd pmos_rvt l=21n nfin=8
+
+Ne00n e00 f00 vss  vss  nmos_rvt l=21n nfin=20   $ 245 unit gate fins at fanout 4.9
+Ne00p e00 f00 vddd vddd pmos_rvt l=21n nfin=30
+Ne01n e01 f01 vss  vss  nmos_rvt l=21n nfin=20
+Ne01p e01 f01 vddd vddd pmos_rvt l=21n nfin=30
+Ne10n e10 f10 vss  vss  nmos_rvt l=21n nfin=20
+Ne10p e10 f10 vddd vddd pmos_rvt l=21n nfin=30
+Ne11n e11 f11 vss  vss  nmos_rvt l=21n nfin=20
+Ne11p e11 f11 vddd vddd pmos_rvt l=21n nfin=30
 
 * ---- static code complements --------------------------------------
 Nk000n k00_0 c00_0 vss  vss  nmos_rvt l=21n nfin=1
@@ -119,32 +147,39 @@ Xu11_2 e11 k11_2 pcodeb3 pcodeb4 pcodeb5 pcodeb6 ncode3 ncode4 ncode5 ncode6 vdd
 
 * ---- wire load ----------------------------------------------------
 Cw1   mb   vss {0.15f*wire_scale}
-Cw2   pb   vss {0.15f*wire_scale}
-Cw3   nb   vss {0.15f*wire_scale}
-Cw4   tn   vss {0.15f*wire_scale}
-Cw5   xn   vss {0.15f*wire_scale}
-Cw6   tp   vss {0.15f*wire_scale}
-Cw7   xp   vss {0.15f*wire_scale}
-Cw8   tna1 vss {0.15f*wire_scale}
-Cw9   tna2 vss {0.15f*wire_scale}
-Cw10  tnu  vss {0.15f*wire_scale}
-Cw11  xna1 vss {0.15f*wire_scale}
-Cw12  xna2 vss {0.15f*wire_scale}
-Cw13  xnu  vss {0.15f*wire_scale}
-Cw14  tpa1 vss {0.15f*wire_scale}
-Cw15  tpa2 vss {0.15f*wire_scale}
-Cw16  tpu  vss {0.15f*wire_scale}
-Cw17  xpa1 vss {0.15f*wire_scale}
-Cw18  xpa2 vss {0.15f*wire_scale}
-Cw19  xpu  vss {0.15f*wire_scale}
-Cw20  e00  vss {0.15f*wire_scale}
-Cw21  e01  vss {0.15f*wire_scale}
-Cw22  e10  vss {0.15f*wire_scale}
-Cw23  e11  vss {0.15f*wire_scale}
-Cw24  h00  vss {0.15f*wire_scale}
-Cw25  h01  vss {0.15f*wire_scale}
-Cw26  h10  vss {0.15f*wire_scale}
-Cw27  h11  vss {0.15f*wire_scale}
+Cw2   m    vss {0.15f*wire_scale}
+Cw3   pb   vss {0.15f*wire_scale}
+Cw4   p    vss {0.15f*wire_scale}
+Cw5   nb   vss {0.15f*wire_scale}
+Cw6   n    vss {0.15f*wire_scale}
+Cw7   tn   vss {0.15f*wire_scale}
+Cw8   xn   vss {0.15f*wire_scale}
+Cw9   tp   vss {0.15f*wire_scale}
+Cw10  xp   vss {0.15f*wire_scale}
+Cw11  tna1 vss {0.15f*wire_scale}
+Cw12  tna2 vss {0.15f*wire_scale}
+Cw13  tnu  vss {0.15f*wire_scale}
+Cw14  xna1 vss {0.15f*wire_scale}
+Cw15  xna2 vss {0.15f*wire_scale}
+Cw16  xnu  vss {0.15f*wire_scale}
+Cw17  tpa1 vss {0.15f*wire_scale}
+Cw18  tpa2 vss {0.15f*wire_scale}
+Cw19  tpu  vss {0.15f*wire_scale}
+Cw20  xpa1 vss {0.15f*wire_scale}
+Cw21  xpa2 vss {0.15f*wire_scale}
+Cw22  xpu  vss {0.15f*wire_scale}
+Cw23  f00  vss {0.15f*wire_scale}
+Cw24  f01  vss {0.15f*wire_scale}
+Cw25  f10  vss {0.15f*wire_scale}
+Cw26  f11  vss {0.15f*wire_scale}
+Cw27  s00  vss {0.15f*wire_scale}
+Cw28  s01  vss {0.15f*wire_scale}
+Cw29  s10  vss {0.15f*wire_scale}
+Cw30  s11  vss {0.15f*wire_scale}
+Cw31  e00  vss {0.15f*wire_scale}
+Cw32  e01  vss {0.15f*wire_scale}
+Cw33  e10  vss {0.15f*wire_scale}
+Cw34  e11  vss {0.15f*wire_scale}
 .ends ibal
 
 * ---------------------------------------------------------------
