@@ -108,7 +108,7 @@ def read_group_gap(path=PACKAGE):
 
 
 def balancer_lines(path=ROOT / "spice" / "gert_tx.sp"):
-    """gert_tx's ibal with its tapsel and pre-driver copies, at the top level."""
+    """gert_tx's balancer lines (ibal, and any copies ahead of it), at the top level."""
     lines, keep = [], False
     for line in Path(path).read_text().splitlines():
         words = line.split()
