@@ -34,8 +34,8 @@ Vmeas vddd vddd_ibal 0
 * Data
 * ---------------------------------------------------------------
 * PRBS7 from seed 1111111 after four zeros, one bit per UI. dp and
-* dn2 are the same stream one and two UI later. Edges are 15 ps
-* ramps through 100 ohm, as from a pre-driver copy.
+* dn2 are the same stream one and two UI later, dmb and dpb the
+* complements of dm and dp. Edges are 15 ps ramps through 100 ohm.
 Vum   um 0 dc 0 pwl(
 + 0p 0  342.5p 0  357.5p 1  780p 1  795p 0  1155p 0
 + 1170p 1  1217.5p 1  1232.5p 0  1530p 0  1545p 1  1655p 1
@@ -66,11 +66,16 @@ Vun   un  0 dc 0 pwl(
 + 3170p 0  3280p 0  3295p 1  3467.5p 1  3482.5p 0  3530p 0
 + 3545p 1  3592.5p 1  3607.5p 0  3655p 0  3670p 1  3717.5p 1
 + 3732.5p 0 ) td=125p
+Vone  one 0 {vdd}
 Esm   sm  0 um 0 {vdd}
+Esmb  smb one um 0 {-vdd}
 Esp   sp  0 up 0 {vdd}
+Espb  spb one up 0 {-vdd}
 Esn   sn  0 un 0 {vdd}
 Rsm   sm  dm  100
+Rsmb  smb dmb 100
 Rsp   sp  dp  100
+Rspb  spb dpb 100
 Rsn   sn  dn2 100
 
 * ---------------------------------------------------------------
@@ -109,7 +114,7 @@ Encode6 ncode6 0 vddd 0 {bit(ncode, 6)}
 * ---------------------------------------------------------------
 * Block under test
 * ---------------------------------------------------------------
-Xibal dm dp dn2
+Xibal dm dmb dp dpb dn2
 + c00_0 c00_1 c00_2 c01_0 c01_1 c01_2
 + c10_0 c10_1 c10_2 c11_0 c11_1 c11_2
 + pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6

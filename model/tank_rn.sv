@@ -25,11 +25,12 @@ module tank_rn
   // Package, decoupling and currents
   // -------------------------------------------------------------------------
   // Every current is a shape on the bit's grid of PHASES points. The driver
-  // and the balancer's data copies draw by the bit's last three transitions,
-  // because the post tap's pre-drivers still charge a bit after its edge.
-  // Balance units of a pattern draw in its bit and in the bit after, in
-  // proportion to the pattern's code, as they conduct 60 to 70 ps after the
-  // data edge.
+  // and the balancer's decode draw by the bit's last three transitions,
+  // because the post tap's pre-drivers still charge a bit after its edge. Balance units of a
+  // pattern draw in its bit and in the bit after, in proportion to the
+  // pattern's code: they switch with the driver's legs, 30 to 70 ps after the
+  // data reaches dm over the corners, so a third to four fifths of their
+  // charge falls in the next bit's window.
   real ui, vsup, l_pkg, r_pkg, c_dec;
   real drv_shape [FFE_CODES][HISTORIES][PHASES];
   real unit_own  [PATTERNS][PHASES];

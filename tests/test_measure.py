@@ -426,8 +426,7 @@ class SupplyTest(unittest.TestCase):
         self.assertEqual(sorted(p for _, pair in segments for p in pair), [0, 1, 2, 3])
         paths = {"header": Path("h.spice"), "netlist": CASES / "model_balancer_cells.sp"}
         deck = supply.deck_supply(paths, 10, 12, (0, 1, 2, 3), CASES / "model_balancer_top.sp")
-        self.assertIn("bmb", deck)          # every copy, dummy loads too
-        self.assertIn("Xibal gm gp gn2", deck)
+        self.assertIn("Xibal dm dmb dp dpb dn2", deck)
         self.assertEqual(sum(line.endswith(" vbuf 0 muxbuf") for line in deck.splitlines()), 5)
         # pattern 10's bit 0 switches on in its pair's segment and off after it
         line = next(line for line in deck.splitlines() if line.startswith("Vc10_0 "))
@@ -464,21 +463,26 @@ class SupplyTest(unittest.TestCase):
     def test_balancer_instances(self):
         lines = supply.balancer_instances(CASES / "model_balancer_cells.sp",
                                            CASES / "model_balancer_top.sp")
-        self.assertEqual(len(lines), 3)
-        self.assertFalse(any("bmb" in line for line in lines))
-        self.assertTrue(lines[0].startswith("Xbsel0 dm dm vss vddd bm"))
-        self.assertTrue(lines[1].endswith("predrv nmid=1 pmid=1 nout=1 pout=1"))
-        self.assertEqual(lines[2].split(), ["Xibal", "gm", "gp", "gn2"]
-                         + [f"c{p}_{b}" for p in ("00", "01", "10", "11") for b in range(3)]
-                         + ["pcodeb0", "ncode0", "vddd", "vss", "ibal"])
+        self.assertEqual([line.split() for line in lines],
+                         [["Xibal", "dm", "dmb", "dp", "dpb", "dn2"]
+                          + [f"c{p}_{b}" for p in ("00", "01", "10", "11") for b in range(3)]
+                          + ["pcodeb0", "ncode0", "vddd", "vss", "ibal"]])
         with tempfile.TemporaryDirectory() as folder:
             top = write(folder, "top.sp", (CASES / "model_balancer_top.sp").read_text()
                         .replace("vddd vss ibal", "vddd vss sink"))
-            with self.assertRaisesRegex(MeasureError, "no ibal instance"):
+            with self.assertRaisesRegex(MeasureError, "0 ibal instances"):
+                supply.balancer_instances(CASES / "model_balancer_cells.sp", top)
+            top = write(folder, "top.sp", (CASES / "model_balancer_top.sp").read_text()
+                        .replace("Xibal   dm dmb", "Xibal   gm dmb"))
+            with self.assertRaisesRegex(MeasureError, "not the mux outputs"):
                 supply.balancer_instances(CASES / "model_balancer_cells.sp", top)
             cells = write(folder, "cells.sp", (CASES / "model_balancer_cells.sp").read_text()
                           .replace(".subckt ibal", ".subckt sink"))
             with self.assertRaisesRegex(MeasureError, "no .subckt ibal"):
+                supply.balancer_instances(cells, CASES / "model_balancer_top.sp")
+            cells = write(folder, "cells.sp", (CASES / "model_balancer_cells.sp").read_text()
+                          .replace("ibal dm dmb dp dpb dn2", "ibal dm dp dn2"))
+            with self.assertRaisesRegex(MeasureError, "first ports"):
                 supply.balancer_instances(cells, CASES / "model_balancer_top.sp")
 
     def test_data_wave(self):
