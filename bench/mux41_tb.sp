@@ -9,6 +9,7 @@ mux41_tb : mux41 with four 4 Gb/s streams and bench phases
 .include spice/mux41.sp
 .include spice/tapsel.sp
 .include spice/predrv.sp
+.include spice/ibal.sp
 
 * ===============================================================
 * settings
@@ -140,13 +141,9 @@ Xpb3 b3 vdd vdd pb3 vdd vdd vdd vss predrv nmid=1 pmid=1 nout=2  pout=2
 XsideP dm  dpb vdd 0 side
 XsideN dmb dp  vdd 0 side
 
-* ibal's tapsel and pre-driver copies on dm, dp and dn2
-Xbsel0 dm  dm  0 vdd bm  vdd 0 tapsel
-Xbsel1 dp  dp  0 vdd bp  vdd 0 tapsel
-Xbsel2 dn2 dn2 0 vdd bn2 vdd 0 tapsel
-Xbdrv0 bm  vdd vdd gm vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
-Xbdrv1 bp  vdd vdd gp vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
-Xbdrv2 bn2 vdd vdd gn2 vdd vdd vdd 0 predrv nmid=1 pmid=1 nout=1 pout=1
+* ibal on every output but dn2b, codes off; its decode still switches
+Xibal dm dmb dp dpb dn2 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vdd 0 ibal
 
 * The held nodes of the dynamic flops have no DC path. The operating point
 * needs a 1 Gohm shunt on every node (10 Gohm still fails at ss_hot).
