@@ -445,6 +445,7 @@ def supply(header, netlist, folder, corner_name=None):
     replica = measure.measure_replica(runner, paths, params["vdd"])
     balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
     shapes, own, following = measure_supply(runner, paths, *balance, measure.release_reset())
+    figures = share_figures(own, following)     # a dead pattern stops here, before any file
     cpu = sum(runner.cpu.values())
 
     name = corner_name or os.environ.get("SIGNOFF_CORNER") or f"the corner of {header}"
@@ -467,7 +468,7 @@ def supply(header, netlist, folder, corner_name=None):
         for code in (0, FFE_CODES - 1):
             summary[f"drv_i_{pattern}_ffe{code}_ma"] = (
                 shapes[code, 2 * index:2 * index + 2].mean() * 1e3)
-    summary.update(share_figures(own, following))
+    summary.update(figures)
     for run, seconds in runner.cpu.items():
         summary[f"cpu_{run}_s"] = seconds
     summary["cpu_s"] = cpu
