@@ -49,7 +49,7 @@ build/run/exp/CASE_CORNER, timing.py there). The following table gives the least
 
 The following table gives the retimed balancer at every corner (schematic, the supply runs of
 `make ibal_table` in build/run/model/choose_ibal/supply/CORNER, commit 64f0f60). The row's own
-bench, `signoff sim signoff/gert.toml ibal --corner CORNER` on commit 0791092, gives the same
+bench, `signoff sim signoff/gert.toml ibal --corner CORNER` on commit b65fdd5, gives the same
 least shares within 0.004: 0.494, 0.178, 0.295, 0.597 and 0.672 at tt, ss_hot, ss_cold, ff_hot
 and ff_cold, in 31 to 36 CPU s a corner.
 
@@ -110,3 +110,26 @@ enables charge 245 unit gate fins a pattern, but the cause of the rise was not r
 ff_cold, within 1.3 mVpp of the transistors. The release order, against every group at once,
 lowers the bounce by 2.2 mVpp at ff_hot, 4.5 at ff_cold, 2.2 at tt and 0.8 at ss_cold, and
 raises it by 0.2 mVpp at ss_hot. The five corners took 3,272 CPU s.
+
+## 6. Lane
+
+The lane at ff_cold with the new table (schematic, `python3 bench/lane.py lane --corner ff_cold
+build/run/lane/ff_cold` on commit b65fdd5, 709 CPU s) compared 254 bits with 0 errors, and
+dm_skew_ps is 0.08 ps (1.5 or less). The following table gives its figures beside the lane of the
+design before (README, results at ff_cold).
+
+| Figure                         | Retimed balancer | Before |
+|--------------------------------|------------------|--------|
+| errors, of 254 bits            | 0                | 0      |
+| eye_height_mv                  | 129.22           | 130.01 |
+| eye_width_ui                   | 0.796            | 0.796  |
+| latency_ui                     | 31.81            | 31.80  |
+| dm_jitter_pp_ps                | 2.50             | 2.52   |
+| dm_skew_ps                     | 0.08             | 0.08   |
+| pj_per_bit                     | 0.3608           | 0.334  |
+| model_error_pct                | -0.09            | -0.69  |
+
+The energy a bit rises by 8 %, because the new table's codes (2, 3, 3 and 4 against 0, 0, 1 and
+2) sink more current from vddd. bench/mux41_tb.sp, now loaded by ibal itself on every output but
+dn2b, gives dm_skew_ps 1.02 and dm_jitter_pp_ps 1.30 at tt with no mismatched bit
+(build/run/mux41_tb/tt).
