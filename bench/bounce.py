@@ -260,7 +260,8 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
               "* A 1 Gohm shunt holds the nodes of switched-off release loads and",
               "* balance units. The nodesets start the pre-drivers at their levels.",
               ".option rshunt=1e9 klu"]
-    lines += measure.driver_nodesets() if exits is None else exit_nodesets()
+    lines += (measure.driver_nodesets(codes["release"]) if exits is None
+              else exit_nodesets())
     lines += [".control", "set wr_singlescale",
               f"tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}",
               "wrdata bounce.txt v(vddd)",
