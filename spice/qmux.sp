@@ -81,7 +81,7 @@ Nc3gn xc   w3   nc3  vss nmos_rvt l=21n nfin=3   $ matches the true side
 Nta_p ta   xt   vdd  vdd pmos_rvt l=21n nfin=4   $ 4 fins: fanout 3 into the output stage
 Nta_n ta   xt   vss  vss nmos_rvt l=21n nfin=3   $ 3 fins: 4 put y's rise 2.5 ps ahead of its fall
 Nty_p y    ta   vdd  vdd pmos_rvt l=21n nfin=15  $ 15 fins: in the lane, rise within 0.5 ps of fall
-Nty_n y    ta   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: twelve tapsel inputs and ibal's copy
+Nty_n y    ta   vss  vss nmos_rvt l=21n nfin=9   $ 9 fins: twelve tapsel inputs and ibal's input
 Nca_p ca   xc   vdd  vdd pmos_rvt l=21n nfin=4   $ matches the true side
 Nca_n ca   xc   vss  vss nmos_rvt l=21n nfin=3   $ matches the true side
 Ncy_p yb   ca   vdd  vdd pmos_rvt l=21n nfin=15  $ matches the true side
