@@ -334,17 +334,26 @@ the release case of DR37 are circuit repairs that come next, and each stands in 
      - serious
      - No row judges cal_fail_count, code_margin leaves failed seeds out, the default codes
        lie inside the impedance row at tt, and cal_fail stays set after a good recalibration.
-     - A row on cal_fail_count, failed seeds in code_margin, recentred defaults, cal_fail
-       cleared by a good search.
-     - cal bench at every corner; logic-bench case
-     - pending
+     - The project's own row cal_fail_count (0 at every corner); a failed seed counts -1 in
+       rep_code_margin, so code_margin fails; default codes 52/46, the replica's balance codes
+       at tt (50.12 and 50.13 ohm there); a good search clears cal_fail and the failure fields
+       (doc/notes/cal-fail-unjudged.md).
+     - cal bench at tt, ss_hot and ff_cold on 672da46: cal_fail_count 0, code margin 46, 16
+       and 12 codes; tests/test_cal.py with a failed seed among good ones; logic-bench case
+       failed_then_good_calibration, which fails on the old seq.sv
+     - covered
    * - DR27
      - serious
      - The release loads delay x1's fall more than its rise, and the bench averages the two
        pads (padp - padn).
-     - A release load that delays both edges alike; each pad judged single-ended.
-     - release bench at every corner
-     - pending
+     - Each NMOS release load to vss paired with a PMOS load to vddd on the complement of its
+       bit, 6 + 6 and 13 + 13 gate fins; the release bench judges each pad and direction
+       single-ended (doc/notes/predrv-release-single-ended.md).
+     - release bench at every corner on 2d42981, single-ended: spread 6.89 to 11.46 ps, least
+       gap 1.72 ps, P to N offset move 0.31 to 1.00 ps (5.31 to 6.43 ps before); the old loads
+       judged the same way fail the spread at ss_hot and ss_cold and the order at the fast
+       corners; fault_circuit caught at ff_cold (-0.06 ps)
+     - covered
    * - DR28
      - serious
      - clkrx's outputs carry 44, 34, 34 and 58 gate fins, a fixed error between the
@@ -355,9 +364,14 @@ the release case of DR37 are circuit repairs that come next, and each stands in 
    * - DR29
      - serious
      - ibal's current lands about a bit late.
-     - ibal retimed so that 80 % of a unit's current falls in its keyed bit.
-     - measurement step at every corner; bounce at every corner
-     - pending
+     - ibal decodes the mux outputs directly (dual-rail inputs, AOI22 transitions, NAND2 and
+       inverter enables) in place of the tapsel and pre-driver copies, so its units switch
+       with the legs; the table chosen again on the model (doc/notes/ibal-own-share.md).
+     - ibal bench (supply.py --shares) at every corner: least own-bit share 0.18 (ss_hot) to
+       0.67 (ff_cold), from -0.15 to 0.34 before; bounce at every corner by make
+       bounce_variants
+     - open: the project's own row ibal_own_share (0.8) is missed after three recorded
+       attempts and stands in signoff/pending with its best figures
    * - DR30
      - serious
      - flow_setup_slow is met only because the SDC ignores clk1's latency against clk2.
