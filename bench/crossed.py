@@ -22,7 +22,8 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 sys.path.insert(0, str(BENCH))
 
-import corner  # noqa: E402
+import corner   # noqa: E402
+import measure  # noqa: E402
 
 RUN_ROOT = ROOT / "build" / "run" / "crossed"
 CONFIG   = ROOT / "signoff" / "gert.toml"
@@ -51,10 +52,6 @@ CROSSINGS = {
     "ss_hot_rreflow":      ("ss",  105,  0.665,  "slow"),
     "ff_cold_rrefhigh":    ("ff",  0,    0.735,  "fast"),
 }
-
-# Leaf cells that measure.py includes in its netlist
-MEASURE_LEAVES = ("clkrx", "div2", "dff_ret", "mux2", "qmux", "tapsel", "predrv",
-                  "sst_leg", "ibal", "pad", "decap", "replica")
 
 LOG_FAULTS = re.compile(r"^error( |:|$)|fatal|aborted|timestep too small|"
                         r"could not be simulated|no convergence", re.IGNORECASE | re.MULTILINE)
@@ -118,8 +115,9 @@ def run_deck(name, bench, place):
 def run_measure(name, place):
     """measure.py on the crossing's header, its ngspice runs one at a time."""
     netlist = place / "netlist.spice"
+    # measure.py's own leaf list, so that a cell it gains (sa_comp) is not missed
     netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text()
-                               for leaf in MEASURE_LEAVES))
+                               for leaf in measure.LEAVES))
     # measure.py runs two ngspice at once by default, and JOBS = 1 keeps it
     # to one. SIGNOFF_CORNER names the crossing in params.txt.
     script = ("import sys; sys.path.insert(0, sys.argv[1]); import measure; "
