@@ -89,10 +89,11 @@ plots it, and doc/img/eye_tt.png and doc/img/eye_ss_hot.png are the eyes of this
 tt and ss_hot. The bathtub and the
 training trace come from this run's model bench at ss_hot.
 
-The logic bench (no corner, typical model parameters) passes every one of its 21 cases, among
-them register writes while the groups drive and the FFE pick against eyes that the bench
-measures itself, raises cal_fail in the case that cannot calibrate, and the Icarus reset test
-finds no unknown output in either divider phase.
+The logic bench (no corner, typical model parameters) passes every one of its 22 cases, among
+them register writes while the groups drive, the FFE pick against eyes that the bench measures
+itself and a failed calibration followed by a good one, which clears cal_fail. It raises
+cal_fail in the case that cannot calibrate, and the Icarus reset test finds no unknown output in
+either divider phase.
 
 ### Driver block benches and calibration
 
@@ -131,9 +132,10 @@ Two commands do everything on a fresh machine of this kind, each installing what
 bench with the Icarus reset test, and `make flow` the logic through the stock OpenROAD flow with
 its timing at both corners and the layout plot. `make plots` redraws the PNGs in doc/img from the channel, the last typical-corner lane run and
 the last sign-off's model bench at ss_hot (bathtub and training trace).
-`make wire2x` runs the lane with every wire load doubled and `make bounce_variants` the bounce
-cases that no row judges (ibal off, every group at once, the idle exits), each at every corner
-or at one (`CORNER=ss_hot`), with the figures in build/run/. `make ibal_table` chooses the
+`make wire2x` runs the lane with every wire load doubled, `make bounce_variants` the bounce
+cases that no row judges (ibal off, every group at once, the idle exits) and
+`make release_variants` the release spread with every group switching at once on PRBS7 edges,
+each at every corner or at one (`CORNER=ss_hot`), with the figures in build/run/. `make ibal_table` chooses the
 current-balance table on the model at all five corners, with the supply shapes of
 bench/supply.py, and
 `make crossed` runs the block benches at the crossed corners of doc/notes/crossed-corners.md.
@@ -148,11 +150,13 @@ table that its rows name and judges each figure. Its last line is the verdict, a
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything which failed stands in
 signoff/pending, which CI prints. The locked limits in signoff/gert.limits.toml are an unchanged
 copy and are never edited here. signoff/gert.toml adds the project's own rows for the mux
-(pattern jitter at dm of 5 ps pp or less and dm to dmb skew of 1.5 ps or less at every corner),
-the comparator and the code sweep, the benches, and four planted faults (tests/faults/): a copy
+(pattern jitter at dm of 5 ps pp or less, dm to dmb skew of 1.5 ps or less and a spread of the
+four quarter-rate slot means of 1.0 ps or less, at every corner), the comparator, the code
+sweep and the calibration (no failed seed), the balancer's own-bit share (0.8 or more), the
+benches, and four planted faults (tests/faults/): a copy
 slip in zcal's end check, caught by the logic bench; pad p's post legs fed dp instead of dpb,
 caught by the model's slow-corner eye; the rel0 and rel1 switches of one pre-driver swapped,
-caught by the release bench; and a floorplan whose core margin reads 100 um for 1 um, which
+caught by the release bench with each pad judged single-ended; and a floorplan whose core margin reads 100 um for 1 um, which
 leaves clk2 and d8 pinned far from the core, caught by the flow's setup slack at the slow corner
 after the global route.
 
@@ -196,14 +200,16 @@ calibration at both comparator offsets), the lanes fell from 4,916 to 4,679 and 
 761 to 655. On eight cores 6a38ba3 took 23.4 minutes, against 25.1 on 96d4839, held by a lane
 with its measurement and build. The lane and model benches
 measure and build for themselves, the sign-off runs only rows that it judges, and the unjudged
-cases are make targets (`make wire2x`, `make bounce_variants`). doc/notes/ci-time.md gives the
+cases are make targets (`make wire2x`, `make bounce_variants`, `make release_variants`). doc/notes/ci-time.md gives the
 CPU time of every bench a run, the levers taken and the arithmetic of each round.
 
 ## 5. Open Items
 
 signoff/pending holds every part of the plan that is not built or not met yet, with its reason:
-the review findings of the built slice that are not repaired yet (DR26 to DR29 and the release
-case of DR37), the crossed-corner runs, and the benches' finds in files that this work
-did not change.
+the project's own row ibal_own_share, missed at every corner after three recorded attempts
+(best 0.178 at ss_hot against 0.8, doc/notes/ibal-own-share.md), the stretch row
+release_gap_stretch and the plan's 15 ps pad edge at ss_hot, and the benches' finds in files
+that the work which found them did not change. While ibal_own_share is missed and listed there,
+the sign-off ends `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 doc/design_review.rst tracks the review findings and which of them are covered today.
 doc/notes/ holds one note for each design failure met so far.
