@@ -23,7 +23,7 @@ mux on four 4 GHz phases. The mux gives the main stream dm (bit n), the post str
     word[15:0]  1 GHz    8 x 2 Gb/s      4 x 4 Gb/s       16 Gb/s, dm and dp
     --> [ser16to8 RTL] --> [ser84] ------> [mux41] --+-> [tapsel] -> [predrv, 3 a group] -> [sst_leg 2x32] -> pads
            ^ clk2, clk1      ^ ck2            ^ ph0..3 |      ^ FFE code    ^ release code          ^ pcode, ncode
-           +------[div2 x2]--+-----[clkrx]<---+        +-> [tapsel, predrv copies] -> [ibal] on vddd
+           +------[div2 x2]--+-----[clkrx]<---+        +-> [ibal] on vddd, from dm, dmb, dp, dpb, d2
                                      ^ four 4 GHz phases            [replica] + [sa_comp] -> zcal (RTL)
 
 Each side of the driver has four groups of eight legs. Two legs of every group can be switched
@@ -135,6 +135,11 @@ which decodes reg_addr directly.
      - out
      - 7
      - Pull-down code of the replica
+   * - cal_active
+     - out
+     - 1
+     - Powers the replica and sa_comp. High from reset through the power wait and both
+       searches, low otherwise, so the two blocks are powered down outside calibration.
    * - cmp_q, cmp_qb
      - in
      - 1 each
