@@ -304,7 +304,8 @@ netlists, benches, logic, model and flow and by short runs on copies, and its CP
 reviewed again by arithmetic on two CI runs. The following table lists the findings. DR25,
 DR33, DR35 and DR36 are the work on the sign-off's cost and its shared results. DR30 to DR32
 and DR34 are the logic, flow and model repairs, covered by the runs named below. DR26 to DR29 and
-the release case of DR37 are circuit repairs that come next, and each stands in signoff/pending.
+the release case of DR37 are the circuit repairs, covered by the runs named below except the
+own-bit share row of DR29, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -358,9 +359,17 @@ the release case of DR37 are circuit repairs that come next, and each stands in 
      - serious
      - clkrx's outputs carry 44, 34, 34 and 58 gate fins, a fixed error between the
        quarter-rate slots.
-     - Equal phase loads; clocks_tb with the real loads; slot spread printed by the lane.
-     - lane at every corner; clocks_tb
-     - pending
+     - clkrx trims every phase and complement to ph3's load with dummy clock inverters and
+       gate loads (tools/gateload.py counts them, tests/test_fins.py holds them equal);
+       clocks_tb loads clkrx with the real mux41 and ser84 and the logic's routed clock
+       loads, and a variant runs on the lane's clock edges; the lane prints slot_spread_ps,
+       held by the project's own row slot_spread (1.0 ps); gert_tx takes clk2 as a port
+       (doc/notes/clocks-phase-loads.md).
+     - lane at every corner on 556fea5 (integration runs outside the sign-off): slot spread
+       0.36 to 0.53 ps (1.36 at tt and 1.95 at ss_hot before), dm jitter 1.71 to 2.10 ps pp
+       (2.52 to 4.02 before), dm skew 0.87 to 1.27 ps, 0 errors; clocks_tb with the real
+       loads: quadrature error 0.20 to 0.25 ps (2.05 to 2.72 before)
+     - covered
    * - DR29
      - serious
      - ibal's current lands about a bit late.
@@ -455,5 +464,7 @@ the release case of DR37 are circuit repairs that come next, and each stands in 
      - Repairs add runs that no row judges (release spread with every group at once, bounce
        at every corner).
      - Both to make targets of unjudged variants, recorded in the datasheet.
-     - `make bounce_variants` at every corner (datasheet, section 6)
-     - bounce covered; the release case waits for DR27
+     - `make bounce_variants` and `make release_variants` at every corner (datasheet,
+       section 6); every group at once on PRBS7 edges spreads the groups by 7.50 (ff_cold) to
+       12.01 ps (ss_hot) on 2d42981
+     - covered
