@@ -741,10 +741,14 @@ search (3 vdd/4 and vdd/2) by a bisection that the comparator itself decides.
 =============================
 
 The four groups are released in the order 0, 1, 2, 3 by the pre-driver loads under release codes
-0, 1, 2 and 3 (RELEASE reset value 0xE4). The release bench steps each group alone, on the main
-tap at FFE code 0 and on the post tap at FFE code 8, in both directions, and takes the 50 %
-crossing of each group's step at the pad. The following table gives its figures (schematic,
-`.ci/run` on commit e20f6e0, the same to the digits shown as the CI run on a818e87).
+0, 1, 2 and 3 (RELEASE reset value 0xE4). Each load is an NMOS gate capacitor to vss paired with
+a PMOS gate capacitor to vddd of equal size, switched by the release bit and its complement, so
+both edges of the pre-driver's first stage take the same step (6 + 6 gate fins at code 1,
+13 + 13 at code 2). The release bench steps each group alone, on the main tap at FFE code 0 and
+on the post tap at FFE code 8, in both directions, and takes the 50 % crossing of each group's
+step on each pad single-ended. The following table gives its figures, the worst over both pads,
+taps and directions (schematic, `python3 bench/release.py --corner CORNER FOLDER` on commit
+2d42981, whose pre-driver and driver are today's).
 
 .. list-table::
    :header-rows: 1
@@ -755,45 +759,104 @@ crossing of each group's step at the pad. The following table gives its figures 
      - ss_cold
      - ff_hot
      - ff_cold
-   * - Spread, worst of both taps and directions (ps)
-     - 9.15
-     - 10.98
-     - 10.37
-     - 8.67
-     - 7.50
+   * - Spread, pad p (ps)
+     - 9.38
+     - 11.22
+     - 10.19
+     - 8.93
+     - 6.89
+   * - Spread, pad n (ps)
+     - 9.00
+     - 11.46
+     - 10.08
+     - 8.88
+     - 7.04
    * - Least gap (ps)
-     - 2.56
-     - 3.18
-     - 3.02
-     - 2.37
-     - 2.32
+     - 1.73
+     - 2.21
+     - 1.87
+     - 1.84
+     - 1.72
    * - Gaps, least to greatest (ps)
-     - 2.56 to 3.32
-     - 3.18 to 3.86
-     - 3.02 to 3.62
-     - 2.37 to 3.42
-     - 2.32 to 2.77
+     - 1.73 to 4.83
+     - 2.21 to 5.65
+     - 1.87 to 5.49
+     - 1.84 to 4.30
+     - 1.72 to 4.04
+   * - Move of the P to N offset from group 0 to group 3 (ps)
+     - 0.69
+     - 0.66
+     - 0.31
+     - 0.50
+     - 1.00
 
-Every gap lies in the stretch range of 2 to 4 ps. With the leg of one shared resistor, whose
-gates carried 5 to 11 % more fins, the least gap was 1.89 ps at ff_cold (CI run on 2dba466).
+With the earlier loads, NMOS gate capacitors to vss alone, the same single-ended bench gave
+spreads of 12.21, 13.63, 12.96, 11.91 and 4.59 ps, least gaps of 1.09, 1.67, 1.34, 0.91 and
+0.63 ps and an offset move of 5.3 to 6.4 ps, so the release_spread row failed at the slow corners
+and release_order at the fast ones. The bench had taken padp - padn, which averaged the two pads
+(doc/notes/predrv-release-single-ended.md). The stretch row of 2 to 4 ps for every gap is missed
+at every corner, because code 2 steps about 2.4 times code 1 to keep the least gap at ff_cold
+and the chains' own delays differ by tap and direction.
+
+`make release_variants` switches every group at once on the edges of a PRBS7 period and takes
+each group's crossing from its own legs on each pad. The groups then spread by 9.72, 12.01,
+10.96, 9.28 and 7.50 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold, with least gaps of 2.19,
+1.38, 1.87, 2.17 and 2.10 ps, and at ss_hot the spread moves from 7.2 to 12.0 ps with the pattern
+(schematic, on commit 2d42981, 184 to 222 CPU s a corner). No row judges these figures.
 
 The supply bounce is the 2.6 to 3.2 GHz tank of the package and the decoupling, driven by the
 pattern current. The current balancer ibal draws a coded current for each pattern of (transition
-now, transition one bit earlier). Each unit is 3/64 of a driver side built as the driver's
-leg, a base branch and a slot with its own resistor for each of trim bits 6 to 3, its pull-up
-and pull-down halves in series and trimmed by pcode and ncode. Its conductance stays within
-0.5 % of 3/64 of the driver's over the corners at the balance codes, and a unit draws 0.297 to
-0.338 mA (schematic, DC runs at every corner recorded in doc/notes/ibal-tracking.md). The model chose one table for all five corners
-(model/ibal_table.txt, tools/choose_ibal.py). At FFE code 8 it holds codes 0, 0, 1 and 2 for
-patterns 00, 01, 10 and 11. The bounce bench runs PRBS7 at code 8
-through the driver, ibal and its copies, the pads and a 100 ohm load, with vddd fed through
-0.3 nH and 0.5 ohm onto the decoupling. Under the sign-off it runs only the row's case, the
-model's table at the fast corners. `make bounce_variants` runs every case at every corner (or
-one, `make bounce_variants CORNER=ff_hot`), two ngspice runs at a time. The following table
-gives its figures (schematic, `python3 bench/bounce.py --variants --corner CORNER FOLDER` on
-the working tree that became commit beb1f56, with the circuits, RTL and ibal table of 25b8b69,
-which are today's). The row's case
-printed the same 17.52 and 17.33 mVpp in the sign-off bench at ff_hot and ff_cold.
+now, transition one bit earlier). Each unit is 3/64 of a driver side built as the driver's leg,
+trimmed by pcode and ncode (doc/notes/ibal-tracking.md). ibal decodes the mux outputs dm, dmb,
+dp, dpb and d2 itself: 12-fin input inverters, AOI22 gates for the transitions, and a NAND2 and
+an inverter for each pattern enable, four stages from dm to the unit gates against a tapsel and
+three pre-driver stages from dm to a leg gate, so its units switch with the legs. It replaced
+copies of a tapsel and a whole pre-driver ahead of a three-stage decode, which switched the units
+about one pre-driver after the legs (doc/notes/ibal-own-share.md).
+
+The ibal bench (`python3 bench/supply.py --shares`) splits each pattern's unit current at code 7
+into the bit that keys it and the next, in the supply run's bit windows, which start half a UI
+after the 50 % point of the source edge. The following table gives the least own-bit share over
+the patterns (schematic, integration runs on commit 556fea5 outside the sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Own-bit share, least of four patterns
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - Balancer fed from dm directly
+     - 0.494
+     - 0.179
+     - 0.295
+     - 0.597
+     - 0.672
+   * - Balancer behind pre-driver copies, before
+     - 0.057
+     - -0.147
+     - -0.134
+     - 0.218
+     - 0.338
+
+The project's own row ibal_own_share asks 0.8 or more at every corner and is missed. In these
+windows dm crosses 13.6 ps (tt) to 16.7 ps (ss_hot) after the window starts, and the legs switch
+35 to 63 ps after dm, so a balancer that switches with the legs keeps only part of its charge in
+its own window. Three decodes were tried (doc/notes/ibal-own-share.md), and the row stands in
+signoff/pending with these figures. The model carries each pattern's own-bit and next-bit shape,
+so its bounce follows the units as they are.
+
+The model chose one table for all five corners (model/ibal_table.txt, tools/choose_ibal.py on
+measurements at every corner of the repaired slice). At FFE code 8 it holds codes 1, 2, 2 and 3
+for patterns 00, 01, 10 and 11, and the model's worst corner gives 20.51 mVpp against 34.71 with
+ibal off. The bounce bench runs PRBS7 at code 8 through the driver, ibal, the pads and a 100 ohm
+load, with vddd fed through 0.3 nH and 0.5 ohm onto the decoupling. Under the sign-off it runs
+only the row's case at the fast corners. `make bounce_variants` runs every case at every corner
+(or one, `make bounce_variants CORNER=ff_hot`). The following table gives its figures
+(schematic, `python3 bench/bounce.py --variants --corner CORNER FOLDER` on commit 556fea5,
+integration runs outside the sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -805,85 +868,96 @@ printed the same 17.52 and 17.33 mVpp in the sign-off bench at ff_hot and ff_col
      - ff_hot
      - ff_cold
    * - vddd, model table (row at ff: 40 or less)
-     - 13.70
-     - 11.17
-     - 12.63
-     - 17.52
-     - 17.33
+     - 14.18
+     - 14.83
+     - 12.69
+     - 19.96
+     - 18.67
    * - vddd, ibal off
-     - 17.71
-     - 16.22
-     - 16.57
-     - 22.90
-     - 26.18
+     - 22.60
+     - 22.03
+     - 21.54
+     - 27.54
+     - 30.70
    * - vddd, every group released at once
-     - 15.90
-     - 14.07
-     - 15.31
-     - 19.30
-     - 21.39
+     - 14.31
+     - 13.16
+     - 13.01
+     - 19.99
+     - 22.49
    * - vddd over the idle exit, one group every 4 ns
-     - 7.75
-     - 6.98
-     - 6.64
-     - 9.10
-     - 8.74
+     - 7.79
+     - 7.01
+     - 6.52
+     - 9.17
+     - 8.79
    * - vddd over the idle exit, every group at once
-     - 11.00
-     - 8.73
-     - 9.09
-     - 15.78
-     - 15.72
+     - 11.36
+     - 9.21
+     - 9.21
+     - 16.04
+     - 16.08
 
-The ibal table takes 4 to 9 mVpp off the bounce at every corner, and the release order 1.8 to
-4.1 mVpp. A corner's five cases cost 1,504 to 1,638 CPU s.
-
-With the first cut's untrimmed sink and codes 3, 0, 4, 1 the same bench gave 45.8 mVpp at
-ff_cold (`python3 bench/bounce.py --corner ff_cold FOLDER` before the sink was rebuilt), close
-to the first lane's 44.4 mVpp, so that sink made most of the bounce that the first lane showed.
+The table takes 7.2 to 12.0 mVpp off the bounce at every corner, against 4 to 9 mVpp with the
+balancer behind pre-driver copies and its earlier table. The bounce with ibal off is
+higher than with the copies in place (4.5 to 5.8 mVpp; 17.71, 16.22, 16.57, 22.90 and 26.18 mVpp before), and the
+cause was not run apart. With the table the bounce is 0.1 to 3.7 mVpp above the earlier design's
+(13.70, 11.17, 12.63, 17.52 and 17.33 mVpp) and stays under half the 40 mVpp row.
 
 Idle parks every leg in its pre-driver, groups 0 and 2 pulling up and groups 1 and 3 pulling
 down, so both pads sit at the common mode. The pre-driver's first stage is an AOI21 on the
 group's active line (doc/notes/idle-select-delay.md). seq releases the groups one at a time,
 GROUP_GAP_CYCLES (4) word-clock cycles apart. The bounce bench holds the data at a run of ones,
 lets the groups leave idle in order 0 to 3, 4 ns apart, and takes vddd from the first exit to
-2.4 ns after the last. The exit one group at a time moves vddd by 8.7 to 9.1 mVpp, about half
-of what PRBS7 itself makes, and by 15.7 to 15.8 mVpp when every group leaves at once. In a probe run at
-ff_cold with an earlier sizing of the stage, the driver drew 6.29 mA in idle and 5.67 mA after
-the exit with steady ones, so the exit does not draw the 3.7 mA step that the plan assumed. What
-drives the ringing, gate charge or leg current, was not separated.
+2.4 ns after the last. The exit one group at a time moves vddd by 6.5 to 9.2 mVpp, about half of
+what PRBS7 itself makes, and by 9.2 to 16.1 mVpp when every group leaves at once.
 
-Releasing every group at once raises the bounce by 1.8 mVpp at ff_hot and 4.1 mVpp at ff_cold,
-a small share of it, because the decoupling takes most of the edge charge and the bounce is the
-tank driven by the pattern current. The following table compares the lane at tt with
-the release codes and with every group released at once, both run at commit fa4e520 outside the
-sign-off (`python3 bench/lane.py lane --corner tt FOLDER [--release 0,0,0,0]`, schematic).
+What the release order buys now that ibal acts with the legs is measured three ways below. On
+the bounce it buys 3.8 mVpp at ff_cold and nothing at tt, ss_cold and ff_hot (0.3 mVpp or less),
+and at ss_hot the bounce is 1.7 mVpp lower with every group at once. The decoupling takes most of
+the edge charge, and the bounce is the tank driven by the pattern current, which the order does
+not change. The order costs pad edge, because the spread adds to the edge: the driver deck's pad
+edge (bench/driver_tb.sp transient and edge sections at the replica's codes, into 100 ohm,
+schematic, integration runs on commit 556fea5) is 12.20 ps rising and 11.64 ps falling (20 to
+80 %) at tt with the release codes against 10.94 and 10.48 ps with every group at once, and
+15.69 and 15.30 ps at ss_hot against 13.82 and 13.56 ps. The plan's 15 ps at ss_hot is met only
+with every group at once, and stands in signoff/pending. The following table compares the lane
+with the release codes and with every group released at once (`python3 bench/lane.py lane
+--corner CORNER FOLDER [--release 0,0,0,0]`, schematic, integration runs on commit 556fea5).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt
-     - Release codes 0, 1, 2, 3
-     - Every group at once
+   * - Figure
+     - tt, release codes 0, 1, 2, 3
+     - tt, every group at once
+     - ff_cold, release codes 0, 1, 2, 3
+     - ff_cold, every group at once
    * - Far-end eye height (mVppd)
-     - 118.73
-     - 120.17
+     - 124.89
+     - 127.26
+     - 130.09
+     - 131.56
    * - Far-end eye width (UI)
-     - 0.788
-     - 0.788
+     - 0.820
+     - 0.820
+     - 0.828
+     - 0.828
    * - Bit errors of 254
      - 0
      - 0
+     - 0
+     - 0
    * - Energy (pJ/bit)
-     - 0.2779
-     - 0.2755
+     - 0.3093
+     - 0.3068
+     - 0.3487
+     - 0.3454
 
-The pad edge with the release codes is 12.0 ps rising and 11.4 ps falling (20 to 80 %) at tt,
-13.7 and 13.4 ps at ss_hot (bench/driver_tb.sp transient section, after the load change and
-before the parking stage; with the stage the driver deck of doc/notes/idle-select-delay.md gives
-a 10.26 ps edge at tt and 14.47 ps at ss_hot, the mean of both directions). The
-far end sees a slightly smaller eye with the groups spread, because the spread adds to the edge
-at the pad.
+With every group at once the far-end eye is 2.4 mV (tt) and 1.5 mV (ff_cold) taller at the same
+width and error count, because the spread adds to the pad edge. The release order therefore buys
+little in this supply network once ibal acts with the legs: a few mVpp of bounce at ff_cold,
+none at the other corners, at the cost of 1.3 to 1.9 ps of pad edge and 1.5 to 2.4 mV of eye.
 
 
 7. Doubled Wire Loads
