@@ -957,7 +957,7 @@ with the release codes and with every group released at once (`python3 bench/lan
 With every group at once the far-end eye is 2.4 mV (tt) and 1.5 mV (ff_cold) taller at the same
 width and error count, because the spread adds to the pad edge. The release order therefore buys
 little in this supply network once ibal acts with the legs: a few mVpp of bounce at ff_cold,
-none at the other corners, at the cost of 1.3 to 1.9 ps of pad edge and 1.5 to 2.4 mV of eye.
+none at the other corners, at the cost of 1.2 to 1.9 ps of pad edge and 1.5 to 2.4 mV of eye.
 
 
 7. Doubled Wire Loads
