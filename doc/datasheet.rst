@@ -1046,11 +1046,13 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by flow/run.sh (f
 flow/gert_logic.sdc and flow/pins.tcl), with synthesis at the slow corner, the slow and fast
 corners in the flow, and a 5 % derate (set_timing_derate -early 0.95 and -late 1.05 in the
 SDC). clk2 runs at 2 GHz and clk1 at 1 GHz, both rising at 0, and clk1 carries the divider's
-delay behind clk2 as source latency (set_clock_latency -source -min and -max): 27.5 to 51.2 ps
-in the flow, and in the bench's sessions 48.1 to 51.2 ps at the slow corner (ss_hot and ss_cold)
-and 27.5 to 29.6 ps at the fast one (ff_hot and ff_cold). The values are those of the clocks
-bench at each corner, in flow/clk1_latency.tcl as written by `python3 tools/clk1_latency.py` on
-commit 5a031e7 (doc/notes/flow-clk1-latency.md). Every cell is a low-VT cell,
+delay behind clk2 as source latency (set_clock_latency -source -min and -max): 25.5 to 46.8 ps
+in the flow, and in the bench's sessions 42.7 to 46.8 ps at the slow corner (ss_hot and ss_cold)
+and 25.5 to 28.0 ps at the fast one (ff_hot and ff_cold). The values are those of the clocks
+bench at each corner, with clkrx loaded by the real mux41 and ser84 and clk2 and clk1 by the
+logic's routed clock loads, in flow/clk1_latency.tcl as written by `python3
+tools/clk1_latency.py` on commit b8b4b89 (doc/notes/flow-clk1-latency.md,
+doc/notes/clocks-phase-loads.md). Before those loads the range was 27.5 to 51.2 ps. Every cell is a low-VT cell,
 because the half-cycle path from ser16to8's half select into d8 does not close at the slow
 corner with the regular-VT flops (doc/notes/flow-half-select-setup.md). d8 leaves by the east
 edge with clk2, toward ser84, and carries an output delay of 33.1 ps against the falling edge of
