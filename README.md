@@ -36,8 +36,8 @@ with the codes that the logic found.
 
 ## 2. Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5187c47, with an
-empty HOME under `taskset -c 0,1` and the rest of the machine idle, whose `signoff run signoff/gert.toml` ran each bench
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 6a3f925, with an
+empty HOME under `taskset -c 0,1` and other runs on cores 2 to 7 for its first 12 minutes, whose `signoff run signoff/gert.toml` ran each bench
 at every corner that its rows name. Each lane and model bench measured the blocks and built the
 model in its own run folder. The lane is
 the transistor lane (schematic, not extracted): PRBS7 from the eight 2 Gb/s streams into ser84,
@@ -51,20 +51,21 @@ lane and model figures a corner.
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
 |--------|----|--------|---------|--------|---------|--------|
 | Bit errors, of 254 compared bits | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Far-end eye height (mVppd) | 124.66 | 109.46 | 113.09 | 128.78 | 130.01 | schematic, lane |
-| Far-end eye width (UI) | 0.780 | 0.764 | 0.772 | 0.788 | 0.796 | schematic, lane |
-| Latency, RTL launch to far-end sampling point (UI) | 32.08 | 32.60 | 32.45 | 31.91 | 31.80 | schematic, lane |
-| Pattern jitter at dm (ps pp) | 3.03 | 4.02 | 3.56 | 2.77 | 2.52 | schematic, lane |
-| dm to dmb skew (ps) | 0.29 | 0.44 | 0.64 | 0.20 | 0.08 | schematic, lane |
-| Energy, 8:4 stage to the pads (pJ/bit) | 0.295 | 0.259 | 0.256 | 0.338 | 0.334 | schematic, lane |
-| Codes found by the logic (FFE, pcode, ncode) | 8, 48, 48 | 8, 104, 92 | 8, 86, 81 | 8, 18, 22 | 8, 10, 15 | model, lane bench |
-| Model against lane eye height (%) | -5.38 | -3.98 | -3.68 | -0.85 | -0.69 | model and schematic |
-| Model eye, PRBS7 at the chosen code (mVppd) | 117.87 | 105.11 | 108.91 | 126.99 | 128.58 | model, model bench |
-| Model eye at FFE code 0 (mVppd) | -5.63 | -16.55 | -11.75 | -1.84 | 0.30 | model, model bench |
+| Far-end eye height (mVppd) | 124.89 | 107.14 | 112.90 | 127.90 | 130.09 | schematic, lane |
+| Far-end eye width (UI) | 0.820 | 0.828 | 0.816 | 0.824 | 0.828 | schematic, lane |
+| Latency, RTL launch to far-end sampling point (UI) | 32.18 | 32.71 | 32.56 | 32.00 | 31.88 | schematic, lane |
+| Pattern jitter at dm (ps pp) | 1.75 | 2.10 | 1.80 | 1.96 | 1.71 | schematic, lane |
+| dm to dmb skew (ps) | 1.03 | 1.07 | 0.87 | 1.27 | 1.05 | schematic, lane |
+| Spread of the four slot means at dm (ps) | 0.44 | 0.53 | 0.50 | 0.40 | 0.36 | schematic, lane |
+| Energy, 8:4 stage to the pads (pJ/bit) | 0.309 | 0.272 | 0.268 | 0.355 | 0.349 | schematic, lane |
+| Codes found by the logic (FFE, pcode, ncode) | 8, 48, 48 | 8, 104, 92 | 8, 86, 81 | 8, 19, 23 | 8, 10, 15 | model, lane bench |
+| Model against lane eye height (%) | -4.57 | 0.23 | -2.16 | 1.03 | -0.20 | model and schematic |
+| Model eye, PRBS7 at the chosen code (mVppd) | 118.76 | 107.42 | 110.32 | 129.17 | 129.64 | model, model bench |
+| Model eye at FFE code 0 (mVppd) | -4.07 | -13.86 | -9.79 | -0.54 | 1.35 | model, model bench |
 | PRBS31 model bits and errors | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | 1e6, 0 | model, model bench |
-| Calibration at +-3 mV comparator offset, farthest from 50 ohm | 51.33 | 51.94 | 51.75 | 48.54 | 48.49 | model, model bench |
-| Error-rate estimate, log10 | -65.7 | -61.3 | -64.0 | -66.9 | -68.1 | model, budget.py |
-| Bathtub width at 1e-12 (UI) | 0.422 | 0.438 | 0.438 | 0.438 | 0.453 | model, budget.py |
+| Calibration at +-3 mV comparator offset, farthest from 50 ohm | 51.33 | 51.94 | 51.76 | 48.54 | 48.49 | model, model bench |
+| Error-rate estimate, log10 | -65.0 | -62.9 | -65.5 | -69.4 | -67.6 | model, budget.py |
+| Bathtub width at 1e-12 (UI) | 0.438 | 0.438 | 0.453 | 0.438 | 0.453 | model, budget.py |
 
 The long model run adds 1.0 mV rms of Gaussian noise at the far end and 1.0 ps rms of Gaussian
 jitter at the sampling phase, seeded, and the comparator model has a stated offset of 3 mV (three
@@ -80,10 +81,12 @@ logic bench reads, and fails beyond each column's stated tolerance. doc/img/bath
 plots its bathtub and doc/img/training_ss_hot.png the model's calibration search and FFE sweep at
 ss_hot.
 With every wire load doubled the lane stayed error-free at every corner (`make wire2x` on
-7e218c0, one run a corner outside the sign-off; datasheet, section 7). The lane starts the
+7e218c0, one run a corner outside the sign-off, before the repairs of DR26 to DR29, which were
+not run with doubled wire loads; datasheet, section 7). The lane starts the
 package inductor and vddd at the pattern's current and simulates 331 UI. Its largest time step
-is 2 ps, and a lane run cost 884 to 969 CPU s in this run (2.67 to 2.93 CPU s per simulated
-UI, two lanes at a time on the two cores). The channel alone loses 14.00 dB at 8 GHz and
+is 2 ps, and a lane bench cost 790 to 835 CPU s in this run with its block measurements and
+model build (2.07 to 2.21 CPU s per simulated UI of the transistor lane, two lanes at a time on
+the two cores). The channel alone loses 14.00 dB at 8 GHz and
 14.55 dB pad to pad (schematic, ngspice AC in tests/test_channel.py); doc/img/channel_loss.png
 plots it, and doc/img/eye_tt.png and doc/img/eye_ss_hot.png are the eyes of this run's lanes at
 tt and ss_hot. The bathtub and the
