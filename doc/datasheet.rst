@@ -373,8 +373,8 @@ holds until the next FFE write or the next write to the table entry of the code 
 4. Characteristics
 ==================
 
-Every figure in this section comes from the `.ci/run` on a fresh clone of commit e20f6e0 (cores
-2 to 7, empty HOME), whose `signoff run signoff/gert.toml` ran each bench at every corner that
+Every figure in this section but the model table below comes from the `.ci/run` on a fresh
+clone of commit 70dcee2 (all eight cores, alone, empty HOME), whose `signoff run signoff/gert.toml` ran each bench at every corner that
 its rows name, at the five
 corners of the locked table (tt at 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at
 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times at ff). Schematic means the
@@ -391,12 +391,12 @@ table gives the rows of the block benches, the worst value at each corner.
      - ff_hot
      - ff_cold
      - Source
-   * - Impedance after calibration, 16 seeds (45 to 55 ohm)
-     - 49.43 to 50.74
-     - 50.04 to 51.40
-     - 50.09 to 51.41
-     - 49.15 to 50.30
-     - 48.92 to 50.06
+* - Impedance after calibration, 16 seeds (45 to 55 ohm)
+     - 49.72 to 50.76
+     - 49.81 to 51.29
+     - 49.85 to 51.29
+     - 49.15 to 50.29
+     - 48.89 to 49.98
      - schematic, cal
    * - Seeds run (16 or more)
      - 16
@@ -405,31 +405,38 @@ table gives the rows of the block benches, the worst value at each corner.
      - 16
      - 16
      - schematic, cal
+   * - Failed calibrations among the seeds (0, own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, cal
    * - Return loss to 8 GHz (8 dB or more)
      - 10.42
      - 9.02
-     - 9.16
-     - 11.03
-     - 11.14
+     - 9.18
+     - 11.06
+     - 11.16
      - schematic, rl
-   * - Return loss, wire loads doubled (8 dB, stretch)
+   * - Return loss, wire loads doubled (8 dB or more, stretch)
      - 10.24
      - 8.89
-     - 9.02
-     - 10.97
-     - 11.07
+     - 9.04
+     - 11.00
+     - 11.10
      - schematic, rl
    * - De-emphasis at code 8 (6 dB or more)
      - 7.38
      - 7.54
-     - 7.53
+     - 7.49
      - 7.29
      - 7.24
      - schematic, deemph
    * - Largest de-emphasis step (1.2 dB or less)
      - 0.935
      - 0.965
-     - 0.968
+     - 0.963
      - 0.932
      - 0.936
      - schematic, deemph
@@ -440,40 +447,54 @@ table gives the rows of the block benches, the worst value at each corner.
      - 0.000
      - 0.000
      - schematic, deemph
-   * - Release spread at the pad (4 to 12.5 ps)
-     - 9.15
-     - 10.98
-     - 10.37
-     - 8.67
-     - 7.50
+   * - Release spread, worst pad single-ended (4 to 12.5 ps)
+     - 9.38
+     - 11.46
+     - 10.21
+     - 8.93
+     - 6.89
+     - schematic, release
+   * - Release spread, pad p and pad n (ps)
+     - 9.38, 9.00
+     - 11.22, 11.46
+     - 10.21, 10.01
+     - 8.93, 8.88
+     - 6.89, 7.04
      - schematic, release
    * - Least gap between groups in order (1 ps or more)
-     - 2.56
-     - 3.18
-     - 3.02
-     - 2.37
-     - 2.32
+     - 1.73
+     - 2.21
+     - 1.87
+     - 1.84
+     - 1.72
+     - schematic, release
+   * - Gaps, least to greatest (2 to 4 ps, stretch)
+     - 1.73 to 4.83
+     - 2.21 to 5.65
+     - 1.87 to 5.49
+     - 1.84 to 4.30
+     - 1.72 to 4.04
      - schematic, release
    * - Supply bounce, PRBS7 at code 8 (40 mVpp or less)
      - not a row here
      - not a row here
      - not a row here
-     - 17.52
-     - 17.33
+     - 19.96
+     - 18.67
      - schematic, bounce
    * - Comparator offset sigma, 32 seeds (1.0 mV or less, own row)
      - 0.648
-     - 0.685
-     - 0.669
-     - 0.695
-     - 0.637
+     - 0.686
+     - 0.670
+     - 0.694
+     - 0.636
      - schematic, comp
    * - Comparator decision at 0.1 mV (2000 ps or less, own row)
-     - 125.1
-     - 175.3
-     - 165.6
-     - 115.4
-     - 96.5
+     - 129.3
+     - 181.1
+     - 171.7
+     - 118.2
+     - 99.7
      - schematic, comp
    * - Code sweep monotonic (own row)
      - 1
@@ -489,6 +510,20 @@ table gives the rows of the block benches, the worst value at each corner.
      - 1.009
      - 1.008
      - schematic, cal
+   * - Code margin to 0 or 127, codes (1 or more, own row)
+     - 46
+     - 15
+     - 35
+     - 20
+     - 12
+     - schematic, cal
+   * - ibal own-bit share, least pattern (0.8 or more, own row, missed)
+     - 0.494
+     - 0.179
+     - 0.295
+     - 0.597
+     - 0.672
+     - schematic, ibal
 
 The bounce bench runs only at the fast corners, where its row is judged. The following table
 gives the lane's figures (schematic, lane bench).
@@ -509,34 +544,40 @@ gives the lane's figures (schematic, lane bench).
      - 0
      - 0
    * - Far-end eye height (mVppd)
-     - 121.40
-     - 109.09
-     - 112.43
-     - 128.44
-     - 129.99
+     - 124.89
+     - 107.14
+     - 112.90
+     - 127.90
+     - 130.09
    * - Far-end eye width (UI)
-     - 0.784
-     - 0.764
-     - 0.772
-     - 0.788
-     - 0.796
+     - 0.820
+     - 0.828
+     - 0.816
+     - 0.824
+     - 0.828
    * - Pattern jitter at dm (ps pp, 5 or less, own row)
-     - 3.03
-     - 4.02
-     - 3.56
-     - 2.77
-     - 2.52
+     - 1.75
+     - 2.10
+     - 1.80
+     - 1.96
+     - 1.71
    * - dm to dmb skew (ps, 1.5 or less, own row)
-     - 0.29
+     - 1.03
+     - 1.07
+     - 0.87
+     - 1.27
+     - 1.05
+   * - Spread of the four slot means at dm (ps, 1.0 or less, own row)
      - 0.44
-     - 0.64
-     - 0.20
-     - 0.08
+     - 0.53
+     - 0.50
+     - 0.40
+     - 0.36
    * - Model against lane eye height (%, within 20)
-     - -2.54
-     - -3.58
-     - -2.87
-     - 0.01
+     - -4.57
+     - 0.23
+     - -2.16
+     - 1.03
      - -0.20
 
 The lane starts the package inductor and vddd at the pattern's current, estimated from the
@@ -545,15 +586,14 @@ from 24 UI after the first launch, at the measured latency. It simulates 331 UI.
 length proves no low error rate. The model's long run adds 1.0 mV rms of Gaussian
 noise at the far end and 1.0 ps rms of Gaussian jitter at the sampling phase, seeded, and its
 comparator has a stated offset and 0.2 mV rms of noise on top of the offset and decision time
-measured on sa_comp at the corner. The stated offset was 0.5 mV in the run of this table; from
-commit 4c148cd on it is a worst case of 3 mV, three times the comp_offset row's limit on
-sa_comp's offset sigma (1.0 mV), at which the logic trains, and the model bench runs the
-calibration alone at +3 mV and at -3 mV (model, table below).
+measured on sa_comp at the corner. The stated offset is a worst case of 3 mV, three times the
+comp_offset row's limit on sa_comp's offset sigma (1.0 mV), at which the logic trains, and the
+model bench runs the calibration alone at +3 mV and at -3 mV (model, table below).
 
 .. image:: img/eye_tt.png
 .. image:: img/eye_ss_hot.png
 
-The eyes above are the same run's lanes at tt and ss_hot (schematic). doc/img/channel_loss.png
+The eyes above are the lanes of the `.ci/run` on 70dcee2 at tt and ss_hot (schematic). doc/img/channel_loss.png
 plots the channel's loss, 14.00 dB at 8 GHz for the ladder alone and 14.55 dB pad to pad
 (schematic, ngspice AC in tests/test_channel.py).
 
@@ -641,9 +681,11 @@ parameters, with its own fresh measurement: all 40 columns within their toleranc
 
 The bathtub is that estimate against the sampling phase at ss_hot, and the training trace shows
 the model's calibration search (at +3 mV) and the logic's FFE sweep at ss_hot, both from the
-model bench's run at ss_hot on ff00b6e, drawn by
-`python3 tools/plot_budget.py ss_hot build/ff00b6e/model_ss_hot "model bench, ff00b6e"` with
-the bench's printed figures in that folder's command.log (model).
+model bench's run at ss_hot in the `.ci/run` on 70dcee2, drawn by `python3 tools/plot_budget.py
+ss_hot FOLDER ".ci/run on 70dcee2, model bench"` with the bench's printed figures in that
+folder's command.log (model). The table above predates the circuit repairs of DR27 to DR29; the
+README's results give the model bench's figures of the `.ci/run` on 6a3f925, which are the same
+as those of 70dcee2.
 
 5. Calibration
 ==============
