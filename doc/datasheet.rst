@@ -702,9 +702,8 @@ sa_comp, and the bench fails unless both find the same codes. A seed whose margi
 form and the closed loop found the same codes on all 16 seeds (doc/notes/cal-search-cost.md).
 The whole driver is then measured at the codes found, with the same seed's offsets, at its DC
 output level into 100 ohm. The following table gives the figures of the `.ci/run` on commit
-e20f6e0 (schematic), the same to the digits shown as those of the CI run on a818e87, in which
-every seed ran the closed loop. The run checked one to three seeds a corner in the closed loop
-(3, 3, 1, 2 and 3 from tt to ff_cold).
+70dcee2 (schematic, eight cores), which checked two to eight seeds a corner in the closed loop
+(2, 8, 2, 2 and 3 from tt to ff_cold).
 
 .. list-table::
    :header-rows: 1
@@ -716,27 +715,27 @@ every seed ran the closed loop. The run checked one to three seeds a corner in t
      - ff_hot
      - ff_cold
    * - z_ohm, least to greatest
-     - 49.43 to 50.74
-     - 50.04 to 51.40
-     - 50.09 to 51.41
-     - 49.15 to 50.30
-     - 48.92 to 50.06
+     - 49.72 to 50.76
+     - 49.81 to 51.29
+     - 49.85 to 51.29
+     - 49.15 to 50.29
+     - 48.89 to 49.98
    * - z_small_ohm, least to greatest
-     - 50.70 to 52.36
-     - 51.67 to 53.84
-     - 51.61 to 53.55
-     - 50.53 to 51.76
-     - 50.05 to 51.30
+     - 51.01 to 52.39
+     - 51.43 to 53.69
+     - 51.35 to 53.39
+     - 50.51 to 51.77
+     - 50.01 to 51.20
    * - pcode found
      - 50 to 53
-     - 107 to 111
+     - 107 to 112
      - 88 to 92
      - 20 to 23
      - 12 to 14
    * - ncode found
-     - 45 to 48
-     - 87 to 90
-     - 77 to 79
+     - 46 to 47
+     - 87 to 91
+     - 77 to 80
      - 21 to 22
      - 14 to 16
    * - Failed searches of 16
@@ -747,31 +746,37 @@ every seed ran the closed loop. The run checked one to three seeds a corner in t
      - 0
    * - Comparator offset sigma (mV), 32 seeds
      - 0.648
-     - 0.685
-     - 0.669
-     - 0.695
-     - 0.637
+     - 0.686
+     - 0.670
+     - 0.694
+     - 0.636
    * - Comparator worst offset (mV)
-     - 1.710
+     - 1.709
      - 1.759
-     - 1.712
+     - 1.709
      - 1.803
      - 1.663
    * - Decision at 1 mV / 0.1 mV (ps)
-     - 107.9 / 125.1
-     - 146.5 / 175.3
-     - 141.1 / 165.6
-     - 96.0 / 115.4
-     - 84.9 / 96.5
+     - 112.2 / 129.3
+     - 152.5 / 181.1
+     - 147.0 / 171.7
+     - 98.9 / 118.2
+     - 88.0 / 99.7
 
 These are the cal and comp benches of that run. The driver decks of the cal bench set every
 pre-driver, leg and slot node to its static level with nodesets, so each operating point solves
-directly (doc/notes/cal-code-steps.md, section 3.3).
+directly (doc/notes/cal-code-steps.md, section 3.3). The replica and sa_comp take their power from the
+logic's cal_active output (section 8), and the closed loop starts its operating point at
+cal_active's reset level, because the blocks' operating point does not solve with them powered
+down (doc/notes/cal-power-down.md).
 
 Each trim slot of a leg has its own resistor to the pad, so every code step adds the same
 conductance. The code sweep of the same run gave a largest step of 1.008 to 1.020 mean steps
 and 1.001 to 1.003 against the local slope, monotonic at every corner, with the found codes at
-least 12 codes from either end (ff_cold).
+least 12 codes from either end (ff_cold). A seed whose search fails counts -1 in that code
+margin, so the code_margin row fails with it, and the project's own row cal_fail_count holds
+the failed seeds at 0. The default codes 52 and 46, loaded after a failed calibration, are the
+replica's balance codes at tt (section 3).
 
 z_ohm is the large-signal impedance, (vddd - Vpad) / I for the pull-up and Vpad / I for the
 pull-down, of each pad's side in both data states. The small-signal impedance is higher because
