@@ -1060,31 +1060,66 @@ commit a818e87 that this table gave before, which predated the lane's settled su
 
 Energy is taken from the ideal vdd and vddd supplies over the compared bits of the lane, from the
 8:4 stage to the pads, clocks included, at FFE code 8. The following table gives the figures of
-the `.ci/run` on commit e20f6e0 (schematic). They are 0.5 to 0.8 % above those of the CI run
-on a818e87 (0.292, 0.258, 0.254, 0.338 and 0.333 pJ/bit), before the lane started from a
-settled supply and compared from 24 UI after the first launch. That is within the 1 % stated
-for the change (doc/notes/lane-settled-start.md), and its cause was not separated.
+the `.ci/run` on commit 70dcee2 (schematic) beside those of the `.ci/run` on e20f6e0, before the
+repairs of DR26 to DR29.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Energy (pJ/bit)
+     - Before the repairs
    * - tt
+     - 0.309
      - 0.294
    * - ss_hot
+     - 0.272
      - 0.259
    * - ss_cold
+     - 0.268
      - 0.256
    * - ff_hot
+     - 0.355
      - 0.340
    * - ff_cold
+     - 0.349
      - 0.335
 
-The stretch row asks 0.6 pJ/bit or less at tt. With the leg of one shared resistor the figure
-at tt was 0.276 pJ/bit (CI run on 2dba466). The driver's supply current at FFE code 8 is 4 to
-6 % higher with a resistor in every slot, and the new ibal table at code 8 switches three units
-against two.
+The stretch row asks 0.6 pJ/bit or less at tt. The figure rose by 4 to 5 % at every corner. The balancer's new table at FFE code 8 (1, 2, 2 and 3 against 0, 0, 1 and 2)
+sinks more current from vddd, and the trimmed clock loads add 178 gate fins on the clock
+phases, which took the figure at tt from 0.2946 to 0.2967 pJ/bit on their own (lane at tt,
+doc/notes/clocks-phase-loads.md). The lane with every group released at once draws 0.3068
+against 0.3093 pJ/bit at tt (datasheet, section 6).
+
+The replica and sa_comp are not in the lane. The logic's cal_active output powers them only
+through the power wait and both searches. The following table gives what they draw from vdd at
+the balance codes (schematic, `bench/run_deck.sh bench/cal_power_tb.sp CORNER FOLDER` on commit
+9db1e89, whose replica and sa_comp are today's). Powered down, the figures of tt and the cold
+corners are the discharge of their nodes rather than leakage, so they bound the leakage from
+above. While they calibrate, the two blocks would add 0.077 to 0.114 pJ/bit at 16 Gb/s; powered
+down they add 0.054 fJ/bit at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrating (mW)
+     - Powered down (uW)
+   * - tt
+     - 1.483
+     - 0.054
+   * - ss_hot
+     - 1.242
+     - 0.373
+   * - ss_cold
+     - 1.231
+     - 0.032
+   * - ff_hot
+     - 1.818
+     - 0.856
+   * - ff_cold
+     - 1.802
+     - 0.054
 
 9. Logic Implementation
 =======================
@@ -1117,9 +1152,11 @@ already below zero there fails without the detailed route: the bench prints that
 corner's setup figure and no other flow figure, so every flow row fails. Otherwise it routes and
 times the routed netlist with its parasitics at each corner in an OpenSTA session of its own,
 which checks that clk1's source latency is its corners' range. The following table gives its
-figures in the two-core `.ci/run` on commit 5187c47 (one router thread, route 449 CPU s and
-451 s), with 39.67 ps (slow) and 130.66 ps (fast) of setup slack after the global route. The
-worst paths are the half select into upper[1] (setup, slow), d8[0] to its port (setup, fast)
+figures in the eight-core `.ci/run` on commit 70dcee2 (four router threads, route 393.7 CPU s
+and 167.4 s), with 42.67 ps (slow) and 129.79 ps (fast) of setup slack after the global route,
+with the logic's cal_active output and the new clk1 latency. The two-core `.ci/run` on 6a3f925
+gave the same slacks (one router thread, 411 CPU s), and the one on 5187c47, before the
+circuit repairs, 47.32, 37.58, 133.93 and 17.93 ps. The worst paths are the half select into upper[1] (setup, slow), d8[0] to its port (setup, fast)
 and zcal's comparator synchroniser (hold, both corners). A standalone run on commit 4a6f6aa,
 before the register changes of the logic bench work (`taskset -c 0,1 python3 bench/flow.py
 --folder build/flowrun --work build/flowwork`), gave 46.21 and 42.34 ps at the slow corner and
@@ -1134,13 +1171,13 @@ b7f3f13 (clean clone, cores 2 to 7) gave 34.81 and 22.37 ps and 128.74 and 18.11
    * - Detailed-route violations (0)
      - 0
    * - Setup slack, slow corner (0 ps or more)
-     - 47.32 ps
+     - 48.29 ps
    * - Hold slack, slow corner (0 ps or more)
-     - 37.58 ps
+     - 38.75 ps
    * - Setup slack, fast corner (0 ps or more)
-     - 133.93 ps
+     - 132.82 ps
    * - Hold slack, fast corner (0 ps or more)
-     - 17.93 ps
+     - 18.56 ps
    * - Derate (5 % or more)
      - 5.00 %
 
@@ -1201,8 +1238,7 @@ latency moves with the launch.
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
 `signoff run signoff/gert.toml`, and the four planted faults (tests/faults/) are rerun there on
-patched copies. The following table gives what caught each in the two-core `.ci/run` on commit
-5187c47.
+patched copies. The following table gives what caught each in the `.ci/run` on commit 70dcee2.
 
 .. list-table::
    :header-rows: 1
@@ -1212,18 +1248,21 @@ patched copies. The following table gives what caught each in the two-core `.ci/
      - Caught by
    * - fault_logic
      - a copy slip in zcal's end check
-     - logic_failures, 6 failed checks
+     - logic_failures, 7 failed checks
    * - fault_circuit_model
      - pad p's post legs fed the wrong stream
-     - model_eye_slow, -12.26 mVppd at ss_hot
+     - model_eye_slow, -10.39 mVppd at ss_hot
    * - fault_circuit
      - the rel0 and rel1 switches of one pre-driver swapped
-     - release_order, least gap 0.13 ps at ff_cold
+     - release_order, least gap -0.06 ps at ff_cold and under 1 ps at every corner
    * - fault_layout
      - a core margin of 100 um for 1 um in the floorplan, with clk2 and d8 still pinned near
        the die's south-east corner
-     - flow_setup_slow, -153.43 ps after the global route, where the bench stops
+     - flow_setup_slow, -154.34 ps after the global route, where the bench stops
 
+The release bench judges each pad single-ended since DR27, and under fault_circuit every corner's
+least gap falls under the row's 1 ps; the averaged bench before gave its least gap as 0.13 ps at
+ff_cold.
 The layout fault is a slip in the floorplan (doc/notes/flow-fault-layout.md, which lists the
 slips tried that the flow's repair closed or that stopped the flow with an error). Before it, the
 fault mapped the logic to the regular-VT cells, a library choice read at synthesis. Two pins
@@ -1239,20 +1278,25 @@ the logic bench on it on a copy, and four cases fail (doc/notes/logic-writes-whi
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives the open items at the time of the two-core `.ci/run` on commit
-5187c47, which ended SIGNOFF PASS in 82.6 minutes (README, section 4, and
-doc/notes/ci-time.md).
+figure. The following table gives the open items at the time of the `.ci/run` on commit 70dcee2
+(README, section 4, and doc/notes/ci-time.md).
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Review findings DR26 to DR29 and DR37
-     - not repaired yet (doc/design_review.rst, section 4)
-   * - Crossed corners
-     - the runs of doc/notes/crossed-corners.md predate the parking stage, the mux output
-       change and the slot-resistor leg, and were not repeated
-   * - deemph and rl benches
-     - they wire the driver's two halves from a copy of driver.sp, so a slip in driver.sp
+   * - ibal_own_share, the project's own row (0.8 or more)
+     - missed at every corner after three recorded decodes, best 0.494, 0.179, 0.295, 0.597
+       and 0.672 from tt to ff_cold (section 6, doc/notes/ibal-own-share.md); the sign-off
+       ends SIGNOFF OPEN while it stands in signoff/pending
+   * - release_gap_stretch (stretch)
+     - gaps of 1.72 to 5.65 ps against 2 to 4 ps (section 6)
+   * - Pad edge at ss_hot
+     - 15.69 ps rising and 15.30 ps falling against the plan's 15 ps (section 6)
+   * - cal, release, deemph and rl benches
+     - they wire the driver's two halves from copies of driver.sp, so a slip in driver.sp
        alone moves none of their rows
+   * - sa_comp
+     - every operating point goes through gmin stepping (the Miller dummies' internal nodes),
+       and the comparator search reads an undecided comparator as low
