@@ -102,24 +102,28 @@ either divider phase.
 
 The driver's block benches on transistors are cal (zcal deciding on each of 16 mismatch seeds'
 replica sweeps and sa_comp trip point, with one or more seeds a corner run closed-loop in
-d_cosim as a check), comp, rl, deemph, release and bounce. In the same run
-(schematic) every locked block row met at every corner that it names: impedance 48.92 to 51.41
-ohm on every seed and side, return loss 9.02 dB or more (8.89 dB with wire loads doubled),
-de-emphasis 7.24 dB or more at code 8 with steps of 0.97 dB or less, release spread 7.50 to
-10.98 ps in order with every gap 2.32 ps or more, and supply bounce 17.52 mVpp (ff_hot) and
-17.33 mVpp (ff_cold) with the model's ibal table. Every trim slot of a driver leg has its own
-resistor to the pad, so the largest code step is 1.008 to 1.020 mean steps (the project's own
-row code_step, 1.5 or less). doc/datasheet.rst, section 4, gives every figure a corner.
+d_cosim as a check), comp, rl, deemph, release, bounce and ibal. In the eight-core `.ci/run` on
+70dcee2 (schematic), whose row figures equal those of the run on 6a3f925 wherever both ran, every
+locked block row met at every corner that it names: impedance 48.89 to 51.29 ohm on every
+seed and side with no failed seed, return loss 9.02 dB or more (8.89 dB with wire loads
+doubled), de-emphasis 7.24 dB or more at code 8 with steps of 0.97 dB or less, release spread
+6.89 to 11.46 ps in order with every gap 1.72 ps or more, each pad judged
+single-ended, and supply bounce 19.96 mVpp (ff_hot) and 18.67 mVpp (ff_cold) with the
+model's ibal table. Every trim slot of a driver leg has its own resistor to the pad, so the
+largest code step is 1.008 to 1.020 mean steps (the project's own row code_step, 1.5 or
+less). The balancer's own-bit share, the project's own row ibal_own_share, is missed at every
+corner (0.179 at ss_hot to 0.672 at ff_cold against 0.8). doc/datasheet.rst, section 4, gives
+every figure a corner.
 
 ### Logic
 
 The logic goes through the kit's stock OpenROAD flow (flow/run.sh) with no route violation,
-setup slack 47.32 ps and hold slack 37.58 ps at the slow corner, 133.93 ps and 17.93 ps at the
-fast corner, with a 5 % derate and clk1's source latency behind clk2 from the clocks bench
-(flow bench on the routed netlist and its parasitics, same run, one router thread). The
-detailed route took 449 CPU s and 451 s of wall time. doc/img/layout.png draws the routed block
-of a standalone flow run on 4a6f6aa, the same floorplan. The SDC holds d8 to 250 ps less
-ser84's setup from the clk2 port (doc/datasheet.rst, section 9).
+setup slack 48.29 ps and hold slack 38.75 ps at the slow corner, 132.82 ps and 18.56 ps at the
+fast corner, with a 5 % derate and clk1's source latency behind clk2 from the clocks bench with
+its real loads (flow bench on the routed netlist and its parasitics, the run on 6a3f925, one
+router thread). The detailed route took 411 CPU s and 412 s of wall time. doc/img/layout.png
+draws the routed block of a standalone flow run on 4a6f6aa, the same floorplan. The SDC holds
+d8 to 250 ps less ser84's setup from the clk2 port (doc/datasheet.rst, section 9).
 
 ## 3. Commands
 
@@ -163,15 +167,23 @@ caught by the release bench with each pad judged single-ended; and a floorplan w
 leaves clk2 and d8 pinned far from the core, caught by the flow's setup slack at the slow corner
 after the global route.
 
-The last two `.ci/run`s ran on fresh clones with an empty HOME, each alone on the machine: on
-commit 5187c47 under `taskset -c 0,1`, the size of this machine kind's standard machine, and on
-commit 6a38ba3 (one reader of the corner names, docs) on all eight cores, with every figure and
-every fault's catch as on 5187c47. The two runs before them, on 96d4839, ran alone on the machine on two and
-on eight cores. Earlier runs, on b7f3f13, e20f6e0 and 14006cc, ran two at a time on one machine
-or before the flow's last changes. The following table gives their times.
+The last two `.ci/run`s ran on fresh clones with an empty HOME. The one on commit 6a3f925 ran
+under `taskset -c 0,1`, the size of this machine kind's standard machine, with other runs on
+cores 2 to 7 for its first 12 minutes, and ended `SIGNOFF FAIL` because the cal bench's closed
+loop found no operating point at ss_cold (the replica and sa_comp sat powered down there; every
+other row passed and every fault was caught). Commit 70dcee2 mends that deck and changes nothing
+else that the sign-off runs, and its run on all eight cores, alone on the machine, ended
+`SIGNOFF OPEN` with exit 0: every row passed but ibal_own_share, which stands in
+signoff/pending, and all four faults were caught. The two-core run was not repeated on 70dcee2.
+The CPU s column of these two runs is the sum that the benches print, not the process tree's
+total. The runs on 5187c47 and 6a38ba3 came before the circuit repairs, the two on 96d4839 before
+those, and earlier runs, on b7f3f13, e20f6e0 and 14006cc, ran two at a time on one machine or
+before the flow's last changes. The following table gives their times.
 
 | Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
 |-----|--------|-------|---------|------|-------|------------|-------------|
+| `.ci/run` | 70dcee2 | 0 to 7, alone | exit 0, `SIGNOFF OPEN gert`, ibal_own_share pending | 24.1 min (1,443 s) | 8,834 printed | 1,131 s | 261 s |
+| `.ci/run` | 6a3f925 | 0 and 1, beside other runs for 12 min | exit 2, `SIGNOFF FAIL gert`, cal at ss_cold | 80.0 min (4,798 s) | 8,145 printed, cal at ss_cold not counted | 4,213 s | 515 s |
 | `.ci/run` | 6a38ba3 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 23.4 min (1,402 s) | 9,971 | 1,133 s | 213 s |
 | `.ci/run` | 5187c47 | 0 and 1, alone | exit 0, `SIGNOFF PASS gert` | 82.6 min (4,955 s) | 9,807 | 4,353 s | 525 s |
 | `.ci/run` | 96d4839 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 25.1 min (1,508 s) | 10,719 | 1,204 s | 240 s |

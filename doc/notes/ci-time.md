@@ -314,3 +314,55 @@ with FARM_NGSPICE=1 set, which selects an optimised build of ngspice 45; CI's en
 not set it and runs the stock build. A lane at ss_hot cost 273 CPU s that way against 931 in
 this run, with the same figures to the digits printed, so CPU times of those runs in the other
 notes are not CI's.
+
+## 10. The Circuit Repairs (DR26 to DR29)
+
+The repairs of DR26 to DR29 added the ibal bench (the balance units' own-bit share, five runs),
+the project's own rows slot_spread, cal_fail_count and ibal_own_share, and changed the cost of
+several benches: the clock phases carry 178 more gate fins, the pre-driver's paired release
+loads make every driver operating point work harder (their nodesets hold it), and the
+balancer's decode replaced its copies.
+
+A `.ci/run` of 6a3f925 on a fresh clone with an empty HOME ran under `taskset -c 0,1` from
+02:14 to 03:34 UTC, with two lanes and four driver decks of the datasheet's runs on cores 2 to 7
+for its first 12 minutes: `SIGNOFF FAIL gert`, exit 2, 80.0 minutes (4,798 s). The spec check
+took 4,213 s and the fault check 515 s, and all four planted faults were caught. The cal bench
+stopped at ss_cold: the closed loop of seed 1543 found no operating point, because the replica
+and sa_comp sat powered down there (the bridge gives cal_active as 0 until the logic's first
+output). 70dcee2 starts that operating point at cal_active's reset level, and the cal bench then
+ran at all five corners with no failed seed (build/run/integ/cal2, outside the sign-off). The
+following table gives each bench's CPU time in the run on 6a3f925, from the figures that the
+benches print.
+
+| Bench   | Runs | CPU s | Per run |
+|---------|------|-------|---------|
+| lane    | 5    | 4,097 | 790 to 835 (2.07 to 2.21 CPU s a simulated UI of the lane itself) |
+| cal     | 4    | 1,039 | 214 to 314, ss_cold stopped |
+| model   | 5    | 742   | 93 to 138, and 264 at tt with the supply shapes and the check |
+| flow    | 1    | 585   | route 411 CPU s and 412 s wall on one thread |
+| bounce  | 2    | 420   | 191 and 229 |
+| release | 5    | 414   | 80 to 85 |
+| comp    | 5    | 299   | 50 to 68 |
+| ibal    | 5    | 245   | 44 to 55 |
+| rl      | 10   | 180   | 16 to 21 |
+| deemph  | 5    | 91    | 16 to 20 |
+| logic   | 1    | 33    | |
+
+The benches printed 8,145 CPU s in the spec check (cal at ss_cold not counted, about 250 more)
+against 8,636 on 5187c47. The lanes cost less a run than on 5187c47 (884 to 969), although their
+decks grew, which is within the host's variation of some percent between runs; the ibal bench is
+new. On two cores the run took 80.0 minutes against 82.6 on 5187c47, so the two-core figure
+keeps about 20 minutes to spare against 100.
+
+A `.ci/run` of 70dcee2 on a fresh clone with an empty HOME then used all eight cores alone, from
+03:35 to 03:59 UTC: `SIGNOFF OPEN gert`, exit 0, 24.1 minutes (1,443 s), the spec check 1,131 s
+and the fault check 261 s. Every row passed but the project's own row ibal_own_share, which
+stands in signoff/pending, and all four planted faults were caught by the same rows with the
+same figures as on 6a3f925. Every row's figure that both runs printed came out the same. The
+benches printed 8,834 CPU s in the spec check: lanes 4,407 (857 to 912 each), cal 1,496 (256 to
+359), model 737, flow 621 (four threads), bounce 425, release 385, comp 266, ibal 208, rl 158,
+deemph 97 and logic 34. The eight-core figure is held by a lane with its measurement and build,
+as before, and stays under 30 minutes against 23.4 on 6a38ba3.
+
+The total CPU time of the process tree was not measured in these two runs, so their CPU figures
+are the benches' printed sums.
