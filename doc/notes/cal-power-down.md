@@ -97,3 +97,14 @@ The first clock gate was a NAND and an inverter. It added 13 to 17 ps to comp's 
 search) with a time step too small and q and qb undecided at 0.5 ns, within 20 uV of the trip
 point (build/run/cal_nandgate/ss_hot). With a pass gate in its place the same bench passed
 (build/run/cal/ss_hot). Whether the gate delay alone caused that stop was not traced further.
+
+"No bench needs a powered-down operating point" was wrong for the closed loop. In the cal bench's
+d_cosim deck the dac bridge gives cal_active as 0 until the logic's first output, so the
+operating point saw the replica and sa_comp powered down. Gmin and source stepping then failed
+at ss_cold on seed 1543, in the usual run and in its gear rerun, and the two-core `.ci/run` on
+6a3f925 ended with the cal bench stopped there (schematic). The other closed loops of that run
+and of the earlier cal runs had solved, after gmin stepping. 70dcee2 starts the closed loop's
+operating point with `.ic v(cal_active)` at vdd, the flop's reset level. The same deck then
+solved after dynamic gmin stepping and found codes 90 and 80 (by hand in a copy of the run's
+folder), and the cal bench ran at all five corners with no failed seed
+(build/run/integ/cal2, and the eight-core `.ci/run` on 70dcee2).
