@@ -468,3 +468,15 @@ own-bit share row of DR29, which stands in signoff/pending.
        section 6); every group at once on PRBS7 edges spreads the groups by 7.50 (ff_cold) to
        12.01 ps (ss_hot) on 2d42981
      - covered
+
+The lesser points of the same review that concern the circuits were repaired with DR26 to DR29.
+predrv's stack nodes n1 and p1 carry their wire load. gert_tx takes clk2 as a port, and the lane
+loads it and clk1 with the logic's routed clock tree (one BUFx8 input and its wire on clk2, two
+on clk1). The replica and sa_comp are powered down by the logic's cal_active output outside
+calibration, and draw 0.03 to 0.86 uW there against 1.23 to 1.82 mW while calibrating
+(bench/cal_power_tb.sp at every corner, datasheet, section 8); the closed loop of the cal bench
+starts its operating point at cal_active's reset level, after the two-core `.ci/run` on 6a3f925
+stopped there at ss_cold. clkrx was checked on the lane's clock edges with a clocks_tb variant
+and kept its sizes. The eight-core `.ci/run` on 70dcee2 ended `SIGNOFF OPEN` with exit 0: every
+row passed but ibal_own_share, and all four faults were caught, fault_circuit on the
+single-ended release bench at every corner.
