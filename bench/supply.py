@@ -433,7 +433,9 @@ def merge(params, supply_part, target):
     return Path(target)
 
 
-def supply(header, netlist, folder, corner_name=None):
+def balanced_start(header, netlist, folder):
+    """Run folder, corner parameters, deck paths, runner and the replica's
+    balance codes (pcode, ncode) for a supply run."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = measure.read_header(header)
@@ -441,9 +443,12 @@ def supply(header, netlist, folder, corner_name=None):
     if not paths["netlist"].is_file():
         raise MeasureError(f"{netlist}: no such netlist")
     runner = measure.Runner(folder)
-
     replica = measure.measure_replica(runner, paths, params["vdd"])
-    balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
+    return folder, params, paths, runner, (replica["rep_pd_pcode"], replica["rep_ncode"])
+
+
+def supply(header, netlist, folder, corner_name=None):
+    folder, params, paths, runner, balance = balanced_start(header, netlist, folder)
     shapes, own, following = measure_supply(runner, paths, *balance, measure.release_reset())
     figures = share_figures(own, following)     # a dead pattern stops here, before any file
     cpu = sum(runner.cpu.values())
@@ -490,15 +495,7 @@ def share_figures(own, following):
 
 def shares(header, netlist, folder):
     """The unit segments alone at the replica's balance codes."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    params = measure.read_header(header)
-    paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve()}
-    if not paths["netlist"].is_file():
-        raise MeasureError(f"{netlist}: no such netlist")
-    runner = measure.Runner(folder)
-    replica = measure.measure_replica(runner, paths, params["vdd"])
-    balance = (replica["rep_pd_pcode"], replica["rep_ncode"])
+    _, _, paths, runner, balance = balanced_start(header, netlist, folder)
     own, following = measure_shares(runner, paths, *balance, measure.release_reset())
     summary = {"rep_pcode": balance[0], "rep_ncode": balance[1]}
     summary.update(share_figures(own, following))
