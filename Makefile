@@ -72,7 +72,7 @@ ibal_table: setup
 	$(PYTHON) tools/choose_ibal.py
 
 # crossed corners outside CI, one ngspice run at a time
-CROSSED_BENCHES ?= clocks_tb clocks_lane_tb ser84_tb replica_tb cal_power_tb ibal_tb measure rl release comp deemph ibal
+CROSSED_BENCHES ?= clocks_tb clocks_lane_tb ser84_tb replica_tb cal_power_tb ibal_tb measure supply rl release comp deemph ibal
 
 crossed: setup
 	status=0; for crossing in $$($(PYTHON) bench/crossed.py --list); do \

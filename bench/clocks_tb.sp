@@ -186,9 +186,8 @@ let tback = c1r - 500p
 meas tran k2r when v(ck2)=vh rise=1 td=$&tback > /dev/null
 let ck2_clk1_ps = 1e12 * (c1r - k2r)
 let clk1_duty_pct = 100 * (c1f - c1r) / (c1r2 - c1r)
-let tback = c1r - 50p
-meas tran c1bf when v(clk1b)=vh fall=1 td=$&tback > /dev/null
-let skew_clk1_ps = 1e12 * (c1bf - c1r)
+* No clk1 to clk1b skew is printed: clk1b drives nothing in gert_tx, so
+* the pair's load differs by the whole of the logic's clock tree.
 
 * reset hold before release
 meas tran ck2_reset_max_v max v(ck2) from=0.4n to=1.05n > /dev/null
@@ -244,7 +243,6 @@ echo "skew_ck2r_ps = $&skew_ck2r_ps"
 echo "skew_ck2f_ps = $&skew_ck2f_ps"
 echo "ck2_clk1_ps = $&ck2_clk1_ps"
 echo "clk1_duty_pct = $&clk1_duty_pct"
-echo "skew_clk1_ps = $&skew_clk1_ps"
 echo "ck2_reset_max_v = $&ck2_reset_max_v"
 echo "clk1_reset_max_v = $&clk1_reset_max_v"
 echo "ph0_edges = $&ph0_edges"

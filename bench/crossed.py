@@ -6,9 +6,11 @@
        crossed.py --list                    names of the crossings
        crossed.py run CROSSING BENCH [...]  run benches, one ngspice at a time
 
-BENCH is a deck in bench/ (clocks_tb), `measure`, or a command bench of
-signoff/gert.toml (comp, cal, rl, deemph, release, bounce). Each run lands in
-build/run/crossed/CROSSING/BENCH and prints its figures as `name = number`."""
+BENCH is a deck in bench/ (clocks_tb), `measure`, `supply`, or a command
+bench of signoff/gert.toml (comp, cal, rl, deemph, release, bounce, ibal).
+`supply` runs bench/supply.py on the parameter file of the crossing's measure
+run, so measure goes first. Each run lands in build/run/crossed/CROSSING/BENCH
+and prints its figures as `name = number`."""
 import os
 import re
 import resource
@@ -132,6 +134,30 @@ def run_measure(name, place):
     return status, text, []
 
 
+def run_supply(name, place):
+    """supply.py on the crossing's header, merged with the crossing's measure
+    parameters so that the model's vddd bounce is printed as well."""
+    measured = RUN_ROOT / name / "measure" / "params.txt"
+    if not measured.is_file():
+        text = f"crossed.py: {measured} missing, run measure at {name} first\n"
+        (place / "run.log").write_text(text)
+        return 1, text, []
+    netlist = place / "netlist.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text()
+                               for leaf in measure.LEAVES))
+    script = ("import sys; sys.path.insert(0, sys.argv[1]); import measure; "
+              "measure.JOBS = 1; import supply; supply.main(sys.argv[2:])")
+    environment = dict(os.environ, SIGNOFF_CORNER=name)
+    with open(place / "run.log", "w") as log:
+        status = subprocess.run([sys.executable, "-c", script, str(BENCH),
+                                 str(place / "header.spice"), str(netlist), str(place),
+                                 "--params", str(measured)],
+                                cwd=ROOT, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (place / "run.log").read_text(errors="replace")
+    return status, text, []
+
+
 def run_command(name, bench, entry, place):
     """A command bench with the environment that signoff hands over."""
     netlist = place / "netlist.spice"
@@ -164,13 +190,15 @@ def run(name, bench):
     commands = command_benches()
     deck = BENCH / f"{bench}.sp"
     command = bench in commands and (ROOT / commands[bench]["command"].split()[1]).is_file()
-    if bench != "measure" and not deck.is_file() and not command:
+    if bench not in ("measure", "supply") and not deck.is_file() and not command:
         raise SystemExit(f"crossed.py: no bench {bench}")
 
     place = folder_for(name, bench)
     start = child_cpu()
     if bench == "measure":
         status, text, faults = run_measure(name, place)
+    elif bench == "supply":
+        status, text, faults = run_supply(name, place)
     elif deck.is_file():
         status, text, faults = run_deck(name, bench, place)
     else:
