@@ -120,7 +120,8 @@ clk1's to -13.2 to -20.8 ps. Both come from the bench's real loads, not from the
 the locked tt corner the same deck gives -2.84 and -3.09 ps for ck2 and -15.69 ps for clk1
 (build/run/crossed/locked/tt/clocks_tb). ck2 carries the logic's clk2 input beside div2 and
 ser84, and clk1b carries only its wire, as in gert_tx. No row or first-cut target bounds either
-skew. The first set's ph0 rise (14.7 to 23.8 ps) came from the bench of 8f5b6a0 and is not set
+skew. clk1b drives nothing in gert_tx, so the clk1 figure describes no pair that the slice uses,
+and clocks_tb no longer prints it (since 1c3dd49). The first set's ph0 rise (14.7 to 23.8 ps) came from the bench of 8f5b6a0 and is not set
 beside these.
 
 clocks_lane_tb runs the same deck on the lane's 15 ps (0 to 100 %) clock edges. The following
@@ -404,10 +405,10 @@ The following benches did not run at the crossings in the second set, or not at 
 
 ## 6. Rerun
 
-The Makefile's target `crossed` runs CROSSED_BENCHES (the first set's list) at all eight
-crossings, one crossed.py after another. The list does not hold clocks_lane_tb, cal_power_tb or
-ibal. The second set ran the benches of the changed blocks with the following commands, three
-crossings at a time.
+The Makefile's target `crossed` runs CROSSED_BENCHES at all eight crossings, one crossed.py after
+another. The list holds every bench of the second set and ser84_tb, with measure ahead of supply,
+but not mux41_tb, cal or bounce (section 5). The second set ran the benches of the changed blocks with the following commands, three crossings at
+a time.
 
 ```
 python3 bench/crossed.py run CROSSING replica_tb cal_power_tb clocks_tb clocks_lane_tb \
@@ -418,4 +419,5 @@ python3 bench/crossed.py run tt_hot_vlow ibal_tb
 python3 bench/crossed.py run ff_hot_vlow_rcslow ibal_tb
 ```
 
-The first line ran at each of the six crossings of section 1.
+The supply runs of section 3.11 ran with `python3 bench/crossed.py run CROSSING measure supply`
+at each of the eight crossings in turn.
