@@ -42,8 +42,9 @@ WIDE_STEPS           = 11                # 100 mV / 2^11 = 0.049 mV
 NOMINAL_WINDOW_STEPS = 10                # 3 mV / 2^10, the grid of RANGE and NOMINAL_STEPS
 NOMINAL_STEPS        = 12                # 12 mV / 2^12 = 0.003 mV
 
-SOURCE_NODE          = 1e3               # ohm, replica node and its transmission gate
-SOURCE_REF           = 5e3               # ohm before res_scale, ladder tap and gate
+SOURCE_NODE          = 300.0             # ohm, Rref and the replica side in parallel at balance
+LADDER_UNIT          = 1e3               # ohm before res_scale, each of the replica's four
+SWITCH_FINS          = 8                 # replica's transmission gates, both inputs
 CLOCK_SOURCE         = 100.0             # ohm
 CLOCK_EDGE           = 15e-12            # 0 to 100 %
 CLOCK_START          = 20e-12
@@ -77,42 +78,49 @@ CELLS                = ("sa_comp",)
 # ---------------------------------------------------------------------------
 
 def parse_decisions(text, modes=tuple(range(len(MODES)))):
-    """Decisions of each mode searched in a log, as (v(inp) - v(inn), q, qb)."""
+    """Decisions of each mode searched in a log, as (v(inp) - v(inn), q, qb, sp, sn)."""
     found = {mode: [] for mode in modes}
     for line in DECISION.findall(text):
         fields = line.split()
-        if len(fields) != 4:
+        if len(fields) != 6:
             raise MeasureError(f"decision line with {len(fields)} fields: {line.strip()[:60]!r}")
         try:
-            mode, diff, q, qb = int(fields[0]), float(fields[1]), float(fields[2]), float(fields[3])
+            mode, values = int(fields[0]), tuple(float(field) for field in fields[1:])
         except ValueError:
             raise MeasureError(f"decision line not numeric: {line.strip()[:60]!r}") from None
         if mode not in found:
             raise MeasureError(f"decision for unknown mode {mode}")
-        if not np.isfinite([diff, q, qb]).all():
+        if not np.isfinite(values).all():
             raise MeasureError(f"decision line not finite: {line.strip()[:60]!r}")
-        found[mode].append((diff, q, qb))
+        found[mode].append(values)
     for mode, decisions in found.items():
         if not decisions:
             raise MeasureError(f"no decisions for mode {mode}")
     return found
 
 
-def reads_high(q, qb, vdd):
-    """True for q high and qb low; an output pair that is not complementary fails."""
-    if q > 0.75 * vdd and qb < 0.25 * vdd:
+def reads_high(q, qb, sp, sn, vdd):
+    """True for q high and qb low, set by sp high and sn low while the clock
+    is high, and False for the mirror image.
+
+    The SR latch holds its last state while sp and sn both sit low, so q and
+    qb at their rails alone would read a comparator that never decided as
+    the earlier decision (low at the start of every search)."""
+    high, low = 0.75 * vdd, 0.25 * vdd
+    if q > high and qb < low and sp > high and sn < low:
         return True
-    if q < 0.25 * vdd and qb > 0.75 * vdd:
+    if q < low and qb > high and sp < low and sn > high:
         return False
-    raise MeasureError(f"undecided output: q {q:.4g} V, qb {qb:.4g} V at vdd {vdd:g} V")
+    raise MeasureError(f"undecided: q {q:.4g} V, qb {qb:.4g} V, sp {sp:.4g} V, sn {sn:.4g} V "
+                       f"at vdd {vdd:g} V")
 
 
 def trip_point(decisions, vdd):
     """Input difference at which q turns high, and the width of its bracket.
 
     Every difference read high must lie above every one read low."""
-    high = [diff for diff, q, qb in decisions if reads_high(q, qb, vdd)]
-    low = [diff for diff, q, qb in decisions if not reads_high(q, qb, vdd)]
+    high = [diff for diff, *outputs in decisions if reads_high(*outputs, vdd)]
+    low = [diff for diff, *outputs in decisions if not reads_high(*outputs, vdd)]
     if not high:
         raise MeasureError(f"q never high up to {max(low) * 1e3:.4g} mV")
     if not low:
@@ -146,7 +154,7 @@ def statistics(offsets):
 
 def pinned(decisions, vdd):
     """A search whose decisions all went one way left its range."""
-    levels = {reads_high(q, qb, vdd) for _, q, qb in decisions}
+    levels = {reads_high(*outputs, vdd) for _, *outputs in decisions}
     return len(levels) < 2
 
 
@@ -171,11 +179,19 @@ def clock_wave(stop, previous=False):
     return measure.pwl(points + [(rise + CLOCK_EDGE, "{vdd}"), (stop, "{vdd}")])
 
 
-def fixture(suffix, clock_stop, previous=None):
+def ladder_source(fraction, res_scale):
+    """Source resistance of the replica's ladder tap at fraction of vdd."""
+    return 4 * LADDER_UNIT * fraction * (1 - fraction) * res_scale
+
+
+def fixture(suffix, clock_stop, ladder, previous=None):
     """Sources, source impedances and one comparator.
 
-    With previous, v(inp) - v(inn) starts that far above the probe and steps
-    back to it as the first decision's clock falls, as zcal changes the code."""
+    Both inputs pass the replica's transmission gates, so their kickback
+    sees the real switch. ladder is the reference tap's resistance, which
+    alter sets again for each common mode. With previous, v(inp) - v(inn)
+    starts that far above the probe and steps back to it as the first
+    decision's clock falls, as zcal changes the code."""
     lines = [f"Vref{suffix}   ref{suffix}  0            0"]
     if previous is None:
         lines.append(f"Vdiff{suffix}  sig{suffix}  ref{suffix}  0")
@@ -186,8 +202,12 @@ def fixture(suffix, clock_stop, previous=None):
                   f"Vdiff{suffix}  sig{suffix}  pre{suffix}  0"]
     clock = clock_wave(clock_stop, previous is not None)
     return lines + [
-        f"Rnode{suffix}  sig{suffix}  inp{suffix}  {SOURCE_NODE:g}",
-        f"Rref{suffix}   ref{suffix}  inn{suffix}  {{{SOURCE_REF:g}*res_scale}}",
+        f"Rnode{suffix}  sig{suffix}  nd{suffix}   {SOURCE_NODE:g}",
+        f"Rref{suffix}   ref{suffix}  tap{suffix}  {ladder:.6g}",
+        f"Nsnn{suffix}   nd{suffix}   vdd  inp{suffix}  0    nmos_rvt l=21n nfin={SWITCH_FINS}",
+        f"Nsnp{suffix}   nd{suffix}   0    inp{suffix}  vdd  pmos_rvt l=21n nfin={SWITCH_FINS}",
+        f"Nsrn{suffix}   tap{suffix}  vdd  inn{suffix}  0    nmos_rvt l=21n nfin={SWITCH_FINS}",
+        f"Nsrp{suffix}   tap{suffix}  0    inn{suffix}  vdd  pmos_rvt l=21n nfin={SWITCH_FINS}",
         f"Vclk{suffix}   ck{suffix}   0            {clock}",
         f"Rclk{suffix}   ck{suffix}   clk{suffix}  {CLOCK_SOURCE:g}",
         f"Xcomp{suffix}  inp{suffix} inn{suffix} clk{suffix} vdd q{suffix} qb{suffix} vdd 0 sa_comp"]
@@ -217,36 +237,38 @@ def deck_search(paths, netlist, vdd, centres, span, steps, seed=None, previous=N
         # ngspice keeps the first seed option, and signoff's header holds one
         lines.append(mismatch.seed_line(seed).strip())
     lines += [f".include {paths['header']}", f".include {netlist}", "",
-              "Vvdd     vdd     0  {vdd}"] + fixture("", stop, previous)
+              "Vvdd     vdd     0  {vdd}"]
+    lines += fixture("", stop, ladder_source(MODES[0][1], paths["res_scale"]), previous)
     lines += [".ic v(q)=0 v(qb)={vdd}", "", ".control"]
 
     unsettled = (f"  let unsettled = not (({at_rails(vdd, SETTLED_HIGH)}) or "
                  f"({at_rails(vdd, SETTLED_LOW)}))")
+    # sp and sn are sa_comp's own buffer nodes. After a rename there, ngspice logs an
+    # error for the missing vector and the log check stops the bench.
     read = ["  let last = length(v(q)) - 1",
             "  let qend = v(q)[last]",
-            "  let qbend = v(qb)[last]"]
+            "  let qbend = v(qb)[last]",
+            "  let spend = v(xcomp.sp)[last]",
+            "  let snend = v(xcomp.sn)[last]"]
     for mode, ((_, fraction), centre) in enumerate(zip(MODES, centres)):
         if modes is not None and mode not in modes:
             continue
         lines += [f"alter vref dc = {fraction * vdd:.9g}",
+                  f"alter rref = {ladder_source(fraction, paths['res_scale']):.6g}",
                   f"set lo = {centre - span:.9g}",
                   f"set hi = {centre + span:.9g}",
                   f"repeat {steps}",
                   "  let mid = ($lo + $hi)/2",
                   "  alter vdiff dc = $&mid",
                   f"  tran {SEARCH_STEP:g} {short:g}"]
-        # sp and sn are sa_comp's own buffer nodes. After a rename there, ngspice logs an
-        # error for the missing vector and the log check stops the bench.
-        lines += read + ["  let spend = v(xcomp.sp)[last]",
-                         "  let snend = v(xcomp.sn)[last]",
-                         unsettled,
+        lines += read + [unsettled,
                          "  if unsettled",
                          f"    echo rerun {mode} $&mid",
                          "    destroy all",
                          f"    tran {SEARCH_STEP:g} {stop:g}"]
         lines += ["  " + line for line in read]
         lines += ["  end",
-                  f"  echo decision {mode} $&mid $&qend $&qbend",
+                  f"  echo decision {mode} $&mid $&qend $&qbend $&spend $&snend",
                   "  if qend > qbend",
                   '    set hi = "$&mid"',
                   "  else",
@@ -265,7 +287,8 @@ def deck_timing(paths, vdd, fraction, trip, overdrive):
     every edge that decision_time reads in the table."""
     lines = ["comp decision time", f".include {paths['header']}",
              f".include {paths['netlist']}", "", "Vvdd     vdd     0  {vdd}"]
-    lines += fixture("1", TIMING_STOP) + fixture("2", TIMING_STOP)
+    ladder = ladder_source(fraction, paths["res_scale"])
+    lines += fixture("1", TIMING_STOP, ladder) + fixture("2", TIMING_STOP, ladder)
     lines += [".ic v(q1)=0 v(qb1)={vdd} v(q2)={vdd} v(qb2)=0", "", ".control",
               "set wr_singlescale",
               f"alter vref1 dc = {fraction * vdd:.9g}",
@@ -364,9 +387,10 @@ def comp_params(header, netlist, folder, seeds=SEEDS, nominal=False):
     no mismatch seeds, no history and no small overdrive."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = measure.read_header(header)["vdd"]
+    values = measure.read_header(header)
+    vdd = values["vdd"]
     paths = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(),
-             "mismatch": folder / "netlist_mismatch.spice"}
+             "mismatch": folder / "netlist_mismatch.spice", "res_scale": values["res_scale"]}
     try:
         paths["mismatch"].write_text(mismatch.apply(paths["netlist"].read_text()))
     except OSError as error:

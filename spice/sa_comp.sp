@@ -127,4 +127,18 @@ Cw21     ck      vss     {0.15f*wire_scale}
 Cw22     snx     vss     {0.15f*wire_scale}
 Cw23     spx     vss     {0.15f*wire_scale}
 
+* ---- operating point start --------------------------------------------
+* Started from zero, Newton never converged on its own and every
+* operating point went through gmin stepping, with or without the Miller
+* dummies. The dummies sit at Vds = 0 and are off at that start, so their
+* internal source and drain nodes are where ngspice found the matrix
+* singular. These are the precharge levels at tt with en high, for both
+* common modes. t1 follows the input common mode and is left free.
+.nodeset v(nb)={0.56*vdd}    v(bias_top)={vdd} v(enb)=0       v(ck)=0
+.nodeset v(s1n)={0.75*vdd}   v(s1p)={0.75*vdd} v(t2)={0.45*vdd}
+.nodeset v(s2n)={0.75*vdd}   v(s2p)={0.75*vdd} v(tail)={0.85*vdd}
+.nodeset v(om)={vdd}         v(op)={vdd}       v(xp)={vdd}     v(xn)={vdd}
+.nodeset v(sp)=0             v(sn)=0           v(spx)=0        v(snx)=0
+.nodeset v(qs)={vdd}         v(qbs)={vdd}
+
 .ends sa_comp

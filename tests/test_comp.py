@@ -17,8 +17,8 @@ from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 VDD   = 0.7
-HIGH  = (0.7, 4e-9)
-LOW   = (1e-6, 0.699999)
+HIGH  = (0.7, 4e-9, 0.7, 2e-9)        # q, qb, sp, sn
+LOW   = (1e-6, 0.699999, 1e-6, 0.699999)
 
 
 def bisection(trip, centre=0.0, span=6e-3, steps=8):
@@ -78,13 +78,28 @@ class Offsets(unittest.TestCase):
 
     def test_undecided_output_fails(self):
         decisions = bisection(0.2e-3)
-        decisions[3] = (decisions[3][0], 0.35, 0.35)
+        decisions[3] = (decisions[3][0], 0.35, 0.35, 0.35, 0.35)
         with self.assertRaisesRegex(MeasureError, "undecided"):
             comp.offset_of(decisions, VDD)
 
     def test_both_outputs_high_fail(self):
         with self.assertRaisesRegex(MeasureError, "undecided"):
-            comp.reads_high(0.7, 0.7, VDD)
+            comp.reads_high(0.7, 0.7, 0.7, 0.0, VDD)
+
+    def test_latch_held_low_is_undecided(self):
+        self.assertFalse(comp.reads_high(*LOW, VDD))
+        with self.assertRaisesRegex(MeasureError, "undecided"):
+            comp.reads_high(1e-6, 0.699999, 1e-6, 2e-6, VDD)
+
+    def test_latch_held_high_is_undecided(self):
+        self.assertTrue(comp.reads_high(*HIGH, VDD))
+        with self.assertRaisesRegex(MeasureError, "undecided"):
+            comp.reads_high(0.7, 4e-9, 3e-6, 2e-6, VDD)
+
+    def test_strongarm_against_latch_fails(self):
+        for outputs in ((0.7, 4e-9, 1e-6, 0.7), (1e-6, 0.7, 0.7, 1e-6)):
+            with self.assertRaisesRegex(MeasureError, "undecided"):
+                comp.reads_high(*outputs, VDD)
 
 
 # ---------------------------------------------------------------------------
@@ -102,6 +117,13 @@ class Logs(unittest.TestCase):
         self.assertAlmostEqual(pu, -0.31e-3, delta=0.025e-3)
         self.assertAlmostEqual(pd, 0.52e-3, delta=0.025e-3)
 
+    def test_undecided_logs_fail(self):
+        for name, mode in (("comp_undecided_low.log", 0), ("comp_undecided_high.log", 1)):
+            found = comp.parse_decisions((CASES / name).read_text())
+            comp.offset_of(found[1 - mode], VDD)
+            with self.assertRaisesRegex(MeasureError, "undecided"):
+                comp.offset_of(found[mode], VDD)
+
     def test_garbled_log_fails(self):
         with self.assertRaisesRegex(MeasureError, "not numeric"):
             comp.parse_decisions((CASES / "comp_garbled.log").read_text())
@@ -114,11 +136,11 @@ class Logs(unittest.TestCase):
 
     def test_short_line_and_unknown_mode_fail(self):
         with self.assertRaisesRegex(MeasureError, "fields"):
-            comp.parse_decisions("decision 0 0.001 0.7\n")
+            comp.parse_decisions("decision 0 0.001 0.7 0\n")
         with self.assertRaisesRegex(MeasureError, "unknown mode"):
-            comp.parse_decisions("decision 2 0.001 0.7 0\n")
+            comp.parse_decisions("decision 2 0.001 0.7 0 0.7 0\n")
         with self.assertRaisesRegex(MeasureError, "not finite"):
-            comp.parse_decisions("decision 0 nan 0.7 0\ndecision 1 0 0.7 0\n")
+            comp.parse_decisions("decision 0 nan 0.7 0 0.7 0\ndecision 1 0 0.7 0 0.7 0\n")
 
     def test_empty_log_fails(self):
         with self.assertRaises(MeasureError):
@@ -127,8 +149,8 @@ class Logs(unittest.TestCase):
     def test_rerun_log(self):
         text = (CASES / "comp_rerun.log").read_text()
         found = comp.parse_decisions(text)
-        self.assertEqual(found, {0: [(1.5e-3, 0.7, 4.28475e-09)],
-                                 1: [(-1.5e-3, 1.54675e-06, 0.699999)]})
+        self.assertEqual(found, {0: [(1.5e-3, 0.7, 4.28475e-09, 0.699965, 1.65168e-06)],
+                                 1: [(-1.5e-3, 1.54675e-06, 0.699999, 1.61269e-06, 0.699963)]})
         self.assertEqual(text.count("rerun"), 2)
 
     def test_one_mode_of_two(self):
@@ -220,7 +242,7 @@ class DecisionTime(unittest.TestCase):
 class Decks(unittest.TestCase):
 
     def test_seed_comes_before_the_header(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         lines = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8, 7).splitlines()
         self.assertLess(lines.index(".option seed=7"), lines.index(".include header.spice"))
 
@@ -231,7 +253,7 @@ class Decks(unittest.TestCase):
         clock = points(comp.clock_wave(10e-9, previous=True))
         rises = [measure.crossing(clock[:, 0], clock[:, 1], VDD / 2, True, after)
                  for after in (0.0, 1e-9)]
-        lines = comp.fixture("", 10e-9, previous=20e-3)
+        lines = comp.fixture("", 10e-9, 1e3, previous=20e-3)
         step = points(next(line for line in lines if line.startswith("Vprev")))
         change = measure.crossing(step[:, 0], step[:, 1], 10e-3, False, 0.0)
         self.assertAlmostEqual(rises[1] - change, comp.SETTLE, delta=1e-15)
@@ -240,13 +262,13 @@ class Decks(unittest.TestCase):
         self.assertLess(rises[0], change)
 
     def test_nominal_deck_has_no_seed(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         self.assertNotIn("seed=", comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0),
                                                     6e-3, 8))
 
 
     def test_modes_and_early_read(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         text = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8, modes=(1,))
         self.assertNotIn("alter vref dc = 0.525", text)
         self.assertIn("alter vref dc = 0.35", text)
@@ -260,7 +282,7 @@ class Decks(unittest.TestCase):
                                    if line.startswith("echo decision")))
 
     def test_early_read_after_a_previous_decision(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         text = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 1e-3, 6,
                                 previous=20e-3)
         stop = comp.SEARCH_STOP + comp.PREVIOUS_HIGH + comp.SETTLE
@@ -269,13 +291,37 @@ class Decks(unittest.TestCase):
         self.assertIn(f"tran {comp.SEARCH_STEP:g} {stop:g}", text)
 
     def test_no_redirection_in_let_lines(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         decks = [comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8),
                  comp.deck_timing(paths, VDD, 0.5, 0.0, 1e-3)]
         for text in decks:
             for line in text.splitlines():
                 if line.strip().startswith("let"):
                     self.assertNotRegex(line, "[<>]")
+
+    def test_ladder_source(self):
+        self.assertAlmostEqual(comp.ladder_source(0.75, 1.0), 750.0)
+        self.assertAlmostEqual(comp.ladder_source(0.5, 1.0), 1000.0)
+        self.assertAlmostEqual(comp.ladder_source(0.5, 1.2), 1200.0)
+
+    def test_each_mode_sets_its_ladder_source(self):
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.2}
+        lines = comp.deck_search(paths, paths["netlist"], VDD, (0.0, 0.0), 6e-3, 8).splitlines()
+        self.assertLess(lines.index("alter vref dc = 0.525"), lines.index("alter rref = 900"))
+        self.assertLess(lines.index("alter vref dc = 0.35"), lines.index("alter rref = 1200"))
+        self.assertLess(lines.index("alter rref = 900"), lines.index("alter vref dc = 0.35"))
+        timing = comp.deck_timing(paths, VDD, 0.5, 0.0, 1e-3).splitlines()
+        self.assertEqual(sum(line.split()[:2] == [f"Rref{copy}", f"ref{copy}"]
+                             and line.split()[-1] == "1200"
+                             for line in timing for copy in "12"), 2)
+
+    def test_both_inputs_pass_a_switch(self):
+        lines = comp.fixture("", 1e-9, 750.0)
+        for node in ("inp", "inn"):
+            devices = [line.split() for line in lines if line.startswith("N")
+                       and line.split()[3] == node]
+            self.assertEqual(sorted(device[2] for device in devices), ["0", "vdd"])
+            self.assertEqual({device[7] for device in devices}, {f"nfin={comp.SWITCH_FINS}"})
 
     def test_rail_expression(self):
         self.assertEqual(comp.at_rails(VDD, (("a", True), ("b", False))),
@@ -284,7 +330,7 @@ class Decks(unittest.TestCase):
                          "(b lt 0.1) and (a gt 0.9)")
 
     def test_timing_reads_early_and_reruns(self):
-        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice")}
+        paths = {"header": Path("header.spice"), "netlist": Path("netlist.spice"), "res_scale": 1.0}
         lines = comp.deck_timing(paths, VDD, 0.5, 0.0, 1e-3).splitlines()
         lines = [line.strip() for line in lines]
         short = lines.index(f"tran {comp.TIMING_STEP:g} {comp.TIMING_SHORT:g}")
@@ -322,7 +368,7 @@ class IdealRunner:
                 for _ in range(int(line.split()[1])):
                     mid = 0.5 * (lo + hi)
                     high = mid > self.trips[mode]
-                    outputs = "0.7 4e-09" if high else "1e-06 0.7"
+                    outputs = "0.7 4e-09 0.7 2e-09" if high else "1e-06 0.7 1e-06 0.7"
                     log.append(f"decision {mode} {mid:.9g} {outputs}")
                     lo, hi = (lo, mid) if high else (mid, hi)
         self.decks.append((name, sorted({int(line.split()[1]) for line in log})))
@@ -346,7 +392,8 @@ class StagedSearch(unittest.TestCase):
     def offsets(self, trips, centres=(0.0, 0.0)):
         with tempfile.TemporaryDirectory() as folder:
             runner = IdealRunner(folder, trips)
-            paths = {"header": Path("header.spice"), "mismatch": Path("mismatch.spice")}
+            paths = {"header": Path("header.spice"), "mismatch": Path("mismatch.spice"),
+                     "res_scale": 1.0}
             result = comp.seed_offsets(runner, paths, VDD, list(centres), 3)
         return result, runner.decks
 
@@ -467,21 +514,21 @@ class Polarity(unittest.TestCase):
     def test_q_follows_inp(self):
         with tempfile.TemporaryDirectory() as folder:
             header, netlist = comp.prepare("tt", folder)
-            paths = {"header": header.resolve(), "netlist": netlist.resolve()}
+            paths = {"header": header.resolve(), "netlist": netlist.resolve(), "res_scale": 1.0}
             runner = measure.Runner(folder)
             for name, centre, expected in (("above", 1.5e-3, True), ("below", -1.5e-3, False)):
                 text = comp.deck_search(paths, paths["netlist"], VDD, (centre, centre), 0.5e-3, 1)
                 found = comp.search(runner, name, text, VDD)
                 for mode in found:
-                    diff, q, qb = found[mode][0]
+                    diff, *outputs = found[mode][0]
                     self.assertAlmostEqual(diff, centre)
-                    self.assertEqual(comp.reads_high(q, qb, VDD), expected)
+                    self.assertEqual(comp.reads_high(*outputs, VDD), expected)
 
     def test_short_read_agrees_with_the_full_run(self):
         """A read before the latch settles must fall back to the full run."""
         with tempfile.TemporaryDirectory() as folder:
             header, netlist = comp.prepare("tt", folder)
-            paths = {"header": header.resolve(), "netlist": netlist.resolve()}
+            paths = {"header": header.resolve(), "netlist": netlist.resolve(), "res_scale": 1.0}
             runner = measure.Runner(folder)
             found, logs = {}, {}
             saved = comp.SEARCH_SHORT
@@ -498,8 +545,8 @@ class Polarity(unittest.TestCase):
             self.assertEqual(logs["forced"].count("\nrerun "), 2)
             for mode, expected in ((0, True), (1, False)):
                 for name in found:
-                    _, q, qb = found[name][mode][0]
-                    self.assertEqual(comp.reads_high(q, qb, VDD), expected)
+                    _, *outputs = found[name][mode][0]
+                    self.assertEqual(comp.reads_high(*outputs, VDD), expected)
 
 
 if __name__ == "__main__":
