@@ -67,11 +67,19 @@ TRIP_START     = 20e-12              # comparator clock rise
 TRIP_STOP      = 0.5e-9              # q and qb read here
 TRIP_STEP      = 10e-12
 LEVEL_AGREE    = 10e-6               # V, trip deck's operating point against the sweep
-GUARD          = 0.02e-3             # V, about one trip bracket
+
+# A closed loop decides with the comparator's history and the replica still
+# drifting, which the per-seed form leaves out. GUARD covers both at once:
+# history up to 0.078 mV (comp bench, ss_cold, the most of any corner) and
+# drift up to 0.096 mV over the last nanosecond before a decision (cal bench,
+# ss_cold closed loops). A decision inside their sum can go either way and
+# move the code by one, so such a seed takes the closed loop's codes.
+GUARD          = 0.18e-3             # V
 
 RELEASE_CODES  = (3, 3, 3, 3)        # every release switch on, no load node floats in DC
 REVERSAL_LIMIT = 25e-12              # s, a logic input may land this far behind
 WAVE_COLUMNS   = 21                  # time and the 20 vectors of search.txt
+DECISION_COLUMNS = 6                 # time, cmp_clk, sp, sn, q and qb of decisions.txt
 
 # Output vector of cal_top, MSB first
 OUTPUTS = (["cal_active", "cmp_clk", "sel"] + [f"pcodeb{bit}" for bit in range(6, -1, -1)]
@@ -228,6 +236,7 @@ def deck_search(paths, seed, vdd, stop, gear=False):
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_MAX:.1e}",
               f"wrdata search.txt v(a_cal_done) v(a_cal_fail) v(cmp_in) v(cmp_ref) "
               f"v(cmp_clk) {codes} v(a_sel)",
+              "wrdata decisions.txt v(cmp_clk) v(xcmp.sp) v(xcmp.sn) v(q) v(qb)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -357,11 +366,14 @@ def deck_trip(paths, seed, side, pcode, ncode, wide=False):
               f"repeat {steps}",
               "  let mid = ($lo + $hi)/2",
               "  alter vtrip dc = $&mid",
+              "  echo probe $&mid",
               f"  tran {TRIP_STEP:g} {TRIP_STOP:g}",
               "  let last = length(v(q)) - 1",
               "  let qend = v(q)[last]",
               "  let qbend = v(qb)[last]",
-              "  echo decision $&mid $&qend $&qbend",
+              "  let spend = v(xcmp.sp)[last]",
+              "  let snend = v(xcmp.sn)[last]",
+              "  echo decision $&mid $&qend $&qbend $&spend $&snend",
               "  if qend > qbend",
               '    set hi = "$&mid"',
               "  else",
@@ -499,6 +511,31 @@ def settle_time(wave, vdd, band=SETTLE_BAND, guard=SETTLE_GUARD):
     return worst
 
 
+def loop_decisions(table, vdd, name="search", guard=SETTLE_GUARD):
+    """q of every comparator decision of a closed loop, read guard before
+    each fall of the comparator clock, when zcal has taken it. zcal reads q
+    and qb only, and the SR latch keeps its last state when the StrongARM
+    never decides, so sp and sn must show the same decision."""
+    table = np.asarray(table, dtype=float)
+    time, clock = table[:, 0], table[:, 1]
+    above = clock > vdd / 2
+    falls = time[np.flatnonzero(above[:-1] & ~above[1:]) + 1]
+    falls = falls[falls - guard > time[0]]
+    if not len(falls):
+        raise MeasureError(f"{name}: no comparator decision")
+    found = []
+    for index, fall in enumerate(falls):
+        outputs = [float(np.interp(fall - guard, time, table[:, column])) for column in range(2, 6)]
+        sp, sn, q, qb = outputs
+        decided = decided_high(q, qb, sp, sn, vdd)
+        if decided is None:
+            raise MeasureError(f"{name}: decision {index + 1} undecided at "
+                               f"{(fall - guard) * 1e9:.3f} ns, sp, sn, q, qb "
+                               + ", ".join(f"{output:.3g}" for output in outputs) + " V")
+        found.append(int(decided))
+    return found
+
+
 def settle_drift(wave, window=DRIFT_WINDOW, guard=SETTLE_GUARD):
     """Largest change of the comparator's input difference over the last
     window before any decision, in volts."""
@@ -602,7 +639,10 @@ def run_search(runner, paths, vdd, seed, logic):
                 if "ngspice exited" in str(error):
                     raise
             reversals = check_run(place, name, cosim=True)
-            return dict(read_search(place / "search.txt", vdd), reversals=reversals, gear=gear)
+            decisions = loop_decisions(
+                measure.read_table(place / "decisions.txt", DECISION_COLUMNS), vdd, name)
+            return dict(read_search(place / "search.txt", vdd), reversals=reversals, gear=gear,
+                        decisions=decisions)
         except MeasureError:
             if gear:
                 raise
@@ -656,6 +696,7 @@ def run_trip(runner, paths, vdd, seed, side, pcode, ncode):
     codes: the centre of the bisection less the trip source at the flip.
     A narrow bisection that never flips, or whose preamp never balanced
     in the DC sweep, is run again wide."""
+    stops = []
     for wide in (False, True):
         name = f"trip_{seed}_{side}" + ("_wide" if wide else "")
         try:
@@ -664,10 +705,46 @@ def run_trip(runner, paths, vdd, seed, side, pcode, ncode):
             text = (place / f"{name}.log").read_text(errors="replace")
             if wide or not trip_pinned(text, vdd, name):
                 return read_trip(text, vdd, name, wide)
-        except MeasureError:
+        except MeasureError as error:
+            stop = trip_stop(runner.folder / name / f"{name}.log")
+            if stop is not None:
+                stops.append(f"{name} at {stop * 1e3:.4f} mV")
+            if wide and stops:
+                raise MeasureError(f"seed {seed} {side}: time step too small in "
+                                   f"{' and '.join(stops)} of the trip source, the comparator "
+                                   "undecided by the 0.5 ns read") from error
             if wide:
                 raise
     raise AssertionError("unreachable")
+
+
+def trip_stop(log):
+    """Trip source of the decision whose transient stopped on a time step too
+    small, or None when the log holds no such stop."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return None
+    if "timestep too small" not in text.lower():
+        return None
+    probes = re.findall(r"^probe\s+(\S+)\s*$", text, re.MULTILINE)
+    try:
+        return float(probes[-1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{log}: time step too small before any trip probe") from None
+
+
+def decided_high(q, qb, sp, sn, vdd):
+    """True for q high set by sp high and sn low while the comparator clock is
+    high, False for the mirror image. The SR latch holds its state while sp
+    and sn both sit low, so q and qb alone would read a comparator that never
+    decided as its earlier state."""
+    high, low = 0.75 * vdd, 0.25 * vdd
+    if q > high and qb < low and sp > high and sn < low:
+        return True
+    if q < low and qb > high and sp < low and sn > high:
+        return False
+    return None
 
 
 def trip_decisions(text, vdd, name="trip"):
@@ -684,16 +761,14 @@ def trip_decisions(text, vdd, name="trip"):
         if len(values) == 1:
             centre = values[0]
             continue
-        if len(values) != 3:
+        if len(values) != 5:
             raise MeasureError(f"{name}: decision line {line.strip()[:60]!r}")
-        value, q, qb = values
-        if q > 0.75 * vdd and qb < 0.25 * vdd:
-            high.append(value)
-        elif q < 0.25 * vdd and qb > 0.75 * vdd:
-            low.append(value)
-        else:
-            raise MeasureError(f"{name}: undecided at {value * 1e3:.4f} mV, q {q:.3g} V, "
-                               f"qb {qb:.3g} V")
+        value, *outputs = values
+        decided = decided_high(*outputs, vdd)
+        if decided is None:
+            raise MeasureError(f"{name}: undecided at {value * 1e3:.4f} mV, q, qb, sp, sn "
+                               + ", ".join(f"{output:.3g}" for output in outputs) + " V")
+        (high if decided else low).append(value)
     return centre, high, low
 
 

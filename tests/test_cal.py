@@ -560,9 +560,26 @@ class TripTest(unittest.TestCase):
 
     def test_reversed_decision_fails(self):
         text = (CASES / "cal_trip_good.log").read_text().replace(
-            "decision 0.00501131 0.664998 -1.42468E-07", "decision 0.00501131 1E-05 0.66498")
-        with self.assertRaises(MeasureError):
+            "decision 0.00501131 0.664998 -1.42468E-07 0.664963 1.63518E-06",
+            "decision 0.00501131 1E-05 0.66498 1.58211E-06 0.664961")
+        with self.assertRaisesRegex(MeasureError, "low at 5.0113 mV"):
             cal.read_trip(text, SS_VDD, wide=True)
+
+    def test_undecided_logs_fail(self):
+        for name, value in (("cal_trip_undecided_low.log", "0.7535 mV"),
+                            ("cal_trip_undecided_high.log", "0.7730 mV")):
+            text = (CASES / name).read_text()
+            with self.assertRaisesRegex(MeasureError, f"undecided at {value}"):
+                cal.read_trip(text, SS_VDD, wide=True)
+            with self.assertRaisesRegex(MeasureError, "undecided"):
+                cal.trip_pinned(text, SS_VDD)
+
+    def test_strongarm_must_agree_with_the_latch(self):
+        self.assertTrue(cal.decided_high(0.7, 0.0, 0.7, 0.0, VDD))
+        self.assertFalse(cal.decided_high(0.0, 0.7, 0.0, 0.7, VDD))
+        for outputs in ((0.7, 0.0, 0.0, 0.0), (0.0, 0.7, 0.0, 0.0), (0.7, 0.0, 0.0, 0.7),
+                        (0.0, 0.7, 0.7, 0.0), (0.35, 0.35, 0.7, 0.0)):
+            self.assertIsNone(cal.decided_high(*outputs, VDD))
 
     def test_pinned_either_way(self):
         good = (CASES / "cal_trip_good.log").read_text()
@@ -584,6 +601,120 @@ class TripTest(unittest.TestCase):
             cal.check_centre(1.0e-5, -1.0e-5 + 2 * cal.LEVEL_AGREE, "seed")
         with self.assertRaises(MeasureError):
             cal.check_centre(1.0e-5, 1.0e-5, "seed")
+
+
+class TripStopRunner:
+    """Every trip run stops on a time step too small after two probes."""
+
+    def __init__(self, folder, stop=True):
+        self.folder, self.stop, self.names = Path(folder), stop, []
+
+    def run(self, name, text):
+        self.names.append(name)
+        place = self.folder / name
+        place.mkdir(parents=True, exist_ok=True)
+        log = "centre 1e-05\nprobe 0.0012\ndecision 0.0012 0.7 0 0.7 0\nprobe -0.0004\n"
+        if self.stop:
+            log += "doAnalyses: TRAN:  Timestep too small; time = 4.1e-10\n"
+        (place / f"{name}.log").write_text(log)
+        raise MeasureError(f"{name}: ngspice reports 'something'")
+
+
+class TripStopTest(unittest.TestCase):
+
+    PATHS = {"header": "header.spice", "netlist": "netlist.spice"}
+
+    def test_stop_names_seed_runs_and_probe(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runner = TripStopRunner(folder)
+            with self.assertRaisesRegex(MeasureError, "seed 1987 pd: time step too small in "
+                                        "trip_1987_pd at -0.4000 mV and trip_1987_pd_wide "
+                                        "at -0.4000 mV"):
+                cal.run_trip(runner, self.PATHS, VDD, 1987, "pd", 90, 40)
+            self.assertEqual(runner.names, ["trip_1987_pd", "trip_1987_pd_wide"])
+
+    def test_other_failure_passes_through(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(MeasureError, "trip_5_pu_wide: ngspice reports"):
+                cal.run_trip(TripStopRunner(folder, stop=False), self.PATHS, VDD, 5, "pu", 90, 40)
+
+    def test_stop_reader(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "trip.log"
+            log.write_text("probe 0.001\nprobe 2e-05\nTimestep too small\n")
+            self.assertAlmostEqual(cal.trip_stop(log), 2e-05)
+            log.write_text("probe 0.001\ndecision 0.001 0.7 0 0.7 0\n")
+            self.assertIsNone(cal.trip_stop(log))
+            log.write_text("Timestep too small\n")
+            with self.assertRaises(MeasureError):
+                cal.trip_stop(log)
+            self.assertIsNone(cal.trip_stop(Path(folder) / "missing.log"))
+
+    def test_trip_deck_echoes_probe_and_strongarm(self):
+        lines = [line.strip() for line in
+                 cal.deck_trip(self.PATHS, 5, "pu", 90, 40).splitlines()]
+        probe = lines.index("echo probe $&mid")
+        self.assertLess(probe, next(index for index, line in enumerate(lines)
+                                    if line.startswith("tran ")))
+        self.assertIn("let spend = v(xcmp.sp)[last]", lines)
+        self.assertIn("echo decision $&mid $&qend $&qbend $&spend $&snend", lines)
+
+
+def decision_table(levels, vdd=VDD, period=4e-9, high=2e-9, step=10e-12):
+    """time, cmp_clk, sp, sn, q and qb of a closed loop. Each entry of levels
+    is (sp, sn, q, qb) while the clock is high; sp and sn fall back to 0 when
+    it falls, and q and qb hold."""
+    time = np.arange(0, period * len(levels) + period, step)
+    rows = np.zeros((len(time), 6))
+    rows[:, 0] = time
+    q, qb = 0.0, vdd
+    for index, row in enumerate(rows):
+        cycle, phase = divmod(time[index], period)
+        cycle = int(cycle)
+        clock = cycle < len(levels) and 0.5e-9 <= phase < 0.5e-9 + high
+        if clock:
+            sp, sn, q, qb = levels[cycle]
+        else:
+            sp, sn = 0.0, 0.0
+        row[1:] = (vdd if clock else 0.0, sp, sn, q, qb)
+    return rows
+
+
+class LoopDecisionTest(unittest.TestCase):
+
+    H = (VDD, 0.0, VDD, 0.0)
+    L = (0.0, VDD, 0.0, VDD)
+
+    def test_known_decisions(self):
+        table = decision_table([self.H, self.L, self.L, self.H])
+        self.assertEqual(cal.loop_decisions(table, VDD), [1, 0, 0, 1])
+
+    def test_undecided_low_looking_fails(self):
+        table = decision_table([self.H, self.L, (0.0, 0.0, 0.0, VDD), self.H])
+        with self.assertRaisesRegex(MeasureError, "decision 3 undecided"):
+            cal.loop_decisions(table, VDD)
+
+    def test_undecided_high_looking_fails(self):
+        table = decision_table([self.H, (0.0, 0.0, VDD, 0.0), self.L])
+        with self.assertRaisesRegex(MeasureError, "decision 2 undecided"):
+            cal.loop_decisions(table, VDD)
+
+    def test_no_clock_fails(self):
+        table = decision_table([])
+        with self.assertRaisesRegex(MeasureError, "no comparator decision"):
+            cal.loop_decisions(table, VDD)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                cal.measure.read_table(Path(folder) / "decisions.txt", cal.DECISION_COLUMNS)
+            path = write(folder, "decisions.txt", "0 0 0 0 0 0.7\n1e-9 0.7 0.7 0 x 0\n")
+            with self.assertRaises(MeasureError):
+                cal.measure.read_table(path, cal.DECISION_COLUMNS)
+
+    def test_search_deck_writes_the_decisions(self):
+        text = cal.deck_search({"header": "h", "netlist": "n"}, 5, VDD, 1e-6)
+        self.assertIn("wrdata decisions.txt v(cmp_clk) v(xcmp.sp) v(xcmp.sn) v(q) v(qb)", text)
 
 
 class DecideTest(unittest.TestCase):
@@ -779,8 +910,8 @@ def table(seed, margin, pcode=110, ncode=88, fail=0):
 class LoopTest(unittest.TestCase):
 
     def test_least_clear_margin_and_every_close_seed(self):
-        tables = {1: table(1, 0.3e-3), 2: table(2, 0.1e-3), 3: table(3, 0.2e-3),
-                  4: table(4, 0.5 * cal.GUARD)}
+        tables = {1: table(1, 2.0 * cal.GUARD), 2: table(2, 1.2 * cal.GUARD),
+                  3: table(3, 1.5 * cal.GUARD), 4: table(4, 0.5 * cal.GUARD)}
         self.assertEqual(cal.loop_seeds(tables), {2, 4})
         reverse = dict(reversed(list(tables.items())))
         self.assertEqual(cal.loop_seeds(reverse), {2, 4})
@@ -792,6 +923,9 @@ class LoopTest(unittest.TestCase):
     def test_no_seed_fails(self):
         with self.assertRaises(MeasureError):
             cal.loop_seeds({})
+
+    def test_guard_covers_history_and_drift(self):
+        self.assertGreaterEqual(cal.GUARD, 0.078e-3 + 0.096e-3)
 
     def seed(self, found, margin):
         original = cal.run_search, cal.run_driver, cal.settle_time, cal.settle_drift
@@ -805,13 +939,13 @@ class LoopTest(unittest.TestCase):
             cal.run_search, cal.run_driver, cal.settle_time, cal.settle_drift = original
 
     def test_equal_codes_pass(self):
-        found = self.seed({"pcode": 110, "ncode": 88, "cal_fail": 0}, 0.2e-3)
+        found = self.seed({"pcode": 110, "ncode": 88, "cal_fail": 0}, 1.2 * cal.GUARD)
         self.assertEqual((found["pcode"], found["ncode"], found["loop"]), (110, 88, 1))
 
     def test_unequal_codes_fail_in_both_orders(self):
         for codes in ((111, 88), (110, 87), (109, 88), (110, 89)):
             with self.assertRaises(MeasureError):
-                self.seed({"pcode": codes[0], "ncode": codes[1], "cal_fail": 0}, 0.2e-3)
+                self.seed({"pcode": codes[0], "ncode": codes[1], "cal_fail": 0}, 1.2 * cal.GUARD)
 
     def test_close_seed_takes_the_closed_loop(self):
         found = self.seed({"pcode": 111, "ncode": 88, "cal_fail": 0}, 0.5 * cal.GUARD)
