@@ -70,11 +70,11 @@ LEVEL_AGREE    = 10e-6               # V, trip deck's operating point against th
 
 # A closed loop decides with the comparator's history and the replica still
 # drifting, which the per-seed form leaves out. GUARD covers both at once:
-# history up to 0.078 mV (comp bench, ss_cold, the most of any corner) and
-# drift up to 0.096 mV over the last nanosecond before a decision (cal bench,
-# ss_cold closed loops). A decision inside their sum can go either way and
-# move the code by one, so such a seed takes the closed loop's codes.
-GUARD          = 0.18e-3             # V
+# history of 0.047 mV plus its 0.031 mV search cell (comp bench, ss_cold, the
+# most of any corner) and drift up to 0.135 mV over the last nanosecond
+# before a decision (cal bench, ss_cold, closed loops on all 16 seeds). A decision inside their sum can go either way and move the code by
+# one, so such a seed takes the closed loop's codes.
+GUARD          = 0.22e-3             # V
 
 RELEASE_CODES  = (3, 3, 3, 3)        # every release switch on, no load node floats in DC
 REVERSAL_LIMIT = 25e-12              # s, a logic input may land this far behind

@@ -925,7 +925,7 @@ class LoopTest(unittest.TestCase):
             cal.loop_seeds({})
 
     def test_guard_covers_history_and_drift(self):
-        self.assertGreaterEqual(cal.GUARD, 0.078e-3 + 0.096e-3)
+        self.assertGreaterEqual(cal.GUARD, 0.078e-3 + 0.135e-3)
 
     def seed(self, found, margin):
         original = cal.run_search, cal.run_driver, cal.settle_time, cal.settle_drift
