@@ -19,5 +19,6 @@ offset with 1 kohm on inp and 5 kohm on inn and -5.4 mV the other way round (ss_
 and 50 fF on each output of the second (100 fF until the Miller cancellation was added). The
 same search on it, at ss_hot and ss_cold with vdd/2 of common mode, finds the trip point within
 0.01 mV of zero with ideal sources, with 1 kohm on inp and 5 kohm on inn, and the other way
-round, from either latch state. bench/comp.py keeps unequal sources (1 kohm on inp, 5 kohm
-times res_scale on inn).
+round, from either latch state. bench/comp.py now drives both inputs through the replica's
+own transmission gates, with the replica node's and the ladder tap's resistance behind them
+(doc/notes/comp-sources-and-reads.md).
