@@ -72,8 +72,9 @@ LEVEL_AGREE    = 10e-6               # V, trip deck's operating point against th
 # drifting, which the per-seed form leaves out. GUARD covers both at once:
 # history of 0.047 mV plus its 0.031 mV search cell (comp bench, ss_cold, the
 # most of any corner) and drift up to 0.135 mV over the last nanosecond
-# before a decision (cal bench, ss_cold, closed loops on all 16 seeds). A decision inside their sum can go either way and move the code by
-# one, so such a seed takes the closed loop's codes.
+# before a decision (cal bench, ss_cold, closed loops on all 16 seeds). A
+# decision inside their sum can go either way and move the code by one, so
+# such a seed takes the closed loop's codes.
 GUARD          = 0.22e-3             # V
 
 RELEASE_CODES  = (3, 3, 3, 3)        # every release switch on, no load node floats in DC
