@@ -127,7 +127,7 @@ Cw21     ck      vss     {0.15f*wire_scale}
 Cw22     snx     vss     {0.15f*wire_scale}
 Cw23     spx     vss     {0.15f*wire_scale}
 
-* ---- operating point start --------------------------------------------
+* ---- operating point start ------------------------------------------
 * Started from zero, Newton never converged on its own and every
 * operating point went through gmin stepping, with or without the Miller
 * dummies. The dummies sit at Vds = 0 and are off at that start, so their
