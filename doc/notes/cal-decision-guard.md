@@ -25,8 +25,8 @@ guard can move a code by one step. It was not shown that it cannot.
 
 The following table compares the cal bench before (GUARD 0.02 mV) and after, on the schematic,
 from `python3 bench/cal.py --corner C FOLDER` with two jobs. The runs before at tt and ss_cold
-are of commit 544a6ce on the same host. The ss_hot run before is the eight-core run on 70dcee2
-(build/run/integ/cal2/ss_hot in the main checkout), on another host's load.
+are of commit 544a6ce on the same host. The runs before at ss_hot, ff_cold and ff_hot are the
+eight-core run on 70dcee2 (build/run/integ/cal2/C in the main checkout), under another load.
 
 | Corner  | Guard   | Closed loops | cpu_s | Codes and cal.z_ohm against before   | Run                           |
 |---------|---------|--------------|-------|--------------------------------------|-------------------------------|
@@ -38,9 +38,14 @@ are of commit 544a6ce on the same host. The ss_hot run before is the eight-core 
 | ss_cold | 0.22 mV | 16           | 450.1 | equal, one z_ohm 0.001 ohm apart     | build/run/cal_final/ss_cold   |
 | ss_hot  | 0.02 mV | 8            | 328.2 |                                      | integ/cal2/ss_hot on 70dcee2  |
 | ss_hot  | 0.22 mV | 16           | 410.3 | equal on all 16 seeds                | build/run/cal_final/ss_hot    |
+| ff_cold | 0.02 mV | 3            | 272.5 |                                      | integ/cal2/ff_cold on 70dcee2 |
+| ff_cold | 0.22 mV | 13           | 439.2 | equal on all 16 seeds                | build/run/cal_final/ff_cold   |
+| ff_hot  | 0.02 mV | 2            | 235.0 |                                      | integ/cal2/ff_hot on 70dcee2  |
+| ff_hot  | 0.22 mV | 14           | 380.5 | equal on all 16 seeds                | build/run/cal_final/ff_hot    |
 
 At ss_cold and ss_hot every seed's least margin lies below the guard, so every seed runs the
-closed loop, and the closed loop found the form's codes on all of them. A closed loop costs
-about 15 CPU s. From the margins of the run on 70dcee2, 0.22 mV runs 13 closed loops at ff_cold
-and 14 at ff_hot. Those two corners were not run with the new guard. Over the five corners the
-bench costs about 800 to 900 CPU s more than before.
+closed loop, and every closed loop found the form's codes. A closed loop costs about 15 CPU s.
+Over the five corners the bench took 2,049 CPU s against 1,364 s before, about 690 s more,
+which a two-core sign-off pays as about six minutes. The largest drift of these runs is the
+0.135 mV at ss_cold that sets the guard (0.036 mV at ss_hot, 0.024 mV at tt, 0.015 mV at
+ff_cold and 0.005 mV at ff_hot).
