@@ -350,6 +350,43 @@ The first set's delays (19.7 to 36.9 ps) ran from the pre-driver copy's output a
 beside these. The code 7 current at tt_hot_vlow is 12 % below tt at the tt codes, against 15 %
 before. ibal_tb did not run at the cold crossings in this set.
 
+### 3.11 Supply Shapes and the Model's Bounce
+
+`supply` runs bench/supply.py on the crossing's header, at the replica's balance codes, and
+merges its current shapes with the parameters of the crossing's measure run, so that the model
+prints vddd's peak-to-peak over PRBS7 at every FFE code with model/ibal_table.txt and with ibal
+off. It ran at all eight crossings on 1c3dd49 (circuits of 544a6ce), in
+build/run/crossed/CROSSING/supply, and, for comparison, at the five locked corners with the same
+scripts, measure.JOBS set to 1 (build/run/locked_supply/CORNER). The supply runs took 96 to 107
+CPU s a crossing, and 128 to 146 s with the model's build and bounce runs. The following table
+gives the model's figures (model, on current shapes measured on transistors).
+
+| Corner or crossing  | Codes  | Table, FFE code 8 (mVpp) | Table, worst code (mVpp) | ibal off, FFE code 8 (mVpp) | ibal off, worst code (mVpp) | Least own-bit share |
+|---------------------|--------|--------------------------|--------------------------|-----------------------------|-----------------------------|---------------------|
+| tt                  | 52/46  | 15.01                    | 31.81                    | 23.27                       | 70.51                       | 0.497 |
+| ss_hot              | 110/89 | 15.77                    | 29.38                    | 22.70                       | 60.92                       | 0.180 |
+| ss_cold             | 90/78  | 13.60                    | 23.74                    | 21.90                       | 55.89                       | 0.299 |
+| ff_hot              | 22/22  | 20.22                    | 43.05                    | 33.19                       | 89.23                       | 0.600 |
+| ff_cold             | 13/15  | 20.51                    | 38.65                    | 34.71                       | 83.88                       | 0.675 |
+| ss_cold_vhigh       | 84/75  | 14.03                    | 28.01                    | 23.82                       | 67.41                       | 0.451 |
+| ss_cold_rcfast      | 49/39  | 22.32                    | 26.27                    | 34.53                       | 54.00                       | 0.306 |
+| ff_hot_vlow_rcslow  | 72/66  | 18.58                    | 37.89                    | 20.65                       | 76.36                       | 0.485 |
+| ff_cold_vlow_rcslow | 62/59  | 15.20                    | 34.35                    | 19.24                       | 72.42                       | 0.555 |
+| tt_cold_vlow        | 53/47  | 14.76                    | 28.18                    | 22.77                       | 63.71                       | 0.452 |
+| tt_hot_vlow         | 67/56  | 15.66                    | 31.73                    | 22.96                       | 67.75                       | 0.366 |
+| ss_hot_rreflow      | 114/92 | 15.83                    | 29.56                    | 23.22                       | 61.68                       | 0.179 |
+| ff_cold_rrefhigh    | 10/12  | 19.30                    | 37.93                    | 33.58                       | 83.58                       | 0.675 |
+
+The worst code is FFE code 0 everywhere, where all 32 legs of a side switch together on every
+transition and the post legs take none of the step. At FFE code 8, the code of the supply_bounce
+row, the model stays at 22.32 mVpp or less at every crossing (ss_cold_rcfast, whose fast
+passives give the least tank capacitance), against 20.51 at the worst locked corner. At code 0
+the model rates the bounce above 40 mVpp at the locked ff_hot corner (43.05), and within 2.1 mVpp
+of it at ff_cold_vlow_rcslow, ff_hot_vlow_rcslow and ff_cold_rrefhigh. No row judges a code other
+than 8 and no transistor bench has run code 0; the same worst-code figure stands in the comment
+of model/ibal_table.txt. The own-bit shares agree with the ibal bench of section 3.10 within
+0.004.
+
 ## 4. Failures and Narrow Margins
 
 ### 4.1 What Failed
