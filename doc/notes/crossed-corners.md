@@ -375,14 +375,14 @@ gives the model's figures (model, on current shapes measured on transistors).
 | tt_cold_vlow        | 53/47  | 14.76                    | 28.18                    | 22.77                       | 63.71                       | 0.452 |
 | tt_hot_vlow         | 67/56  | 15.66                    | 31.73                    | 22.96                       | 67.75                       | 0.366 |
 | ss_hot_rreflow      | 114/92 | 15.83                    | 29.56                    | 23.22                       | 61.68                       | 0.179 |
-| ff_cold_rrefhigh    | 10/12  | 19.30                    | 37.93                    | 33.58                       | 83.58                       | 0.675 |
+| ff_cold_rrefhigh    | 10/12  | 19.30                    | 37.93                    | 33.58                       | 82.80                       | 0.675 |
 
 The worst code is FFE code 0 everywhere, where all 32 legs of a side switch together on every
 transition and the post legs take none of the step. At FFE code 8, the code of the supply_bounce
 row, the model stays at 22.32 mVpp or less at every crossing (ss_cold_rcfast, whose fast
 passives give the least tank capacitance), against 20.51 at the worst locked corner. At code 0
-the model rates the bounce above 40 mVpp at the locked ff_hot corner (43.05), and within 2.1 mVpp
-of it at ff_cold_vlow_rcslow, ff_hot_vlow_rcslow and ff_cold_rrefhigh. No row judges a code other
+the model rates the bounce above 40 mVpp at the locked ff_hot corner (43.05), at 38.65 at
+ff_cold, and within 2.1 mVpp of 40 at ff_hot_vlow_rcslow and ff_cold_rrefhigh. No row judges a code other
 than 8 and no transistor bench has run code 0; the same worst-code figure stands in the comment
 of model/ibal_table.txt. The own-bit shares agree with the ibal bench of section 3.10 within
 0.004.
