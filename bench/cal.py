@@ -232,23 +232,13 @@ def deck_search(paths, seed, vdd, stop, gear=False):
     return "\n".join(lines) + "\n"
 
 
-def side_instance(name, main, post, pad):
-    sel = measure.ffe_nets(0)
-    release = measure.release_nets(RELEASE_CODES)
-    return [f"X{name} {' '.join([main] * 4)} {' '.join([post] * 4)}",
-            f"+ {sel}",
-            "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
-            "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-            f"+ {release} vddd vddd vddd vddd {pad} vddd 0 drv_side"]
-
-
 def deck_driver(paths, seed, pcode, ncode, state, klu=True):
-    """Both sides at FFE code 0 and the found codes, pads and 100 ohm, pad p
+    """The driver at FFE code 0 and the found codes, pads and 100 ohm, pad p
     high (state "high") or low. A DC sweep of a small current into pad p gives
     the operating point at its middle point and the slopes around it."""
     high = state == "high"
     lines = head(f"cal driver seed {seed} pad p {state}", paths, seed)
-    lines.insert(4, f".include {ROOT}/spice/drv_side.sp")
+    lines[4:4] = [f".include {ROOT}/spice/drv_side.sp", f".include {ROOT}/spice/driver.sp"]
     lines += CORE_DRAWS
     lines += ["Vvddd vddd 0 {vdd}"]
     lines += measure.fixed_code("pcodeb", pcode, True) + measure.fixed_code("ncode", ncode, False)
@@ -259,19 +249,17 @@ def deck_driver(paths, seed, pcode, ncode, state, klu=True):
     for node, source in (("dm", "data"), ("dpb", "data"), ("dmb", "datab"), ("dp", "datab")):
         lines.append(f"R{node} {source} {node} {CODE_SOURCE:g}")
     lines += [""]
-    lines += side_instance("sideP", "dm", "dpb", "padp")
-    lines += side_instance("sideN", "dmb", "dp", "padn")
+    lines += measure.driver_instance(measure.ffe_nets(0), measure.release_nets(RELEASE_CODES))
     lines += ["Xpadp padp 0 pad",
               "Xpadn padn 0 pad",
               f"Rload padp padn {LOAD:g}",
               "Iprobe 0 padp 0",
               ""]
-    # The sides sit at the top level, as in rl's decks, so rl's nodesets fit
-    # them. With every pre-driver, leg and slot node set, the operating point
+    # With every pre-driver, leg and slot node set, the operating point
     # solves at once and needs no rshunt. With only the pre-driver inputs and
     # outputs set, decks at ff_cold fell to gmin or source stepping, and one
     # to a transient operating point.
-    lines += [line.replace("xdrv.", "") for line in measure.slot_shunts()]
+    lines += measure.slot_shunts()
     vdd = measure.read_header(paths["header"])["vdd"]
     levels = {"dm": int(high), "dpb": int(high), "dmb": int(not high), "dp": int(not high)}
     lines += rl.nodesets(levels, 0, pcode, ncode, vdd, RELEASE_CODES)

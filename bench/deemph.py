@@ -77,13 +77,14 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
              f".include {paths['header']}",
              f".include {paths['netlist']}",
              f".include {ROOT}/spice/drv_side.sp",
+             f".include {ROOT}/spice/driver.sp",
              "",
              "* ---- supply and static data -------------------------------------",
              "Vvddd    vddd 0    {vdd}"]
     lines += [f"V{name:<7} {name:<4} 0    {'{vdd}' if bit else '0'}" for name, bit in data.items()]
     lines += ["", "* ---- codes and driver ------------------------------------------"]
     lines += rl.code_lines(pcode, ncode)
-    lines += rl.driver_sides(measure.ffe_nets(code), measure.release_nets(release))
+    lines += rl.driver_pads(measure.ffe_nets(code), measure.release_nets(release))
     lines += [f"Rload    padp padn {LOAD:g}",
               "",
               "* ---- operating point estimate ----------------------------------"]

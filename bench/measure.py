@@ -620,7 +620,7 @@ def deck_level(paths, vdd, pcode, ncode, code, level, data, nodesets):
     # Every release switch is on, so that no load node floats in the DC solution.
     lines += driver_instance(ffe_nets(code), release_nets((3, 3, 3, 3)))
     lines += ["Rload padp padn 100", ""]
-    lines += [line.replace("v(xside", "v(xdrv.xside") for line in nodesets]
+    lines += nodesets
     lines += ["* A release load whose switches are off floats in DC.",
               ".option rshunt=1e9",
               ".control", "set wr_singlescale", "op",

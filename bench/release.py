@@ -35,11 +35,14 @@ GROUPS        = 4
 TAPS          = (("main", 0), ("post", 8))    # tap and the FFE code it runs at
 DIRECTIONS    = ("rise", "fall")
 PADS          = ("padp", "padn")  # pad n moves opposite to pad p
+PORTS         = ("dm", "dmb", "dp", "dpb")
 
 DATA_EDGE     = 15e-12            # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0             # ohm
 START         = 250e-12           # first step, after both pads settle from rest
 HOLD          = 180e-12           # each state
+HANDOVER      = 180e-12           # from one group's turn to the next one's first step
+DATA_BUFFERS  = 4                 # databuf copies on each data port, one a group
 TRAN_STEP     = 1e-12
 SETTLE_GUARD  = 5e-12             # level taken this long before the next step
 SETTLE_WINDOW = 20e-12
@@ -61,8 +64,16 @@ PRBS_PARTS    = ((0, 64), (64 - LEAD_IN, 128))
 # ---------------------------------------------------------------------------
 
 def schedule():
-    """Step times: group g rises at entry 2g and falls back at entry 2g + 1."""
-    return [START + k * HOLD for k in range(2 * GROUPS)]
+    """Step times: group g rises at entry 2g and falls back at entry 2g + 1.
+    Each step holds for HOLD, and the next group takes over for HANDOVER
+    before its first step."""
+    turn = 2 * HOLD + HANDOVER
+    return [START + group * turn + k * HOLD for group in range(GROUPS) for k in range(2)]
+
+
+def turns():
+    """Times at which the active line passes from group g - 1 to group g, g from 1."""
+    return [start - HANDOVER for start in schedule()[2::2]]
 
 
 def step_delays(time, wave, starts, pad=PADS[0]):
@@ -77,9 +88,9 @@ def step_delays(time, wave, starts, pad=PADS[0]):
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if len(time) < 2 or len(time) != len(wave) or not np.isfinite(wave).all():
         raise MeasureError(f"release: {pad} wave is empty, ragged or not finite")
-    ends = list(starts[1:]) + [starts[-1] + HOLD]
+    ends = [start + HOLD for start in starts]
     delays = {"rise": [], "fall": []}
-    for at in list(starts) + [ends[-1]]:
+    for at in sorted(set(starts) | set(ends)):
         level = measure.value_at(time, wave, at - SETTLE_GUARD)
         drift = abs(level - measure.value_at(time, wave, at - SETTLE_GUARD - SETTLE_WINDOW))
         if drift > SETTLE_DRIFT:
@@ -257,15 +268,26 @@ def at_once_figures(delays, rising):
 # Deck
 # ---------------------------------------------------------------------------
 
-def steps(moving, rising_first):
-    """PWL of a source that steps at every entry of the moving group, or holds."""
+def steps(rising_first):
+    """PWL of a data source that steps at every entry of the schedule."""
     low, high = ("0", "{vdd}") if rising_first else ("{vdd}", "0")
     points, level = [(0.0, low)], low
     for index, start in enumerate(schedule()):
-        if index // 2 == moving:
-            after = high if index % 2 == 0 else low
-            points += [(start, level), (start + DATA_EDGE, after)]
-            level = after
+        after = high if index % 2 == 0 else low
+        points += [(start, level), (start + DATA_EDGE, after)]
+        level = after
+    return measure.pwl(points)
+
+
+def active_source(group):
+    """PWL of a group's active line: high from its turn to the next group's."""
+    edges = [0.0] + turns() + [None]
+    points = [(0.0, "{vdd}" if group == 0 else "0")]
+    begin, end = edges[group], edges[group + 1]
+    if group:
+        points += [(begin, "0"), (begin + DATA_EDGE, "{vdd}")]
+    if end is not None:
+        points += [(end, "{vdd}"), (end + DATA_EDGE, "0")]
     return measure.pwl(points)
 
 
@@ -280,44 +302,27 @@ def prbs_source(bits, follows):
     return measure.pwl(points)
 
 
-def body(title, paths, sources, ffe_code, codes, pcode, ncode):
-    """Both sides at FFE code ffe_code with their data sources, pads and load.
+def body(title, paths, sources, active, ffe_code, codes, pcode, ncode):
+    """The driver of driver.sp at FFE code ffe_code with its data sources,
+    active lines, pads and load.
 
-    sources maps each input (main or post, side, group) to its source text."""
-    lines = measure.head(title, paths)
-    lines += [f".include {ROOT}/spice/drv_side.sp",
-              "",
-              "* ---- source buffers",
-              "* Two inverters of about the qmux output strength give the data real",
-              "* edges and a real source impedance.",
-              ".subckt databuf a y vdd vss",
-              "Nn1      m a vss vss  nmos_rvt l=21n nfin=2",
-              "Np1      m a vdd vdd  pmos_rvt l=21n nfin=2",
-              "Nn2      y m vss vss  nmos_rvt l=21n nfin=4",
-              "Np2      y m vdd vdd  pmos_rvt l=21n nfin=4",
-              ".ends databuf",
-              "",
-              "Vvddd    vddd 0 {vdd}"]
-    for side in ("p", "n"):
-        for group in range(GROUPS):
-            for input_tap in ("main", "post"):
-                node = f"{input_tap}{side}{group}"
-                lines += [f"V{node} src{node} 0 {sources[node]}",
-                          f"R{node} src{node} buf{node} {DATA_SOURCE:g}",
-                          f"Xb{node} buf{node} {node} vddd 0 databuf"]
+    sources maps each data port (dm, dmb, dp, dpb) to its source text, and
+    active each group's active line to its own."""
+    lines = measure.head(title, paths, driver=True)
+    lines += ["* ---- source buffers"] + measure.DATABUF + ["Vvddd    vddd 0 {vdd}"]
+    # A port drives the inputs of all four groups, so it takes one buffer a
+    # group, each with the load that one group's input was given alone.
+    for port in PORTS:
+        lines += [f"V{port} src{port} 0 {sources[port]}",
+                  f"R{port} src{port} buf{port} {DATA_SOURCE / DATA_BUFFERS:g}"]
+        lines += [f"Xb{port}{copy} buf{port} {port} vddd 0 databuf"
+                  for copy in range(DATA_BUFFERS)]
+    lines += [f"Vactive{group} active{group} 0 {active[group]}" for group in range(GROUPS)]
 
-    # ---- codes
+    # ---- codes and driver
     lines += measure.fixed_code("pcodeb", pcode, True) + measure.fixed_code("ncode", ncode, False)
-    sel = measure.ffe_nets(ffe_code)
-    release = measure.release_nets(codes)
-    for side in ("p", "n"):
-        mains = " ".join(f"main{side}{g}" for g in range(GROUPS))
-        posts = " ".join(f"post{side}{g}" for g in range(GROUPS))
-        lines += [f"Xside{side} {mains} {posts}",
-                  f"+ {sel}",
-                  "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
-                  "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-                  f"+ {release} vddd vddd vddd vddd pad{side} vddd 0 drv_side"]
+    lines += measure.driver_instance(measure.ffe_nets(ffe_code), measure.release_nets(codes),
+                                     " ".join(f"active{group}" for group in range(GROUPS)))
     return lines + ["Xpadp padp 0 pad",
                     "Xpadn padn 0 pad",
                     "Rload padp padn 100",
@@ -328,21 +333,19 @@ def body(title, paths, sources, ffe_code, codes, pcode, ncode):
 
 
 def deck(paths, tap, ffe_code, codes, pcode, ncode):
-    """Both sides at FFE code ffe_code, each group stepping alone on one tap."""
-    # Side p follows the step, side n its complement. Post legs on pad p
-    # take dpb, so a rising post input on side p raises the pad.
-    sources = {}
-    for side, follows in (("p", True), ("n", False)):
-        for group in range(GROUPS):
-            for input_tap in ("main", "post"):
-                if input_tap == tap:
-                    source = steps(group, follows)
-                else:
-                    # held inputs: main high and post low on side p (dm high, dp high)
-                    source = "{vdd}" if (input_tap == "main") == follows else "0"
-                sources[f"{input_tap}{side}{group}"] = source
+    """The driver at FFE code ffe_code, each group stepping alone on one tap
+    while the other groups are parked through their active lines."""
+    # dm and dpb follow the step, dmb and dp its complement. Post legs on
+    # pad p take dpb, so a rising post input on side p raises the pad. The
+    # held tap sits with main high and post low on pad p.
+    stepped = ("dm", "dmb") if tap == "main" else ("dpb", "dp")
+    held = ("dpb", "dp") if tap == "main" else ("dm", "dmb")
+    sources = {stepped[0]: steps(True), stepped[1]: steps(False),
+               held[0]: "{vdd}" if tap == "post" else "0",
+               held[1]: "0" if tap == "post" else "{vdd}"}
+    active = [active_source(group) for group in range(GROUPS)]
     stop = schedule()[-1] + HOLD
-    lines = body(f"release {tap} tap", paths, sources, ffe_code, codes, pcode, ncode)
+    lines = body(f"release {tap} tap", paths, sources, active, ffe_code, codes, pcode, ncode)
     lines += [".control", "set wr_singlescale",
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
               "wrdata pad.txt v(padp) v(padn)",
@@ -351,19 +354,17 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
 
 
 def gate_node(side, group):
-    return f"xside{side}.g{group}main_gate"
+    return f"xdrv.xside{side}.g{group}main_gate"
 
 
 def deck_at_once(paths, codes, pcode, ncode, bits):
     """Every group's main input on one PRBS7 stream at FFE code 0."""
-    sources = {}
-    for side, follows in (("p", True), ("n", False)):
-        for group in range(GROUPS):
-            sources[f"main{side}{group}"] = prbs_source(bits, follows)
-            sources[f"post{side}{group}"] = "0" if follows else "{vdd}"
+    sources = {"dm": prbs_source(bits, True), "dmb": prbs_source(bits, False),
+               "dpb": "0", "dp": "{vdd}"}
     stop = START + len(bits) * UI + PRBS_TAIL
     gates = " ".join(f"v({gate_node(side, group)})" for side in "pn" for group in range(GROUPS))
-    lines = body("release, every group at once", paths, sources, 0, codes, pcode, ncode)
+    lines = body("release, every group at once", paths, sources, ["{vdd}"] * GROUPS, 0, codes,
+                 pcode, ncode)
     lines += [".control", "set wr_singlescale",
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
               f"wrdata gates.txt {gates}",

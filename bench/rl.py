@@ -37,6 +37,7 @@ PACKAGE_L     = 0.3e-9
 PACKAGE_R     = 0.5
 CELLS         = ("replica", "tapsel", "predrv", "sst_leg", "pad", "decap")
 RL_CEILING    = 200.0                # dB, for a reflection that rounds to zero
+DRIVER        = "xdrv"               # driver instance of measure.driver_instance
 PACKAGE_SV    = ROOT / "rtl" / "gert_pkg.sv"
 
 
@@ -189,8 +190,8 @@ def nodesets(levels, code, pcode, ncode, vdd, release=None):
     Without them every operating point falls into gmin stepping, because
     the release loads and trim slots that are switched off float."""
     paths = leg_paths()
-    ports = {"xsidep": {"main": levels["dm"], "post": levels["dpb"]},
-             "xsiden": {"main": levels["dmb"], "post": levels["dp"]}}
+    ports = {f"{DRIVER}.xsidep": {"main": levels["dm"], "post": levels["dpb"]},
+             f"{DRIVER}.xsiden": {"main": levels["dmb"], "post": levels["dp"]}}
     lines, pads = [], {}
     for side, data in ports.items():
         # pad level from the legs' resistors as a divider
@@ -201,10 +202,11 @@ def nodesets(levels, code, pcode, ncode, vdd, release=None):
             taps.append(data["post" if post else "main"])
         weights = [1 / leg_parameter(leg, "rleg") for _, _, leg in paths]
         pads[side] = vdd * sum(w * t for w, t in zip(weights, taps)) / sum(weights)
-    current = (pads["xsidep"] - pads["xsiden"]) / (2 * Z_SIDE + LOAD)
-    pad_level = {"xsidep": pads["xsidep"] - Z_SIDE * current,
-                 "xsiden": pads["xsiden"] + Z_SIDE * current}
-    lines.append(f".nodeset v(padp)={pad_level['xsidep']:.4g} v(padn)={pad_level['xsiden']:.4g}")
+    side_p, side_n = ports
+    current = (pads[side_p] - pads[side_n]) / (2 * Z_SIDE + LOAD)
+    pad_level = {side_p: pads[side_p] - Z_SIDE * current,
+                 side_n: pads[side_n] + Z_SIDE * current}
+    lines.append(f".nodeset v(padp)={pad_level[side_p]:.4g} v(padn)={pad_level[side_n]:.4g}")
 
     for side, data in ports.items():
         pad = pad_level[side]
@@ -228,17 +230,9 @@ def code_lines(pcode, ncode):
     return measure.fixed_code("pcodeb", pcode, True) + measure.fixed_code("ncode", ncode, False)
 
 
-def driver_sides(sel, release):
-    """Both drv_side instances wired as in driver.sp, pads included."""
-    codes = ("+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6\n"
-             "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6")
-    active = measure.MISSION_ACTIVE
-    return [f"XsideP dm dm dm dm dpb dpb dpb dpb {sel}", codes,
-            f"+ {release} {active} padp vddd 0 drv_side",
-            f"XsideN dmb dmb dmb dmb dp dp dp dp {sel}", codes,
-            f"+ {release} {active} padn vddd 0 drv_side",
-            "Xpadp padp 0 pad",
-            "Xpadn padn 0 pad"]
+def driver_pads(sel, release):
+    """The driver of driver.sp, every group active, and both pads."""
+    return measure.driver_instance(sel, release) + ["Xpadp padp 0 pad", "Xpadn padn 0 pad"]
 
 
 def environment():
@@ -292,6 +286,7 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
              f".include {paths['header']}",
              f".include {paths['netlist']}",
              f".include {ROOT}/spice/drv_side.sp",
+             f".include {ROOT}/spice/driver.sp",
              "",
              "* ---- driver supply -------------------------------------------",
              "* The package and decoupling stay in, because their resonance near",
@@ -307,7 +302,7 @@ def deck(paths, vdd, pcode, ncode, release, code, level, polarity):
                   f"R{name:<7} s{name:<4} {name:<4} {measure.DATA_SOURCE:g}"]
     lines += ["", "* ---- codes and driver ------------------------------------------"]
     lines += code_lines(pcode, ncode)
-    lines += driver_sides(measure.ffe_nets(code), measure.release_nets(release))
+    lines += driver_pads(measure.ffe_nets(code), measure.release_nets(release))
     lines += ["", "* ---- operating point estimate ----------------------------------"]
     lines += nodesets(data_levels(level, polarity), code, pcode, ncode, vdd, release)
     lines += ["",

@@ -2,6 +2,7 @@
 # test_cal.py : impedance extraction and readers of bench/cal.py
 # ---------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -155,15 +156,24 @@ class DriverDeckTest(unittest.TestCase):
         text, levels = self.nodesets("high")
         self.assertGreater(levels["padp"], 0.7 * VDD)
         self.assertLess(levels["padn"], 0.3 * VDD)
-        self.assertEqual(levels["xsidep.xg0main_leg.ps1"], VDD)
-        self.assertEqual(levels["xsiden.xg0main_leg.ps0"], levels["padn"])
+        self.assertEqual(levels["xdrv.xsidep.xg0main_leg.ps1"], VDD)
+        self.assertEqual(levels["xdrv.xsiden.xg0main_leg.ps0"], levels["padn"])
         self.assertNotIn("rshunt", text)
 
     def test_pad_p_low_swaps_the_sides(self):
         _, levels = self.nodesets("low")
         self.assertLess(levels["padp"], 0.3 * VDD)
-        self.assertEqual(levels["xsidep.xg0main_leg.ps0"], levels["padp"])
-        self.assertEqual(levels["xsiden.xg0main_leg.ns1"], levels["padn"])
+        self.assertEqual(levels["xdrv.xsidep.xg0main_leg.ps0"], levels["padp"])
+        self.assertEqual(levels["xdrv.xsiden.xg0main_leg.ns1"], levels["padn"])
+
+    def test_driver_from_driver_sp(self):
+        text, _ = self.nodesets("high")
+        self.assertIn("/spice/driver.sp", text)
+        self.assertEqual(len(re.findall(r"^Xdrv dm dmb dp dpb ", text, re.MULTILINE)), 1)
+        self.assertIsNone(re.search(r"\bdrv_side\s*$", text, re.MULTILINE))
+        shunts = [line for line in text.splitlines() if line.startswith("Rshunt")]
+        self.assertTrue(shunts)
+        self.assertTrue(all(line.split()[1].startswith("xdrv.xside") for line in shunts))
 
     def test_every_leg_node_set(self):
         _, levels = self.nodesets("high")
@@ -172,7 +182,7 @@ class DriverDeckTest(unittest.TestCase):
             for leg in legs:
                 for node in ["leg"] + [f"{kind}{slot}" for kind in ("ps", "ns", "slot")
                                        for slot in range(4)]:
-                    self.assertIn(f"{side}.{leg}.{node}", levels)
+                    self.assertIn(f"xdrv.{side}.{leg}.{node}", levels)
 
 
 # ---------------------------------------------------------------------------

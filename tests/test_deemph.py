@@ -186,10 +186,13 @@ class DeckTest(unittest.TestCase):
 
     def test_ffe_code_on_selects(self):
         text = self.deck(3, "steady", "low")
-        side = next(line for line in text.splitlines() if line.startswith("XsideP"))
-        words = side.split()
-        self.assertEqual(words[9:17], ["vddd"] * 3 + ["0"] * 5)
-        self.assertEqual(words[17:25], ["0"] * 3 + ["vddd"] * 5)
+        driver = next(line for line in text.splitlines() if line.startswith("Xdrv"))
+        words = driver.split()
+        self.assertEqual(words[1:5], ["dm", "dmb", "dp", "dpb"])
+        self.assertEqual(words[5:13], ["vddd"] * 3 + ["0"] * 5)
+        self.assertEqual(words[13:21], ["0"] * 3 + ["vddd"] * 5)
+        self.assertIn("/spice/driver.sp", text)
+        self.assertIn(".nodeset v(xdrv.xsidep.", text)
 
     def test_code_from_states(self):
         pads = {deemph.state_name(2, "trans", "high"): (0.525, 0.175),

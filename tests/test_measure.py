@@ -715,10 +715,10 @@ if __name__ == "__main__":
 class LevelDeckTest(unittest.TestCase):
     """The model's settled levels come from the whole driver as driver.sp wires it."""
 
-    def test_deck_uses_driver_and_prefixed_nodesets(self):
+    def test_deck_uses_driver_and_its_nodesets(self):
         data = {"dm": 1, "dmb": 0, "dp": 0, "dpb": 1}
         nodesets = [".nodeset v(padp)=0.45 v(padn)=0.25",
-                    ".nodeset v(xsidep.g0main_in)=0.7 v(xsidep.xg0main_drv.x1)=0"]
+                    ".nodeset v(xdrv.xsidep.g0main_in)=0.7 v(xdrv.xsidep.xg0main_drv.x1)=0"]
         deck = measure.deck_level({"header": "h.spice", "netlist": "n.spice"}, 0.7, 51, 47, 8,
                                   "trans", data, nodesets)
         self.assertIn("driver.sp", deck)

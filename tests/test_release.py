@@ -76,6 +76,24 @@ class Crossings(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "no pad named"):
             release.step_delays(time, wave, release.schedule(), "pad")
 
+    def test_handover_moves_ignored(self):
+        # The pad moves by a parked group's share when the active line passes on.
+        rise, fall = [50.0, 53.0, 56.5, 59.0], [48.0, 51.5, 54.0, 57.5]
+        time, wave = pad_wave(np.array(rise) * PS, np.array(fall) * PS)
+        for turn, shift in zip(release.turns(), (0.04, -0.08, 0.06)):
+            wave += shift * np.clip((time - turn) / (20 * PS), 0.0, 1.0)
+        delays = release.step_delays(time, wave, release.schedule())
+        np.testing.assert_allclose(delays["rise"] / PS, rise, atol=0.02)
+        np.testing.assert_allclose(delays["fall"] / PS, fall, atol=0.02)
+
+    def test_unsettled_handover_fails(self):
+        delays = np.array([50.0, 53.0, 56.0, 59.0]) * PS
+        time, wave = pad_wave(delays, delays)
+        turn = release.turns()[1]
+        wave += 0.05 * np.clip((time - turn) / (release.HANDOVER - 10 * PS), 0.0, 1.0)
+        with self.assertRaisesRegex(MeasureError, "padp moves"):
+            release.step_delays(time, wave, release.schedule())
+
     def test_factor_two_in_delay(self):
         rise = np.array([30.0, 33.0, 36.0, 39.0]) * PS
         single = release.step_delays(*pad_wave(rise, rise), release.schedule())
@@ -90,7 +108,7 @@ class Crossings(unittest.TestCase):
             release.step_delays(time, -wave, release.schedule())
 
     def test_no_step_fails(self):
-        time = np.arange(0.0, 2e-9, 1e-12)
+        time = np.arange(0.0, release.schedule()[-1] + release.HOLD, 1e-12)
         with self.assertRaisesRegex(MeasureError, "does not rise"):
             release.step_delays(time, np.full_like(time, LOW), release.schedule())
 
@@ -426,15 +444,17 @@ class AtOnce(unittest.TestCase):
     def test_deck(self):
         bits = release.prbs_bits()
         text = release.deck_at_once(PATHS, (0, 1, 2, 3), 35, 39, bits)
-        for side in "pn":
-            for group in range(release.GROUPS):
-                self.assertRegex(text, rf"(?m)^Vmain{side}{group} \S+ 0 PWL")
-                self.assertRegex(text, rf"(?m)^Vpost{side}{group} \S+ 0 [0{{]")
-        self.assertIn("v(xsidep.g0main_gate)", text)
-        self.assertIn("v(xsiden.g3main_gate)", text)
-        # side n carries the complement
-        p_source = re.search(r"(?m)^Vmainp0 \S+ 0 (.*)$", text).group(1)
-        n_source = re.search(r"(?m)^Vmainn0 \S+ 0 (.*)$", text).group(1)
+        self.assertRegex(text, r"(?m)^Vdm \S+ 0 PWL")
+        self.assertRegex(text, r"(?m)^Vdmb \S+ 0 PWL")
+        self.assertRegex(text, r"(?m)^Vdpb \S+ 0 0$")
+        self.assertRegex(text, r"(?m)^Vdp \S+ 0 \{vdd\}$")
+        for group in range(release.GROUPS):
+            self.assertRegex(text, rf"(?m)^Vactive{group} active{group} 0 \{{vdd\}}$")
+        self.assertIn("v(xdrv.xsidep.g0main_gate)", text)
+        self.assertIn("v(xdrv.xsiden.g3main_gate)", text)
+        # dmb carries the complement
+        p_source = re.search(r"(?m)^Vdm \S+ 0 (.*)$", text).group(1)
+        n_source = re.search(r"(?m)^Vdmb \S+ 0 (.*)$", text).group(1)
         self.assertEqual(p_source.replace("{vdd}", "X").replace(" 0", " {vdd}")
                          .replace("X", "0"), n_source)
 
@@ -460,34 +480,78 @@ class Options(unittest.TestCase):
         self.assertIn("usage", str(caught.exception.code))
 
 
+def pwl_points(text):
+    """(time, level) pairs of a PWL source, {vdd} read as 1."""
+    words = text[text.index("(") + 1:text.rindex(")")].split()
+    return [(float(time), 1 if level == "{vdd}" else 0)
+            for time, level in zip(words[::2], words[1::2])]
+
+
+def level_at(points, at):
+    """Level of a PWL source at a time away from its edges."""
+    level = points[0][1]
+    for time, value in points:
+        if time <= at:
+            level = value
+    return level
+
+
 class Deck(unittest.TestCase):
 
+    def text(self, tap):
+        return release.deck(PATHS, tap, 0, (0, 1, 2, 3), 35, 39)
+
     def sources(self, tap):
-        text = release.deck(PATHS, tap, 0, (0, 1, 2, 3), 35, 39)
         return {match.group(1): match.group(2)
-                for match in re.finditer(r"^V(\w+) src\w+ 0 (.*)$", text, re.M)}
+                for match in re.finditer(r"^V(\w+) \w+ 0 (.*)$", self.text(tap), re.M)}
+
+    def test_driver_from_driver_sp(self):
+        text = self.text("main")
+        self.assertIn("/spice/driver.sp", text)
+        self.assertEqual(len(re.findall(r"(?m)^Xdrv dm dmb dp dpb ", text)), 1)
+        self.assertRegex(text, r"active0 active1 active2 active3 padp padn vddd 0 driver")
+        self.assertIsNone(re.search(r"\bdrv_side\s*$", text, re.MULTILINE))
 
     def test_only_the_tap_steps(self):
-        for tap, other in (("main", "post"), ("post", "main")):
+        for tap, stepped, held in (("main", ("dm", "dmb"), ("dpb", "dp")),
+                                   ("post", ("dpb", "dp"), ("dm", "dmb"))):
             sources = self.sources(tap)
-            for side in "pn":
-                for group in range(release.GROUPS):
-                    self.assertTrue(sources[f"{tap}{side}{group}"].startswith("PWL"))
-                    self.assertFalse(sources[f"{other}{side}{group}"].startswith("PWL"))
+            for port in stepped:
+                self.assertTrue(sources[port].startswith("PWL"), f"{tap} {port}")
+            for port in held:
+                self.assertFalse(sources[port].startswith("PWL"), f"{tap} {port}")
+            # pad p's ports step up first, pad n's down
+            self.assertEqual(pwl_points(sources[stepped[0]])[0][1], 0)
+            self.assertEqual(pwl_points(sources[stepped[1]])[0][1], 1)
 
     def test_both_pads_written(self):
-        text = release.deck(PATHS, "main", 0, (0, 1, 2, 3), 35, 39)
+        text = self.text("main")
         self.assertIn("wrdata pad.txt v(padp) v(padn)", text)
         self.assertNotIn("v(padp)-v(padn)", text)
 
-    def test_one_group_moves_at_a_time(self):
+    def test_one_group_active_at_each_step(self):
+        sources = self.sources("main")
+        lines = [pwl_points(sources[f"active{group}"]) for group in range(release.GROUPS)]
         starts = release.schedule()
-        for group in range(release.GROUPS):
-            times = [float(value) for value in
-                     re.findall(r"([0-9.]+e[-+]\d+) ", self.sources("main")[f"mainp{group}"])]
-            times = [time for time in times if time > 0]
-            self.assertAlmostEqual(min(times), starts[2 * group], delta=0.01 * PS)
-            self.assertLess(max(times), starts[2 * group + 1] + release.HOLD / 2)
+        for index, start in enumerate(starts):
+            for at in (start - release.SETTLE_GUARD, start + release.HOLD - release.SETTLE_GUARD):
+                levels = [level_at(points, at) for points in lines]
+                self.assertEqual(levels, [int(group == index // 2)
+                                          for group in range(release.GROUPS)], f"step {index}")
+
+    def test_data_steps_on_the_schedule(self):
+        points = pwl_points(self.sources("main")["dm"])
+        changes = [time for (time, level), (_, before) in zip(points[1:], points)
+                   if level != before]
+        starts = release.schedule()
+        np.testing.assert_allclose(changes, np.array(starts) + release.DATA_EDGE, atol=0.01 * PS)
+
+    def test_handover_between_groups(self):
+        starts, turns = release.schedule(), release.turns()
+        self.assertEqual(len(turns), release.GROUPS - 1)
+        for group, turn in enumerate(turns, start=1):
+            self.assertGreaterEqual(turn, starts[2 * group - 1] + release.HOLD)
+            self.assertLessEqual(turn + release.HANDOVER, starts[2 * group])
 
 
 if __name__ == "__main__":

@@ -193,6 +193,20 @@ class CodesTest(unittest.TestCase):
         steady = rl.nodesets(rl.data_levels("steady", "high"), 8, 40, 40, 0.7)[0]
         self.assertLess(float(steady.split()[1].split("=")[1]), padp - 0.05)
 
+    def test_nodesets_name_the_driver_instance(self):
+        # Every bench instantiates the driver as Xdrv, so a node of a side
+        # outside it would be a node that no deck holds.
+        text = "\n".join(rl.nodesets(rl.data_levels("trans", "high"), 0, 40, 40, 0.7))
+        nodes = re.findall(r"v\(([^)]+)\)=", text)
+        inside = [node for node in nodes if node.startswith("xdrv.xside")]
+        self.assertEqual(sorted(set(nodes) - set(inside)), ["padn", "padp"])
+        self.assertIn("xdrv.xsiden.xg3main_leg.ns0", inside)
+        paths = {"header": "header.spice", "netlist": "netlist.spice"}
+        deck = rl.deck(paths, 0.7, 40, 40, (0, 1, 2, 3), 0, "trans", "high")
+        self.assertIn("/spice/driver.sp", deck)
+        self.assertEqual(len(re.findall(r"^Xdrv dm dmb dp dpb ", deck, re.MULTILINE)), 1)
+        self.assertIsNone(re.search(r"\bdrv_side\s*$", deck, re.MULTILINE))
+
     def test_release_loads_start_at_their_rails(self):
         # The PMOS release loads' channel nodes start at vddd and the NMOS ones at
         # vss; without them the operating points fell into gmin stepping.
