@@ -41,7 +41,7 @@ DATA_EDGE     = 15e-12            # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0             # ohm
 START         = 250e-12           # first step, after both pads settle from rest
 HOLD          = 180e-12           # each state
-HANDOVER      = 180e-12           # from one group's turn to the next one's first step
+HANDOVER      = 300e-12           # from one group's turn to the next one's first step
 DATA_BUFFERS  = 4                 # databuf copies on each data port, one a group
 TRAN_STEP     = 1e-12
 SETTLE_GUARD  = 5e-12             # level taken this long before the next step
@@ -65,8 +65,10 @@ PRBS_PARTS    = ((0, 64), (64 - LEAD_IN, 128))
 
 def schedule():
     """Step times: group g rises at entry 2g and falls back at entry 2g + 1.
-    Each step holds for HOLD, and the next group takes over for HANDOVER
-    before its first step."""
+    Each step holds for HOLD, and the next group takes over HANDOVER ahead
+    of its first step. A group parks through its static 1-fin devices, so
+    the pad settles about 200 ps after a turn at tt, where a data step
+    settles in HOLD."""
     turn = 2 * HOLD + HANDOVER
     return [START + group * turn + k * HOLD for group in range(GROUPS) for k in range(2)]
 

@@ -550,8 +550,8 @@ class Deck(unittest.TestCase):
         starts, turns = release.schedule(), release.turns()
         self.assertEqual(len(turns), release.GROUPS - 1)
         for group, turn in enumerate(turns, start=1):
-            self.assertGreaterEqual(turn, starts[2 * group - 1] + release.HOLD)
-            self.assertLessEqual(turn + release.HANDOVER, starts[2 * group])
+            self.assertGreaterEqual(turn, starts[2 * group - 1] + release.HOLD - 0.01 * PS)
+            self.assertAlmostEqual(turn + release.HANDOVER, starts[2 * group], delta=0.01 * PS)
 
 
 if __name__ == "__main__":
