@@ -102,6 +102,37 @@ Xpadn    padn 0 pad
 Rloadp   padp cm 50
 Rloadn   padn cm 50
 
+* ---- pre-driver starting levels ------------------------------------
+* The parking stages and the release loads' channel nodes at their rails,
+* and the release bits' complements at codes 0 to 3. These hold in every
+* data state, so they serve the sweep and the transient alike. Without
+* them the transient's operating point at tt failed gmin and source
+* stepping once the PMOS release loads were added.
+.nodeset v(xsidep.xg0main_drv.n1)=0 v(xsidep.xg0main_drv.p1)={vdd} v(xsidep.xg0main_drv.up)=0 v(xsidep.xg0main_drv.c0)=0 v(xsidep.xg0main_drv.c1)=0 v(xsidep.xg0main_drv.d0)={vdd} v(xsidep.xg0main_drv.d1)={vdd} v(xsidep.xg0main_drv.rel0b)={vdd} v(xsidep.xg0main_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg0ffe1_drv.n1)=0 v(xsidep.xg0ffe1_drv.p1)={vdd} v(xsidep.xg0ffe1_drv.up)=0 v(xsidep.xg0ffe1_drv.c0)=0 v(xsidep.xg0ffe1_drv.c1)=0 v(xsidep.xg0ffe1_drv.d0)={vdd} v(xsidep.xg0ffe1_drv.d1)={vdd} v(xsidep.xg0ffe1_drv.rel0b)={vdd} v(xsidep.xg0ffe1_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg0ffe8_drv.n1)=0 v(xsidep.xg0ffe8_drv.p1)={vdd} v(xsidep.xg0ffe8_drv.up)=0 v(xsidep.xg0ffe8_drv.c0)=0 v(xsidep.xg0ffe8_drv.c1)=0 v(xsidep.xg0ffe8_drv.d0)={vdd} v(xsidep.xg0ffe8_drv.d1)={vdd} v(xsidep.xg0ffe8_drv.rel0b)={vdd} v(xsidep.xg0ffe8_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg1main_drv.n1)=0 v(xsidep.xg1main_drv.p1)={vdd} v(xsidep.xg1main_drv.up)=0 v(xsidep.xg1main_drv.c0)=0 v(xsidep.xg1main_drv.c1)=0 v(xsidep.xg1main_drv.d0)={vdd} v(xsidep.xg1main_drv.d1)={vdd} v(xsidep.xg1main_drv.rel0b)=0 v(xsidep.xg1main_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg1ffe2_drv.n1)=0 v(xsidep.xg1ffe2_drv.p1)={vdd} v(xsidep.xg1ffe2_drv.up)=0 v(xsidep.xg1ffe2_drv.c0)=0 v(xsidep.xg1ffe2_drv.c1)=0 v(xsidep.xg1ffe2_drv.d0)={vdd} v(xsidep.xg1ffe2_drv.d1)={vdd} v(xsidep.xg1ffe2_drv.rel0b)=0 v(xsidep.xg1ffe2_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg1ffe7_drv.n1)=0 v(xsidep.xg1ffe7_drv.p1)={vdd} v(xsidep.xg1ffe7_drv.up)=0 v(xsidep.xg1ffe7_drv.c0)=0 v(xsidep.xg1ffe7_drv.c1)=0 v(xsidep.xg1ffe7_drv.d0)={vdd} v(xsidep.xg1ffe7_drv.d1)={vdd} v(xsidep.xg1ffe7_drv.rel0b)=0 v(xsidep.xg1ffe7_drv.rel1b)={vdd}
+.nodeset v(xsidep.xg2main_drv.n1)=0 v(xsidep.xg2main_drv.p1)={vdd} v(xsidep.xg2main_drv.up)=0 v(xsidep.xg2main_drv.c0)=0 v(xsidep.xg2main_drv.c1)=0 v(xsidep.xg2main_drv.d0)={vdd} v(xsidep.xg2main_drv.d1)={vdd} v(xsidep.xg2main_drv.rel0b)={vdd} v(xsidep.xg2main_drv.rel1b)=0
+.nodeset v(xsidep.xg2ffe3_drv.n1)=0 v(xsidep.xg2ffe3_drv.p1)={vdd} v(xsidep.xg2ffe3_drv.up)=0 v(xsidep.xg2ffe3_drv.c0)=0 v(xsidep.xg2ffe3_drv.c1)=0 v(xsidep.xg2ffe3_drv.d0)={vdd} v(xsidep.xg2ffe3_drv.d1)={vdd} v(xsidep.xg2ffe3_drv.rel0b)={vdd} v(xsidep.xg2ffe3_drv.rel1b)=0
+.nodeset v(xsidep.xg2ffe6_drv.n1)=0 v(xsidep.xg2ffe6_drv.p1)={vdd} v(xsidep.xg2ffe6_drv.up)=0 v(xsidep.xg2ffe6_drv.c0)=0 v(xsidep.xg2ffe6_drv.c1)=0 v(xsidep.xg2ffe6_drv.d0)={vdd} v(xsidep.xg2ffe6_drv.d1)={vdd} v(xsidep.xg2ffe6_drv.rel0b)={vdd} v(xsidep.xg2ffe6_drv.rel1b)=0
+.nodeset v(xsidep.xg3main_drv.n1)=0 v(xsidep.xg3main_drv.p1)={vdd} v(xsidep.xg3main_drv.up)=0 v(xsidep.xg3main_drv.c0)=0 v(xsidep.xg3main_drv.c1)=0 v(xsidep.xg3main_drv.d0)={vdd} v(xsidep.xg3main_drv.d1)={vdd} v(xsidep.xg3main_drv.rel0b)=0 v(xsidep.xg3main_drv.rel1b)=0
+.nodeset v(xsidep.xg3ffe4_drv.n1)=0 v(xsidep.xg3ffe4_drv.p1)={vdd} v(xsidep.xg3ffe4_drv.up)=0 v(xsidep.xg3ffe4_drv.c0)=0 v(xsidep.xg3ffe4_drv.c1)=0 v(xsidep.xg3ffe4_drv.d0)={vdd} v(xsidep.xg3ffe4_drv.d1)={vdd} v(xsidep.xg3ffe4_drv.rel0b)=0 v(xsidep.xg3ffe4_drv.rel1b)=0
+.nodeset v(xsidep.xg3ffe5_drv.n1)=0 v(xsidep.xg3ffe5_drv.p1)={vdd} v(xsidep.xg3ffe5_drv.up)=0 v(xsidep.xg3ffe5_drv.c0)=0 v(xsidep.xg3ffe5_drv.c1)=0 v(xsidep.xg3ffe5_drv.d0)={vdd} v(xsidep.xg3ffe5_drv.d1)={vdd} v(xsidep.xg3ffe5_drv.rel0b)=0 v(xsidep.xg3ffe5_drv.rel1b)=0
+.nodeset v(xsiden.xg0main_drv.n1)=0 v(xsiden.xg0main_drv.p1)={vdd} v(xsiden.xg0main_drv.up)=0 v(xsiden.xg0main_drv.c0)=0 v(xsiden.xg0main_drv.c1)=0 v(xsiden.xg0main_drv.d0)={vdd} v(xsiden.xg0main_drv.d1)={vdd} v(xsiden.xg0main_drv.rel0b)={vdd} v(xsiden.xg0main_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg0ffe1_drv.n1)=0 v(xsiden.xg0ffe1_drv.p1)={vdd} v(xsiden.xg0ffe1_drv.up)=0 v(xsiden.xg0ffe1_drv.c0)=0 v(xsiden.xg0ffe1_drv.c1)=0 v(xsiden.xg0ffe1_drv.d0)={vdd} v(xsiden.xg0ffe1_drv.d1)={vdd} v(xsiden.xg0ffe1_drv.rel0b)={vdd} v(xsiden.xg0ffe1_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg0ffe8_drv.n1)=0 v(xsiden.xg0ffe8_drv.p1)={vdd} v(xsiden.xg0ffe8_drv.up)=0 v(xsiden.xg0ffe8_drv.c0)=0 v(xsiden.xg0ffe8_drv.c1)=0 v(xsiden.xg0ffe8_drv.d0)={vdd} v(xsiden.xg0ffe8_drv.d1)={vdd} v(xsiden.xg0ffe8_drv.rel0b)={vdd} v(xsiden.xg0ffe8_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg1main_drv.n1)=0 v(xsiden.xg1main_drv.p1)={vdd} v(xsiden.xg1main_drv.up)=0 v(xsiden.xg1main_drv.c0)=0 v(xsiden.xg1main_drv.c1)=0 v(xsiden.xg1main_drv.d0)={vdd} v(xsiden.xg1main_drv.d1)={vdd} v(xsiden.xg1main_drv.rel0b)=0 v(xsiden.xg1main_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg1ffe2_drv.n1)=0 v(xsiden.xg1ffe2_drv.p1)={vdd} v(xsiden.xg1ffe2_drv.up)=0 v(xsiden.xg1ffe2_drv.c0)=0 v(xsiden.xg1ffe2_drv.c1)=0 v(xsiden.xg1ffe2_drv.d0)={vdd} v(xsiden.xg1ffe2_drv.d1)={vdd} v(xsiden.xg1ffe2_drv.rel0b)=0 v(xsiden.xg1ffe2_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg1ffe7_drv.n1)=0 v(xsiden.xg1ffe7_drv.p1)={vdd} v(xsiden.xg1ffe7_drv.up)=0 v(xsiden.xg1ffe7_drv.c0)=0 v(xsiden.xg1ffe7_drv.c1)=0 v(xsiden.xg1ffe7_drv.d0)={vdd} v(xsiden.xg1ffe7_drv.d1)={vdd} v(xsiden.xg1ffe7_drv.rel0b)=0 v(xsiden.xg1ffe7_drv.rel1b)={vdd}
+.nodeset v(xsiden.xg2main_drv.n1)=0 v(xsiden.xg2main_drv.p1)={vdd} v(xsiden.xg2main_drv.up)=0 v(xsiden.xg2main_drv.c0)=0 v(xsiden.xg2main_drv.c1)=0 v(xsiden.xg2main_drv.d0)={vdd} v(xsiden.xg2main_drv.d1)={vdd} v(xsiden.xg2main_drv.rel0b)={vdd} v(xsiden.xg2main_drv.rel1b)=0
+.nodeset v(xsiden.xg2ffe3_drv.n1)=0 v(xsiden.xg2ffe3_drv.p1)={vdd} v(xsiden.xg2ffe3_drv.up)=0 v(xsiden.xg2ffe3_drv.c0)=0 v(xsiden.xg2ffe3_drv.c1)=0 v(xsiden.xg2ffe3_drv.d0)={vdd} v(xsiden.xg2ffe3_drv.d1)={vdd} v(xsiden.xg2ffe3_drv.rel0b)={vdd} v(xsiden.xg2ffe3_drv.rel1b)=0
+.nodeset v(xsiden.xg2ffe6_drv.n1)=0 v(xsiden.xg2ffe6_drv.p1)={vdd} v(xsiden.xg2ffe6_drv.up)=0 v(xsiden.xg2ffe6_drv.c0)=0 v(xsiden.xg2ffe6_drv.c1)=0 v(xsiden.xg2ffe6_drv.d0)={vdd} v(xsiden.xg2ffe6_drv.d1)={vdd} v(xsiden.xg2ffe6_drv.rel0b)={vdd} v(xsiden.xg2ffe6_drv.rel1b)=0
+.nodeset v(xsiden.xg3main_drv.n1)=0 v(xsiden.xg3main_drv.p1)={vdd} v(xsiden.xg3main_drv.up)=0 v(xsiden.xg3main_drv.c0)=0 v(xsiden.xg3main_drv.c1)=0 v(xsiden.xg3main_drv.d0)={vdd} v(xsiden.xg3main_drv.d1)={vdd} v(xsiden.xg3main_drv.rel0b)=0 v(xsiden.xg3main_drv.rel1b)=0
+.nodeset v(xsiden.xg3ffe4_drv.n1)=0 v(xsiden.xg3ffe4_drv.p1)={vdd} v(xsiden.xg3ffe4_drv.up)=0 v(xsiden.xg3ffe4_drv.c0)=0 v(xsiden.xg3ffe4_drv.c1)=0 v(xsiden.xg3ffe4_drv.d0)={vdd} v(xsiden.xg3ffe4_drv.d1)={vdd} v(xsiden.xg3ffe4_drv.rel0b)=0 v(xsiden.xg3ffe4_drv.rel1b)=0
+.nodeset v(xsiden.xg3ffe5_drv.n1)=0 v(xsiden.xg3ffe5_drv.p1)={vdd} v(xsiden.xg3ffe5_drv.up)=0 v(xsiden.xg3ffe5_drv.c0)=0 v(xsiden.xg3ffe5_drv.c1)=0 v(xsiden.xg3ffe5_drv.d0)={vdd} v(xsiden.xg3ffe5_drv.d1)={vdd} v(xsiden.xg3ffe5_drv.rel0b)=0 v(xsiden.xg3ffe5_drv.rel1b)=0
+
 * A 100 Mohm shunt holds the floating switched-load and stack nodes.
 * Gmin stepping stays on, because source stepping alone failed on some
 * codes and FFE states. At 1 Gohm the FFE code 8 operating points failed
