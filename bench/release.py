@@ -35,14 +35,14 @@ GROUPS        = 4
 TAPS          = (("main", 0), ("post", 8))    # tap and the FFE code it runs at
 DIRECTIONS    = ("rise", "fall")
 PADS          = ("padp", "padn")  # pad n moves opposite to pad p
-PORTS         = ("dm", "dmb", "dp", "dpb")
+DATA_PORTS    = ("dm", "dmb", "dp", "dpb")    # driver.sp's first ports
+PORTS         = {"mainp": "dm", "postp": "dpb", "mainn": "dmb", "postn": "dp"}
+DRIVER_SP     = ROOT / "spice" / "driver.sp"
 
 DATA_EDGE     = 15e-12            # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0             # ohm
 START         = 250e-12           # first step, after both pads settle from rest
 HOLD          = 180e-12           # each state
-HANDOVER      = 300e-12           # from one group's turn to the next one's first step
-DATA_BUFFERS  = 4                 # databuf copies on each data port, one a group
 TRAN_STEP     = 1e-12
 SETTLE_GUARD  = 5e-12             # level taken this long before the next step
 SETTLE_WINDOW = 20e-12
@@ -64,18 +64,8 @@ PRBS_PARTS    = ((0, 64), (64 - LEAD_IN, 128))
 # ---------------------------------------------------------------------------
 
 def schedule():
-    """Step times: group g rises at entry 2g and falls back at entry 2g + 1.
-    Each step holds for HOLD, and the next group takes over HANDOVER ahead
-    of its first step. A group parks through its static 1-fin devices, so
-    the pad settles about 200 ps after a turn at tt, where a data step
-    settles in HOLD."""
-    turn = 2 * HOLD + HANDOVER
-    return [START + group * turn + k * HOLD for group in range(GROUPS) for k in range(2)]
-
-
-def turns():
-    """Times at which the active line passes from group g - 1 to group g, g from 1."""
-    return [start - HANDOVER for start in schedule()[2::2]]
+    """Step times: group g rises at entry 2g and falls back at entry 2g + 1."""
+    return [START + k * HOLD for k in range(2 * GROUPS)]
 
 
 def step_delays(time, wave, starts, pad=PADS[0]):
@@ -90,9 +80,9 @@ def step_delays(time, wave, starts, pad=PADS[0]):
     time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
     if len(time) < 2 or len(time) != len(wave) or not np.isfinite(wave).all():
         raise MeasureError(f"release: {pad} wave is empty, ragged or not finite")
-    ends = [start + HOLD for start in starts]
+    ends = list(starts[1:]) + [starts[-1] + HOLD]
     delays = {"rise": [], "fall": []}
-    for at in sorted(set(starts) | set(ends)):
+    for at in list(starts) + [ends[-1]]:
         level = measure.value_at(time, wave, at - SETTLE_GUARD)
         drift = abs(level - measure.value_at(time, wave, at - SETTLE_GUARD - SETTLE_WINDOW))
         if drift > SETTLE_DRIFT:
@@ -270,26 +260,15 @@ def at_once_figures(delays, rising):
 # Deck
 # ---------------------------------------------------------------------------
 
-def steps(rising_first):
-    """PWL of a data source that steps at every entry of the schedule."""
+def steps(moving, rising_first):
+    """PWL of a source that steps at every entry of the moving group, or holds."""
     low, high = ("0", "{vdd}") if rising_first else ("{vdd}", "0")
     points, level = [(0.0, low)], low
     for index, start in enumerate(schedule()):
-        after = high if index % 2 == 0 else low
-        points += [(start, level), (start + DATA_EDGE, after)]
-        level = after
-    return measure.pwl(points)
-
-
-def active_source(group):
-    """PWL of a group's active line: high from its turn to the next group's."""
-    edges = [0.0] + turns() + [None]
-    points = [(0.0, "{vdd}" if group == 0 else "0")]
-    begin, end = edges[group], edges[group + 1]
-    if group:
-        points += [(begin, "0"), (begin + DATA_EDGE, "{vdd}")]
-    if end is not None:
-        points += [(end, "{vdd}"), (end + DATA_EDGE, "0")]
+        if index // 2 == moving:
+            after = high if index % 2 == 0 else low
+            points += [(start, level), (start + DATA_EDGE, after)]
+            level = after
     return measure.pwl(points)
 
 
@@ -304,27 +283,92 @@ def prbs_source(bits, follows):
     return measure.pwl(points)
 
 
-def body(title, paths, sources, active, ffe_code, codes, pcode, ncode):
-    """The driver of driver.sp at FFE code ffe_code with its data sources,
-    active lines, pads and load.
+def group_net(port, group):
+    return f"{port}_g{group}"
 
-    sources maps each data port (dm, dmb, dp, dpb) to its source text, and
-    active each group's active line to its own."""
-    lines = measure.head(title, paths, driver=True)
-    lines += ["* ---- source buffers"] + measure.DATABUF + ["Vvddd    vddd 0 {vdd}"]
-    # A port drives the inputs of all four groups, so it takes one buffer a
-    # group, each with the load that one group's input was given alone.
-    for port in PORTS:
-        lines += [f"V{port} src{port} 0 {sources[port]}",
-                  f"R{port} src{port} buf{port} {DATA_SOURCE / DATA_BUFFERS:g}"]
-        lines += [f"Xb{port}{copy} buf{port} {port} vddd 0 databuf"
-                  for copy in range(DATA_BUFFERS)]
-    lines += [f"Vactive{group} active{group} 0 {active[group]}" for group in range(GROUPS)]
+
+def driver_by_group(path=DRIVER_SP):
+    """driver.sp's subcircuit as driver_groups, with the eight data pins of
+    each drv_side instance on nets of their own group. A pin's new net is
+    named after the port that driver.sp gives it (dm on group 2's main pin
+    becomes dm_g2), so every other net and any slip in it stay as wired."""
+    cards = measure.cards(path)
+    heads = [index for index, words in enumerate(cards)
+             if words[0].lower() == ".subckt" and words[1].lower() == "driver"]
+    if len(heads) != 1:
+        raise MeasureError(f"{path}: {len(heads)} .subckt driver cards, expected 1")
+    first = heads[0]
+    ports = cards[first][2:]
+    if tuple(port.lower() for port in ports[:4]) != DATA_PORTS:
+        raise MeasureError(f"{path}: driver does not start with the ports {' '.join(DATA_PORTS)}")
+    body, sides = [], 0
+    for words in cards[first + 1:]:
+        if words[0].lower() == ".ends":
+            break
+        if words[0].lower().startswith("x") and words[-1].lower() == "drv_side":
+            data = []
+            for pin, net in enumerate(words[1:1 + 2 * GROUPS]):
+                if net.lower() not in DATA_PORTS:
+                    raise MeasureError(f"{path}: {words[0]} takes {net} on data pin {pin}, "
+                                       "not a data port")
+                data.append(group_net(net.lower(), pin % GROUPS))
+            words = [words[0]] + data + words[1 + 2 * GROUPS:]
+            sides += 1
+        body.append(" ".join(words))
+    else:
+        raise MeasureError(f"{path}: .subckt driver has no .ends")
+    if sides != 2:
+        raise MeasureError(f"{path}: driver holds {sides} drv_side instances, expected 2")
+    split = [group_net(port, group) for port in DATA_PORTS for group in range(GROUPS)]
+    return [f".subckt driver_groups {' '.join(split + ports[4:])}"] + body + [".ends driver_groups"]
+
+
+def driver_instance(ffe_code, codes):
+    """measure.driver_instance on driver_groups, each data port split by group."""
+    lines = measure.driver_instance(measure.ffe_nets(ffe_code), measure.release_nets(codes))
+    split = " ".join(group_net(port, group) for port in DATA_PORTS for group in range(GROUPS))
+    first = lines[0].split()
+    if tuple(first[:5]) != ("Xdrv",) + DATA_PORTS or not lines[-1].endswith(" driver"):
+        raise MeasureError("measure.driver_instance no longer starts with the data ports")
+    return ([" ".join(["Xdrv", split] + first[5:])] + lines[1:-1]
+            + [lines[-1][:-len("driver")] + "driver_groups"])
+
+
+def body(title, paths, sources, ffe_code, codes, pcode, ncode):
+    """The driver at FFE code ffe_code with its data sources, pads and load.
+
+    sources maps each input (main or post, side, group) to its source text."""
+    lines = measure.head(title, paths)
+    lines += [f".include {ROOT}/spice/drv_side.sp",
+              "",
+              "* ---- driver ------------------------------------------------------",
+              "* driver.sp's wiring with each group's data on its own nets, so that",
+              "* one group steps while the others hold.",
+              *driver_by_group(),
+              "",
+              "* ---- source buffers",
+              "* Two inverters of about the qmux output strength give the data real",
+              "* edges and a real source impedance.",
+              ".subckt databuf a y vdd vss",
+              "Nn1      m a vss vss  nmos_rvt l=21n nfin=2",
+              "Np1      m a vdd vdd  pmos_rvt l=21n nfin=2",
+              "Nn2      y m vss vss  nmos_rvt l=21n nfin=4",
+              "Np2      y m vdd vdd  pmos_rvt l=21n nfin=4",
+              ".ends databuf",
+              "",
+              "Vvddd    vddd 0 {vdd}"]
+    for side in ("p", "n"):
+        for group in range(GROUPS):
+            for input_tap in ("main", "post"):
+                node = f"{input_tap}{side}{group}"
+                net = group_net(PORTS[f"{input_tap}{side}"], group)
+                lines += [f"V{node} src{node} 0 {sources[node]}",
+                          f"R{node} src{node} buf{node} {DATA_SOURCE:g}",
+                          f"Xb{node} buf{node} {net} vddd 0 databuf"]
 
     # ---- codes and driver
     lines += measure.fixed_code("pcodeb", pcode, True) + measure.fixed_code("ncode", ncode, False)
-    lines += measure.driver_instance(measure.ffe_nets(ffe_code), measure.release_nets(codes),
-                                     " ".join(f"active{group}" for group in range(GROUPS)))
+    lines += driver_instance(ffe_code, codes)
     return lines + ["Xpadp padp 0 pad",
                     "Xpadn padn 0 pad",
                     "Rload padp padn 100",
@@ -335,19 +379,21 @@ def body(title, paths, sources, active, ffe_code, codes, pcode, ncode):
 
 
 def deck(paths, tap, ffe_code, codes, pcode, ncode):
-    """The driver at FFE code ffe_code, each group stepping alone on one tap
-    while the other groups are parked through their active lines."""
-    # dm and dpb follow the step, dmb and dp its complement. Post legs on
-    # pad p take dpb, so a rising post input on side p raises the pad. The
-    # held tap sits with main high and post low on pad p.
-    stepped = ("dm", "dmb") if tap == "main" else ("dpb", "dp")
-    held = ("dpb", "dp") if tap == "main" else ("dm", "dmb")
-    sources = {stepped[0]: steps(True), stepped[1]: steps(False),
-               held[0]: "{vdd}" if tap == "post" else "0",
-               held[1]: "0" if tap == "post" else "{vdd}"}
-    active = [active_source(group) for group in range(GROUPS)]
+    """Both sides at FFE code ffe_code, each group stepping alone on one tap."""
+    # Side p follows the step, side n its complement. Post legs on pad p
+    # take dpb, so a rising post input on side p raises the pad.
+    sources = {}
+    for side, follows in (("p", True), ("n", False)):
+        for group in range(GROUPS):
+            for input_tap in ("main", "post"):
+                if input_tap == tap:
+                    source = steps(group, follows)
+                else:
+                    # held inputs: main high and post low on side p (dm high, dp high)
+                    source = "{vdd}" if (input_tap == "main") == follows else "0"
+                sources[f"{input_tap}{side}{group}"] = source
     stop = schedule()[-1] + HOLD
-    lines = body(f"release {tap} tap", paths, sources, active, ffe_code, codes, pcode, ncode)
+    lines = body(f"release {tap} tap", paths, sources, ffe_code, codes, pcode, ncode)
     lines += [".control", "set wr_singlescale",
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
               "wrdata pad.txt v(padp) v(padn)",
@@ -361,12 +407,14 @@ def gate_node(side, group):
 
 def deck_at_once(paths, codes, pcode, ncode, bits):
     """Every group's main input on one PRBS7 stream at FFE code 0."""
-    sources = {"dm": prbs_source(bits, True), "dmb": prbs_source(bits, False),
-               "dpb": "0", "dp": "{vdd}"}
+    sources = {}
+    for side, follows in (("p", True), ("n", False)):
+        for group in range(GROUPS):
+            sources[f"main{side}{group}"] = prbs_source(bits, follows)
+            sources[f"post{side}{group}"] = "0" if follows else "{vdd}"
     stop = START + len(bits) * UI + PRBS_TAIL
     gates = " ".join(f"v({gate_node(side, group)})" for side in "pn" for group in range(GROUPS))
-    lines = body("release, every group at once", paths, sources, ["{vdd}"] * GROUPS, 0, codes,
-                 pcode, ncode)
+    lines = body("release, every group at once", paths, sources, 0, codes, pcode, ncode)
     lines += [".control", "set wr_singlescale",
               f"tran {TRAN_STEP:.1e} {stop:.4e} 0 {TRAN_STEP:.1e} uic",
               f"wrdata gates.txt {gates}",

@@ -76,24 +76,6 @@ class Crossings(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "no pad named"):
             release.step_delays(time, wave, release.schedule(), "pad")
 
-    def test_handover_moves_ignored(self):
-        # The pad moves by a parked group's share when the active line passes on.
-        rise, fall = [50.0, 53.0, 56.5, 59.0], [48.0, 51.5, 54.0, 57.5]
-        time, wave = pad_wave(np.array(rise) * PS, np.array(fall) * PS)
-        for turn, shift in zip(release.turns(), (0.04, -0.08, 0.06)):
-            wave += shift * np.clip((time - turn) / (20 * PS), 0.0, 1.0)
-        delays = release.step_delays(time, wave, release.schedule())
-        np.testing.assert_allclose(delays["rise"] / PS, rise, atol=0.02)
-        np.testing.assert_allclose(delays["fall"] / PS, fall, atol=0.02)
-
-    def test_unsettled_handover_fails(self):
-        delays = np.array([50.0, 53.0, 56.0, 59.0]) * PS
-        time, wave = pad_wave(delays, delays)
-        turn = release.turns()[1]
-        wave += 0.05 * np.clip((time - turn) / (release.HANDOVER - 10 * PS), 0.0, 1.0)
-        with self.assertRaisesRegex(MeasureError, "padp moves"):
-            release.step_delays(time, wave, release.schedule())
-
     def test_factor_two_in_delay(self):
         rise = np.array([30.0, 33.0, 36.0, 39.0]) * PS
         single = release.step_delays(*pad_wave(rise, rise), release.schedule())
@@ -108,7 +90,7 @@ class Crossings(unittest.TestCase):
             release.step_delays(time, -wave, release.schedule())
 
     def test_no_step_fails(self):
-        time = np.arange(0.0, release.schedule()[-1] + release.HOLD, 1e-12)
+        time = np.arange(0.0, 2e-9, 1e-12)
         with self.assertRaisesRegex(MeasureError, "does not rise"):
             release.step_delays(time, np.full_like(time, LOW), release.schedule())
 
@@ -444,17 +426,15 @@ class AtOnce(unittest.TestCase):
     def test_deck(self):
         bits = release.prbs_bits()
         text = release.deck_at_once(PATHS, (0, 1, 2, 3), 35, 39, bits)
-        self.assertRegex(text, r"(?m)^Vdm \S+ 0 PWL")
-        self.assertRegex(text, r"(?m)^Vdmb \S+ 0 PWL")
-        self.assertRegex(text, r"(?m)^Vdpb \S+ 0 0$")
-        self.assertRegex(text, r"(?m)^Vdp \S+ 0 \{vdd\}$")
-        for group in range(release.GROUPS):
-            self.assertRegex(text, rf"(?m)^Vactive{group} active{group} 0 \{{vdd\}}$")
+        for side in "pn":
+            for group in range(release.GROUPS):
+                self.assertRegex(text, rf"(?m)^Vmain{side}{group} \S+ 0 PWL")
+                self.assertRegex(text, rf"(?m)^Vpost{side}{group} \S+ 0 [0{{]")
         self.assertIn("v(xdrv.xsidep.g0main_gate)", text)
         self.assertIn("v(xdrv.xsiden.g3main_gate)", text)
-        # dmb carries the complement
-        p_source = re.search(r"(?m)^Vdm \S+ 0 (.*)$", text).group(1)
-        n_source = re.search(r"(?m)^Vdmb \S+ 0 (.*)$", text).group(1)
+        # side n carries the complement
+        p_source = re.search(r"(?m)^Vmainp0 \S+ 0 (.*)$", text).group(1)
+        n_source = re.search(r"(?m)^Vmainn0 \S+ 0 (.*)$", text).group(1)
         self.assertEqual(p_source.replace("{vdd}", "X").replace(" 0", " {vdd}")
                          .replace("X", "0"), n_source)
 
@@ -480,78 +460,111 @@ class Options(unittest.TestCase):
         self.assertIn("usage", str(caught.exception.code))
 
 
-def pwl_points(text):
-    """(time, level) pairs of a PWL source, {vdd} read as 1."""
-    words = text[text.index("(") + 1:text.rindex(")")].split()
-    return [(float(time), 1 if level == "{vdd}" else 0)
-            for time, level in zip(words[::2], words[1::2])]
+DRIVER_SP = Path(__file__).resolve().parent.parent / "spice" / "driver.sp"
 
 
-def level_at(points, at):
-    """Level of a PWL source at a time away from its edges."""
-    level = points[0][1]
-    for time, value in points:
-        if time <= at:
-            level = value
-    return level
+class DriverByGroup(unittest.TestCase):
+
+    def copy(self, folder, old=None, new=None):
+        text = DRIVER_SP.read_text()
+        if old is not None:
+            self.assertEqual(text.count(old), 1)
+            text = text.replace(old, new)
+        path = Path(folder) / "driver.sp"
+        path.write_text(text)
+        return path
+
+    def sides(self, lines):
+        return {line.split()[0]: line.split() for line in lines if line.startswith("Xside")}
+
+    def test_data_pins_split_by_group(self):
+        lines = release.driver_by_group()
+        self.assertTrue(lines[0].startswith(".subckt driver_groups dm_g0 dm_g1 dm_g2 dm_g3 dmb_g0"))
+        self.assertEqual(lines[-1], ".ends driver_groups")
+        sides = self.sides(lines)
+        self.assertEqual(sides["XsideP"][1:9], ["dm_g0", "dm_g1", "dm_g2", "dm_g3",
+                                                "dpb_g0", "dpb_g1", "dpb_g2", "dpb_g3"])
+        self.assertEqual(sides["XsideN"][1:9], ["dmb_g0", "dmb_g1", "dmb_g2", "dmb_g3",
+                                                "dp_g0", "dp_g1", "dp_g2", "dp_g3"])
+        self.assertEqual(sides["XsideP"][-4:], ["padp", "vddd", "vss", "drv_side"])
+        self.assertEqual(sides["XsideN"][-4:], ["padn", "vddd", "vss", "drv_side"])
+
+    def test_other_nets_as_driver_sp_wires_them(self):
+        # A slip in driver.sp outside the data pins reaches the bench unchanged.
+        pcodeb = "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6\n"
+        ncode = "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6\n"
+        text = DRIVER_SP.read_text()
+        side_n = text[text.index("XsideN"):]
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.copy(folder, side_n, side_n.replace(pcodeb + ncode, ncode + pcodeb))
+            sides = self.sides(release.driver_by_group(path))
+        self.assertEqual(sides["XsideP"][25:32], [f"pcodeb{bit}" for bit in range(7)])
+        self.assertEqual(sides["XsideN"][25:32], [f"ncode{bit}" for bit in range(7)])
+        self.assertEqual(sides["XsideN"][32:39], [f"pcodeb{bit}" for bit in range(7)])
+
+    def test_data_slip_carried_by_name(self):
+        # fault_circuit_model's slip: pad p's post pins on dp instead of dpb.
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.copy(folder, "XsideP  dm dm dm dm dpb dpb dpb dpb",
+                             "XsideP  dm dm dm dm dp dp dp dp")
+            sides = self.sides(release.driver_by_group(path))
+        self.assertEqual(sides["XsideP"][5:9], ["dp_g0", "dp_g1", "dp_g2", "dp_g3"])
+
+    def test_bad_driver_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for old, new, message in (
+                    ("XsideP  dm dm dm dm", "XsideP  dm vss dm dm", "not a data port"),
+                    (".subckt driver dm dmb", ".subckt driver dmb dm", "does not start"),
+                    (".ends driver", "", "no .ends"),
+                    (".subckt driver ", ".subckt drivers ", "0 .subckt driver"),
+                    ("XsideN  dmb", "YsideN  dmb", "1 drv_side instances")):
+                with self.subTest(message=message):
+                    with self.assertRaisesRegex(MeasureError, message):
+                        release.driver_by_group(self.copy(folder, old, new))
+            with self.assertRaises((MeasureError, OSError)):
+                release.driver_by_group(Path(folder) / "missing.sp")
+
+    def test_instance_on_the_split_ports(self):
+        lines = release.driver_instance(8, (0, 1, 2, 3))
+        words = " ".join(lines).replace("+ ", "").split()
+        ports = release.driver_by_group()[0].split()[2:]
+        self.assertEqual(len(words) - 2, len(ports))
+        self.assertEqual(words[0], "Xdrv")
+        self.assertEqual(words[-1], "driver_groups")
+        self.assertEqual(words[1:17], ports[:16])
+        self.assertEqual(words[17:25], ["vddd"] * 8)          # FFE code 8
+        self.assertEqual(words[-9:-5], ["vddd"] * 4)          # every group active
+        self.assertEqual(words[-5:-1], ["padp", "padn", "vddd", "0"])
 
 
 class Deck(unittest.TestCase):
 
-    def text(self, tap):
-        return release.deck(PATHS, tap, 0, (0, 1, 2, 3), 35, 39)
-
     def sources(self, tap):
+        text = release.deck(PATHS, tap, 0, (0, 1, 2, 3), 35, 39)
         return {match.group(1): match.group(2)
-                for match in re.finditer(r"^V(\w+) \w+ 0 (.*)$", self.text(tap), re.M)}
-
-    def test_driver_from_driver_sp(self):
-        text = self.text("main")
-        self.assertIn("/spice/driver.sp", text)
-        self.assertEqual(len(re.findall(r"(?m)^Xdrv dm dmb dp dpb ", text)), 1)
-        self.assertRegex(text, r"active0 active1 active2 active3 padp padn vddd 0 driver")
-        self.assertIsNone(re.search(r"\bdrv_side\s*$", text, re.MULTILINE))
+                for match in re.finditer(r"^V(\w+) src\w+ 0 (.*)$", text, re.M)}
 
     def test_only_the_tap_steps(self):
-        for tap, stepped, held in (("main", ("dm", "dmb"), ("dpb", "dp")),
-                                   ("post", ("dpb", "dp"), ("dm", "dmb"))):
+        for tap, other in (("main", "post"), ("post", "main")):
             sources = self.sources(tap)
-            for port in stepped:
-                self.assertTrue(sources[port].startswith("PWL"), f"{tap} {port}")
-            for port in held:
-                self.assertFalse(sources[port].startswith("PWL"), f"{tap} {port}")
-            # pad p's ports step up first, pad n's down
-            self.assertEqual(pwl_points(sources[stepped[0]])[0][1], 0)
-            self.assertEqual(pwl_points(sources[stepped[1]])[0][1], 1)
+            for side in "pn":
+                for group in range(release.GROUPS):
+                    self.assertTrue(sources[f"{tap}{side}{group}"].startswith("PWL"))
+                    self.assertFalse(sources[f"{other}{side}{group}"].startswith("PWL"))
 
     def test_both_pads_written(self):
-        text = self.text("main")
+        text = release.deck(PATHS, "main", 0, (0, 1, 2, 3), 35, 39)
         self.assertIn("wrdata pad.txt v(padp) v(padn)", text)
         self.assertNotIn("v(padp)-v(padn)", text)
 
-    def test_one_group_active_at_each_step(self):
-        sources = self.sources("main")
-        lines = [pwl_points(sources[f"active{group}"]) for group in range(release.GROUPS)]
+    def test_one_group_moves_at_a_time(self):
         starts = release.schedule()
-        for index, start in enumerate(starts):
-            for at in (start - release.SETTLE_GUARD, start + release.HOLD - release.SETTLE_GUARD):
-                levels = [level_at(points, at) for points in lines]
-                self.assertEqual(levels, [int(group == index // 2)
-                                          for group in range(release.GROUPS)], f"step {index}")
-
-    def test_data_steps_on_the_schedule(self):
-        points = pwl_points(self.sources("main")["dm"])
-        changes = [time for (time, level), (_, before) in zip(points[1:], points)
-                   if level != before]
-        starts = release.schedule()
-        np.testing.assert_allclose(changes, np.array(starts) + release.DATA_EDGE, atol=0.01 * PS)
-
-    def test_handover_between_groups(self):
-        starts, turns = release.schedule(), release.turns()
-        self.assertEqual(len(turns), release.GROUPS - 1)
-        for group, turn in enumerate(turns, start=1):
-            self.assertGreaterEqual(turn, starts[2 * group - 1] + release.HOLD - 0.01 * PS)
-            self.assertAlmostEqual(turn + release.HANDOVER, starts[2 * group], delta=0.01 * PS)
+        for group in range(release.GROUPS):
+            times = [float(value) for value in
+                     re.findall(r"([0-9.]+e[-+]\d+) ", self.sources("main")[f"mainp{group}"])]
+            times = [time for time in times if time > 0]
+            self.assertAlmostEqual(min(times), starts[2 * group], delta=0.01 * PS)
+            self.assertLess(max(times), starts[2 * group + 1] + release.HOLD / 2)
 
 
 if __name__ == "__main__":
