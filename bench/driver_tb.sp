@@ -71,20 +71,30 @@ Vselb5   selb5 0 dc {vdd}
 Vselb6   selb6 0 dc {vdd}
 Vselb7   selb7 0 dc {vdd}
 Vselb8   selb8 0 dc {vdd}
-Vpc0     pcb0  0 dc 0
-Vpc1     pcb1  0 dc 0
-Vpc2     pcb2  0 dc 0
-Vpc3     pcb3  0 dc 0
-Vpc4     pcb4  0 dc 0
-Vpc5     pcb5  0 dc 0
-Vpc6     pcb6  0 dc 0
-Vnc0     nc0   0 dc 0
-Vnc1     nc1   0 dc 0
-Vnc2     nc2   0 dc 0
-Vnc3     nc3   0 dc 0
-Vnc4     nc4   0 dc 0
-Vnc5     nc5   0 dc 0
-Vnc6     nc6   0 dc 0
+* Trim codes from two sources, one code bit a B source, so that the
+* code sweep is a dc sweep in which each point starts from the last.
+* ncode follows pcode plus noff, which is 0 during the sweep. Code n
+* sits at n + 0.5, and the bits that change between n and n + 1 ramp
+* together from n + 0.75 to n + 1.25: with plain floor() steps the sweep
+* lost the solution at the carry from 31 to 32 at ss_hot and fell to a
+* transient operating point.
+Vpcode   pcode 0 dc 0.5
+Vnoff    noff  0 dc 0
+Bncode   ncode 0 V = V(pcode) + V(noff)
+Bpc0     pcb0  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/1) - 2*floor((floor(V(pcode) - 0.5))/2)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/1) - 2*floor((floor(V(pcode) - 0.5) + 1)/2))))
+Bpc1     pcb1  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/2) - 2*floor((floor(V(pcode) - 0.5))/4)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/2) - 2*floor((floor(V(pcode) - 0.5) + 1)/4))))
+Bpc2     pcb2  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/4) - 2*floor((floor(V(pcode) - 0.5))/8)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/4) - 2*floor((floor(V(pcode) - 0.5) + 1)/8))))
+Bpc3     pcb3  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/8) - 2*floor((floor(V(pcode) - 0.5))/16)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/8) - 2*floor((floor(V(pcode) - 0.5) + 1)/16))))
+Bpc4     pcb4  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/16) - 2*floor((floor(V(pcode) - 0.5))/32)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/16) - 2*floor((floor(V(pcode) - 0.5) + 1)/32))))
+Bpc5     pcb5  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/32) - 2*floor((floor(V(pcode) - 0.5))/64)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/32) - 2*floor((floor(V(pcode) - 0.5) + 1)/64))))
+Bpc6     pcb6  0 V = {vdd}*(1 - ((1 - min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(pcode) - 0.5))/64) - 2*floor((floor(V(pcode) - 0.5))/128)) + min(max((V(pcode) - floor(V(pcode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(pcode) - 0.5) + 1)/64) - 2*floor((floor(V(pcode) - 0.5) + 1)/128))))
+Bnc0     nc0   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/1) - 2*floor((floor(V(ncode) - 0.5))/2)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/1) - 2*floor((floor(V(ncode) - 0.5) + 1)/2)))
+Bnc1     nc1   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/2) - 2*floor((floor(V(ncode) - 0.5))/4)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/2) - 2*floor((floor(V(ncode) - 0.5) + 1)/4)))
+Bnc2     nc2   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/4) - 2*floor((floor(V(ncode) - 0.5))/8)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/4) - 2*floor((floor(V(ncode) - 0.5) + 1)/8)))
+Bnc3     nc3   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/8) - 2*floor((floor(V(ncode) - 0.5))/16)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/8) - 2*floor((floor(V(ncode) - 0.5) + 1)/16)))
+Bnc4     nc4   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/16) - 2*floor((floor(V(ncode) - 0.5))/32)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/16) - 2*floor((floor(V(ncode) - 0.5) + 1)/32)))
+Bnc5     nc5   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/32) - 2*floor((floor(V(ncode) - 0.5))/64)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/32) - 2*floor((floor(V(ncode) - 0.5) + 1)/64)))
+Bnc6     nc6   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1))*(floor((floor(V(ncode) - 0.5))/64) - 2*floor((floor(V(ncode) - 0.5))/128)) + min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.75)/0.5, 0), 1)*(floor((floor(V(ncode) - 0.5) + 1)/64) - 2*floor((floor(V(ncode) - 0.5) + 1)/128)))
 Vhigh    high  0 dc {vdd}
 
 * ---- driver, pads and load ----------------------------------------
@@ -133,6 +143,37 @@ Rloadn   padn cm 50
 .nodeset v(xsiden.xg3ffe4_drv.n1)=0 v(xsiden.xg3ffe4_drv.p1)={vdd} v(xsiden.xg3ffe4_drv.up)=0 v(xsiden.xg3ffe4_drv.c0)=0 v(xsiden.xg3ffe4_drv.c1)=0 v(xsiden.xg3ffe4_drv.d0)={vdd} v(xsiden.xg3ffe4_drv.d1)={vdd} v(xsiden.xg3ffe4_drv.rel0b)=0 v(xsiden.xg3ffe4_drv.rel1b)=0
 .nodeset v(xsiden.xg3ffe5_drv.n1)=0 v(xsiden.xg3ffe5_drv.p1)={vdd} v(xsiden.xg3ffe5_drv.up)=0 v(xsiden.xg3ffe5_drv.c0)=0 v(xsiden.xg3ffe5_drv.c1)=0 v(xsiden.xg3ffe5_drv.d0)={vdd} v(xsiden.xg3ffe5_drv.d1)={vdd} v(xsiden.xg3ffe5_drv.rel0b)=0 v(xsiden.xg3ffe5_drv.rel1b)=0
 
+* ---- transient starting levels ------------------------------------
+* The transient starts with side P low and side N high at FFE code 0,
+* the other way round from the sweep, so its tapsel outputs and
+* pre-driver stages are held at those levels while its operating point
+* solves and are then let go. With the nodesets alone that point took
+* source stepping at tt after gmin stepping failed.
+.ic v(xsidep.g0main_in)=0 v(xsidep.xg0main_drv.x1)={vdd} v(xsidep.xg0main_drv.x2)=0 v(xsidep.xg0main_drv.dummy)=0 v(xsidep.g0main_gate)={vdd}
+.ic v(xsidep.g0ffe1_in)=0 v(xsidep.xg0ffe1_drv.x1)={vdd} v(xsidep.xg0ffe1_drv.x2)=0 v(xsidep.xg0ffe1_drv.dummy)=0 v(xsidep.g0ffe1_gate)={vdd}
+.ic v(xsidep.g0ffe8_in)=0 v(xsidep.xg0ffe8_drv.x1)={vdd} v(xsidep.xg0ffe8_drv.x2)=0 v(xsidep.xg0ffe8_drv.dummy)=0 v(xsidep.g0ffe8_gate)={vdd}
+.ic v(xsidep.g1main_in)=0 v(xsidep.xg1main_drv.x1)={vdd} v(xsidep.xg1main_drv.x2)=0 v(xsidep.xg1main_drv.dummy)=0 v(xsidep.g1main_gate)={vdd}
+.ic v(xsidep.g1ffe2_in)=0 v(xsidep.xg1ffe2_drv.x1)={vdd} v(xsidep.xg1ffe2_drv.x2)=0 v(xsidep.xg1ffe2_drv.dummy)=0 v(xsidep.g1ffe2_gate)={vdd}
+.ic v(xsidep.g1ffe7_in)=0 v(xsidep.xg1ffe7_drv.x1)={vdd} v(xsidep.xg1ffe7_drv.x2)=0 v(xsidep.xg1ffe7_drv.dummy)=0 v(xsidep.g1ffe7_gate)={vdd}
+.ic v(xsidep.g2main_in)=0 v(xsidep.xg2main_drv.x1)={vdd} v(xsidep.xg2main_drv.x2)=0 v(xsidep.xg2main_drv.dummy)=0 v(xsidep.g2main_gate)={vdd}
+.ic v(xsidep.g2ffe3_in)=0 v(xsidep.xg2ffe3_drv.x1)={vdd} v(xsidep.xg2ffe3_drv.x2)=0 v(xsidep.xg2ffe3_drv.dummy)=0 v(xsidep.g2ffe3_gate)={vdd}
+.ic v(xsidep.g2ffe6_in)=0 v(xsidep.xg2ffe6_drv.x1)={vdd} v(xsidep.xg2ffe6_drv.x2)=0 v(xsidep.xg2ffe6_drv.dummy)=0 v(xsidep.g2ffe6_gate)={vdd}
+.ic v(xsidep.g3main_in)=0 v(xsidep.xg3main_drv.x1)={vdd} v(xsidep.xg3main_drv.x2)=0 v(xsidep.xg3main_drv.dummy)=0 v(xsidep.g3main_gate)={vdd}
+.ic v(xsidep.g3ffe4_in)=0 v(xsidep.xg3ffe4_drv.x1)={vdd} v(xsidep.xg3ffe4_drv.x2)=0 v(xsidep.xg3ffe4_drv.dummy)=0 v(xsidep.g3ffe4_gate)={vdd}
+.ic v(xsidep.g3ffe5_in)=0 v(xsidep.xg3ffe5_drv.x1)={vdd} v(xsidep.xg3ffe5_drv.x2)=0 v(xsidep.xg3ffe5_drv.dummy)=0 v(xsidep.g3ffe5_gate)={vdd}
+.ic v(xsiden.g0main_in)={vdd} v(xsiden.xg0main_drv.x1)=0 v(xsiden.xg0main_drv.x2)={vdd} v(xsiden.xg0main_drv.dummy)={vdd} v(xsiden.g0main_gate)=0
+.ic v(xsiden.g0ffe1_in)={vdd} v(xsiden.xg0ffe1_drv.x1)=0 v(xsiden.xg0ffe1_drv.x2)={vdd} v(xsiden.xg0ffe1_drv.dummy)={vdd} v(xsiden.g0ffe1_gate)=0
+.ic v(xsiden.g0ffe8_in)={vdd} v(xsiden.xg0ffe8_drv.x1)=0 v(xsiden.xg0ffe8_drv.x2)={vdd} v(xsiden.xg0ffe8_drv.dummy)={vdd} v(xsiden.g0ffe8_gate)=0
+.ic v(xsiden.g1main_in)={vdd} v(xsiden.xg1main_drv.x1)=0 v(xsiden.xg1main_drv.x2)={vdd} v(xsiden.xg1main_drv.dummy)={vdd} v(xsiden.g1main_gate)=0
+.ic v(xsiden.g1ffe2_in)={vdd} v(xsiden.xg1ffe2_drv.x1)=0 v(xsiden.xg1ffe2_drv.x2)={vdd} v(xsiden.xg1ffe2_drv.dummy)={vdd} v(xsiden.g1ffe2_gate)=0
+.ic v(xsiden.g1ffe7_in)={vdd} v(xsiden.xg1ffe7_drv.x1)=0 v(xsiden.xg1ffe7_drv.x2)={vdd} v(xsiden.xg1ffe7_drv.dummy)={vdd} v(xsiden.g1ffe7_gate)=0
+.ic v(xsiden.g2main_in)={vdd} v(xsiden.xg2main_drv.x1)=0 v(xsiden.xg2main_drv.x2)={vdd} v(xsiden.xg2main_drv.dummy)={vdd} v(xsiden.g2main_gate)=0
+.ic v(xsiden.g2ffe3_in)={vdd} v(xsiden.xg2ffe3_drv.x1)=0 v(xsiden.xg2ffe3_drv.x2)={vdd} v(xsiden.xg2ffe3_drv.dummy)={vdd} v(xsiden.g2ffe3_gate)=0
+.ic v(xsiden.g2ffe6_in)={vdd} v(xsiden.xg2ffe6_drv.x1)=0 v(xsiden.xg2ffe6_drv.x2)={vdd} v(xsiden.xg2ffe6_drv.dummy)={vdd} v(xsiden.g2ffe6_gate)=0
+.ic v(xsiden.g3main_in)={vdd} v(xsiden.xg3main_drv.x1)=0 v(xsiden.xg3main_drv.x2)={vdd} v(xsiden.xg3main_drv.dummy)={vdd} v(xsiden.g3main_gate)=0
+.ic v(xsiden.g3ffe4_in)={vdd} v(xsiden.xg3ffe4_drv.x1)=0 v(xsiden.xg3ffe4_drv.x2)={vdd} v(xsiden.xg3ffe4_drv.dummy)={vdd} v(xsiden.g3ffe4_gate)=0
+.ic v(xsiden.g3ffe5_in)={vdd} v(xsiden.xg3ffe5_drv.x1)=0 v(xsiden.xg3ffe5_drv.x2)={vdd} v(xsiden.xg3ffe5_drv.dummy)={vdd} v(xsiden.g3ffe5_gate)=0
+
 * A 100 Mohm shunt holds the floating switched-load and stack nodes.
 * Gmin stepping stays on, because source stepping alone failed on some
 * codes and FFE states. At 1 Gohm the FFE code 8 operating points failed
@@ -143,62 +184,23 @@ Rloadn   padn cm 50
 * ---- code sweep at the DC output level ----------------------------
 * Side P drives high and side N low, so P shows the pull-up and N the
 * pull-down. pcode and ncode step together from 0 to 127.
-op
+dc vpcode 0.5 127.5 0.25
+let iload = (v(padp) - v(padn))/100
+let zpu_sweep = (v(vddd) - v(padp))/iload
+let zpd_sweep = v(padn)/iload
+let vsup_sweep = v(vdd)
 setplot const
-let vsup = op1.v(vdd)
+let vsup = dc1.vsup_sweep[0]
 let zpu = vector(128)
 let zpd = vector(128)
 let code = 0
 while code < 128
-  let bit = floor(code/1) - 2*floor(code/2)
-  let level = vsup*(1 - bit)
-  alter vpc0 dc = $&level
-  let bit = floor(code/1) - 2*floor(code/2)
-  let level = vsup*bit
-  alter vnc0 dc = $&level
-  let bit = floor(code/2) - 2*floor(code/4)
-  let level = vsup*(1 - bit)
-  alter vpc1 dc = $&level
-  let bit = floor(code/2) - 2*floor(code/4)
-  let level = vsup*bit
-  alter vnc1 dc = $&level
-  let bit = floor(code/4) - 2*floor(code/8)
-  let level = vsup*(1 - bit)
-  alter vpc2 dc = $&level
-  let bit = floor(code/4) - 2*floor(code/8)
-  let level = vsup*bit
-  alter vnc2 dc = $&level
-  let bit = floor(code/8) - 2*floor(code/16)
-  let level = vsup*(1 - bit)
-  alter vpc3 dc = $&level
-  let bit = floor(code/8) - 2*floor(code/16)
-  let level = vsup*bit
-  alter vnc3 dc = $&level
-  let bit = floor(code/16) - 2*floor(code/32)
-  let level = vsup*(1 - bit)
-  alter vpc4 dc = $&level
-  let bit = floor(code/16) - 2*floor(code/32)
-  let level = vsup*bit
-  alter vnc4 dc = $&level
-  let bit = floor(code/32) - 2*floor(code/64)
-  let level = vsup*(1 - bit)
-  alter vpc5 dc = $&level
-  let bit = floor(code/32) - 2*floor(code/64)
-  let level = vsup*bit
-  alter vnc5 dc = $&level
-  let bit = floor(code/64) - 2*floor(code/128)
-  let level = vsup*(1 - bit)
-  alter vpc6 dc = $&level
-  let bit = floor(code/64) - 2*floor(code/128)
-  let level = vsup*bit
-  alter vnc6 dc = $&level
-  op
-  let iload = (v(padp) - v(padn))/100
-  let zpu[code] = (v(vddd) - v(padp))/iload
-  let zpd[code] = v(padn)/iload
-  destroy
+  let point = 4*code
+  let zpu[code] = dc1.zpu_sweep[point]
+  let zpd[code] = dc1.zpd_sweep[point]
   let code = code + 1
 end
+destroy dc1
 
 * ---- codes nearest 50 ohm -----------------------------------------
 setplot const
@@ -236,48 +238,10 @@ print min_step_pu_ohm min_step_pd_ohm max_step_pu_pct max_step_pd_pct
 
 * ---- de-emphasis from settled levels ------------------------------
 let settled = vector(6)
-let bit = floor(code_pu_50/1) - 2*floor(code_pu_50/2)
-let level = vsup*(1 - bit)
-alter vpc0 dc = $&level
-let bit = floor(code_pd_50/1) - 2*floor(code_pd_50/2)
-let level = vsup*bit
-alter vnc0 dc = $&level
-let bit = floor(code_pu_50/2) - 2*floor(code_pu_50/4)
-let level = vsup*(1 - bit)
-alter vpc1 dc = $&level
-let bit = floor(code_pd_50/2) - 2*floor(code_pd_50/4)
-let level = vsup*bit
-alter vnc1 dc = $&level
-let bit = floor(code_pu_50/4) - 2*floor(code_pu_50/8)
-let level = vsup*(1 - bit)
-alter vpc2 dc = $&level
-let bit = floor(code_pd_50/4) - 2*floor(code_pd_50/8)
-let level = vsup*bit
-alter vnc2 dc = $&level
-let bit = floor(code_pu_50/8) - 2*floor(code_pu_50/16)
-let level = vsup*(1 - bit)
-alter vpc3 dc = $&level
-let bit = floor(code_pd_50/8) - 2*floor(code_pd_50/16)
-let level = vsup*bit
-alter vnc3 dc = $&level
-let bit = floor(code_pu_50/16) - 2*floor(code_pu_50/32)
-let level = vsup*(1 - bit)
-alter vpc4 dc = $&level
-let bit = floor(code_pd_50/16) - 2*floor(code_pd_50/32)
-let level = vsup*bit
-alter vnc4 dc = $&level
-let bit = floor(code_pu_50/32) - 2*floor(code_pu_50/64)
-let level = vsup*(1 - bit)
-alter vpc5 dc = $&level
-let bit = floor(code_pd_50/32) - 2*floor(code_pd_50/64)
-let level = vsup*bit
-alter vnc5 dc = $&level
-let bit = floor(code_pu_50/64) - 2*floor(code_pu_50/128)
-let level = vsup*(1 - bit)
-alter vpc6 dc = $&level
-let bit = floor(code_pd_50/64) - 2*floor(code_pd_50/128)
-let level = vsup*bit
-alter vnc6 dc = $&level
+let pcode_set = code_pu_50 + 0.5
+let ncode_offset = code_pd_50 - code_pu_50
+alter vpcode dc = $&pcode_set
+alter vnoff dc = $&ncode_offset
 alter vsel1 dc = 0
 alter vselb1 dc = $&vsup
 alter vsel2 dc = 0
