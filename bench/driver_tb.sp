@@ -236,97 +236,11 @@ print code_pu_50 code_pd_50 z_pu_ohm z_pd_ohm
 print z_pu_code0_ohm z_pu_code127_ohm z_pd_code0_ohm z_pd_code127_ohm
 print min_step_pu_ohm min_step_pd_ohm max_step_pu_pct max_step_pd_pct
 
-* ---- de-emphasis from settled levels ------------------------------
-let settled = vector(6)
+* ---- codes nearest 50 ohm for the transient ----------------------
 let pcode_set = code_pu_50 + 0.5
 let ncode_offset = code_pd_50 - code_pu_50
 alter vpcode dc = $&pcode_set
 alter vnoff dc = $&ncode_offset
-alter vsel1 dc = 0
-alter vselb1 dc = $&vsup
-alter vsel2 dc = 0
-alter vselb2 dc = $&vsup
-alter vsel3 dc = 0
-alter vselb3 dc = $&vsup
-alter vsel4 dc = 0
-alter vselb4 dc = $&vsup
-alter vsel5 dc = 0
-alter vselb5 dc = $&vsup
-alter vsel6 dc = 0
-alter vselb6 dc = $&vsup
-alter vsel7 dc = 0
-alter vselb7 dc = $&vsup
-alter vsel8 dc = 0
-alter vselb8 dc = $&vsup
-alter vpostp dc = $&vsup
-alter vpostn dc = 0
-op
-let settled[0] = v(padp) - v(padn)
-destroy
-alter vpostp dc = 0
-alter vpostn dc = $&vsup
-op
-let settled[1] = v(padp) - v(padn)
-destroy
-let deemph_code0_db = 20*log10(settled[0]/settled[1])
-let swing_code0_mvpp = 2000*settled[0]
-alter vsel1 dc = $&vsup
-alter vselb1 dc = 0
-alter vsel2 dc = $&vsup
-alter vselb2 dc = 0
-alter vsel3 dc = $&vsup
-alter vselb3 dc = 0
-alter vsel4 dc = $&vsup
-alter vselb4 dc = 0
-alter vsel5 dc = 0
-alter vselb5 dc = $&vsup
-alter vsel6 dc = 0
-alter vselb6 dc = $&vsup
-alter vsel7 dc = 0
-alter vselb7 dc = $&vsup
-alter vsel8 dc = 0
-alter vselb8 dc = $&vsup
-alter vpostp dc = $&vsup
-alter vpostn dc = 0
-op
-let settled[2] = v(padp) - v(padn)
-destroy
-alter vpostp dc = 0
-alter vpostn dc = $&vsup
-op
-let settled[3] = v(padp) - v(padn)
-destroy
-let deemph_code4_db = 20*log10(settled[2]/settled[3])
-let swing_code4_mvpp = 2000*settled[2]
-alter vsel1 dc = $&vsup
-alter vselb1 dc = 0
-alter vsel2 dc = $&vsup
-alter vselb2 dc = 0
-alter vsel3 dc = $&vsup
-alter vselb3 dc = 0
-alter vsel4 dc = $&vsup
-alter vselb4 dc = 0
-alter vsel5 dc = $&vsup
-alter vselb5 dc = 0
-alter vsel6 dc = $&vsup
-alter vselb6 dc = 0
-alter vsel7 dc = $&vsup
-alter vselb7 dc = 0
-alter vsel8 dc = $&vsup
-alter vselb8 dc = 0
-alter vpostp dc = $&vsup
-alter vpostn dc = 0
-op
-let settled[4] = v(padp) - v(padn)
-destroy
-alter vpostp dc = 0
-alter vpostn dc = $&vsup
-op
-let settled[5] = v(padp) - v(padn)
-destroy
-let deemph_code8_db = 20*log10(settled[4]/settled[5])
-let swing_code8_mvpp = 2000*settled[4]
-print deemph_code0_db deemph_code4_db deemph_code8_db swing_code0_mvpp
 
 * ---- transient at FFE code 0 ------------------------------------------
 alter vsel1 dc = 0
