@@ -1,0 +1,78 @@
+# driver_tb: operating points after the paired release loads
+
+Since the release loads became NMOS and PMOS pairs (doc/notes/predrv-release-single-ended.md),
+bench/driver_tb.sp had no nodesets for the pre-drivers' new nodes. Its transient operating point
+at tt failed gmin and source stepping, and its 128 operating points of the code sweep fell to
+gmin or source stepping one by one: on 8b20703, with nodesets for the parking stages and the
+release loads only, the sweep at tt had done 10 codes after 9.5 minutes (build/run/driver_tb/tt,
+stopped). The figures below are from the schematic.
+
+## 1. Cause
+
+Every `op` of the deck starts afresh. A release load whose switch is off, a trim slot whose
+enable and data devices are both off and the internal nodes of those devices leave the first
+Newton matrix singular, so each point went through dynamic and then true gmin stepping, and
+some through source stepping. The transient starts in the opposite data state from the sweep
+(side P low), so it gains nothing from the sweep's solutions.
+
+## 2. Fix
+
+Three changes to the deck, each tried alone first.
+
+| Change | Run | Result |
+|--------|-----|--------|
+| Nodesets for the parking stages (n1, p1, up), the release loads' channel nodes (c0, c1, d0, d1) and the release bits' complements at codes 0 to 3, which hold in every data state | build/run/driver_tb/tt on 8b20703 | transient operating point still by source stepping after gmin stepping failed (build/run/dtb_try/tranop_tt, a copy with the transient alone) |
+| `.ic` on every tapsel output, x1, x2, balance node and leg gate at the transient's starting levels (side P low, side N high, FFE code 0) | build/run/dtb_try/tranop_ic_tt | transient operating point solved directly, 8.4 CPU s with 200 ps of transient |
+| Code sweep as one `dc` sweep of pcode (ncode following it), with each code bit a B source that ramps over half a code between codes | build/run/dtb_try/sweep_g_tt, sweep_g_ss_hot | 36 CPU s at tt and 62 s at ss_hot for all 128 codes; with plain floor() bits the sweep lost the solution at the carry from 31 to 32 at ss_hot and fell to a transient operating point (sweep_b_ss_hot) |
+
+The `.ic` levels are rails of static logic nodes, so releasing them at the first time step moves
+nothing. Slot shunts to the rails (as in measure.py), `itl2=200` and looser vntol and abstol
+did not carry the plain-bit sweep past the carry (sweep_a to sweep_f in build/run/dtb_try).
+
+The six settled-level operating points of the de-emphasis section stayed slow: at tt the first
+of them was still in source stepping after 5 minutes, having failed dynamic and true gmin
+stepping (build/run/driver_tb4 on 2ee406e, stopped). Walking the six states in a second dc sweep
+with ramped selects and post inputs stalled in gmin and source stepping at the first state step
+at tt and ss_hot (build/run/dtb_try/driver_tb_statesweep.sp), and nodesets of every node at the
+sweep's first point did not help there. The section was taken out of the deck (11e9724). The
+same levels at every FFE code come from the deemph bench, whose operating points solve from
+nodesets of every node in under a second, and the deck keeps the sweep's codes for its
+transient.
+
+## 3. Result
+
+The deck at 11e9724 runs clean at all five corners (exit 0, no error line) with
+`bench/run_deck.sh bench/driver_tb.sp CORNER build/run/driver_tb4/CORNER`, one ngspice thread a
+corner. Each run still prints singular-matrix warnings on the internal nodes of the release-load
+devices, and the first point of the code sweep takes dynamic gmin stepping (at ss_hot also one
+source-stepped point near code 2), but no point falls to a transient operating point. The
+following table gives its figures on the schematic. The spread and gaps are taken on the
+differential pad, and the release rows are judged on the release bench, not here.
+
+| Figure           |       tt |   ss_hot |  ss_cold |   ff_hot |  ff_cold |
+|------------------|----------|----------|----------|----------|----------|
+| code_pu_50       |       53 |      113 |       94 |       21 |       12 |
+| code_pd_50       |       46 |       90 |       80 |       20 |       13 |
+| z_pu_ohm         |    49.92 |    50.06 |    49.92 |    49.98 |    50.01 |
+| z_pd_ohm         |    50.15 |    50.11 |    49.91 |    50.15 |    50.16 |
+| spread_ps        |     8.26 |    10.69 |     9.73 |     7.97 |     6.68 |
+| gap_01_ps        |     2.87 |     3.43 |     3.29 |     2.83 |     2.14 |
+| gap_12_ps        |     3.14 |     4.15 |     3.64 |     2.82 |     2.42 |
+| gap_23_ps        |     2.25 |     3.11 |     2.80 |     2.31 |     2.13 |
+| rise_20_80_ps    |    12.21 |    15.68 |    14.10 |    11.24 |    10.15 |
+| fall_80_20_ps    |    11.65 |    15.27 |    13.73 |    10.42 |     9.49 |
+| swing_tran_mvpp  |   694.62 |   656.20 |   657.40 |   736.26 |   736.01 |
+| vddd_pp_1010_mv  |    19.11 |    11.47 |    10.94 |    21.83 |    19.17 |
+| g0_skew_ps       |     0.32 |     0.56 |     0.68 |     0.41 |     0.30 |
+| g1_skew_ps       |     0.93 |     1.24 |     1.68 |     0.45 |     0.51 |
+| g2_skew_ps       |     0.52 |     0.71 |     0.90 |     0.94 |     0.80 |
+| g3_skew_ps       |     0.80 |     0.85 |     0.78 |     1.15 |     0.86 |
+| g0_rise_fall_pct |    10.87 |     5.18 |     7.11 |    10.55 |    16.07 |
+| g1_rise_fall_pct |     4.61 |    10.75 |     6.97 |     3.25 |     9.55 |
+| g2_rise_fall_pct |    14.59 |    11.47 |    11.02 |    14.03 |    19.58 |
+| g3_rise_fall_pct |    14.67 |     9.53 |    11.39 |    13.63 |    18.75 |
+| CPU s            |   247.19 |   201.94 |   209.80 |   158.25 |   178.30 |
+
+The pad edges at ss_hot (15.68 and 15.27 ps) agree with the open item pad_edge_ss_hot. The
+FFE gate of g1ffe7 rises 1.24 ps after its main gate at ss_hot and 1.68 ps at ss_cold, against
+the 1.1 ps at tt and ss_hot that drv_side.sp's sizing comment gives.
