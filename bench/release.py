@@ -292,7 +292,10 @@ def driver_by_group(path=DRIVER_SP):
     each drv_side instance on nets of their own group. A pin's new net is
     named after the port that driver.sp gives it (dm on group 2's main pin
     becomes dm_g2), so every other net and any slip in it stay as wired."""
-    cards = measure.cards(path)
+    try:
+        cards = measure.cards(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
     heads = [index for index, words in enumerate(cards)
              if words[0].lower() == ".subckt" and words[1].lower() == "driver"]
     if len(heads) != 1:

@@ -521,7 +521,7 @@ class DriverByGroup(unittest.TestCase):
                 with self.subTest(message=message):
                     with self.assertRaisesRegex(MeasureError, message):
                         release.driver_by_group(self.copy(folder, old, new))
-            with self.assertRaises((MeasureError, OSError)):
+            with self.assertRaisesRegex(MeasureError, "cannot read"):
                 release.driver_by_group(Path(folder) / "missing.sp")
 
     def test_instance_on_the_split_ports(self):
