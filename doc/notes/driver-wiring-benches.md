@@ -68,3 +68,10 @@ Every printed figure of the four benches is the same before and after, cal's per
 margins and closed-loop figures included; only cpu_s differs. cal's driver deck, the one deck
 of cal that changed, takes 0.3 s either way, so its 15 % more CPU comes from the closed loops,
 which did not change and ran while other work shared the machine.
+
+The release bench's unjudged variant with every group at once (`--all-at-once`, tt, one ngspice
+run at a time) gave the same figures at 544a6ce and de85792 (all_spread_ps 9.718, all_min_gap_ps
+2.188, 64 transitions; build/run/base/out/at_once_tt and build/run/after4/out/at_once_tt). On a
+copy of 603b1a5 with tests/faults/fault_circuit.patch applied, the release bench at tt gave
+min_gap_ps 0.218 (build/run/fault/out/release_tt), so release_order still catches that fault
+there. The other corners of the fault were not run.
