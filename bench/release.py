@@ -35,6 +35,9 @@ GROUPS        = 4
 TAPS          = (("main", 0), ("post", 8))    # tap and the FFE code it runs at
 DIRECTIONS    = ("rise", "fall")
 PADS          = ("padp", "padn")  # pad n moves opposite to pad p
+DATA_PORTS    = ("dm", "dmb", "dp", "dpb")    # driver.sp's first ports
+PORTS         = {"mainp": "dm", "postp": "dpb", "mainn": "dmb", "postn": "dp"}
+DRIVER_SP     = ROOT / "spice" / "driver.sp"
 
 DATA_EDGE     = 15e-12            # bench source, 0 to 100 %
 DATA_SOURCE   = 100.0             # ohm
@@ -280,12 +283,71 @@ def prbs_source(bits, follows):
     return measure.pwl(points)
 
 
+def group_net(port, group):
+    return f"{port}_g{group}"
+
+
+def driver_by_group(path=DRIVER_SP):
+    """driver.sp's subcircuit as driver_groups, with the eight data pins of
+    each drv_side instance on nets of their own group. A pin's new net is
+    named after the port that driver.sp gives it (dm on group 2's main pin
+    becomes dm_g2), so every other net and any slip in it stay as wired."""
+    try:
+        cards = measure.cards(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    heads = [index for index, words in enumerate(cards)
+             if words[0].lower() == ".subckt" and words[1].lower() == "driver"]
+    if len(heads) != 1:
+        raise MeasureError(f"{path}: {len(heads)} .subckt driver cards, expected 1")
+    first = heads[0]
+    ports = cards[first][2:]
+    if tuple(port.lower() for port in ports[:4]) != DATA_PORTS:
+        raise MeasureError(f"{path}: driver does not start with the ports {' '.join(DATA_PORTS)}")
+    body, sides = [], 0
+    for words in cards[first + 1:]:
+        if words[0].lower() == ".ends":
+            break
+        if words[0].lower().startswith("x") and words[-1].lower() == "drv_side":
+            data = []
+            for pin, net in enumerate(words[1:1 + 2 * GROUPS]):
+                if net.lower() not in DATA_PORTS:
+                    raise MeasureError(f"{path}: {words[0]} takes {net} on data pin {pin}, "
+                                       "not a data port")
+                data.append(group_net(net.lower(), pin % GROUPS))
+            words = [words[0]] + data + words[1 + 2 * GROUPS:]
+            sides += 1
+        body.append(" ".join(words))
+    else:
+        raise MeasureError(f"{path}: .subckt driver has no .ends")
+    if sides != 2:
+        raise MeasureError(f"{path}: driver holds {sides} drv_side instances, expected 2")
+    split = [group_net(port, group) for port in DATA_PORTS for group in range(GROUPS)]
+    return [f".subckt driver_groups {' '.join(split + ports[4:])}"] + body + [".ends driver_groups"]
+
+
+def driver_instance(ffe_code, codes):
+    """measure.driver_instance on driver_groups, each data port split by group."""
+    lines = measure.driver_instance(measure.ffe_nets(ffe_code), measure.release_nets(codes))
+    split = " ".join(group_net(port, group) for port in DATA_PORTS for group in range(GROUPS))
+    first = lines[0].split()
+    if tuple(first[:5]) != ("Xdrv",) + DATA_PORTS or not lines[-1].endswith(" driver"):
+        raise MeasureError("measure.driver_instance no longer starts with the data ports")
+    return ([" ".join(["Xdrv", split] + first[5:])] + lines[1:-1]
+            + [lines[-1][:-len("driver")] + "driver_groups"])
+
+
 def body(title, paths, sources, ffe_code, codes, pcode, ncode):
-    """Both sides at FFE code ffe_code with their data sources, pads and load.
+    """The driver at FFE code ffe_code with its data sources, pads and load.
 
     sources maps each input (main or post, side, group) to its source text."""
     lines = measure.head(title, paths)
     lines += [f".include {ROOT}/spice/drv_side.sp",
+              "",
+              "* ---- driver ------------------------------------------------------",
+              "* driver.sp's wiring with each group's data on its own nets, so that",
+              "* one group steps while the others hold.",
+              *driver_by_group(),
               "",
               "* ---- source buffers",
               "* Two inverters of about the qmux output strength give the data real",
@@ -302,22 +364,14 @@ def body(title, paths, sources, ffe_code, codes, pcode, ncode):
         for group in range(GROUPS):
             for input_tap in ("main", "post"):
                 node = f"{input_tap}{side}{group}"
+                net = group_net(PORTS[f"{input_tap}{side}"], group)
                 lines += [f"V{node} src{node} 0 {sources[node]}",
                           f"R{node} src{node} buf{node} {DATA_SOURCE:g}",
-                          f"Xb{node} buf{node} {node} vddd 0 databuf"]
+                          f"Xb{node} buf{node} {net} vddd 0 databuf"]
 
-    # ---- codes
+    # ---- codes and driver
     lines += measure.fixed_code("pcodeb", pcode, True) + measure.fixed_code("ncode", ncode, False)
-    sel = measure.ffe_nets(ffe_code)
-    release = measure.release_nets(codes)
-    for side in ("p", "n"):
-        mains = " ".join(f"main{side}{g}" for g in range(GROUPS))
-        posts = " ".join(f"post{side}{g}" for g in range(GROUPS))
-        lines += [f"Xside{side} {mains} {posts}",
-                  f"+ {sel}",
-                  "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6",
-                  "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6",
-                  f"+ {release} vddd vddd vddd vddd pad{side} vddd 0 drv_side"]
+    lines += driver_instance(ffe_code, codes)
     return lines + ["Xpadp padp 0 pad",
                     "Xpadn padn 0 pad",
                     "Rload padp padn 100",
@@ -351,7 +405,7 @@ def deck(paths, tap, ffe_code, codes, pcode, ncode):
 
 
 def gate_node(side, group):
-    return f"xside{side}.g{group}main_gate"
+    return f"xdrv.xside{side}.g{group}main_gate"
 
 
 def deck_at_once(paths, codes, pcode, ncode, bits):

@@ -430,8 +430,8 @@ class AtOnce(unittest.TestCase):
             for group in range(release.GROUPS):
                 self.assertRegex(text, rf"(?m)^Vmain{side}{group} \S+ 0 PWL")
                 self.assertRegex(text, rf"(?m)^Vpost{side}{group} \S+ 0 [0{{]")
-        self.assertIn("v(xsidep.g0main_gate)", text)
-        self.assertIn("v(xsiden.g3main_gate)", text)
+        self.assertIn("v(xdrv.xsidep.g0main_gate)", text)
+        self.assertIn("v(xdrv.xsiden.g3main_gate)", text)
         # side n carries the complement
         p_source = re.search(r"(?m)^Vmainp0 \S+ 0 (.*)$", text).group(1)
         n_source = re.search(r"(?m)^Vmainn0 \S+ 0 (.*)$", text).group(1)
@@ -458,6 +458,83 @@ class Options(unittest.TestCase):
         with self.assertRaises(SystemExit) as caught:
             release.main(["--all-at-once"])
         self.assertIn("usage", str(caught.exception.code))
+
+
+DRIVER_SP = Path(__file__).resolve().parent.parent / "spice" / "driver.sp"
+
+
+class DriverByGroup(unittest.TestCase):
+
+    def copy(self, folder, old=None, new=None):
+        text = DRIVER_SP.read_text()
+        if old is not None:
+            self.assertEqual(text.count(old), 1)
+            text = text.replace(old, new)
+        path = Path(folder) / "driver.sp"
+        path.write_text(text)
+        return path
+
+    def sides(self, lines):
+        return {line.split()[0]: line.split() for line in lines if line.startswith("Xside")}
+
+    def test_data_pins_split_by_group(self):
+        lines = release.driver_by_group()
+        self.assertTrue(lines[0].startswith(".subckt driver_groups dm_g0 dm_g1 dm_g2 dm_g3 dmb_g0"))
+        self.assertEqual(lines[-1], ".ends driver_groups")
+        sides = self.sides(lines)
+        self.assertEqual(sides["XsideP"][1:9], ["dm_g0", "dm_g1", "dm_g2", "dm_g3",
+                                                "dpb_g0", "dpb_g1", "dpb_g2", "dpb_g3"])
+        self.assertEqual(sides["XsideN"][1:9], ["dmb_g0", "dmb_g1", "dmb_g2", "dmb_g3",
+                                                "dp_g0", "dp_g1", "dp_g2", "dp_g3"])
+        self.assertEqual(sides["XsideP"][-4:], ["padp", "vddd", "vss", "drv_side"])
+        self.assertEqual(sides["XsideN"][-4:], ["padn", "vddd", "vss", "drv_side"])
+
+    def test_other_nets_as_driver_sp_wires_them(self):
+        # A slip in driver.sp outside the data pins reaches the bench unchanged.
+        pcodeb = "+ pcodeb0 pcodeb1 pcodeb2 pcodeb3 pcodeb4 pcodeb5 pcodeb6\n"
+        ncode = "+ ncode0 ncode1 ncode2 ncode3 ncode4 ncode5 ncode6\n"
+        text = DRIVER_SP.read_text()
+        side_n = text[text.index("XsideN"):]
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.copy(folder, side_n, side_n.replace(pcodeb + ncode, ncode + pcodeb))
+            sides = self.sides(release.driver_by_group(path))
+        self.assertEqual(sides["XsideP"][25:32], [f"pcodeb{bit}" for bit in range(7)])
+        self.assertEqual(sides["XsideN"][25:32], [f"ncode{bit}" for bit in range(7)])
+        self.assertEqual(sides["XsideN"][32:39], [f"pcodeb{bit}" for bit in range(7)])
+
+    def test_data_slip_carried_by_name(self):
+        # fault_circuit_model's slip: pad p's post pins on dp instead of dpb.
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.copy(folder, "XsideP  dm dm dm dm dpb dpb dpb dpb",
+                             "XsideP  dm dm dm dm dp dp dp dp")
+            sides = self.sides(release.driver_by_group(path))
+        self.assertEqual(sides["XsideP"][5:9], ["dp_g0", "dp_g1", "dp_g2", "dp_g3"])
+
+    def test_bad_driver_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for old, new, message in (
+                    ("XsideP  dm dm dm dm", "XsideP  dm vss dm dm", "not a data port"),
+                    (".subckt driver dm dmb", ".subckt driver dmb dm", "does not start"),
+                    (".ends driver", "", "no .ends"),
+                    (".subckt driver ", ".subckt drivers ", "0 .subckt driver"),
+                    ("XsideN  dmb", "YsideN  dmb", "1 drv_side instances")):
+                with self.subTest(message=message):
+                    with self.assertRaisesRegex(MeasureError, message):
+                        release.driver_by_group(self.copy(folder, old, new))
+            with self.assertRaisesRegex(MeasureError, "cannot read"):
+                release.driver_by_group(Path(folder) / "missing.sp")
+
+    def test_instance_on_the_split_ports(self):
+        lines = release.driver_instance(8, (0, 1, 2, 3))
+        words = " ".join(lines).replace("+ ", "").split()
+        ports = release.driver_by_group()[0].split()[2:]
+        self.assertEqual(len(words) - 2, len(ports))
+        self.assertEqual(words[0], "Xdrv")
+        self.assertEqual(words[-1], "driver_groups")
+        self.assertEqual(words[1:17], ports[:16])
+        self.assertEqual(words[17:25], ["vddd"] * 8)          # FFE code 8
+        self.assertEqual(words[-9:-5], ["vddd"] * 4)          # every group active
+        self.assertEqual(words[-5:-1], ["padp", "padn", "vddd", "0"])
 
 
 class Deck(unittest.TestCase):
