@@ -273,8 +273,10 @@ retiming flops were clean. The following table lists the faults found and where 
      - Balance load on the first-stage node of the small chains; more P than N fins in the
        middle and last stages.
      - driver_tb at tt, ss_hot and ss_cold: at most 1.1 ps (1.5 ps at ss_cold) within a group,
-       rise within 11 % of fall, pad edge 14.4 ps at ss_hot
-     - covered
+       rise within 11 % of fall, pad edge 14.4 ps at ss_hot. Since the paired release loads of
+       DR27, driver_tb on 11e9724 gives at most 0.93, 1.24, 1.68, 1.15 and 0.86 ps within a
+       group (tt, ss_hot, ss_cold, ff_hot, ff_cold) and a pad edge of 15.68 / 15.27 ps at ss_hot
+     - covered, with the figures of 11e9724 above the first ones
    * - DR23
      - serious
      - At ff_cold and FFE code 8 vddd moved 44.4 mVpp with the first-cut ibal, and 44.0 mVpp

@@ -13,8 +13,8 @@
 * P-heavy stage 2, because x1 falls slower than it rises. An FFE chain
 * takes the nearest whole-fin stage 2 to that ratio and a stage 3 sized
 * for the x2 edge it gives. Its balance fins then set its x1 load, which
-* moves its gate about 0.5 ps a fin, to meet the main gate within 1.1 ps
-* at tt and ss_hot. Fanout below is leg fins a stage-3 fin. The chains
+* moves its gate about 0.5 ps a fin, to meet the main gate within 1.0 ps
+* at tt and 1.3 ps at ss_hot with the paired release loads. Fanout below is leg fins a stage-3 fin. The chains
 * keep the sizes chosen for the leg with one shared resistor, whose
 * gates held 5 to 11 % more fins.
 *
