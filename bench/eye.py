@@ -201,12 +201,27 @@ def latency(t, v, sent, ui, t_start, max_shift=64):
 # ---------------------------------------------------------------------------
 
 def compare(t, v, sent, ui, t_start, latency_ui, phase_ui, settle, count):
-    """Errors and compared bits at one phase with a 0 V threshold."""
+    """Errors and the number of bits compared at one phase with a 0 V threshold.
+
+    Only bits that were sent and whose sampling time lies on the waveform
+    are compared, so a short run or a short pattern returns fewer bits than
+    count and the bit-count row fails on it. No bit to compare raises.
+    """
     t, v = np.asarray(t, float), np.asarray(v, float)
-    first, bits = _window(_bits(sent), ui, settle, count)
-    times = t_start + (first + latency_ui + phase_ui + np.arange(count)) * ui
-    decided = _sample(t, v, times) > 0
-    return int(np.count_nonzero(decided != (bits == 1))), count
+    sent = _bits(sent)
+    first = math.ceil(settle / ui - 1e-9)
+    if first < 0 or count < 1:
+        raise MeasurementError(f"no bits to compare from bit {first}, count {count}")
+    bits = sent[first:first + count]
+    times = t_start + (first + latency_ui + phase_ui + np.arange(len(bits))) * ui
+    inside = (times >= t[0]) & (times <= t[-1])
+    if not inside.any():
+        raise MeasurementError(f"none of bits {first} to {first + count - 1} is sent and "
+                               f"sampled on the waveform ({t[0] * 1e9:.4f} to "
+                               f"{t[-1] * 1e9:.4f} ns)")
+    bits, times = bits[inside], times[inside]
+    decided = np.interp(times, t, v) > 0
+    return int(np.count_nonzero(decided != (bits == 1))), int(len(bits))
 
 
 # ---------------------------------------------------------------------------

@@ -293,6 +293,28 @@ def energy(time, current, vdd, start, stop):
     return -vdd * np.trapezoid(np.interp(grid, time, current), grid)
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Peak to peak of a wave between two times, in volts, the ends interpolated."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise SystemExit("lane: peak to peak needs time and wave of one equal length")
+    if not np.isfinite(time).all() or not np.isfinite(wave).all() or np.any(np.diff(time) <= 0):
+        raise SystemExit("lane: peak to peak needs finite values and increasing time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise SystemExit("lane: the peak-to-peak window lies outside the run")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
+                             [np.interp(stop, time, wave)]))
+    return float(values.max() - values.min())
+
+
+def pad_window(t_start, latency_ui, phase_ui, bits=COMPARED, first=SETTLE_UI):
+    """Start and stop of the compared bits at the transmitter's pads: the
+    eye's sampling times of the first and one past the last, less the flight."""
+    start = t_start + (first + latency_ui + phase_ui) * UI - FLIGHT
+    return start, start + bits * UI
+
+
 def measure_blocks(env, folder, script="measure"):
     """bench/measure.py (or supply.py) at the corner into folder; raises
     SystemExit on failure."""
@@ -400,11 +422,11 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
     # the slot means.
     slots = crossings.slot_means(time, dm, vdd / 2, UI, 4, CLOCK_START, *window)
 
-    # energy over the compared bits, timed at the transmitter's pads
-    window_start = t_start + (first + latency + result.phase_ui) * UI - FLIGHT
-    window_stop = window_start + COMPARED * UI
+    # energy and vddd over the compared bits, timed at the transmitter's pads
+    window_start, window_stop = pad_window(t_start, latency, result.phase_ui, bits, first)
     joules = (energy(time, supply_vdd, vdd, window_start, window_stop)
               + energy(time, supply_vddd, vdd, window_start, window_stop))
+    vddd_pp = peak_to_peak(time, columns[:, 7], window_start, window_stop)
 
     # the package current that the run settles to, against its start
     package = -mean_current(time, supply_vddd, window_start, window_stop)
@@ -414,7 +436,7 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
 
     summary = {"corner": env["SIGNOFF_CORNER"], "ui": UI, "t_start": t_start,
                "latency_ui": latency, "phase_ui": result.phase_ui, "settle": settle,
-               "compared": COMPARED, "words": WORDS, "codes": codes, "step": step,
+               "compared": bits, "window": [window_start, window_stop], "words": WORDS, "codes": codes, "step": step,
                "supply_start_a": start[0], "vddd_start_v": start[1],
                "cpu_s": cpu}
     (folder / "lane.json").write_text(json.dumps(summary, indent=1))
@@ -429,7 +451,8 @@ def run_lane(env, folder, codes, params, launch=RTL_LAUNCH, step=STEP):
         "dm_skew_ps": skew * 1e12,
         "slot_spread_ps": (slots.max() - slots.min()) * 1e12,
         **{f"dm_slot{slot}_ps": mean * 1e12 for slot, mean in enumerate(slots)},
-        "pj_per_bit": joules / COMPARED * 1e12,
+        "pj_per_bit": joules / bits * 1e12,
+        "vddd_pp_mv": vddd_pp * 1e3,
         "supply_start_ma": start[0] * 1e3,
         "supply_mean_ma": package * 1e3,
         "cpu_s_per_bit": cpu / (t_stop / UI),
@@ -501,7 +524,7 @@ def model_on_lane_bits(binary, params, sent, codes, folder):
 FORMATS = {"latency_match": ".3f", "latency_ui": ".2f", "eye_height_mv": ".2f",
            "model_eye_height_mv": ".2f", "model_eye_width_ui": ".3f",
            "eye_width_ui": ".3f", "dm_jitter_pp_ps": ".2f", "dm_skew_ps": ".2f",
-           "slot_spread_ps": ".2f",
+           "slot_spread_ps": ".2f", "vddd_pp_mv": ".2f",
            "pj_per_bit": ".4f", "supply_start_ma": ".3f", "supply_mean_ma": ".3f",
            "cpu_s_per_bit": ".3f", "simulated_ui": ".0f", "cal_offset_mv": ".1f"}
 FORMATS.update({f"cal_{sign}_z_{side}_ohm": ".3f" for sign in ("pos", "neg")
