@@ -31,18 +31,24 @@ from measure import MeasureError  # noqa: E402
 # Conditions
 # ---------------------------------------------------------------------------
 UI           = 62.5e-12
+CLOCK4       = 4 * UI                         # 4 GHz phase period
 FFE_CODE     = 8
 L_PACKAGE    = 0.3e-9
 R_PACKAGE    = 0.5
 TANK_TAU     = 2 * L_PACKAGE / R_PACKAGE      # 1.2 ns envelope time constant
-SETTLE       = 2 * TANK_TAU                   # window start after the data starts
+SETTLE       = 2 * TANK_TAU                   # window start after the data reaches dm
 PERIOD_BITS  = 127                            # one PRBS7 period in the window
-DATA_START   = 0.2e-9                         # after the operating point
-DATA_EDGE    = 15e-12                         # source edges, 0 to 100 %
-DATA_SOURCE  = 100.0                          # ohm, ahead of the mux-like buffer
-LOAD         = 100.0                          # ohm, differential
+CLOCK_RISE   = 0.1e-9                         # ckin0's first 50 % rise, as in mux41_tb
+CLOCK_EDGE   = 15e-12                         # bench phase edges, 0 to 100 %, as in the lane
+CLOCK_SOURCE = 100.0                          # ohm, ahead of clkrx, as in the lane
+DATA_LAG     = 60e-12                         # stream edges start after ckin0's rise
+DATA_START   = CLOCK_RISE + CLOCK4 + DATA_LAG  # first stream edge, word 1
+MUX_LATENCY  = 0.5e-9                         # first stream edge to dm, two words of room
+DATA_EDGE    = 20e-12                         # stream edges, 0 to 100 %
+DATA_SOURCE  = 1e3                            # ohm, ahead of mux41, as in mux41_tb
 STEP         = 2e-12                          # largest time step
-CELLS        = ("replica", "tapsel", "predrv", "sst_leg", "ibal", "pad", "decap")
+CELLS        = ("replica", "clkrx", "div2", "dff_ret", "qwin", "qmux", "tapsel", "predrv",
+                "sst_leg", "ibal", "pad", "decap")
 TABLE        = ROOT / "model" / "ibal_table.txt"
 PACKAGE      = ROOT / "rtl" / "gert_pkg.sv"
 PATTERNS     = ("00", "01", "10", "11")
@@ -144,7 +150,7 @@ def peak_to_peak(time, wave, start, stop):
 
 
 def window():
-    start = DATA_START + SETTLE
+    start = DATA_START + MUX_LATENCY + SETTLE
     return start, start + PERIOD_BITS * UI
 
 
@@ -167,26 +173,43 @@ def exit_window(times):
 # Deck
 # ---------------------------------------------------------------------------
 
-def source(name, node, levels, vdd, edge=DATA_EDGE, start=DATA_START):
-    """PWL of one level a UI from start, each change a ramp of `edge`."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            at = start + index * UI
-            points += [(at, levels[index - 1]), (at + edge, levels[index])]
-    text = " ".join(f"{t:.5e} {level * vdd:.4g}" for t, level in points)
-    return f"V{name} {node} 0 PWL({text})"
+def clock_sources(vdd):
+    """ckin0 to ckin3 through the lane's source resistance, each phase a UI
+    after the one before. Every phase starts at its running level (ph1 and ph2
+    high), so one of mux41's windows is on at the operating point."""
+    lines = []
+    high = CLOCK4 / 2 - CLOCK_EDGE
+    for phase in range(4):
+        rise = (CLOCK_RISE + phase * UI) % CLOCK4
+        fall = (rise + CLOCK4 / 2) % CLOCK4
+        levels, first = ((vdd, 0), fall) if fall < rise else ((0, vdd), rise)
+        lines.append(f"Vck{phase} ckraw{phase} 0 PULSE({levels[0]:.4g} {levels[1]:.4g} "
+                     f"{first - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                     f"{high:.4e} {CLOCK4:.4e})")
+        lines.append(f"Rck{phase} ckraw{phase} ckin{phase} {CLOCK_SOURCE:g}")
+    return lines
 
 
-MUX_BUFFER = """* Two inverters on vdd, the second as mux41's output stage, give the data
-* a real edge and source impedance.
-.subckt muxbuf a y vdd vss
-Nn1 m a vss vss nmos_rvt l=21n nfin=3
-Np1 m a vdd vdd pmos_rvt l=21n nfin=4
-Nn2 y m vss vss nmos_rvt l=21n nfin=9
-Np2 y m vdd vdd pmos_rvt l=21n nfin=13
-.ends muxbuf
-"""
+def stream_sources(bits, vdd):
+    """mux41's four 4 Gb/s inputs through DATA_SOURCE. Serial bit n rides in
+    stream n mod 4 of word n div 4. Word 0 holds from the operating point,
+    and word w changes DATA_LAG after ckin0's rise w."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 4 or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("stream sources: bits must be four or more of 0 and 1")
+    words = len(bits) // 4
+    lines = []
+    for stream in range(4):
+        levels = bits[stream:4 * words:4]
+        points = [(0.0, levels[0])]
+        for word in range(1, words):
+            if levels[word] != levels[word - 1]:
+                at = CLOCK_RISE + word * CLOCK4 + DATA_LAG
+                points += [(at, levels[word - 1]), (at + DATA_EDGE, levels[word])]
+        text = " ".join(f"{t:.5e} {level * vdd:.4g}" for t, level in points)
+        lines += [f"Vd{stream} src{stream} 0 PWL({text})",
+                  f"Rd{stream} src{stream} d{stream} {DATA_SOURCE:g}"]
+    return lines
 
 
 def active_sources(times, vdd, edge=DATA_EDGE):
@@ -211,29 +234,31 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
     """One bounce run: codes holds pcode, ncode, ibal and release. With exit
     times the data holds a run of ones and the groups leave idle at them."""
     if exits is None:
-        bits = prbs.prbs7(int(np.ceil((stop - DATA_START) / UI)) + 3)
+        bits = prbs.prbs7(4 * (int(np.ceil((stop - CLOCK_RISE) / CLOCK4)) + 2))
     else:
-        bits = np.ones(3, dtype=int)
-    streams = {"dm": bits[2:], "dp": bits[1:-1], "dn2": bits[:-2]}
+        bits = np.ones(8, dtype=int)
     lines = [f"bounce {variant}",
              f".include {paths['header']}", f".include {paths['netlist']}",
-             f".include {ROOT}/spice/drv_side.sp", f".include {ROOT}/spice/driver.sp", "",
+             f".include {ROOT}/spice/mux41.sp",
+             f".include {ROOT}/spice/drv_side.sp", f".include {ROOT}/spice/driver.sp",
+             f".include {ROOT}/bench/channel.sp", "",
              "* supplies",
              "Vvdd vdd 0 {vdd}",
              "Vsup vsup 0 {vdd}",
              f"Lpkg vsup vpkg {L_PACKAGE:g}",
              f"Rpkg vpkg vddd {R_PACKAGE:g}",
              "Xdecap vddd 0 decap", "",
-             MUX_BUFFER,
-             "* data, d[n], d[n-1] and d[n-2]"]
-    for name, stream in streams.items():
-        for polarity, levels in (("", stream), ("b", 1 - stream)):
-            if name == "dn2" and polarity:
-                continue
-            node = name + polarity
-            lines += [source(f"s{node}", f"s{node}", levels, vdd),
-                      f"Rs{node} s{node} i{node} {DATA_SOURCE:g}",
-                      f"Xb{node} i{node} {node} vdd 0 muxbuf"]
+             "* four 4 GHz phases through clkrx, as in the lane",
+             *clock_sources(vdd),
+             "Xclkrx ckin0 ckin1 ckin2 ckin3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 vdd 0 clkrx",
+             "",
+             "* The lane's first divider loads ph0 and phb0. It is held in reset here,",
+             "* so it loads them alike and draws nothing from vddd.",
+             "Xdiv4 ph0 phb0 0 clk2 ck2b vdd 0 div2", "",
+             "* four streams into mux41, which makes d[n], d[n-1] and d[n-2]",
+             *stream_sources(bits, vdd),
+             "Xmux41 d0 d1 d2 d3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 dm dmb dp dpb dn2 dn2b "
+             "vdd 0 mux41"]
     lines += ["", "* codes"]
     lines += measure.fixed_code("pcodeb", codes["pcode"], True)
     lines += measure.fixed_code("ncode", codes["ncode"], False)
@@ -251,9 +276,9 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
         lines += active_sources(exits, vdd)
     lines += measure.driver_instance(measure.ffe_nets(FFE_CODE),
                                      measure.release_nets(codes["release"]), active)
-    # The channel is a 50 ohm ladder into 50 ohm a side with 1 ohm of DC loss, so
-    # a 100 ohm resistor draws the same pattern current without its 4000 elements.
-    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", f"Rload padp padn {LOAD:g}", "",
+    lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "",
+              "* channel and far end, as in the lane",
+              "Xchp padp farp channel", "Xchn padn farn channel", "Xfar farp farn farend", "",
               "* balancer as in gert_tx"]
     lines += balancer_lines()
     lines += ["",

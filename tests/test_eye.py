@@ -195,6 +195,33 @@ class Latency(unittest.TestCase):
         self.assertEqual((errors, bits), (expected, COUNT))
         self.assertEqual(eye.eye(t, v, sent, UI, T_START, 23, SETTLE, COUNT).width_ui, 0)
 
+    def test_short_run_counts_only_the_bits_compared(self):
+        # The waveform ends half a UI after bit 131's sample, so bits 32 to
+        # 131 are decided and the other 154 are not.
+        sent = sent_bits()
+        t, v = waveform(levels_of(sent), 23.0)
+        end = T_START + (32 + 100 + 23 + CENTRE_UI - 0.5) * UI
+        keep = t <= end
+        errors, bits = eye.compare(t[keep], v[keep], sent, UI, T_START, 23, CENTRE_UI,
+                                   SETTLE, COUNT)
+        self.assertEqual((errors, bits), (0, 100))
+
+    def test_short_pattern_counts_only_the_bits_sent(self):
+        sent = sent_bits()
+        t, v = waveform(levels_of(sent), 23.0)
+        errors, bits = eye.compare(t, v, sent[:32 + 200], UI, T_START, 23, CENTRE_UI,
+                                   SETTLE, COUNT)
+        self.assertEqual((errors, bits), (0, 200))
+
+    def test_nothing_to_compare_fails(self):
+        sent = sent_bits()
+        t, v = waveform(levels_of(sent), 23.0)
+        keep = t < T_START + 40 * UI
+        with self.assertRaises(eye.MeasurementError):
+            eye.compare(t[keep], v[keep], sent, UI, T_START, 23, CENTRE_UI, SETTLE, COUNT)
+        with self.assertRaises(eye.MeasurementError):
+            eye.compare(t, v, sent[:32], UI, T_START, 23, CENTRE_UI, SETTLE, COUNT)
+
     def test_closed_eye_best_match(self):
         # A second post-cursor larger than the margin closes the eye: every
         # 0-0-1 and 1-1-0 bit lands on the wrong side, about a quarter of all.
