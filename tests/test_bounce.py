@@ -63,8 +63,81 @@ class PeakToPeak(unittest.TestCase):
 
     def test_bench_window(self):
         start, stop = bounce.window()
-        self.assertAlmostEqual(start - bounce.DATA_START, 2.4e-9)
+        self.assertAlmostEqual(start - bounce.DATA_START, bounce.MUX_LATENCY + 2.4e-9)
         self.assertAlmostEqual((stop - start) / bounce.UI, 127)
+
+
+# ---------------------------------------------------------------------------
+# Clock and stream sources ahead of clkrx and mux41
+# ---------------------------------------------------------------------------
+
+def pulse(line):
+    return [float(word) for word in line.split("PULSE(")[1].rstrip(")").split()]
+
+
+def pwl_points(line):
+    values = [float(word) for word in line.split("PWL(")[1].rstrip(")").split()]
+    return values[0::2], values[1::2]
+
+
+class Sources(unittest.TestCase):
+
+    def test_phases_a_ui_apart(self):
+        # 50 % rise of phase k at CLOCK_RISE + k UI, modulo the 4 GHz period
+        lines = [line for line in bounce.clock_sources(0.7) if line.startswith("V")]
+        self.assertEqual(len(lines), 4)
+        for phase, line in enumerate(lines):
+            low, high, delay, rise, fall, width, period = pulse(line)
+            self.assertAlmostEqual(period, bounce.CLOCK4)
+            self.assertAlmostEqual(rise, bounce.CLOCK_EDGE)
+            self.assertAlmostEqual(width + rise, bounce.CLOCK4 / 2)
+            first = delay + rise / 2
+            if low < high:
+                expected = (bounce.CLOCK_RISE + phase * bounce.UI) % bounce.CLOCK4
+            else:
+                expected = (bounce.CLOCK_RISE + phase * bounce.UI + bounce.CLOCK4 / 2) \
+                    % bounce.CLOCK4
+            self.assertAlmostEqual(first, expected, msg=line)
+
+    def test_ph1_and_ph2_start_high(self):
+        # window 2 (ph2 high, ph3 low) is on at the operating point
+        starts = [pulse(line)[0] for line in bounce.clock_sources(0.7) if line.startswith("V")]
+        self.assertEqual(starts, [0, 0.7, 0.7, 0])
+
+    def test_clocks_through_source_resistance(self):
+        lines = [line for line in bounce.clock_sources(0.7) if line.startswith("R")]
+        self.assertEqual(lines[2], f"Rck2 ckraw2 ckin2 {bounce.CLOCK_SOURCE:g}")
+
+    def test_stream_order(self):
+        # bit n in stream n mod 4 of word n div 4, edges DATA_LAG after ckin0's rise
+        bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 1]
+        lines = [line for line in bounce.stream_sources(bits, 0.7) if line.startswith("V")]
+        self.assertEqual(len(lines), 4)
+        for stream, line in enumerate(lines):
+            times, levels = pwl_points(line)
+            expected = bits[stream::4]
+            self.assertEqual(levels[0], expected[0] * 0.7)
+            # the level after each word's edge, and the last level, follow the stream
+            self.assertEqual(levels[-1], expected[-1] * 0.7)
+            for at, level in zip(times[2::2], levels[2::2]):
+                word = round((at - bounce.DATA_EDGE - bounce.CLOCK_RISE - bounce.DATA_LAG)
+                             / bounce.CLOCK4)
+                self.assertEqual(level, expected[word] * 0.7, msg=line)
+                self.assertAlmostEqual(at - bounce.DATA_EDGE,
+                                       bounce.CLOCK_RISE + word * bounce.CLOCK4
+                                       + bounce.DATA_LAG)
+        held = pwl_points(lines[2])
+        self.assertEqual(held, ([0.0], [0.7]))
+
+    def test_first_edge_at_data_start(self):
+        lines = [line for line in bounce.stream_sources([1, 0, 0, 0, 0, 0, 0, 0], 0.7)
+                 if line.startswith("V")]
+        self.assertAlmostEqual(pwl_points(lines[0])[0][1], bounce.DATA_START)
+
+    def test_bad_bits_fail(self):
+        for bits in ([1, 0, 1], [1, 0, 2, 1], [[1, 0], [0, 1]]):
+            with self.assertRaises(MeasureError):
+                bounce.stream_sources(bits, 0.7)
 
 
 # ---------------------------------------------------------------------------
@@ -237,13 +310,25 @@ class IdleExit(unittest.TestCase):
         self.assertIn("vddd vddd vddd vddd padp padn vddd 0 driver", text)
         self.assertNotIn("Vactive", text)
 
+    def test_deck_wires_mux41_channel_and_far_end_as_the_lane(self):
+        paths = {"header": "h.spice", "netlist": "n.spice"}
+        lines = bounce.deck(paths, 0.7, self.codes(), "row", 1e-9).splitlines()
+        for line in ("Xmux41 d0 d1 d2 d3 ph0 ph1 ph2 ph3 phb0 phb1 phb2 phb3 dm dmb dp dpb dn2 "
+                     "dn2b vdd 0 mux41",
+                     "Xchp padp farp channel", "Xchn padn farn channel",
+                     "Xfar farp farn farend", "Lpkg vsup vpkg 3e-10", "Rpkg vpkg vddd 0.5",
+                     "Xdecap vddd 0 decap"):
+            self.assertIn(line, lines)
+        self.assertFalse(any(line.startswith("Rload") for line in lines))
+        self.assertFalse(any("muxbuf" in line for line in lines))
+
     def test_exit_deck_drives_active_and_holds_data(self):
         paths = {"header": "h.spice", "netlist": "n.spice"}
         text = bounce.deck(paths, 0.7, self.codes(), "exit", 2e-9, bounce.exit_times(4))
         self.assertIn("active0 active1 active2 active3 padp padn vddd 0 driver", text)
         self.assertEqual(text.count("Vactive"), 4)
-        data = [line for line in text.splitlines() if line.startswith("Vsd")]
-        self.assertTrue(data)
+        data = [line for line in text.splitlines() if line.startswith("Vd")]
+        self.assertEqual(len(data), 4)
         self.assertTrue(all(line.count("PWL(") == 1 and len(line.split("PWL(")[1].split()) == 2
                             for line in data))
 
