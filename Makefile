@@ -13,7 +13,7 @@ SWEEP   = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(C
 BLOCKS  := $(basename $(notdir $(wildcard bench/*_tb.sp bench/review_*.sp)))
 
 .PHONY: setup lane model logic logic_slip flow test unit signoff plots blocks ibal_table crossed \
-        wire2x bounce_variants release_variants clean
+        wire2x bounce_variants release_variants lane_release_variants clean
 
 setup:
 	bash tools/setup.sh
@@ -113,6 +113,22 @@ release_variants: setup
 	        > build/run/release_variants/$$corner/figures.txt \
 	        || { echo "release_variants: $$corner failed, see build/run/release_variants/$$corner"; status=1; }; \
 	    echo "---- release_variants $$corner"; cat build/run/release_variants/$$corner/figures.txt; \
+	done; exit $$status
+
+# lane variants that no row judges: every group released at once, at the fast
+# corners or at the one given as CORNER=; the lane of the same corner is the
+# release order's reference
+FAST  := ff_hot ff_cold
+FAST_SWEEP = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(FAST))
+
+lane_release_variants: setup
+	status=0; for corner in $(FAST_SWEEP); do \
+	    mkdir -p build/run/lane_release0/$$corner; \
+	    $(PYTHON) bench/lane.py lane --corner $$corner build/run/lane_release0/$$corner \
+	        --release 0,0,0,0 \
+	        > build/run/lane_release0/$$corner/figures.txt 2> build/run/lane_release0/$$corner/stderr.txt \
+	        || { echo "lane_release_variants: $$corner failed, see build/run/lane_release0/$$corner"; status=1; }; \
+	    echo "---- lane_release_variants $$corner"; cat build/run/lane_release0/$$corner/figures.txt; \
 	done; exit $$status
 
 clean:
