@@ -3,13 +3,16 @@
 # bounce.py : driver supply bounce, PRBS7 at FFE code 8 and idle exit
 # ---------------------------------------------------------------------------
 """usage: bounce.py                      (run by signoff)
-       bounce.py --corner CORNER FOLDER [--table PATH] [--variants]
+       bounce.py --corner CORNER FOLDER [--table PATH] [--variants] [--lane LANE_JSON]
 
 The second form writes the corner's header and leaf cells into FOLDER with
 bench/corner.py and spice/, then does what the signoff run does. --table
 reads the ibal table from PATH instead of model/ibal_table.txt. --variants
 adds the runs that no row judges: ibal off, every group released at once,
-and the idle exit in order and at once."""
+and the idle exit in order and at once. --lane takes every code (FFE, pcode,
+ncode, ibal and release) from a lane run's lane.json, to set the bench beside
+that lane."""
+import json
 import os
 import re
 import sys
@@ -88,6 +91,25 @@ def read_ibal_table(path):
     if missing:
         raise MeasureError(f"{path}: no line for FFE code {', '.join(map(str, missing))}")
     return table
+
+
+def read_lane_codes(path):
+    """The codes of a lane run from its lane.json, in the deck's form."""
+    path = Path(path)
+    try:
+        codes = json.loads(path.read_text())["codes"]
+        found = {"ffe": int(codes["ffe_code"]), "pcode": int(codes["pcode"]),
+                 "ncode": int(codes["ncode"]),
+                 "ibal": tuple(int(code) for code in codes["ibal_code"]),
+                 "release": tuple(int(code) for code in codes["release_code"])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no lane codes ({error})") from None
+    if (not 0 <= found["ffe"] <= FFE_CODE or len(found["ibal"]) != 4
+            or len(found["release"]) != 4 or not 0 <= found["pcode"] <= 127
+            or not 0 <= found["ncode"] <= 127 or not all(0 <= c <= 7 for c in found["ibal"])
+            or not all(0 <= c <= 3 for c in found["release"])):
+        raise MeasureError(f"{path}: lane codes out of range: {found}")
+    return found
 
 
 def read_release(path=PACKAGE):
@@ -274,7 +296,7 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
         # exit step is not understated.
         active = "active0 active1 active2 active3"
         lines += active_sources(exits, vdd)
-    lines += measure.driver_instance(measure.ffe_nets(FFE_CODE),
+    lines += measure.driver_instance(measure.ffe_nets(codes.get("ffe", FFE_CODE)),
                                      measure.release_nets(codes["release"]), active)
     lines += ["Xpadp padp 0 pad", "Xpadn padn 0 pad", "",
               "* channel and far end, as in the lane",
@@ -320,7 +342,7 @@ def plan(row, gap=None):
             "exit_at_once": (row, exit_times(gap, at_once=True))}
 
 
-def bounce(header, netlist, folder, table_path=TABLE, variants=False):
+def bounce(header, netlist, folder, table_path=TABLE, variants=False, lane=None):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = measure.read_header(header)["vdd"]
@@ -330,11 +352,16 @@ def bounce(header, netlist, folder, table_path=TABLE, variants=False):
     ibal = read_ibal_table(table_path)[FFE_CODE]
     release = read_release()
     gap = read_group_gap() if variants else None
+    found = read_lane_codes(lane) if lane is not None else None
     runner = measure.Runner(folder)
 
-    replica = measure.measure_replica(runner, paths, vdd)
-    row = {"pcode": replica["rep_pd_pcode"], "ncode": replica["rep_ncode"],
-           "ibal": ibal, "release": release}
+    # the row's codes from the replica, or a lane's codes for a side-by-side run
+    if found is None:
+        replica = measure.measure_replica(runner, paths, vdd)
+        row = {"ffe": FFE_CODE, "pcode": replica["rep_pd_pcode"], "ncode": replica["rep_ncode"],
+               "ibal": ibal, "release": release}
+    else:
+        row = found
     runs = plan(row, gap)
 
     # at most measure.JOBS runs at once
@@ -350,9 +377,9 @@ def bounce(header, netlist, folder, table_path=TABLE, variants=False):
         summary["idle_exit_pp_mv"] = figures["exit"]
         summary["idle_exit_at_once_pp_mv"] = figures["exit_at_once"]
         summary["idle_exit_gap_cycles"] = gap
-    summary.update({"pcode": row["pcode"], "ncode": row["ncode"]})
-    summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, ibal)})
-    summary.update({f"release_code_{g}": code for g, code in enumerate(release)})
+    summary.update({"ffe_code": row["ffe"], "pcode": row["pcode"], "ncode": row["ncode"]})
+    summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, row["ibal"])})
+    summary.update({f"release_code_{g}": code for g, code in enumerate(row["release"])})
     summary.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
     summary["cpu_s"] = sum(runner.cpu.values())
     return summary
@@ -364,32 +391,33 @@ def prepare(name, folder):
 
 
 def options(argv):
-    """(corner, folder, table, variants) from the standalone form, corner and
-    folder None when signoff runs the bench."""
+    """(corner, folder, table, variants, lane) from the standalone form, corner
+    and folder None when signoff runs the bench."""
     if not argv:
-        return None, None, TABLE, False
-    argv, table, variants = list(argv), TABLE, False
-    if "--table" in argv:
-        at = argv.index("--table")
-        if at + 1 >= len(argv) or argv[at + 1].startswith("--"):
-            raise SystemExit(f"bounce: --table needs a path\n{__doc__}")
-        table = Path(argv[at + 1])
-        del argv[at:at + 2]
-    if "--variants" in argv:
-        variants = True
+        return None, None, TABLE, False, None
+    argv, found = list(argv), {"--table": TABLE, "--lane": None}
+    for flag in found:
+        if flag in argv:
+            at = argv.index(flag)
+            if at + 1 >= len(argv) or argv[at + 1].startswith("--"):
+                raise SystemExit(f"bounce: {flag} needs a path\n{__doc__}")
+            found[flag] = Path(argv[at + 1])
+            del argv[at:at + 2]
+    variants = "--variants" in argv
+    if variants:
         argv.remove("--variants")
     if len(argv) == 3 and argv[0] == "--corner" and not argv[1].startswith("--") \
             and not argv[2].startswith("--"):
-        return argv[1], argv[2], table, variants
+        return argv[1], argv[2], found["--table"], variants, found["--lane"]
     raise SystemExit(__doc__)
 
 
 def main(argv):
-    corner_name, folder, table, variants = options(argv)
+    corner_name, folder, table, variants, lane = options(argv)
     try:
         if corner_name:
             header, netlist = prepare(corner_name, folder)
-            summary = bounce(header, netlist, folder, table, variants)
+            summary = bounce(header, netlist, folder, table, variants, lane)
         else:
             names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
             missing = [name for name in names if not os.environ.get(name)]

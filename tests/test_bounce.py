@@ -389,31 +389,69 @@ class Plan(unittest.TestCase):
 class Options(unittest.TestCase):
 
     def test_signoff_form(self):
-        self.assertEqual(bounce.options([]), (None, None, bounce.TABLE, False))
+        self.assertEqual(bounce.options([]), (None, None, bounce.TABLE, False, None))
 
     def test_bench_form(self):
         self.assertEqual(bounce.options(["--corner", "ff_hot", "run"]),
-                         ("ff_hot", "run", bounce.TABLE, False))
+                         ("ff_hot", "run", bounce.TABLE, False, None))
 
     def test_variants_either_place(self):
         for argv in (["--variants", "--corner", "tt", "run"],
                      ["--corner", "tt", "run", "--variants"]):
-            self.assertEqual(bounce.options(argv), ("tt", "run", bounce.TABLE, True))
+            self.assertEqual(bounce.options(argv), ("tt", "run", bounce.TABLE, True, None))
 
     def test_table_path(self):
-        corner_name, folder, table, variants = bounce.options(
-            ["--corner", "ss_cold", "run", "--table", "other.txt", "--variants"])
-        self.assertEqual((corner_name, folder, table, variants),
-                         ("ss_cold", "run", Path("other.txt"), True))
+        self.assertEqual(bounce.options(["--corner", "ss_cold", "run", "--table", "other.txt",
+                                         "--variants"]),
+                         ("ss_cold", "run", Path("other.txt"), True, None))
+
+    def test_lane_path(self):
+        self.assertEqual(bounce.options(["--lane", "x/lane.json", "--corner", "tt", "run"]),
+                         ("tt", "run", bounce.TABLE, False, Path("x/lane.json")))
 
     def test_garbled_fails(self):
         for argv in (["--table"], ["--corner", "tt", "run", "--table"],
                      ["--corner", "tt", "run", "--table", "--variants"],
                      ["--corner", "tt"], ["--corner", "--variants", "run"],
                      ["--variants"], ["--table", "t.txt"], ["--all", "--corner", "tt", "run"],
-                     ["--corner", "tt", "run", "extra"], ["tt", "run"]):
+                     ["--corner", "tt", "run", "extra"], ["tt", "run"],
+                     ["--corner", "tt", "run", "--lane"],
+                     ["--corner", "tt", "run", "--lane", "--variants"]):
             with self.assertRaises(SystemExit, msg=argv):
                 bounce.options(argv)
+
+
+class LaneCodes(unittest.TestCase):
+
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+        handle.write(text)
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    GOOD = ('{"corner": "ff_hot", "codes": {"ffe_code": 7, "pcode": 21, "ncode": 23, '
+            '"release_code": [0, 1, 2, 3], "ibal_code": [0, 0, 1, 2]}}')
+
+    def test_codes_read(self):
+        self.assertEqual(bounce.read_lane_codes(self.write(self.GOOD)),
+                         {"ffe": 7, "pcode": 21, "ncode": 23, "ibal": (0, 0, 1, 2),
+                          "release": (0, 1, 2, 3)})
+
+    def test_deck_takes_the_lane_ffe_code(self):
+        codes = bounce.read_lane_codes(self.write(self.GOOD))
+        text = bounce.deck({"header": "h", "netlist": "n"}, 0.7, codes, "row", 1e-9)
+        self.assertIn("Xdrv dm dmb dp dpb " + bounce.measure.ffe_nets(7), text)
+
+    def test_missing_garbled_or_out_of_range_fails(self):
+        for text in ("", "{}", self.GOOD.replace('"pcode": 21', '"pcode": "x"'),
+                     self.GOOD.replace('"ffe_code": 7', '"ffe_code": 9'),
+                     self.GOOD.replace("[0, 0, 1, 2]", "[0, 0, 1]"),
+                     self.GOOD.replace("[0, 1, 2, 3]", "[0, 1, 2, 4]")):
+            with self.assertRaises(MeasureError, msg=text):
+                bounce.read_lane_codes(self.write(text))
+        with self.assertRaises(MeasureError):
+            bounce.read_lane_codes(CASES / "no_such_lane.json")
 
 
 class Inputs(unittest.TestCase):
