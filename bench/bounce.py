@@ -234,6 +234,28 @@ def stream_sources(bits, vdd):
     return lines
 
 
+def flop_states(bits, vdd, path=ROOT / "spice" / "mux41.sp"):
+    """.ic lines that hold mux41's retiming flops at word 0 of the streams.
+    Half of the C2MOS flops have a floating master or slave at the operating
+    point, which KLU cannot solve. Held at the word that the streams carry
+    until the first edge, each flop's master equals its input and its slave
+    the complement, so the held levels agree with the driven ones."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or words[-1] != "dff_ret":
+            continue
+        name = words[0].lower()
+        if not name[-1].isdigit() or not 0 <= int(name[-1]) <= 3:
+            raise MeasureError(f"{path}: flop {words[0]} names no stream 0 to 3")
+        level = int(bits[int(name[-1])])
+        lines.append(f".ic v(xmux41.{name}.m)={level * vdd:.4g} "
+                     f"v(xmux41.{name}.s)={(1 - level) * vdd:.4g}")
+    if len(lines) != 7:
+        raise MeasureError(f"{path}: {len(lines)} dff_ret instances, expected 7")
+    return lines
+
+
 def active_sources(times, vdd, edge=DATA_EDGE):
     """One active line a group, low until its exit time."""
     return [f"Vactive{group} active{group} 0 PWL(0 0 {at:.5e} 0 {at + edge:.5e} {vdd:.4g})"
@@ -307,6 +329,7 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
               "* A 1 Gohm shunt holds the nodes of switched-off release loads and",
               "* balance units. The nodesets start the pre-drivers at their levels.",
               ".option rshunt=1e9 klu"]
+    lines += flop_states(bits, vdd)
     lines += (measure.driver_nodesets(codes["release"]) if exits is None
               else exit_nodesets())
     lines += [".control", "set wr_singlescale",
