@@ -140,6 +140,34 @@ class Sources(unittest.TestCase):
                 bounce.stream_sources(bits, 0.7)
 
 
+class FlopStates(unittest.TestCase):
+
+    def test_master_follows_stream_slave_complement(self):
+        lines = bounce.flop_states([1, 0, 1, 0], 0.7)
+        self.assertEqual(len(lines), 7)
+        self.assertIn(".ic v(xmux41.xs0.m)=0.7 v(xmux41.xs0.s)=0", lines)
+        self.assertIn(".ic v(xmux41.xr1.m)=0 v(xmux41.xr1.s)=0.7", lines)
+        self.assertIn(".ic v(xmux41.xs3.m)=0 v(xmux41.xs3.s)=0.7", lines)
+        self.assertIn(".ic v(xmux41.xr2.m)=0.7 v(xmux41.xr2.s)=0", lines)
+
+    def test_other_word_swaps_levels(self):
+        lines = bounce.flop_states([0, 1, 0, 1], 0.7)
+        self.assertIn(".ic v(xmux41.xs0.m)=0 v(xmux41.xs0.s)=0.7", lines)
+        self.assertIn(".ic v(xmux41.xr1.m)=0.7 v(xmux41.xr1.s)=0", lines)
+
+    def test_flop_without_stream_or_count_fails(self):
+        with tempfile.NamedTemporaryFile("w", suffix=".sp", delete=False) as handle:
+            handle.write("Xrx d1 ph3 r1 vdd vss dff_ret\n")
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(MeasureError):
+            bounce.flop_states([1, 0, 1, 0], 0.7, handle.name)
+        with tempfile.NamedTemporaryFile("w", suffix=".sp", delete=False) as handle:
+            handle.write("Xr1 d1 ph3 r1 vdd vss dff_ret\n")
+        self.addCleanup(os.unlink, handle.name)
+        with self.assertRaises(MeasureError):
+            bounce.flop_states([1, 0, 1, 0], 0.7, handle.name)
+
+
 # ---------------------------------------------------------------------------
 # ibal table
 # ---------------------------------------------------------------------------
