@@ -171,6 +171,50 @@ def peak_to_peak(time, wave, start, stop):
     return float(values.max() - values.min())
 
 
+EDGE_SHARE = 0.3     # pad edge thresholds, share of the largest level either side of zero
+
+
+def level_crossings(time, wave, level, rising):
+    """Interpolated times at which a wave crosses a level upward or downward."""
+    above = wave > level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def pad_edge(time, wave, start, stop, share=EDGE_SHARE):
+    """Mean rise and fall times (s) of the differential pad voltage between
+    two times, from -share to +share of its largest magnitude there. Every
+    zero crossing with both thresholds inside the window counts, so a
+    de-emphasised edge from the steady level counts as well as a full one."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or len(time) < 2:
+        raise MeasureError("pad edge: time and wave differ in length or are empty")
+    if not np.isfinite(wave).all() or np.any(np.diff(time) <= 0):
+        raise MeasureError("pad edge: wave not finite or time not increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"pad edge: window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    level = share * np.abs(wave[inside]).max()
+    if level <= 0:
+        raise MeasureError("pad edge: the pads do not move")
+    edges = []
+    for rising, (first, last) in ((True, (-level, level)), (False, (level, -level))):
+        zeros = level_crossings(time, wave, 0.0, rising)
+        enter, leave = level_crossings(time, wave, first, rising), \
+            level_crossings(time, wave, last, rising)
+        found = []
+        for zero in zeros[(zeros > start) & (zeros < stop)]:
+            before, after = enter[enter <= zero], leave[leave >= zero]
+            if len(before) and len(after) and before[-1] >= start and after[0] <= stop:
+                found.append(after[0] - before[-1])
+        if not found:
+            raise MeasureError(f"pad edge: no {'rising' if rising else 'falling'} edge in "
+                               f"the window")
+        edges.append(float(np.mean(found)))
+    return tuple(edges)
+
+
 def window():
     start = DATA_START + MUX_LATENCY + SETTLE
     return start, start + PERIOD_BITS * UI
@@ -334,7 +378,7 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
               else exit_nodesets())
     lines += [".control", "set wr_singlescale",
               f"tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}",
-              "wrdata bounce.txt v(vddd)",
+              "wrdata bounce.txt v(vddd) v(padp)-v(padn)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -343,9 +387,13 @@ def run_variant(runner, paths, vdd, codes, variant, exits=None):
     span = window() if exits is None else exit_window(exits)
     stop = span[1] + 20e-12
     place = runner.run(variant, deck(paths, vdd, codes, variant, stop, exits))
-    table = measure.read_table(place / "bounce.txt", 2)
+    table = measure.read_table(place / "bounce.txt", 3)
     measure.check_rails(table[:, 1], 0.5 * vdd, 1.5 * vdd, variant)
-    return peak_to_peak(table[:, 0], table[:, 1], *span) * 1e3
+    figures = {"pp_mv": peak_to_peak(table[:, 0], table[:, 1], *span) * 1e3}
+    if exits is None:
+        rise, fall = pad_edge(table[:, 0], table[:, 2], *span)
+        figures.update(rise_ps=rise * 1e12, fall_ps=fall * 1e12)
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -393,12 +441,15 @@ def bounce(header, netlist, folder, table_path=TABLE, variants=False, lane=None)
                 for name, (codes, exits) in runs.items()}
         figures = {name: job.result() for name, job in jobs.items()}
 
-    summary = {"vdd_pp_mv": figures["row"]}
+    summary = {"vdd_pp_mv": figures["row"]["pp_mv"],
+               "pad_rise_ps": figures["row"]["rise_ps"], "pad_fall_ps": figures["row"]["fall_ps"]}
     if variants:
-        summary["vdd_pp_off_mv"] = figures["off"]
-        summary["vdd_pp_release0_mv"] = figures["release0"]
-        summary["idle_exit_pp_mv"] = figures["exit"]
-        summary["idle_exit_at_once_pp_mv"] = figures["exit_at_once"]
+        summary["vdd_pp_off_mv"] = figures["off"]["pp_mv"]
+        summary["vdd_pp_release0_mv"] = figures["release0"]["pp_mv"]
+        summary["pad_rise_release0_ps"] = figures["release0"]["rise_ps"]
+        summary["pad_fall_release0_ps"] = figures["release0"]["fall_ps"]
+        summary["idle_exit_pp_mv"] = figures["exit"]["pp_mv"]
+        summary["idle_exit_at_once_pp_mv"] = figures["exit_at_once"]["pp_mv"]
         summary["idle_exit_gap_cycles"] = gap
     summary.update({"ffe_code": row["ffe"], "pcode": row["pcode"], "ncode": row["ncode"]})
     summary.update({f"ibal_code_{p}": code for p, code in zip(PATTERNS, row["ibal"])})

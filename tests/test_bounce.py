@@ -169,6 +169,61 @@ class FlopStates(unittest.TestCase):
 
 
 # ---------------------------------------------------------------------------
+# Pad edge
+# ---------------------------------------------------------------------------
+
+def square(rise, fall, low=-0.2, high=0.2, steady=None):
+    """Trapezoids a nanosecond apart, edges `rise` and `fall` long. With
+    steady, each level relaxes to that share of itself after 100 ps."""
+    time = np.linspace(0, 10e-9, 200001)
+    wave = np.full_like(time, low)
+    for k in range(10):
+        up, down = k * 1e-9 + 0.2e-9, k * 1e-9 + 0.7e-9
+        ramp = (time >= up) & (time < up + rise)
+        wave[ramp] = low + (high - low) * (time[ramp] - up) / rise
+        wave[(time >= up + rise) & (time < down)] = high
+        ramp = (time >= down) & (time < down + fall)
+        wave[ramp] = high - (high - low) * (time[ramp] - down) / fall
+        wave[(time >= down + fall) & (time < up + 1e-9)] = low
+    if steady is not None:
+        settled = ((time - 0.2e-9) % 0.5e-9) > 0.1e-9
+        wave[settled] *= steady
+    return time, wave
+
+
+class PadEdge(unittest.TestCase):
+
+    def test_known_edges(self):
+        # 0.4 V in 20 ps, thresholds at +-0.06 V, so 6 ps; the fall twice as long
+        time, wave = square(20e-12, 40e-12)
+        rise, fall = bounce.pad_edge(time, wave, 1e-9, 9e-9)
+        self.assertAlmostEqual(rise * 1e12, 6.0, places=2)
+        self.assertAlmostEqual(fall * 1e12, 12.0, places=2)
+
+    def test_swapped_edges_swap(self):
+        time, wave = square(40e-12, 20e-12)
+        rise, fall = bounce.pad_edge(time, wave, 1e-9, 9e-9)
+        self.assertAlmostEqual(rise * 1e12, 12.0, places=2)
+        self.assertAlmostEqual(fall * 1e12, 6.0, places=2)
+
+    def test_deemphasised_levels(self):
+        # levels fall to half between edges; thresholds stay at 30 % of the largest
+        time, wave = square(20e-12, 20e-12, steady=0.5)
+        rise, fall = bounce.pad_edge(time, wave, 1e-9, 9e-9)
+        self.assertAlmostEqual(rise * 1e12, 6.0, places=2)
+        self.assertAlmostEqual(fall * 1e12, 6.0, places=2)
+
+    def test_flat_or_garbled_fails(self):
+        time, wave = square(20e-12, 20e-12)
+        broken = wave.copy()
+        broken[1000] = np.nan
+        for values, start, stop in ((0 * wave, 1e-9, 9e-9), (broken, 0, 9e-9),
+                                    (wave, 5e-9, 12e-9), (wave, 1.25e-9, 1.6e-9)):
+            with self.assertRaises(MeasureError):
+                bounce.pad_edge(time, values, start, stop)
+
+
+# ---------------------------------------------------------------------------
 # ibal table
 # ---------------------------------------------------------------------------
 
