@@ -322,7 +322,10 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
     """One bounce run: codes holds pcode, ncode, ibal and release. With exit
     times the data holds a run of ones and the groups leave idle at them."""
     if exits is None:
-        bits = prbs.prbs7(4 * (int(np.ceil((stop - CLOCK_RISE) / CLOCK4)) + 2))
+        # Word 0 is all ones, which the operating point holds: dm high, as the
+        # pre-driver nodesets have it. The pattern starts with word 1.
+        bits = np.concatenate((np.ones(4, dtype=int),
+                               prbs.prbs7(4 * (int(np.ceil((stop - CLOCK_RISE) / CLOCK4)) + 1))))
     else:
         bits = np.ones(8, dtype=int)
     lines = [f"bounce {variant}",
@@ -374,6 +377,7 @@ def deck(paths, vdd, codes, variant, stop, exits=None):
               "* balance units. The nodesets start the pre-drivers at their levels.",
               ".option rshunt=1e9 klu"]
     lines += flop_states(bits, vdd)
+    lines += [".ic v(dm)={vdd} v(dp)={vdd} v(dn2)={vdd} v(dmb)=0 v(dpb)=0 v(dn2b)=0"]
     lines += (measure.driver_nodesets(codes["release"]) if exits is None
               else exit_nodesets())
     lines += [".control", "set wr_singlescale",

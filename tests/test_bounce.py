@@ -403,6 +403,12 @@ class IdleExit(unittest.TestCase):
                      "Xdecap vddd 0 decap"):
             self.assertIn(line, lines)
         self.assertFalse(any(line.startswith("Rload") for line in lines))
+        # word 0 all ones, held through the operating point with dm high
+        streams = [line for line in lines if line.startswith("Vd")]
+        self.assertEqual(len(streams), 4)
+        self.assertTrue(all(pwl_points(line)[1][0] == 0.7 for line in streams))
+        self.assertIn(".ic v(dm)={vdd} v(dp)={vdd} v(dn2)={vdd} v(dmb)=0 v(dpb)=0 v(dn2b)=0",
+                      lines)
         self.assertFalse(any("muxbuf" in line for line in lines))
 
     def test_exit_deck_drives_active_and_holds_data(self):
