@@ -101,7 +101,15 @@ with that load in place. Neither effect was separated by a run of its own.
 The idle exit is another matter. There the groups leave idle 4 word-clock cycles apart (4 ns,
 longer than the tank's 1.2 ns envelope), so each step rings out before the next one, and the
 order buys 3.5 mVpp at ff_hot and 3.9 mVpp at ff_cold. Both exit figures are higher than on the
-old deck (9.10 and 15.78 mVpp at ff_hot). EXIT_NOTE
+old deck (9.10 and 15.78 mVpp at ff_hot in the last record). The exit deck at ff_hot with a
+100 ohm resistor in place of the channel and far end, and no other change, gives 9.17 mVpp against
+15.92 with them (schematic, build/run/exit_resistor/ff_hot, the deck of
+build/run/bounce_variants/ff_hot/exit with four lines replaced). Each group's step rises from
+6.4 to 8.2 mVpp to 9.5 to 13.6 mVpp. A group that leaves idle moves each pad's level as well as
+their difference. A resistor between the pads carries only the difference, while each channel
+presents 50 ohm to ground until its reflection returns 2.4 ns later, so the step of the pads'
+common level also draws from vddd. That reading was not separated by a further run. The idle
+exit stays under half the supply_bounce limit either way.
 
 ## 4. Runs Not Made
 
