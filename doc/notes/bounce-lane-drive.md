@@ -31,7 +31,7 @@ which the differential pad voltage passes from -30 % to +30 % of its largest mag
 window, averaged over every zero crossing. `--lane LANE_JSON` runs the row's deck at every code
 of a lane run (FFE, pcode, ncode, ibal and release), so the two can be set side by side.
 
-A row run costs 348 to 360 CPU s (schematic, commit 1a1377f), against 392 to 440 CPU s for the
+A row run costs 348 to 384 CPU s (schematic, commit 1a1377f), against 392 to 440 CPU s for the
 old deck in the last record (note bounce-variants), so the channel and mux41 add no cost. The
 operating point is now cheap, because nothing in it floats.
 
@@ -94,7 +94,7 @@ was about the size of its gap to the lane.
 The reason is the time scale. The tank's resonance is 1/(2 pi sqrt(0.3 nH x 10 pF)) = 2.9 GHz,
 a period of 344 ps, while the four groups are spread over 4 to 12.5 ps. The current of one edge
 reaches the tank as one pulse whichever way the groups are released, and a spread of 12.5 ps
-lowers its 2.9 GHz content by under 0.3 %. The release codes also switch gate load onto every
+lowers its 2.9 GHz content by under 0.5 %. The release codes also switch gate load onto every
 pre-driver's first stage, which is charged from vddd on each edge, and the ibal codes were chosen
 with that load in place. Neither effect was separated by a run of its own.
 
@@ -104,12 +104,12 @@ order buys 3.5 mVpp at ff_hot and 3.9 mVpp at ff_cold. Both exit figures are hig
 old deck (9.10 and 15.78 mVpp at ff_hot in the last record). The exit deck at ff_hot with a
 100 ohm resistor in place of the channel and far end, and no other change, gives 9.17 mVpp against
 15.92 with them (schematic, build/run/exit_resistor/ff_hot, the deck of
-build/run/bounce_variants/ff_hot/exit with four lines replaced). Each group's step rises from
-6.4 to 8.2 mVpp to 9.5 to 13.6 mVpp. A group that leaves idle moves each pad's level as well as
+build/run/bounce_variants/ff_hot/exit with four lines replaced). Over the 2.4 ns after each
+group's exit vddd moves 6.4 to 8.2 mVpp with the resistor and 9.5 to 13.6 mVpp with the channel.
+A group that leaves idle moves each pad's level as well as
 their difference. A resistor between the pads carries only the difference, while each channel
 presents 50 ohm to ground until its reflection returns 2.4 ns later, so the step of the pads'
-common level also draws from vddd. That reading was not separated by a further run. The idle
-exit stays under half the supply_bounce limit either way.
+common level also draws from vddd. That reading was not separated by a further run.
 
 ## 4. Runs Not Made
 
