@@ -113,6 +113,7 @@ common level also draws from vddd. That reading was not separated by a further r
 
 ## 4. Runs Not Made
 
-The bounce bench was not run through `signoff sim`, and the bounce variants were run only at
-ff_hot and ff_cold, not at the other three corners. The lane_release_variants target was run
+The bounce bench went through `signoff sim signoff/gert.toml bounce --corner ff_cold` once, on
+commit 1a1377f's bench, and printed 19.876 mVpp (supply_bounce met), the same as the standalone
+run. The other corners ran standalone only, and the bounce variants only at ff_hot and ff_cold. The lane_release_variants target was run
 through make with SIGNOFF_DIR set, to keep its block measurement on one core.
