@@ -115,7 +115,7 @@ common level also draws from vddd. That reading was not separated by a further r
 
 The bounce bench went through `signoff sim signoff/gert.toml bounce --corner ff_cold` once, on
 commit 1a1377f's bench, and printed 19.876 mVpp (supply_bounce met), the same as the standalone
-run. `signoff sim signoff/gert.toml lane --corner tt` on commit 181f459 printed vddd_pp_mv
+run. `signoff sim signoff/gert.toml lane --corner tt`, with the lane and eye code of commit 9616890, printed vddd_pp_mv
 15.8 mVpp with lane_vddd_pp met, and 254 bits with no error, the same as the standalone lane. The
 other corners ran standalone only, and the bounce variants only at ff_hot and ff_cold. The lane_release_variants target was run
 through make with SIGNOFF_DIR set, to keep its block measurement on one core.
