@@ -482,3 +482,75 @@ stopped there at ss_cold. clkrx was checked on the lane's clock edges with a clo
 and kept its sizes. The eight-core `.ci/run` on 70dcee2 ended `SIGNOFF OPEN` with exit 0: every
 row passed but ibal_own_share, and all four faults were caught, fault_circuit on the
 single-ended release bench at every corner.
+
+
+5. Review of the Repairs to the Sign-off, Logic, Flow and Model
+===============================================================
+
+The repairs to the sign-off, logic, flow and model of section 4 were reviewed by reading the
+changed benches, logic, flow and model, by short runs on copies at one corner, and by the lane
+waveforms of a clean-clone `.ci/run` on commit cf97ff6. No serious fault was found. The
+following table lists the two findings and their repairs. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR38
+     - moderate
+     - At ff_hot, FFE code 8, the bounce bench printed 17.52 mVpp while the lane of the same
+       run moved vddd by 20.53 mVpp over its compared bits. The bench's 100 ohm load and its
+       two-inverter data drive stood in for the channel, far end and mux41, and the datasheet
+       credited the release order with 1.8 to 4.1 mVpp from that bench.
+     - The bounce deck carries the lane's data path: clkrx on the lane's clock edges, mux41 on
+       four PRBS7 streams, the driver and ibal, both pads into the channel and the far end,
+       with the package unchanged. The lane prints vddd_pp_mv over its compared bits, judged by
+       the own row lane_vddd_pp (40 mVpp or less at every corner). `make
+       lane_release_variants` runs the lane at the fast corners with every group released at
+       once.
+     - Lanes and bounce bench at every corner on 9616890 and 1a1377f
+       (doc/notes/bounce-lane-drive.md): lane 15.80, 16.55, 13.32, 23.54 and 19.79 mVpp
+       (tt, ss_hot, ss_cold, ff_hot, ff_cold), bench at the lane's codes within 0.15 mVpp of
+       it; lane at ff_hot and ff_cold with every group at once 1.91 and 0.53 mVpp lower, eye
+       2.8 and 1.5 mV taller
+     - covered; the release order's credit on PRBS7 withdrawn (datasheet, section 6)
+   * - DR39
+     - minor
+     - cal (the deck behind cal.z_ohm), release, deemph and rl wired the two drv_side halves
+       from their own copies of driver.sp, so a slip in driver.sp alone moved none of their
+       rows.
+     - cal, deemph and rl instantiate driver from spice/driver.sp. The release bench reads
+       driver.sp and gives each group's data pins nets of their own, keeping every other net
+       as driver.sp wires it, because driver.sp ties a side's four groups to one data port.
+     - The four benches at tt and ss_hot before and after, every printed figure equal
+       (doc/notes/driver-wiring-benches.md); on a copy with the code nets of pad n's side
+       crossed (ncode and pcodeb swapped), cal.z_ohm 41.68 ohm, code_monotonic and code_step fail, and
+       the release, deemph and rl figures move (doc/notes/driver-wiring-slip.md)
+     - covered
+
+The lesser points of the same review were repaired as follows. lane.bits counts the bits that
+the eye routine decided, not the bench's request (doc/notes/lane-bits-count.md). The
+calibration's decision guard is 0.22 mV, the sum of the comparator's history and the replica's
+drift over 16 closed loops at ss_cold (0.078 and 0.135 mV), because both act on the same
+decision. A decision inside it can move a code by one step, so more seeds now run the closed
+loop (12 to 16 of 16 a corner), and the codes and impedances came out equal to the per-seed
+form's at every corner (doc/notes/cal-decision-guard.md). The datasheet's lane and model tables
+come from one sign-off run.
+
+The comparator's open finds were closed on the same branch of work. Every decision that a bench
+reads (comp's search, cal's trip runs and the closed loop) now checks sa_comp's StrongARM outputs
+sp and sn with q and qb, because the SR latch holds its last state when the StrongARM never
+decides, and an undecided comparison fails the run in either direction (unit tests on recorded
+logs in tests/cases). comp's sources are the replica's switch and ladder tap in place of a
+5 kohm resistor, which moved no row. sa_comp's operating points needed gmin stepping from a start
+at zero, with or without the Miller dummies, so the cause was not the dummies' nodes; nodesets at
+the precharge levels now give comp's decks an operating point without it
+(doc/notes/sa_comp-operating-point.md). cal's decks still step, because the replica starts at
+zero (signoff/pending, cal_decks_gmin), and zcal itself cannot see an undecided comparison
+(signoff/pending, zcal_undecided).
