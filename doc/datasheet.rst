@@ -898,96 +898,114 @@ so its bounce follows the units as they are.
 The model chose one table for all five corners (model/ibal_table.txt, tools/choose_ibal.py on
 measurements at every corner of the repaired slice). At FFE code 8 it holds codes 1, 2, 2 and 3
 for patterns 00, 01, 10 and 11, and the model's worst corner gives 20.51 mVpp against 34.71 with
-ibal off. The bounce bench runs PRBS7 at code 8 through the driver, ibal, the pads and a 100 ohm
-load, with vddd fed through 0.3 nH and 0.5 ohm onto the decoupling. Under the sign-off it runs
-only the row's case at the fast corners. `make bounce_variants` runs every case at every corner
-(or one, `make bounce_variants CORNER=ff_hot`). The following table gives its figures
-(schematic, `python3 bench/bounce.py --variants --corner CORNER FOLDER` on commit 556fea5,
-integration runs outside the sign-off).
+ibal off. The bounce bench carries the lane's data path: four 4 GHz clock phases with 15 ps edges
+into clkrx, mux41 on four PRBS7 streams, the driver and ibal, and each pad into its own channel
+and the far end, with vddd fed through 0.3 nH and 0.5 ohm onto the decoupling. It takes vddd over
+one PRBS7 period at FFE code 8 and the replica's codes. Under the sign-off it runs only the row's
+case at the fast corners. `make bounce_variants` runs every case at every corner (or one, `make
+bounce_variants CORNER=ff_hot`). The following table gives its figures (schematic, `python3
+bench/bounce.py --variants --corner CORNER FOLDER`, tt and the slow corners on commit 28646fa, the
+fast corners on 1a1377f, whose bench is the same, runs outside the sign-off). The pad edge is the
+time in which the differential pad voltage passes from -30 % to +30 % of its largest level.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (mVpp)
+   * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_hot
      - ff_cold
-   * - vddd, model table (row at ff: 40 or less)
-     - 14.18
-     - 14.83
-     - 12.69
-     - 19.96
-     - 18.67
-   * - vddd, ibal off
-     - 22.60
-     - 22.03
-     - 21.54
-     - 27.54
-     - 30.70
-   * - vddd, every group released at once
-     - 14.31
-     - 13.16
-     - 13.01
-     - 19.99
-     - 22.49
-   * - vddd over the idle exit, one group every 4 ns
-     - 7.79
-     - 7.01
-     - 6.52
-     - 9.17
-     - 8.79
-   * - vddd over the idle exit, every group at once
-     - 11.36
-     - 9.21
-     - 9.21
-     - 16.04
-     - 16.08
+   * - vddd, model table (mVpp, row at ff: 40 or less)
+     - 15.96
+     - 16.71
+     - 12.93
+     - 23.65
+     - 19.88
+   * - vddd, ibal off (mVpp)
+     - 19.67
+     - 17.73
+     - 17.23
+     - 25.70
+     - 25.27
+   * - vddd, every group released at once (mVpp)
+     - 15.08
+     - 14.65
+     - 11.90
+     - 21.78
+     - 19.55
+   * - vddd over the idle exit, one group every 4 ns (mVpp)
+     - 13.32
+     - 11.40
+     - 10.97
+     - 15.92
+     - 15.34
+   * - vddd over the idle exit, every group at once (mVpp)
+     - 13.93
+     - 11.22
+     - 10.95
+     - 19.37
+     - 19.21
+   * - Pad edge, release codes, rise / fall (ps)
+     - 7.83 / 7.79
+     - 10.48 / 10.56
+     - 9.30 / 9.24
+     - 7.10 / 7.09
+     - 6.26 / 6.21
+   * - Pad edge, every group at once, rise / fall (ps)
+     - 7.04 / 6.92
+     - 9.41 / 9.51
+     - 8.48 / 8.31
+     - 6.25 / 6.25
+     - 5.62 / 5.52
 
-The table takes 7.2 to 12.0 mVpp off the bounce at every corner, against 4 to 9 mVpp with the
-balancer behind pre-driver copies and its earlier table. The bounce with ibal off is
-higher than with the copies in place (4.5 to 5.8 mVpp; 17.71, 16.22, 16.57, 22.90 and 26.18 mVpp before), and the
-cause was not run apart. With the table the bounce is 0.1 to 3.7 mVpp above the earlier design's
-(13.70, 11.17, 12.63, 17.52 and 17.33 mVpp) and stays under half the 40 mVpp row.
+The bench agrees with the lane's own vddd within 0.15 mVpp at every corner when it runs at the
+lane's codes (doc/notes/bounce-lane-drive.md). The earlier deck, with a two-inverter data drive
+and a 100 ohm load, read 19.96 mVpp at ff_hot against 23.65 now, and it credited the table with
+7.2 to 12.0 mVpp and the release order with up to 4.1 mVpp. On the lane's drive and load the
+table takes 1.0 (ss_hot) to 5.4 mVpp (ff_cold) off the bounce. The table was chosen on the model,
+whose supply shapes still come from the two-inverter drive, and the model reads 3.4 mVpp under
+the bench at ff_hot (signoff/pending, supply_shapes_drive). The row supply_bounce is met with
+16 mVpp to spare. At FFE code 0, which no row judges, the same deck gives 48.51 mVpp at ff_hot and
+43.08 mVpp at ff_cold with the table (93.50 and 88.12 with ibal off), because every leg then takes
+the whole step and the table sits at ibal's top code for two patterns (doc/notes/bounce-ffe0.md,
+signoff/pending, bounce_ffe0).
 
 Idle parks every leg in its pre-driver, groups 0 and 2 pulling up and groups 1 and 3 pulling
 down, so both pads sit at the common mode. The pre-driver's first stage is an AOI21 on the
 group's active line (doc/notes/idle-select-delay.md). seq releases the groups one at a time,
 GROUP_GAP_CYCLES (4) word-clock cycles apart. The bounce bench holds the data at a run of ones,
 lets the groups leave idle in order 0 to 3, 4 ns apart, and takes vddd from the first exit to
-2.4 ns after the last. The exit one group at a time moves vddd by 6.5 to 9.2 mVpp, about half of
-what PRBS7 itself makes, and by 9.2 to 16.1 mVpp when every group leaves at once.
+2.4 ns after the last. Into the channel each exit also steps the pads' common level, which draws
+from vddd until the line's reflection returns, so the exits move vddd further than into the
+earlier 100 ohm load (15.92 against 9.17 mVpp at ff_hot on the same deck otherwise).
 
-What the release order buys now that ibal acts with the legs is measured three ways below. On
-the bounce it buys 3.8 mVpp at ff_cold and nothing at tt, ss_cold and ff_hot (0.3 mVpp or less),
-and at ss_hot the bounce is 1.7 mVpp lower with every group at once. The decoupling takes most of
-the edge charge, and the bounce is the tank driven by the pattern current, which the order does
-not change. The order costs pad edge, because the spread adds to the edge: the driver deck's pad
-edge (bench/driver_tb.sp transient and edge sections at the replica's codes, into 100 ohm,
-schematic, integration runs on commit 556fea5) is 12.20 ps rising and 11.64 ps falling (20 to
-80 %) at tt with the release codes against 10.94 and 10.48 ps with every group at once, and
-15.69 and 15.30 ps at ss_hot against 13.82 and 13.56 ps. The plan's 15 ps at ss_hot is met only
-with every group at once, and stands in signoff/pending. The following table compares the lane
-with the release codes and with every group released at once (`python3 bench/lane.py lane
---corner CORNER FOLDER [--release 0,0,0,0]`, schematic, integration runs on commit 556fea5).
+The release order was measured on the lane itself at the fast corners, against every group
+released at once (`make lane_release_variants`, schematic, the lane of commit 9616890 in
+build/run/lane_release0/CORNER, outside the sign-off). The following table gives the figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, release codes 0, 1, 2, 3
-     - tt, every group at once
+     - ff_hot, release codes 0, 1, 2, 3
+     - ff_hot, every group at once
      - ff_cold, release codes 0, 1, 2, 3
      - ff_cold, every group at once
+   * - Lane vddd over the compared bits (mVpp)
+     - 23.54
+     - 21.63
+     - 19.79
+     - 19.26
    * - Far-end eye height (mVppd)
-     - 124.89
-     - 127.26
+     - 127.90
+     - 130.72
      - 130.09
      - 131.56
    * - Far-end eye width (UI)
-     - 0.820
-     - 0.820
+     - 0.824
+     - 0.828
      - 0.828
      - 0.828
    * - Bit errors of 254
@@ -996,15 +1014,32 @@ with the release codes and with every group released at once (`python3 bench/lan
      - 0
      - 0
    * - Energy (pJ/bit)
-     - 0.3093
-     - 0.3068
+     - 0.3549
+     - 0.3512
      - 0.3487
      - 0.3454
+   * - Bounce bench, idle exit (mVpp)
+     - 15.92
+     - 19.37
+     - 15.34
+     - 19.21
 
-With every group at once the far-end eye is 2.4 mV (tt) and 1.5 mV (ff_cold) taller at the same
-width and error count, because the spread adds to the pad edge. The release order therefore buys
-little in this supply network once ibal acts with the legs: a few mVpp of bounce at ff_cold,
-none at the other corners, at the cost of 1.2 to 1.9 ps of pad edge and 1.5 to 2.4 mV of eye.
+On PRBS7 the release order buys nothing. With every group at once the lane's vddd moves 1.91
+(ff_hot) and 0.53 mVpp (ff_cold) less, the far-end eye is 2.8 and 1.5 mV taller, and the pad edge
+is 0.6 to 0.9 ps faster on the bounce bench. The bench shows the same at tt and the slow corners
+(0.9 to 2.1 mVpp less at once). The package tank rings at 1/(2 pi sqrt(0.3 nH x 10 pF)), 2.9 GHz
+or a 344 ps period, while the groups spread over 6.9 to 11.5 ps, so an edge reaches the tank as one
+pulse whichever way the groups are released. The release codes also switch gate load onto every
+pre-driver's first stage, charged from vddd on each edge. Neither effect was run apart. The
+order does buy something where the steps are far apart: at the idle exit, 4 ns between groups
+lets each step ring out before the next, and the order takes 3.5 (ff_hot) and 3.9 mVpp (ff_cold)
+off the exit's bounce. At tt and the slow corners the exit moves vddd by about 11 to 14 mVpp
+either way. The order costs pad edge, because the spread adds to the edge: the driver deck's pad
+edge (bench/driver_tb.sp, 20 to 80 %, into 100 ohm, schematic, commit 11e9724) is 12.21 ps rising
+and 11.65 ps falling at tt and 15.68 and 15.27 ps at ss_hot with the release codes, against 10.94
+and 10.48 ps at tt and 13.82 and 13.56 ps at ss_hot with every group at once (integration runs
+on commit 556fea5). The plan's 15 ps at ss_hot is met only with every group at once, and stands
+in signoff/pending.
 
 
 7. Doubled Wire Loads
