@@ -155,20 +155,7 @@ def balancer_lines(path=ROOT / "spice" / "gert_tx.sp"):
 # Measurement
 # ---------------------------------------------------------------------------
 
-def peak_to_peak(time, wave, start, stop):
-    """Peak to peak of a wave between two times, the ends interpolated."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if len(time) != len(wave) or len(time) < 2:
-        raise MeasureError("peak to peak: time and wave differ in length or are empty")
-    if not np.isfinite(wave).all() or np.any(np.diff(time) < 0):
-        raise MeasureError("peak to peak: wave not finite or time not increasing")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"peak to peak: window {start:.4g} to {stop:.4g} s lies outside "
-                           f"the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < stop)
-    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
-                             [np.interp(stop, time, wave)]))
-    return float(values.max() - values.min())
+peak_to_peak = measure.peak_to_peak
 
 
 EDGE_SHARE = 0.3     # pad edge thresholds, share of the largest level either side of zero

@@ -114,24 +114,29 @@ def run_deck(name, bench, place):
     return status, text, faults
 
 
-def run_measure(name, place):
-    """measure.py on the crossing's header, its ngspice runs one at a time."""
+def run_leaves(name, place, script, arguments):
+    """A python step on the crossing's header and a netlist of measure.LEAVES,
+    with measure.JOBS at 1 and SIGNOFF_CORNER naming the crossing."""
     netlist = place / "netlist.spice"
     # measure.py's own leaf list, so that a cell it gains (sa_comp) is not missed
     netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text()
                                for leaf in measure.LEAVES))
-    # measure.py runs two ngspice at once by default, and JOBS = 1 keeps it
-    # to one. SIGNOFF_CORNER names the crossing in params.txt.
-    script = ("import sys; sys.path.insert(0, sys.argv[1]); import measure; "
-              "measure.JOBS = 1; measure.main(sys.argv[2:])")
+    # measure.py runs two ngspice at once by default, and JOBS = 1 keeps it to one
+    prefix = "import sys; sys.path.insert(0, sys.argv[1]); import measure; measure.JOBS = 1; "
     environment = dict(os.environ, SIGNOFF_CORNER=name)
     with open(place / "run.log", "w") as log:
-        status = subprocess.run([sys.executable, "-c", script, str(BENCH),
-                                 str(place / "header.spice"), str(netlist), str(place)],
+        status = subprocess.run([sys.executable, "-c", prefix + script, str(BENCH),
+                                 str(place / "header.spice"), str(netlist), str(place)]
+                                + arguments,
                                 cwd=ROOT, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     text = (place / "run.log").read_text(errors="replace")
     return status, text, []
+
+
+def run_measure(name, place):
+    """measure.py on the crossing's header, its ngspice runs one at a time."""
+    return run_leaves(name, place, "measure.main(sys.argv[2:])", [])
 
 
 def run_supply(name, place):
@@ -142,20 +147,8 @@ def run_supply(name, place):
         text = f"crossed.py: {measured} missing, run measure at {name} first\n"
         (place / "run.log").write_text(text)
         return 1, text, []
-    netlist = place / "netlist.spice"
-    netlist.write_text("".join((ROOT / "spice" / f"{leaf}.sp").read_text()
-                               for leaf in measure.LEAVES))
-    script = ("import sys; sys.path.insert(0, sys.argv[1]); import measure; "
-              "measure.JOBS = 1; import supply; supply.main(sys.argv[2:])")
-    environment = dict(os.environ, SIGNOFF_CORNER=name)
-    with open(place / "run.log", "w") as log:
-        status = subprocess.run([sys.executable, "-c", script, str(BENCH),
-                                 str(place / "header.spice"), str(netlist), str(place),
-                                 "--params", str(measured)],
-                                cwd=ROOT, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (place / "run.log").read_text(errors="replace")
-    return status, text, []
+    return run_leaves(name, place, "import supply; supply.main(sys.argv[2:])",
+                      ["--params", str(measured)])
 
 
 def run_command(name, bench, entry, place):

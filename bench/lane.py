@@ -27,6 +27,7 @@ import budget      # noqa: E402
 import corner      # noqa: E402
 import crossings   # noqa: E402
 import eye         # noqa: E402
+import measure     # noqa: E402
 import model_run   # noqa: E402
 import prbs        # noqa: E402
 import supply      # noqa: E402
@@ -295,17 +296,10 @@ def energy(time, current, vdd, start, stop):
 
 def peak_to_peak(time, wave, start, stop):
     """Peak to peak of a wave between two times, in volts, the ends interpolated."""
-    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
-        raise SystemExit("lane: peak to peak needs time and wave of one equal length")
-    if not np.isfinite(time).all() or not np.isfinite(wave).all() or np.any(np.diff(time) <= 0):
-        raise SystemExit("lane: peak to peak needs finite values and increasing time")
-    if not time[0] <= start < stop <= time[-1]:
-        raise SystemExit("lane: the peak-to-peak window lies outside the run")
-    inside = (time > start) & (time < stop)
-    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
-                             [np.interp(stop, time, wave)]))
-    return float(values.max() - values.min())
+    try:
+        return measure.peak_to_peak(time, wave, start, stop)
+    except measure.MeasureError as error:
+        raise SystemExit(f"lane: {error}") from None
 
 
 def pad_window(t_start, latency_ui, phase_ui, bits=COMPARED, first=SETTLE_UI):

@@ -255,6 +255,22 @@ def fixed_code(name, code, active_low):
     return lines
 
 
+def peak_to_peak(time, wave, start, stop):
+    """Peak to peak of a wave between two times, in volts, the ends interpolated."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise MeasureError("peak to peak: time and wave differ in length or are empty")
+    if not np.isfinite(time).all() or not np.isfinite(wave).all() or np.any(np.diff(time) < 0):
+        raise MeasureError("peak to peak: values not finite or time not increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"peak to peak: window {start:.4g} to {stop:.4g} s lies outside "
+                           f"the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, wave)], wave[inside],
+                             [np.interp(stop, time, wave)]))
+    return float(values.max() - values.min())
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{time:.4e} {level}" for time, level in points) + ")"
 

@@ -19,47 +19,10 @@ CASES = Path(__file__).parent / "cases"
 
 
 # ---------------------------------------------------------------------------
-# Peak to peak over a window
+# Bench window
 # ---------------------------------------------------------------------------
 
-class PeakToPeak(unittest.TestCase):
-
-    def setUp(self):
-        self.time = np.linspace(0, 10e-9, 10001)
-
-    def test_sine_amplitude(self):
-        wave = 0.7 + 0.02 * np.sin(2 * np.pi * 3e9 * self.time)
-        self.assertAlmostEqual(bounce.peak_to_peak(self.time, wave, 2e-9, 8e-9), 0.040, places=4)
-
-    def test_factor_two_caught(self):
-        small = 0.7 + 0.01 * np.sin(2 * np.pi * 3e9 * self.time)
-        large = 0.7 + 0.02 * np.sin(2 * np.pi * 3e9 * self.time)
-        ratio = (bounce.peak_to_peak(self.time, large, 2e-9, 8e-9)
-                 / bounce.peak_to_peak(self.time, small, 2e-9, 8e-9))
-        self.assertAlmostEqual(ratio, 2.0, places=3)
-
-    def test_window_start_honoured(self):
-        # A 100 mV start-up step before 2.4 ns, 10 mVpp of ringing after it.
-        wave = 0.7 + 0.005 * np.sin(2 * np.pi * 3e9 * self.time)
-        wave[self.time < 2.4e-9] -= 0.1
-        self.assertAlmostEqual(bounce.peak_to_peak(self.time, wave, 2.4e-9, 10e-9), 0.010,
-                               places=4)
-        self.assertGreater(bounce.peak_to_peak(self.time, wave, 2.0e-9, 10e-9), 0.1)
-
-    def test_window_ends_interpolated(self):
-        time = np.array([0.0, 1.0, 2.0, 3.0])
-        wave = np.array([0.0, 1.0, 0.0, 1.0])
-        self.assertAlmostEqual(bounce.peak_to_peak(time, wave, 1.25, 1.75), 0.5)
-
-    def test_window_outside_run_fails(self):
-        with self.assertRaises(MeasureError):
-            bounce.peak_to_peak(self.time, self.time * 0, 5e-9, 12e-9)
-
-    def test_nan_fails(self):
-        wave = 0.7 + 0 * self.time
-        wave[500] = np.nan
-        with self.assertRaises(MeasureError):
-            bounce.peak_to_peak(self.time, wave, 0, 5e-9)
+class Window(unittest.TestCase):
 
     def test_bench_window(self):
         start, stop = bounce.window()
@@ -240,14 +203,19 @@ GOOD_TABLE = """# FFE code, then ibal codes of patterns 00, 01, 10, 11
 """
 
 
+def write_case(test, text, suffix):
+    """A temporary file holding text, removed after the test."""
+    handle = tempfile.NamedTemporaryFile("w", suffix=suffix, delete=False)
+    handle.write(text)
+    handle.close()
+    test.addCleanup(os.unlink, handle.name)
+    return handle.name
+
+
 class IbalTable(unittest.TestCase):
 
     def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+        return write_case(self, text, ".txt")
 
     def test_good_table(self):
         table = bounce.read_ibal_table(self.write(GOOD_TABLE))
@@ -513,11 +481,7 @@ class Options(unittest.TestCase):
 class LaneCodes(unittest.TestCase):
 
     def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+        return write_case(self, text, ".json")
 
     GOOD = ('{"corner": "ff_hot", "codes": {"ffe_code": 7, "pcode": 21, "ncode": 23, '
             '"release_code": [0, 1, 2, 3], "ibal_code": [0, 0, 1, 2]}}')

@@ -87,46 +87,15 @@ class Energy(unittest.TestCase):
 
 class PeakToPeak(unittest.TestCase):
 
-    def setUp(self):
-        self.time = np.linspace(0, 20e-9, 20001)
+    def test_known_answer(self):
+        time = np.linspace(0, 20e-9, 20001)
+        wave = 0.69 + 0.010 * np.sin(2 * np.pi * 1.3e9 * time)
+        self.assertAlmostEqual(lane.peak_to_peak(time, wave, 3e-9, 18e-9), 0.020, places=5)
 
-    def test_sine_amplitude(self):
-        wave = 0.69 + 0.010 * np.sin(2 * np.pi * 1.3e9 * self.time)
-        self.assertAlmostEqual(lane.peak_to_peak(self.time, wave, 3e-9, 18e-9), 0.020, places=5)
-
-    def test_factor_two_caught(self):
-        small = 0.69 + 0.005 * np.sin(2 * np.pi * 1.3e9 * self.time)
-        large = 0.69 + 0.010 * np.sin(2 * np.pi * 1.3e9 * self.time)
-        ratio = (lane.peak_to_peak(self.time, large, 3e-9, 18e-9)
-                 / lane.peak_to_peak(self.time, small, 3e-9, 18e-9))
-        self.assertAlmostEqual(ratio, 2.0, places=3)
-
-    def test_only_the_window_counts(self):
-        # a 30 mV dip before the window and after it, 4 mVpp inside
-        wave = 0.69 + 0.002 * np.sin(2 * np.pi * 1.3e9 * self.time)
-        wave[self.time < 3e-9] -= 0.030
-        wave[self.time > 18e-9] -= 0.030
-        self.assertAlmostEqual(lane.peak_to_peak(self.time, wave, 3e-9, 18e-9), 0.004, places=5)
-        self.assertGreater(lane.peak_to_peak(self.time, wave, 2e-9, 18e-9), 0.030)
-
-    def test_ends_interpolated(self):
-        time = np.array([0.0, 1.0, 2.0, 3.0])
-        self.assertAlmostEqual(lane.peak_to_peak(time, np.array([0.0, 1.0, 0.0, 1.0]),
-                                                 1.25, 1.75), 0.5)
-
-    def test_missing_or_garbled_fails(self):
-        wave = 0.69 + 0 * self.time
-        broken = wave.copy()
-        broken[100] = np.nan
-        for time, values, start, stop in ((self.time, wave, 10e-9, 25e-9),
-                                          (self.time, wave, 5e-9, 5e-9),
-                                          (self.time, broken, 0, 5e-9),
-                                          (self.time[::-1], wave, 0, 5e-9),
-                                          (self.time, wave[:-1], 0, 5e-9),
-                                          (self.time[:1], wave[:1], 0, 5e-9)):
-            with self.subTest(start=start, stop=stop):
-                with self.assertRaises(SystemExit):
-                    lane.peak_to_peak(time, values, start, stop)
+    def test_failure_stops_the_lane(self):
+        time = np.linspace(0, 20e-9, 201)
+        with self.assertRaises(SystemExit):
+            lane.peak_to_peak(time, 0 * time, 10e-9, 25e-9)
 
 
 class PadWindow(unittest.TestCase):

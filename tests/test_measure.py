@@ -64,6 +64,52 @@ def trapezoid(rise_start, fall_start, low=0.1, high=0.6, step=0.25e-12, stop=400
 # Header and table parsers
 # ---------------------------------------------------------------------------
 
+class PeakToPeakTest(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.linspace(0, 20e-9, 20001)
+
+    def test_sine_amplitude(self):
+        wave = 0.69 + 0.010 * np.sin(2 * np.pi * 1.3e9 * self.time)
+        self.assertAlmostEqual(measure.peak_to_peak(self.time, wave, 3e-9, 18e-9), 0.020,
+                               places=5)
+
+    def test_factor_two_caught(self):
+        small = 0.69 + 0.005 * np.sin(2 * np.pi * 1.3e9 * self.time)
+        large = 0.69 + 0.010 * np.sin(2 * np.pi * 1.3e9 * self.time)
+        ratio = (measure.peak_to_peak(self.time, large, 3e-9, 18e-9)
+                 / measure.peak_to_peak(self.time, small, 3e-9, 18e-9))
+        self.assertAlmostEqual(ratio, 2.0, places=3)
+
+    def test_only_the_window_counts(self):
+        # a 30 mV dip before the window and after it, 4 mVpp inside
+        wave = 0.69 + 0.002 * np.sin(2 * np.pi * 1.3e9 * self.time)
+        wave[self.time < 3e-9] -= 0.030
+        wave[self.time > 18e-9] -= 0.030
+        self.assertAlmostEqual(measure.peak_to_peak(self.time, wave, 3e-9, 18e-9), 0.004,
+                               places=5)
+        self.assertGreater(measure.peak_to_peak(self.time, wave, 2e-9, 18e-9), 0.030)
+
+    def test_ends_interpolated(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        self.assertAlmostEqual(measure.peak_to_peak(time, np.array([0.0, 1.0, 0.0, 1.0]),
+                                                    1.25, 1.75), 0.5)
+
+    def test_missing_or_garbled_fails(self):
+        wave = 0.69 + 0 * self.time
+        broken = wave.copy()
+        broken[100] = np.nan
+        for time, values, start, stop in ((self.time, wave, 10e-9, 25e-9),
+                                          (self.time, wave, 5e-9, 5e-9),
+                                          (self.time, broken, 0, 5e-9),
+                                          (self.time[::-1], wave, 0, 5e-9),
+                                          (self.time, wave[:-1], 0, 5e-9),
+                                          (self.time[:1], wave[:1], 0, 5e-9)):
+            with self.subTest(start=start, stop=stop):
+                with self.assertRaises(MeasureError):
+                    measure.peak_to_peak(time, values, start, stop)
+
+
 class HeaderTest(unittest.TestCase):
 
     def test_signoff_header(self):

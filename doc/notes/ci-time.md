@@ -366,3 +366,26 @@ as before, and stays under 30 minutes against 23.4 on 6a38ba3.
 
 The total CPU time of the process tree was not measured in these two runs, so their CPU figures
 are the benches' printed sums.
+
+## 11. Run History
+
+The README's sign-off section gives the latest clean-clone runs on two and on eight cores. The
+following table keeps the earlier `.ci/run`s, each on a fresh clone with an empty HOME. The CPU
+s column is the sum that the benches print on 6a3f925 and 70dcee2, and the process tree's total
+before them.
+The runs on 6a3f925 and 70dcee2 came after the circuit repairs, those on 5187c47 and 6a38ba3
+before them, the two on 96d4839 before those, and the runs on b7f3f13, e20f6e0 and 14006cc ran
+two at a time on one machine or before the flow's last changes.
+
+| Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
+|-----|--------|-------|---------|------|-------|------------|-------------|
+| `.ci/run` | 70dcee2 | 0 to 7, alone | exit 0, `SIGNOFF OPEN gert`, ibal_own_share pending | 24.1 min (1,443 s) | 8,834 printed | 1,131 s | 261 s |
+| `.ci/run` | 6a3f925 | 0 and 1, beside other runs for 12 min | exit 2, `SIGNOFF FAIL gert`, cal at ss_cold | 80.0 min (4,798 s) | 8,145 printed, cal at ss_cold not counted | 4,213 s | 515 s |
+| `.ci/run` | 6a38ba3 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 23.4 min (1,402 s) | 9,971 | 1,133 s | 213 s |
+| `.ci/run` | 5187c47 | 0 and 1, alone | exit 0, `SIGNOFF PASS gert` | 82.6 min (4,955 s) | 9,807 | 4,353 s | 525 s |
+| `.ci/run` | 96d4839 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 25.1 min (1,508 s) | 10,719 | 1,204 s | 240 s |
+| `.ci/run` | 96d4839 | 0 and 1, alone | exit 0, `SIGNOFF PASS gert` | 85.1 min (5,107 s) | 10,044 | 4,519 s | 498 s |
+| `.ci/run` | 14006cc | 0 to 7, alone | CI_EXIT=0, `SIGNOFF PASS gert` | 38.9 min (2,332 s) | 15,216 | 1,511 s | 744 s |
+| `.ci/run` | e20f6e0 | 2 to 7, beside the next | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
+| `.ci/run` | b7f3f13 | 0 and 1, beside the others | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
+| `.ci/run` | b7f3f13 | 2 to 7, beside the last | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
