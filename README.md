@@ -4,8 +4,9 @@ GERT is a 16 Gb/s NRZ transmitter slice on ASAP7 at 0.7 V. It takes a 16-bit wor
 serialises it in three steps (16:8 RTL, an 8:4 stage of transistor flops and a quarter-rate 4:1
 mux on four 4 GHz phases) and drives a differential pad pair through a segmented
 source-series-terminated (SST) driver of 32 legs a side. The legs sit in four groups, and each
-group's pre-drivers are released in a fixed order a few picoseconds apart, so the package sees
-four small current steps instead of one large one. A post-cursor FFE tap, a current balancer on
+group's pre-drivers are released in a fixed order a few picoseconds apart. The package tank rings
+far slower than that spread, so on data it sees the four steps as one, and the order lowers the
+bounce only when the groups leave idle, 4 ns apart (doc/datasheet.rst, section 6). A post-cursor FFE tap, a current balancer on
 the driver supply and replica calibration complete the slice. It is a pre-layout design on the
 ASAP7 predictive BSIM-CMG models, simulated in ngspice.
 
