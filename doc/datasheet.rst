@@ -373,8 +373,8 @@ holds until the next FFE write or the next write to the table entry of the code 
 4. Characteristics
 ==================
 
-Every figure in this section but the model table below comes from the `.ci/run` on a fresh
-clone of commit 70dcee2 (all eight cores, alone, empty HOME), whose `signoff run signoff/gert.toml` ran each bench at every corner that
+Every figure in this section comes from the `.ci/run` on a fresh clone of commit bbdaa61 (all
+eight cores, alone, empty HOME), whose `signoff run signoff/gert.toml` ran each bench at every corner that
 its rows name, at the five
 corners of the locked table (tt at 0.70 V and 25 C; ss at 0.665 V and 105 C or 0 C; ff at
 0.735 V and 105 C or 0 C; passives 1.2 times at ss and 0.8 times at ff). Schematic means the
@@ -391,7 +391,7 @@ table gives the rows of the block benches, the worst value at each corner.
      - ff_hot
      - ff_cold
      - Source
-* - Impedance after calibration, 16 seeds (45 to 55 ohm)
+   * - Impedance after calibration, 16 seeds (45 to 55 ohm)
      - 49.72 to 50.76
      - 49.81 to 51.29
      - 49.85 to 51.29
@@ -404,6 +404,13 @@ table gives the rows of the block benches, the worst value at each corner.
      - 16
      - 16
      - 16
+     - schematic, cal
+   * - Seeds run closed-loop
+     - 12
+     - 16
+     - 16
+     - 14
+     - 13
      - schematic, cal
    * - Failed calibrations among the seeds (0, own row)
      - 0
@@ -479,22 +486,22 @@ table gives the rows of the block benches, the worst value at each corner.
      - not a row here
      - not a row here
      - not a row here
-     - 19.96
-     - 18.67
+     - 23.65
+     - 19.88
      - schematic, bounce
    * - Comparator offset sigma, 32 seeds (1.0 mV or less, own row)
      - 0.648
      - 0.686
      - 0.670
-     - 0.694
+     - 0.696
      - 0.636
      - schematic, comp
    * - Comparator decision at 0.1 mV (2000 ps or less, own row)
-     - 129.3
-     - 181.1
+     - 129.5
+     - 181.2
      - 171.7
      - 118.2
-     - 99.7
+     - 99.8
      - schematic, comp
    * - Code sweep monotonic (own row)
      - 1
@@ -537,12 +544,12 @@ gives the lane's figures (schematic, lane bench).
      - ss_cold
      - ff_hot
      - ff_cold
-   * - Bit errors of 254 compared
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+   * - Bit errors, of the compared bits
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
    * - Far-end eye height (mVppd)
      - 124.89
      - 107.14
@@ -555,6 +562,12 @@ gives the lane's figures (schematic, lane bench).
      - 0.816
      - 0.824
      - 0.828
+   * - vddd peak to peak over the compared bits (mVpp, 40 or less, own row)
+     - 15.80
+     - 16.55
+     - 13.32
+     - 23.54
+     - 19.79
    * - Pattern jitter at dm (ps pp, 5 or less, own row)
      - 1.75
      - 2.10
@@ -573,6 +586,12 @@ gives the lane's figures (schematic, lane bench).
      - 0.50
      - 0.40
      - 0.36
+   * - Codes found by the logic (FFE, pcode, ncode)
+     - 8, 48, 48
+     - 8, 104, 92
+     - 8, 86, 81
+     - 8, 19, 23
+     - 8, 10, 15
    * - Model against lane eye height (%, within 20)
      - -4.57
      - 0.23
@@ -593,7 +612,8 @@ model bench runs the calibration alone at +3 mV and at -3 mV (model, table below
 .. image:: img/eye_tt.png
 .. image:: img/eye_ss_hot.png
 
-The eyes above are the lanes of the `.ci/run` on 70dcee2 at tt and ss_hot (schematic). doc/img/channel_loss.png
+The eyes above are the lanes of the `.ci/run` on 70dcee2 at tt and ss_hot (schematic), whose eye
+height, width and errors the lanes of bbdaa61 repeated to the printed digit. doc/img/channel_loss.png
 plots the channel's loss, 14.00 dB at 8 GHz for the ladder alone and 14.55 dB pad to pad
 (schematic, ngspice AC in tests/test_channel.py).
 
@@ -604,11 +624,9 @@ run), integrated over the whole Gaussian, and by a deterministic dual Dirac of 5
 The dual Dirac is an assumption, not a measurement: the pattern jitter at dm, which the model's
 pulse response does not hold, taken at the dm_jitter row's limit. It is an estimate under those
 assumptions, not a measurement. Until commit 799c51c the Gaussian was cut at 4 sigma, which
-dropped the tail that sets the rate (DR31, doc/notes/budget-jitter-cut.md); the row "4-sigma cut"
-gives what that reads on the same waveforms. The following table gives the model bench's figures
-of its runs on commit ff00b6e, one corner at a time, each
-`taskset -c 4,5 python3 bench/lane.py model --corner CORNER build/ff00b6e/model_CORNER`
-(model).
+dropped the tail that sets the rate (DR31, doc/notes/budget-jitter-cut.md, which gives the
+figures without the dual Dirac and with the old cut on the waveforms of commit ff00b6e). The
+following table gives the model bench's figures (model).
 
 .. list-table::
    :header-rows: 1
@@ -620,29 +638,23 @@ of its runs on commit ff00b6e, one corner at a time, each
      - ff_hot
      - ff_cold
    * - Error-rate estimate at the best phase, log10 (-12 or less, stretch)
-     - -65.71
-     - -61.34
-     - -64.01
-     - -66.85
-     - -68.09
-   * - The same without the dual Dirac, log10
-     - -82.12
-     - -76.99
-     - -80.36
-     - -84.05
-     - -84.97
-   * - The same with the old 4-sigma cut, no dual Dirac, log10 (not used)
-     - -219.33
-     - -178.87
-     - -189.48
-     - -262.17
-     - -264.84
+     - -64.95
+     - -62.91
+     - -65.49
+     - -69.44
+     - -67.62
    * - Bathtub width at 1e-12 (UI)
-     - 0.422
-     - 0.438
      - 0.438
      - 0.438
      - 0.453
+     - 0.438
+     - 0.453
+   * - Model eye, PRBS7 at the chosen code (mVppd)
+     - 118.76
+     - 107.42
+     - 110.32
+     - 129.17
+     - 129.64
    * - PRBS31 bits and errors of the long run
      - 1e6, 0
      - 1e6, 0
@@ -652,25 +664,23 @@ of its runs on commit ff00b6e, one corner at a time, each
    * - Calibration at +3 mV: pcode, ncode; z_pu, z_pd (ohm)
      - 48, 48; 51.33, 49.48
      - 104, 92; 51.94, 49.59
-     - 86, 81; 51.75, 49.63
-     - 18, 22; 51.00, 49.35
+     - 86, 81; 51.76, 49.63
+     - 19, 23; 50.64, 48.97
      - 10, 15; 50.72, 49.32
    * - Calibration at -3 mV: pcode, ncode; z_pu, z_pd (ohm)
      - 56, 45; 48.98, 50.46
      - 115, 86; 49.46, 51.16
-     - 96, 76; 49.32, 51.00
+     - 96, 76; 49.32, 50.99
      - 25, 21; 48.54, 49.73
      - 16, 14; 48.49, 49.72
    * - Impedance farthest from 50 ohm of the two, model_cal_offset (45 to 55, own row)
      - 51.33
      - 51.94
-     - 51.75
+     - 51.76
      - 48.54
      - 48.49
 
-The rows without and with the cut come from model/budget.py on the same run's waveforms
-(model/budget/pulse and zeros of each corner's folder), with --dj-pp-ps 0 and with the budget.py
-of commit f1a94ef. The calibration rows are z_pu and z_pd of the corner's own measurement at the
+The calibration rows are z_pu and z_pd of the corner's own measurement at the
 codes that the logic's calibration found on the model; the logic trained at +3 mV, so its codes
 are those of the first row. At tt the bench also compared model/params_tt.txt, the logic bench's
 parameters, with its own fresh measurement: all 40 columns within their tolerances
@@ -683,9 +693,7 @@ The bathtub is that estimate against the sampling phase at ss_hot, and the train
 the model's calibration search (at +3 mV) and the logic's FFE sweep at ss_hot, both from the
 model bench's run at ss_hot in the `.ci/run` on 70dcee2, drawn by `python3 tools/plot_budget.py
 ss_hot FOLDER ".ci/run on 70dcee2, model bench"` with the bench's printed figures in that
-folder's command.log (model). The table above predates the circuit repairs of DR27 to DR29; the
-README's results give the model bench's figures of the `.ci/run` on 6a3f925, which are the same
-as those of 70dcee2.
+folder's command.log (model). The model bench of bbdaa61 printed the same figures at ss_hot.
 
 5. Calibration
 ==============
@@ -1273,7 +1281,8 @@ latency moves with the launch.
 
 The README's section 4 gives the CI runs and their verdicts. Every row above is judged by
 `signoff run signoff/gert.toml`, and the four planted faults (tests/faults/) are rerun there on
-patched copies. The following table gives what caught each in the `.ci/run` on commit 70dcee2.
+patched copies. The following table gives what caught each in the `.ci/run` on commit bbdaa61,
+with the same figures as on 70dcee2.
 
 .. list-table::
    :header-rows: 1
@@ -1313,7 +1322,7 @@ the logic bench on it on a copy, and four cases fail (doc/notes/logic-writes-whi
 ==============
 
 signoff/pending lists every row and part that is not met or not built, with its reason and best
-figure. The following table gives the open items at the time of the `.ci/run` on commit 70dcee2
+figure. The following table gives the open items at the time of the `.ci/run` on commit bbdaa61
 (README, section 4, and doc/notes/ci-time.md).
 
 .. list-table::
@@ -1328,10 +1337,23 @@ figure. The following table gives the open items at the time of the `.ci/run` on
    * - release_gap_stretch (stretch)
      - gaps of 1.72 to 5.65 ps against 2 to 4 ps (section 6)
    * - Pad edge at ss_hot
-     - 15.69 ps rising and 15.30 ps falling against the plan's 15 ps (section 6)
-   * - cal, release, deemph and rl benches
-     - they wire the driver's two halves from copies of driver.sp, so a slip in driver.sp
-       alone moves none of their rows
-   * - sa_comp
-     - every operating point goes through gmin stepping (the Miller dummies' internal nodes),
-       and the comparator search reads an undecided comparator as low
+     - 15.68 ps rising and 15.27 ps falling against the plan's 15 ps (section 6)
+   * - Bounce at FFE code 0
+     - 48.51 mVpp at ff_hot and 43.08 mVpp at ff_cold with the table, above the 40 mVpp that
+       the row gives at code 8, which no row judges (section 6, doc/notes/bounce-ffe0.md)
+   * - Supply shapes of the model
+     - bench/supply.py still drives the driver from two inverters into 100 ohm, so the model
+       reads 3.4 mVpp under the bounce bench at ff_hot and the ibal table was chosen on those
+       shapes (section 6)
+   * - ibal off
+     - the bounce with ibal off rose when the balancer's copies gave way to its decode, on the
+       earlier bounce deck; the cause was not run apart
+   * - cal's operating points
+     - cal's level, trip and search decks and cal_power_tb still go through gmin stepping,
+       because the replica starts at zero; sa_comp's own decks converge without it
+   * - zcal and an undecided comparison
+     - zcal takes q unequal to qb as a decision, and sa_comp's SR latch holds its last state if
+       the StrongARM never decides; the benches fail on it, the logic does not see it
+   * - driver_tb
+     - no longer settles the de-emphasis levels, whose operating points took minutes each
+       after the paired release loads; the deemph bench gives them
