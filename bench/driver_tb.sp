@@ -1,4 +1,4 @@
-driver_tb : both driver sides into 100 ohm, impedance, FFE and release
+driver_tb : driver into 100 ohm, impedance, pad edges and leg gates
 * ---------------------------------------------------------------
 * driver_tb.sp : both driver sides into 100 ohm differential
 * ---------------------------------------------------------------
@@ -7,17 +7,20 @@ driver_tb : both driver sides into 100 ohm, impedance, FFE and release
 .include spice/predrv.sp
 .include spice/sst_leg.sp
 .include spice/drv_side.sp
+.include spice/driver.sp
 .include spice/pad.sp
 .include spice/decap.sp
 
 * ---- source buffers -----------------------------------------------
 * Two inverters of about the qmux output strength give the data real
-* edges and a real source impedance.
+* edges and a real source impedance. Each one is four times the buffer
+* that drove a single group before, because every data input now loads
+* all four groups of a side.
 .subckt databuf a y vdd vss
-Nn1      m a vss vss  nmos_rvt l=21n nfin=2
-Np1      m a vdd vdd  pmos_rvt l=21n nfin=2
-Nn2      y m vss vss  nmos_rvt l=21n nfin=4
-Np2      y m vdd vdd  pmos_rvt l=21n nfin=4
+Nn1      m a vss vss  nmos_rvt l=21n nfin=8
+Np1      m a vdd vdd  pmos_rvt l=21n nfin=8
+Nn2      y m vss vss  nmos_rvt l=21n nfin=16
+Np2      y m vdd vdd  pmos_rvt l=21n nfin=16
 .ends databuf
 
 * ---- supplies -----------------------------------------------------
@@ -27,32 +30,20 @@ Rpkg     vpk  vddd 0.5
 Xdecap   vddd 0 decap
 
 * ---- data ---------------------------------------------------------
-* Group g toggles alone at 0.3 + 0.6 g ns, then all groups step
-* together at 2.7 ns and 3.2 ns, then a 1010 pattern runs from 3.7 ns.
-* The dc values put side P high for the operating points.
+* Every group steps together at 2.7 ns and 3.2 ns, then a 1010 pattern
+* runs from 3.7 ns. The dc values put side P high for the operating points.
+* Group release delays are left to bench/release.py, since driver.sp steps all groups at once.
 .param tr=10p ui=62.5p
-Vsp0     sp0 0 dc {vdd} pwl(0 0 300p 0 {300p+tr} {vdd} 600p {vdd} {600p+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
-Vsp1     sp1 0 dc {vdd} pwl(0 0 900p 0 {900p+tr} {vdd} 1.2n {vdd} {1.2n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
-Vsp2     sp2 0 dc {vdd} pwl(0 0 1.5n 0 {1.5n+tr} {vdd} 1.8n {vdd} {1.8n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
-Vsp3     sp3 0 dc {vdd} pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 2.4n {vdd} {2.4n+tr} 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
-Vsn0     sn0 0 dc 0 pwl(0 {vdd} 300p {vdd} {300p+tr} 0 600p 0 {600p+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
-Vsn1     sn1 0 dc 0 pwl(0 {vdd} 900p {vdd} {900p+tr} 0 1.2n 0 {1.2n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
-Vsn2     sn2 0 dc 0 pwl(0 {vdd} 1.5n {vdd} {1.5n+tr} 0 1.8n 0 {1.8n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
-Vsn3     sn3 0 dc 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 2.4n 0 {2.4n+tr} {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
-Vpostp   spp 0 dc {vdd}
-Vpostn   spn 0 dc 0
+Vdm      sdm  0 dc {vdd} pwl(0 0 2.7n 0 {2.7n+tr} {vdd} 3.2n {vdd} {3.2n+tr} 0 3.7n 0 {3.7n+tr} {vdd} {3.7n+ui} {vdd} {3.7n+ui+tr} 0 {3.7n+2*ui} 0) r=3.7n
+Vdmb     sdmb 0 dc 0 pwl(0 {vdd} 2.7n {vdd} {2.7n+tr} 0 3.2n 0 {3.2n+tr} {vdd} 3.7n {vdd} {3.7n+tr} 0 {3.7n+ui} 0 {3.7n+ui+tr} {vdd} {3.7n+2*ui} {vdd}) r=3.7n
+Vdpb     sdpb 0 dc {vdd}
+Vdp      sdp  0 dc 0
 
 * The buffers invert twice, so each input follows its source.
-Xbmp0    sp0 mainp0 vdd 0 databuf
-Xbmp1    sp1 mainp1 vdd 0 databuf
-Xbmp2    sp2 mainp2 vdd 0 databuf
-Xbmp3    sp3 mainp3 vdd 0 databuf
-Xbmn0    sn0 mainn0 vdd 0 databuf
-Xbmn1    sn1 mainn1 vdd 0 databuf
-Xbmn2    sn2 mainn2 vdd 0 databuf
-Xbmn3    sn3 mainn3 vdd 0 databuf
-Xbpp     spp postp  vdd 0 databuf
-Xbpn     spn postn  vdd 0 databuf
+Xbdm     sdm  dm   vdd 0 databuf
+Xbdmb    sdmb dmb  vdd 0 databuf
+Xbdpb    sdpb dpb  vdd 0 databuf
+Xbdp     sdp  dp   vdd 0 databuf
 
 * ---- static codes -------------------------------------------------
 Vsel1    sel1  0 dc 0
@@ -98,15 +89,12 @@ Bnc6     nc6   0 V = {vdd}*((1 - min(max((V(ncode) - floor(V(ncode) - 0.5) - 0.7
 Vhigh    high  0 dc {vdd}
 
 * ---- driver, pads and load ----------------------------------------
-* Release codes 0 to 3 for groups 0 to 3.
-Xsidep   mainp0 mainp1 mainp2 mainp3 postp postp postp postp
+* Release codes 0 to 3 for groups 0 to 3, every group active.
+Xdrv     dm dmb dp dpb
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
 + pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
-+ 0 0 high 0 0 high high high vddd vddd vddd vddd padp vddd 0 drv_side
-Xsiden   mainn0 mainn1 mainn2 mainn3 postn postn postn postn
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8
-+ pcb0 pcb1 pcb2 pcb3 pcb4 pcb5 pcb6 nc0 nc1 nc2 nc3 nc4 nc5 nc6
-+ 0 0 high 0 0 high high high vddd vddd vddd vddd padn vddd 0 drv_side
++ 0 0 high 0 0 high high high vddd vddd vddd vddd
++ padp padn vddd 0 driver
 Xpadp    padp 0 pad
 Xpadn    padn 0 pad
 Rloadp   padp cm 50
@@ -118,30 +106,30 @@ Rloadn   padn cm 50
 * data state, so they serve the sweep and the transient alike. Without
 * them the transient's operating point at tt failed gmin and source
 * stepping once the PMOS release loads were added.
-.nodeset v(xsidep.xg0main_drv.n1)=0 v(xsidep.xg0main_drv.p1)={vdd} v(xsidep.xg0main_drv.up)=0 v(xsidep.xg0main_drv.c0)=0 v(xsidep.xg0main_drv.c1)=0 v(xsidep.xg0main_drv.d0)={vdd} v(xsidep.xg0main_drv.d1)={vdd} v(xsidep.xg0main_drv.rel0b)={vdd} v(xsidep.xg0main_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg0ffe1_drv.n1)=0 v(xsidep.xg0ffe1_drv.p1)={vdd} v(xsidep.xg0ffe1_drv.up)=0 v(xsidep.xg0ffe1_drv.c0)=0 v(xsidep.xg0ffe1_drv.c1)=0 v(xsidep.xg0ffe1_drv.d0)={vdd} v(xsidep.xg0ffe1_drv.d1)={vdd} v(xsidep.xg0ffe1_drv.rel0b)={vdd} v(xsidep.xg0ffe1_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg0ffe8_drv.n1)=0 v(xsidep.xg0ffe8_drv.p1)={vdd} v(xsidep.xg0ffe8_drv.up)=0 v(xsidep.xg0ffe8_drv.c0)=0 v(xsidep.xg0ffe8_drv.c1)=0 v(xsidep.xg0ffe8_drv.d0)={vdd} v(xsidep.xg0ffe8_drv.d1)={vdd} v(xsidep.xg0ffe8_drv.rel0b)={vdd} v(xsidep.xg0ffe8_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg1main_drv.n1)=0 v(xsidep.xg1main_drv.p1)={vdd} v(xsidep.xg1main_drv.up)=0 v(xsidep.xg1main_drv.c0)=0 v(xsidep.xg1main_drv.c1)=0 v(xsidep.xg1main_drv.d0)={vdd} v(xsidep.xg1main_drv.d1)={vdd} v(xsidep.xg1main_drv.rel0b)=0 v(xsidep.xg1main_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg1ffe2_drv.n1)=0 v(xsidep.xg1ffe2_drv.p1)={vdd} v(xsidep.xg1ffe2_drv.up)=0 v(xsidep.xg1ffe2_drv.c0)=0 v(xsidep.xg1ffe2_drv.c1)=0 v(xsidep.xg1ffe2_drv.d0)={vdd} v(xsidep.xg1ffe2_drv.d1)={vdd} v(xsidep.xg1ffe2_drv.rel0b)=0 v(xsidep.xg1ffe2_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg1ffe7_drv.n1)=0 v(xsidep.xg1ffe7_drv.p1)={vdd} v(xsidep.xg1ffe7_drv.up)=0 v(xsidep.xg1ffe7_drv.c0)=0 v(xsidep.xg1ffe7_drv.c1)=0 v(xsidep.xg1ffe7_drv.d0)={vdd} v(xsidep.xg1ffe7_drv.d1)={vdd} v(xsidep.xg1ffe7_drv.rel0b)=0 v(xsidep.xg1ffe7_drv.rel1b)={vdd}
-.nodeset v(xsidep.xg2main_drv.n1)=0 v(xsidep.xg2main_drv.p1)={vdd} v(xsidep.xg2main_drv.up)=0 v(xsidep.xg2main_drv.c0)=0 v(xsidep.xg2main_drv.c1)=0 v(xsidep.xg2main_drv.d0)={vdd} v(xsidep.xg2main_drv.d1)={vdd} v(xsidep.xg2main_drv.rel0b)={vdd} v(xsidep.xg2main_drv.rel1b)=0
-.nodeset v(xsidep.xg2ffe3_drv.n1)=0 v(xsidep.xg2ffe3_drv.p1)={vdd} v(xsidep.xg2ffe3_drv.up)=0 v(xsidep.xg2ffe3_drv.c0)=0 v(xsidep.xg2ffe3_drv.c1)=0 v(xsidep.xg2ffe3_drv.d0)={vdd} v(xsidep.xg2ffe3_drv.d1)={vdd} v(xsidep.xg2ffe3_drv.rel0b)={vdd} v(xsidep.xg2ffe3_drv.rel1b)=0
-.nodeset v(xsidep.xg2ffe6_drv.n1)=0 v(xsidep.xg2ffe6_drv.p1)={vdd} v(xsidep.xg2ffe6_drv.up)=0 v(xsidep.xg2ffe6_drv.c0)=0 v(xsidep.xg2ffe6_drv.c1)=0 v(xsidep.xg2ffe6_drv.d0)={vdd} v(xsidep.xg2ffe6_drv.d1)={vdd} v(xsidep.xg2ffe6_drv.rel0b)={vdd} v(xsidep.xg2ffe6_drv.rel1b)=0
-.nodeset v(xsidep.xg3main_drv.n1)=0 v(xsidep.xg3main_drv.p1)={vdd} v(xsidep.xg3main_drv.up)=0 v(xsidep.xg3main_drv.c0)=0 v(xsidep.xg3main_drv.c1)=0 v(xsidep.xg3main_drv.d0)={vdd} v(xsidep.xg3main_drv.d1)={vdd} v(xsidep.xg3main_drv.rel0b)=0 v(xsidep.xg3main_drv.rel1b)=0
-.nodeset v(xsidep.xg3ffe4_drv.n1)=0 v(xsidep.xg3ffe4_drv.p1)={vdd} v(xsidep.xg3ffe4_drv.up)=0 v(xsidep.xg3ffe4_drv.c0)=0 v(xsidep.xg3ffe4_drv.c1)=0 v(xsidep.xg3ffe4_drv.d0)={vdd} v(xsidep.xg3ffe4_drv.d1)={vdd} v(xsidep.xg3ffe4_drv.rel0b)=0 v(xsidep.xg3ffe4_drv.rel1b)=0
-.nodeset v(xsidep.xg3ffe5_drv.n1)=0 v(xsidep.xg3ffe5_drv.p1)={vdd} v(xsidep.xg3ffe5_drv.up)=0 v(xsidep.xg3ffe5_drv.c0)=0 v(xsidep.xg3ffe5_drv.c1)=0 v(xsidep.xg3ffe5_drv.d0)={vdd} v(xsidep.xg3ffe5_drv.d1)={vdd} v(xsidep.xg3ffe5_drv.rel0b)=0 v(xsidep.xg3ffe5_drv.rel1b)=0
-.nodeset v(xsiden.xg0main_drv.n1)=0 v(xsiden.xg0main_drv.p1)={vdd} v(xsiden.xg0main_drv.up)=0 v(xsiden.xg0main_drv.c0)=0 v(xsiden.xg0main_drv.c1)=0 v(xsiden.xg0main_drv.d0)={vdd} v(xsiden.xg0main_drv.d1)={vdd} v(xsiden.xg0main_drv.rel0b)={vdd} v(xsiden.xg0main_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg0ffe1_drv.n1)=0 v(xsiden.xg0ffe1_drv.p1)={vdd} v(xsiden.xg0ffe1_drv.up)=0 v(xsiden.xg0ffe1_drv.c0)=0 v(xsiden.xg0ffe1_drv.c1)=0 v(xsiden.xg0ffe1_drv.d0)={vdd} v(xsiden.xg0ffe1_drv.d1)={vdd} v(xsiden.xg0ffe1_drv.rel0b)={vdd} v(xsiden.xg0ffe1_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg0ffe8_drv.n1)=0 v(xsiden.xg0ffe8_drv.p1)={vdd} v(xsiden.xg0ffe8_drv.up)=0 v(xsiden.xg0ffe8_drv.c0)=0 v(xsiden.xg0ffe8_drv.c1)=0 v(xsiden.xg0ffe8_drv.d0)={vdd} v(xsiden.xg0ffe8_drv.d1)={vdd} v(xsiden.xg0ffe8_drv.rel0b)={vdd} v(xsiden.xg0ffe8_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg1main_drv.n1)=0 v(xsiden.xg1main_drv.p1)={vdd} v(xsiden.xg1main_drv.up)=0 v(xsiden.xg1main_drv.c0)=0 v(xsiden.xg1main_drv.c1)=0 v(xsiden.xg1main_drv.d0)={vdd} v(xsiden.xg1main_drv.d1)={vdd} v(xsiden.xg1main_drv.rel0b)=0 v(xsiden.xg1main_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg1ffe2_drv.n1)=0 v(xsiden.xg1ffe2_drv.p1)={vdd} v(xsiden.xg1ffe2_drv.up)=0 v(xsiden.xg1ffe2_drv.c0)=0 v(xsiden.xg1ffe2_drv.c1)=0 v(xsiden.xg1ffe2_drv.d0)={vdd} v(xsiden.xg1ffe2_drv.d1)={vdd} v(xsiden.xg1ffe2_drv.rel0b)=0 v(xsiden.xg1ffe2_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg1ffe7_drv.n1)=0 v(xsiden.xg1ffe7_drv.p1)={vdd} v(xsiden.xg1ffe7_drv.up)=0 v(xsiden.xg1ffe7_drv.c0)=0 v(xsiden.xg1ffe7_drv.c1)=0 v(xsiden.xg1ffe7_drv.d0)={vdd} v(xsiden.xg1ffe7_drv.d1)={vdd} v(xsiden.xg1ffe7_drv.rel0b)=0 v(xsiden.xg1ffe7_drv.rel1b)={vdd}
-.nodeset v(xsiden.xg2main_drv.n1)=0 v(xsiden.xg2main_drv.p1)={vdd} v(xsiden.xg2main_drv.up)=0 v(xsiden.xg2main_drv.c0)=0 v(xsiden.xg2main_drv.c1)=0 v(xsiden.xg2main_drv.d0)={vdd} v(xsiden.xg2main_drv.d1)={vdd} v(xsiden.xg2main_drv.rel0b)={vdd} v(xsiden.xg2main_drv.rel1b)=0
-.nodeset v(xsiden.xg2ffe3_drv.n1)=0 v(xsiden.xg2ffe3_drv.p1)={vdd} v(xsiden.xg2ffe3_drv.up)=0 v(xsiden.xg2ffe3_drv.c0)=0 v(xsiden.xg2ffe3_drv.c1)=0 v(xsiden.xg2ffe3_drv.d0)={vdd} v(xsiden.xg2ffe3_drv.d1)={vdd} v(xsiden.xg2ffe3_drv.rel0b)={vdd} v(xsiden.xg2ffe3_drv.rel1b)=0
-.nodeset v(xsiden.xg2ffe6_drv.n1)=0 v(xsiden.xg2ffe6_drv.p1)={vdd} v(xsiden.xg2ffe6_drv.up)=0 v(xsiden.xg2ffe6_drv.c0)=0 v(xsiden.xg2ffe6_drv.c1)=0 v(xsiden.xg2ffe6_drv.d0)={vdd} v(xsiden.xg2ffe6_drv.d1)={vdd} v(xsiden.xg2ffe6_drv.rel0b)={vdd} v(xsiden.xg2ffe6_drv.rel1b)=0
-.nodeset v(xsiden.xg3main_drv.n1)=0 v(xsiden.xg3main_drv.p1)={vdd} v(xsiden.xg3main_drv.up)=0 v(xsiden.xg3main_drv.c0)=0 v(xsiden.xg3main_drv.c1)=0 v(xsiden.xg3main_drv.d0)={vdd} v(xsiden.xg3main_drv.d1)={vdd} v(xsiden.xg3main_drv.rel0b)=0 v(xsiden.xg3main_drv.rel1b)=0
-.nodeset v(xsiden.xg3ffe4_drv.n1)=0 v(xsiden.xg3ffe4_drv.p1)={vdd} v(xsiden.xg3ffe4_drv.up)=0 v(xsiden.xg3ffe4_drv.c0)=0 v(xsiden.xg3ffe4_drv.c1)=0 v(xsiden.xg3ffe4_drv.d0)={vdd} v(xsiden.xg3ffe4_drv.d1)={vdd} v(xsiden.xg3ffe4_drv.rel0b)=0 v(xsiden.xg3ffe4_drv.rel1b)=0
-.nodeset v(xsiden.xg3ffe5_drv.n1)=0 v(xsiden.xg3ffe5_drv.p1)={vdd} v(xsiden.xg3ffe5_drv.up)=0 v(xsiden.xg3ffe5_drv.c0)=0 v(xsiden.xg3ffe5_drv.c1)=0 v(xsiden.xg3ffe5_drv.d0)={vdd} v(xsiden.xg3ffe5_drv.d1)={vdd} v(xsiden.xg3ffe5_drv.rel0b)=0 v(xsiden.xg3ffe5_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg0main_drv.n1)=0 v(xdrv.xsidep.xg0main_drv.p1)={vdd} v(xdrv.xsidep.xg0main_drv.up)=0 v(xdrv.xsidep.xg0main_drv.c0)=0 v(xdrv.xsidep.xg0main_drv.c1)=0 v(xdrv.xsidep.xg0main_drv.d0)={vdd} v(xdrv.xsidep.xg0main_drv.d1)={vdd} v(xdrv.xsidep.xg0main_drv.rel0b)={vdd} v(xdrv.xsidep.xg0main_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg0ffe1_drv.n1)=0 v(xdrv.xsidep.xg0ffe1_drv.p1)={vdd} v(xdrv.xsidep.xg0ffe1_drv.up)=0 v(xdrv.xsidep.xg0ffe1_drv.c0)=0 v(xdrv.xsidep.xg0ffe1_drv.c1)=0 v(xdrv.xsidep.xg0ffe1_drv.d0)={vdd} v(xdrv.xsidep.xg0ffe1_drv.d1)={vdd} v(xdrv.xsidep.xg0ffe1_drv.rel0b)={vdd} v(xdrv.xsidep.xg0ffe1_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg0ffe8_drv.n1)=0 v(xdrv.xsidep.xg0ffe8_drv.p1)={vdd} v(xdrv.xsidep.xg0ffe8_drv.up)=0 v(xdrv.xsidep.xg0ffe8_drv.c0)=0 v(xdrv.xsidep.xg0ffe8_drv.c1)=0 v(xdrv.xsidep.xg0ffe8_drv.d0)={vdd} v(xdrv.xsidep.xg0ffe8_drv.d1)={vdd} v(xdrv.xsidep.xg0ffe8_drv.rel0b)={vdd} v(xdrv.xsidep.xg0ffe8_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg1main_drv.n1)=0 v(xdrv.xsidep.xg1main_drv.p1)={vdd} v(xdrv.xsidep.xg1main_drv.up)=0 v(xdrv.xsidep.xg1main_drv.c0)=0 v(xdrv.xsidep.xg1main_drv.c1)=0 v(xdrv.xsidep.xg1main_drv.d0)={vdd} v(xdrv.xsidep.xg1main_drv.d1)={vdd} v(xdrv.xsidep.xg1main_drv.rel0b)=0 v(xdrv.xsidep.xg1main_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg1ffe2_drv.n1)=0 v(xdrv.xsidep.xg1ffe2_drv.p1)={vdd} v(xdrv.xsidep.xg1ffe2_drv.up)=0 v(xdrv.xsidep.xg1ffe2_drv.c0)=0 v(xdrv.xsidep.xg1ffe2_drv.c1)=0 v(xdrv.xsidep.xg1ffe2_drv.d0)={vdd} v(xdrv.xsidep.xg1ffe2_drv.d1)={vdd} v(xdrv.xsidep.xg1ffe2_drv.rel0b)=0 v(xdrv.xsidep.xg1ffe2_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg1ffe7_drv.n1)=0 v(xdrv.xsidep.xg1ffe7_drv.p1)={vdd} v(xdrv.xsidep.xg1ffe7_drv.up)=0 v(xdrv.xsidep.xg1ffe7_drv.c0)=0 v(xdrv.xsidep.xg1ffe7_drv.c1)=0 v(xdrv.xsidep.xg1ffe7_drv.d0)={vdd} v(xdrv.xsidep.xg1ffe7_drv.d1)={vdd} v(xdrv.xsidep.xg1ffe7_drv.rel0b)=0 v(xdrv.xsidep.xg1ffe7_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsidep.xg2main_drv.n1)=0 v(xdrv.xsidep.xg2main_drv.p1)={vdd} v(xdrv.xsidep.xg2main_drv.up)=0 v(xdrv.xsidep.xg2main_drv.c0)=0 v(xdrv.xsidep.xg2main_drv.c1)=0 v(xdrv.xsidep.xg2main_drv.d0)={vdd} v(xdrv.xsidep.xg2main_drv.d1)={vdd} v(xdrv.xsidep.xg2main_drv.rel0b)={vdd} v(xdrv.xsidep.xg2main_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg2ffe3_drv.n1)=0 v(xdrv.xsidep.xg2ffe3_drv.p1)={vdd} v(xdrv.xsidep.xg2ffe3_drv.up)=0 v(xdrv.xsidep.xg2ffe3_drv.c0)=0 v(xdrv.xsidep.xg2ffe3_drv.c1)=0 v(xdrv.xsidep.xg2ffe3_drv.d0)={vdd} v(xdrv.xsidep.xg2ffe3_drv.d1)={vdd} v(xdrv.xsidep.xg2ffe3_drv.rel0b)={vdd} v(xdrv.xsidep.xg2ffe3_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg2ffe6_drv.n1)=0 v(xdrv.xsidep.xg2ffe6_drv.p1)={vdd} v(xdrv.xsidep.xg2ffe6_drv.up)=0 v(xdrv.xsidep.xg2ffe6_drv.c0)=0 v(xdrv.xsidep.xg2ffe6_drv.c1)=0 v(xdrv.xsidep.xg2ffe6_drv.d0)={vdd} v(xdrv.xsidep.xg2ffe6_drv.d1)={vdd} v(xdrv.xsidep.xg2ffe6_drv.rel0b)={vdd} v(xdrv.xsidep.xg2ffe6_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg3main_drv.n1)=0 v(xdrv.xsidep.xg3main_drv.p1)={vdd} v(xdrv.xsidep.xg3main_drv.up)=0 v(xdrv.xsidep.xg3main_drv.c0)=0 v(xdrv.xsidep.xg3main_drv.c1)=0 v(xdrv.xsidep.xg3main_drv.d0)={vdd} v(xdrv.xsidep.xg3main_drv.d1)={vdd} v(xdrv.xsidep.xg3main_drv.rel0b)=0 v(xdrv.xsidep.xg3main_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg3ffe4_drv.n1)=0 v(xdrv.xsidep.xg3ffe4_drv.p1)={vdd} v(xdrv.xsidep.xg3ffe4_drv.up)=0 v(xdrv.xsidep.xg3ffe4_drv.c0)=0 v(xdrv.xsidep.xg3ffe4_drv.c1)=0 v(xdrv.xsidep.xg3ffe4_drv.d0)={vdd} v(xdrv.xsidep.xg3ffe4_drv.d1)={vdd} v(xdrv.xsidep.xg3ffe4_drv.rel0b)=0 v(xdrv.xsidep.xg3ffe4_drv.rel1b)=0
+.nodeset v(xdrv.xsidep.xg3ffe5_drv.n1)=0 v(xdrv.xsidep.xg3ffe5_drv.p1)={vdd} v(xdrv.xsidep.xg3ffe5_drv.up)=0 v(xdrv.xsidep.xg3ffe5_drv.c0)=0 v(xdrv.xsidep.xg3ffe5_drv.c1)=0 v(xdrv.xsidep.xg3ffe5_drv.d0)={vdd} v(xdrv.xsidep.xg3ffe5_drv.d1)={vdd} v(xdrv.xsidep.xg3ffe5_drv.rel0b)=0 v(xdrv.xsidep.xg3ffe5_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg0main_drv.n1)=0 v(xdrv.xsiden.xg0main_drv.p1)={vdd} v(xdrv.xsiden.xg0main_drv.up)=0 v(xdrv.xsiden.xg0main_drv.c0)=0 v(xdrv.xsiden.xg0main_drv.c1)=0 v(xdrv.xsiden.xg0main_drv.d0)={vdd} v(xdrv.xsiden.xg0main_drv.d1)={vdd} v(xdrv.xsiden.xg0main_drv.rel0b)={vdd} v(xdrv.xsiden.xg0main_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg0ffe1_drv.n1)=0 v(xdrv.xsiden.xg0ffe1_drv.p1)={vdd} v(xdrv.xsiden.xg0ffe1_drv.up)=0 v(xdrv.xsiden.xg0ffe1_drv.c0)=0 v(xdrv.xsiden.xg0ffe1_drv.c1)=0 v(xdrv.xsiden.xg0ffe1_drv.d0)={vdd} v(xdrv.xsiden.xg0ffe1_drv.d1)={vdd} v(xdrv.xsiden.xg0ffe1_drv.rel0b)={vdd} v(xdrv.xsiden.xg0ffe1_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg0ffe8_drv.n1)=0 v(xdrv.xsiden.xg0ffe8_drv.p1)={vdd} v(xdrv.xsiden.xg0ffe8_drv.up)=0 v(xdrv.xsiden.xg0ffe8_drv.c0)=0 v(xdrv.xsiden.xg0ffe8_drv.c1)=0 v(xdrv.xsiden.xg0ffe8_drv.d0)={vdd} v(xdrv.xsiden.xg0ffe8_drv.d1)={vdd} v(xdrv.xsiden.xg0ffe8_drv.rel0b)={vdd} v(xdrv.xsiden.xg0ffe8_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg1main_drv.n1)=0 v(xdrv.xsiden.xg1main_drv.p1)={vdd} v(xdrv.xsiden.xg1main_drv.up)=0 v(xdrv.xsiden.xg1main_drv.c0)=0 v(xdrv.xsiden.xg1main_drv.c1)=0 v(xdrv.xsiden.xg1main_drv.d0)={vdd} v(xdrv.xsiden.xg1main_drv.d1)={vdd} v(xdrv.xsiden.xg1main_drv.rel0b)=0 v(xdrv.xsiden.xg1main_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg1ffe2_drv.n1)=0 v(xdrv.xsiden.xg1ffe2_drv.p1)={vdd} v(xdrv.xsiden.xg1ffe2_drv.up)=0 v(xdrv.xsiden.xg1ffe2_drv.c0)=0 v(xdrv.xsiden.xg1ffe2_drv.c1)=0 v(xdrv.xsiden.xg1ffe2_drv.d0)={vdd} v(xdrv.xsiden.xg1ffe2_drv.d1)={vdd} v(xdrv.xsiden.xg1ffe2_drv.rel0b)=0 v(xdrv.xsiden.xg1ffe2_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg1ffe7_drv.n1)=0 v(xdrv.xsiden.xg1ffe7_drv.p1)={vdd} v(xdrv.xsiden.xg1ffe7_drv.up)=0 v(xdrv.xsiden.xg1ffe7_drv.c0)=0 v(xdrv.xsiden.xg1ffe7_drv.c1)=0 v(xdrv.xsiden.xg1ffe7_drv.d0)={vdd} v(xdrv.xsiden.xg1ffe7_drv.d1)={vdd} v(xdrv.xsiden.xg1ffe7_drv.rel0b)=0 v(xdrv.xsiden.xg1ffe7_drv.rel1b)={vdd}
+.nodeset v(xdrv.xsiden.xg2main_drv.n1)=0 v(xdrv.xsiden.xg2main_drv.p1)={vdd} v(xdrv.xsiden.xg2main_drv.up)=0 v(xdrv.xsiden.xg2main_drv.c0)=0 v(xdrv.xsiden.xg2main_drv.c1)=0 v(xdrv.xsiden.xg2main_drv.d0)={vdd} v(xdrv.xsiden.xg2main_drv.d1)={vdd} v(xdrv.xsiden.xg2main_drv.rel0b)={vdd} v(xdrv.xsiden.xg2main_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg2ffe3_drv.n1)=0 v(xdrv.xsiden.xg2ffe3_drv.p1)={vdd} v(xdrv.xsiden.xg2ffe3_drv.up)=0 v(xdrv.xsiden.xg2ffe3_drv.c0)=0 v(xdrv.xsiden.xg2ffe3_drv.c1)=0 v(xdrv.xsiden.xg2ffe3_drv.d0)={vdd} v(xdrv.xsiden.xg2ffe3_drv.d1)={vdd} v(xdrv.xsiden.xg2ffe3_drv.rel0b)={vdd} v(xdrv.xsiden.xg2ffe3_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg2ffe6_drv.n1)=0 v(xdrv.xsiden.xg2ffe6_drv.p1)={vdd} v(xdrv.xsiden.xg2ffe6_drv.up)=0 v(xdrv.xsiden.xg2ffe6_drv.c0)=0 v(xdrv.xsiden.xg2ffe6_drv.c1)=0 v(xdrv.xsiden.xg2ffe6_drv.d0)={vdd} v(xdrv.xsiden.xg2ffe6_drv.d1)={vdd} v(xdrv.xsiden.xg2ffe6_drv.rel0b)={vdd} v(xdrv.xsiden.xg2ffe6_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg3main_drv.n1)=0 v(xdrv.xsiden.xg3main_drv.p1)={vdd} v(xdrv.xsiden.xg3main_drv.up)=0 v(xdrv.xsiden.xg3main_drv.c0)=0 v(xdrv.xsiden.xg3main_drv.c1)=0 v(xdrv.xsiden.xg3main_drv.d0)={vdd} v(xdrv.xsiden.xg3main_drv.d1)={vdd} v(xdrv.xsiden.xg3main_drv.rel0b)=0 v(xdrv.xsiden.xg3main_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg3ffe4_drv.n1)=0 v(xdrv.xsiden.xg3ffe4_drv.p1)={vdd} v(xdrv.xsiden.xg3ffe4_drv.up)=0 v(xdrv.xsiden.xg3ffe4_drv.c0)=0 v(xdrv.xsiden.xg3ffe4_drv.c1)=0 v(xdrv.xsiden.xg3ffe4_drv.d0)={vdd} v(xdrv.xsiden.xg3ffe4_drv.d1)={vdd} v(xdrv.xsiden.xg3ffe4_drv.rel0b)=0 v(xdrv.xsiden.xg3ffe4_drv.rel1b)=0
+.nodeset v(xdrv.xsiden.xg3ffe5_drv.n1)=0 v(xdrv.xsiden.xg3ffe5_drv.p1)={vdd} v(xdrv.xsiden.xg3ffe5_drv.up)=0 v(xdrv.xsiden.xg3ffe5_drv.c0)=0 v(xdrv.xsiden.xg3ffe5_drv.c1)=0 v(xdrv.xsiden.xg3ffe5_drv.d0)={vdd} v(xdrv.xsiden.xg3ffe5_drv.d1)={vdd} v(xdrv.xsiden.xg3ffe5_drv.rel0b)=0 v(xdrv.xsiden.xg3ffe5_drv.rel1b)=0
 
 * ---- transient starting levels ------------------------------------
 * The transient starts with side P low and side N high at FFE code 0,
@@ -149,30 +137,30 @@ Rloadn   padn cm 50
 * pre-driver stages are held at those levels while its operating point
 * solves and are then let go. With the nodesets alone that point took
 * source stepping at tt after gmin stepping failed.
-.ic v(xsidep.g0main_in)=0 v(xsidep.xg0main_drv.x1)={vdd} v(xsidep.xg0main_drv.x2)=0 v(xsidep.xg0main_drv.dummy)=0 v(xsidep.g0main_gate)={vdd}
-.ic v(xsidep.g0ffe1_in)=0 v(xsidep.xg0ffe1_drv.x1)={vdd} v(xsidep.xg0ffe1_drv.x2)=0 v(xsidep.xg0ffe1_drv.dummy)=0 v(xsidep.g0ffe1_gate)={vdd}
-.ic v(xsidep.g0ffe8_in)=0 v(xsidep.xg0ffe8_drv.x1)={vdd} v(xsidep.xg0ffe8_drv.x2)=0 v(xsidep.xg0ffe8_drv.dummy)=0 v(xsidep.g0ffe8_gate)={vdd}
-.ic v(xsidep.g1main_in)=0 v(xsidep.xg1main_drv.x1)={vdd} v(xsidep.xg1main_drv.x2)=0 v(xsidep.xg1main_drv.dummy)=0 v(xsidep.g1main_gate)={vdd}
-.ic v(xsidep.g1ffe2_in)=0 v(xsidep.xg1ffe2_drv.x1)={vdd} v(xsidep.xg1ffe2_drv.x2)=0 v(xsidep.xg1ffe2_drv.dummy)=0 v(xsidep.g1ffe2_gate)={vdd}
-.ic v(xsidep.g1ffe7_in)=0 v(xsidep.xg1ffe7_drv.x1)={vdd} v(xsidep.xg1ffe7_drv.x2)=0 v(xsidep.xg1ffe7_drv.dummy)=0 v(xsidep.g1ffe7_gate)={vdd}
-.ic v(xsidep.g2main_in)=0 v(xsidep.xg2main_drv.x1)={vdd} v(xsidep.xg2main_drv.x2)=0 v(xsidep.xg2main_drv.dummy)=0 v(xsidep.g2main_gate)={vdd}
-.ic v(xsidep.g2ffe3_in)=0 v(xsidep.xg2ffe3_drv.x1)={vdd} v(xsidep.xg2ffe3_drv.x2)=0 v(xsidep.xg2ffe3_drv.dummy)=0 v(xsidep.g2ffe3_gate)={vdd}
-.ic v(xsidep.g2ffe6_in)=0 v(xsidep.xg2ffe6_drv.x1)={vdd} v(xsidep.xg2ffe6_drv.x2)=0 v(xsidep.xg2ffe6_drv.dummy)=0 v(xsidep.g2ffe6_gate)={vdd}
-.ic v(xsidep.g3main_in)=0 v(xsidep.xg3main_drv.x1)={vdd} v(xsidep.xg3main_drv.x2)=0 v(xsidep.xg3main_drv.dummy)=0 v(xsidep.g3main_gate)={vdd}
-.ic v(xsidep.g3ffe4_in)=0 v(xsidep.xg3ffe4_drv.x1)={vdd} v(xsidep.xg3ffe4_drv.x2)=0 v(xsidep.xg3ffe4_drv.dummy)=0 v(xsidep.g3ffe4_gate)={vdd}
-.ic v(xsidep.g3ffe5_in)=0 v(xsidep.xg3ffe5_drv.x1)={vdd} v(xsidep.xg3ffe5_drv.x2)=0 v(xsidep.xg3ffe5_drv.dummy)=0 v(xsidep.g3ffe5_gate)={vdd}
-.ic v(xsiden.g0main_in)={vdd} v(xsiden.xg0main_drv.x1)=0 v(xsiden.xg0main_drv.x2)={vdd} v(xsiden.xg0main_drv.dummy)={vdd} v(xsiden.g0main_gate)=0
-.ic v(xsiden.g0ffe1_in)={vdd} v(xsiden.xg0ffe1_drv.x1)=0 v(xsiden.xg0ffe1_drv.x2)={vdd} v(xsiden.xg0ffe1_drv.dummy)={vdd} v(xsiden.g0ffe1_gate)=0
-.ic v(xsiden.g0ffe8_in)={vdd} v(xsiden.xg0ffe8_drv.x1)=0 v(xsiden.xg0ffe8_drv.x2)={vdd} v(xsiden.xg0ffe8_drv.dummy)={vdd} v(xsiden.g0ffe8_gate)=0
-.ic v(xsiden.g1main_in)={vdd} v(xsiden.xg1main_drv.x1)=0 v(xsiden.xg1main_drv.x2)={vdd} v(xsiden.xg1main_drv.dummy)={vdd} v(xsiden.g1main_gate)=0
-.ic v(xsiden.g1ffe2_in)={vdd} v(xsiden.xg1ffe2_drv.x1)=0 v(xsiden.xg1ffe2_drv.x2)={vdd} v(xsiden.xg1ffe2_drv.dummy)={vdd} v(xsiden.g1ffe2_gate)=0
-.ic v(xsiden.g1ffe7_in)={vdd} v(xsiden.xg1ffe7_drv.x1)=0 v(xsiden.xg1ffe7_drv.x2)={vdd} v(xsiden.xg1ffe7_drv.dummy)={vdd} v(xsiden.g1ffe7_gate)=0
-.ic v(xsiden.g2main_in)={vdd} v(xsiden.xg2main_drv.x1)=0 v(xsiden.xg2main_drv.x2)={vdd} v(xsiden.xg2main_drv.dummy)={vdd} v(xsiden.g2main_gate)=0
-.ic v(xsiden.g2ffe3_in)={vdd} v(xsiden.xg2ffe3_drv.x1)=0 v(xsiden.xg2ffe3_drv.x2)={vdd} v(xsiden.xg2ffe3_drv.dummy)={vdd} v(xsiden.g2ffe3_gate)=0
-.ic v(xsiden.g2ffe6_in)={vdd} v(xsiden.xg2ffe6_drv.x1)=0 v(xsiden.xg2ffe6_drv.x2)={vdd} v(xsiden.xg2ffe6_drv.dummy)={vdd} v(xsiden.g2ffe6_gate)=0
-.ic v(xsiden.g3main_in)={vdd} v(xsiden.xg3main_drv.x1)=0 v(xsiden.xg3main_drv.x2)={vdd} v(xsiden.xg3main_drv.dummy)={vdd} v(xsiden.g3main_gate)=0
-.ic v(xsiden.g3ffe4_in)={vdd} v(xsiden.xg3ffe4_drv.x1)=0 v(xsiden.xg3ffe4_drv.x2)={vdd} v(xsiden.xg3ffe4_drv.dummy)={vdd} v(xsiden.g3ffe4_gate)=0
-.ic v(xsiden.g3ffe5_in)={vdd} v(xsiden.xg3ffe5_drv.x1)=0 v(xsiden.xg3ffe5_drv.x2)={vdd} v(xsiden.xg3ffe5_drv.dummy)={vdd} v(xsiden.g3ffe5_gate)=0
+.ic v(xdrv.xsidep.g0main_in)=0 v(xdrv.xsidep.xg0main_drv.x1)={vdd} v(xdrv.xsidep.xg0main_drv.x2)=0 v(xdrv.xsidep.xg0main_drv.dummy)=0 v(xdrv.xsidep.g0main_gate)={vdd}
+.ic v(xdrv.xsidep.g0ffe1_in)=0 v(xdrv.xsidep.xg0ffe1_drv.x1)={vdd} v(xdrv.xsidep.xg0ffe1_drv.x2)=0 v(xdrv.xsidep.xg0ffe1_drv.dummy)=0 v(xdrv.xsidep.g0ffe1_gate)={vdd}
+.ic v(xdrv.xsidep.g0ffe8_in)=0 v(xdrv.xsidep.xg0ffe8_drv.x1)={vdd} v(xdrv.xsidep.xg0ffe8_drv.x2)=0 v(xdrv.xsidep.xg0ffe8_drv.dummy)=0 v(xdrv.xsidep.g0ffe8_gate)={vdd}
+.ic v(xdrv.xsidep.g1main_in)=0 v(xdrv.xsidep.xg1main_drv.x1)={vdd} v(xdrv.xsidep.xg1main_drv.x2)=0 v(xdrv.xsidep.xg1main_drv.dummy)=0 v(xdrv.xsidep.g1main_gate)={vdd}
+.ic v(xdrv.xsidep.g1ffe2_in)=0 v(xdrv.xsidep.xg1ffe2_drv.x1)={vdd} v(xdrv.xsidep.xg1ffe2_drv.x2)=0 v(xdrv.xsidep.xg1ffe2_drv.dummy)=0 v(xdrv.xsidep.g1ffe2_gate)={vdd}
+.ic v(xdrv.xsidep.g1ffe7_in)=0 v(xdrv.xsidep.xg1ffe7_drv.x1)={vdd} v(xdrv.xsidep.xg1ffe7_drv.x2)=0 v(xdrv.xsidep.xg1ffe7_drv.dummy)=0 v(xdrv.xsidep.g1ffe7_gate)={vdd}
+.ic v(xdrv.xsidep.g2main_in)=0 v(xdrv.xsidep.xg2main_drv.x1)={vdd} v(xdrv.xsidep.xg2main_drv.x2)=0 v(xdrv.xsidep.xg2main_drv.dummy)=0 v(xdrv.xsidep.g2main_gate)={vdd}
+.ic v(xdrv.xsidep.g2ffe3_in)=0 v(xdrv.xsidep.xg2ffe3_drv.x1)={vdd} v(xdrv.xsidep.xg2ffe3_drv.x2)=0 v(xdrv.xsidep.xg2ffe3_drv.dummy)=0 v(xdrv.xsidep.g2ffe3_gate)={vdd}
+.ic v(xdrv.xsidep.g2ffe6_in)=0 v(xdrv.xsidep.xg2ffe6_drv.x1)={vdd} v(xdrv.xsidep.xg2ffe6_drv.x2)=0 v(xdrv.xsidep.xg2ffe6_drv.dummy)=0 v(xdrv.xsidep.g2ffe6_gate)={vdd}
+.ic v(xdrv.xsidep.g3main_in)=0 v(xdrv.xsidep.xg3main_drv.x1)={vdd} v(xdrv.xsidep.xg3main_drv.x2)=0 v(xdrv.xsidep.xg3main_drv.dummy)=0 v(xdrv.xsidep.g3main_gate)={vdd}
+.ic v(xdrv.xsidep.g3ffe4_in)=0 v(xdrv.xsidep.xg3ffe4_drv.x1)={vdd} v(xdrv.xsidep.xg3ffe4_drv.x2)=0 v(xdrv.xsidep.xg3ffe4_drv.dummy)=0 v(xdrv.xsidep.g3ffe4_gate)={vdd}
+.ic v(xdrv.xsidep.g3ffe5_in)=0 v(xdrv.xsidep.xg3ffe5_drv.x1)={vdd} v(xdrv.xsidep.xg3ffe5_drv.x2)=0 v(xdrv.xsidep.xg3ffe5_drv.dummy)=0 v(xdrv.xsidep.g3ffe5_gate)={vdd}
+.ic v(xdrv.xsiden.g0main_in)={vdd} v(xdrv.xsiden.xg0main_drv.x1)=0 v(xdrv.xsiden.xg0main_drv.x2)={vdd} v(xdrv.xsiden.xg0main_drv.dummy)={vdd} v(xdrv.xsiden.g0main_gate)=0
+.ic v(xdrv.xsiden.g0ffe1_in)={vdd} v(xdrv.xsiden.xg0ffe1_drv.x1)=0 v(xdrv.xsiden.xg0ffe1_drv.x2)={vdd} v(xdrv.xsiden.xg0ffe1_drv.dummy)={vdd} v(xdrv.xsiden.g0ffe1_gate)=0
+.ic v(xdrv.xsiden.g0ffe8_in)={vdd} v(xdrv.xsiden.xg0ffe8_drv.x1)=0 v(xdrv.xsiden.xg0ffe8_drv.x2)={vdd} v(xdrv.xsiden.xg0ffe8_drv.dummy)={vdd} v(xdrv.xsiden.g0ffe8_gate)=0
+.ic v(xdrv.xsiden.g1main_in)={vdd} v(xdrv.xsiden.xg1main_drv.x1)=0 v(xdrv.xsiden.xg1main_drv.x2)={vdd} v(xdrv.xsiden.xg1main_drv.dummy)={vdd} v(xdrv.xsiden.g1main_gate)=0
+.ic v(xdrv.xsiden.g1ffe2_in)={vdd} v(xdrv.xsiden.xg1ffe2_drv.x1)=0 v(xdrv.xsiden.xg1ffe2_drv.x2)={vdd} v(xdrv.xsiden.xg1ffe2_drv.dummy)={vdd} v(xdrv.xsiden.g1ffe2_gate)=0
+.ic v(xdrv.xsiden.g1ffe7_in)={vdd} v(xdrv.xsiden.xg1ffe7_drv.x1)=0 v(xdrv.xsiden.xg1ffe7_drv.x2)={vdd} v(xdrv.xsiden.xg1ffe7_drv.dummy)={vdd} v(xdrv.xsiden.g1ffe7_gate)=0
+.ic v(xdrv.xsiden.g2main_in)={vdd} v(xdrv.xsiden.xg2main_drv.x1)=0 v(xdrv.xsiden.xg2main_drv.x2)={vdd} v(xdrv.xsiden.xg2main_drv.dummy)={vdd} v(xdrv.xsiden.g2main_gate)=0
+.ic v(xdrv.xsiden.g2ffe3_in)={vdd} v(xdrv.xsiden.xg2ffe3_drv.x1)=0 v(xdrv.xsiden.xg2ffe3_drv.x2)={vdd} v(xdrv.xsiden.xg2ffe3_drv.dummy)={vdd} v(xdrv.xsiden.g2ffe3_gate)=0
+.ic v(xdrv.xsiden.g2ffe6_in)={vdd} v(xdrv.xsiden.xg2ffe6_drv.x1)=0 v(xdrv.xsiden.xg2ffe6_drv.x2)={vdd} v(xdrv.xsiden.xg2ffe6_drv.dummy)={vdd} v(xdrv.xsiden.g2ffe6_gate)=0
+.ic v(xdrv.xsiden.g3main_in)={vdd} v(xdrv.xsiden.xg3main_drv.x1)=0 v(xdrv.xsiden.xg3main_drv.x2)={vdd} v(xdrv.xsiden.xg3main_drv.dummy)={vdd} v(xdrv.xsiden.g3main_gate)=0
+.ic v(xdrv.xsiden.g3ffe4_in)={vdd} v(xdrv.xsiden.xg3ffe4_drv.x1)=0 v(xdrv.xsiden.xg3ffe4_drv.x2)={vdd} v(xdrv.xsiden.xg3ffe4_drv.dummy)={vdd} v(xdrv.xsiden.g3ffe4_gate)=0
+.ic v(xdrv.xsiden.g3ffe5_in)={vdd} v(xdrv.xsiden.xg3ffe5_drv.x1)=0 v(xdrv.xsiden.xg3ffe5_drv.x2)={vdd} v(xdrv.xsiden.xg3ffe5_drv.dummy)={vdd} v(xdrv.xsiden.g3ffe5_gate)=0
 
 * A 100 Mohm shunt holds the floating switched-load and stack nodes.
 * Gmin stepping stays on, because source stepping alone failed on some
@@ -259,70 +247,36 @@ alter vsel7 dc = 0
 alter vselb7 dc = $&vsup
 alter vsel8 dc = 0
 alter vselb8 dc = $&vsup
-alter vpostp dc = 0
-alter vpostn dc = $&vsup
+alter vdpb dc = 0
+alter vdp dc = $&vsup
 tran 1p 5n 0 1p
 let vdiff = v(padp) - v(padn)
 let half = vsup/2
-meas tran vbefore0 find vdiff at=0.290n
-meas tran vafter0 find vdiff at=0.580n
-let mid = (vbefore0 + vafter0)/2
-meas tran tin0 when v(mainp0)=$&half rise=1 from=0.250n
-meas tran tpad0 when vdiff=$&mid rise=1 from=0.250n
-meas tran tmain0 when v(xsidep.g0main_gate)=$&half fall=1 from=0.250n
-meas tran tffe0 when v(xsidep.g0ffe1_gate)=$&half fall=1 from=0.250n
-let delay_g0_ps = 1e12*(tpad0 - tin0)
-let ffe_skew_g0_ps = 1e12*(tffe0 - tmain0)
-meas tran vbefore1 find vdiff at=0.890n
-meas tran vafter1 find vdiff at=1.180n
-let mid = (vbefore1 + vafter1)/2
-meas tran tin1 when v(mainp1)=$&half rise=1 from=0.850n
-meas tran tpad1 when vdiff=$&mid rise=1 from=0.850n
-meas tran tmain1 when v(xsidep.g1main_gate)=$&half fall=1 from=0.850n
-meas tran tffe1 when v(xsidep.g1ffe2_gate)=$&half fall=1 from=0.850n
-let delay_g1_ps = 1e12*(tpad1 - tin1)
-let ffe_skew_g1_ps = 1e12*(tffe1 - tmain1)
-meas tran vbefore2 find vdiff at=1.490n
-meas tran vafter2 find vdiff at=1.780n
-let mid = (vbefore2 + vafter2)/2
-meas tran tin2 when v(mainp2)=$&half rise=1 from=1.450n
-meas tran tpad2 when vdiff=$&mid rise=1 from=1.450n
-meas tran tmain2 when v(xsidep.g2main_gate)=$&half fall=1 from=1.450n
-meas tran tffe2 when v(xsidep.g2ffe3_gate)=$&half fall=1 from=1.450n
-let delay_g2_ps = 1e12*(tpad2 - tin2)
-let ffe_skew_g2_ps = 1e12*(tffe2 - tmain2)
-meas tran vbefore3 find vdiff at=2.090n
-meas tran vafter3 find vdiff at=2.380n
-let mid = (vbefore3 + vafter3)/2
-meas tran tin3 when v(mainp3)=$&half rise=1 from=2.050n
-meas tran tpad3 when vdiff=$&mid rise=1 from=2.050n
-meas tran tmain3 when v(xsidep.g3main_gate)=$&half fall=1 from=2.050n
-meas tran tffe3 when v(xsidep.g3ffe4_gate)=$&half fall=1 from=2.050n
-let delay_g3_ps = 1e12*(tpad3 - tin3)
-let ffe_skew_g3_ps = 1e12*(tffe3 - tmain3)
-let gap_01_ps = delay_g1_ps - delay_g0_ps
-let gap_12_ps = delay_g2_ps - delay_g1_ps
-let gap_23_ps = delay_g3_ps - delay_g2_ps
-let spread_ps = delay_g3_ps - delay_g0_ps
-print delay_g0_ps delay_g1_ps delay_g2_ps delay_g3_ps
-print gap_01_ps gap_12_ps gap_23_ps spread_ps
-print ffe_skew_g0_ps ffe_skew_g1_ps ffe_skew_g2_ps ffe_skew_g3_ps
 
 * ---- leg gate edges ----------------------------------------------
-* Side P toggles each group alone, so its gates fall after 0.3 + 0.6 g ns
-* and rise after 0.6 + 0.6 g ns. Every result starts at -1, because a
-* failed meas keeps its old value and would pass a stale edge on.
+* Every group steps on the same data edges, so side P's gates fall after
+* dm rises at 2.7 ns and rise after it falls at 3.2 ns. Every result
+* starts at -1, because a failed meas keeps its old value and would pass
+* a stale edge on.
 let missing = 0
+let tfall = 2.7e-9
+let trise = 3.2e-9
+let tend = 3.7e-9
+let tin_rise = -1
+let tin_fall = -1
+meas tran tin_rise when v(dm)=$&half rise=1 from=$&tfall to=$&trise
+meas tran tin_fall when v(dm)=$&half fall=1 from=$&trise to=$&tend
+if min(tin_rise, tin_fall) < 0
+  echo "error: data input edge not found"
+  let missing = 1
+end
 let position = 0
 foreach gate g0main g0ffe1 g0ffe8 g1main g1ffe2 g1ffe7 g2main g2ffe3 g2ffe6 g3main g3ffe4 g3ffe5
   let group = floor(position/3)
-  let tfall = 0.3e-9 + 0.6e-9*group
-  let trise = tfall + 0.3e-9
-  let tend = trise + 0.3e-9
   let vtop = -1
   let vbottom = -1
-  meas tran vtop find v(xsidep.{$gate}_gate) at=$&tfall
-  meas tran vbottom find v(xsidep.{$gate}_gate) at=$&trise
+  meas tran vtop find v(xdrv.xsidep.{$gate}_gate) at=$&tfall
+  meas tran vbottom find v(xdrv.xsidep.{$gate}_gate) at=$&trise
   if vtop - vbottom < vsup/2
     echo "error: leg gate $gate does not switch"
     let missing = 1
@@ -336,12 +290,12 @@ foreach gate g0main g0ffe1 g0ffe8 g1main g1ffe2 g1ffe7 g2main g2ffe3 g2ffe6 g3ma
   let t20r = -1
   let t50r = -1
   let t80r = -1
-  meas tran t80f when v(xsidep.{$gate}_gate)=$&v80 fall=1 from=$&tfall to=$&trise
-  meas tran t50f when v(xsidep.{$gate}_gate)=$&v50 fall=1 from=$&tfall to=$&trise
-  meas tran t20f when v(xsidep.{$gate}_gate)=$&v20 fall=1 from=$&tfall to=$&trise
-  meas tran t20r when v(xsidep.{$gate}_gate)=$&v20 rise=1 from=$&trise to=$&tend
-  meas tran t50r when v(xsidep.{$gate}_gate)=$&v50 rise=1 from=$&trise to=$&tend
-  meas tran t80r when v(xsidep.{$gate}_gate)=$&v80 rise=1 from=$&trise to=$&tend
+  meas tran t80f when v(xdrv.xsidep.{$gate}_gate)=$&v80 fall=1 from=$&tfall to=$&trise
+  meas tran t50f when v(xdrv.xsidep.{$gate}_gate)=$&v50 fall=1 from=$&tfall to=$&trise
+  meas tran t20f when v(xdrv.xsidep.{$gate}_gate)=$&v20 fall=1 from=$&tfall to=$&trise
+  meas tran t20r when v(xdrv.xsidep.{$gate}_gate)=$&v20 rise=1 from=$&trise to=$&tend
+  meas tran t50r when v(xdrv.xsidep.{$gate}_gate)=$&v50 rise=1 from=$&trise to=$&tend
+  meas tran t80r when v(xdrv.xsidep.{$gate}_gate)=$&v80 rise=1 from=$&trise to=$&tend
   let first = min(min(t80f, t50f), min(t20f, t20r))
   if min(first, min(t50r, t80r)) < 0
     echo "error: leg gate $gate edge not found"
@@ -352,14 +306,6 @@ foreach gate g0main g0ffe1 g0ffe8 g1main g1ffe2 g1ffe7 g2main g2ffe3 g2ffe6 g3ma
   let mismatch = abs(100*({$gate}_rise_ps - {$gate}_fall_ps)/{$gate}_fall_ps)
 
   if position = 3*group
-    let tin_rise = -1
-    let tin_fall = -1
-    meas tran tin_rise when v(mainp$&group)=$&half rise=1 from=$&tfall to=$&trise
-    meas tran tin_fall when v(mainp$&group)=$&half fall=1 from=$&trise to=$&tend
-    if min(tin_rise, tin_fall) < 0
-      echo "error: input of group $&group not found"
-      let missing = 1
-    end
     let g{$&group}main_delay_fall_ps = 1e12*(t50f - tin_rise)
     let g{$&group}main_delay_rise_ps = 1e12*(t50r - tin_fall)
     let tmain_fall = t50f
@@ -395,18 +341,37 @@ else
 end
 
 * ---- edge at the pad ----------------------------------------------
+* The same steps at the differential pad, each time starting at -1.
+let vlow = -1
+let vhigh = -1
 meas tran vlow find vdiff at=2.69n
 meas tran vhigh find vdiff at=3.19n
 let v20 = vlow + 0.2*(vhigh - vlow)
+let v50 = vlow + 0.5*(vhigh - vlow)
 let v80 = vlow + 0.8*(vhigh - vlow)
-meas tran t20r when vdiff=$&v20 rise=1 from=2.7n
-meas tran t80r when vdiff=$&v80 rise=1 from=2.7n
-meas tran t80f when vdiff=$&v80 fall=1 from=3.2n
-meas tran t20f when vdiff=$&v20 fall=1 from=3.2n
-let rise_20_80_ps = 1e12*(t80r - t20r)
-let fall_80_20_ps = 1e12*(t20f - t80f)
-let swing_tran_mvpp = 2000*(vhigh - vlow)/2
-print rise_20_80_ps fall_80_20_ps swing_tran_mvpp
+let t20r = -1
+let t50r = -1
+let t80r = -1
+let t80f = -1
+let t20f = -1
+meas tran t20r when vdiff=$&v20 rise=1 from=2.7n to=3.2n
+meas tran t50r when vdiff=$&v50 rise=1 from=2.7n to=3.2n
+meas tran t80r when vdiff=$&v80 rise=1 from=2.7n to=3.2n
+meas tran t80f when vdiff=$&v80 fall=1 from=3.2n to=3.7n
+meas tran t20f when vdiff=$&v20 fall=1 from=3.2n to=3.7n
+if vhigh - vlow < vsup/2
+  echo "error: pad does not switch"
+else
+  if min(min(t20r, t50r), min(t80r, min(t80f, t20f))) < 0
+    echo "error: pad edge not found"
+  else
+    let rise_20_80_ps = 1e12*(t80r - t20r)
+    let fall_80_20_ps = 1e12*(t20f - t80f)
+    let delay_ps = 1e12*(t50r - tin_rise)
+    let swing_tran_mvpp = 2000*(vhigh - vlow)/2
+    print rise_20_80_ps fall_80_20_ps swing_tran_mvpp delay_ps
+  end
+end
 
 * ---- driver supply ------------------------------------------------
 meas tran idd_static find i(vdd) at=3.19n

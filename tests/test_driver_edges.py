@@ -15,6 +15,8 @@ GATES = [["g0main", "g0ffe1", "g0ffe8"], ["g1main", "g1ffe2", "g1ffe7"],
 VDD = 0.7
 INPUT_EDGE = 10e-12
 INPUT_LAG = 5e-12
+FALL = 2.7e-9
+RISE = 3.2e-9
 
 
 def section():
@@ -27,44 +29,42 @@ def ramp(start, width, high, low):
     return [(start, high), (start + width, low)]
 
 
-def gate_source(name, group, edge):
-    """A gate that falls after the group's input rises and rises after it falls.
+def gate_source(name, edge):
+    """A gate that falls after the data input rises and rises after it falls.
 
     edge holds the fall start, fall width, rise start and rise width in ps,
     each start counted from the input's 50 % crossing. None holds it high."""
     if edge is None:
         return f"V{name} {name}_gate 0 dc {VDD}"
-    tfall = 0.3e-9 + 0.6e-9 * group
-    trise = tfall + 0.3e-9
     fall_at, fall_width, rise_at, rise_width = (x * 1e-12 for x in edge)
     mid = INPUT_LAG + INPUT_EDGE / 2
     points = [(0.0, VDD)]
-    points += ramp(tfall + mid + fall_at, fall_width, VDD, 0.0)
-    points += ramp(trise + mid + rise_at, rise_width, 0.0, VDD)
+    points += ramp(FALL + mid + fall_at, fall_width, VDD, 0.0)
+    points += ramp(RISE + mid + rise_at, rise_width, 0.0, VDD)
     text = " ".join(f"{t:.6e} {v}" for t, v in points)
     return f"V{name} {name}_gate 0 pwl({text})"
 
 
-def input_source(group):
-    tfall = 0.3e-9 + 0.6e-9 * group
-    trise = tfall + 0.3e-9
-    points = [(0.0, 0.0), (tfall + INPUT_LAG, 0.0), (tfall + INPUT_LAG + INPUT_EDGE, VDD),
-              (trise + INPUT_LAG, VDD), (trise + INPUT_LAG + INPUT_EDGE, 0.0)]
+def input_source(falls=True):
+    points = [(0.0, 0.0), (FALL + INPUT_LAG, 0.0), (FALL + INPUT_LAG + INPUT_EDGE, VDD)]
+    if falls:
+        points += [(RISE + INPUT_LAG, VDD), (RISE + INPUT_LAG + INPUT_EDGE, 0.0)]
     text = " ".join(f"{t:.6e} {v}" for t, v in points)
-    return f"Vin{group} mainp{group} 0 pwl({text})"
+    return f"Vdm dm 0 pwl({text})"
 
 
-def run(edges, drop=None):
-    """Run the bench section on synthetic gates and return its figures and log."""
+def run(edges, drop=None, input_falls=True):
+    """Run the bench section on synthetic gates and return its figures and log.
+
+    The gates sit at xdrv.xsidep, as driver.sp's side P does in the bench."""
     lines = ["leg gate edge section on synthetic gates", ".subckt gates"]
-    for group, names in enumerate(GATES):
+    for names in GATES:
         for name in names:
             if name != drop:
-                lines.append(gate_source(name, group, edges[name]))
-    lines.append(".ends gates")
-    lines.append("Xsidep gates")
-    lines += [input_source(group) for group in range(4)]
-    lines += [".control", "set num_threads=1", "tran 0.5p 2.6n",
+                lines.append(gate_source(name, edges[name]))
+    lines += [".ends gates", ".subckt driver", "XsideP gates", ".ends driver", "Xdrv driver",
+              input_source(input_falls),
+              ".control", "set num_threads=1", "tran 0.5p 3.8n",
               f"let vsup = {VDD}", f"let half = {VDD / 2}", section(), ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "edges.sp"
@@ -156,6 +156,9 @@ class BadGates(unittest.TestCase):
 
     def test_missing_gate_fails(self):
         self.assert_withheld(*run(base_edges(), drop="g3ffe4"))
+
+    def test_input_that_never_falls_fails(self):
+        self.assert_withheld(*run(base_edges(), input_falls=False))
 
 
 if __name__ == "__main__":
