@@ -64,7 +64,7 @@ def run(edges, drop=None, input_falls=True):
                 lines.append(gate_source(name, edges[name]))
     lines += [".ends gates", ".subckt driver", "XsideP gates", ".ends driver", "Xdrv driver",
               input_source(input_falls),
-              ".control", "set num_threads=1", "tran 0.5p 3.8n",
+              ".control", "set num_threads=1", "tran 0.5p 4n",
               f"let vsup = {VDD}", f"let half = {VDD / 2}", section(), ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "edges.sp"
@@ -146,7 +146,7 @@ class BadGates(unittest.TestCase):
 
     def test_gate_that_never_rises_fails(self):
         edges = base_edges()
-        edges["g2ffe3"] = (20.0, 10.0, 400.0, 10.0)
+        edges["g2ffe3"] = (20.0, 10.0, 600.0, 10.0)
         self.assert_withheld(*run(edges))
 
     def test_stuck_gate_fails(self):
