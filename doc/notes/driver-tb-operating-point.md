@@ -76,3 +76,69 @@ differential pad, and the release rows are judged on the release bench, not here
 The pad edges at ss_hot (15.68 and 15.27 ps) agree with the open item pad_edge_ss_hot. The
 FFE gate of g1ffe7 rises 1.24 ps after its main gate at ss_hot and 1.68 ps at ss_cold, against
 the 1.1 ps at tt and ss_hot that drv_side.sp's sizing comment gives.
+
+## 4. Deck on driver.sp
+
+The deck now includes spice/driver.sp and places one `driver` instance (Xdrv), so its two sides
+take their wiring from driver.sp and no longer from lines of their own (DR39). The release
+codes are 0 to 3 on g0rel to g3rel and every active line is tied to vddd, as before. One source
+buffer drives each of dm, dmb, dp and dpb, at four times the old one-group buffer's fins
+because each input now loads all four groups of a side. The nodesets and `.ic` levels are those
+of section 2 with their node names under xdrv.
+
+Because driver.sp ties the four groups of a side to one data input, a group can no longer be
+stepped alone. The per-group delays, gaps and spread (delay_g*_ps, gap_*_ps, spread_ps,
+ffe_skew_g*_ps) were taken out, and the release order is left to bench/release.py. The leg gate
+edges are now timed on the common step at 2.7 ns (gates fall) and 3.2 ns (gates rise), which is
+also the pad edge, with every group switching together. The deck adds delay_ps, dm's rise to
+the pad's 50 % crossing.
+
+All five corners ran clean (exit 0, no error line) on commit f2d736b with
+`taskset -c 2,3 bench/run_deck.sh bench/driver_tb.sp CORNER build/run/driver_tb/CORNER`, two
+corners at a time. Every corner took dynamic gmin stepping at the sweep's first point and at
+the transient's operating point. At ss_cold the first point went on to source stepping after
+gmin stepping failed, and one later sweep point (near code 32) took dynamic gmin stepping, as
+did one at ff_hot. No point fell to a transient operating point. The following
+table gives the figures on the schematic, with the value of section 3 (11e9724) in brackets
+where there is one.
+
+| Figure           |            tt |        ss_hot |       ss_cold |        ff_hot |       ff_cold |
+|------------------|---------------|---------------|---------------|---------------|---------------|
+| code_pu_50       |     53 (53)   |    113 (113)  |     94 (94)   |     21 (21)   |     12 (12)   |
+| code_pd_50       |     46 (46)   |     90 (90)   |     80 (80)   |     20 (20)   |     13 (13)   |
+| z_pu_ohm         | 49.92 (49.92) | 50.06 (50.06) | 49.92 (49.92) | 49.98 (49.98) | 50.01 (50.01) |
+| z_pd_ohm         | 50.15 (50.15) | 50.11 (50.11) | 49.91 (49.91) | 50.15 (50.15) | 50.16 (50.16) |
+| rise_20_80_ps    | 11.91 (12.21) | 15.08 (15.68) | 13.74 (14.10) | 10.61 (11.24) |  9.76 (10.15) |
+| fall_80_20_ps    | 11.86 (11.65) | 15.51 (15.27) | 13.97 (13.73) | 10.57 (10.42) |  9.60 (9.49)  |
+| swing_tran_mvpp  | 696.0 (694.6) | 658.6 (656.2) | 660.0 (657.4) | 736.5 (736.3) | 736.7 (736.0) |
+| delay_ps         |         53.55 |         71.19 |         66.19 |         46.66 |         42.66 |
+| vddd_pp_1010_mv  | 18.50 (19.11) | 10.01 (11.47) |  9.46 (10.94) | 23.90 (21.83) | 20.51 (19.17) |
+| idd_1010_ma      |          5.82 |          5.53 |          5.39 |          6.40 |          6.22 |
+| g0_skew_ps       |  0.31 (0.32)  |  0.47 (0.56)  |  0.61 (0.68)  |  0.39 (0.41)  |  0.29 (0.30)  |
+| g1_skew_ps       |  0.91 (0.93)  |  1.14 (1.24)  |  1.57 (1.68)  |  0.43 (0.45)  |  0.56 (0.51)  |
+| g2_skew_ps       |  0.56 (0.52)  |  0.74 (0.71)  |  0.95 (0.90)  |  0.91 (0.94)  |  0.74 (0.80)  |
+| g3_skew_ps       |  0.81 (0.80)  |  1.01 (0.85)  |  0.77 (0.78)  |  1.14 (1.15)  |  0.88 (0.86)  |
+| g0_rise_fall_pct | 10.21 (10.87) |  8.22 (5.18)  |  4.97 (7.11)  | 11.27 (10.55) | 16.52 (16.07) |
+| g1_rise_fall_pct |  6.24 (4.61)  | 15.69 (10.75) | 11.15 (6.97)  |  3.57 (3.25)  |  9.25 (9.55)  |
+| g2_rise_fall_pct | 13.11 (14.59) | 16.04 (11.47) | 10.28 (11.02) | 13.02 (14.03) | 18.86 (19.58) |
+| g3_rise_fall_pct | 13.23 (14.67) | 14.23 (9.53)  |  9.05 (11.39) | 12.93 (13.63) | 18.23 (18.75) |
+| wall s           |           148 |           108 |           299 |           201 |           211 |
+
+The codes and impedances are unchanged, and every within-group skew is within 0.16 ps of
+section 3 (g3 at ss_hot, 1.01 against 0.85 ps). The pad fall moved by 0.11 to 0.24 ps. The pad
+rise is 0.30 to 0.63 ps faster at every corner, which is the bench and not the driver: the old
+deck stepped group 3 alone at 2.1 and 2.4 ns, and vddd was still recovering from it when every
+group stepped at 2.7 ns. Two copies of the deck with vddd probes at ss_hot (build/run/dtb_probe,
+old deck from f2d736b's parent, which gives section 3's figures again) show vddd falling from
+670.0 to 661.4 mV over 2.5 to 2.69 ns in the old deck and dipping to 649.4 mV during the rise,
+against a flat 663.4 mV and a dip to 653.6 mV in the new one. vddd_pp_1010_mv moves by up to
+2.1 mV for the same reason, because the 1010 window starts 1.3 ns after the last lone step of
+the old deck.
+
+The gate rise/fall mismatch moved by up to 5 points (g1 at ss_hot, 15.69 against 10.75 %).
+Each group's gates were timed before on a step of that group alone and are now timed with all
+four groups drawing from vddd at once. At ss_hot the gate rises became 0.4 to 1.0 ps slower and
+the falls up to 0.54 ps slower (build/run/driver_tb/ss_hot against
+build/run/dtb_probe/old_ss_hot), so the mismatch grew where rise was already the slower edge and
+shrank where fall was. These are the driver's real operating conditions, since the four groups
+switch on the same data edges.
