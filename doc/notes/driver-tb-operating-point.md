@@ -142,3 +142,32 @@ the falls up to 0.54 ps slower (build/run/driver_tb/ss_hot against
 build/run/dtb_probe/old_ss_hot), so the mismatch grew where rise was already the slower edge and
 shrank where fall was. These are the driver's real operating conditions, since the four groups
 switch on the same data edges.
+
+## 5. A slip in driver.sp
+
+The slip of doc/notes/driver-wiring-slip.md was made again on a copy of commit 0e99207 (git
+archive into build/run/slip/src, never in the tree): XsideN takes ncode0 to ncode6 on its pcodeb
+pins and pcodeb0 to pcodeb6 on its ncode pins (build/run/slip/driver_slip.patch). The deck ran
+there at tt with `taskset -c 2,3 bench/run_deck.sh bench/driver_tb.sp tt
+../out/driver_tb_tt` (folder build/run/slip/out/driver_tb_tt), against build/run/driver_tb/tt
+of section 4. The following table gives the figures that moved, on the schematic.
+
+| Figure           | Unslipped | Slipped |
+|------------------|-----------|---------|
+| code_pd_50       |        46 |      80 |
+| z_pd_ohm         |     50.15 |   49.88 |
+| z_pd_code0_ohm   |     71.53 |   32.79 |
+| z_pd_code127_ohm |     32.88 |   72.17 |
+| min_step_pd_ohm  |      0.14 |   -0.68 |
+| max_step_pd_pct  |      0.93 |   -0.43 |
+| swing_tran_mvpp  |     696.0 |   722.6 |
+| idd_1010_ma      |      5.82 |    6.06 |
+| vddd_pp_1010_mv  |     18.50 |   19.28 |
+
+The pull-down impedance on pad n now rises with the code, so its code nearest 50 ohm jumps and
+the step figures turn negative. The pull-up code and impedance on pad p stay within 0.05 ohm.
+The leg gate figures of side P move by at most 0.16 ps (edges) and 0.02 ps (skews), and the pad
+edges by 0.08 ps, as expected, because the trim codes do not reach the pre-drivers. The
+slipped run took 1023 s of wall time against 148 s, with source stepping at the transient's
+operating point. Before this change the deck wired its own sides and would not have seen the
+slip.
