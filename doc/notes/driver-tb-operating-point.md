@@ -145,7 +145,7 @@ switch on the same data edges.
 
 ## 5. A slip in driver.sp
 
-The slip of doc/notes/driver-wiring-slip.md was made again on a copy of commit 0e99207 (git
+The slip of doc/notes/driver-wiring-slip.md was made again on a copy of commit f2d736b (git
 archive into build/run/slip/src, never in the tree): XsideN takes ncode0 to ncode6 on its pcodeb
 pins and pcodeb0 to pcodeb6 on its ncode pins (build/run/slip/driver_slip.patch). The deck ran
 there at tt with `taskset -c 2,3 bench/run_deck.sh bench/driver_tb.sp tt
