@@ -374,13 +374,22 @@ else
 end
 
 * ---- driver supply ------------------------------------------------
+* The currents start at +1 A, because a supply that sources reads negative.
+let idd_static = 1
+let idd_1010 = 1
+let vddd_max = -1
+let vddd_min = -1
 meas tran idd_static find i(vdd) at=3.19n
 meas tran idd_1010 avg i(vdd) from=4n to=5n
 meas tran vddd_max max v(vddd) from=4n to=5n
 meas tran vddd_min min v(vddd) from=4n to=5n
-let idd_static_ma = -1000*idd_static
-let idd_1010_ma = -1000*idd_1010
-let vddd_pp_1010_mv = 1000*(vddd_max - vddd_min)
-print idd_static_ma idd_1010_ma vddd_pp_1010_mv
+if min(vddd_max, vddd_min) < 0 | max(idd_static, idd_1010) > 0
+  echo "error: driver supply not measured"
+else
+  let idd_static_ma = -1000*idd_static
+  let idd_1010_ma = -1000*idd_1010
+  let vddd_pp_1010_mv = 1000*(vddd_max - vddd_min)
+  print idd_static_ma idd_1010_ma vddd_pp_1010_mv
+end
 .endc
 .end
