@@ -98,8 +98,8 @@ All five corners ran clean (exit 0, no error line) on commit f2d736b with
 corners at a time. Every corner took dynamic gmin stepping at the sweep's first point and at
 the transient's operating point. At ss_cold the first point went on to source stepping after
 gmin stepping failed, and one later sweep point (near code 32) took dynamic gmin stepping, as
-did one at ff_hot. No point fell to a transient operating point. The supply figures were given the
-same -1 start and error line as the edges on d9d309e, and the deck at tt on that commit
+did one at ff_hot. No point fell to a transient operating point. The supply figures were given a
+start value that no measurement gives and an error line on d9d309e, and the deck at tt on that commit
 (build/run/driver_tb_supply/tt) printed the same figures to the last digit. The following
 table gives the figures on the schematic, with the value of section 3 (11e9724) in brackets
 where there is one.
