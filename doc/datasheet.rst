@@ -182,6 +182,9 @@ table lists the registers.
      - 0
      - W
      - Writing 1 restarts the calibration. The groups are parked one at a time first. Reads 0.
+       The codes found are held until the next calibration (reset or this write), so the
+       impedance then follows the die's temperature and supply. Write 0x1 again once the die
+       has reached its operating temperature (section 5).
    * -
      -
      - [1]
@@ -532,8 +535,10 @@ table gives the rows of the block benches, the worst value at each corner.
      - 0.672
      - schematic, ibal
 
-The bounce bench runs only at the fast corners, where its row is judged. The following table
-gives the lane's figures (schematic, lane bench).
+The release rows come from the release bench, which drives 100 ohm across the pads from an ideal
+vddd; into the channel, with vddd through the package, the least gap is smaller (section 6). The
+bounce bench runs only at the fast corners, where its row is judged. The following table gives
+the lane's figures (schematic, lane bench).
 
 .. list-table::
    :header-rows: 1
@@ -771,6 +776,14 @@ output level into 100 ohm. The following table gives the figures of the `.ci/run
      - 98.9 / 118.2
      - 88.0 / 99.7
 
+The impedance figures hold at the temperature and supply at which the calibration ran, because
+the logic holds pcode and ncode until the next calibration (reset, or a CTRL write of 0x1, which
+parks the groups first). The table above and the impedance row of section 4 come from
+calibrations at each corner itself and do not cover a die that is calibrated cold and then
+heats: codes found at the slow corner at 0 C and held while the die reaches 105 C put the
+pull-up above 55 ohm. The calibration is therefore run again (CTRL 0x1) once the die has reached
+its operating temperature.
+
 These are the cal and comp benches of that run. The driver decks of the cal bench set every
 pre-driver, leg and slot node to its static level with nodesets, so each operating point solves
 directly (doc/notes/cal-code-steps.md, section 3.3). The replica and sa_comp take their power from the
@@ -801,9 +814,10 @@ a PMOS gate capacitor to vddd of equal size, switched by the release bit and its
 both edges of the pre-driver's first stage take the same step (6 + 6 gate fins at code 1,
 13 + 13 at code 2). The release bench steps each group alone, on the main tap at FFE code 0 and
 on the post tap at FFE code 8, in both directions, and takes the 50 % crossing of each group's
-step on each pad single-ended. The following table gives its figures, the worst over both pads,
-taps and directions (schematic, `python3 bench/release.py --corner CORNER FOLDER` on commit
-2d42981, whose pre-driver and driver are today's).
+step on each pad single-ended. The following table gives its figures into 100 ohm across the
+pads with an ideal vddd, the worst over both pads, taps and directions (schematic, `python3
+bench/release.py --corner CORNER FOLDER` on commit 2d42981, whose pre-driver and driver are
+today's).
 
 .. list-table::
    :header-rows: 1
@@ -852,6 +866,11 @@ and release_order at the fast ones. The bench had taken padp - padn, which avera
 (doc/notes/predrv-release-single-ended.md). The stretch row of 2 to 4 ps for every gap is missed
 at every corner, because code 2 steps about 2.4 times code 1 to keep the least gap at ff_cold
 and the chains' own delays differ by tap and direction.
+
+Into the channel and the far end, with vddd through the package, the groups stay in order at
+every corner, as the specification asks, and the spread stays within the release_spread row's
+limits, but the least gap is smaller than into 100 ohm and falls below the release_order row's
+1 ps at the cold corners. The release rows are judged on the release bench's 100 ohm load.
 
 `make release_variants` switches every group at once on the edges of a PRBS7 period and takes
 each group's crossing from its own legs on each pad. The groups then spread by 9.72, 12.01,

@@ -554,3 +554,24 @@ the precharge levels now give comp's decks an operating point without it
 (doc/notes/sa_comp-operating-point.md). cal's decks still step, because the replica starts at
 zero (signoff/pending, cal_decks_gmin), and zcal itself cannot see an undecided comparison
 (signoff/pending, zcal_undecided).
+
+6. Conditions of the Datasheet's Figures
+========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 22 8
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR40
+     - minor
+     - Impedance read as holding after a temperature move, release gaps as holding into the
+       channel, and the PRBS modes as running under Icarus 13.
+     - The datasheet and README state each condition.
+     - documents only
+     - stated
