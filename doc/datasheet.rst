@@ -536,9 +536,8 @@ table gives the rows of the block benches, the worst value at each corner.
      - schematic, ibal
 
 The release rows come from the release bench, which drives 100 ohm across the pads from an ideal
-vddd; into the channel, with vddd through the package, the least gap is smaller (section 6). The
-bounce bench runs only at the fast corners, where its row is judged. The following table gives
-the lane's figures (schematic, lane bench).
+vddd (section 6). The bounce bench runs only at the fast corners, where its row is judged. The
+following table gives the lane's figures (schematic, lane bench).
 
 .. list-table::
    :header-rows: 1
@@ -870,7 +869,7 @@ and the chains' own delays differ by tap and direction.
 Into the channel and the far end, with vddd through the package, the groups stay in order at
 every corner, as the specification asks, and the spread stays within the release_spread row's
 limits, but the least gap is smaller than into 100 ohm and falls below the release_order row's
-1 ps at the cold corners. The release rows are judged on the release bench's 100 ohm load.
+1 ps at the cold corners.
 
 `make release_variants` switches every group at once on the edges of a PRBS7 period and takes
 each group's crossing from its own legs on each pad. The groups then spread by 9.72, 12.01,

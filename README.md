@@ -107,14 +107,12 @@ replica sweeps and sa_comp trip point, with one or more seeds a corner run close
 d_cosim as a check), comp, rl, deemph, release, bounce and ibal. In the eight-core `.ci/run` on
 70dcee2 (schematic), whose row figures equal those of the run on 6a3f925 wherever both ran, every
 locked block row met at every corner that it names: impedance 48.89 to 51.29 ohm on every
-seed and side with no failed seed, calibrated at the corner itself (codes are held until the
-next calibration, so the calibration is run again once the die is at its operating
-temperature), return loss 9.02 dB or more (8.89 dB with wire loads
+seed and side with no failed seed, calibrated at the corner itself (datasheet, section 5),
+return loss 9.02 dB or more (8.89 dB with wire loads
 doubled), de-emphasis 7.24 dB or more at code 8 with steps of 0.97 dB or less, release spread
 6.89 to 11.46 ps in order with every gap 1.72 ps or more, each pad judged
-single-ended into 100 ohm across the pads with an ideal vddd (into the channel, with vddd
-through the package, the groups stay in order but the least gap falls below 1 ps at the cold
-corners), and supply bounce 19.96 mVpp (ff_hot) and 18.67 mVpp (ff_cold) with the
+single-ended into 100 ohm across the pads with an ideal vddd (datasheet, section 6, gives the
+channel's case), and supply bounce 19.96 mVpp (ff_hot) and 18.67 mVpp (ff_cold) with the
 model's ibal table. Every trim slot of a driver leg has its own resistor to the pad, so the
 largest code step is 1.008 to 1.020 mean steps (the project's own row code_step, 1.5 or
 less). The balancer's own-bit share, the project's own row ibal_own_share, is missed at every
