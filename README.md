@@ -171,7 +171,13 @@ caught by the release bench with each pad judged single-ended; and a floorplan w
 leaves clk2 and d8 pinned far from the core, caught by the flow's setup slack at the slow corner
 after the global route.
 
-The last two `.ci/run`s ran on fresh clones with an empty HOME. The one on commit 6a3f925 ran
+The latest two `.ci/run`s ran on fresh clones of commit 70711a0 in scratch folders, with an
+empty HOME, alone on the machine: under `taskset -c 0,1` in 71.7 minutes and on all eight cores
+in 21.8 minutes. Both ended `SIGNOFF OPEN` with exit 0: every row passed but ibal_own_share,
+which stands in signoff/pending, and all four faults were caught. 70711a0 differs from the
+sign-off runs below in its decks as well as in documents (the cal bench's decision guard, the
+bounce deck on the lane's data path, the benches wired from driver.sp), and doc/notes/ci-time.md,
+section 12, gives its CPU time a bench. The earlier runs: the one on commit 6a3f925 ran
 under `taskset -c 0,1`, the size of this machine kind's standard machine, with other runs on
 cores 2 to 7 for its first 12 minutes, and ended `SIGNOFF FAIL` because the cal bench's closed
 loop found no operating point at ss_cold (the replica and sa_comp sat powered down there; every
@@ -179,13 +185,15 @@ other row passed and every fault was caught). Commit 70dcee2 mends that deck and
 else that the sign-off runs, and its run on all eight cores, alone on the machine, ended
 `SIGNOFF OPEN` with exit 0: every row passed but ibal_own_share, which stands in
 signoff/pending, and all four faults were caught. The two-core run was not repeated on 70dcee2.
-The CPU s column of these two runs is the sum that the benches print, not the process tree's
+The CPU s column of the runs on 70711a0, 70dcee2 and 6a3f925 is the sum that the benches print, not the process tree's
 total. The runs on 5187c47 and 6a38ba3 came before the circuit repairs, the two on 96d4839 before
 those, and earlier runs, on b7f3f13, e20f6e0 and 14006cc, ran two at a time on one machine or
 before the flow's last changes. The following table gives their times.
 
 | Run | Commit | Cores | Verdict | Wall | CPU s | Spec check | Fault check |
 |-----|--------|-------|---------|------|-------|------------|-------------|
+| `.ci/run` | 70711a0 | 0 and 1, alone | exit 0, `SIGNOFF OPEN gert`, ibal_own_share pending | 71.7 min (4,299 s) | 7,669 printed | 3,854 s | 394 s |
+| `.ci/run` | 70711a0 | 0 to 7, alone | exit 0, `SIGNOFF OPEN gert`, ibal_own_share pending | 21.8 min (1,310 s) | 7,841 printed | 1,055 s | 220 s |
 | `.ci/run` | 70dcee2 | 0 to 7, alone | exit 0, `SIGNOFF OPEN gert`, ibal_own_share pending | 24.1 min (1,443 s) | 8,834 printed | 1,131 s | 261 s |
 | `.ci/run` | 6a3f925 | 0 and 1, beside other runs for 12 min | exit 2, `SIGNOFF FAIL gert`, cal at ss_cold | 80.0 min (4,798 s) | 8,145 printed, cal at ss_cold not counted | 4,213 s | 515 s |
 | `.ci/run` | 6a38ba3 | 0 to 7, alone | exit 0, `SIGNOFF PASS gert` | 23.4 min (1,402 s) | 9,971 | 1,133 s | 213 s |

@@ -389,3 +389,48 @@ two at a time on one machine or before the flow's last changes.
 | `.ci/run` | e20f6e0 | 2 to 7, beside the next | CI_EXIT=0, `SIGNOFF PASS gert` | 47.3 min (2,837 s) | 15,506 | 2,070 s | 713 s |
 | `.ci/run` | b7f3f13 | 0 and 1, beside the others | `SIGNOFF FAIL gert`, fault_circuit_model not caught, CI_EXIT=2 | 126.0 min (7,558 s) | 14,891 | 6,338 s | 1,113 s |
 | `.ci/run` | b7f3f13 | 2 to 7, beside the last | `SIGNOFF FAIL gert`, fault_circuit_model not caught | 49.6 min (2,978 s) | 16,109 | 2,325 s | 575 s |
+
+## 12. The Runs on 9746ed8 and 70711a0
+
+Both commits change documents only against the last landed sign-off. Three `.ci/run`s ran on
+fresh clones with an empty HOME, alone on the machine. The one on 9746ed8 ran on all eight cores
+in a clone beside the working copy; its report folder was removed before its CPU figures were
+read, so it gives times only. The two on 70711a0 ran in scratch folders under /tmp, first under
+`taskset -c 0,1` and then on all eight cores. There the sign-off's lock section printed not
+applicable, because the locked table's source does not sit beside a scratch folder; it passed
+(2 of 2) in the run on 9746ed8. Every run ended `SIGNOFF OPEN gert` with exit 0: 38 of 39 spec
+items passed, the open one ibal_own_share (signoff/pending), and all four planted faults were
+caught. The lanes of both runs on 70711a0 printed 0 errors and the eye heights of the datasheet's
+section 4 (124.89, 107.14, 112.90, 127.90 and 130.09 mVppd).
+
+| Run | Commit | Cores | Wall | Spec check | Fault check | CPU s printed |
+|-----|--------|-------|------|------------|-------------|---------------|
+| `.ci/run` | 70711a0 | 0 and 1 | 71.7 min (4,299 s) | 3,854 s | 394 s | 7,669 |
+| `.ci/run` | 70711a0 | 0 to 7 | 21.8 min (1,310 s) | 1,055 s | 220 s | 7,841 |
+| `.ci/run` | 9746ed8 | 0 to 7 | 22.7 min (1,363 s) | 1,094 s | 214 s | not read |
+
+The following table gives each bench's CPU time in the two runs on 70711a0, from the figures
+that the benches print (cpu_s, or bench_cpu_s for lane, model and logic).
+
+| Bench   | Runs | Two cores: CPU s, per run | Eight cores: CPU s, per run |
+|---------|------|---------------------------|-----------------------------|
+| lane    | 5    | 3,209; 609 to 674 (1.84 to 2.04 a simulated UI of 331) | 3,294; 622 to 681 (1.88 to 2.06) |
+| cal     | 5    | 1,856; 337 to 415 | 1,943; 348 to 439 |
+| bounce  | 2    | 657; 309 and 348 | 635; 312 and 322 |
+| model   | 5    | 591; 90 to 113, and 193 at tt | 546; 88 to 170 at tt |
+| flow    | 1    | 467, route 326 on one thread | 511, route 340 |
+| release | 5    | 278; 53 to 58 | 305; 59 to 64 |
+| comp    | 5    | 197; 37 to 43 | 187; 37 to 39 |
+| ibal    | 5    | 163; 31 to 35 | 174; 32 to 39 |
+| rl      | 10   | 140; 12 to 15 | 136; 12 to 15 |
+| deemph  | 5    | 86; 16 to 18 | 86; 16 to 18 |
+| logic   | 1    | 25 | 26 |
+
+On two cores the run took 71.7 minutes, under the design review's 100 and CI's 120, against
+80.0 on 6a3f925 and 82.6 on 5187c47; on eight it took 21.8 minutes, held by a lane with its
+measurement and build. The benches printed 7,669 and 7,841 CPU s, against 8,834 on 70dcee2.
+The cal and bounce benches cost more than there (cal 256 to 359 CPU s a run, bounce 425 for
+both), because the calibration's wider decision guard sends more seeds through the closed loop
+and the bounce deck carries the lane's data path (design review, section 5). The lanes cost
+less, 609 to 681 CPU s a run against 857 to 912; the cause of that difference was not run
+apart. The total CPU time of the process tree was not measured.
